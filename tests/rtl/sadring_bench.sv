@@ -1,0 +1,508 @@
+// Self-checking bench of sadring_logic around behavioural loop models
+
+`timescale 1ps / 1fs
+
+module sadring_bench;
+
+    localparam int  COLD   = 0;
+    localparam int  WARM   = 1;
+    localparam int  TRACK4 = 2;
+    localparam int  TRACK8 = 3;
+    localparam int  FIX8   = 4;
+    localparam int  LOOPS  = 5;
+    localparam real LOCK_WINDOW_PS = 30.0;
+
+    // warm loop preset: 4.0 GHz sits at band 5, code 152 of the nominal model
+    localparam int  WARM_BAND = 5;
+    localparam int  WARM_CODE = 152;
+
+    logic        rst_n       [LOOPS];
+    logic        run         [LOOPS];
+    real         start_delay [LOOPS];
+    real         base_ghz    [LOOPS];
+    real         band_ratio  [LOOPS];
+    real         code_ppm    [LOOPS];
+    real         drift       [LOOPS];
+    real         step_ps     [LOOPS];
+    real         shift_ps    [LOOPS];
+    logic        shift_strobe[LOOPS];
+    logic        psel        [LOOPS];
+    logic        penable     [LOOPS];
+    logic        pwrite      [LOOPS];
+    logic [7:0]  paddr       [LOOPS];
+    logic [31:0] pwdata      [LOOPS];
+    logic [31:0] prdata      [LOOPS];
+    logic        ckl         [LOOPS];
+    logic [2:0]  state       [LOOPS];
+    logic        lock        [LOOPS];
+    logic [7:0]  d           [LOOPS];
+    logic [7:0]  b           [LOOPS];
+    logic [2:0]  p           [LOOPS];
+    logic        bias_en     [LOOPS];
+    logic        ldo_en      [LOOPS];
+    real         phase_ps    [LOOPS];
+    int          pairs       [LOOPS];
+
+    // loops by preset: cold start, LOCK at N = 8, TRACK at N = 4 and 8, FIX at N = 8
+    localparam int PRESET_STATES [LOOPS] = '{0, 4, 2, 2, 3};
+    localparam int PRESET_RATIOS [LOOPS] = '{8, 8, 4, 8, 8};
+    localparam int PRESET_BANDS  [LOOPS] = '{0, WARM_BAND, 0, WARM_BAND, WARM_BAND};
+    localparam int PRESET_CODES  [LOOPS] = '{128, WARM_CODE, 128, WARM_CODE, WARM_CODE};
+    localparam int PRESET_ON     [LOOPS] = '{0, 1, 1, 1, 1};
+
+    for (genvar i = 0; i < LOOPS; i++) begin : g_loop
+        sadring_loop_model #(
+            .PRESET_STATE (PRESET_STATES[i]),
+            .PRESET_RATIO (PRESET_RATIOS[i]),
+            .PRESET_BAND  (PRESET_BANDS[i]),
+            .PRESET_CODE  (PRESET_CODES[i]),
+            .PRESET_ENABLE(PRESET_ON[i])
+        ) loop (
+            .rst_n       (rst_n[i]),
+            .run         (run[i]),
+            .start_delay (start_delay[i]),
+            .base_ghz    (base_ghz[i]),
+            .band_ratio  (band_ratio[i]),
+            .code_ppm    (code_ppm[i]),
+            .drift       (drift[i]),
+            .step_ps     (step_ps[i]),
+            .shift_ps    (shift_ps[i]),
+            .shift_strobe(shift_strobe[i]),
+            .psel        (psel[i]),
+            .penable     (penable[i]),
+            .pwrite      (pwrite[i]),
+            .paddr       (paddr[i]),
+            .pwdata      (pwdata[i]),
+            .prdata      (prdata[i]),
+            .ckl         (ckl[i]),
+            .state       (state[i]),
+            .lock        (lock[i]),
+            .d           (d[i]),
+            .b           (b[i]),
+            .p           (p[i]),
+            .bias_en     (bias_en[i]),
+            .ldo_en      (ldo_en[i]),
+            .phase_ps    (phase_ps[i]),
+            .pairs       (pairs[i])
+        );
+    end
+
+    int failures;
+    int cases;
+
+    // helpers
+    task automatic tick(input int loop, input int count = 1);
+        repeat (count) begin
+            case (loop)
+                COLD:    @(posedge ckl[COLD]);
+                WARM:    @(posedge ckl[WARM]);
+                TRACK4:  @(posedge ckl[TRACK4]);
+                TRACK8:  @(posedge ckl[TRACK8]);
+                default: @(posedge ckl[FIX8]);
+            endcase
+        end
+        #1;
+    endtask
+
+    task automatic write_register(input int loop, input logic [7:0] address, input logic [31:0] value);
+        psel[loop]    = 1'b1;
+        pwrite[loop]  = 1'b1;
+        penable[loop] = 1'b0;
+        paddr[loop]   = address;
+        pwdata[loop]  = value;
+        tick(loop);
+        penable[loop] = 1'b1;
+        tick(loop);
+        psel[loop]    = 1'b0;
+        penable[loop] = 1'b0;
+        pwrite[loop]  = 1'b0;
+    endtask
+
+    task automatic read_register(input int loop, input logic [7:0] address, output logic [31:0] value);
+        paddr[loop] = address;
+        #1;
+        value = prdata[loop];
+    endtask
+
+    // the reset needs a falling edge, since a two-state model starts at zero
+    task automatic start_loop(input int loop, input real base, input real ppm, input real delay_ps, input real step);
+        run[loop]          = 1'b0;
+        rst_n[loop]        = 1'b1;
+        #1;
+        rst_n[loop]        = 1'b0;
+        base_ghz[loop]     = base;
+        band_ratio[loop]   = 1.12;
+        code_ppm[loop]     = ppm;
+        drift[loop]        = 0.0;
+        step_ps[loop]      = step;
+        start_delay[loop]  = delay_ps;
+        shift_ps[loop]     = 0.0;
+        psel[loop]         = 1'b0;
+        penable[loop]      = 1'b0;
+        pwrite[loop]       = 1'b0;
+        paddr[loop]        = 8'h00;
+        pwdata[loop]       = '0;
+        #5000;
+        run[loop] = 1'b1;
+        #500;
+        rst_n[loop] = 1'b1;
+    endtask
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    task automatic report(input string name, input logic pass, input string figure);
+        cases = cases + 1;
+        if (!pass) failures = failures + 1;
+        $display("case %-28s %s  %s", name, pass ? "PASS" : "FAIL", figure);
+    endtask
+
+    // largest |phase| over a number of cycles, and whether the flag stayed up
+    task automatic watch(input int loop, input int count, output real worst, output int unlocked);
+        worst    = 0.0;
+        unlocked = 0;
+        repeat (count) begin
+            tick(loop);
+            if (magnitude(phase_ps[loop]) > worst) worst = magnitude(phase_ps[loop]);
+            if (!lock[loop]) unlocked = unlocked + 1;
+        end
+    endtask
+
+    // cycles until the flag rises, or the limit
+    int spent[8];
+
+    task automatic wait_lock(input int loop, input int limit, output int cycles, output logic [7:0] visited);
+        cycles  = 0;
+        visited = '0;
+        for (int k = 0; k < 8; k++) spent[k] = 0;
+        while (!lock[loop] && cycles < limit) begin
+            tick(loop);
+            visited[state[loop]] = 1'b1;
+            spent[state[loop]] = spent[state[loop]] + 1;
+            cycles = cycles + 1;
+        end
+    endtask
+
+    // cold start through the three states
+    task automatic cold_start(input int ratio, input real base, input real ppm, input real delay_ps, input real step);
+        int          ready_cycles;
+        int          lock_cycles;
+        int          unlocked;
+        real         worst;
+        real         held;
+        logic [7:0]  visited;
+        logic        pass;
+        string       name;
+        start_loop(COLD, base, ppm, delay_ps, step);
+        tick(COLD, 2);
+        write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h1);
+        ready_cycles = 0;
+        while (state[COLD] == 3'd0 && ready_cycles < 200) begin
+            tick(COLD);
+            ready_cycles = ready_cycles + 1;
+        end
+        wait_lock(COLD, 400, lock_cycles, visited);
+        watch(COLD, 80, held, unlocked);
+        watch(COLD, 20, worst, unlocked);
+        pass = lock_cycles <= 150 && unlocked == 0 && worst <= LOCK_WINDOW_PS && visited[1] && visited[2] && visited[3];
+        name = $sformatf("cold_start_n%0d", ratio);
+        report(name, pass, $sformatf("lock_cycles = %0d (band %0d track %0d fix %0d lock %0d)  last20_max_ps = %.1f  base = %.2f GHz  gain = %.0f ppm",
+                                     lock_cycles, spent[1], spent[2], spent[3], spent[4], worst, base, ppm));
+    endtask
+
+    // cold starts over ratios, start phases, oscillator spread and TDC step;
+    // the lock time is counted from BAND entry to the flag
+    task automatic lock_time_sweep();
+        int         worst_cycles;
+        int         worst_ratio;
+        int         misses;
+        int         runs;
+        int         lock_cycles;
+        int         unlocked;
+        real        worst;
+        real        base;
+        real        ppm;
+        real        step;
+        logic [7:0] visited;
+        worst_cycles = 0;
+        worst_ratio  = 0;
+        misses       = 0;
+        runs         = 0;
+        for (int ratio = 4; ratio <= 8; ratio++) begin
+            for (int phase = 0; phase < 8; phase++) begin
+                if (only_ratio != 0 && (ratio != only_ratio || phase != only_phase)) continue;
+                base = 2.05 + 0.05 * real'((phase * 3 + ratio) % 7);
+                ppm  = 900.0 + 100.0 * real'((phase * 5 + ratio * 3) % 9);
+                step = 8.5 + 0.5 * real'((phase + ratio) % 8);
+                // keep the oscillator within its own range rule: band 0 reaches 2.0 GHz
+                if (base > 1.98 * $pow(1.0 + ppm * 1.0e-6, 128.0)) base = 1.98 * $pow(1.0 + ppm * 1.0e-6, 128.0);
+                if (trace_index == COLD) $display("sweep point N=%0d phase=%0d", ratio, phase);
+                start_loop(COLD, base, ppm, 100.0 + 250.0 * real'(phase), step);
+                tick(COLD, 2);
+                write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h1);
+                while (state[COLD] == 3'd0) tick(COLD);
+                wait_lock(COLD, 400, lock_cycles, visited);
+                watch(COLD, 100, worst, unlocked);
+                watch(COLD, 20, worst, unlocked);
+                runs = runs + 1;
+                if (lock_cycles > 150 || unlocked != 0 || worst > LOCK_WINDOW_PS) begin
+                    misses = misses + 1;
+                    if (tracing_sweep)
+                        $display("  miss N=%0d phase=%0d base=%.2f ppm=%.0f step=%.1f cycles=%0d (band %0d track %0d fix %0d lock %0d) worst=%.1f",
+                                 ratio, phase, base, ppm, step, lock_cycles, spent[1], spent[2], spent[3], spent[4], worst);
+                end
+                if (lock_cycles > worst_cycles) begin
+                    worst_cycles = lock_cycles;
+                    worst_ratio  = ratio;
+                end
+            end
+        end
+        report("lock_time_sweep", misses == 0, $sformatf("worst_lock_cycles = %0d at N = %0d  misses = %0d of %0d",
+                                                         worst_cycles, worst_ratio, misses, runs));
+    endtask
+
+    // phase step of the reference in lock
+    task automatic phase_step(input real shift);
+        int   cycles;
+        int   unlocked;
+        int   cleared;
+        real  worst;
+        logic pass;
+        shift_ps[WARM]     = shift;
+        shift_strobe[WARM] = !shift_strobe[WARM];
+        cleared = 0;
+        cycles  = 0;
+        tick(WARM, 2);
+        while (cycles < 120 && !(cleared > 0 && lock[WARM])) begin
+            tick(WARM);
+            cycles = cycles + 1;
+            if (!lock[WARM]) cleared = cleared + 1;
+        end
+        watch(WARM, 20, worst, unlocked);
+        pass = cleared > 0 && lock[WARM] && worst <= LOCK_WINDOW_PS && unlocked == 0 && state[WARM] == 3'd4;
+        report($sformatf("phase_step_%0sps", shift > 0 ? $sformatf("plus%0d", int'(shift)) : $sformatf("minus%0d", int'(-shift))),
+               pass, $sformatf("relock_cycles = %0d  flag_low_cycles = %0d  last20_max_ps = %.1f", cycles, cleared, worst));
+    endtask
+
+    // +trace=N prints loop N every cycle
+    for (genvar i = 0; i < LOOPS; i++) begin : g_trace
+        always @(posedge ckl[i]) begin
+            if (trace_index == i)
+                $display("%0t L%0d st=%0d tp=%0d band=%0d code=%0d.%0d stored=%0d d=%0d p=%0d sync=%0d Q=%0d sgn=%0d phase=%.1f k2=%0d g=%0d scale=%0d lock=%0d bad=%0d",
+                         $time, i, state[i], g_loop[i].loop.dut.acquisition.track_phase, g_loop[i].loop.dut.acquisition.band,
+                         g_loop[i].loop.dut.acquisition.code[11:4], g_loop[i].loop.dut.acquisition.code[3:0],
+                         g_loop[i].loop.dut.acquisition.stored[11:4], d[i], p[i], g_loop[i].loop.dut.acquisition.sync,
+                         g_loop[i].loop.dut.acquisition.count, g_loop[i].loop.dut.acquisition.sgn, phase_ps[i],
+                         g_loop[i].loop.dut.acquisition.period_steps, g_loop[i].loop.dut.acquisition.dco_gain,
+                         g_loop[i].loop.dut.acquisition.scale, lock[i], g_loop[i].loop.dut.acquisition.bad_count);
+        end
+    end
+
+    int trace_index;
+    logic tracing_sweep;
+    int   only_ratio;
+    int   only_phase;
+
+    // lock from the LOCK preset with a phase error at N = 8
+    task automatic preset_lock(input real error_ps);
+        int         lock_cycles;
+        int         unlocked;
+        real        worst;
+        logic [7:0] visited;
+        logic       pass;
+        start_loop(WARM, 2.2, 1300.0, 1000.0 - 80.0 + error_ps, 10.0);
+        wait_lock(WARM, 200, lock_cycles, visited);
+        watch(WARM, 40, worst, unlocked);
+        pass = lock_cycles <= 60 && unlocked == 0 && worst <= LOCK_WINDOW_PS && visited == 8'b0001_0000;
+        report("preset_lock_100ps", pass, $sformatf("lock_cycles = %0d  last40_max_ps = %.1f  first_phase_ps = %.1f",
+                                                    lock_cycles, worst, error_ps));
+    endtask
+
+    // a step beyond the TDC range drops lock, sets the sticky bit and relocks through TRACK
+    task automatic loss_of_lock(input real shift);
+        int          cycles;
+        int          unlocked;
+        real         worst;
+        logic [7:0]  visited;
+        logic [31:0] status;
+        logic        pass;
+        shift_ps[WARM]     = shift;
+        shift_strobe[WARM] = !shift_strobe[WARM];
+        tick(WARM, 4);
+        visited = '0;
+        cycles  = 0;
+        while (cycles < 200 && !(visited[2] && lock[WARM] && state[WARM] == 3'd4)) begin
+            tick(WARM);
+            visited[state[WARM]] = 1'b1;
+            cycles = cycles + 1;
+        end
+        watch(WARM, 20, worst, unlocked);
+        read_register(WARM, 8'h04, status);
+        pass = visited[2] && !visited[1] && status[4] && unlocked == 0 && worst <= LOCK_WINDOW_PS;
+        report("loss_of_lock_1000ps", pass, $sformatf("relock_cycles = %0d  sticky = %0d  last20_max_ps = %.1f",
+                                                      cycles, status[4], worst));
+        write_register(WARM, 8'h04, 32'h10);
+        read_register(WARM, 8'h04, status);
+        report("loss_sticky_clear", !status[4], $sformatf("status = 0x%08x", status));
+    endtask
+
+    // a loop started in TRACK or FIX by its preset, run to the lock flag
+    task automatic preset_entry(input int loop, input string name, input real base, input real ppm,
+                                input real step, input real delay_ps, input int limit, input int first_state);
+        int         lock_cycles;
+        int         unlocked;
+        real        worst;
+        logic [7:0] visited;
+        logic       pass;
+        start_loop(loop, base, ppm, delay_ps, step);
+        wait_lock(loop, 300, lock_cycles, visited);
+        watch(loop, 40, worst, unlocked);
+        pass = lock_cycles <= limit && unlocked == 0 && worst <= LOCK_WINDOW_PS && !visited[1] && visited[first_state]
+            && visited[3] && visited[4];
+        report(name, pass, $sformatf("lock_cycles = %0d (track %0d fix %0d lock %0d)  last40_max_ps = %.1f",
+                                     lock_cycles, spent[2], spent[3], spent[4], worst));
+    endtask
+
+    // slow oscillator drift in lock, in codes of the nominal model
+    task automatic drift_in_lock(input string name, input real codes, input int cycles, input int settle,
+                                 input logic expect_band);
+        int         unlocked;
+        int         lost;
+        real        worst;
+        real        start;
+        logic [7:0] visited;
+        logic       pass;
+        start   = drift[WARM];
+        lost    = 0;
+        visited = '0;
+        for (int k = 1; k <= cycles; k++) begin
+            drift[WARM] = (1.0 + start) * $pow(1.0013, -codes * real'(k) / real'(cycles)) - 1.0;
+            tick(WARM);
+            if (!lock[WARM]) lost = lost + 1;
+            visited[state[WARM]] = 1'b1;
+        end
+        for (int k = 0; k < settle && !(lock[WARM] && state[WARM] == 3'd4); k++) begin
+            tick(WARM);
+            visited[state[WARM]] = 1'b1;
+        end
+        watch(WARM, 40, worst, unlocked);
+        if (expect_band)
+            pass = visited[1] && unlocked == 0 && worst <= LOCK_WINDOW_PS;
+        else
+            pass = lost == 0 && visited == 8'b0001_0000 && unlocked == 0 && worst <= LOCK_WINDOW_PS;
+        report(name, pass, $sformatf("flag_low_cycles = %0d  states = %b  last40_max_ps = %.1f  stored = %0d",
+                                     lost, visited[4:0], worst, g_loop[WARM].loop.dut.acquisition.stored[11:4]));
+    endtask
+
+    // a gain the loop can't scale must end in a calibration failure
+    task automatic calibration_failure(input string name, input real ppm);
+        int          cycles;
+        logic        failed;
+        logic [31:0] status;
+        start_loop(COLD, 2.2, ppm, 700.0, 10.0);
+        tick(COLD, 2);
+        write_register(COLD, 8'h00, 32'h81);
+        cycles = 0;
+        failed = 1'b0;
+        while (!failed && cycles < 2000) begin
+            tick(COLD);
+            cycles = cycles + 1;
+            read_register(COLD, 8'h04, status);
+            failed = status[9];
+        end
+        tick(COLD, 20);
+        read_register(COLD, 8'h04, status);
+        report(name, failed && status[9] && !lock[COLD] && state[COLD] == 3'd0,
+               $sformatf("cycles_to_failure = %0d  band_searches = %0d", cycles, status[19:16]));
+    endtask
+
+    // ratios outside 4..8 are refused and keep the loop off
+    task automatic refused_ratio(input int ratio);
+        logic [31:0] status;
+        logic [31:0] control;
+        logic        off;
+        start_loop(COLD, 2.2, 1300.0, 700.0, 10.0);
+        tick(COLD, 2);
+        write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h1);
+        off = 1'b1;
+        repeat (100) begin
+            tick(COLD);
+            if (bias_en[COLD] || ldo_en[COLD] || state[COLD] != 3'd0) off = 1'b0;
+        end
+        read_register(COLD, 8'h04, status);
+        read_register(COLD, 8'h00, control);
+        report($sformatf("ratio_%0d_refused", ratio), off && status[10] && control[7:4] == 4'd8,
+               $sformatf("status = 0x%08x  ctrl = 0x%08x", status, control));
+    endtask
+
+    initial begin
+        if (!$value$plusargs("trace=%d", trace_index)) trace_index = -1;
+        tracing_sweep = $test$plusargs("trace_sweep");
+        only_ratio    = 0;
+        only_phase    = 0;
+        // +only_ratio=N +only_phase=K runs one point of the sweep and nothing else
+        if ($value$plusargs("only_ratio=%d", only_ratio)) begin
+            void'($value$plusargs("only_phase=%d", only_phase));
+            lock_time_sweep();
+            $finish;
+        end
+        failures = 0;
+        cases    = 0;
+        for (int loop = 0; loop < LOOPS; loop++) begin
+            rst_n[loop]        = 1'b0;
+            run[loop]          = 1'b0;
+            shift_strobe[loop] = 1'b0;
+            shift_ps[loop]     = 0.0;
+            base_ghz[loop]     = 2.2;
+            band_ratio[loop]   = 1.12;
+            code_ppm[loop]     = 1300.0;
+            drift[loop]        = 0.0;
+            step_ps[loop]      = 10.0;
+            start_delay[loop]  = 500.0;
+            psel[loop]         = 1'b0;
+            penable[loop]      = 1'b0;
+            pwrite[loop]       = 1'b0;
+            paddr[loop]        = '0;
+            pwdata[loop]       = '0;
+        end
+
+        // cold starts at every ratio, spread over oscillator, gain and start phase
+        cold_start(4, 2.20, 1300.0,  300.0, 10.0);
+        cold_start(5, 2.35, 1000.0,  700.0, 11.0);
+        cold_start(6, 2.05, 1700.0, 1100.0,  8.5);
+        cold_start(7, 2.20, 1300.0, 1500.0, 10.0);
+        cold_start(8, 2.30,  900.0, 1900.0, 12.0);
+        cold_start(8, 2.10, 1700.0,  900.0,  8.5);
+
+        lock_time_sweep();
+
+        // preset lock, phase steps and drift
+        preset_lock(100.0);
+        phase_step(300.0);
+        phase_step(-300.0);
+        loss_of_lock(1000.0);
+        drift_in_lock("slow_drift_3d", 36.0, 8000, 0, 1'b0);
+        drift_in_lock("drift_across_band", 160.0, 24000, 600, 1'b1);
+
+        // review cases: TRACK entry 8 % slow at N = 4 with the SYNC offset, FIX
+        // entry half a DCO period out at the fast step, and a target half-way
+        // between codes at the slow step, which only the sigma-delta can hold
+        preset_entry(TRACK4, "track_entry_n4_slow_8pct", 2.0 * 0.92, 1300.0, 12.0, 1000.0, 110, 2);
+        preset_entry(FIX8, "fix_entry_plus_half_period", 2.2, 1300.0, 8.5, 1000.0 - 80.0 + 125.0, 60, 3);
+        preset_entry(FIX8, "fix_entry_minus_half_period", 2.2, 1300.0, 8.5, 1000.0 - 80.0 - 125.0, 60, 3);
+        preset_entry(TRACK8, "track_hold_half_code", 4.0 / (1.762342 * $pow(1.0009, 24.5)), 900.0, 12.0, 1000.0, 110, 2);
+
+        // calibration failure and refused ratios
+        calibration_failure("calibration_gain_x10", 13000.0);
+        calibration_failure("calibration_gain_x0p05", 65.0);
+        refused_ratio(3);
+        refused_ratio(10);
+
+        if (cases == 0) $fatal(1, "no case ran");
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+
+endmodule
