@@ -1,0 +1,72 @@
+sadring bias start-up from the zero-current state
+
+* supplies, separate for the bias so its power can be read
+Vdd VDD 0 {vdd}
+Vdd_bias VDD_B 0 {vdd}
+
+* enable from a kit inverter, 20 ps input edge at 100 ns
+Ven_in en_in 0 PWL(0 {vdd} 100n {vdd} 100.02n 0)
+xen 0 VDD en_in EN INVx2_ASAP7_75t_R
+Cw_en EN 0 {1f*wire}
+
+xbias VDD_B 0 EN NB VREFL VREFH sadring_bias
+
+* Next stages: the LDO tail on NB with the LDO disabled, and the DAC's string as a resistor.
+* The string is all the DC load the DAC puts on the references; the whole DAC gives the same
+* start time within 2 ns but costs 5 CPU-minutes a run at these steps.
+Rstring VREFH VREFL {19.2k*rfac}
+Vref VREF 0 0.5
+Cw_vref VREF 0 {1f*wire}
+xldo VDD 0 0 NB VREF VREG sadring_ldo
+
+.ic v(VREFL)=0 v(VREFH)=0 v(NB)=0 v(xbias.vxf)=0 v(xbias.tm)=0
+.option method=trap
+
+.control
+let tstop = 6u
+let ten = 100n
+* The step is capped at 0.1 ns: with longer steps the run stalls on the enable edge.
+tran 2n 6u 0 0.1n
+let tlast = time[length(time)-1]
+if tlast < tstop - 1n
+  echo "error: run stopped at $&tlast s, before $&tstop s"
+else
+  let k = length(time) - 1
+  let fnb = v(NB)[k]
+  let fl = v(VREFL)[k]
+  let fh = v(VREFH)[k]
+  let bad = abs(v(NB) - fnb) gt 0.01*fnb
+  let bad = bad + (abs(v(VREFL) - fl) gt 0.01*fl)
+  let bad = bad + (abs(v(VREFH) - fh) gt 0.01*fh)
+  let j = k
+  while j gt 0
+    if bad[j] gt 0
+      break
+    end
+    let j = j - 1
+  end
+  let settle = time[j] - ten
+  let start_ns = settle*1e9
+  let charge = integ(i(Vdd_bias))
+  let m = k
+  while time[m] gt 5u
+    let m = m - 1
+  end
+
+  * A slow tail would move the end value itself: the last microsecond must be flat.
+  let drift = abs(v(NB)[k] - v(NB)[m])/fnb
+  let drift = drift + abs(v(VREFL)[k] - v(VREFL)[m])/fl
+  let drift = drift + abs(v(VREFH)[k] - v(VREFH)[m])/fh
+  let power_uw = -(charge[k] - charge[m])/(time[k] - time[m])*v(VDD_B)[k]*1e6
+  let vrefl_v = fl
+  let vrefh_v = fh
+  let nb_v = fnb
+  if drift gt 1e-3
+    echo "error: references still moving at the end, drift $&drift over the last microsecond"
+  else
+    print start_ns vrefl_v vrefh_v nb_v power_uw
+  end
+end
+.endc
+
+.end
