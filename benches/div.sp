@@ -81,6 +81,7 @@ set jumps = 0
 set syncs = 0
 set pulse4 = 0
 set pulse_fmax = 0
+set operating = 1
 set power4 = -1
 set duty4 = -1
 set delay_low = 1e9
@@ -158,6 +159,16 @@ foreach f $frequencies
       if (upnext - down) lt shortest
         let shortest = upnext - down
       end
+      * the loop's own operating points: ratio N at N x 0.5 GHz and its one-cycle jumps
+      if abs(ratio[k] - 2*$f) le 1
+        let level = down - up
+        if (upnext - down) lt level
+          let level = upnext - down
+        end
+        if level lt $operating
+          set operating = "$&level"
+        end
+      end
     end
     let k = k + 1
   end
@@ -220,11 +231,14 @@ end
 echo restart delay from REF to FB: $delay_low to $delay_high s
 if $reached = 1
   echo fmax_ghz = $fmax
+  * FB's shortest level at the operating points; at fmax a ratio of 3 is one input period
+  let shortest = $operating*1e12
+  echo fb_min_pulse_ps = $&shortest
   let shortest = $pulse4
   if $pulse_fmax lt $pulse4
     let shortest = $pulse_fmax
   end
-  echo fb_min_pulse_ps = $&shortest
+  echo fb_shortest_any_ps = $&shortest
   echo jump_errors = $jumps
   echo sync_errors = $syncs
   if $power4 gt 0

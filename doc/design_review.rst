@@ -108,3 +108,73 @@ Plan review
      - Blocks band_overlap
      - Band step of 13 % or less at a span of 11 % or more.
      - ring bench (band_overlap).
+
+Second reading
+--------------
+
+A second reading of the plan and the specification found the cases below. Each held for
+the plan as it stood, and each is entered here with what the design does about it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The stored code of the LOCK guard was set on leaving TRACK and never refreshed, so
+       a slow drift (the die warming, the references settling through their 50 kHz
+       filter) pushes the needed code past the guard distance, the guard restores a stale
+       code and lock is lost although the band has range to spare.
+     - Blocks lock rows under drift
+     - In LOCK the stored code follows the integral path by one code every 64 updates.
+     - RTL bench case of slow drift over three times the guard distance (lock held). No
+       specification row drifts temperature.
+   * - S2
+     - The guard compared the whole PI output with the stored code, so a 300 ps reference
+       step at N = 4 asked for more than D codes through Kp, the guard cancelled it, and
+       the error stayed at 300 ps with the lock flag still high.
+     - Blocks lock rows, hides loss of lock
+     - The guard acts on the integral part only and leaves Kp x free. The lock flag
+       clears after 16 updates with \|x\| above 2 steps, and at once on a reading of 8
+       steps or more.
+     - RTL bench cases of 300 ps steps of both signs.
+   * - S3
+     - References made from a beta-multiplier current through resistors rise with
+       absolute temperature, so the top of the range falls by about 40 % from 105 °C to
+       0 °C and the ceiling is passed at ff.
+     - Blocks range_high, range_ceiling
+     - The reference voltage is an NMOS gate-source voltage (falling with temperature)
+       plus the core current through a resistor (rising), flat within 2.5 mV from 0 to
+       105 °C at every corner. The ring bench drives its DAC from the real bias.
+     - bias bench (references at both temperatures); ring bench at 0 and 105 °C.
+   * - S4
+     - TRACK had no exit to BAND, so a loop whose needed code drifts past 0 or 255 stays
+       in TRACK for good and reports nothing.
+     - Blocks relock after drift
+     - TRACK returns to BAND when the code stays at an end of its range, or when frequency
+       lock does not come within its budget. Calibration failure is reported after four
+       searches.
+     - RTL bench case of drift across a band edge (relocks through BAND), and the
+       calibration-failure case.
+   * - S5
+     - Near zero error the TDC reads only plus or minus half a step, so its slope is set
+       by jitter rather than by the step, and the loop gain near lock can exceed the
+       calibrated one by 1.4 to 2.2 times.
+     - Risks bandwidth and peaking
+     - Q = 0 readings have their own proportional weight (GAIN register, KQ0), to be set
+       from the estimated jitter.
+     - Not built yet: the model bench's bandwidth and peaking rows with jitter injected and
+       reference modulation below one TDC step. Listed in signoff/pending.
+   * - S6
+     - A 2/3 divider chain gives FB a pulse one input period wide, so with FB leading by
+       more than that, FB has fallen when REF samples it and the TDC's sign is reversed.
+     - Blocks lock_all_corners, lock_time
+     - The divider's FB comes from one flip-flop and splits each cycle into about two
+       halves (one and two input periods at N = 3, four and four at N = 8), which holds
+       FB high and low for at least 500 ps at the loop's operating points (a ratio N at N
+       times 0.5 GHz and its one-cycle jumps).
+     - div bench (figure fb_min_pulse_ps).

@@ -44,3 +44,70 @@ two readings after a FIX preset are skipped.
 **The lock flag stood through a 300 ps phase step.** With only the rule of 16 updates the
 loop returned within about 11 updates, so the flag never cleared while the error was out of
 range. A reading of 8 steps or more now clears the flag at once.
+
+## Oscillator and buffer
+
+**Too little tuning range.** An all-SLVT ring with MOS-capacitor loads tuned only about
+1.8 /V across the DAC's 0.126 V, which left 11.6 % of band overlap at tt and 105 °C. The
+load capacitance grows with VREG and cancels part of the drive's gain. The data devices are
+LVT now (2.7 to 3.4 /V). An ideal capacitor load was tried and dropped, because it spreads
+ff against ss by 1.8 instead of 1.2.
+
+**Buffer duty of 41 to 47 % in short runs.** The level shifter's coupling node starts about
+0.25 V off its trip point and needs about three reference periods to centre. Benches start it
+at its trip point. A separate 45 % duty error at the output stage was fixed by widening its
+PMOS.
+
+**Operating point failed at tt and 0 °C.** The MOS-capacitor nodes went singular and then to
+NaN. The ring nodes now start below VREG, decks give the bias, VREG and buffer nodes a
+nodeset, and `itl1=500` is set.
+
+**Ring bench too slow.** Eighteen separate transients cost about 21 CPU-minutes a run, with
+about 2,500 iterations for each operating point, and the DAC is 70 % of the devices. The bench
+is one transient with a 3 ps largest step now, about 4 minutes a run.
+
+**A measurement read zero without an error.** A control vector named `vreg` shadowed
+`v(VREG)`, so the average came out as 0. The vector was renamed.
+
+## Bias, DAC and regulator
+
+**The regulator never regulated.** With an SLVT second stage the first stage's output could
+not swing low enough, and VREG sat at 0.659 V for a 0.5 V reference. The input pair and the
+second-stage device are RVT now.
+
+**PSRR of 20 dB.** The first stage's output follows VDD but drove a stage referred to VSS.
+The second stage is referred to VDD now (a PMOS into an NMOS diode), feeding the pass gate
+through a diode.
+
+**Out of regulation at ss and 3 mA.** An 800-fin SLVT pass device driven through a diode
+could not be turned on far enough. The pass device is 2,400 LVT fins now, with a 10:1 driver
+mirror and a bleeder that holds the bandwidth at light load.
+
+**DAC operating point failed cold.** At 0 °C (tt and ss) the RVT decoder gates leak so
+little that the stack nodes float. LVT decoder gates fixed it at every code and corner tried.
+
+**The start-up time read short.** The bias bench took its value at 6 µs as final while the
+reference branch was still charging the filter capacitor (0.66 % away). The filter is 4.5 MΩ
+with 1 pF and a stronger short switch now, and the bench fails if the references drift more
+than 0.1 % in its last microsecond.
+
+**Time-step stall on the enable edge.** Runs stopped with "trouble with node en" when EN
+switched. The bias bench caps the step at 0.1 ns.
+
+## Divider
+
+**Time step too small in the bench's clock driver.** The kit's extracted inverter stalled at
+steps above about 3.5 ps, at ff even with a sine source. The bench caps the step at 3 ps and
+drives CK first through an RVT INVx2.
+
+**Comparisons silently wrong in the bench script.** ngspice's control language reads `<` and
+`>` as redirection, so checks printed a file error and gave wrong results. Benches use `lt`
+and `gt`.
+
+**Restart released too late.** In the first restart scheme FB fell only at its natural time,
+so a five-period high phase (N = 9 at 4 GHz, 1.25 ns) outlasted the 1 ns restart window and
+gave a one-period low pulse. This was found in a gate-level model of the state machine before
+any netlist, and the restart now forces FB low within one input period.
+
+**No operating point with the TSPC's floating nodes.** The divider bench and the closed loop
+start with `uic` and their own initial conditions.
