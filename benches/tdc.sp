@@ -1,0 +1,333 @@
+* tdc bench: sadring_pfd into sadring_tdc, lead sweep and the small-lead sequence
+
+Vpfd VDDP 0 {vdd}
+Vtdc VDDT 0 {vdd}
+Vdrive VDDD 0 {vdd}
+Vground VSS 0 0
+
+* 500 MHz reference, rising at 1 ns, 3 ns, ... after the inverting driver
+Vref refs 0 pulse({vdd} 0 990p 20p 20p 980p 2n)
+Xref VSS VDDD refs REF INVx2_ASAP7_75t_R
+Cw_ref REF VSS {1f*wire}
+
+* FB, one lead a cycle (ps, positive when FB leads):
+* +100 +300 +800 0 -800 -293 -211 -67 +41 +143 +293 +389 -347 +179 -113 -29
+* +100 0 -100 0 +3 -3 +6 -6 +9 -9 +15 -15 +100 0 -100 0
+* +3 -3 +6 -6 +9 -9 +15 -15 +300 -300 +420 -420
+* FB is high 1000 ps in the first 28 cycles and 450 ps in the last 16.
+* Cycles 2 and 4 run past the end of the line and give the tap delays.
+Vfb fbs 0 pwl(0 {vdd}
++ 890p {vdd} 910p 0 1890p 0 1910p {vdd}
++ 2690p {vdd} 2710p 0 3690p 0 3710p {vdd}
++ 4190p {vdd} 4210p 0 5190p 0 5210p {vdd}
++ 6990p {vdd} 7010p 0 7990p 0 8010p {vdd}
++ 9790p {vdd} 9810p 0 10790p 0 10810p {vdd}
++ 11283p {vdd} 11303p 0 12283p 0 12303p {vdd}
++ 13201p {vdd} 13221p 0 14201p 0 14221p {vdd}
++ 15057p {vdd} 15077p 0 16057p 0 16077p {vdd}
++ 16949p {vdd} 16969p 0 17949p 0 17969p {vdd}
++ 18847p {vdd} 18867p 0 19847p 0 19867p {vdd}
++ 20697p {vdd} 20717p 0 21697p 0 21717p {vdd}
++ 22601p {vdd} 22621p 0 23601p 0 23621p {vdd}
++ 25337p {vdd} 25357p 0 26337p 0 26357p {vdd}
++ 26811p {vdd} 26831p 0 27811p 0 27831p {vdd}
++ 29103p {vdd} 29123p 0 30103p 0 30123p {vdd}
++ 31019p {vdd} 31039p 0 32019p 0 32039p {vdd}
++ 32890p {vdd} 32910p 0 33890p 0 33910p {vdd}
++ 34990p {vdd} 35010p 0 35990p 0 36010p {vdd}
++ 37090p {vdd} 37110p 0 38090p 0 38110p {vdd}
++ 38990p {vdd} 39010p 0 39990p 0 40010p {vdd}
++ 40987p {vdd} 41007p 0 41987p 0 42007p {vdd}
++ 42993p {vdd} 43013p 0 43993p 0 44013p {vdd}
++ 44984p {vdd} 45004p 0 45984p 0 46004p {vdd}
++ 46996p {vdd} 47016p 0 47996p 0 48016p {vdd}
++ 48981p {vdd} 49001p 0 49981p 0 50001p {vdd}
++ 50999p {vdd} 51019p 0 51999p 0 52019p {vdd}
++ 52975p {vdd} 52995p 0 53975p 0 53995p {vdd}
++ 55005p {vdd} 55025p 0 56005p 0 56025p {vdd}
++ 56890p {vdd} 56910p 0 57340p 0 57360p {vdd}
++ 58990p {vdd} 59010p 0 59440p 0 59460p {vdd}
++ 61090p {vdd} 61110p 0 61540p 0 61560p {vdd}
++ 62990p {vdd} 63010p 0 63440p 0 63460p {vdd}
++ 64987p {vdd} 65007p 0 65437p 0 65457p {vdd}
++ 66993p {vdd} 67013p 0 67443p 0 67463p {vdd}
++ 68984p {vdd} 69004p 0 69434p 0 69454p {vdd}
++ 70996p {vdd} 71016p 0 71446p 0 71466p {vdd}
++ 72981p {vdd} 73001p 0 73431p 0 73451p {vdd}
++ 74999p {vdd} 75019p 0 75449p 0 75469p {vdd}
++ 76975p {vdd} 76995p 0 77425p 0 77445p {vdd}
++ 79005p {vdd} 79025p 0 79455p 0 79475p {vdd}
++ 80690p {vdd} 80710p 0 81140p 0 81160p {vdd}
++ 83290p {vdd} 83310p 0 83740p 0 83760p {vdd}
++ 84570p {vdd} 84590p 0 85020p 0 85040p {vdd}
++ 87410p {vdd} 87430p 0 87860p 0 87880p {vdd}
++ )
+Xfb VSS VDDD fbs FB INVx2_ASAP7_75t_R
+Cw_fb FB VSS {1f*wire}
+
+Xpfd VDDP VSS REF FB up dn upd start stop sadring_pfd
+Xtdc VDDT VSS REF FB start stop
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55
++ sgn sadring_tdc
+
+.param tstop=89000p
+.csparam tstop={tstop}
+.csparam vhalf={vdd/2}
+.csparam cycles=44
+.option method=trap
+.save v(REF) v(FB) v(start) v(stop) v(upd) v(up) v(dn) v(sgn) i(Vpfd) i(Vtdc)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27)
+.save v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55)
+.save v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27)
+.save v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) v(xtdc.tap41) v(xtdc.tap42) v(xtdc.tap43) v(xtdc.tap44) v(xtdc.tap45) v(xtdc.tap46) v(xtdc.tap47) v(xtdc.tap48) v(xtdc.tap49) v(xtdc.tap50) v(xtdc.tap51) v(xtdc.tap52) v(xtdc.tap53) v(xtdc.tap54) v(xtdc.tap55)
+* The PFD and TDC together give ngspice no operating point, so the run starts
+* from zero and the first cycles are left out of every figure.
+.tran 1p {tstop} 0 1p uic
+
+.control
+set noaskquit
+run
+
+* the run must reach its stop time
+let last = 0
+let last = time[length(time)-1]
+if last < tstop - 1e-12
+  echo "tdc: transient stopped at $&last s, before $&tstop s"
+  quit 1
+end
+
+compose nominal values 100 300 800 0 (-800) (-293) (-211) (-67) 41 143 293 389 (-347) 179 (-113) (-29) 100 0 (-100) 0 3 (-3) 6 (-6) 9 (-9) 15 (-15) 100 0 (-100) 0 3 (-3) 6 (-6) 9 (-9) 15 (-15) 300 (-300) 420 (-420)
+compose checked values 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43
+let lead = vector(cycles)
+let tref = vector(cycles)
+let code = vector(cycles)
+let bubble = vector(cycles)
+let polarity = vector(cycles)
+let missing = 0
+
+* lead at the PFD inputs, code and sign as the logic reads them at REF falling
+let n = 0
+while n < cycles
+  let m = n + 1
+  let tr = -1
+  let tf = -1
+  meas tran tr when v(REF)=$&vhalf rise=$&m
+  meas tran tf when v(FB)=$&vhalf rise=$&m
+  if tr < 0 or tf < 0
+    let missing = missing + 1
+  end
+  let tref[n] = tr
+  let lead[n] = (tr - tf) * 1e12
+  let tread = tr + 1e-9
+  let ones = 0
+  let seen_zero = 0
+  let bad = 0
+  let k = 0
+  while k < 56
+    let qv = -1
+    meas tran qv find v(q$&k) at=$&tread
+    if qv < 0
+      let missing = missing + 1
+    end
+    if qv > vhalf
+      let ones = ones + 1
+      if seen_zero > 0
+        let bad = 1
+      end
+    else
+      let seen_zero = 1
+    end
+    let k = k + 1
+  end
+  let sv = -1
+  meas tran sv find v(sgn) at=$&tread
+  let code[n] = ones
+  let bubble[n] = bad
+  if sv > vhalf
+    let polarity[n] = 1
+  else
+    let polarity[n] = 0
+  end
+  let n = n + 1
+end
+
+* tap delays from the two cycles that run past the end of the line
+let early = vector(56)
+let late = vector(56)
+let k = 0
+while k < 56
+  let tfirst = tref[2] - lead[2] * 1e-12
+  let tk = -1
+  meas tran tk when v(xtdc.tap$&k)=$&vhalf rise=1 td=$&tfirst
+  let early[k] = (tk - tfirst) * 1e12
+  if tk < 0
+    let missing = missing + 1
+  end
+  let tfirst = tref[4]
+  let tk = -1
+  meas tran tk when v(xtdc.tap$&k)=$&vhalf rise=1 td=$&tfirst
+  let late[k] = (tk - tfirst) * 1e12
+  if tk < 0
+    let missing = missing + 1
+  end
+  let k = k + 1
+end
+if missing > 0
+  echo "tdc: $&missing measurements failed"
+  quit 1
+end
+
+* steps along the line, for FB first and for REF first
+let step_max_ps = 0
+let k = 0
+while k < 55
+  let step = early[k+1] - early[k]
+  if step > step_max_ps
+    let step_max_ps = step
+  end
+  let step = late[k+1] - late[k]
+  if step > step_max_ps
+    let step_max_ps = step
+  end
+  let k = k + 1
+end
+let step_mean_ps = (early[55] - early[0] + late[55] - late[0]) / 110
+
+* Sampling point after the second edge, bracketed by every cycle with a lead
+* of 30 ps or more: a code q says tap q-1 was passed and tap q was not.
+let low_fb = -1e6
+let high_fb = 1e6
+let low_ref = -1e6
+let high_ref = 1e6
+let n = 5
+while n < cycles
+  let size = abs(lead[n])
+  let q = code[n]
+  if size >= 30 and bubble[n] = 0
+    if lead[n] > 0
+      if q > 0
+        if early[q-1] - size > low_fb
+          let low_fb = early[q-1] - size
+        end
+      end
+      if q < 56
+        if early[q] - size < high_fb
+          let high_fb = early[q] - size
+        end
+      end
+    else
+      if q > 0
+        if late[q-1] - size > low_ref
+          let low_ref = late[q-1] - size
+        end
+      end
+      if q < 56
+        if late[q] - size < high_ref
+          let high_ref = late[q] - size
+        end
+      end
+    end
+  end
+  let n = n + 1
+end
+if low_fb > high_fb or low_ref > high_ref
+  echo "tdc: codes disagree with the tap delays ($&low_fb $&high_fb, $&low_ref $&high_ref ps)"
+  quit 1
+end
+let sample_fb = (low_fb + high_fb) / 2
+let sample_ref = (low_ref + high_ref) / 2
+let range_ps = early[55] - sample_fb
+if late[55] - sample_ref < range_ps
+  let range_ps = late[55] - sample_ref
+end
+let zero_bin_ps = (early[0] - sample_fb + late[0] - sample_ref) / 2
+
+* Small-lead sequence. A code is wrong when it is bubbled, has the wrong sign,
+* repeats the last code where the lead changed sign, or falls outside the codes
+* that the tap delays allow (sampling point bracket widened by 2 ps).
+let seq_errors = 0
+let i = 0
+while i < length(checked)
+  let n = checked[i]
+  let size = abs(lead[n])
+  let wrong = bubble[n]
+  if nominal[n] > 0 and polarity[n] = 0
+    let wrong = 1
+  end
+  if nominal[n] < 0 and polarity[n] = 1
+    let wrong = 1
+  end
+  let now = (2 * polarity[n] - 1) * (code[n] + 0.5)
+  let before = (2 * polarity[n-1] - 1) * (code[n-1] + 0.5)
+  if nominal[n-1] ne 0 and nominal[n] ne nominal[n-1] and now = before
+    let wrong = 1
+  end
+  if lead[n] > 0
+    let lowest = size + low_fb - 2
+    let highest = size + high_fb + 2
+  else
+    let lowest = size + low_ref - 2
+    let highest = size + high_ref + 2
+  end
+  let fewest = 0
+  let most = 0
+  let k = 0
+  while k < 56
+    if lead[n] > 0
+      let delay = early[k]
+    else
+      let delay = late[k]
+    end
+    if delay <= lowest
+      let fewest = fewest + 1
+    end
+    if delay <= highest
+      let most = most + 1
+    end
+    let k = k + 1
+  end
+  if code[n] < fewest or code[n] > most
+    let wrong = 1
+  end
+  if wrong > 0
+    echo "tdc: cycle $&n, lead $&size ps, sign $&polarity[n], code $&code[n] is wrong"
+  end
+  let seq_errors = seq_errors + wrong
+  let i = i + 1
+end
+
+* supply power of each block over the sequence
+let settled = tref[16] - 1e-9
+meas tran pfd_current avg i(Vpfd) from=$&settled to=$&tstop
+meas tran tdc_current avg i(Vtdc) from=$&settled to=$&tstop
+let pfd_uw = -pfd_current * vhalf * 2e6
+let tdc_uw = -tdc_current * vhalf * 2e6
+
+* PFD delays in a cycle where FB leads by 100 ps
+let fb_edge = tref[16] - lead[16] * 1e-12
+let look = fb_edge - 5e-11
+meas tran start_edge when v(start)=$&vhalf rise=1 td=$&look
+meas tran stop_edge when v(stop)=$&vhalf rise=1 td=$&look
+meas tran stop_end when v(stop)=$&vhalf fall=1 td=$&look
+meas tran upd_edge when v(upd)=$&vhalf rise=1 td=$&look
+let start_delay_ps = (start_edge - fb_edge) * 1e12
+let stop_delay_ps = (stop_edge - tref[16]) * 1e12
+let stop_width_ps = (stop_end - stop_edge) * 1e12
+let upd_delay_ps = (upd_edge - tref[16]) * 1e12
+
+echo "codes: $&code"
+echo "signs: $&polarity"
+echo "step_max_ps = $&step_max_ps"
+echo "step_mean_ps = $&step_mean_ps"
+echo "range_ps = $&range_ps"
+echo "zero_bin_ps = $&zero_bin_ps"
+echo "seq_errors = $&seq_errors"
+echo "start_delay_ps = $&start_delay_ps"
+echo "stop_delay_ps = $&stop_delay_ps"
+echo "stop_width_ps = $&stop_width_ps"
+echo "upd_delay_ps = $&upd_delay_ps"
+echo "pfd_uw = $&pfd_uw"
+echo "tdc_uw = $&tdc_uw"
+.endc
+
+.end
