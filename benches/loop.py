@@ -113,7 +113,7 @@ def tune_deck(env, band, codes):
     lines.append("xldo vdd 0 en nb vref vreg sadring_ldo")
     lines.append("xdco vreg 0 " + " ".join(f"b{k}" for k in range(8)) + " osc sadring_dco")
     lines.append("xbuf vdd vreg 0 osc ckout ckdiv sadring_buf")
-    lines.append("Cfabric ckout 0 50f")
+    lines.append("Cfabric ckout 0 {50f*cfac}")
     lines.append("Cdivload ckdiv 0 {2f*wire}")
     lines.append(initial_conditions(""))
     lines.append(".control")
@@ -139,8 +139,8 @@ def tune_deck(env, band, codes):
 def initial_conditions(prefix):
     # reference filters charged and the start-up timer done, so the 50 kHz filters need no
     # microseconds of settling; the values are typical ones, and the tuning run uses the same
-    nodes = {"VREFL": 0.4506, "VREFH": 0.5809, "NB": 0.3329, "xbias.vxf": 0.3842,
-             "xbias.vx": 0.3842, "xbias.tm": "{vdd}"}
+    nodes = {"VREFL": 0.4515, "VREFH": 0.5820, "NB": 0.3329, "xbias.vxf": 0.3842,
+             "xbias.vx": 0.3842, "xbias.pb": 0.3836, "xbias.tm": "{vdd}"}
     return ".ic " + " ".join(f"v({prefix}{node})={value}" for node, value in nodes.items())
 
 
@@ -178,16 +178,14 @@ def tune(env, band):
 
 
 def choose_band_and_code(env):
-    for band in (TOP_BAND, TOP_BAND - 1, TOP_BAND - 2):
+    # the band whose code for 4.0 GHz lies nearest mid-range; band 6 is the design's choice
+    for band in (TOP_BAND - 1, TOP_BAND, TOP_BAND - 2):
         frequency, gain, code, level = tune(env, band)
         print(f"tune_b{band}_f64_ghz = {frequency[64] / 1e9:.4f}")
         print(f"tune_b{band}_f192_ghz = {frequency[192] / 1e9:.4f}")
-        if 8 <= code <= 247:
+        if 32 <= code <= 224:
             return band, code, gain, level
-        if code < 8:
-            continue
-        raise LoopError(f"band {band} tops out below 4.0 GHz (code {code:.1f} needed)")
-    raise LoopError("no band reaches 4.0 GHz inside its code range")
+    raise LoopError("no band reaches 4.0 GHz inside the middle of its code range")
 
 
 # TDC step: two leads through the real PFD and TDC, read the held code mid-period
@@ -310,7 +308,7 @@ def loop_deck(env, library, band, code, first_edge, stop, save, vreg):
     lines.append("")
     lines.append("xtop vdd 0 REF BIAS_EN LDO_EN " + " ".join(D_NETS + B_NETS + P_NETS) +
                  " SYNC CKOUT FB UP DN UPD " + " ".join(Q_NETS) + " SGN sadring_top")
-    lines.append("Cfabric CKOUT 0 50f")
+    lines.append("Cfabric CKOUT 0 {50f*cfac}")
     lines.append("Cw_ref REF 0 {1f*wire}")
     lines.append("")
     lines.append(".model to_digital adc_bridge in_low={0} in_high={0} rise_delay=1p fall_delay=1p".format(vdd / 2))
@@ -332,6 +330,8 @@ def loop_deck(env, library, band, code, first_edge, stop, save, vreg):
     # operating point of its own
     lines.append(initial_conditions("xtop."))
     lines.append(f".ic v(xtop.VREG)={vreg:.4f} " + " ".join(f"v({n})={ones[k] * vdd}" for k, n in enumerate(B_NETS)))
+    # ring nodes below VREG, and the buffer's coupling node at its trip point
+    lines.append(".ic v(xtop.xdco.ring0)=0 v(xtop.xdco.ring1)=0.2 v(xtop.xdco.ring2)=0.4 v(xtop.xbuf.drive)=0.26")
     lines.append(".control")
     lines.append("set noaskquit")
     lines.append("set wr_singlescale=false")
@@ -349,33 +349,68 @@ def loop_deck(env, library, band, code, first_edge, stop, save, vreg):
 
 
 def finfet_count(netlist_text):
-    # FinFETs in sadring_top, flattened through the subcircuits
-    cells, current = {}, None
+    # transistors and fins in sadring_top, flattened through the subcircuits and their parameters
+    joined = []
     for raw in netlist_text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:]
+        else:
+            joined.append(raw)
+    cells, current = {}, None
+    for raw in joined:
         line = raw.strip()
         lower = line.lower()
         if lower.startswith(".subckt"):
-            current = line.split()[1].lower()
-            cells[current] = []
+            fields = line.split()
+            current = fields[1].lower()
+            defaults = dict(f.lower().split("=", 1) for f in fields[2:] if "=" in f)
+            cells[current] = (defaults, [])
         elif lower.startswith(".ends"):
             current = None
         elif current and line and line[0] in "NnMmXx":
-            cells[current].append(line)
+            cells[current][1].append(line)
 
-    def count(cell, depth=0):
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+    def value(text, scope):
+        if isinstance(text, float):
+            return text
+        text = text.strip("{}'\" ").lower()
+        match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumkg])?[a-z]*", text)
+        if match:
+            try:
+                return float(match.group(1)) * suffixes.get(match.group(2) or "", 1.0)
+            except ValueError:
+                pass
+        try:
+            return float(eval(text, {"__builtins__": {}}, dict(scope)))
+        except Exception:
+            raise LoopError(f"cannot evaluate {text!r} for the FinFET count") from None
+
+    def count(cell, given, depth=0):
         if depth > 20 or cell not in cells:
             raise LoopError(f"cannot flatten {cell} for the FinFET count")
-        total = 0
-        for line in cells[cell]:
+        defaults, lines = cells[cell]
+        scope = dict(given)
+        for name, text in defaults.items():
+            if name not in scope:
+                scope[name] = value(text, {k: v for k, v in scope.items()})
+        devices, fins = 0, 0
+        for line in lines:
             fields = line.split()
             if line[0] in "NnMm":
-                fins = [f for f in fields if f.lower().startswith("nfin=")]
-                total += int(float(fins[0].split("=")[1])) if fins else 1
+                given_fins = [f for f in fields if f.lower().startswith("nfin=")]
+                devices += 1
+                fins += int(round(value(given_fins[0].split("=", 1)[1], scope))) if given_fins else 1
             else:
                 names = [f for f in fields[1:] if "=" not in f]
-                total += count(names[-1].lower(), depth + 1)
-        return total
-    return count("sadring_top")
+                passed = {k: value(v, scope) for k, v in
+                          (f.lower().split("=", 1) for f in fields[1:] if "=" in f)}
+                inner = count(names[-1].lower(), passed, depth + 1)
+                devices += inner[0]
+                fins += inner[1]
+        return devices, fins
+    return count("sadring_top", {})
 
 
 def netlist_text(env):
@@ -406,28 +441,50 @@ def main():
     print(f"ki_per1024 = {gains['ki']}")
     library = build_logic(env, band, code, fraction, gains)
 
-    # pre-run with REF held low: where the divider's edges fall
-    save = ["v(REF)", "v(FB)", "v(lock_a)", "i(VDD)"]
+    # pre-run with REF held low: the ring's frequency in the whole deck, and where FB falls
+    save = ["v(REF)", "v(FB)", "v(lock_a)", "i(VDD)", "v(xtop.VREG)"]
+    names = ["ref", "fb", "lock", "ivdd", "vreg"]
     probe_stop = SETTLE_START + 1.5 * REF_PERIOD
     deck = env["dir"] / "probe.sp"
     deck.write_text(loop_deck(env, library, band, code, None, probe_stop, save, vreg))
-    text, _, _ = run_ngspice(deck, env["dir"] / "probe.log", 1800)
-    waves = measure.read_wrdata(env["dir"] / "waves.txt", ["ref", "fb", "lock", "ivdd"])
+    run_ngspice(deck, env["dir"] / "probe.log", 3600)
+    waves = measure.read_wrdata(env["dir"] / "waves.txt", names)
     t_fb, v_fb = waves["fb"]
     measure.reached(t_fb, probe_stop, 2e-12)
-    edges = measure.crossings(t_fb, v_fb, vdd / 2, "rise")
+    edges = [e for e in measure.crossings(t_fb, v_fb, vdd / 2, "rise") if e > 2e-9]
+    if len(edges) < 3:
+        raise LoopError(f"pre-run: {len(edges)} FB edges after 2 ns")
+    probe_hz = RATIO * (len(edges) - 1) / (edges[-1] - edges[0])
+    print(f"probe_ghz = {probe_hz / 1e9:.4f}")
+
+    # the whole deck runs a little off the tuning run: correct the code by the measured gain
+    # and move the predicted FB edges by the period change
+    code_exact += (TARGET_HZ - probe_hz) / kdco
+    new_code = int(code_exact)
+    fraction = int((code_exact - new_code) * 2 ** FRACTION_BITS)
+    print(f"preset_code_corrected = {code_exact:.3f}")
+    if new_code != code:
+        scale = probe_hz / (probe_hz + (new_code - code) * kdco)
+        edges = [edges[0] + (e - edges[0]) * scale for e in edges]
+        code = new_code
+    library = build_logic(env, band, code, fraction, gains)
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
     later = [e for e in edges if e > SETTLE_START]
-    if not later:
-        raise LoopError("no FB edge after the settling time in the pre-run")
-    first_edge = later[0] - LEAD
+    target = later[0] if later else edges[-1] + period * (1 + int((SETTLE_START - edges[-1]) / period))
+    first_edge = target - LEAD
 
     # the closed loop: REF leads FB by 100 ps at its first edge
     stop = first_edge + CYCLES * REF_PERIOD + 0.5e-9
     deck = env["dir"] / "loop.sp"
     deck.write_text(loop_deck(env, library, band, code, first_edge, stop, save, vreg))
     text, wall, cpu = run_ngspice(deck, env["dir"] / "loop.log", 3600)
+    report(env, names, stop, text, cpu)
+
+
+def report(env, names, stop, text, cpu):
+    vdd = env["vdd"]
     points = parse_figures(text, r"run_(?:stop|points)")
-    waves = measure.read_wrdata(env["dir"] / "waves.txt", ["ref", "fb", "lock", "ivdd"])
+    waves = measure.read_wrdata(env["dir"] / "waves.txt", names)
     t_ref, v_ref = waves["ref"]
     t_fb, v_fb = waves["fb"]
     t_lock, v_lock = waves["lock"]
@@ -447,18 +504,21 @@ def main():
         settled = measure.settle_time(errors, 30e-12)
         print(f"settle_cycles = {(settled - errors[0][0]) / REF_PERIOD:.0f}")
     except measure.MeasureError as error:
-        print(f"note: {error}")
+        print(f"error never settled within 30 ps: {error}", file=sys.stderr)
     print(f"worst_error_ps = {worst * 1e12:.2f}")
     print(f"lock_flag = {int(lock_flag)}")
     print(f"locked = {int(locked)}")
     print(f"spe_ps = {spe * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"finfets = {finfet_count(netlist_text(env))}")
+    devices, fins = finfet_count(netlist_text(env))
+    print(f"transistors = {devices}")
+    print(f"fins = {fins}")
     print(f"cycles = {len(errors)}")
     print(f"cpu_s = {cpu:.0f}")
-    print(f"steps = {points.get('run_points', 0):.0f}")
-    if points.get("run_points"):
-        print(f"cost_ms_per_step = {1e3 * cpu / points['run_points']:.3f}")
+    if not points.get("run_points"):
+        raise LoopError("the loop run printed no point count")
+    print(f"steps = {points['run_points']:.0f}")
+    print(f"cost_ms_per_step = {1e3 * cpu / points['run_points']:.3f}")
 
     with open(env["dir"] / "errors.txt", "w") as table:
         for when, error in errors:
