@@ -678,7 +678,9 @@ module sadring_acquisition #(
                     end
 
                     LOCK: begin
-                        if (valid) begin
+                        // A saturated reading gives no magnitude, and after a start with FB
+                        // running ahead of REF it has the wrong sign, so it stays out of the PI.
+                        if (usable) begin
                             integral <= integral_guarded;
                             code     <= clamp_code(lock_code);
 
