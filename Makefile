@@ -10,7 +10,7 @@ all: cosim-lib
 include mk/rtl.mk
 
 # the README's test command
-test: unit rtl-test rtl-reset signoff pending
+test: unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

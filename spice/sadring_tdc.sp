@@ -7,7 +7,8 @@
 * 8 fins: stiff source for the resistor
 Npd drive IN VDD VDD pmos_slvt l=20n nfin=8
 Nnd drive IN VSS VSS nmos_slvt l=20n nfin=8
-R1 drive gate {1.3k*rfac}
+* 1.0 kohm: 11.4 ps step at ss 105 C, wire 2, and 7.7 ps at ff 0 C
+R1 drive gate {1.0k*rfac}
 * 4 fins: fast return, off while the edge travels
 Nclear gate IN VDD VDD pmos_slvt l=20n nfin=4
 * 24 fins: its gate is the timing capacitor, and it swamps the tap wire

@@ -111,3 +111,46 @@ any netlist, and the restart now forces FB low within one input period.
 
 **No operating point with the TSPC's floating nodes.** The divider bench and the closed loop
 start with `uic` and their own initial conditions.
+
+## PFD and TDC
+
+**A plain or current-starved delay line cannot hold both TDC limits.** Plain SLVT stages
+spread their delay 1.6 to 2.6 times between the corners with the stated wire loads, and lines
+starved from an internal threshold-referenced or beta-multiplier current 1.79 times, because
+the kit's corners move oxide thickness and mobility rather than threshold, and the resistor
+corner moves a starving current the wrong way. Each stage is now an inverter driving an ideal
+resistor into a MOS gate. The resistor and the gate capacitance move in opposite senses over
+the corners, and a 20-stage line spread 1.42 times.
+
+**Q read 2 at zero lead.** The samplers caught an edge that arrived after their clock, and
+the PFD's output gates close up near zero lead. Two line stages now sit ahead of tap 0.
+
+**SGN had the wrong sign at small leads.** The TSPC sign sampler has a capture offset of 6
+to 9 ps at tt. Two inverters on FB into it over-correct at ss.
+
+**Negative values garbled in the tdc bench.** ngspice's `compose ... values 3 -3` reads the
+pair as `3-3`, so the sequence check read 0 errors. Negative values are written as `(-3)`.
+
+**No DC operating point for the PFD and TDC together.** The TDC alone needs source stepping,
+the PFD alone gmin stepping, and together both fail. Their benches and the closed loop start
+with `uic`.
+
+## Closed loop
+
+**A large first swing in the transistor loop.** Started in LOCK with REF leading by 86 ps,
+the phase error swung to -158 ps before settling. REF is held low while the ring and
+regulator settle, so the divider's edges set the PFD's DN flip-flop with no REF edge to
+reset it. The first reading therefore spans from the first FB edge to the first REF edge,
+is saturated, and has the sign of a REF lead, and the PI applied 56 steps of proportional
+correction. LOCK now keeps saturated readings out of the PI; they still count toward loss
+of lock.
+
+**The closed loop ran off its preset.** The whole deck ran 0.1 to 0.7 % away from the
+frequency of the tuning run (the ring, buffer, DAC and regulator alone) at the same code,
+which the integral path takes tens of cycles to remove. The bench now measures the whole
+deck's frequency in its pre-run with REF held low, corrects the preset code by the measured
+gain, and moves the predicted FB edges by the period change.
+
+**The FinFET count crashed at the end of a 50-minute run.** Subcircuit parameters such as
+`nfin={fins}` were read as numbers. The count now evaluates subcircuit parameters, and the
+bench's report step is a function of its own that can be rerun on a finished run folder.
