@@ -30,17 +30,19 @@ the table says otherwise.
 
 | figure | limit | result | bench and run |
 |---|---|---|---|
-| whole loop locks at tt (lock_typical) | locked | locked, worst error of the last 20 cycles 17 ps | loop, tt |
-| static phase error at tt | (20 ps at ss) | -13.7 ps | loop, tt |
-| settling from a 86 ps phase error | | within ±30 ps after 9 cycles | loop, tt |
-| power of the blocks at 4.0 GHz | 28 mW | 1.29 mW | loop, tt |
+| whole loop locks at tt (lock_typical) | locked | locked, worst error of the last 20 cycles 22.4 ps | loop, tt |
+| static phase error | 20 ps at ss | -20.2 ps at tt, +15.4 ps at ss | loop, tt; loop, ss (an earlier run, before the last logic and TDC changes) |
+| settling from a 86 ps phase error | | within ±30 ps after 5 cycles | loop, tt |
+| whole loop at ff | locked | not locked: the flag stays low, error within 27 ps | loop, ff (the earlier run) |
+| power of the blocks at 4.0 GHz | 28 mW | 1.31 mW | loop, tt |
 | lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.64 to 1.67 GHz | ring, tt at 0 and 105 °C, wire 1 and 2 |
 | highest frequency, band 7 at code 255 | 4.0 GHz or more | 5.06 to 5.62 GHz | ring, tt at 0 and 105 °C, wire 1 and 2 |
 | least band overlap | 10 % or more | 23.5 % | ring, tt at 0 and 105 °C, wire 1 and 2 |
 | regulator bandwidth, worse load | 200 MHz or more | 210 MHz (ss, worst corner) | ldo, tt, ss, ff at 0 and 105 °C, wire 1 and 2 |
 | bias start-up | 2000 ns or less | 1080 ns (ss, worst corner) | bias, tt, ss, ff at 0 and 105 °C |
 | divider, highest input frequency | 7 GHz or more | 10 GHz (highest tested) | div, tt, ss, ff at 0 and 105 °C |
-| TDC step, worst | 12 ps or less | see signoff/pending | tdc |
+| TDC step, worst | 12 ps or less | 10.3 ps at tt, 11.65 ps at ss, 105 °C, wire 2 | tdc at tt (signoff), at ss (plain ngspice) |
+| TDC range | 420 ps or more | 488 ps at tt, about 440 ps at ff (line alone, an estimate) | tdc at tt (signoff) |
 | logic bench failures | 0 | 0 of 22 cases | rtl (register level, behavioural blocks) |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
 

@@ -154,3 +154,24 @@ gain, and moves the predicted FB edges by the period change.
 **The FinFET count crashed at the end of a 50-minute run.** Subcircuit parameters such as
 `nfin={fins}` were read as numbers. The count now evaluates subcircuit parameters, and the
 bench's report step is a function of its own that can be rerun on a finished run folder.
+
+**The tdc bench aborted with "timestep too small".** With a 5 ps largest step, runs stopped
+between 0.2 and 13.6 ns at internal nodes of the kit's extracted cells (the REF driver and the
+PFD's flip-flops), whose parasitic capacitances are tiny. Gear integration, a smaller Newton
+damping and more iterations did not help. Supplies ramped over 200 ps, trap with KLU, a
+10 GΩ shunt on every node and a 3 ps largest step let every run finish.
+
+**The sequence check missed wrong signs.** Besides the garbled negative values, the check
+compared each code with nearby cycles instead of the tap delays. It now counts a bubble, a
+wrong sign (either sign is accepted at exactly zero lead) and any code outside what the tap
+delays allow within 2 ps, which also catches a stale code.
+
+**TDC step over the limit at ss.** The step was 12.95 ps at ss, 105 °C and doubled wire load
+with a 1.3 kΩ stage resistor. The step moves only about 2.5 ps a kilohm, so the inverters set
+most of it. The resistor is 1.0 kΩ now, giving 11.65 ps there.
+
+**SGN still depends on the corner.** The TSPC sign sampler's decision point moves with the
+corner and with its previous state (3 to 4 ps of hysteresis), so no fixed delay on FB makes
+it right at 3 ps of lead everywhere. It reads wrong at +3 ps at tt and at +3 and +6 ps at ss,
+and it sets the point where the closed loop rests (-14 ps at tt, +15 ps at ss, -22 ps at ff).
+A symmetric decision, such as an arbiter on REF and FB, is needed and not built yet.
