@@ -58,17 +58,19 @@ the bring-up library come in later releases.
 
 The PDK, ngspice 45, Verilator, Icarus Verilog and the `signoff` command must be installed
 (see Tools below). Set up once, then run the typical closed-loop demo (the whole loop on
-transistors at tt, about half an hour):
+transistors at tt, about an hour):
 
 ```
-.ci/run                                         # installs, builds and runs every test
-signoff sim signoff/sadring.toml loop --corner tt
+python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt
+make demo
 ```
 
-The tests alone are `make test`, which runs the measurement unit tests, then
+The tests are `make test`, which runs the measurement unit tests, then
 `signoff run signoff/sadring.toml` whole (every block bench at every corner, the logic's
 self-checking bench and reset test, and the closed loop at each corner), and prints the open
-items of signoff/pending. The closed loop takes about an hour, so a whole run does too.
+items of signoff/pending. CI runs `.ci/run`, which installs what the tests use and then runs
+`make test`. The closed loop takes about an hour and starts after the block benches, so a
+whole run takes about an hour and a half (see Simulation cost in doc/).
 
 ## Tools
 

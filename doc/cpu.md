@@ -26,9 +26,12 @@ rest 14 %, measured by running the deck for 6 ns with each block replaced by a s
 ## Against the plan
 
 The plan budgets the loop deck at 25 minutes a corner. The deck at tt takes about twice that,
-so the bench carries a 90-minute time-out, and CI runs the three corners side by side on
-three of its cores. CI therefore takes longer than its 30-minute aim (see the README for the
-time of the last run).
+so the bench carries a 90-minute time-out. The block benches need about 230 CPU-minutes in
+all (ring 12 runs of about 6 minutes, tdc 12 of about 8, div 6 of 5, ldo 12 of 2, bias 6 of
+2), about 30 minutes on 8 cores, and signoff starts the three loop runs after them, in the
+order of the specification's rows. A whole `signoff run` therefore takes about 85 to 90
+minutes, well over CI's 30-minute aim. This figure is an estimate from the runs above: no
+whole run of .ci/run was timed to its end for this release.
 
 The specification's split stands in where a corner's deck would pass 30 minutes, and it is
 the plan for the next release:
