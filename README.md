@@ -25,15 +25,16 @@ Release 0.1: the whole loop on transistors locks at the typical corner, started 
 from a preset band and code with a phase error of about 100 ps. Every figure below is a
 transistor-level schematic simulation in ngspice (nothing is drawn, so no figure comes from
 an extracted layout), except the logic's, which come from its register-level bench. Each
-names its bench; the runs are `signoff sim signoff/sadring.toml BENCH --corner tt` unless
-the table says otherwise.
+names its bench; the loop figures come from `signoff sim signoff/sadring.toml loop --corner CORNER` on a clean
+clone of this release, and the block figures from the block benches under `signoff run` and
+`signoff sim` at every corner.
 
 | figure | limit | result | bench and run |
 |---|---|---|---|
-| whole loop locks at tt (lock_typical) | locked | locked, worst error of the last 20 cycles 22.4 ps | loop, tt |
-| static phase error | 20 ps at ss | -20.2 ps at tt, +15.4 ps at ss | loop, tt; loop, ss (an earlier run, before the last logic and TDC changes) |
+| whole loop locks at tt (lock_typical) | locked | locked, worst error of the last 20 cycles 22.4 ps | loop, tt (40 cycles) |
+| static phase error | 20 ps at ss | +5.7 ps at ss, -20.9 ps at tt | loop, ss and tt |
 | settling from a 86 ps phase error | | within ±30 ps after 5 cycles | loop, tt |
-| whole loop at ff | locked | not locked: the flag stays low, error within 27 ps | loop, ff (the earlier run) |
+| whole loop at ss and ff (lock_all_corners) | locked | locked at ss; not locked at ff (flag low, worst error 31.7 ps, rest point -26.9 ps) | loop, ss and ff |
 | power of the blocks at 4.0 GHz | 28 mW | 1.31 mW | loop, tt |
 | lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.64 to 1.67 GHz | ring, tt at 0 and 105 °C, wire 1 and 2 |
 | highest frequency, band 7 at code 255 | 4.0 GHz or more | 5.06 to 5.62 GHz | ring, tt at 0 and 105 °C, wire 1 and 2 |

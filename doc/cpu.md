@@ -11,10 +11,10 @@ benches can be planned against CI's aim of 30 minutes on 8 cores.
 | transistors in sadring_top | 2,087 | loop bench at tt, counted from the netlist it simulated |
 | fins in sadring_top | 14,483 | same run |
 | largest time step | 2 ps (125 points a DCO cycle) | loop bench |
-| reference cycles simulated | 50 after the first REF edge, 109 ns in all | loop bench at tt |
-| time steps | 55,200 | loop bench at tt, schematic |
-| cost a time step | 57.6 ms of CPU | loop bench at tt, schematic (CPU time of the run over its steps) |
-| CPU time of the loop deck | 53 minutes (3,179 s) | loop bench at tt, schematic, sharing the machine with other runs |
+| reference cycles simulated | 40 after the first REF edge, 89 ns in all | loop bench at tt |
+| time steps | 45,059 | loop bench at tt, schematic |
+| cost a time step | 61 ms of CPU (59 at ss, 61 at ff) | loop bench, schematic (CPU time of the run over its steps, three corners side by side) |
+| CPU time of the loop deck | 46 minutes (2,760 s; 2,675 at ss, 2,766 at ff) | loop bench, schematic, sharing the machine with other runs |
 | whole loop bench at tt | about 60 minutes | tuning run, TDC step, pre-run of 11 ns and the loop deck |
 
 The transistor count is near the plan's 2,000. The fins are dominated by three parts that
@@ -41,5 +41,5 @@ the plan for the next release:
 | settling run with behavioural oscillator and divider, fitted to their benches at the corner, transistor PFD, TDC, DAC and regulator | lock, static phase error | about 20 minutes |
 | ten reference cycles on transistors alone, started in lock | the right count and a correction of the right sign | about 10 minutes |
 
-The estimates scale the measured 58 ms a step by the share of the blocks that remain
+The estimates scale the measured 61 ms a step by the share of the blocks that remain
 transistors. Neither run is built yet.
