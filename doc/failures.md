@@ -173,5 +173,5 @@ most of it. The resistor is 1.0 kΩ now, giving 11.65 ps there.
 **SGN still depends on the corner.** The TSPC sign sampler's decision point moves with the
 corner and with its previous state (3 to 4 ps of hysteresis), so no fixed delay on FB makes
 it right at 3 ps of lead everywhere. It reads wrong at +3 ps at tt and at +3 and +6 ps at ss,
-and it sets the point where the closed loop rests (-14 ps at tt, +15 ps at ss, -22 ps at ff).
+and it sets the point where the closed loop rests (-21 ps at tt, +6 ps at ss, -27 ps at ff).
 A symmetric decision, such as an arbiter on REF and FB, is needed and not built yet.
