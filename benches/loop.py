@@ -194,16 +194,9 @@ def tdc_deck(env, leads):
     lines = [deck_start(env, "sadring loop tuning: TDC step")]
     lines.append("VDD vdd 0 {vdd}")
     lines.append("Vstim vstim 0 {vdd}")
-    ref_points, fb_points = ["0 {0}".format(vdd)], ["0 {0}".format(vdd)]
-    for k, lead in enumerate(leads):
-        edge = (1 + 2 * k) * 1e-9
-        ref_points += [f"{edge - 10e-12:.6e} {vdd}", f"{edge + 10e-12:.6e} 0",
-                       f"{edge + 990e-12:.6e} 0", f"{edge + 1010e-12:.6e} {vdd}"]
-        fb_edge = edge + lead
-        fb_points += [f"{fb_edge - 10e-12:.6e} {vdd}", f"{fb_edge + 10e-12:.6e} 0",
-                      f"{fb_edge + 990e-12:.6e} 0", f"{fb_edge + 1010e-12:.6e} {vdd}"]
-    lines.append(f"Vrefn refn 0 PWL({' '.join(ref_points)})")
-    lines.append(f"Vfbn fbn 0 PWL({' '.join(fb_points)})")
+    ref_edges = [(1 + 2 * k) * 1e-9 for k in range(len(leads))]
+    lines.append(f"Vrefn refn 0 PWL({inverted_pulses(ref_edges, vdd)})")
+    lines.append(f"Vfbn fbn 0 PWL({inverted_pulses([e + lead for e, lead in zip(ref_edges, leads)], vdd)})")
     lines.append("xrefdrv 0 vstim refn ref INVx2_ASAP7_75t_R")
     lines.append("xfbdrv 0 vstim fbn fb INVx2_ASAP7_75t_R")
     lines.append("xpfd vdd 0 ref fb up dn upd start stop sadring_pfd")
@@ -281,16 +274,21 @@ def logic_buffers():
     return lines
 
 
-def reference_source(first_edge, stop, vdd):
-    # inverted PWL into a kit inverter, so REF rises at each edge time; 20 ps edges
+def inverted_pulses(edges, vdd):
+    # PWL points for a kit inverter's input, so its output rises at each edge; 20 ps edges, 1 ns high
     points = [f"0 {vdd}"]
+    for edge in edges:
+        points += [f"{edge - 10e-12:.6e} {vdd}", f"{edge + 10e-12:.6e} 0",
+                   f"{edge + 990e-12:.6e} 0", f"{edge + 1010e-12:.6e} {vdd}"]
+    return " ".join(points)
+
+
+def reference_source(first_edge, stop, vdd):
+    edges = []
     if first_edge is not None:
-        edge = first_edge
-        while edge < stop:
-            points += [f"{edge - 10e-12:.6e} {vdd}", f"{edge + 10e-12:.6e} 0",
-                       f"{edge + 990e-12:.6e} 0", f"{edge + 1010e-12:.6e} {vdd}"]
-            edge += REF_PERIOD
-    return f"Vrefn refn 0 PWL({' '.join(points)})"
+        count = int((stop - first_edge) / REF_PERIOD) + 1
+        edges = [first_edge + k * REF_PERIOD for k in range(count) if first_edge + k * REF_PERIOD < stop]
+    return f"Vrefn refn 0 PWL({inverted_pulses(edges, vdd)})"
 
 
 def loop_deck(env, library, band, code, first_edge, stop, save, vreg):
