@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner: N = 8, 4.0 GHz, started in LOCK with a 100 ps phase error."""
 
-import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from corner import (ROOT, SpiceError, deck_start, environment, netlist_text,  # noqa: E402
+                    parse_figures, run_ngspice)
 
-ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 2e-9
 RATIO = 8
 TARGET_HZ = 4.0e9
@@ -28,56 +27,11 @@ B_NETS = [f"B{k}" for k in range(8)]
 P_NETS = ["P0", "P1", "P2"]
 
 
-class LoopError(RuntimeError):
-    pass
+LoopError = SpiceError
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [n for n in names if not os.environ.get(n)]
-    if missing:
-        raise LoopError(f"run under signoff: {', '.join(missing)} not set")
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-    }
 
 
-def header_text(env):
-    # SIGNOFF_HEADER may be a path or the text itself
-    header = env["header"]
-    if "\n" not in header and Path(header).is_file():
-        return Path(header).read_text()
-    return header
-
-
-def netlist_include(env):
-    netlist = env["netlist"]
-    if "\n" not in netlist and Path(netlist).is_file():
-        return f".include {netlist}"
-    return netlist
-
-
-def run_ngspice(deck_path, log_path, timeout_s):
-    before = os.times()
-    t0 = time.time()
-    with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                              stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
-    text = Path(log_path).read_text(errors="replace")
-    if proc.returncode != 0:
-        raise LoopError(f"ngspice exited {proc.returncode} on {deck_path.name}, see {log_path}")
-    for line in text.splitlines():
-        # a singular-matrix warning during the operating point is not fatal: stop times are checked
-        if re.match(r"^\s*error\b", line, re.IGNORECASE) or \
-                re.search(r"timestep too small|simulation aborted|doAnalyses", line, re.IGNORECASE):
-            raise LoopError(f"{deck_path.name}: {line.strip()}")
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    return text, time.time() - t0, cpu
 
 
 def bits(value, width):
@@ -87,16 +41,6 @@ def bits(value, width):
 def thermometer(band):
     return [1 if k <= band else 0 for k in range(8)]
 
-
-def deck_start(env, title):
-    return "\n".join([
-        title,
-        header_text(env),
-        netlist_include(env),
-        f".include {ROOT / 'spice' / 'sadring_top.sp'}",
-        ".option method=trap itl1=500 klu",
-        "",
-    ])
 
 
 # tuning run: the ring through the real bias, DAC and regulator at fixed codes
@@ -143,14 +87,6 @@ def initial_conditions(prefix):
              "xbias.vx": 0.3842, "xbias.pb": 0.3836, "xbias.tm": "{vdd}"}
     return ".ic " + " ".join(f"v({prefix}{node})={value}" for node, value in nodes.items())
 
-
-def parse_figures(text, pattern):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(rf"^\s*({pattern})\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def tune(env, band):
@@ -411,18 +347,9 @@ def finfet_count(netlist_text):
     return count("sadring_top", {})
 
 
-def netlist_text(env):
-    netlist = env["netlist"]
-    text = Path(netlist).read_text() if "\n" not in netlist and Path(netlist).is_file() else netlist
-    return text + "\n" + (ROOT / "spice" / "sadring_top.sp").read_text()
-
 
 def main():
     env = environment()
-    env["dir"].mkdir(parents=True, exist_ok=True)
-    (env["dir"] / ".spiceinit").write_text(
-        "set num_threads=1\nosdi " + os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                "asap7/models/osdi/bsimcmg.osdi") + "\n")
     vdd = env["vdd"]
 
     # ring and TDC at this corner set the preset code and the loop gains
