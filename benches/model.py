@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Model bench: block fits at the corner, then lock time, bandwidth, droop and supply-induced jitter on the real-number model."""
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+# This file is model.py too, so the project root goes ahead of benches/ and the
+# package model/ is found before this script.
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from model import analysis  # noqa: E402
+from model.analysis import AnalysisError  # noqa: E402
+from model.run import ModelError, build, simulate  # noqa: E402
+
+RATIOS = [4, 5, 6, 7, 8]
+START_PHASES = 8
+PHASE_STEP_PS = 250.0
+LOCK_RUN = 420
+HOLD = 100
+
+# modulation periods of whole reference cycles, 1 to 62.5 MHz
+MODULATION_PERIODS = [500, 250, 125, 80, 50, 40, 32, 25, 20, 16, 12, 10, 8]
+MODULATION_STEPS = [0.3, 0.8]          # amplitudes in TDC steps
+JITTER_RMS_PS = 2.0
+AFTER_LOCK = 300
+
+RIPPLE_MV = 10.0
+RIPPLE_MHZ = [round(f, 3) for f in (200.0 ** (k / 11.0) for k in range(12))]
+RIPPLE_RATIOS = [4, 8]
+
+DROOP_RATIO = 8
+DROOP_RUN = 400
+
+REF_MHZ = 500.0
+
+
+def note(text):
+    print(f"model: {text}", flush=True)
+
+
+class Bench:
+    def __init__(self, params, workdir):
+        self.params = params
+        self.workdir = Path(workdir)
+        self.binary = build(params, self.workdir, jobs=2)
+        self.runs = 0
+
+    def run(self, name, arguments):
+        self.runs += 1
+        return simulate(self.binary, arguments, self.workdir / f"{name}.log")
+
+    # lock time over ratios and start phases
+    def lock_cycles(self):
+        worst = None
+        for ratio in RATIOS:
+            for phase in range(START_PHASES):
+                trace = self.run(f"lock_n{ratio}_p{phase}", [
+                    "mode=cold", f"ratio={ratio}", f"cycles={LOCK_RUN}",
+                    f"ring_delay={phase * PHASE_STEP_PS:.1f}"])
+                cycles = analysis.lock_cycles(trace["lock"], HOLD)
+                if cycles is None:
+                    # not locked and held within the run: the run's length stands as the figure
+                    cycles = LOCK_RUN + 1
+                    note(f"N = {ratio}, start phase {phase}: no lock held {HOLD} cycles within {LOCK_RUN}")
+                note(f"lock N = {ratio}, start phase {phase}: {cycles} cycles")
+                worst = cycles if worst is None else max(worst, cycles)
+        print(f"lock_cycles = {worst}", flush=True)
+
+    # closed-loop transfer at one ratio and amplitude
+    def transfer_sweep(self, ratio, amplitude_ps, index):
+        frequencies, gains = [], []
+        for period in MODULATION_PERIODS:
+            mhz = REF_MHZ / period
+            settle = max(200, period)
+            window = math.ceil(max(2000, 3 * period) / period) * period
+            trace = self.run(f"bw_n{ratio}_a{index}_m{period}", [
+                "mode=cold", f"ratio={ratio}", f"cycles={LOCK_RUN + AFTER_LOCK + settle + window + 10}",
+                f"after_lock={AFTER_LOCK}", f"stimulus_cycles={settle + window + 2}",
+                f"modulation={amplitude_ps:.4f}", f"modulation_mhz={mhz:.6f}",
+                f"jitter={JITTER_RMS_PS}", f"seed={1000 * ratio + 100 * index + period}"])
+            if trace["stimulus"] is None:
+                raise ModelError(f"N = {ratio}: no lock, so no modulation was applied")
+            first = trace["stimulus"][0] + settle
+            times, errors, cycles = analysis.pairs_only(trace, first)
+            keep = cycles < first + window
+            times, errors = times[keep], errors[keep]
+            if times.size < 0.95 * window:
+                raise ModelError(f"N = {ratio}, {mhz:.2f} MHz: {times.size} pairs in a window of {window}")
+            grid = times[0] + 2000.0 * round((times - times[0]) / 2000.0)
+            reference = times - grid
+            output = reference + errors
+            response = analysis.transfer(grid, reference, output, mhz)
+            frequencies.append(mhz)
+            gains.append(20 * math.log10(abs(response)))
+        return analysis.bandwidth_and_peaking(frequencies, gains), frequencies, gains
+
+    def bandwidth(self):
+        step = self.params["tdc_step_ps"]
+        for ratio in RATIOS:
+            bandwidths, peakings = [], []
+            for index, fraction in enumerate(MODULATION_STEPS):
+                (bandwidth, peaking), frequencies, gains = self.transfer_sweep(ratio, fraction * step, index)
+                note(f"N = {ratio}, modulation {fraction * step:.2f} ps: bandwidth {bandwidth:.2f} MHz, "
+                     f"peaking {peaking:.2f} dB; gain dB " +
+                     " ".join(f"{f:.3g}:{g:+.2f}" for f, g in zip(frequencies, gains)))
+                bandwidths.append(bandwidth)
+                peakings.append(peaking)
+            print(f"bw_mhz = {analysis.worst_bandwidth(bandwidths):.3f}", flush=True)
+            print(f"peaking_db = {max(peakings):.3f}", flush=True)
+
+    # droop at 4.0 GHz
+    def droop(self):
+        trace = self.run("droop", [
+            "mode=cold", f"ratio={DROOP_RATIO}", f"cycles={LOCK_RUN + AFTER_LOCK + DROOP_RUN}",
+            f"after_lock={AFTER_LOCK}", f"stimulus_cycles={DROOP_RUN}", "droop"])
+        if trace["stimulus"] is None:
+            raise ModelError("no lock before the droop")
+        start = trace["stimulus"][0] + 1
+        cycles, searched = analysis.relock_cycles(trace["error_ps"], trace["lock"], trace["state"], start)
+        if searched:
+            note(f"band search during the droop recovery: {cycles} cycles to the end of the run counted")
+        worst = float(abs(trace["error_ps"][start:]).max())
+        note(f"droop: largest |e| after the droop's start {worst:.1f} ps")
+        print(f"droop_relock_cycles = {cycles}", flush=True)
+
+    # supply-induced jitter
+    def supply_jitter(self):
+        worst = None
+        for ratio in RIPPLE_RATIOS:
+            for index, mhz in enumerate(RIPPLE_MHZ):
+                period_cycles = math.ceil(REF_MHZ / mhz)
+                settle = max(250, period_cycles)
+                window = max(1000, 3 * period_cycles)
+                trace = self.run(f"sij_n{ratio}_f{index}", [
+                    "mode=cold", f"ratio={ratio}", f"cycles={LOCK_RUN + AFTER_LOCK + settle + window + 10}",
+                    f"after_lock={AFTER_LOCK}", f"stimulus_cycles={settle + window}",
+                    f"edges_after={settle}", f"ripple={RIPPLE_MV}", f"ripple_mhz={mhz}"])
+                if trace["stimulus"] is None:
+                    raise ModelError(f"N = {ratio}: no lock, so no ripple was applied")
+                edges = trace["edges_ps"]
+                span_ns = (edges[-1] - edges[0]) / 1000.0 if edges.size else 0.0
+                if span_ns < 1990.0 or span_ns * mhz * 1e-3 < 2.99:
+                    raise ModelError(f"N = {ratio}, {mhz} MHz: CKOUT window of {span_ns:.0f} ns is too short")
+                tie = analysis.tie_peak_to_peak(edges)
+                note(f"supply ripple N = {ratio}, {mhz} MHz: TIE {tie:.2f} ps peak-to-peak over {span_ns:.0f} ns")
+                worst = tie if worst is None else max(worst, tie)
+        print(f"sij_pp_ps = {worst:.3f}", flush=True)
+
+
+def random_jitter(env, params, workdir):
+    if not (ROOT / "model" / "jitter.py").is_file():
+        raise ModelError("model/jitter.py is not in the tree, so there is no random-jitter estimate")
+    if env is None:
+        raise ModelError("the random-jitter estimate needs the corner's environment (run under signoff)")
+    from model.jitter import estimate
+    result = estimate(env, params, workdir)
+    for name, value in result.items():
+        if name != "rj_rms_ps" and isinstance(value, (int, float)):
+            note(f"random jitter estimate, {name}: {value:.3f}")
+    print(f"rj_rms_ps = {float(result['rj_rms_ps']):.3f}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", help="parameter file (JSON) in place of the fit, outside signoff")
+    parser.add_argument("--out", help="run folder outside signoff")
+    parser.add_argument("--only", help="comma-separated experiments: lock,bandwidth,droop,jitter,random")
+    args = parser.parse_args()
+    started = os.times()
+    failures = []
+
+    env = None
+    try:
+        if args.params:
+            params = json.loads(Path(args.params).read_text())
+            workdir = Path(args.out or "build/model")
+            note(f"parameters from {args.params}, not fitted")
+        else:
+            from corner import environment
+            env = environment()
+            from model.fit import fit
+            params = fit(env)
+            workdir = env["dir"] / "model"
+        bench = Bench(params, workdir)
+    except Exception as error:  # a missing fit, a failed fit or build stops the bench
+        print(f"model: FAILED before any run: {type(error).__name__}: {error}", flush=True)
+        return 1
+
+    experiments = [("lock", bench.lock_cycles), ("bandwidth", bench.bandwidth), ("droop", bench.droop),
+                   ("jitter", bench.supply_jitter),
+                   ("random", lambda: random_jitter(env, params, workdir))]
+    chosen = set(args.only.split(",")) if args.only else None
+    for name, experiment in experiments:
+        if chosen is not None and name not in chosen:
+            continue
+        begun = os.times()
+        try:
+            experiment()
+        except (ModelError, AnalysisError, RuntimeError, OSError, ImportError) as error:
+            failures.append(name)
+            note(f"FAILED {name}: {type(error).__name__}: {error}")
+        spent = os.times()
+        note(f"{name}: {spent.children_user - begun.children_user + spent.user - begun.user:.1f} CPU-seconds")
+
+    ended = os.times()
+    cpu = (ended.user - started.user) + (ended.children_user - started.children_user) + \
+          (ended.system - started.system) + (ended.children_system - started.children_system)
+    note(f"{bench.runs} model runs, {cpu:.1f} CPU-seconds in all, fit and build included")
+    if failures:
+        note(f"failed: {', '.join(failures)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Real-number model of sadring: block models, their fit and their runs."""

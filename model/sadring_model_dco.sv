@@ -1,0 +1,55 @@
+// Ring oscillator: f(VREG) per band from the fitted grid, times the direct VDD term
+
+`timescale 1ps / 1fs
+
+module sadring_model_dco (
+    input  logic [7:0] b,
+    input  logic       enable,
+    input  real        start_delay_ps,
+    input  real        vreg,
+    input  real        vdd,
+    output logic       out,
+    output logic       running,
+    output real        frequency_ghz
+);
+
+    `include "sadring_params.svh"
+
+    localparam int POINTS = $size(dco_vreg_v);
+
+    // ln f linear in VREG between grid points, and beyond the ends along the end segments
+    function automatic real grid_ghz(input int band, input real v);
+        int  k = 0;
+        real slope;
+        while (k < POINTS - 2 && v > dco_vreg_v[k + 1]) k++;
+        slope = $ln(dco_f_ghz[band][k + 1] / dco_f_ghz[band][k]) / (dco_vreg_v[k + 1] - dco_vreg_v[k]);
+        return dco_f_ghz[band][k] * $exp(slope * (v - dco_vreg_v[k]));
+    endfunction
+
+    int band;
+
+    always_comb begin
+        band = 0;
+        for (int k = 0; k < 8; k++) if (b[k]) band = k;
+    end
+
+    initial begin
+        out     = 1'b0;
+        running = 1'b0;
+    end
+
+    // the period is taken afresh every half period
+    always begin
+        if (!enable) begin
+            out     = 1'b0;
+            running = 1'b0;
+            wait (enable);
+            #(start_delay_ps);
+            running = 1'b1;
+        end
+        out = !out;
+        frequency_ghz = grid_ghz(band, vreg) * (1.0 + dco_kvdd_ppm_per_mv * 1.0e-3 * (vdd - vdd_v));
+        #(500.0 / frequency_ghz);
+    end
+
+endmodule
