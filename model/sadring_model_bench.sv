@@ -52,6 +52,7 @@ module sadring_model_bench;
     real   ripple_frequency;
     int    droop;
     int    snapshots;
+    int    analog;
 
     int  cycle = -1;
     int  stimulus_cycle = -1;
@@ -88,6 +89,8 @@ module sadring_model_bench;
             if (snapshots != 0)
                 $display("s %0d %0d %0d %0d %0d", cycle, loop.core.acquisition.band, loop.core.acquisition.stored,
                          loop.core.acquisition.integral, loop.core.acquisition.scale);
+            if (analog != 0)
+                $display("a %0d %.6f %.6f %.6f %.4f %0d", cycle, vdd, loop.vref, vreg, loop.frequency_ghz, loop.d);
             if (lock && lock_seen < 0) lock_seen = cycle;
             cycle = cycle + 1;
         end
@@ -134,6 +137,7 @@ module sadring_model_bench;
         if (!$value$plusargs("ripple_mhz=%f", ripple_frequency)) ripple_frequency = 0.0;
         droop     = $test$plusargs("droop") ? 1 : 0;
         snapshots = $test$plusargs("snapshots") ? 1 : 0;
+        analog    = $test$plusargs("analog") ? 1 : 0;
         shifter_centred = mode == "preset";
 
         // reset needs a falling edge, since two-state signals start low

@@ -6,6 +6,7 @@ module sadring_model_dac #(
     parameter real STEP_PS = 20.0
 ) (
     input  logic       tick,
+    input  logic       hold,
     input  logic [7:0] d,
     input  real        vrefl,
     input  real        vrefh,
@@ -16,14 +17,13 @@ module sadring_model_dac #(
 
     localparam real DECAY = $exp(-STEP_PS / (dac_tau_ns * 1000.0));
 
-    real  target;
-    logic started = 1'b0;
+    real target;
 
     always @(tick) begin
         target = vrefl + (vrefh - vrefl) * real'(d) / 256.0;
-        if (!started) vref = target;
+        // settled while held, so the run starts with the DAC ready
+        if (hold) vref = target;
         else vref = target + (vref - target) * DECAY;
-        started = 1'b1;
     end
 
 endmodule

@@ -7,6 +7,7 @@ module sadring_model_ldo #(
     parameter real STEP_PS = 20.0
 ) (
     input  logic tick,
+    input  logic hold,
     input  real  vref,
     input  real  vdd,
     input  real  ripple_mhz,
@@ -35,20 +36,19 @@ module sadring_model_ldo #(
     real  target;
     real  held;
     real  change;
-    logic started = 1'b0;
 
     assign gain = $pow(10.0, -rejection_db(ripple_mhz) / 20.0);
 
     always @(tick) begin
         target = vref + ldo_offset_v < vdd - ldo_dropout_v ? vref + ldo_offset_v : vdd - ldo_dropout_v;
-        if (!started) held = target;
+        // settled while held, so the run starts with the regulator ready
+        if (hold) held = target;
         else begin
             change = (target - held) * (1.0 - DECAY);
             if (change > SLEW_MAX) change = SLEW_MAX;
             if (change < -SLEW_MAX) change = -SLEW_MAX;
             held = held + change;
         end
-        started = 1'b1;
         vreg = held + gain * (vdd - vdd_v);
     end
 

@@ -127,7 +127,10 @@ module sadring_model_loop #(
     real droop_time;
     real droop;
 
-    initial tick = 1'b0;
+    initial begin
+        tick = 1'b0;
+        vdd  = vdd_v;
+    end
     always #(ANALOG_STEP_PS) tick = !tick;
 
     always @(tick) begin
@@ -156,6 +159,7 @@ module sadring_model_loop #(
 
     sadring_model_dac #(.STEP_PS(ANALOG_STEP_PS)) dac (
         .tick (tick),
+        .hold (!rst_n),
         .d    (d),
         .vrefl(vrefl),
         .vrefh(vrefh),
@@ -164,6 +168,7 @@ module sadring_model_loop #(
 
     sadring_model_ldo #(.STEP_PS(ANALOG_STEP_PS)) ldo (
         .tick      (tick),
+        .hold      (!rst_n),
         .vref      (vref),
         .vdd       (vdd),
         .ripple_mhz(coupling_mhz),
