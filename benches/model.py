@@ -4,6 +4,8 @@
 import argparse
 import json
 import math
+
+import numpy as np
 import os
 import sys
 import time
@@ -93,7 +95,7 @@ class Bench:
             times, errors = times[keep], errors[keep]
             if times.size < 0.95 * window:
                 raise ModelError(f"N = {ratio}, {mhz:.2f} MHz: {times.size} pairs in a window of {window}")
-            grid = times[0] + 2000.0 * round((times - times[0]) / 2000.0)
+            grid = times[0] + 2000.0 * np.round((times - times[0]) / 2000.0)
             reference = times - grid
             output = reference + errors
             response = analysis.transfer(grid, reference, output, mhz)
@@ -203,7 +205,7 @@ def main():
         begun = os.times()
         try:
             experiment()
-        except (ModelError, AnalysisError, RuntimeError, OSError, ImportError) as error:
+        except Exception as error:  # every failure of one experiment is reported, the rest still run
             failures.append(name)
             note(f"FAILED {name}: {type(error).__name__}: {error}")
         spent = os.times()

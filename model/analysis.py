@@ -182,13 +182,16 @@ def worst_bandwidth(values_mhz, low=15.0, high=25.0):
 # Time interval error
 
 def tie_peak_to_peak(edges_ps):
-    """Peak-to-peak time interval error against the ideal grid of the mean period (least squares)."""
+    """Peak-to-peak time interval error against the ideal grid of the mean period.
+
+    The mean period is the mean of the edge-to-edge periods; a least-squares line
+    would tilt with a slow modulation and read it high."""
     t = _finite(edges_ps, "tie")
     if t.size < 3:
         raise AnalysisError("tie: fewer than three edges")
     if np.any(np.diff(t) <= 0):
         raise AnalysisError("tie: edge times must rise")
     index = np.arange(t.size, dtype=float)
-    slope, intercept = np.polyfit(index, t, 1)
-    error = t - (intercept + slope * index)
+    period = (t[-1] - t[0]) / (t.size - 1)
+    error = t - (t[0] + period * index)
     return float(error.max() - error.min())

@@ -273,11 +273,12 @@ def step_response(params, state, workdir, step_ps=100.0, cycles=60):
 
 
 def main():
-    """python3 model/run.py PARAMS.json OUT.svh writes an include from a parameter file."""
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: model/run.py PARAMS.json OUT.svh")
+    """python3 model/run.py PARAMS.json OUT.svh [SOURCE] writes an include from a parameter file."""
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: model/run.py PARAMS.json OUT.svh [SOURCE]")
     params = json.loads(Path(sys.argv[1]).read_text())
-    write_params(params, sys.argv[2], source=os.path.relpath(sys.argv[1], ROOT))
+    source = sys.argv[3] if len(sys.argv) == 4 else os.path.relpath(sys.argv[1], ROOT)
+    write_params(params, sys.argv[2], source=source)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,208 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.analysis import (AnalysisError, bandwidth_and_peaking, first_settled, lock_cycles,  # noqa: E402
+                            lockin, parse_trace, relock_cycles, settled, tie_peak_to_peak, transfer,
+                            worst_bandwidth)
+from model.run import ModelError, write_params  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# Lock-in and transfer
+
+def reference_times(cycles=2000):
+    return 1000.0 + 2000.0 * np.arange(cycles)
+
+
+def test_lockin_amplitude_and_phase():
+    t = reference_times()
+    x = 3.0 * np.sin(2 * np.pi * 10e-6 * t + 0.4) + 7.0 + 1e-4 * t
+    value = lockin(t, x, 10.0)
+    assert abs(value) == pytest.approx(3.0, rel=1e-3)
+    # sin(wt + 0.4) = cos(wt + 0.4 - pi/2)
+    assert np.angle(value) == pytest.approx(0.4 - math.pi / 2, abs=1e-3)
+
+
+def test_lockin_rejects_other_frequency():
+    t = reference_times()
+    x = 3.0 * np.sin(2 * np.pi * 20e-6 * t)
+    assert abs(lockin(t, x, 10.0)) < 0.01
+
+
+def test_lockin_needs_a_whole_period_and_numbers():
+    t = reference_times(100)
+    with pytest.raises(AnalysisError):
+        lockin(t, np.sin(2 * np.pi * 1e-6 * t), 1.0)
+    with pytest.raises(AnalysisError):
+        lockin(t, np.full(100, np.nan), 10.0)
+    with pytest.raises(AnalysisError):
+        lockin([], [], 10.0)
+
+
+def first_order(f_mhz, corner_mhz):
+    return 1.0 / (1.0 + 1j * f_mhz / corner_mhz)
+
+
+def test_transfer_of_a_known_pole():
+    t = reference_times(4000)
+    for f in (2.0, 20.0, 50.0):
+        h = first_order(f, 20.0)
+        reference = 2.5 * np.sin(2 * np.pi * f * 1e-6 * t)
+        output = 2.5 * abs(h) * np.sin(2 * np.pi * f * 1e-6 * t + np.angle(h))
+        measured = transfer(t, reference, output, f)
+        assert abs(measured) == pytest.approx(abs(h), rel=1e-3)
+        assert np.angle(measured) == pytest.approx(np.angle(h), abs=1e-3)
+
+
+def test_bandwidth_of_a_first_order_loop():
+    f = np.geomspace(1.0, 60.0, 40)
+    gains = 20 * np.log10(np.abs(first_order(f, 20.0)))
+    bandwidth, peaking = bandwidth_and_peaking(f, gains)
+    assert bandwidth == pytest.approx(20.0, rel=0.01)
+    assert peaking == 0.0
+
+
+def test_bandwidth_and_peaking_of_a_second_order_loop():
+    # H = wn^2 / (s^2 + 2 zeta wn s + wn^2), zeta = 0.3: peak 1 / (2 zeta sqrt(1 - zeta^2))
+    zeta, fn = 0.3, 10.0
+    f = np.geomspace(1.0, 60.0, 400)
+    s = 1j * f / fn
+    gains = 20 * np.log10(np.abs(1.0 / (s * s + 2 * zeta * s + 1.0)))
+    bandwidth, peaking = bandwidth_and_peaking(f, gains)
+    expected = fn * math.sqrt(1 - 2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 - 4 * zeta ** 2 + 2))
+    assert bandwidth == pytest.approx(expected, rel=0.01)
+    assert peaking == pytest.approx(20 * math.log10(1 / (2 * zeta * math.sqrt(1 - zeta ** 2))), abs=0.02)
+
+
+def test_bandwidth_outside_the_sweep_fails():
+    with pytest.raises(AnalysisError):
+        bandwidth_and_peaking([1.0, 10.0, 60.0], [0.0, -1.0, -2.0])
+    with pytest.raises(AnalysisError):
+        bandwidth_and_peaking([1.0, 10.0], [-4.0, -6.0])
+    with pytest.raises(AnalysisError):
+        bandwidth_and_peaking([10.0, 1.0], [0.0, -6.0])
+    with pytest.raises(AnalysisError):
+        bandwidth_and_peaking([1.0, 10.0], [0.0])
+
+
+def test_worst_bandwidth_in_both_orders():
+    assert worst_bandwidth([19.0, 26.0]) == 26.0
+    assert worst_bandwidth([26.0, 19.0]) == 26.0
+    assert worst_bandwidth([14.0, 22.0]) == 14.0
+    assert worst_bandwidth([22.0, 14.0]) == 14.0
+    with pytest.raises(AnalysisError):
+        worst_bandwidth([])
+
+
+# Time interval error
+
+def test_tie_of_a_sine_modulated_clock():
+    period = 250.0
+    n = np.arange(8000)
+    ideal = 37.0 + period * n
+    edges = ideal + 4.0 * np.sin(2 * np.pi * n * period * 5e-6)  # 4 ps peak at 5 MHz
+    assert tie_peak_to_peak(edges) == pytest.approx(8.0, rel=0.01)
+
+
+def test_tie_ignores_a_frequency_offset():
+    n = np.arange(4001)
+    edges = 249.9 * n + 1.5 * (n % 2)
+    assert tie_peak_to_peak(edges) == pytest.approx(1.5, rel=0.01)
+
+
+def test_tie_fails_on_bad_edges():
+    with pytest.raises(AnalysisError):
+        tie_peak_to_peak([1.0, 2.0])
+    with pytest.raises(AnalysisError):
+        tie_peak_to_peak([0.0, 250.0, 240.0, 500.0])
+    with pytest.raises(AnalysisError):
+        tie_peak_to_peak([0.0, 250.0, float("nan"), 750.0])
+
+
+# Lock, settling and relock counts
+
+def test_lock_cycles_counts_to_the_held_flag():
+    flags = [0] * 30 + [1] * 5 + [0] * 10 + [1] * 120
+    assert lock_cycles(flags, hold=100) == 45
+    assert lock_cycles([0] * 30 + [1] * 101, hold=100) == 30
+
+
+def test_lock_cycles_without_a_held_flag():
+    assert lock_cycles([0] * 50 + [1] * 60, hold=100) is None
+    assert lock_cycles([0] * 200, hold=100) is None
+    with pytest.raises(AnalysisError):
+        lock_cycles([])
+
+
+def test_settled_rule():
+    assert settled([10.0] * 20 + [11.9] * 20)
+    assert not settled([10.0] * 20 + [12.1] * 20)
+    assert not settled([10.0] * 20 + [7.9] * 20)
+    assert not settled([10.0] * 39)
+
+
+def test_first_settled_waits_for_flag_and_window():
+    errors = [100.0 * 0.8 ** k for k in range(120)]
+    flags = [1 if k >= 10 else 0 for k in range(120)]
+    end = first_settled(errors, flags)
+    assert end is not None
+    assert all(abs(e) <= 30 for e in errors[end - 19:end + 1])
+    assert abs(np.mean(errors[end - 19:end + 1]) - np.mean(errors[end - 39:end - 19])) <= 2.0
+    assert first_settled(errors, [0] * 120) is None
+    with pytest.raises(AnalysisError):
+        first_settled(errors, flags[:-1])
+
+
+def test_relock_cycles():
+    errors = [2.0] * 50 + [45.0] * 10 + [5.0] * 40
+    flags = [1] * 50 + [0] * 15 + [1] * 35
+    states = [4] * 100
+    assert relock_cycles(errors, flags, states, 50) == (15, False)
+    assert relock_cycles([2.0] * 100, [1] * 100, states, 50) == (0, False)
+    assert relock_cycles([-45.0 if k == 70 else 1.0 for k in range(100)], [1] * 100, states, 50) == (21, False)
+    searched = [4] * 55 + [1] * 5 + [2] * 40
+    assert relock_cycles(errors, flags, searched, 50) == (50, True)
+    with pytest.raises(AnalysisError):
+        relock_cycles(errors, flags, states, 100)
+
+
+# Trace and parameters
+
+def test_parse_trace_and_its_failures():
+    text = "c 0 1010.0 0.0 1 0 4\nc 1 3010.0 2.5 2 1 4\nk 1234.5\nstimulus 1 3999.0\nend 2\n"
+    trace = parse_trace(text)
+    assert list(trace["error_ps"]) == [0.0, 2.5]
+    assert trace["stimulus"] == (1, 3999.0)
+    assert list(trace["edges_ps"]) == [1234.5]
+    with pytest.raises(AnalysisError):
+        parse_trace(text.replace("end 2\n", ""))
+    with pytest.raises(AnalysisError):
+        parse_trace(text.replace("c 1 3010.0 2.5", "c 1 3010.0 x2.5"))
+    with pytest.raises(AnalysisError):
+        parse_trace("c 0 1010.0 0.0 1 0 4\nc 2 3010.0 2.5 2 1 4\nend 3\n")
+
+
+def test_write_params_refuses_missing_or_garbled(tmp_path):
+    import json
+    params = json.loads((CASES / "model_params_typical.json").read_text())
+    write_params(params, tmp_path / "good.svh")
+    text = (tmp_path / "good.svh").read_text()
+    assert "localparam real dco_f_ghz [8] [5] = '{'{" in text
+    assert "localparam int tdc_taps = 56;" in text
+    broken = dict(params)
+    del broken["ldo_bw_mhz"]
+    with pytest.raises(ModelError):
+        write_params(broken, tmp_path / "missing.svh")
+    broken = dict(params, tdc_step_ps="10.3")
+    with pytest.raises(ModelError):
+        write_params(broken, tmp_path / "garbled.svh")
+    broken = dict(params, ldo_psrr_db=params["ldo_psrr_db"][:-1])
+    with pytest.raises(ModelError):
+        write_params(broken, tmp_path / "short.svh")

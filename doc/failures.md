@@ -175,3 +175,20 @@ corner and with its previous state (3 to 4 ps of hysteresis), so no fixed delay 
 it right at 3 ps of lead everywhere. It reads wrong at +3 ps at tt and at +3 and +6 ps at ss,
 and it sets the point where the closed loop rests (-21 ps at tt, +6 ps at ss, -27 ps at ff).
 A symmetric decision, such as an arbiter on REF and FB, is needed and not built yet.
+
+## Real-number model
+
+**Delays landed at the wrong time in Verilator.** An intra-assignment delay with a value
+computed at run time (`y <= #(d) x`) came out at zero delay on one edge and with the other
+edge's delay on the next. The model's VDD-dependent delays now queue each input edge with its
+due time and a single process releases them in order.
+
+**The regulator started from the wrong code.** The DAC and regulator took their first target
+at the first analog step, before the logic's reset had set the code and before VDD was set,
+so VREG began near VREFL and slewed at 5.7 mV/ns for about 100 ns. Lock took up to 202
+cycles, and a run preset in LOCK at 4.0 GHz started 14 % slow. Both now sit at their targets
+while reset is asserted, so a run starts with bias and regulator ready.
+
+**TIE read high with a least-squares grid.** Fitting the ideal grid by least squares tilts it
+against a slow modulation, so 4 ps of sine over ten periods read 8.65 ps peak-to-peak instead
+of 8. The grid now takes the mean of the edge-to-edge periods.
