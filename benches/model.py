@@ -105,17 +105,26 @@ class Bench:
 
     def bandwidth(self):
         step = self.params["tdc_step_ps"]
+        failed = []
         for ratio in RATIOS:
             bandwidths, peakings = [], []
-            for index, fraction in enumerate(MODULATION_STEPS):
-                (bandwidth, peaking), frequencies, gains = self.transfer_sweep(ratio, fraction * step, index)
-                note(f"N = {ratio}, modulation {fraction * step:.2f} ps: bandwidth {bandwidth:.2f} MHz, "
-                     f"peaking {peaking:.2f} dB; gain dB " +
-                     " ".join(f"{f:.3g}:{g:+.2f}" for f, g in zip(frequencies, gains)))
-                bandwidths.append(bandwidth)
-                peakings.append(peaking)
+            try:
+                for index, fraction in enumerate(MODULATION_STEPS):
+                    (bandwidth, peaking), frequencies, gains = self.transfer_sweep(ratio, fraction * step, index)
+                    note(f"N = {ratio}, modulation {fraction * step:.2f} ps: bandwidth {bandwidth:.2f} MHz, "
+                         f"peaking {peaking:.2f} dB; gain dB " +
+                         " ".join(f"{f:.3g}:{g:+.2f}" for f, g in zip(frequencies, gains)))
+                    bandwidths.append(bandwidth)
+                    peakings.append(peaking)
+            except (ModelError, AnalysisError) as error:
+                # this ratio prints nothing; the others still run
+                note(f"N = {ratio}: no bandwidth: {error}")
+                failed.append(ratio)
+                continue
             print(f"bw_mhz = {analysis.worst_bandwidth(bandwidths):.3f}", flush=True)
             print(f"peaking_db = {max(peakings):.3f}", flush=True)
+        if failed:
+            raise ModelError(f"no bandwidth at N = {', '.join(map(str, failed))}")
 
     # droop at 4.0 GHz
     def droop(self):
@@ -150,7 +159,7 @@ class Bench:
                 span_ns = (edges[-1] - edges[0]) / 1000.0 if edges.size else 0.0
                 if span_ns < 1990.0 or span_ns * mhz * 1e-3 < 2.99:
                     raise ModelError(f"N = {ratio}, {mhz} MHz: CKOUT window of {span_ns:.0f} ns is too short")
-                tie = analysis.tie_peak_to_peak(edges)
+                tie = analysis.tie_peak_to_peak(edges, period_ps=1e6 / (REF_MHZ * ratio))
                 note(f"supply ripple N = {ratio}, {mhz} MHz: TIE {tie:.2f} ps peak-to-peak over {span_ns:.0f} ns")
                 worst = tie if worst is None else max(worst, tie)
         print(f"sij_pp_ps = {worst:.3f}", flush=True)

@@ -181,10 +181,12 @@ def worst_bandwidth(values_mhz, low=15.0, high=25.0):
 
 # Time interval error
 
-def tie_peak_to_peak(edges_ps):
-    """Peak-to-peak time interval error against the ideal grid of the mean period.
+def tie_peak_to_peak(edges_ps, period_ps=None, tolerance_ppm=20.0):
+    """Peak-to-peak time interval error against an ideal grid.
 
-    The mean period is the mean of the edge-to-edge periods; a least-squares line
+    In lock the mean period is the reference's over the ratio, so a caller that knows
+    it passes period_ps, and the edges' own mean period must agree with it. Without
+    it the grid takes the mean of the edge-to-edge periods. A least-squares line
     would tilt with a slow modulation and read it high."""
     t = _finite(edges_ps, "tie")
     if t.size < 3:
@@ -192,6 +194,10 @@ def tie_peak_to_peak(edges_ps):
     if np.any(np.diff(t) <= 0):
         raise AnalysisError("tie: edge times must rise")
     index = np.arange(t.size, dtype=float)
-    period = (t[-1] - t[0]) / (t.size - 1)
-    error = t - (t[0] + period * index)
+    mean_period = (t[-1] - t[0]) / (t.size - 1)
+    if period_ps is not None:
+        if abs(mean_period / period_ps - 1.0) > tolerance_ppm * 1e-6:
+            raise AnalysisError(f"tie: mean period {mean_period:.4f} ps is not the locked {period_ps:.4f} ps")
+        mean_period = period_ps
+    error = t - (t[0] + mean_period * index)
     return float(error.max() - error.min())

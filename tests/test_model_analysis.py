@@ -117,6 +117,16 @@ def test_tie_ignores_a_frequency_offset():
     assert tie_peak_to_peak(edges) == pytest.approx(1.5, rel=0.01)
 
 
+def test_tie_on_the_locked_grid():
+    n = np.arange(8001)
+    edges = 500.0 * n + 3.0 * np.sin(2 * np.pi * n / 2667.0) + 2.0 * (n == 8000)
+    # the last edge's 2 ps would tilt a grid through the end points
+    assert tie_peak_to_peak(edges, period_ps=500.0) == pytest.approx(6.0, abs=0.01)
+    assert tie_peak_to_peak(edges) > 6.5
+    with pytest.raises(AnalysisError):
+        tie_peak_to_peak(500.1 * n, period_ps=500.0)
+
+
 def test_tie_fails_on_bad_edges():
     with pytest.raises(AnalysisError):
         tie_peak_to_peak([1.0, 2.0])

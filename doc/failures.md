@@ -191,4 +191,7 @@ while reset is asserted, so a run starts with bias and regulator ready.
 
 **TIE read high with a least-squares grid.** Fitting the ideal grid by least squares tilts it
 against a slow modulation, so 4 ps of sine over ten periods read 8.65 ps peak-to-peak instead
-of 8. The grid now takes the mean of the edge-to-edge periods.
+of 8, and a grid through the end points tilts with the end edges' own jitter (17.3 ps where
+the locked grid gives 12.4). In lock the mean period is the reference's over the ratio, so the
+grid now uses that period, and the bench fails the figure if the edges' mean period differs
+from it by more than 20 ppm.
