@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import analysis  # noqa: E402
 from model.analysis import AnalysisError  # noqa: E402
-from model.run import ModelError, build, simulate  # noqa: E402
+from model.run import ModelError, build, logic_presets, simulate  # noqa: E402
 
 RATIOS = [4, 5, 6, 7, 8]
 START_PHASES = 8
@@ -30,6 +30,7 @@ HOLD = 100
 # modulation periods of whole reference cycles, 1 to 62.5 MHz
 MODULATION_PERIODS = [500, 250, 125, 80, 50, 40, 32, 25, 20, 16, 12, 10, 8]
 MODULATION_STEPS = [0.3, 0.8]          # amplitudes in TDC steps
+GAIN_MARGINS = [0.85, 1.15]            # PI gains written off nominal, printed and not judged
 JITTER_RMS_PS = 2.0
 AFTER_LOCK = 300
 
@@ -76,17 +77,18 @@ class Bench:
         print(f"lock_cycles = {worst}", flush=True)
 
     # closed-loop transfer at one ratio and amplitude
-    def transfer_sweep(self, ratio, amplitude_ps, index):
+    def transfer_sweep(self, ratio, amplitude_ps, index, gain_word=0):
         frequencies, gains = [], []
         for period in MODULATION_PERIODS:
             mhz = REF_MHZ / period
             settle = max(200, period)
             window = math.ceil(max(2000, 3 * period) / period) * period
-            trace = self.run(f"bw_n{ratio}_a{index}_m{period}", [
+            trace = self.run(f"bw_n{ratio}_a{index}_m{period}_g{gain_word:x}", [
                 "mode=cold", f"ratio={ratio}", f"cycles={LOCK_RUN + AFTER_LOCK + settle + window + 10}",
                 f"after_lock={AFTER_LOCK}", f"stimulus_cycles={settle + window + 2}",
                 f"modulation={amplitude_ps:.4f}", f"modulation_mhz={mhz:.6f}",
-                f"jitter={JITTER_RMS_PS}", f"seed={1000 * ratio + 100 * index + period}"])
+                f"jitter={JITTER_RMS_PS}", f"seed={1000 * ratio + 100 * index + period}",
+                f"gain_word={gain_word:x}"])
             if trace["stimulus"] is None:
                 raise ModelError(f"N = {ratio}: no lock, so no modulation was applied")
             first = trace["stimulus"][0] + settle
@@ -125,6 +127,25 @@ class Bench:
             print(f"peaking_db = {max(peakings):.3f}", flush=True)
         if failed:
             raise ModelError(f"no bandwidth at N = {', '.join(map(str, failed))}")
+
+    # The PI gains written a step off nominal stand for a calibration error. The
+    # register holds whole Q4.4 steps, so the factor reached is printed.
+    def gain_margin(self):
+        defaults = logic_presets()
+        nominal = [defaults["PRESET_KP"], defaults["PRESET_KI"], defaults["PRESET_KQ0"]]
+        step = self.params["tdc_step_ps"]
+        for margin in GAIN_MARGINS:
+            gains = [min(255, max(1, round(g * margin))) for g in nominal]
+            word = gains[0] | gains[1] << 8 | gains[2] << 16
+            reached = ", ".join(f"{g / n:.3f}" for g, n in zip(gains, nominal))
+            worst_bandwidth, worst_peaking = [], []
+            for ratio in RATIOS:
+                for index, fraction in enumerate(MODULATION_STEPS):
+                    (bandwidth, peaking), _, _ = self.transfer_sweep(ratio, fraction * step, index, word)
+                    worst_bandwidth.append(bandwidth)
+                    worst_peaking.append(peaking)
+            note(f"gains x{margin} (KP, KI, KQ0 x {reached}): bandwidth {min(worst_bandwidth):.2f} to "
+                 f"{max(worst_bandwidth):.2f} MHz, peaking up to {max(worst_peaking):.2f} dB over N = 4..8")
 
     # droop at 4.0 GHz
     def droop(self):
@@ -182,7 +203,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="parameter file (JSON) in place of the fit, outside signoff")
     parser.add_argument("--out", help="run folder outside signoff")
-    parser.add_argument("--only", help="comma-separated experiments: lock,bandwidth,droop,jitter,random")
+    parser.add_argument("--only", help="comma-separated experiments: lock,bandwidth,margin,droop,jitter,random")
     args = parser.parse_args()
     started = os.times()
     failures = []
@@ -204,7 +225,8 @@ def main():
         print(f"model: FAILED before any run: {type(error).__name__}: {error}", flush=True)
         return 1
 
-    experiments = [("lock", bench.lock_cycles), ("bandwidth", bench.bandwidth), ("droop", bench.droop),
+    experiments = [("lock", bench.lock_cycles), ("bandwidth", bench.bandwidth),
+                   ("margin", bench.gain_margin), ("droop", bench.droop),
                    ("jitter", bench.supply_jitter),
                    ("random", lambda: random_jitter(env, params, workdir))]
     chosen = set(args.only.split(",")) if args.only else None

@@ -53,6 +53,7 @@ module sadring_model_bench;
     int    droop;
     int    snapshots;
     int    analog;
+    logic [31:0] gain_word;
 
     int  cycle = -1;
     int  stimulus_cycle = -1;
@@ -71,10 +72,8 @@ module sadring_model_bench;
         pwdata = value;
         clock_edges(1);
         penable = 1'b1;
-        // the write lands on this edge, which is cycle 0 of enable
         @(posedge ckl);
         #1;
-        cycle   = 0;
         psel    = 1'b0;
         penable = 1'b0;
         pwrite  = 1'b0;
@@ -138,6 +137,7 @@ module sadring_model_bench;
         droop     = $test$plusargs("droop") ? 1 : 0;
         snapshots = $test$plusargs("snapshots") ? 1 : 0;
         analog    = $test$plusargs("analog") ? 1 : 0;
+        if (!$value$plusargs("gain_word=%h", gain_word)) gain_word = '0;
         shifter_centred = mode == "preset";
 
         // reset needs a falling edge, since two-state signals start low
@@ -150,7 +150,10 @@ module sadring_model_bench;
 
         if (mode == "cold") begin
             clock_edges(2);
+            if (gain_word != 0) write_register(8'h0C, gain_word);
+            // the enabling write lands on cycle 0
             write_register(8'h00, 32'(ratio << 4) | 32'h1);
+            cycle = 0;
         end else begin
             cycle = 0;
         end
