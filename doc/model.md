@@ -1,0 +1,56 @@
+# Real-number model
+
+The model closes sadring_logic, unchanged, around real-number models of the analog blocks,
+so that cold start, calibration and the long loop runs can be simulated in seconds. It is
+event driven SystemVerilog for Verilator (`--timing`, 1 ps / 1 fs), one block a file in
+model/. Every number in it comes from one generated include of localparams, written by
+`write_params` in model/run.py from the fit at the corner. Their names are the fit's keys.
+The committed model/sadring_params_tt.svh comes from a hand-made typical case
+(tests/cases/model_params_typical.json, typed in from release 0.1's figures) until the fit
+at tt replaces it, and its first line says which.
+
+## Blocks
+
+| module | model |
+|---|---|
+| sadring_model_bias | VREFH = min(VREFH, VDD − vrefh_dropout_v), VREFL divided from it. VDD reaches both through vref_psrr_db. |
+| sadring_model_dac | VREF = VREFL + (VREFH − VREFL)·D/256, settling with dac_tau_ns. |
+| sadring_model_ldo | VREG follows min(VREF + ldo_offset_v, VDD − ldo_dropout_v) through one pole at ldo_bw_mhz and a slew limit of ldo_slew_v_per_ns. VDD reaches VREG through ldo_psrr_db. |
+| sadring_model_dco | f = f_band(VREG)·(1 + k·ΔVDD). ln f is interpolated linearly in VREG over the fitted grid, and the period is taken afresh every half period. |
+| sadring_model_buf | Ring to CKOUT and to CKDIV through delays that move with VDD. No edge passes until the level shifter has centred, shift_centre_ns after the ring starts. |
+| sadring_model_div | Ratio 3 + P, P taken at each FB rise, SYNC restarting the count at the next REF rise, FB through a delay that moves with VDD. |
+| sadring_model_tdc | Three-state PFD and start-stop TDC. e = t(FB) − t(REF) gives Q from the zero-bin edges and the step (56 taps at most) and SGN from the sign offset. Q, SGN and UPD follow the second edge after the PFD's delay. |
+| sadring_model_loop | The blocks around sadring_logic, with the reference (phase advance, sine modulation, Gaussian jitter from a fixed seed) and VDD (ripple, droop). |
+| sadring_model_bench | The harness. Plusargs choose the start (cold, or the logic's presets) and the stimulus, and it prints one line a reference cycle. |
+
+The analog nodes (VDD, VREF, VREG) are updated every 20 ps. At the start of a run, while
+reset is asserted, the DAC and regulator sit at their targets, so every run starts with bias
+and regulator ready. The fit gives the PSRR's magnitude only, so ripple reaches VREF and
+VREG in phase with VDD. Without ripple, the supply paths use their rejection at the lowest
+fitted frequency, which is what the droop sees. Each delay's VDD sensitivity is the signed
+slope of delay against VDD (ps/mV), negative for a gate that slows at low supply.
+
+## Experiments of the model bench
+
+benches/model.py fits the blocks at the corner, builds the model and runs the experiments
+below. Every run uses a fixed seed.
+
+| figure | experiment |
+|---|---|
+| lock_cycles | Cold start at N = 4..8, each from 8 ring start delays (0 to 1,750 ps against REF). Cycles from the enabling write until the lock flag asserts and stays up for 100 more. A run that never holds the flag prints its length plus one. |
+| bw_mhz, peaking_db | Cold start through the logic's own calibration at each ratio, 2 ps rms reference jitter, then reference phase modulation of 0.3 and 0.8 TDC steps at 13 frequencies from 1 to 62.5 MHz (whole numbers of reference cycles a period). The transfer is the least-squares sine fit of FB's phase over the reference's, over at least 2,000 cycles. The −3 dB point is interpolated in log frequency. One line each a ratio, the worse amplitude. |
+| droop_relock_cycles | Locked at N = 8, VDD falls 50 mV in 2 ns, stays 100 ns and returns in 2 ns. Cycles from the droop's start until the flag is up and \|e\| ≤ 30 ps for the rest of a 400-cycle run. A band search counts every cycle to the end of the run. |
+| sij_pp_ps | Locked at N = 4 and 8, 10 mV peak on VDD at 12 frequencies from 1 to 200 MHz. Peak-to-peak TIE of CKOUT over at least 2 µs and three ripple periods, after 250 cycles or one ripple period of settling, against the grid of the reference period over N. |
+| rj_rms_ps | The random-jitter estimate of model/jitter.py. |
+
+The bench also runs the bandwidth sweep with the PI gains written at 0.85 and 1.15 of
+nominal, as a stand-in for a calibration error, and prints those results as notes.
+
+`python3 benches/model.py --params FILE --out DIR` runs the bench outside signoff on a
+parameter file in place of the fit. It then has no corner environment, so the random-jitter
+figure fails.
+
+For the transistor decks, `settled_state` in model/run.py starts the logic in LOCK at
+4.0 GHz and returns its presets once the loop has settled (the specification's rule), and
+`step_response` starts from them with REF 100 ps ahead and returns the phase error of the
+next 60 cycles.
