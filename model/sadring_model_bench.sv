@@ -1,4 +1,4 @@
-// Harness: one experiment chosen by plusargs, results printed as lines for model/run.py
+// Harness: one experiment chosen by plusargs; a line a cycle for model/run.py, a summary at the end
 
 `timescale 1ps / 1fs
 
@@ -165,6 +165,8 @@ module sadring_model_bench;
                 || (after_lock >= 0 && lock_seen >= 0 && cycle >= lock_seen + after_lock)))
                 apply_stimulus();
         end
+        $display("first_lock_cycle = %0d", lock_seen);
+        $display("stimulus_cycle = %0d", stimulus_cycle);
         $display("end %0d", cycle);
         $finish;
     end
