@@ -216,3 +216,45 @@ def test_write_params_refuses_missing_or_garbled(tmp_path):
     broken = dict(params, ldo_psrr_db=params["ldo_psrr_db"][:-1])
     with pytest.raises(ModelError):
         write_params(broken, tmp_path / "short.svh")
+
+
+# Run helpers
+
+def typical():
+    import json
+    return json.loads((CASES / "model_params_typical.json").read_text())
+
+
+def test_start_point_of_the_typical_grid():
+    from model.run import start_point
+    # the typical grid puts 4.0 GHz at band 6, mid VREG, and 2.0 GHz in band 0
+    band, sixteenths = start_point(typical(), 8)
+    assert band == 6 and abs(sixteenths - 2048) <= 1
+    band, sixteenths = start_point(typical(), 4)
+    assert band == 0 and 2048 < sixteenths < 4080
+
+
+def test_integral_folds_into_the_code_only_without_its_preset():
+    from model.run import logic_presets, presets_of
+    state = {"PRESET_STATE": 4, "PRESET_CODE": 100, "PRESET_FRACTION": 14,
+             "PRESET_INTEGRAL": 3 << 15, "settled_phase_ps": 1.0}
+    presets = presets_of(state)
+    assert "settled_phase_ps" not in presets
+    if "PRESET_INTEGRAL" in logic_presets():
+        assert (presets["PRESET_CODE"], presets["PRESET_FRACTION"], presets["PRESET_INTEGRAL"]) == (100, 14, 3 << 15)
+    else:
+        assert (presets["PRESET_CODE"], presets["PRESET_FRACTION"]) == (101, 1)
+        state["PRESET_INTEGRAL"] = -(17 << 15)
+        assert (presets_of(state)["PRESET_CODE"], presets_of(state)["PRESET_FRACTION"]) == (99, 13)
+
+
+def test_cold_start_of_the_model_locks(tmp_path):
+    import shutil
+    from model.run import build, simulate
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    binary = build(typical(), tmp_path, jobs=1)
+    trace = simulate(binary, ["mode=cold", "ratio=8", "cycles=300"])
+    cycles = lock_cycles(trace["lock"], hold=100)
+    assert cycles is not None and cycles <= 150
+    assert np.all(np.abs(trace["error_ps"][cycles:]) <= 30.0)
