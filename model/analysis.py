@@ -66,7 +66,9 @@ def parse_trace(text):
 
 def pairs_only(trace, first_cycle=0):
     """REF edge times and errors, one for each new PFD pair from first_cycle on."""
-    keep = (trace["cycle"] >= first_cycle) & np.concatenate(([True], np.diff(trace["pairs"]) > 0))
+    pairs = trace["pairs"]
+    new = np.concatenate(([pairs[0] > 0], np.diff(pairs) > 0))
+    keep = (trace["cycle"] >= first_cycle) & new
     return trace["ref_ps"][keep], trace["error_ps"][keep], trace["cycle"][keep]
 
 

@@ -199,6 +199,16 @@ def test_parse_trace_and_its_failures():
         parse_trace("c 0 1010.0 0.0 1 0 4\nc 2 3010.0 2.5 2 1 4\nend 3\n")
 
 
+def test_pairs_only_keeps_each_new_pair_once():
+    from model.analysis import pairs_only
+    text = ("c 0 0.0 0.0 0 0 4\nc 1 1010.0 5.0 1 0 4\nc 2 1010.0 5.0 1 0 4\n"
+            "c 3 3010.0 -2.0 2 0 4\nc 4 5010.0 1.0 3 1 4\nend 5\n")
+    times, errors, cycles = pairs_only(parse_trace(text))
+    assert list(errors) == [5.0, -2.0, 1.0] and list(cycles) == [1, 3, 4]
+    times, errors, cycles = pairs_only(parse_trace(text), first_cycle=3)
+    assert list(times) == [3010.0, 5010.0]
+
+
 def test_write_params_refuses_missing_or_garbled(tmp_path):
     import json
     params = json.loads((CASES / "model_params_typical.json").read_text())
