@@ -462,10 +462,289 @@ def fit_path(env, cpu, band, vreg):
     }
 
 
+# regulator: reference and supply responses, dropout, offset and slew with the ring as load
+
+def ring_load(grid, current):
+    # The ring's own cycle-averaged current against VREG, from the ring runs. Far below the DCO
+    # rate this is the load the regulator sees, and it carries the ring's incremental conductance,
+    # which is larger than I/V.
+    points = ", ".join(f"{v:.5f}, {i:.5e}" for v, i in zip(grid, current))
+    return f"Bring vreg 0 I = pwl(V(vreg), {points})"
+
+
+def ldo_deck(env, vref, load):
+    vdd = env["vdd"]
+    lines = [deck_start(env, "sadring fit: regulator small-signal responses and dropout")]
+    lines.append(".param acref=0 acvdd=0")
+    lines.append("Vsupply vdd 0 {vdd} ac {acvdd}")
+    lines.append(f"Vref vref 0 {vref:.5f} ac {{acref}}")
+    lines.append("Cw_vref vref 0 {1f*wire}")
+    lines.append("xbias vdd 0 vdd nb vrefl vrefh sadring_bias")
+    lines.append("Rstring vrefh vrefl {19.2k*rfac}")
+    lines.append("xldo vdd 0 vdd nb vref vreg sadring_ldo")
+    lines.append(load)
+    lines.append(f".nodeset v(nb)=0.32 v(vrefl)=0.45 v(vrefh)=0.58 v(vreg)={vref:.4f} v(xbias.vxf)=0.385")
+    lines += control_head()
+    lines.append("op")
+    lines.append("let x = v(vreg)")
+    lines.append("echo ldo_vreg = $&x")
+    lines.append("alterparam acref=1")
+    lines.append("reset")
+    lines.append("ac dec 40 1e5 1e10")
+    lines.append("let gain = mag(v(vreg))")
+    lines.append("wrdata ldo_ref.txt gain")
+    lines.append("alterparam acref=0")
+    lines.append("alterparam acvdd=1")
+    lines.append("reset")
+    lines.append("ac dec 40 1e5 1e9")
+    lines.append("let gain = mag(v(vreg))")
+    lines.append("wrdata ldo_vdd.txt gain")
+    lines.append("alterparam acvdd=0")
+    lines.append("reset")
+    lines.append(f"dc vsupply {vdd:.4f} {vdd - 0.25:.4f} -0.002")
+    lines.append("let y = v(vreg)")
+    lines.append("let points = length(y)")
+    lines.append("echo ldo_sweep_points = $&points")
+    lines.append("let high = y[0]")
+    lines.append("echo ldo_sweep_top = $&high")
+    lines.append("wrdata ldo_drop.txt y")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def bandwidth(frequency, gain):
+    """-3 dB frequency of a low-pass magnitude response, relative to its first point."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=float)
+    if frequency.size < 2 or frequency.size != gain.size or np.any(np.diff(frequency) <= 0):
+        raise FitError("a response needs rising frequencies with one gain each")
+    if not (np.all(np.isfinite(gain)) and gain[0] > 0):
+        raise FitError("response gain is not finite and positive")
+    half = gain[0] / math.sqrt(2)
+    below = np.flatnonzero(gain < half)
+    if below.size == 0:
+        raise FitError(f"response never falls 3 dB up to {frequency[-1]:.4g} Hz")
+    k = int(below[0])
+    share = (gain[k - 1] - half) / (gain[k - 1] - gain[k])
+    return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share)
+
+
+def rejection_db(frequency, gain, at):
+    """Rejection -20 log10(gain) at each frequency of at, log-interpolated."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=float)
+    if frequency.size < 2 or frequency.size != gain.size or np.any(np.diff(frequency) <= 0):
+        raise FitError("a response needs rising frequencies with one gain each")
+    if not (np.all(np.isfinite(gain)) and np.all(gain > 0)):
+        raise FitError("response gain is not finite and positive")
+    result = []
+    for f in at:
+        if not frequency[0] <= f <= frequency[-1]:
+            raise FitError(f"{f:.4g} Hz lies outside the response ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
+        level = np.interp(math.log(f), np.log(frequency), np.log(gain))
+        result.append(float(-20 * level / math.log(10)))
+    return result
+
+
+def reversed_sweep(env, name):
+    # a downward dc sweep runs from the working point, but wrdata tables must rise
+    path = env["dir"] / "fit" / name
+    try:
+        rows = path.read_text().rstrip("\n").split("\n")
+    except OSError as error:
+        raise FitError(f"{name}: {error}") from None
+    flipped = path.with_name(name.replace(".txt", "_up.txt"))
+    flipped.write_text("\n".join(rows[::-1]) + "\n")
+    return waves(env, flipped.name, ["y"])["y"]
+
+
+def fit_ldo(env, cpu, vref, load):
+    log = run_deck(env, cpu, "ldo", "ldo", ldo_deck(env, vref, load), 300)
+    values = figures(log, "ldo", r"ldo_\w+", ["ldo_vreg", "ldo_sweep_points", "ldo_sweep_top"])
+    if values["ldo_sweep_points"] < 120:
+        raise FitError(f"ldo: dropout sweep stopped after {values['ldo_sweep_points']:.0f} points")
+    reference = waves(env, "ldo_ref.txt", ["gain"])["gain"]
+    supply = waves(env, "ldo_vdd.txt", ["gain"])["gain"]
+    sweep_vdd, sweep_vreg = reversed_sweep(env, "ldo_drop.txt")
+    return {
+        "ldo_bw_mhz": bandwidth(*reference) / 1e6,
+        "ldo_psrr_db": rejection_db(supply[0], supply[1], [f * 1e6 for f in PSRR_MHZ]),
+        "ldo_dropout_v": dropout(sweep_vdd, sweep_vreg, values["ldo_vreg"]),
+        "ldo_vreg_dc_v": values["ldo_vreg"],
+    }
+
+
+# VREF path: supply rejection through bias, VREFH and DAC, and the DAC's settling into the regulator
+
+DAC_FROM, DAC_TO = 120, 136     # across the coarse boundary at 128, the slowest decode
+DAC_EDGE = 0.3e-9
+DAC_STOP = 1.5e-9
+
+
+def ref_deck(env, code, load):
+    vdd = env["vdd"]
+    lines = [deck_start(env, "sadring fit: VREF path rejection and DAC settling")]
+    lines.append(".param acvdd=0")
+    lines.append("Vsupply vdd 0 {vdd} ac {acvdd}")
+    lines.append("xbias vdd 0 vdd nb vrefl vrefh sadring_bias")
+    lines.append("xdac vdd 0 vrefl vrefh " + " ".join(f"d{k}" for k in range(8)) + " vref sadring_dac")
+    lines.append("xldo vdd 0 vdd nb vref vreg sadring_ldo")
+    lines.append(load)
+    # the logic's drivers: kit inverters on VDD, so their outputs carry the supply as the logic's do
+    for k, bit in enumerate(bits(code)):
+        lines.append(f"Vdn{k} dn{k} 0 {{{1 - bit}*vdd}}")
+        lines.append(f"xddrv{k} 0 vdd dn{k} d{k} INVx1_ASAP7_75t_R")
+    lines.append(".nodeset v(nb)=0.32 v(vrefl)=0.45 v(vrefh)=0.58 v(vref)=0.5 v(vreg)=0.5 v(xbias.vxf)=0.385")
+    lines += control_head()
+    lines.append("alterparam acvdd=1")
+    lines.append("reset")
+    lines.append("ac dec 40 1e5 1e9")
+    lines.append("let gain = mag(v(vref))")
+    lines.append("wrdata ref_vdd.txt gain")
+    lines.append("alterparam acvdd=0")
+    lines.append("reset")
+    start, end = bits(DAC_FROM), bits(DAC_TO)
+    for k in range(8):
+        a, b = (1 - start[k]) * vdd, (1 - end[k]) * vdd
+        lines.append(f"alter vdn{k} pwl = [ 0 {a} {DAC_EDGE - 10e-12:.4e} {a} {DAC_EDGE + 10e-12:.4e} {b} ]")
+    lines.append(f"tran 1p {DAC_STOP:.4e} 0 2e-12")
+    lines += stop_echo("dac_stop")
+    lines.append("wrdata ref_step.txt v(vref)")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def rise_time_constant(t, v, start, fraction=1 - math.exp(-1)):
+    """Time from start until v has covered fraction of its step, the step read before start and at the end."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    before = v[t <= start]
+    if before.size == 0 or t[-1] <= start:
+        raise measure.MeasureError(f"the record does not span the step at {start:.6g} s")
+    initial, final = float(before[-1]), float(v[-1])
+    if abs(final - initial) < 1e-6:
+        raise measure.MeasureError("the step is too small to time")
+    level = initial + fraction * (final - initial)
+    edge = "rise" if final > initial else "fall"
+    after = t >= start
+    found = measure.crossings(t[after], v[after], level, edge)
+    if found.size == 0:
+        raise measure.MeasureError(f"v never crosses {level:.6g} after the step")
+    return float(found[0] - start)
+
+
+def fit_ref(env, cpu, code, load):
+    log = run_deck(env, cpu, "dac", "ref", ref_deck(env, code, load), 300)
+    check_stops(figures(log, "ref", "dac_stop", ["dac_stop"]), {"dac_stop": DAC_STOP}, "ref")
+    supply = waves(env, "ref_vdd.txt", ["gain"])["gain"]
+    t, vref = waves(env, "ref_step.txt", ["vref"])["vref"]
+    try:
+        tau = rise_time_constant(t, vref, DAC_EDGE)
+    except measure.MeasureError as error:
+        raise FitError(f"DAC step: {error}") from None
+    return {
+        "dac_tau_ns": tau * 1e9,
+        "vref_psrr_db": rejection_db(supply[0], supply[1], [f * 1e6 for f in PSRR_MHZ]),
+    }
+
+
+# regulator with the ring itself as load: offset at 4.0 GHz and slew on a large code step
+
+SLEW_CODES = 64
+SLEW_SETTLE = 7e-9       # regulator and ring settled from the held start
+SLEW_DOWN = 10e-9
+SLEW_UP = 15e-9
+SLEW_STOP = 19e-9
+
+
+def slew_deck(env, band, vref, lsb):
+    vdd = env["vdd"]
+    low = vref - SLEW_CODES * lsb
+    edge = 20e-12
+    lines = [deck_start(env, "sadring fit: regulator offset and slew with the ring as load")]
+    lines.append("Vsupply vdd 0 {vdd}")
+    lines.append(f"Vref vref 0 pwl(0 {vref:.5f} {SLEW_DOWN:.4e} {vref:.5f} {SLEW_DOWN + edge:.4e} {low:.5f} "
+                 f"{SLEW_UP:.4e} {low:.5f} {SLEW_UP + edge:.4e} {vref:.5f})")
+    lines.append("Cw_vref vref 0 {1f*wire}")
+    lines.append("xbias vdd 0 vdd nb vrefl vrefh sadring_bias")
+    lines.append("Rstring vrefh vrefl {19.2k*rfac}")
+    lines.append("xldo vdd 0 vdd nb vref vreg sadring_ldo")
+    lines += band_drivers(band, False)
+    lines.append("xdco vreg 0 " + " ".join(f"b{k}" for k in range(BANDS)) + " osc sadring_dco")
+    lines.append("xbuf vdd vreg 0 osc ckout ckdiv sadring_buf")
+    lines.append("Cfabric ckout 0 {50f*cfac}")
+    lines.append("Nload_p ckload ckdiv vdd vdd pmos_slvt l=20n nfin=3")
+    lines.append("Nload_n ckload ckdiv 0 0 nmos_slvt l=20n nfin=3")
+    lines.append("Cw_ckload ckload 0 {0.15f*wire}")
+    lines.append(f".nodeset v(nb)=0.32 v(vrefl)=0.45 v(vrefh)=0.58 v(vreg)={vref:.4f} v(xbias.vxf)=0.385")
+    lines.append(".ic v(xdco.ring0)=0 v(xdco.ring1)=0.2 v(xdco.ring2)=0.4")
+    lines += control_head()
+    lines.append("save v(osc) v(vreg) v(vref)")
+    lines.append(f"tran 1p {SLEW_STOP:.4e} 0 {MAX_STEP:.4e}")
+    lines += stop_echo("slew_stop")
+    lines.append("wrdata slew.txt v(osc) v(vreg) v(vref)")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def cycle_means(t, v, edges):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    means = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (t > first) & (t < last)
+        span = np.concatenate(([first], t[inside], [last]))
+        values = np.concatenate(([np.interp(first, t, v)], v[inside], [np.interp(last, t, v)]))
+        means.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span))) / (last - first))
+    return 0.5 * (edges[:-1] + edges[1:]), np.array(means)
+
+
+def slew_rate(times, values, start, end):
+    """Slew between 20 % and 80 % of the step that begins at start, from values settled before start and before end."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    before = values[times < start]
+    window = (times >= start) & (times < end)
+    if before.size == 0 or not np.any(window):
+        raise measure.MeasureError(f"no points around the step at {start:.6g} s")
+    initial, final = float(before[-1]), float(values[window][-1])
+    step = final - initial
+    if abs(step) < 1e-4:
+        raise measure.MeasureError(f"the step at {start:.6g} s moves only {step * 1e3:.3f} mV")
+    edge = "rise" if step > 0 else "fall"
+    lower = measure.crossings(times[window], values[window], initial + 0.2 * step, edge)
+    upper = measure.crossings(times[window], values[window], initial + 0.8 * step, edge)
+    if lower.size == 0 or upper.size == 0 or upper[0] <= lower[0]:
+        raise measure.MeasureError(f"the step at {start:.6g} s does not pass 20 % and 80 % in order")
+    return 0.6 * abs(step) / (upper[0] - lower[0])
+
+
+def fit_slew(env, cpu, band, vref, lsb):
+    log = run_deck(env, cpu, "ldo", "slew", slew_deck(env, band, vref, lsb), 600)
+    check_stops(figures(log, "slew", "slew_stop", ["slew_stop"]), {"slew_stop": SLEW_STOP}, "slew")
+    data = waves(env, "slew.txt", ["osc", "vreg", "vref"])
+    t, osc = data["osc"]
+    try:
+        edges = measure.crossings(t, osc, vref / 2, "rise")
+        middle, vreg = cycle_means(t, data["vreg"][1], edges)
+        if middle.size < 20:
+            raise measure.MeasureError(f"only {middle.size} ring cycles in the run")
+        settled = (middle > SLEW_SETTLE) & (middle < SLEW_DOWN)
+        if np.count_nonzero(settled) < 4:
+            raise measure.MeasureError("fewer than four ring cycles before the step")
+        offset = float(np.mean(vreg[settled])) - vref
+        hz = measure.frequency(t[t > SLEW_SETTLE], osc[t > SLEW_SETTLE], vref / 2)
+        down = slew_rate(middle, vreg, SLEW_DOWN, SLEW_UP)
+        up = slew_rate(middle, vreg, SLEW_UP, SLEW_STOP)
+    except measure.MeasureError as error:
+        raise FitError(f"slew run: {error}") from None
+    # the slower direction sets how long a large code step takes
+    return {"ldo_offset_v": offset, "ldo_slew_v_per_ns": min(down, up) * 1e-9,
+            "slew_down_v_per_ns": down * 1e-9, "slew_up_v_per_ns": up * 1e-9, "slew_ring_ghz": hz / 1e9}
+
+
 def main():
     env = environment()
     cpu = {}
-    print(fit_path(env, cpu, 6, 0.52))
+    print(fit_slew(env, cpu, 6, 0.535, 0.13/255))
     print(cpu)
 
 
