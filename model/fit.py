@@ -200,8 +200,8 @@ def fit_ends(env, cpu):
 
 def band_drivers(band, kit):
     # Kit inverters on VDD drive the band nets for the VDD sensitivity. Their static outputs sit
-    # at the rails, so the VREG grid takes the rails from sources and runs with longer steps,
-    # which the kit cell's internal nodes do not survive.
+    # at the rails, so the VREG grid takes the rails from sources and spares the kit cells'
+    # parasitic nodes in its forty runs.
     lines = []
     for k, level in enumerate(thermometer(band)):
         if kit:
@@ -656,14 +656,10 @@ SLEW_UP = 15e-9
 SLEW_STOP = 19e-9
 
 
-def slew_deck(env, band, vref, lsb):
-    vdd = env["vdd"]
-    low = vref - SLEW_CODES * lsb
-    edge = 20e-12
-    lines = [deck_start(env, "sadring fit: regulator offset and slew with the ring as load")]
-    lines.append("Vsupply vdd 0 {vdd}")
-    lines.append(f"Vref vref 0 pwl(0 {vref:.5f} {SLEW_DOWN:.4e} {vref:.5f} {SLEW_DOWN + edge:.4e} {low:.5f} "
-                 f"{SLEW_UP:.4e} {low:.5f} {SLEW_UP + edge:.4e} {vref:.5f})")
+def ring_regulator_deck(env, title, band, vref, supply, reference, stop, name):
+    lines = [deck_start(env, title)]
+    lines.append(f"Vsupply vdd 0 {supply}")
+    lines.append(f"Vref vref 0 {reference}")
     lines.append("Cw_vref vref 0 {1f*wire}")
     lines.append("xbias vdd 0 vdd nb vrefl vrefh sadring_bias")
     lines.append("Rstring vrefh vrefl {19.2k*rfac}")
@@ -679,12 +675,21 @@ def slew_deck(env, band, vref, lsb):
     lines.append(".ic v(xdco.ring0)=0 v(xdco.ring1)=0.2 v(xdco.ring2)=0.4")
     lines += control_head()
     lines.append("save v(osc) v(vreg) v(vref)")
-    lines.append(f"tran 1p {SLEW_STOP:.4e} 0 {MAX_STEP:.4e}")
-    lines += stop_echo("slew_stop")
-    lines.append("wrdata slew.txt v(osc) v(vreg) v(vref)")
+    lines.append(f"tran 1p {stop:.4e} 0 {MAX_STEP:.4e}")
+    lines += stop_echo(f"{name}_stop")
+    lines.append(f"wrdata {name}.txt v(osc) v(vreg) v(vref)")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def slew_deck(env, band, vref, lsb):
+    low = vref - SLEW_CODES * lsb
+    edge = 20e-12
+    reference = (f"pwl(0 {vref:.5f} {SLEW_DOWN:.4e} {vref:.5f} {SLEW_DOWN + edge:.4e} {low:.5f} "
+                 f"{SLEW_UP:.4e} {low:.5f} {SLEW_UP + edge:.4e} {vref:.5f})")
+    return ring_regulator_deck(env, "sadring fit: regulator offset and slew with the ring as load",
+                               band, vref, "{vdd}", reference, SLEW_STOP, "slew")
 
 
 def cycle_means(t, v, edges):
@@ -747,6 +752,52 @@ def fit_slew(env, cpu, band, vref, lsb):
         raise FitError(f"slew run: {error}") from None
     return {"ldo_offset_v": offset, "ldo_slew_v_per_ns": slower(down, up) * 1e-9,
             "slew_down_v_per_ns": down * 1e-9, "slew_up_v_per_ns": up * 1e-9, "slew_ring_ghz": hz / 1e9}
+
+
+# A check of the averaged load: the regulator with the ring itself and 10 mV of VDD ripple at
+# 200 MHz, the frequency nearest the DCO rate, where the ring's pulsed current departs most from
+# its average. Lower frequencies would need microseconds of ring.
+
+CHECK_HZ = 200e6
+CHECK_RIPPLE = 0.01
+CHECK_SETTLE = 7e-9
+CHECK_STOP = CHECK_SETTLE + 4 / CHECK_HZ
+CHECK_LIMIT_DB = 3.0
+
+
+def tone_amplitude(times, values, hz):
+    """Amplitude of the tone at hz in values, fitted with an offset and a linear drift."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.size < 8 or times.size != values.size or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a tone fit needs at least 8 finite samples with one time each")
+    if (times[-1] - times[0]) * hz < 2:
+        raise measure.MeasureError("a tone fit needs at least two periods")
+    phase = 2 * math.pi * hz * times
+    middle = times - 0.5 * (times[0] + times[-1])
+    basis = np.column_stack([np.ones_like(times), middle, np.sin(phase), np.cos(phase)])
+    solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(math.hypot(solution[2], solution[3]))
+
+
+def fit_ripple_check(env, cpu, band, vref):
+    supply = f"sin({{vdd}} {CHECK_RIPPLE} {CHECK_HZ:.4e} {CHECK_SETTLE:.4e})"
+    text = ring_regulator_deck(env, "sadring fit: regulator supply rejection with the ring itself",
+                               band, vref, supply, f"{vref:.5f}", CHECK_STOP, "ripple")
+    log = run_deck(env, cpu, "ldo", "ripple", text, 600)
+    check_stops(figures(log, "ripple", "ripple_stop", ["ripple_stop"]), {"ripple_stop": CHECK_STOP}, "ripple")
+    data = waves(env, "ripple.txt", ["osc", "vreg", "vref"])
+    t, osc = data["osc"]
+    try:
+        edges = measure.crossings(t, osc, vref / 2, "rise")
+        edges = edges[edges >= CHECK_SETTLE]
+        # whole ring cycles take out the ring's own ripple at the DCO rate
+        middle, vreg = cycle_means(t, data["vreg"][1], edges)
+        amplitude = tone_amplitude(middle, vreg, CHECK_HZ)
+    except measure.MeasureError as error:
+        raise FitError(f"ripple check: {error}") from None
+    if not amplitude > 0:
+        raise FitError("ripple check: no ripple on VREG")
+    return 20 * math.log10(CHECK_RIPPLE / amplitude)
 
 
 # PFD and TDC: codes, sign and delays at a few leads, REF and FB through kit inverters
@@ -975,13 +1026,17 @@ def fit(env, cpu=None):
     params["psrr_mhz"] = list(PSRR_MHZ)
     params.update({key: slew[key] for key in ("ldo_offset_v", "ldo_slew_v_per_ns")})
     params.update(fit_tdc(env, cpu))
+    checked = fit_ripple_check(env, cpu, band, vreg)
 
     # the averaged ring load and the ring itself must agree on the regulator's operating point
     averaged = regulator["ldo_vreg_dc_v"] - vreg
     if abs(averaged - slew["ldo_offset_v"]) > 3e-3:
         raise FitError(f"regulator offset {1e3 * averaged:.2f} mV with the ring's averaged load against "
                        f"{1e3 * slew['ldo_offset_v']:.2f} mV with the ring itself")
-    cpu["operating_point"] = {"band": band, "vreg_v": vreg, "code": code,
+    if abs(checked - params["ldo_psrr_db"][PSRR_MHZ.index(200)]) > CHECK_LIMIT_DB:
+        raise FitError(f"regulator rejection at 200 MHz {params['ldo_psrr_db'][-1]:.1f} dB with the ring's "
+                       f"averaged load against {checked:.1f} dB with the ring itself")
+    cpu["operating_point"] = {"band": band, "vreg_v": vreg, "code": code, "ripple_check_db": checked,
                               "slew_down_v_per_ns": slew["slew_down_v_per_ns"],
                               "slew_up_v_per_ns": slew["slew_up_v_per_ns"],
                               "averaged_load_offset_v": averaged}
@@ -1025,6 +1080,7 @@ def main():
     print(f"fit_point_code = {point['code']}")
     print(f"fit_slew_down_v_per_ns = {point['slew_down_v_per_ns']:.5g}")
     print(f"fit_slew_up_v_per_ns = {point['slew_up_v_per_ns']:.5g}")
+    print(f"fit_ldo_psrr_ring_200mhz_db = {point['ripple_check_db']:.4g}")
     for part, seconds in cpu.items():
         print(f"cpu_{part}_s = {seconds:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")

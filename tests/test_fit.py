@@ -264,3 +264,14 @@ def test_reversed_sweep_refuses_a_garbled_table(tmp_path):
     supply, level = fit.reversed_sweep({"dir": tmp_path}, "sweep.txt")
     assert list(supply) == [0.69, 0.70]
     assert list(level) == [0.57, 0.58]
+
+
+def test_tone_amplitude_with_offset_and_drift():
+    times = np.arange(0, 20 * NS, 0.25 * NS)
+    values = 0.51 + 2e6 * times + 60e-6 * np.sin(2 * np.pi * 200e6 * times + 0.7)
+    assert fit.tone_amplitude(times, values, 200e6) == pytest.approx(60e-6, rel=0.01)
+    assert fit.tone_amplitude(times, 0.51 + 2e6 * times, 200e6) < 1e-8
+    with pytest.raises(MeasureError):
+        fit.tone_amplitude(times[:6], values[:6], 200e6)
+    with pytest.raises(MeasureError):
+        fit.tone_amplitude(times[:20], values[:20], 200e6)

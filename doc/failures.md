@@ -175,3 +175,25 @@ corner and with its previous state (3 to 4 ps of hysteresis), so no fixed delay 
 it right at 3 ps of lead everywhere. It reads wrong at +3 ps at tt and at +3 and +6 ps at ss,
 and it sets the point where the closed loop rests (-21 ps at tt, +6 ps at ss, -27 ps at ff).
 A symmetric decision, such as an arbiter on REF and FB, is needed and not built yet.
+
+## Model fit
+
+**The ring runs aborted on the band enable nodes.** With a largest step of 5 ps or more,
+one ring run in forty stopped with "timestep too small" at the enable node of the large unit
+(xdco.eb0), whose gate couples to the fast unit nodes, and runs with the kit's inverters as
+band drivers stopped at the inverter's internal drain node from 8 ps up. A shunt on every
+node, gear integration, a smaller Newton damping and first-order integration did not help. The
+fit runs every deck that holds the ring at a 3 ps largest step, and the VREG grid takes the
+band nets from sources at the rails, which is what the kit inverters' static outputs give. The
+VDD sensitivity runs keep the kit inverters.
+
+**A DC sweep of VDD gave the bias's line sensitivity as VREFH's dropout.** A downward sweep of
+the whole bias took 110 s and stopped at 0.54 V, and VREFH fell 1 % already at 0.66 V, because
+the reference VX follows VDD at DC. In a droop the 35 kHz filter holds VX, so the fit ramps VDD
+down at 1 mV/ns and reads the regulator's own headroom (20 mV at tt against 35 mV for a
+0.25 mV/ns ramp, which lets the filter follow).
+
+**The TDC deck did not run faster with longer steps.** With 5 or 10 ps the kit flip-flops of
+the PFD stopped the run, as in the tdc bench, and at 3 ps the line's activity sets the cost
+(about 7 CPU-seconds a nanosecond at tt). The deck therefore has no wake-up cycle (the first
+cycle reads correctly from the zero start) and ten cycles in all.
