@@ -175,3 +175,19 @@ corner and with its previous state (3 to 4 ps of hysteresis), so no fixed delay 
 it right at 3 ps of lead everywhere. It reads wrong at +3 ps at tt and at +3 and +6 ps at ss,
 and it sets the point where the closed loop rests (-21 ps at tt, +6 ps at ss, -27 ps at ff).
 A symmetric decision, such as an arbiter on REF and FB, is needed and not built yet.
+
+## Random-jitter estimate
+
+**The ring's noise had no flicker terms.** ngspice keeps each device's noise generators
+only when `.noise` is given a points-per-summary count, so the first runs returned the total
+alone and the split into thermal and flicker failed. The ring's noise runs now ask for a
+summary at every point.
+
+**The regulator's noise stopped short of 250 MHz.** Ten points a decade from 1 MHz end just
+below 250 MHz, and the band check refused the run. The regulator's noise now runs from
+100 kHz to 1 GHz and is interpolated onto the integration grid.
+
+**Kicked edges were counted into the wrong cycles.** Numbering each edge by its time over a
+guessed period went wrong by whole cycles after 100 cycles when the guess was 2 % off, and
+the fit of the phase shifts failed. Edges are now counted in order, so a runt or a missed
+edge shows up as a residual and fails the run.
