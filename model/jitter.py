@@ -72,6 +72,11 @@ def integrate_rms(f, psd):
     return math.sqrt(float(_trapezoid(psd, f)))
 
 
+def sampled_white_psd(f, variance, rate=REF_HZ):
+    """One-sided PSD (s^2/Hz) of white timing noise of the given variance a sample."""
+    return np.full_like(np.asarray(f, dtype=float), variance * 2 / rate)
+
+
 def phase_noise_dbc(timing_psd, carrier_hz):
     """L(f) in dBc/Hz from a one-sided timing PSD in s^2/Hz."""
     phase_psd = np.asarray(timing_psd) * (2 * math.pi * carrier_hz) ** 2
@@ -517,13 +522,14 @@ def spectra(env, params, op, folder):
     thermal, flicker = ring_timing_psd(f, isf, noises, op["f_hz"])
 
     step = float(_field(params, "tdc_step_ps")) * 1e-12
-    tdc = np.full_like(f, step ** 2 / 12 * 2 / REF_HZ)
+    tdc = sampled_white_psd(f, step ** 2 / 12)
 
     ldo_pole = float(_field(params, "ldo_bw_mhz")) * 1e6
     hold = 1 / (1 + (f / ldo_pole) ** 2)
     if "dac_tau_ns" in params:
         hold = hold / (1 + (2 * math.pi * f * float(params["dac_tau_ns"]) * 1e-9) ** 2)
-    sigma_delta = (period * op["code_gain"]) ** 2 / 12 * 2 / REF_HZ * hold
+    # first-order shaping of the code error is undone by the ring's phase integration
+    sigma_delta = sampled_white_psd(f, (period * op["code_gain"]) ** 2 / 12) * hold
 
     vreg_f, vreg_density, vreg_dc, vreg_cpu = vreg_noise_run(env, op, folder)
     vreg = np.exp(np.interp(np.log(f), np.log(vreg_f), np.log(vreg_density)))

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -7,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.jitter import (JitterError, cycle_mean, frequency_grid, integrate_rms,  # noqa: E402
+from model.jitter import (NOISE_FREQUENCIES_HZ, JitterError, cycle_mean, frequency_grid,  # noqa: E402
+                          integrate_rms, ring_timing_psd, sampled_white_psd,
                           isf_from_shifts, logic_gains, loop_figures, node_noise,
                           operating_point, phase_noise_dbc, phase_shifts, read_ascii_raw,
                           timing_psd_from_dbc, transfers, worst_case, SOURCES)
@@ -275,3 +277,60 @@ def test_noise_output_without_total_or_flicker_fails(tmp_path):
     path.write_text(_raw(vectors, points=3))
     with pytest.raises(JitterError):
         node_noise(read_ascii_raw(path))
+
+
+# Sources
+
+def test_sampled_white_noise_keeps_its_variance():
+    f = np.linspace(0.0, REF / 2, 1001)
+    step = 11.65 * PS
+    assert integrate_rms(f, sampled_white_psd(f, step ** 2 / 12)) == pytest.approx(step / math.sqrt(12))
+
+
+def _isf(gamma):
+    phases = np.linspace(0, 1, 24, endpoint=False)
+    return {"phases": phases, "isf_per_c": gamma(phases)}
+
+
+def _noises(white, flicker):
+    frequencies = np.array(NOISE_FREQUENCIES_HZ)
+    return [(white, {"n.x.a": flicker / frequencies}) for _ in range(24)]
+
+
+def test_ring_noise_known_answer():
+    # Gamma/q_max constant at 0.02 a femtocoulomb: S_phi = 3 g^2 S / w^2 for white noise,
+    # and 3 (g sqrt(K/f))^2 / w^2 for flicker
+    g = 0.02e15
+    f = np.array([1e6, 1e7, 1e8])
+    carrier = 4e9
+    thermal, flicker = ring_timing_psd(f, _isf(lambda p: np.full_like(p, g)), _noises(1e-22, 1e-16), carrier)
+    omega = 2 * math.pi * f
+    scale = 1 / (omega ** 2 * (2 * math.pi * carrier) ** 2)
+    assert thermal == pytest.approx(3 * g ** 2 * 1e-22 * scale, rel=1e-9)
+    assert flicker == pytest.approx(3 * g ** 2 * 1e-16 / f * scale, rel=1e-6)
+
+
+def test_ring_flicker_cancels_with_a_symmetric_isf():
+    g = 0.02e15
+    f = np.array([1e6, 1e7])
+    thermal, flicker = ring_timing_psd(f, _isf(lambda p: g * np.sin(2 * math.pi * p)),
+                                       _noises(1e-22, 1e-16), 4e9)
+    omega = 2 * math.pi * f
+    scale = 1 / (omega ** 2 * (2 * math.pi * 4e9) ** 2)
+    assert thermal == pytest.approx(3 * g ** 2 / 2 * 1e-22 * scale, rel=1e-6)
+    assert np.all(flicker < 1e-12 * thermal)
+
+
+def test_ring_noise_needs_a_result_at_every_kick():
+    with pytest.raises(JitterError):
+        ring_timing_psd(np.array([1e6]), _isf(lambda p: p), _noises(1e-22, 1e-16)[:10], 4e9)
+
+
+# The hand-made parameters of the jitter bench
+
+@pytest.mark.parametrize("corner", ["ss", "tt"])
+def test_case_parameters_reach_both_ratios(corner):
+    params = json.loads((Path(__file__).resolve().parent / "cases" / f"jitter_params_{corner}.json").read_text())
+    low, high = operating_point(params, 4), operating_point(params, 8)
+    assert low["band"] < high["band"]
+    assert 0 <= low["code"] <= 255 and 0 <= high["code"] <= 255
