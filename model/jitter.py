@@ -399,7 +399,7 @@ def node_noise(vectors, frequencies=NOISE_FREQUENCIES_HZ):
         if name not in vectors:
             raise JitterError(f"noise output lacks {name}")
     f = vectors["frequency"]
-    if f.size != len(frequencies) or not np.allclose(f, frequencies, rtol=1e-6):
+    if f.size != len(frequencies) or not np.allclose(f, frequencies, rtol=1e-6, atol=0):
         raise JitterError(f"noise frequencies {list(f)} differ from {list(frequencies)}")
     total = vectors["onoise_spectrum"] ** 2
     flicker = {name[len("onoise_"):-len("_1overf")]: vectors[name] ** 2
@@ -458,7 +458,7 @@ def vreg_noise_run(env, op, folder):
         ".nodeset v(xbias.vxf)=0.385 v(xbuf.bias)=0.333 v(xbuf.shifted)=0.333",
         ".control", "set filetype=ascii",
         "op", "let vreg_dc = v(VREG)", "print vreg_dc",
-        "noise v(VREG) vsupply dec 10 1e5 1e9",
+        "noise v(VREG) vsupply dec 10 1e5 1e9 1",
         "setplot previous", "write vreg_noise.raw", "echo noise_done = 0",
         ".endc", ".end", ""])
     path = folder / f"vreg_n{op['ratio']}.sp"
@@ -481,7 +481,29 @@ def vreg_noise_run(env, op, folder):
     f = vectors["frequency"]
     if f.size < 2 or f[0] > BAND_LOW_HZ * 1.001 or f[-1] < BAND_HIGH_HZ * 0.999:
         raise JitterError(f"{path.name}: noise does not span the band")
-    return f, vectors["onoise_spectrum"] ** 2, vreg_dc, cpu
+    return f, vectors["onoise_spectrum"] ** 2, block_shares(vectors), vreg_dc, cpu
+
+
+VREG_BLOCKS = {"xbias": "bias", "xdac": "dac", "xldo": "ldo"}
+
+
+def block_shares(vectors):
+    """Output noise density (V^2/Hz) of each block's own generators: bias, DAC, regulator, and the load."""
+    names = [name[len("onoise_"):] for name in vectors
+             if name.startswith("onoise_") and name != "onoise_spectrum"]
+    # a device's own total shares its name with its generators, so only generators are summed
+    generators = [name for name in names if not any(other.startswith(name + "_") for other in names)]
+    if not generators:
+        raise JitterError("noise output has no device generators")
+    shares = {block: np.zeros_like(vectors["frequency"]) for block in list(VREG_BLOCKS.values()) + ["load"]}
+    for name in generators:
+        parts = name.split(".")
+        block = VREG_BLOCKS.get(parts[1], "load") if len(parts) > 2 else "load"
+        shares[block] = shares[block] + vectors["onoise_" + name] ** 2
+    total = vectors["onoise_spectrum"] ** 2
+    if not np.allclose(sum(shares.values()), total, rtol=0.02, atol=0):
+        raise JitterError("device noise terms do not add up to the total")
+    return shares
 
 
 # Phase noise of the ring from the ISF and the frozen bias points
@@ -531,9 +553,13 @@ def spectra(env, params, op, folder):
     # first-order shaping of the code error is undone by the ring's phase integration
     sigma_delta = sampled_white_psd(f, (period * op["code_gain"]) ** 2 / 12) * hold
 
-    vreg_f, vreg_density, vreg_dc, vreg_cpu = vreg_noise_run(env, op, folder)
-    vreg = np.exp(np.interp(np.log(f), np.log(vreg_f), np.log(vreg_density)))
-    vreg = vreg * op["vreg_sensitivity_per_v"] ** 2 / (2 * math.pi * f) ** 2
+    vreg_f, vreg_density, vreg_shares, vreg_dc, vreg_cpu = vreg_noise_run(env, op, folder)
+
+    def at_ring(density):
+        density = np.exp(np.interp(np.log(f), np.log(vreg_f), np.log(np.maximum(density, 1e-60))))
+        return density * op["vreg_sensitivity_per_v"] ** 2 / (2 * math.pi * f) ** 2
+
+    vreg = at_ring(vreg_density)
 
     reference = timing_psd_from_dbc(np.full_like(f, REFERENCE_FLOOR_DBC), REF_HZ)
 
@@ -546,6 +572,7 @@ def spectra(env, params, op, folder):
     open_loop_psd = {"ring_thermal": thermal, "ring_flicker": flicker, "tdc": tdc,
                      "sigma_delta": sigma_delta, "vreg": vreg, "reference": reference}
     closed = {name: psd * (low if name in REFERENCE_LIKE else high) for name, psd in open_loop_psd.items()}
+    vreg_parts = {block: integrate_rms(f, at_ring(density) * high) for block, density in vreg_shares.items()}
 
     # the same sources in a loop whose gain gives the design's 20 MHz, for comparison
     design_gain = gain_for_bandwidth(DESIGN_BANDWIDTH_HZ, ratio)
@@ -555,7 +582,7 @@ def spectra(env, params, op, folder):
     return {
         "f_hz": f, "open": open_loop_psd, "closed": closed, "loop_bw_hz": bandwidth,
         "loop_peaking_db": peaking, "loop_gain": gain, "vreg_dc_v": vreg_dc,
-        "design_gain": design_gain, "design_rms_s": design,
+        "design_gain": design_gain, "design_rms_s": design, "vreg_parts_s": vreg_parts,
         "isf_rms_per_c": math.sqrt(cycle_mean(isf["phases"], isf["isf_per_c"] ** 2)),
         "isf_dc_per_c": cycle_mean(isf["phases"], isf["isf_per_c"]),
         "ring_period_s": isf["period_s"],
@@ -581,6 +608,7 @@ def estimate(env, params, workdir):
             "loop_bw_mhz": run["loop_bw_hz"] / 1e6, "loop_peaking_db": run["loop_peaking_db"],
             "loop_gain": run["loop_gain"], "vreg_dc_v": run["vreg_dc_v"],
             "design_loop_gain": run["design_gain"], "design_rms_ps": run["design_rms_s"] * 1e12,
+            "vreg_parts_ps": {block: value * 1e12 for block, value in run["vreg_parts_s"].items()},
             "isf_rms_per_fc": run["isf_rms_per_c"] * 1e-15, "isf_dc_per_fc": run["isf_dc_per_c"] * 1e-15,
             "ring_period_ps": run["ring_period_s"] * 1e12, "cpu_s": run["cpu_s"], "isf": run["isf"],
             "f_hz": f.tolist(),
@@ -640,6 +668,8 @@ def main():
               f"{entry['loop_gain']:.3f})")
         for name in SOURCES:
             print(f"rj_n{ratio}_{name}_ps = {entry['sources_ps'][name]:.4f}")
+        print(f"note: N = {ratio}: regulator-path noise by block (ps rms), " + ", ".join(
+            f"{block} {value:.3f}" for block, value in entry["vreg_parts_ps"].items()))
     for name in SOURCES:
         print(f"rj_{name}_ps = {result[name + '_ps']:.4f}")
     print(f"rj_rms_ps = {result['rj_rms_ps']:.4f}")

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.jitter import (NOISE_FREQUENCIES_HZ, JitterError, cycle_mean, frequency_grid,  # noqa: E402
+from model.jitter import (NOISE_FREQUENCIES_HZ, JitterError, block_shares, cycle_mean, frequency_grid,  # noqa: E402
                           integrate_rms, ring_timing_psd, sampled_white_psd,
                           isf_from_shifts, logic_gains, loop_figures, node_noise,
                           operating_point, phase_noise_dbc, phase_shifts, read_ascii_raw,
@@ -334,3 +334,22 @@ def test_case_parameters_reach_both_ratios(corner):
     low, high = operating_point(params, 4), operating_point(params, 8)
     assert low["band"] < high["band"]
     assert 0 <= low["code"] <= 255 and 0 <= high["code"] <= 255
+
+
+def test_regulator_noise_splits_by_block():
+    f = np.array([1e6, 1e7])
+    terms = {"r.xbias.r4_thermal": 3e-8, "n.xdac.x6.nf6_id": 2e-8, "n.xldo.nina_id": 1e-8,
+             "n.xldo.nina_1overf": 1e-8, "n.xdco.xs0.x0.nnd_id": 0.5e-8}
+    vectors = {"frequency": f}
+    for name, value in terms.items():
+        vectors["onoise_" + name] = np.full(2, value)
+    vectors["onoise_n.xldo.nina"] = np.full(2, math.sqrt(2) * 1e-8)
+    vectors["onoise_spectrum"] = np.full(2, math.sqrt(sum(v ** 2 for v in terms.values())))
+    shares = block_shares(vectors)
+    assert shares["bias"] == pytest.approx(np.full(2, 9e-16))
+    assert shares["dac"] == pytest.approx(np.full(2, 4e-16))
+    assert shares["ldo"] == pytest.approx(np.full(2, 2e-16))
+    assert shares["load"] == pytest.approx(np.full(2, 0.25e-16))
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 1.2
+    with pytest.raises(JitterError):
+        block_shares(vectors)
