@@ -217,3 +217,18 @@ down at 1 mV/ns and reads the regulator's own headroom (20 mV at tt against 35 m
 the PFD stopped the run, as in the tdc bench, and at 3 ps the line's activity sets the cost
 (about 7 CPU-seconds a nanosecond at tt). The deck therefore has no wake-up cycle (the first
 cycle reads correctly from the zero start) and ten cycles in all.
+## Random-jitter estimate
+
+**The ring's noise had no flicker terms.** ngspice keeps each device's noise generators
+only when `.noise` is given a points-per-summary count, so the first runs returned the total
+alone and the split into thermal and flicker failed. The ring's noise runs now ask for a
+summary at every point.
+
+**The regulator's noise stopped short of 250 MHz.** Ten points a decade from 1 MHz end just
+below 250 MHz, and the band check refused the run. The regulator's noise now runs from
+100 kHz to 1 GHz and is interpolated onto the integration grid.
+
+**Kicked edges were counted into the wrong cycles.** Numbering each edge by its time over a
+guessed period went wrong by whole cycles after 100 cycles when the guess was 2 % off, and
+the fit of the phase shifts failed. Edges are now counted in order, so a runt or a missed
+edge shows up as a residual and fails the run.
