@@ -9,14 +9,18 @@ module sadring_acquisition #(
     parameter int          PRESET_BAND     = 0,
     parameter int          PRESET_CODE     = 128,
     parameter int          PRESET_FRACTION = 0,
-    parameter int          PRESET_KP       = 16,
-    parameter int          PRESET_KI       = 26,
-    parameter int          PRESET_KQ0      = 16,
+    parameter int          PRESET_KP       = 41,
+    parameter int          PRESET_KI       = 40,
+    parameter int          PRESET_KQ0      = 41,
+    parameter int          PRESET_INTEGRAL = 0,
+    parameter int          PRESET_PERIOD_STEPS = 0,
+    parameter int          PRESET_DCO_GAIN = 266,
+    parameter int          PRESET_ZERO_WEIGHT = 128,
     parameter int          CODE_PPM        = 1300,
     parameter int          BAND_STEP_PPM   = 120000,
     parameter logic [14:0] BAND_TABLE      = {3'd5, 3'd4, 3'd3, 3'd1, 3'd0},
-    parameter int          GAIN_NOMINAL    = 67,
-    parameter int          TRACK_GAIN      = 25,
+    parameter int          GAIN_NOMINAL    = 266,
+    parameter int          TRACK_GAIN      = 52,
     parameter int          TDC_REF_STEPS   = 200,
     parameter int          TRACK_LIMIT     = 120,
     parameter int          FIX_LIMIT       = 48,
@@ -29,6 +33,7 @@ module sadring_acquisition #(
     input  logic        enable,
     input  logic        restart,
     input  logic        manual,
+    input  logic        weight_hold,
     input  logic [2:0]  manual_band,
     input  logic [7:0]  manual_code,
     input  logic [3:0]  ratio,
@@ -40,7 +45,8 @@ module sadring_acquisition #(
     input  logic [7:0]  ldo_wait,
     input  logic [3:0]  lock_window,
     input  logic [4:0]  lock_run,
-    input  logic [5:0]  lock_gross,
+    input  logic [7:0]  lock_gross_ps,
+    input  logic        lock_clear,
     input  logic [3:0]  loss_limit,
     input  logic [3:0]  search_limit,
 
@@ -72,8 +78,12 @@ module sadring_acquisition #(
     output logic        last_saturated,
     output logic [7:0]  period_steps,
     output logic [11:0] dco_gain,
-    output logic [11:0] scale
+    output logic [11:0] scale,
+    output logic [7:0]  zero_weight
 );
+
+    logic [11:0] zero_weight_fine;
+    assign zero_weight = zero_weight_fine[11:4];
 
     localparam logic [2:0] START = 3'd0;
     localparam logic [2:0] BAND  = 3'd1;
@@ -89,6 +99,19 @@ module sadring_acquisition #(
     localparam int         EDGE_RUN   = 16;
     localparam int         FOLLOW_RUN = 64;
     localparam int         GOOD_RUN   = 16;
+
+    // scale = 2^18 / DCO gain (Q.8 codes per TDC step at unit loop gain), within 1/4..4 of nominal
+    localparam int          SCALE_ONE       = 1 << 18;
+    localparam logic [11:0] SCALE_MIN       = 12'(SCALE_ONE / (4 * GAIN_NOMINAL));
+    localparam logic [11:0] SCALE_MAX       = 12'(4 * SCALE_ONE / GAIN_NOMINAL);
+    localparam logic [11:0] PRESET_SCALE    = 12'((SCALE_ONE + PRESET_DCO_GAIN / 2) / PRESET_DCO_GAIN);
+    localparam int          PRESET_START    = PRESET_CODE * 16 + PRESET_FRACTION + (PRESET_INTEGRAL >>> 19);
+    localparam logic [11:0] PRESET_DAC_CODE = PRESET_START < 0 ? 12'd0 : PRESET_START > 4095 ? 12'hFFF : 12'(PRESET_START);
+    localparam logic [11:0] SCALE_NOMINAL   = 12'((SCALE_ONE + GAIN_NOMINAL / 2) / GAIN_NOMINAL);
+    localparam int          GEAR_RUN        = 40;
+    localparam int          ZERO_PAIRS      = 1024;
+    localparam int          ZERO_TARGET     = -73;
+    localparam logic [11:0] ZERO_FLOOR      = 12'd410;
 
     typedef enum logic [2:0] {
         SYNCING,
@@ -152,17 +175,33 @@ module sadring_acquisition #(
         .code_next(search_code)
     );
 
+    // gross threshold from picoseconds to TDC steps: one step is 4000 / (N * period_steps) ps
+    logic [31:0] gross_product;
+    logic [11:0] gross_whole;
+    logic [5:0]  gross_steps;
+
+    assign gross_product = 32'(lock_gross_ps) * 32'(ratio) * 32'(period_steps) * 32'd262;
+    assign gross_whole   = 12'(gross_product >> 20);
+
+    always_ff @(posedge clock or negedge rst_n) begin
+        if (!rst_n) gross_steps <= 6'd3;
+        else if (gross_whole == 0) gross_steps <= 6'd1;
+        else if (gross_whole > 12'd63) gross_steps <= 6'd63;
+        else gross_steps <= gross_whole[5:0];
+    end
+
     // lock flag
     sadring_lock_detect detect (
         .clock     (clock),
         .rst_n     (rst_n),
         .active    (state == LOCK),
+        .clear     (lock_clear),
         .update    (valid),
         .usable    (valid),
         .count     (count),
         .window    (lock_window),
         .run_length(lock_run),
-        .gross     (lock_gross),
+        .gross     (gross_steps),
         .lock      (lock)
     );
 
@@ -176,7 +215,7 @@ module sadring_acquisition #(
         .clock   (clock),
         .rst_n   (rst_n),
         .start   (divide_start),
-        .dividend(24'(GAIN_NOMINAL) << 8),
+        .dividend(24'(SCALE_ONE) + {13'd0, dco_gain[11:1]}),
         .divisor ({12'd0, dco_gain}),
         .quotient(divide_quotient),
         .busy    (divide_busy),
@@ -211,7 +250,7 @@ module sadring_acquisition #(
     logic [5:0]          fix_updates;
     logic [1:0]          fix_skip;
     logic                fix_positive;
-    logic signed [29:0]  integral;
+    logic signed [33:0]  integral;
     logic [5:0]          follow_count;
     logic [3:0]          bad_count;
     logic [4:0]          good_count;
@@ -254,8 +293,8 @@ module sadring_acquisition #(
     assign period2        = $signed({1'b0, period_steps});
     assign jump_shift2    = jump_up ? period2 : -period2;
     assign delta2_comp    = jump_age == 2'd1 ? delta2 - jump_shift2 : delta2;
-    assign track_product  = track_gain * delta2_comp + 32'sd256;
-    assign track_code     = $signed({4'd0, code}) + 16'(track_product >>> 9);
+    assign track_product  = track_gain * delta2_comp + 32'sd2048;
+    assign track_code     = $signed({4'd0, code}) + 16'(track_product >>> 12);
     assign period_nominal = 8'(12'(2 * TDC_REF_STEPS) / {8'd0, ratio});
     assign period_sense   = jump_up ? 8'(delta2 - drift2) : 8'(drift2 - delta2);
     assign hold_low_next  = x2 < hold_low ? x2 : hold_low;
@@ -270,10 +309,10 @@ module sadring_acquisition #(
             if ((32'(sizing) << j) <= 32'(8000000 / CODE_PPM)) size_shift = 3'(j);
     end
 
-    // gain from the phase area of a +-step doublet (25 code-updates per code)
+    // gain from the phase area of a +-step doublet (25 code-updates per code), Q.10
     assign area2         = measure_sum - 13'(6 * 32'(measure_x0)) - 13'(6 * 32'(x2));
     assign area_size     = area2 < 0 ? 13'(-area2) : 13'(area2);
-    assign gain_product  = (32'(area_size) * 32'd5243) >> (10 + measure_shift);
+    assign gain_product  = (32'(area_size) * 32'd5243 + (32'd1 << (7 + measure_shift))) >> (8 + measure_shift);
     assign gain_measured = gain_product > 32'hFFF ? 12'hFFF : gain_product[11:0];
 
     // FIX rule
@@ -289,7 +328,7 @@ module sadring_acquisition #(
     assign fix_toward      = x2 > 0 ? fix_offset : -fix_offset;
     assign fix_size        = fix_offset < 0 ? 12'(-fix_offset) : 12'(fix_offset);
     assign fix_reach       = 32'(fix_toward) * 32'(fix_toward + 13'sd3) * $signed({20'd0, dco_gain});
-    assign fix_phase       = $signed({16'd0, 8'd0, x2 < 0 ? 8'(-x2) : 8'(x2)}) <<< 8;
+    assign fix_phase       = $signed({16'd0, 8'd0, x2 < 0 ? 8'(-x2) : 8'(x2)}) <<< 10;
     assign fix_sign_change = (x2 > 0) != fix_positive;
     always_comb begin
         if (fix_reach < fix_phase) fix_step = x2 > 0 ? 16'sd16 : -16'sd16;
@@ -298,41 +337,79 @@ module sadring_acquisition #(
         else fix_step = '0;
     end
 
-    // PI
+    // PI: kp is the fraction of the error removed per update (Q0.8), ki the same in
+    // Q0.14, and the scale turns both into codes per TDC step. The integral is held
+    // in 2^-23 code.
     logic signed [20:0] kp_scaled;
     logic signed [20:0] kq0_scaled;
     logic signed [20:0] ki_scaled;
+    logic [19:0]        kq0_full;
     logic signed [20:0] gain_now;
     logic signed [15:0] proportional;
-    logic signed [29:0] integral_next;
-    logic signed [29:0] integral_guarded;
+    logic signed [33:0] integral_step;
+    logic [5:0]         gear_left;
+    logic signed [33:0] integral_next;
+    logic signed [33:0] integral_guarded;
     logic signed [15:0] lock_code;
-    logic [29:0]        integral_size;
-    logic signed [29:0] one_code;
+    logic [33:0]        integral_size;
+    logic signed [33:0] one_code;
 
-    assign one_code         = 30'sd1 <<< 19;
+    assign one_code         = 34'sd1 <<< 23;
 
     // scaled gains, registered to keep the multipliers off the loop path
     always_ff @(posedge clock or negedge rst_n) begin
         if (!rst_n) begin
-            kp_scaled  <= 21'(PRESET_KP * 256);
-            kq0_scaled <= 21'(PRESET_KQ0 * 256);
-            ki_scaled  <= 21'(PRESET_KI * 256);
-            track_gain <= 22'(TRACK_GAIN * 256);
+            kp_scaled  <= 21'(PRESET_KP * PRESET_SCALE);
+            kq0_full   <= 20'(PRESET_KQ0 * PRESET_SCALE);
+            kq0_scaled <= 21'(PRESET_KQ0 * PRESET_SCALE * PRESET_ZERO_WEIGHT / 128);
+            ki_scaled  <= 21'(PRESET_KI * PRESET_SCALE);
+            track_gain <= 22'(TRACK_GAIN * PRESET_SCALE);
         end else begin
             kp_scaled  <= $signed({1'b0, 20'({12'd0, kp} * {8'd0, scale})});
-            kq0_scaled <= $signed({1'b0, 20'({12'd0, kq0} * {8'd0, scale})});
+            kq0_full   <= 20'({12'd0, kq0} * {8'd0, scale});
+            kq0_scaled <= $signed({1'b0, 20'(({12'd0, kq0_full} * 32'(zero_weight_fine)) >> 11)});
             ki_scaled  <= $signed({1'b0, 20'({12'd0, ki} * {8'd0, scale})});
             track_gain <= $signed({1'b0, 21'(TRACK_GAIN * 1) * {9'd0, scale}});
         end
     end
 
     assign gain_now         = count == 0 ? kq0_scaled : kp_scaled;
-    assign proportional     = 16'((32'(gain_now) * 32'(x2) + 32'sd256) >>> 9);
-    assign integral_next    = integral + 30'(ki_scaled * x2);
-    assign integral_size    = integral_next < 0 ? 30'(-integral_next) : 30'(integral_next);
-    assign integral_guarded = integral_size > ({22'd0, guard} << 19) ? '0 : integral_next;
-    assign lock_code        = $signed({4'd0, stored}) + proportional + 16'(integral_guarded >>> 15);
+    assign proportional     = 16'((32'(gain_now) * 32'(x2) + 32'sd4096) >>> 13);
+    // for the first updates after FIX the integral runs four times faster, so the
+    // frequency error that TRACK leaves in the stored code is gone within the lock budget
+    assign integral_step    = 34'(ki_scaled * x2);
+    assign integral_next    = integral + (gear_left != 0 ? integral_step <<< 2 : integral_step);
+    assign integral_size    = integral_next < 0 ? 34'(-integral_next) : 34'(integral_next);
+    assign integral_guarded = integral_size > ({26'd0, guard} << 23) ? '0 : integral_next;
+    assign lock_code        = $signed({4'd0, stored}) + proportional + 16'(integral_guarded >>> 19);
+
+    // Zero-bin weight. Near lock most readings are Q = 0, a bang-bang detector whose
+    // gain is set by the jitter. The signs of Q = 0 readings three to five updates
+    // apart are anti-correlated by the loop's own correction, more so the higher the
+    // loop gain, so each window of 1024 such pairs moves the weight by its agreement
+    // count against the count a loop at the set gain gives (ZERO_TARGET).
+    logic [4:0]         sign_history;
+    logic [4:0]         zero_history;
+    logic signed [12:0] agreement;
+    logic [10:0]        pairs;
+    logic signed [2:0]  agree_now;
+    logic [1:0]         pairs_now;
+    logic signed [13:0] weight_error;
+    logic signed [13:0] weight_next;
+
+    always_comb begin
+        agree_now = '0;
+        pairs_now = '0;
+        for (int j = 2; j <= 4; j++) begin
+            if (count == 0 && zero_history[j]) begin
+                pairs_now = pairs_now + 1'b1;
+                agree_now = sgn == sign_history[j] ? agree_now + 3'sd1 : agree_now - 3'sd1;
+            end
+        end
+    end
+
+    assign weight_error = 14'(agreement) - 14'(ZERO_TARGET);
+    assign weight_next  = 14'($signed({2'b00, zero_weight_fine})) + (weight_error >>> 1);
 
     // one-cycle ratio jump
     assign p = jump_now ? (jump_up ? 3'(ratio_p + 4'd1) : 3'(ratio_p - 4'd1)) : ratio_p[2:0];
@@ -342,7 +419,7 @@ module sadring_acquisition #(
             state              <= PRESET_ON ? PRESET : START;
             start_phase        <= PRESET_ON ? start_phase_t'(READY) : start_phase_t'(BIAS_WAIT);
             band               <= 3'(PRESET_BAND);
-            code               <= {8'(PRESET_CODE), 4'(PRESET_FRACTION)};
+            code               <= PRESET_DAC_CODE;
             stored             <= {8'(PRESET_CODE), 4'(PRESET_FRACTION)};
             bias_en            <= PRESET_ON;
             ldo_en             <= PRESET_ON;
@@ -357,7 +434,7 @@ module sadring_acquisition #(
             jump_age           <= '0;
             jump_up            <= 1'b0;
             period_measured    <= 1'b0;
-            period_steps       <= '0;
+            period_steps       <= 8'(PRESET_PERIOD_STEPS);
             hold_count         <= '0;
             hold_low           <= '0;
             hold_high          <= '0;
@@ -365,8 +442,13 @@ module sadring_acquisition #(
             track_updates      <= '0;
             edge_count         <= '0;
             gains_valid        <= PRESET_CAL;
-            dco_gain           <= 12'(GAIN_NOMINAL);
-            scale              <= 12'd256;
+            dco_gain           <= 12'(PRESET_DCO_GAIN);
+            scale              <= PRESET_SCALE;
+            zero_weight_fine   <= 12'(PRESET_ZERO_WEIGHT * 16);
+            sign_history       <= '0;
+            zero_history       <= '0;
+            agreement          <= '0;
+            pairs              <= '0;
             measure_step       <= '0;
             measure_up         <= 1'b0;
             measure_shift      <= 3'd1;
@@ -376,7 +458,8 @@ module sadring_acquisition #(
             fix_updates        <= '0;
             fix_skip           <= PRESET == FIX ? 2'd2 : 2'd0;
             fix_positive       <= 1'b0;
-            integral           <= '0;
+            integral           <= 34'(PRESET_INTEGRAL);
+            gear_left          <= '0;
             follow_count       <= '0;
             bad_count          <= '0;
             good_count         <= '0;
@@ -404,7 +487,7 @@ module sadring_acquisition #(
             if (period_steps == 0) period_steps <= period_nominal;
 
             if (divide_done) begin
-                if (divide_quotient > 24'd1023 || divide_quotient < 24'd64) calibration_failed <= 1'b1;
+                if (divide_quotient > {12'd0, SCALE_MAX} || divide_quotient < {12'd0, SCALE_MIN}) calibration_failed <= 1'b1;
                 else scale <= divide_quotient[11:0];
             end
 
@@ -419,8 +502,9 @@ module sadring_acquisition #(
                 gains_valid        <= 1'b0;
                 period_measured    <= 1'b0;
                 period_steps       <= '0;
-                scale              <= 12'd256;
+                scale              <= SCALE_NOMINAL;
                 dco_gain           <= 12'(GAIN_NOMINAL);
+                zero_weight_fine   <= 12'd2048;
             end else if (restart || (calibration_failed && state != START)) begin
                 state <= START;
                 if (calibration_failed && !restart) start_phase <= HALTED;
@@ -431,8 +515,9 @@ module sadring_acquisition #(
                     calibration_failed <= 1'b0;
                     gains_valid        <= 1'b0;
                     period_measured    <= 1'b0;
-                    scale              <= 12'd256;
+                    scale              <= SCALE_NOMINAL;
                     dco_gain           <= 12'(GAIN_NOMINAL);
+                    zero_weight_fine   <= 12'd2048;
                 end
             end else begin
                 case (state)
@@ -655,6 +740,10 @@ module sadring_acquisition #(
                                 state        <= LOCK;
                                 code         <= stored;
                                 integral     <= '0;
+                                gear_left    <= 6'(GEAR_RUN);
+                                zero_history <= '0;
+                                agreement    <= '0;
+                                pairs        <= '0;
                                 follow_count <= '0;
                                 bad_count    <= '0;
                                 good_count   <= '0;
@@ -682,7 +771,24 @@ module sadring_acquisition #(
                         // running ahead of REF it has the wrong sign, so it stays out of the PI.
                         if (usable) begin
                             integral <= integral_guarded;
+                            if (gear_left != 0) gear_left <= gear_left - 1'b1;
                             code     <= clamp_code(lock_code);
+
+                            sign_history <= {sign_history[3:0], sgn};
+                            zero_history <= {zero_history[3:0], count == 0};
+                            if (weight_hold) begin
+                                agreement <= '0;
+                                pairs     <= '0;
+                            end else if (11'(pairs + 11'(pairs_now)) >= 11'(ZERO_PAIRS)) begin
+                                agreement <= '0;
+                                pairs     <= '0;
+                                if (weight_next > 14'sd2048) zero_weight_fine <= 12'd2048;
+                                else if (weight_next < 14'($signed({2'b00, ZERO_FLOOR}))) zero_weight_fine <= ZERO_FLOOR;
+                                else zero_weight_fine <= 12'(weight_next);
+                            end else begin
+                                agreement <= agreement + 13'(agree_now);
+                                pairs     <= pairs + 11'(pairs_now);
+                            end
 
                             // anchor follows the integral part, one code a window
                             follow_count <= follow_count + 1'b1;

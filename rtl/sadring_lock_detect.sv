@@ -4,6 +4,7 @@ module sadring_lock_detect (
     input  logic       clock,
     input  logic       rst_n,
     input  logic       active,
+    input  logic       clear,
     input  logic       update,
     input  logic       usable,
     input  logic [5:0] count,
@@ -24,7 +25,7 @@ module sadring_lock_detect (
             lock        <= 1'b0;
             inside_run  <= '0;
             outside_run <= '0;
-        end else if (!active) begin
+        end else if (!active || clear) begin
             lock        <= 1'b0;
             inside_run  <= '0;
             outside_run <= '0;

@@ -1,20 +1,41 @@
 // sadring loop logic, clocked by CKL (REF inverted). It holds the register
 // port and drives the DAC code through the sigma-delta, the band enables and
 // the divider ratio. Reset values come from the PRESET_ parameters, so a
-// simulation can start the loop in any state, band and code.
+// simulation can start the loop in any state with its measured gains.
+//
+// Presets for a start in LOCK from a settled state:
+//   PRESET_STATE         4 for LOCK (0 START, 1 BAND, 2 TRACK, 3 FIX)
+//   PRESET_ENABLE        1
+//   PRESET_RATIO         N, 4..8
+//   PRESET_BAND          band 0..7
+//   PRESET_CODE          stored code (anchor), whole codes 0..255
+//   PRESET_FRACTION      stored code's fraction, sixteenths 0..15
+//   PRESET_INTEGRAL      PI integral, signed, 2^-23 code (8388608 = one code)
+//   PRESET_PERIOD_STEPS  DCO period in TDC half steps (4000 / (N * step_ps)), 0 for nominal
+//   PRESET_DCO_GAIN      phase per code per update, Q.10 TDC steps (266 = 0.26)
+//   PRESET_ZERO_WEIGHT   adapted weight of Q = 0 readings, Q.7 (128 = 1)
+//   PRESET_KP            fraction of the error removed per update, Q0.8
+//   PRESET_KI            integral gain, fraction of the error per update, Q0.14
+//   PRESET_KQ0           Kp for Q = 0 readings before the zero weight, Q0.8
+// The DAC code starts at the stored code plus the integral, and the scale
+// (2^18 / PRESET_DCO_GAIN) is derived, so it can't disagree with the gain.
 
 module sadring_logic #(
-    parameter int PRESET_STATE     = 0,    // 0 START, 1 BAND, 2 TRACK, 3 FIX, 4 LOCK
-    parameter int PRESET_RATIO     = 8,
-    parameter int PRESET_BAND      = 0,
-    parameter int PRESET_CODE      = 128,
-    parameter int PRESET_FRACTION  = 0,    // sixteenths of a code
-    parameter int PRESET_KP        = 16,   // Q4.4 codes per TDC step
-    parameter int PRESET_KI        = 26,   // 1/1024 code per step per update
-    parameter int PRESET_KQ0       = 16,   // Q4.4, used on Q = 0 readings
-    parameter int PRESET_ENABLE    = 0,
-    parameter int PRESET_BIAS_WAIT = 64,   // units of 16 CKL cycles
-    parameter int PRESET_LDO_WAIT  = 8
+    parameter int PRESET_STATE        = 0,
+    parameter int PRESET_RATIO        = 8,
+    parameter int PRESET_BAND         = 0,
+    parameter int PRESET_CODE         = 128,
+    parameter int PRESET_FRACTION     = 0,
+    parameter int PRESET_INTEGRAL     = 0,
+    parameter int PRESET_PERIOD_STEPS = 0,
+    parameter int PRESET_DCO_GAIN     = 266,
+    parameter int PRESET_ZERO_WEIGHT  = 128,
+    parameter int PRESET_KP           = 41,
+    parameter int PRESET_KI           = 40,
+    parameter int PRESET_KQ0          = 41,
+    parameter int PRESET_ENABLE       = 0,
+    parameter int PRESET_BIAS_WAIT    = 64,   // units of 16 CKL cycles
+    parameter int PRESET_LDO_WAIT     = 8
 ) (
     input  logic        ckl,
     input  logic        rst_n,
@@ -62,6 +83,7 @@ module sadring_logic #(
     // registers
     logic       enable;
     logic       manual;
+    logic       weight_hold;
     logic       restart;
     logic [3:0] ratio;
     logic [2:0] manual_band;
@@ -73,7 +95,7 @@ module sadring_logic #(
     logic [7:0] ldo_wait;
     logic [3:0] lock_window;
     logic [4:0] lock_run;
-    logic [5:0] lock_gross;
+    logic [7:0] lock_gross_ps;
     logic [7:0] guard;
     logic [3:0] loss_limit;
     logic [3:0] search_limit;
@@ -83,11 +105,18 @@ module sadring_logic #(
     logic       write;
     logic [3:0] ratio_written;
     logic       ratio_refused;
+    logic       lock_clear;
 
     assign write         = psel && penable && pwrite;
     assign pready        = 1'b1;
     assign ratio_written = pwdata[7:4];
     assign ratio_refused = ratio_written < 4'd4 || ratio_written > 4'd8;
+
+    // a write that changes ratio, band, code or enable drops the flag at its own edge
+    assign lock_clear = write && paddr == ADDRESS_CTRL
+                     && (ratio_refused || ratio_written != ratio || pwdata[0] != enable || pwdata[1]
+                         || pwdata[2] != manual
+                         || ((manual || pwdata[2]) && (pwdata[10:8] != manual_band || pwdata[23:16] != manual_code)));
 
     // loop
     logic [11:0] code;
@@ -105,11 +134,13 @@ module sadring_logic #(
     logic [11:0] scale;
     logic [7:0]  dac_code;
     logic [11:0] dither_code;
+    logic [7:0]  zero_weight;
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             enable       <= PRESET_ENABLE != 0 && RATIO_PRESET_OK;
             manual       <= 1'b0;
+            weight_hold  <= 1'b0;
             restart      <= 1'b0;
             ratio        <= RATIO_PRESET_OK ? 4'(PRESET_RATIO) : 4'd4;
             manual_band  <= 3'(PRESET_BAND);
@@ -121,7 +152,7 @@ module sadring_logic #(
             ldo_wait     <= 8'(PRESET_LDO_WAIT);
             lock_window  <= 4'd1;
             lock_run     <= 5'd16;
-            lock_gross   <= 6'd8;
+            lock_gross_ps <= 8'd30;
             guard        <= 8'd12;
             loss_limit   <= 4'd8;
             search_limit <= 4'd4;
@@ -145,6 +176,7 @@ module sadring_logic #(
                             ratio       <= ratio_written;
                         end
                         manual      <= pwdata[2];
+                        weight_hold <= pwdata[3];
                         manual_band <= pwdata[10:8];
                         manual_code <= pwdata[23:16];
                     end
@@ -159,12 +191,12 @@ module sadring_logic #(
                         ldo_wait    <= pwdata[15:8];
                         lock_window <= pwdata[19:16];
                         lock_run    <= pwdata[24:20];
-                        lock_gross  <= pwdata[30:25];
                     end
                     ADDRESS_GUARD: begin
                         guard        <= pwdata[7:0];
                         loss_limit   <= pwdata[11:8];
                         search_limit <= pwdata[15:12];
+                        lock_gross_ps <= pwdata[23:16];
                     end
                     default: ;
                 endcase
@@ -174,13 +206,13 @@ module sadring_logic #(
 
     always_comb begin
         case (paddr)
-            ADDRESS_CTRL:   prdata = {8'd0, manual_code, 5'd0, manual_band, ratio, 1'b0, manual, 1'b0, enable};
-            ADDRESS_STATUS: prdata = {12'd0, band_searches, 5'd0, ratio_error, calibration_failed,
+            ADDRESS_CTRL:   prdata = {8'd0, manual_code, 5'd0, manual_band, ratio, weight_hold, manual, 1'b0, enable};
+            ADDRESS_STATUS: prdata = {4'd0, zero_weight, band_searches, 5'd0, ratio_error, calibration_failed,
                                       last_saturated, band, loss_sticky, lock, state};
             ADDRESS_CODE:   prdata = {4'd0, stored, 4'd0, code};
-            ADDRESS_GAIN:   prdata = {scale[9:2], kq0, ki, kp};
-            ADDRESS_TIMING: prdata = {1'b0, lock_gross, lock_run, lock_window, ldo_wait, bias_wait};
-            ADDRESS_GUARD:  prdata = {16'd0, search_limit, loss_limit, guard};
+            ADDRESS_GAIN:   prdata = {scale[11:4], kq0, ki, kp};
+            ADDRESS_TIMING: prdata = {7'd0, lock_run, lock_window, ldo_wait, bias_wait};
+            ADDRESS_GUARD:  prdata = {8'd0, lock_gross_ps, search_limit, loss_limit, guard};
             ADDRESS_TDC:    prdata = {4'd0, dco_gain, period_steps, last_valid, last_sgn, last_count};
             ADDRESS_ID:     prdata = IDENTITY;
             default:        prdata = '0;
@@ -194,13 +226,18 @@ module sadring_logic #(
         .PRESET_FRACTION(PRESET_FRACTION),
         .PRESET_KP      (PRESET_KP),
         .PRESET_KI      (PRESET_KI),
-        .PRESET_KQ0     (PRESET_KQ0)
+        .PRESET_KQ0     (PRESET_KQ0),
+        .PRESET_INTEGRAL(PRESET_INTEGRAL),
+        .PRESET_PERIOD_STEPS(PRESET_PERIOD_STEPS),
+        .PRESET_DCO_GAIN(PRESET_DCO_GAIN),
+        .PRESET_ZERO_WEIGHT(PRESET_ZERO_WEIGHT)
     ) acquisition (
         .clock             (ckl),
         .rst_n             (rst_n),
         .enable            (enable),
         .restart           (restart),
         .manual            (manual),
+        .weight_hold       (weight_hold),
         .manual_band       (manual_band),
         .manual_code       (manual_code),
         .ratio             (ratio),
@@ -212,7 +249,8 @@ module sadring_logic #(
         .ldo_wait          (ldo_wait),
         .lock_window       (lock_window),
         .lock_run          (lock_run),
-        .lock_gross        (lock_gross),
+        .lock_gross_ps     (lock_gross_ps),
+        .lock_clear        (lock_clear),
         .loss_limit        (loss_limit),
         .search_limit      (search_limit),
         .q                 (q),
@@ -238,7 +276,8 @@ module sadring_logic #(
         .last_saturated    (last_saturated),
         .period_steps      (period_steps),
         .dco_gain          (dco_gain),
-        .scale             (scale)
+        .scale             (scale),
+        .zero_weight       (zero_weight)
     );
 
     // the fraction dithers only from TRACK on
@@ -258,8 +297,8 @@ module sadring_logic #(
     end
 
     // UPD strobes only the analog side, bit 31 is reserved in every register,
-    // and the scale shows its bits 9:2 in GAIN
+    // and the scale shows its bits 11:4 in GAIN
     logic unused;
-    assign unused = ^{upd, pwdata[31], scale[11:10], scale[1:0]};
+    assign unused = ^{upd, pwdata[31], pwdata[30:25], scale[3:0]};
 
 endmodule

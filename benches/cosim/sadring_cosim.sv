@@ -8,17 +8,21 @@
 // the generated model keeps them in the declared order.
 
 module sadring_cosim #(
-    parameter int PRESET_STATE     = 0,
-    parameter int PRESET_RATIO     = 8,
-    parameter int PRESET_BAND      = 0,
-    parameter int PRESET_CODE      = 128,
-    parameter int PRESET_FRACTION  = 0,
-    parameter int PRESET_KP        = 16,
-    parameter int PRESET_KI        = 26,
-    parameter int PRESET_KQ0       = 16,
-    parameter int PRESET_ENABLE    = 0,
-    parameter int PRESET_BIAS_WAIT = 64,
-    parameter int PRESET_LDO_WAIT  = 8
+    parameter int PRESET_STATE        = 0,
+    parameter int PRESET_RATIO        = 8,
+    parameter int PRESET_BAND         = 0,
+    parameter int PRESET_CODE         = 128,
+    parameter int PRESET_FRACTION     = 0,
+    parameter int PRESET_INTEGRAL     = 0,
+    parameter int PRESET_PERIOD_STEPS = 0,
+    parameter int PRESET_DCO_GAIN     = 266,
+    parameter int PRESET_ZERO_WEIGHT  = 128,
+    parameter int PRESET_KP           = 41,
+    parameter int PRESET_KI           = 40,
+    parameter int PRESET_KQ0          = 41,
+    parameter int PRESET_ENABLE       = 0,
+    parameter int PRESET_BIAS_WAIT    = 64,
+    parameter int PRESET_LDO_WAIT     = 8
 ) (
     input  logic [31:0] in_high,
     input  logic [31:0] in_low,
@@ -37,6 +41,10 @@ module sadring_cosim #(
         .PRESET_BAND     (PRESET_BAND),
         .PRESET_CODE     (PRESET_CODE),
         .PRESET_FRACTION (PRESET_FRACTION),
+        .PRESET_INTEGRAL (PRESET_INTEGRAL),
+        .PRESET_PERIOD_STEPS(PRESET_PERIOD_STEPS),
+        .PRESET_DCO_GAIN (PRESET_DCO_GAIN),
+        .PRESET_ZERO_WEIGHT(PRESET_ZERO_WEIGHT),
         .PRESET_KP       (PRESET_KP),
         .PRESET_KI       (PRESET_KI),
         .PRESET_KQ0      (PRESET_KQ0),

@@ -26,6 +26,10 @@ module sadring_bench;
     real         step_ps     [LOOPS];
     real         shift_ps    [LOOPS];
     logic        shift_strobe[LOOPS];
+    real         modulation_ps [LOOPS];
+    real         modulation_mhz[LOOPS];
+    real         jitter_ps     [LOOPS];
+    real         ref_offset_ps [LOOPS];
     logic        psel        [LOOPS];
     logic        penable     [LOOPS];
     logic        pwrite      [LOOPS];
@@ -68,6 +72,9 @@ module sadring_bench;
             .step_ps     (step_ps[i]),
             .shift_ps    (shift_ps[i]),
             .shift_strobe(shift_strobe[i]),
+            .modulation_ps (modulation_ps[i]),
+            .modulation_mhz(modulation_mhz[i]),
+            .jitter_ps   (jitter_ps[i]),
             .psel        (psel[i]),
             .penable     (penable[i]),
             .pwrite      (pwrite[i]),
@@ -83,6 +90,7 @@ module sadring_bench;
             .bias_en     (bias_en[i]),
             .ldo_en      (ldo_en[i]),
             .phase_ps    (phase_ps[i]),
+            .ref_offset_ps(ref_offset_ps[i]),
             .pairs       (pairs[i])
         );
     end
@@ -137,6 +145,9 @@ module sadring_bench;
         step_ps[loop]      = step;
         start_delay[loop]  = delay_ps;
         shift_ps[loop]     = 0.0;
+        modulation_ps[loop]  = 0.0;
+        modulation_mhz[loop] = 0.0;
+        jitter_ps[loop]    = 0.0;
         psel[loop]         = 1'b0;
         penable[loop]      = 1'b0;
         pwrite[loop]       = 1'b0;
@@ -169,6 +180,17 @@ module sadring_bench;
         end
     endtask
 
+    // the 100-cycle hold after the flag rises: cycles with the flag low over all
+    // of it, and the largest |phase| over its last 20
+    task automatic hold(input int loop, output int unlocked, output real last20_worst);
+        real early_worst;
+        int  early_unlocked;
+        int  late_unlocked;
+        watch(loop, 80, early_worst, early_unlocked);
+        watch(loop, 20, last20_worst, late_unlocked);
+        unlocked = early_unlocked + late_unlocked;
+    endtask
+
     // cycles until the flag rises, or the limit
     int spent[8];
 
@@ -190,7 +212,6 @@ module sadring_bench;
         int          lock_cycles;
         int          unlocked;
         real         worst;
-        real         held;
         logic [7:0]  visited;
         logic        pass;
         string       name;
@@ -203,12 +224,11 @@ module sadring_bench;
             ready_cycles = ready_cycles + 1;
         end
         wait_lock(COLD, 400, lock_cycles, visited);
-        watch(COLD, 80, held, unlocked);
-        watch(COLD, 20, worst, unlocked);
+        hold(COLD, unlocked, worst);
         pass = lock_cycles <= 150 && unlocked == 0 && worst <= LOCK_WINDOW_PS && visited[1] && visited[2] && visited[3];
         name = $sformatf("cold_start_n%0d", ratio);
-        report(name, pass, $sformatf("lock_cycles = %0d (band %0d track %0d fix %0d lock %0d)  last20_max_ps = %.1f  base = %.2f GHz  gain = %.0f ppm",
-                                     lock_cycles, spent[1], spent[2], spent[3], spent[4], worst, base, ppm));
+        report(name, pass, $sformatf("lock_cycles = %0d (band %0d track %0d fix %0d lock %0d)  hold100_unlocked = %0d  last20_max_ps = %.1f  base = %.2f GHz  gain = %.0f ppm",
+                                     lock_cycles, spent[1], spent[2], spent[3], spent[4], unlocked, worst, base, ppm));
     endtask
 
     // cold starts over ratios, start phases, oscillator spread and TDC step;
@@ -243,8 +263,7 @@ module sadring_bench;
                 write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h1);
                 while (state[COLD] == 3'd0) tick(COLD);
                 wait_lock(COLD, 400, lock_cycles, visited);
-                watch(COLD, 100, worst, unlocked);
-                watch(COLD, 20, worst, unlocked);
+                hold(COLD, unlocked, worst);
                 runs = runs + 1;
                 if (lock_cycles > 150 || unlocked != 0 || worst > LOCK_WINDOW_PS) begin
                     misses = misses + 1;
@@ -298,6 +317,13 @@ module sadring_bench;
                          g_loop[i].loop.dut.acquisition.scale, lock[i], g_loop[i].loop.dut.acquisition.bad_count);
         end
     end
+
+    int          spread_ratios[2] = '{4, 8};
+    int          spent_cycles;
+    real         jitter_amplitude;
+    int          jitter_samples = 8000;
+    logic        debug_weight = $test$plusargs("debug_weight");
+    logic [7:0]  spent_visited;
 
     int trace_index;
     logic tracing_sweep;
@@ -417,6 +443,206 @@ module sadring_bench;
                $sformatf("cycles_to_failure = %0d  band_searches = %0d", cycles, status[19:16]));
     endtask
 
+    // closed-loop response to the reference's phase modulation at one frequency,
+    // by lock-in over whole periods: output phase (REF offset plus FB lag) over REF offset
+    task automatic response(input int loop, input real mhz, input real amplitude, input int settle,
+                            input int samples, output real gain_db);
+        real angle;
+        real ref_re;
+        real ref_im;
+        real out_re;
+        real out_im;
+        real output_ps;
+        modulation_mhz[loop] = mhz;
+        modulation_ps[loop]  = amplitude;
+        tick(loop, settle);
+        ref_re = 0.0;
+        ref_im = 0.0;
+        out_re = 0.0;
+        out_im = 0.0;
+        for (int k = 0; k < samples; k++) begin
+            tick(loop);
+            angle     = 2.0 * 3.14159265358979 * mhz * 2.0e-3 * real'(k);
+            output_ps = ref_offset_ps[loop] + phase_ps[loop];
+            ref_re    = ref_re + ref_offset_ps[loop] * $cos(angle);
+            ref_im    = ref_im - ref_offset_ps[loop] * $sin(angle);
+            out_re    = out_re + output_ps * $cos(angle);
+            out_im    = out_im - output_ps * $sin(angle);
+        end
+        gain_db = 10.0 * $log10((out_re * out_re + out_im * out_im) / (ref_re * ref_re + ref_im * ref_im));
+    endtask
+
+    // response over frequency: peak and the -3 dB point, interpolated in log frequency
+    task automatic sweep_response(input int loop, input string label, input real amplitude, input int samples,
+                                  input real frequencies[], output real bandwidth_mhz, output real peak_db);
+        real   gain_db;
+        real   last_db;
+        real   last_mhz;
+        string line;
+        bandwidth_mhz = 0.0;
+        peak_db       = -100.0;
+        last_db       = 0.0;
+        last_mhz      = 0.0;
+        line          = "";
+        foreach (frequencies[i]) begin
+            response(loop, frequencies[i], amplitude, 100, samples, gain_db);
+            line = {line, $sformatf(" %.0f:%.2f", frequencies[i], gain_db)};
+            if (gain_db > peak_db) peak_db = gain_db;
+            if (bandwidth_mhz == 0.0 && gain_db < -3.01 && i > 0)
+                bandwidth_mhz = $exp($ln(last_mhz) + ($ln(frequencies[i]) - $ln(last_mhz))
+                                     * (last_db + 3.01) / (last_db - gain_db));
+            last_db  = gain_db;
+            last_mhz = frequencies[i];
+        end
+        modulation_ps[loop] = 0.0;
+        $display("response %s (MHz:dB)%s", label, line);
+    endtask
+
+    // bandwidth and peaking after a cold start, calibrated gains, no jitter
+    real bandwidth_clean[9];
+
+    task automatic bandwidth(input int ratio);
+        int         lock_cycles;
+        real        bandwidth_mhz;
+        real        peak_db;
+        logic [7:0] visited;
+        real        frequencies[] = '{1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 13.0, 16.0, 18.0, 20.0, 22.0, 24.0, 26.0, 28.0, 32.0, 40.0};
+        start_loop(COLD, 2.2, 1300.0, 700.0, 10.0);
+        tick(COLD, 2);
+        write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h1);
+        wait_lock(COLD, 400, lock_cycles, visited);
+        tick(COLD, 300);
+        sweep_response(COLD, $sformatf("n%0d", ratio), 40.0, 500, frequencies, bandwidth_mhz, peak_db);
+        bandwidth_clean[ratio] = bandwidth_mhz;
+        report($sformatf("bandwidth_n%0d", ratio),
+               bandwidth_mhz >= 15.0 && bandwidth_mhz <= 25.0 && peak_db <= 1.5,
+               $sformatf("bw_mhz = %.1f  peaking_db = %.2f  kp = %0d  ki = %0d  scale = %0d  amplitude_ps = 40",
+                         bandwidth_mhz, peak_db, g_loop[COLD].loop.dut.kp, g_loop[COLD].loop.dut.ki,
+                         g_loop[COLD].loop.dut.acquisition.scale));
+    endtask
+
+    // with jitter on the detector and modulation below one step, Q = 0 readings
+    // dominate; the adapted zero weight must bring the bandwidth back to the clean one
+    task automatic jitter_bandwidth(input int ratio, input real sigma, input real step, input real amplitude);
+        int          lock_cycles;
+        real         bandwidth_mhz;
+        real         peak_db;
+        real         error;
+        logic [7:0]  visited;
+        logic [31:0] status;
+        real         frequencies[] = '{3.0, 6.0, 10.0, 14.0, 17.0, 20.0, 23.0, 26.0, 30.0, 36.0};
+        start_loop(COLD, 2.2, 1300.0 * step / 10.0, 700.0, step);
+        jitter_ps[COLD] = sigma;
+        tick(COLD, 2);
+        write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h1);
+        wait_lock(COLD, 400, lock_cycles, visited);
+        for (int k = 0; k < 32768; k++) begin
+            tick(COLD);
+            if (debug_weight && g_loop[COLD].loop.dut.acquisition.pairs > 1021)
+                $display("weight %0d agreement %0d", g_loop[COLD].loop.dut.acquisition.zero_weight_fine,
+                         g_loop[COLD].loop.dut.acquisition.agreement);
+        end
+        read_register(COLD, 8'h04, status);
+        // the test modulation correlates the signs, so the weight is held while measuring
+        write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h9);
+        sweep_response(COLD, $sformatf("n%0d_jitter%.0fps", ratio, sigma), amplitude, jitter_samples, frequencies,
+                       bandwidth_mhz, peak_db);
+        write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h1);
+        error = bandwidth_mhz / bandwidth_clean[ratio] - 1.0;
+        report($sformatf("bandwidth_jitter_n%0d_%.0fps", ratio, sigma),
+               magnitude(error) <= 0.10 && peak_db <= 1.5 && state[COLD] == 3'd4,
+               $sformatf("bw_mhz = %.1f (clean %.1f, %.1f %%)  peaking_db = %.2f  sigma_ps = %.1f  step_ps = %.1f  amplitude_ps = %.1f  zero_weight = %0d/128 before, %0d after",
+                         bandwidth_mhz, bandwidth_clean[ratio], 100.0 * error, peak_db, sigma, step, amplitude,
+                         status[27:20], g_loop[COLD].loop.dut.acquisition.zero_weight));
+        jitter_ps[COLD] = 0.0;
+    endtask
+
+    // calibrated loop gain against the true one over ring gain and TDC step spread
+    task automatic gain_spread(input int ratio, input real ring, input real step_factor);
+        int         lock_cycles;
+        real        ppm;
+        real        step;
+        real        true_gain;
+        real        loop_gain;
+        real        step_measured;
+        logic [7:0] visited;
+        ppm  = 1300.0 * ring;
+        step = 10.0 * step_factor;
+        start_loop(COLD, 2.2, ppm, 900.0, step);
+        tick(COLD, 2);
+        write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h1);
+        wait_lock(COLD, 400, lock_cycles, visited);
+        tick(COLD, 20);
+        // phase per code per update in steps; the scale holds 256 / measured gain
+        true_gain     = 2000.0 * ppm * 1.0e-6 / step;
+        loop_gain     = true_gain * real'(g_loop[COLD].loop.dut.acquisition.scale) / 256.0;
+        step_measured = 4000.0 / (real'(ratio) * real'(g_loop[COLD].loop.dut.acquisition.period_steps));
+        report($sformatf("gain_n%0d_ring%0d_step%0d", ratio, int'(100.0 * ring), int'(100.0 * step_factor)),
+               lock[COLD] && magnitude(loop_gain - 1.0) <= 0.10,
+               $sformatf("loop_gain = %.3f of set  dco_gain = %0d/1024 (true %.1f)  step_ps = %.2f (true %.2f)  lock_cycles = %0d",
+                         loop_gain, g_loop[COLD].loop.dut.acquisition.dco_gain, true_gain * 1024.0,
+                         step_measured, step, lock_cycles));
+    endtask
+
+    // A reference phase step at a TDC step away from nominal: the flag must never
+    // stand with more than the lock window of error, and must come back.
+    task automatic gross_step(input real step, input real shift);
+        int         lock_cycles;
+        int         standing;
+        int         cycles;
+        int         unlocked;
+        real        worst;
+        logic [7:0] visited;
+        logic       first_low;
+        start_loop(COLD, 2.2, 1300.0, 900.0, step);
+        tick(COLD, 2);
+        write_register(COLD, 8'h00, 32'(8 << 4) | 32'h1);
+        wait_lock(COLD, 400, lock_cycles, visited);
+        tick(COLD, 40);
+        shift_ps[COLD]     = shift;
+        shift_strobe[COLD] = !shift_strobe[COLD];
+        // the shifted edge is the next REF rising edge, read at the second CKL edge
+        tick(COLD, 2);
+        first_low = !lock[COLD];
+        standing  = 0;
+        cycles    = 0;
+        while (cycles < 150 && !(cycles > 20 && lock[COLD])) begin
+            if (lock[COLD] && magnitude(phase_ps[COLD]) > LOCK_WINDOW_PS) standing = standing + 1;
+            tick(COLD);
+            cycles = cycles + 1;
+        end
+        watch(COLD, 20, worst, unlocked);
+        report($sformatf("gross_step%0d_%0sps", int'(10.0 * step), shift > 0 ? $sformatf("plus%0d", int'(shift)) : $sformatf("minus%0d", int'(-shift))),
+               first_low && standing == 0 && lock[COLD] && unlocked == 0 && worst <= LOCK_WINDOW_PS,
+               $sformatf("step_ps = %.1f  flag_low_at_first_update = %0d  flag_up_beyond_window = %0d  relock_cycles = %0d  last20_max_ps = %.1f  gross_steps = %0d",
+                         step, first_low, standing, cycles, worst, g_loop[COLD].loop.dut.acquisition.gross_steps));
+    endtask
+
+    // a CTRL write that changes the loop drops the flag at the write's own edge
+    task automatic write_drop(input string name, input logic [31:0] value, input logic expect_relock);
+        int         cycles;
+        int         unlocked;
+        real        worst;
+        logic       flag_before;
+        logic       flag_after;
+        logic       pass;
+        logic [7:0] visited;
+        flag_before = lock[COLD];
+        write_register(COLD, 8'h00, value);
+        flag_after = lock[COLD];
+        pass = flag_before && !flag_after;
+        cycles   = 0;
+        unlocked = 0;
+        worst    = 0.0;
+        if (expect_relock) begin
+            wait_lock(COLD, 400, cycles, visited);
+            hold(COLD, unlocked, worst);
+            pass = pass && cycles <= 150 && unlocked == 0 && worst <= LOCK_WINDOW_PS;
+        end
+        report(name, pass, $sformatf("flag_before = %0d  flag_after_write = %0d  relock_cycles = %0d  hold100_unlocked = %0d  last20_max_ps = %.1f",
+                                     flag_before, flag_after, cycles, unlocked, worst));
+    endtask
+
     // ratios outside 4..8 are refused and keep the loop off
     task automatic refused_ratio(input int ratio);
         logic [31:0] status;
@@ -449,11 +675,24 @@ module sadring_bench;
         end
         failures = 0;
         cases    = 0;
+        // +jitter_amplitude=PS runs the jitter bandwidth cases alone, +debug_weight
+        // prints the zero weight at each window
+        void'($value$plusargs("jitter_samples=%d", jitter_samples));
+        if ($value$plusargs("jitter_amplitude=%f", jitter_amplitude)) begin
+            bandwidth(8);
+            bandwidth(4);
+            jitter_bandwidth(8, 2.0, 11.0, jitter_amplitude);
+            jitter_bandwidth(4, 3.0, 10.0, jitter_amplitude);
+            $finish;
+        end
         for (int loop = 0; loop < LOOPS; loop++) begin
             rst_n[loop]        = 1'b0;
             run[loop]          = 1'b0;
             shift_strobe[loop] = 1'b0;
             shift_ps[loop]     = 0.0;
+            modulation_ps[loop]  = 0.0;
+            modulation_mhz[loop] = 0.0;
+            jitter_ps[loop]    = 0.0;
             base_ghz[loop]     = 2.2;
             band_ratio[loop]   = 1.12;
             code_ppm[loop]     = 1300.0;
@@ -492,6 +731,26 @@ module sadring_bench;
         preset_entry(FIX8, "fix_entry_plus_half_period", 2.2, 1300.0, 8.5, 1000.0 - 80.0 + 125.0, 60, 3);
         preset_entry(FIX8, "fix_entry_minus_half_period", 2.2, 1300.0, 8.5, 1000.0 - 80.0 - 125.0, 60, 3);
         preset_entry(TRACK8, "track_hold_half_code", 4.0 / (1.762342 * $pow(1.0009, 24.5)), 900.0, 12.0, 1000.0, 110, 2);
+
+        // loop bandwidth at every ratio, then with jitter, where Q = 0 readings dominate
+        for (int ratio = 4; ratio <= 8; ratio++) bandwidth(ratio);
+        jitter_bandwidth(8, 2.0, 11.0, 2.0);
+        jitter_bandwidth(4, 3.0, 10.0, 2.0);
+
+        // calibration over ring gain and TDC step
+        foreach (spread_ratios[i])
+            for (int r = 0; r < 3; r++)
+                for (int t = 0; t < 3; t++)
+                    gain_spread(spread_ratios[i], 0.65 + 0.35 * real'(r), 0.65 + 0.35 * real'(t));
+
+        // gross threshold at the TDC step 30 % off, then writes in lock
+        gross_step(13.0, 100.0);
+        gross_step(7.0, -100.0);
+        write_drop("lock_drop_ratio_write", 32'(7 << 4) | 32'h1, 1'b1);
+        write_drop("lock_drop_manual_code_write", 32'(7 << 4) | 32'h5 | (32'd140 << 16) | (32'd5 << 8), 1'b0);
+        write_register(COLD, 8'h00, 32'(7 << 4) | 32'h1);
+        wait_lock(COLD, 400, spent_cycles, spent_visited);
+        write_drop("lock_drop_enable_write", 32'(7 << 4), 1'b0);
 
         // calibration failure and refused ratios
         calibration_failure("calibration_gain_x10", 13000.0);

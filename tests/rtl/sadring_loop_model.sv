@@ -7,7 +7,9 @@ module sadring_loop_model #(
     parameter int PRESET_RATIO    = 8,
     parameter int PRESET_BAND     = 0,
     parameter int PRESET_CODE     = 128,
-    parameter int PRESET_ENABLE   = 0
+    parameter int PRESET_ENABLE   = 0,
+    parameter int PRESET_PERIOD_STEPS = 0,
+    parameter int PRESET_DCO_GAIN = 266
 ) (
     input  logic        rst_n,
     input  logic        run,
@@ -19,6 +21,9 @@ module sadring_loop_model #(
     input  real         step_ps,
     input  real         shift_ps,
     input  logic        shift_strobe,
+    input  real         modulation_ps,
+    input  real         modulation_mhz,
+    input  real         jitter_ps,
     input  logic        psel,
     input  logic        penable,
     input  logic        pwrite,
@@ -34,6 +39,7 @@ module sadring_loop_model #(
     output logic        bias_en,
     output logic        ldo_en,
     output real         phase_ps,
+    output real         ref_offset_ps,
     output int          pairs
 );
 
@@ -51,27 +57,39 @@ module sadring_loop_model #(
     logic        pready;
     logic        strobe_seen;
 
-    // reference, 500 MHz, first edge 1 ns after run
+    // reference, 500 MHz, first edge 1 ns after run; its rising edges carry the
+    // sinusoidal phase modulation, counted from the edge where it was switched on
+    real    modulation_next;
+    longint modulation_edge;
+
     initial begin
-        ref_clock   = 1'b0;
-        strobe_seen = 1'b0;
+        ref_clock       = 1'b0;
+        strobe_seen     = 1'b0;
+        ref_offset_ps   = 0.0;
+        modulation_edge = 0;
     end
 
     always begin
         if (!run) begin
             ref_clock = 1'b0;
+            ref_offset_ps = 0.0;
             wait (run);
             #(HALF_PS);
         end
         ref_clock = 1'b1;
         #(HALF_PS);
         ref_clock = 1'b0;
+        modulation_edge = modulation_edge + 1;
+        modulation_next = modulation_ps == 0.0 ? 0.0
+                        : modulation_ps * $sin(2.0 * 3.14159265358979 * modulation_mhz * 2.0e-3 * real'(modulation_edge));
+        if (modulation_ps == 0.0) modulation_edge = 0;
         if (shift_strobe != strobe_seen) begin
             strobe_seen = shift_strobe;
-            #(HALF_PS + shift_ps);
+            #(HALF_PS + shift_ps + modulation_next - ref_offset_ps);
         end else begin
-            #(HALF_PS);
+            #(HALF_PS + modulation_next - ref_offset_ps);
         end
+        ref_offset_ps = modulation_next;
     end
 
     assign ckl = ~ref_clock;
@@ -99,6 +117,7 @@ module sadring_loop_model #(
 
     sadring_pfd_model pfd (
         .step_ps  (step_ps),
+        .jitter_ps(jitter_ps),
         .ref_clock(ref_clock),
         .fb       (fb),
         .run      (run),
@@ -117,6 +136,8 @@ module sadring_loop_model #(
         .PRESET_BAND     (PRESET_BAND),
         .PRESET_CODE     (PRESET_CODE),
         .PRESET_ENABLE   (PRESET_ENABLE),
+        .PRESET_PERIOD_STEPS(PRESET_PERIOD_STEPS),
+        .PRESET_DCO_GAIN (PRESET_DCO_GAIN),
         .PRESET_BIAS_WAIT(2),
         .PRESET_LDO_WAIT (1)
     ) dut (

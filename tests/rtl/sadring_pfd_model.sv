@@ -4,6 +4,7 @@
 
 module sadring_pfd_model (
     input  real         step_ps,
+    input  real         jitter_ps,
     input  logic        ref_clock,
     input  logic        fb,
     input  logic        run,
@@ -19,6 +20,23 @@ module sadring_pfd_model (
     real ref_time;
     real fb_time;
 
+    // Gaussian jitter on the detected lag, Box-Muller on a fixed-seed xorshift,
+    // so every run sees the same sequence
+    logic [31:0] noise_state = 32'h2545_F491;
+
+    function automatic real uniform();
+        noise_state = noise_state ^ (noise_state << 13);
+        noise_state = noise_state ^ (noise_state >> 17);
+        noise_state = noise_state ^ (noise_state << 5);
+        return (real'(noise_state) + 1.0) / 4294967297.0;
+    endfunction
+
+    function automatic real gaussian();
+        real radius;
+        radius = $sqrt(-2.0 * $ln(uniform()));
+        return radius * $cos(2.0 * 3.14159265358979 * uniform());
+    endfunction
+
     initial begin
         up       = 1'b0;
         dn       = 1'b0;
@@ -32,7 +50,9 @@ module sadring_pfd_model (
     task automatic finish_pair(input real lag_ps);
         int   steps;
         real  size;
-        size  = lag_ps < 0.0 ? -lag_ps : lag_ps;
+        real  seen;
+        seen  = jitter_ps == 0.0 ? lag_ps : lag_ps + jitter_ps * gaussian();
+        size  = seen < 0.0 ? -seen : seen;
         steps = int'($floor(size / step_ps));
         if (steps > 56) steps = 56;
         up       = 1'b0;
@@ -40,6 +60,7 @@ module sadring_pfd_model (
         phase_ps = lag_ps;
         pairs    = pairs + 1;
         q       <= #30 (steps == 0) ? 56'd0 : (56'hFF_FFFF_FFFF_FFFF >> (56 - steps));
+        if (jitter_ps != 0.0) sgn <= #30 seen < 0.0;
         upd     <= #40 1'b1;
         upd     <= #140 1'b0;
     endtask
