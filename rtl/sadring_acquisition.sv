@@ -20,7 +20,7 @@ module sadring_acquisition #(
     parameter int          BAND_STEP_PPM   = 120000,
     parameter logic [14:0] BAND_TABLE      = {3'd5, 3'd4, 3'd3, 3'd1, 3'd0},
     parameter int          GAIN_NOMINAL    = 266,
-    parameter int          TRACK_GAIN      = 52,
+    parameter int          TRACK_GAIN      = 39,   // 0.3 of deadbeat, /4096 of the scale
     parameter int          TDC_REF_STEPS   = 200,
     parameter int          TRACK_LIMIT     = 120,
     parameter int          FIX_LIMIT       = 48,
@@ -110,7 +110,7 @@ module sadring_acquisition #(
     localparam logic [11:0] SCALE_NOMINAL   = 12'((SCALE_ONE + GAIN_NOMINAL / 2) / GAIN_NOMINAL);
     localparam int          GEAR_RUN        = 40;
     localparam int          ZERO_PAIRS      = 1024;
-    localparam int          ZERO_TARGET     = -73;
+    localparam int          ZERO_TARGET     = -70;
     localparam logic [11:0] ZERO_FLOOR      = 12'd410;
 
     typedef enum logic [2:0] {
@@ -241,7 +241,7 @@ module sadring_acquisition #(
     logic [6:0]          track_updates;
     logic [4:0]          edge_count;
     logic                gains_valid;
-    logic [3:0]          measure_step;
+    logic [4:0]          measure_step;
     logic                measure_up;
     logic [2:0]          measure_shift;
     logic [11:0]         measure_base;
@@ -309,10 +309,11 @@ module sadring_acquisition #(
             if ((32'(sizing) << j) <= 32'(8000000 / CODE_PPM)) size_shift = 3'(j);
     end
 
-    // gain from the phase area of a +-step doublet (25 code-updates per code), Q.10
-    assign area2         = measure_sum - 13'(6 * 32'(measure_x0)) - 13'(6 * 32'(x2));
+    // gain from the phase area of a +-step doublet of 7 updates each way (49
+    // code-updates per code), Q.10; the ends are the baseline, a straight drift
+    assign area2         = measure_sum - 13'(8 * 32'(measure_x0)) - 13'(8 * 32'(x2));
     assign area_size     = area2 < 0 ? 13'(-area2) : 13'(area2);
-    assign gain_product  = (32'(area_size) * 32'd5243 + (32'd1 << (7 + measure_shift))) >> (8 + measure_shift);
+    assign gain_product  = (32'(area_size) * 32'd2675 + (32'd1 << (7 + measure_shift))) >> (8 + measure_shift);
     assign gain_measured = gain_product > 32'hFFF ? 12'hFFF : gain_product[11:0];
 
     // FIX rule
@@ -703,11 +704,11 @@ module sadring_acquisition #(
                                     end else begin
                                         measure_step <= measure_step + 1'b1;
                                         measure_sum  <= measure_sum + 13'(x2);
-                                        if (measure_step == 4'd4)
+                                        if (measure_step == 5'd6)
                                             code <= clamp_code($signed({4'd0, measure_base})
                                                   - (measure_up ? 16'sd16 : -16'sd16) * (16'sd1 <<< measure_shift));
-                                        if (measure_step == 4'd9) code <= measure_base;
-                                        if (measure_step == 4'd12) begin
+                                        if (measure_step == 5'd13) code <= measure_base;
+                                        if (measure_step == 5'd16) begin
                                             track_phase  <= RUNNING;
                                             x2_previous  <= x2;
                                             previous_ok  <= 1'b1;

@@ -321,6 +321,9 @@ module sadring_bench;
     int          spread_ratios[2] = '{4, 8};
     int          spent_cycles;
     real         jitter_amplitude;
+    int          spread_ratio;
+    real         spread_ring;
+    real         spread_step;
     int          jitter_samples = 8000;
     logic        debug_weight = $test$plusargs("debug_weight");
     logic [7:0]  spent_visited;
@@ -678,6 +681,13 @@ module sadring_bench;
         // +jitter_amplitude=PS runs the jitter bandwidth cases alone, +debug_weight
         // prints the zero weight at each window
         void'($value$plusargs("jitter_samples=%d", jitter_samples));
+        // +spread_ratio=N +spread_ring=R +spread_step=T runs one gain-spread point
+        if ($value$plusargs("spread_ratio=%d", spread_ratio)) begin
+            void'($value$plusargs("spread_ring=%f", spread_ring));
+            void'($value$plusargs("spread_step=%f", spread_step));
+            gain_spread(spread_ratio, spread_ring, spread_step);
+            $finish;
+        end
         if ($value$plusargs("jitter_amplitude=%f", jitter_amplitude)) begin
             bandwidth(8);
             bandwidth(4);

@@ -175,3 +175,43 @@ corner and with its previous state (3 to 4 ps of hysteresis), so no fixed delay 
 it right at 3 ps of lead everywhere. It reads wrong at +3 ps at tt and at +3 and +6 ps at ss,
 and it sets the point where the closed loop rests (-21 ps at tt, +6 ps at ss, -27 ps at ff).
 A symmetric decision, such as an arbiter on REF and FB, is needed and not built yet.
+
+## Logic, loop gains and lock flag
+
+**The lock flag stayed up after a ratio write.** The restart reached the state machine one
+cycle after the write and the flag one cycle later, so it stood for two cycles at the wrong
+frequency. A CTRL write that changes ratio, enable, restart, manual mode or the manual band
+and code now clears the flag at the write's own edge.
+
+**The hold check looked at 20 cycles of 100.** The bench called its watch task twice and the
+second call overwrote the flag count of the first. The hold task now adds both counts, so
+the flag is checked over the whole 100 cycles and the error over the last 20.
+
+**LOCK took longer at the lower gain.** With the integral set for a 1.2 MHz zero, the frequency
+error left in the stored code by TRACK took up to 61 updates to remove (cold start at N = 6,
+169 cycles). For the first 40 updates after FIX the integral now runs four times faster. The
+first version tied this to the lock flag, and the 40 ps test modulation, which drops the flag,
+switched it on during the bandwidth runs (peaking 2.1 to 2.5 dB), so it counts updates now.
+
+**The zero-bin weight estimate was blind.** It first took the share of Q = 0 readings.
+Q = 0 covers a whole step on each side of the sign threshold, so other readings only appear
+when the jitter exceeds about a third of a step, and the weight sat at its floor for every
+jitter of interest. The weight is now servoed on the signs of Q = 0 readings three to five
+updates apart. Its first target was the sum of those three correlations instead of their
+mean, which drove the weight to 1.
+
+**The gain calibration scattered by up to 12 %.** The doublet's baseline is its end readings
+times six, and their half-step quantization dominated the area's error. A doublet of seven
+updates each way almost doubles the area for four more TRACK cycles, and the spread cases now
+stay within 8 %.
+
+**No lock at twice the nominal ring gain over TDC step.** At N = 4 with the ring 35 % fast
+and the step 35 % small, BAND's vernier overshot by a factor of 2.1 and rang, and then TRACK
+(0.4 of deadbeat) limit-cycled before its gain measurement. The vernier takes three quarters
+of its estimate and TRACK 0.3 of deadbeat, which also shortened the worst lock time of the
+sweep from 137 to 136 cycles.
+
+**Open: the jittered bandwidth at N = 8 jumps.** With 2 ps of jitter at an 11 ps step and a
+2 ps modulation, the measured bandwidth comes out 24 % low or 20 % high for adapted weights
+of 63 to 66/128, where theory puts the weight at 58/128. The loop seems to settle into one of
+two patterns; this is not understood yet.
