@@ -211,7 +211,10 @@ and the step 35 % small, BAND's vernier overshot by a factor of 2.1 and rang, an
 of its estimate and TRACK 0.3 of deadbeat, which also shortened the worst lock time of the
 sweep from 137 to 136 cycles.
 
-**Open: the jittered bandwidth at N = 8 jumps.** With 2 ps of jitter at an 11 ps step and a
-2 ps modulation, the measured bandwidth comes out 24 % low or 20 % high for adapted weights
-of 63 to 66/128, where theory puts the weight at 58/128. The loop seems to settle into one of
-two patterns; this is not understood yet.
+**Open: the jittered bandwidth at N = 8 depends on the code's fraction.** With 2 ps of
+jitter at an 11 ps step and a 2 ps modulation, starting the oscillator model at 2.19, 2.195,
+2.2, 2.205 and 2.21 GHz settles the code at fractions of 3, 10, 10, 1 and 12 sixteenths, and
+the bandwidth comes out 24 % low, 18 %, 20 % and 8 % high and 17 % low, with adapted weights
+of 42 to 65/128. The first-order sigma-delta's periodic pattern adds a deterministic dither
+to the jitter, which changes the bang-bang gain and also correlates the signs that the weight
+servo reads. The bench's case at 2.2 GHz fails (+20 %) and stays in.
