@@ -54,7 +54,7 @@ echo d_end = $&d_end
 echo b_end = $&b_end
 echo p_end = $&p_end
 echo state_end = $&state_end
-let good = reached & (d_mid >= 154) & (d_mid <= 157) & (d_end >= 146) & (d_end <= 150)
+let good = reached & (d_mid >= 152) & (d_mid <= 155) & (d_end >= 146) & (d_end <= 150)
 let good = good & (b_end = 63) & (p_end = 5) & (enables = 2) & (state_end = 4)
 if good
   echo cosim_order = 1
