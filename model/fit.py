@@ -804,8 +804,10 @@ def fit_ripple_check(env, cpu, band, vref):
 
 TDC_PERIOD = 2e-9
 TDC_FIRST = 1e-9
-# e = t(FB) - t(REF) in ps for each cycle, and the supply offset in mV
-TDC_CYCLES = [(300, 0), (100, 0), (-100, 0), (0, 0), (3, 0), (-3, 0), (6, 0), (-6, 0),
+# e = t(FB) - t(REF) in ps for each cycle, and the supply offset in mV. The step comes from the
+# codes at 100 and 400 ps, so one code of quantization is about 3 % of it; 400 ps stays inside
+# the line's range at every corner.
+TDC_CYCLES = [(400, 0), (100, 0), (-100, 0), (0, 0), (3, 0), (-3, 0), (6, 0), (-6, 0),
               (100, -KVDD_MV), (100, KVDD_MV)]
 TDC_STEP = 3e-12
 

@@ -201,7 +201,7 @@ def test_zero_edge_brackets():
 
 def ideal_rows(step, zero_pos, zero_neg, offset, ref_first_level):
     rows = []
-    for lead, supply in [(300, 0), (100, 0), (-100, 0), (0, 0), (3, 0), (-3, 0), (6, 0), (-6, 0),
+    for lead, supply in [(400, 0), (100, 0), (-100, 0), (0, 0), (3, 0), (-3, 0), (6, 0), (-6, 0),
                          (100, -20), (100, 20)]:
         e = lead * PS
         if zero_neg < e < zero_pos:
@@ -218,7 +218,8 @@ def ideal_rows(step, zero_pos, zero_neg, offset, ref_first_level):
 @pytest.mark.parametrize("level", [True, False])
 def test_tdc_figures_of_an_ideal_converter(level):
     found = fit.tdc_figures(ideal_rows(9 * PS, 13 * PS, -15 * PS, -4.5 * PS, level))
-    assert found["tdc_step_ps"] == pytest.approx(200 / 22, abs=0.01)
+    # codes 44 and 10 at 400 and 100 ps
+    assert found["tdc_step_ps"] == pytest.approx(300 / 34, abs=0.01)
     assert 9.0 < found["tdc_zero_pos_ps"] < 18.2
     assert -19.2 < found["tdc_zero_neg_ps"] < -10.0
     assert found["tdc_sign_offset_ps"] == pytest.approx(-4.5)
@@ -228,7 +229,7 @@ def test_tdc_figures_of_an_ideal_converter(level):
 
 def test_tdc_figures_refuse_inconsistent_codes():
     rows = ideal_rows(9 * PS, 13 * PS, -15 * PS, -4.5 * PS, True)
-    rows[0]["code"] = rows[1]["code"]                   # +300 reads like +100
+    rows[0]["code"] = rows[1]["code"]                   # +400 reads like +100
     with pytest.raises(MeasureError):
         fit.tdc_figures(rows)
     rows = ideal_rows(9 * PS, 13 * PS, -15 * PS, -4.5 * PS, True)
