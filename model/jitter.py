@@ -275,6 +275,16 @@ def cycle_mean(phases, values):
 
 # ngspice decks
 
+def _sparse_deck(env, title):
+    """A deck start without KLU, which breaks .noise in ngspice."""
+    lines = deck_start(env, title).splitlines()
+    lines = [re.sub(r"\s+klu\b", "", line, flags=re.IGNORECASE) if line.lower().startswith(".option") else line
+             for line in lines]
+    if any(line.lower().startswith(".option") and "klu" in line.lower() for line in lines):
+        raise JitterError("deck start still selects KLU")
+    return "\n".join(lines) + "\n"
+
+
 def _ring_lines(env, op):
     vdd = env["vdd"]
     lines = ["Vsupply VDD 0 {vdd}", "Venable EN 0 {vdd}"]
@@ -318,8 +328,6 @@ def isf_run(env, op, folder):
         "print stop_reached",
         "wrdata ring.txt v(xdco.ring0) v(xdco.ring1) v(xdco.ring2)",
         ".endc", ".end", ""])
-    # the transient uses the sparse solver like the noise runs, so KLU is dropped here too
-    deck = deck.replace(".option method=trap itl1=500 klu", ".option method=trap itl1=500")
     path = folder / f"kicks_n{op['ratio']}.sp"
     path.write_text(deck)
     text, _, cpu = run_ngspice(path, folder / f"kicks_n{op['ratio']}.log", timeout_s=900)
@@ -416,8 +424,7 @@ def node_noise(vectors, frequencies=NOISE_FREQUENCIES_HZ):
 
 def noise_run(env, op, bias, folder):
     """.noise with the three ring nodes frozen at each bias point; current into ring0's source."""
-    deck = deck_start(env, f"sadring jitter: ring noise at N = {op['ratio']}")
-    deck = deck.replace(".option method=trap itl1=500 klu", ".option method=trap itl1=500")
+    deck = _sparse_deck(env, f"sadring jitter: ring noise at N = {op['ratio']}")
     control = ["set filetype=ascii"]
     for index, (v0, v1, v2) in enumerate(bias):
         control += [f"alter vf0 dc = {v0:.6f}", f"alter vf1 dc = {v1:.6f}", f"alter vf2 dc = {v2:.6f}",
@@ -446,8 +453,7 @@ def vreg_noise_run(env, op, folder):
     """VREG noise density (V^2/Hz) of the bias, DAC and regulator at the operating code, ring as load."""
     code = op["code"]
     vdd = env["vdd"]
-    deck = deck_start(env, f"sadring jitter: regulator noise at N = {op['ratio']}")
-    deck = deck.replace(".option method=trap itl1=500 klu", ".option method=trap itl1=500")
+    deck = _sparse_deck(env, f"sadring jitter: regulator noise at N = {op['ratio']}")
     bits = [f"Vd{k} D{k} 0 {vdd if code >> k & 1 else 0}" for k in range(8)]
     deck += "\n".join([line for line in _ring_lines(env, op) if not line.startswith("Vsupply")] + bits + [
         "Vsupply VDD 0 {vdd} ac 1",
