@@ -328,7 +328,7 @@ def test_ring_noise_needs_a_result_at_every_kick():
 
 # The hand-made parameters of the jitter bench
 
-@pytest.mark.parametrize("corner", ["ss", "tt"])
+@pytest.mark.parametrize("corner", ["ss", "tt", "ff"])
 def test_case_parameters_reach_both_ratios(corner):
     params = json.loads((Path(__file__).resolve().parent / "cases" / f"jitter_params_{corner}.json").read_text())
     low, high = operating_point(params, 4), operating_point(params, 8)
