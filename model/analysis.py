@@ -11,6 +11,10 @@ class AnalysisError(RuntimeError):
 
 LOCK_WINDOW_PS = 30.0
 
+# a snapshot line of the logic's registers, in the harness's order
+SNAPSHOT_FIELDS = ["cycle", "band", "stored", "integral", "period_steps", "dco_gain", "zero_weight",
+                   "kp", "ki", "kq0"]
+
 
 def _finite(values, name):
     array = np.asarray(values, dtype=float)
@@ -36,8 +40,10 @@ def parse_trace(text):
             if fields[0] == "c" and len(fields) == 7:
                 cycles.append((int(fields[1]), float(fields[2]), float(fields[3]), int(fields[4]),
                                int(fields[5]), int(fields[6])))
-            elif fields[0] == "s" and len(fields) == 6:
-                snapshots.append(tuple(int(f) for f in fields[1:]))
+            elif fields[0] == "s" and len(fields) == len(SNAPSHOT_FIELDS) + 1:
+                snapshots.append(dict(zip(SNAPSHOT_FIELDS, (int(f) for f in fields[1:]))))
+            elif fields[0] == "s":
+                raise AnalysisError(f"snapshot of {len(fields) - 1} fields: {line!r}")
             elif fields[0] == "k" and len(fields) == 2:
                 edges.append(float(fields[1]))
             elif fields[0] == "stimulus" and len(fields) == 3:

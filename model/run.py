@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.analysis import AnalysisError, first_settled, pairs_only, parse_trace  # noqa: E402
+import numpy as np  # noqa: E402
+
+from model.analysis import (LOCK_WINDOW_PS, AnalysisError, first_settled, pairs_only, parse_trace,  # noqa: E402
+                            settled)
 
 MODEL_DIR = ROOT / "model"
 RTL_DIR = ROOT / "rtl"
@@ -39,8 +42,11 @@ PARAMETER_KEYS = [
 # a cold start counts from enable, so the start-up waits are cut to one cycle each
 COLD_PRESETS = {"PRESET_BIAS_WAIT": 0, "PRESET_LDO_WAIT": 0}
 
-# snapshot fields of the logic that settled_state turns into presets
-SNAPSHOT_PRESETS = ["PRESET_BAND", "PRESET_CODE", "PRESET_FRACTION", "PRESET_INTEGRAL"]
+# logic registers that settled_state turns into presets
+SNAPSHOT_PRESETS = {"band": "PRESET_BAND", "integral": "PRESET_INTEGRAL", "period_steps": "PRESET_PERIOD_STEPS",
+                    "dco_gain": "PRESET_DCO_GAIN", "zero_weight": "PRESET_ZERO_WEIGHT",
+                    "kp": "PRESET_KP", "ki": "PRESET_KI", "kq0": "PRESET_KQ0"}
+LOCK_STATE = 4
 
 
 class ModelError(RuntimeError):
@@ -212,51 +218,43 @@ def ring_delay_for(params, phase_ps):
 # Settled state and step response
 
 def settled_state(params, workdir, ratio=8, cycles=600):
-    """Starts the logic in LOCK at 500 MHz x ratio, runs until settled, returns its presets.
+    """Cold start at 500 MHz x ratio, run to the end of cycles; the logic's registers there as presets.
 
-    The keys are sadring_logic's parameter names; settled_phase_ps (the mean error of
-    the last 20 cycles) and settled_cycle are for information and are no presets."""
-    band, sixteenths = start_point(params, ratio)
-    defaults = logic_presets()
-    presets = {"PRESET_STATE": 4, "PRESET_ENABLE": 1, "PRESET_RATIO": ratio,
-               "PRESET_BAND": band, "PRESET_CODE": sixteenths // 16, "PRESET_FRACTION": sixteenths % 16}
-    binary = build(params, workdir, presets)
-    trace = simulate(binary, ["mode=preset", f"cycles={cycles}", "snapshots",
-                              f"ring_delay={ring_delay_for(params, 0.0):.4f}"],
+    The keys are sadring_logic's parameter names. settled_phase_ps (the error of the
+    next pair, which a preset run gets as its first phase) and settled_cycle are for
+    information and are no presets."""
+    binary = build(params, workdir)
+    trace = simulate(binary, ["mode=cold", f"ratio={ratio}", f"cycles={cycles}", "snapshots"],
                      Path(workdir) / f"settle_n{ratio}.log")
-    end = first_settled(trace["error_ps"], trace["lock"])
-    if end is None:
+    if first_settled(trace["error_ps"], trace["lock"]) is None:
         raise ModelError(f"the model did not settle in LOCK within {cycles} cycles at N = {ratio}")
-    snapshot = dict((s[0], s) for s in trace["snapshots"])[int(trace["cycle"][end])]
-    _, band_now, stored, integral, scale = snapshot
-    state = {name: value for name, value in defaults.items()}
-    state.update(presets)
-    state.update({
-        "PRESET_BAND": band_now,
-        "PRESET_CODE": stored >> 4,
-        "PRESET_FRACTION": stored & 15,
-        # raw integral register, 1/2^15 of a sixteenth of a code
-        "PRESET_INTEGRAL": integral,
-    })
-    # Gain presets the logic offers beyond KP, KI and KQ0 (a calibrated scale, an
-    # adapted KQ0) go here from the snapshot once sadring_logic has them; until then
-    # they keep the logic's defaults, which the run above used.
-    if "PRESET_SCALE" in defaults:
-        state["PRESET_SCALE"] = scale
-    state["settled_phase_ps"] = float(trace["error_ps"][end - 19:end + 1].mean())
-    state["settled_cycle"] = int(trace["cycle"][end])
+
+    # The registers are taken one cycle before the end, after the last update has
+    # used its pair, so the end's pair is the first a preset run sees.
+    end = trace["cycle"].size - 1
+    tail = slice(end - 40, end)
+    if not (np.all(trace["lock"][tail]) and np.all(trace["state"][tail] == LOCK_STATE)
+            and settled(trace["error_ps"][:end]) and np.all(np.abs(trace["error_ps"][tail]) <= LOCK_WINDOW_PS)):
+        raise ModelError(f"N = {ratio}: the loop left lock or did not hold still in the last 40 of {cycles} cycles")
+    snapshots = dict((s["cycle"], s) for s in trace["snapshots"])
+    cycle = int(trace["cycle"][end - 1])
+    if cycle not in snapshots:
+        raise ModelError(f"no register snapshot at cycle {cycle}")
+    snapshot = snapshots[cycle]
+
+    state = dict(logic_presets())
+    state.update({"PRESET_STATE": LOCK_STATE, "PRESET_ENABLE": 1, "PRESET_RATIO": ratio,
+                  "PRESET_CODE": snapshot["stored"] >> 4, "PRESET_FRACTION": snapshot["stored"] & 15})
+    state.update({preset: snapshot[field] for field, preset in SNAPSHOT_PRESETS.items()})
+    state["settled_phase_ps"] = float(trace["error_ps"][end])
+    state["settled_cycle"] = cycle
     return state
 
 
 def presets_of(state):
-    """Presets that this sadring_logic takes; the integral folds into the code where it has none."""
+    """The entries of state that are parameters of this sadring_logic."""
     known = logic_presets()
-    presets = {k: int(v) for k, v in state.items() if k.startswith("PRESET_") and k in known}
-    if "PRESET_INTEGRAL" not in known and "PRESET_INTEGRAL" in state:
-        total = state["PRESET_CODE"] * 16 + state["PRESET_FRACTION"] + (int(state["PRESET_INTEGRAL"]) >> 15)
-        total = min(max(total, 0), 255 * 16 + 15)
-        presets["PRESET_CODE"], presets["PRESET_FRACTION"] = divmod(total, 16)
-    return presets
+    return {k: int(v) for k, v in state.items() if k.startswith("PRESET_") and k in known}
 
 
 def step_response(params, state, workdir, step_ps=100.0, cycles=60):

@@ -86,8 +86,10 @@ module sadring_model_bench;
         if (cycle >= 0) begin
             $display("c %0d %.4f %.4f %0d %0d %0d", cycle, ref_time_ps, error_ps, pairs, lock, state);
             if (snapshots != 0)
-                $display("s %0d %0d %0d %0d %0d", cycle, loop.core.acquisition.band, loop.core.acquisition.stored,
-                         loop.core.acquisition.integral, loop.core.acquisition.scale);
+                $display("s %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, loop.core.acquisition.band,
+                         loop.core.acquisition.stored, loop.core.acquisition.integral,
+                         loop.core.acquisition.period_steps, loop.core.acquisition.dco_gain,
+                         loop.core.acquisition.zero_weight, loop.core.kp, loop.core.ki, loop.core.kq0);
             if (analog != 0)
                 $display("a %0d %.6f %.6f %.6f %.4f %0d", cycle, vdd, loop.vref, vreg, loop.frequency_ghz, loop.d);
             if (lock && lock_seen < 0) lock_seen = cycle;

@@ -244,18 +244,47 @@ def test_start_point_of_the_typical_grid():
     assert band == 0 and 2048 < sixteenths < 4080
 
 
-def test_integral_folds_into_the_code_only_without_its_preset():
-    from model.run import logic_presets, presets_of
-    state = {"PRESET_STATE": 4, "PRESET_CODE": 100, "PRESET_FRACTION": 14,
-             "PRESET_INTEGRAL": 3 << 15, "settled_phase_ps": 1.0}
+def test_presets_of_keeps_only_the_logic_parameters():
+    from model.run import presets_of
+    state = {"PRESET_STATE": 4, "PRESET_CODE": 100, "PRESET_FRACTION": 14, "PRESET_INTEGRAL": -(3 << 21),
+             "PRESET_NO_SUCH": 7, "settled_phase_ps": 1.0}
     presets = presets_of(state)
-    assert "settled_phase_ps" not in presets
-    if "PRESET_INTEGRAL" in logic_presets():
-        assert (presets["PRESET_CODE"], presets["PRESET_FRACTION"], presets["PRESET_INTEGRAL"]) == (100, 14, 3 << 15)
-    else:
-        assert (presets["PRESET_CODE"], presets["PRESET_FRACTION"]) == (101, 1)
-        state["PRESET_INTEGRAL"] = -(17 << 15)
-        assert (presets_of(state)["PRESET_CODE"], presets_of(state)["PRESET_FRACTION"]) == (99, 13)
+    assert presets == {"PRESET_STATE": 4, "PRESET_CODE": 100, "PRESET_FRACTION": 14, "PRESET_INTEGRAL": -(3 << 21)}
+
+
+def test_snapshot_lines_are_read_by_name():
+    text = "c 0 1010.0 0.0 1 0 4\ns 0 6 2049 -524288 50 240 118 41 40 41\nend 1\n"
+    snapshot = parse_trace(text)["snapshots"][0]
+    assert (snapshot["stored"], snapshot["integral"], snapshot["dco_gain"], snapshot["kq0"]) == (2049, -524288, 240, 41)
+    with pytest.raises(AnalysisError):
+        parse_trace(text.replace(" 41 40 41", " 41 40"))
+
+
+def test_settled_state_starts_a_run_that_stays_settled(tmp_path):
+    import shutil
+    from model.analysis import pairs_only
+    from model.run import build, logic_presets, presets_of, ring_delay_for, settled_state, simulate, step_response
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    params = typical()
+    state = settled_state(params, tmp_path)
+    assert set(logic_presets()) <= set(state)
+    assert state["PRESET_STATE"] == 4 and state["PRESET_BAND"] == 6
+    # the calibration replaced the nominal gain and period
+    assert state["PRESET_PERIOD_STEPS"] > 0 and state["PRESET_DCO_GAIN"] != logic_presets()["PRESET_DCO_GAIN"]
+
+    binary = build(params, tmp_path, presets_of(state))
+    trace = simulate(binary, ["mode=preset", "cycles=120",
+                              f"ring_delay={ring_delay_for(params, state['settled_phase_ps']):.4f}"])
+    _, errors, _ = pairs_only(trace)
+    assert errors.size >= 110
+    assert abs(errors.mean()) <= 2.0 and np.all(np.abs(errors) <= 4.0)
+    assert np.all(trace["state"] == 4)
+
+    # REF 100 ps ahead shows as e = +100 ps, then falls
+    response = step_response(params, state, tmp_path)
+    assert len(response) == 60 and 95.0 <= response[0] <= 105.0
+    assert abs(response[-1]) <= 30.0 and max(response[1:]) <= response[0] + 3.0
 
 
 def test_cold_start_of_the_model_locks(tmp_path):
