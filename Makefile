@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/sadring.toml
 
-.PHONY: all test unit signoff pending demo clean
+.PHONY: all test unit signoff pending demo model-params clean
 
 all: cosim-lib
 
@@ -25,6 +25,12 @@ pending:
 # the typical closed-loop run on transistors
 demo:
 	signoff sim $(CONFIG) loop --corner tt
+
+# the committed typical parameters, from a fit.json of `signoff sim signoff/sadring.toml fit --corner tt`
+model-params:
+	@test -f "$(FIT)" || { echo "usage: make model-params FIT=RUN/fit/tt/fit.json"; exit 1; }
+	$(PYTHON) model/run.py $(FIT) model/sadring_params_tt.svh \
+	    "the fit (signoff sim $(CONFIG) fit --corner tt, then make model-params FIT=<run>/fit/tt/fit.json)"
 
 clean:
 	rm -rf build

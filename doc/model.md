@@ -5,9 +5,11 @@ so that cold start, calibration and the long loop runs can be simulated in secon
 event driven SystemVerilog for Verilator (`--timing`, 1 ps / 1 fs), one block a file in
 model/. Every number in it comes from one generated include of localparams, written by
 `write_params` in model/run.py from the fit at the corner. Their names are the fit's keys.
-The committed model/sadring_params_tt.svh comes from a hand-made typical case
-(tests/cases/model_params_typical.json, typed in from release 0.1's figures) until the fit
-at tt replaces it, and its first line says which.
+The committed model/sadring_params_tt.svh comes from the fit at tt. It is regenerated with
+`signoff sim signoff/sadring.toml fit --corner tt` and then
+`make model-params FIT=<run>/fit/tt/fit.json`, and its first line says so. The unit tests
+use the hand-made typical case in tests/cases/model_params_typical.json instead, so that
+they don't depend on a fit.
 
 ## Blocks
 
@@ -50,7 +52,13 @@ nominal, as a stand-in for a calibration error, and prints those results as note
 parameter file in place of the fit. It then has no corner environment, so the random-jitter
 figure fails.
 
-For the transistor decks, `settled_state` in model/run.py starts the logic in LOCK at
-4.0 GHz and returns its presets once the loop has settled (the specification's rule), and
-`step_response` starts from them with REF 100 ps ahead and returns the phase error of the
-next 60 cycles.
+For the transistor decks, `settled_state` in model/run.py cold-starts the model at 4.0 GHz
+(N = 8), runs 600 cycles, checks that the loop has settled (the specification's rule) and held
+LOCK over the last 40, and returns the logic's registers there as its LOCK presets: band,
+stored code and fraction, integral, period in TDC half steps, DCO gain, zero weight and the
+KP, KI and KQ0 registers. The preset run also needs the phase of its first pair, which is
+returned as settled_phase_ps and set through the ring's start delay. A model run started this
+way stays within 1.5 ps of its mean error (about −0.2 ps on the typical case) from its first
+update. The lock flag, which has no preset, rises after its usual run of good cycles.
+`step_response` starts from the same presets with REF 100 ps ahead and returns the phase
+error of the next 60 cycles.
