@@ -18,6 +18,9 @@ module sadring_model_bench;
     real         droop_start_ps       = -1.0;
     real         ring_delay_ps        = 0.0;
     logic        shifter_centred      = 1'b0;
+    real         ring_scale           = 1.0;
+    real         ring_gain            = 1.0;
+    real         step_scale           = 1.0;
     logic        psel    = 1'b0;
     logic        penable = 1'b0;
     logic        pwrite  = 1'b0;
@@ -31,11 +34,14 @@ module sadring_model_bench;
     logic [2:0]  state;
     real         error_ps;
     real         ref_time_ps;
+    real         ref_offset_ps;
     int          pairs;
     real         vdd;
     real         vreg;
 
-    sadring_model_loop loop (.*);
+    sadring_model_loop #(
+        `include "sadring_presets.svh"
+    ) loop (.*);
 
     // settings
     string mode;

@@ -8,6 +8,8 @@ module sadring_model_dco (
     input  real        start_delay_ps,
     input  real        vreg,
     input  real        vdd,
+    input  real        scale,
+    input  real        gain,
     output logic       out,
     output logic       running,
     output real        frequency_ghz
@@ -16,6 +18,7 @@ module sadring_model_dco (
     `include "sadring_params.svh"
 
     localparam int POINTS = $size(dco_vreg_v);
+    localparam int MIDDLE = POINTS / 2;
 
     // ln f linear in VREG between grid points, and beyond the ends along the end segments
     function automatic real grid_ghz(input int band, input real v);
@@ -24,6 +27,12 @@ module sadring_model_dco (
         while (k < POINTS - 2 && v > dco_vreg_v[k + 1]) k++;
         slope = $ln(dco_f_ghz[band][k + 1] / dco_f_ghz[band][k]) / (dco_vreg_v[k + 1] - dco_vreg_v[k]);
         return dco_f_ghz[band][k] * $exp(slope * (v - dco_vreg_v[k]));
+    endfunction
+
+    // a gain other than 1 scales ln f about the grid's middle point
+    function automatic real ring_ghz(input int band, input real v);
+        if (gain == 1.0) return scale * grid_ghz(band, v);
+        return scale * dco_f_ghz[band][MIDDLE] * $exp(gain * $ln(grid_ghz(band, v) / dco_f_ghz[band][MIDDLE]));
     endfunction
 
     int band;
@@ -48,7 +57,7 @@ module sadring_model_dco (
             running = 1'b1;
         end
         out = !out;
-        frequency_ghz = grid_ghz(band, vreg) * (1.0 + dco_kvdd_ppm_per_mv * 1.0e-3 * (vdd - vdd_v));
+        frequency_ghz = ring_ghz(band, vreg) * (1.0 + dco_kvdd_ppm_per_mv * 1.0e-3 * (vdd - vdd_v));
         #(500.0 / frequency_ghz);
     end
 

@@ -1,11 +1,26 @@
 // sadring_logic closed around the real-number block models, with the
-// reference and VDD sources of the experiments. The logic's preset list comes
-// from sadring_presets.svh, written beside the parameters for each build.
+// reference and VDD sources of the experiments. The PRESET_ parameters are
+// the logic's own, passed through with its defaults.
 
 `timescale 1ps / 1fs
 
 module sadring_model_loop #(
-    parameter real ANALOG_STEP_PS = 20.0
+    parameter real ANALOG_STEP_PS = 20.0,
+    parameter int  PRESET_STATE         = 0,
+    parameter int  PRESET_RATIO         = 8,
+    parameter int  PRESET_BAND          = 0,
+    parameter int  PRESET_CODE          = 128,
+    parameter int  PRESET_FRACTION      = 0,
+    parameter int  PRESET_INTEGRAL      = 0,
+    parameter int  PRESET_PERIOD_STEPS  = 0,
+    parameter int  PRESET_DCO_GAIN      = 266,
+    parameter int  PRESET_ZERO_WEIGHT   = 128,
+    parameter int  PRESET_KP            = 41,
+    parameter int  PRESET_KI            = 40,
+    parameter int  PRESET_KQ0           = 41,
+    parameter int  PRESET_ENABLE        = 0,
+    parameter int  PRESET_BIAS_WAIT     = 64,
+    parameter int  PRESET_LDO_WAIT      = 8
 ) (
     input  logic        rst_n,
     input  logic        run,
@@ -28,6 +43,11 @@ module sadring_model_loop #(
     input  real         ring_delay_ps,
     input  logic        shifter_centred,
 
+    // spread: ring frequency and gain, TDC step, all 1.0 for the fitted blocks
+    input  real         ring_scale,
+    input  real         ring_gain,
+    input  real         step_scale,
+
     // register port
     input  logic        psel,
     input  logic        penable,
@@ -43,6 +63,7 @@ module sadring_model_loop #(
     output logic [2:0]  state,
     output real         error_ps,
     output real         ref_time_ps,
+    output real         ref_offset_ps,
     output int          pairs,
     output real         vdd,
     output real         vreg
@@ -100,7 +121,10 @@ module sadring_model_loop #(
     real nominal;
     real edge_at;
 
-    initial ref_clock = 1'b0;
+    initial begin
+        ref_clock     = 1'b0;
+        ref_offset_ps = 0.0;
+    end
 
     always begin
         if (!run) begin
@@ -115,6 +139,7 @@ module sadring_model_loop #(
             edge_at += modulation_ps * $sin(2.0 * PI * modulation_mhz * 1.0e-6 * (nominal - modulation_origin_ps));
         if (jitter_rms_ps != 0.0) edge_at += jitter_rms_ps * gaussian();
         if (edge_at > $realtime) #(edge_at - $realtime);
+        ref_offset_ps = edge_at - nominal;
         ref_clock = 1'b1;
         #(REF_PERIOD / 2.0);
         ref_clock = 1'b0;
@@ -181,6 +206,8 @@ module sadring_model_loop #(
         .start_delay_ps(ring_delay_ps),
         .vreg          (vreg),
         .vdd           (vdd),
+        .scale         (ring_scale),
+        .gain          (ring_gain),
         .out           (ring),
         .running       (running),
         .frequency_ghz (frequency_ghz)
@@ -210,6 +237,7 @@ module sadring_model_loop #(
         .fb         (fb),
         .enable     (run),
         .vdd        (vdd),
+        .step_scale (step_scale),
         .up         (up),
         .dn         (dn),
         .upd        (upd),
@@ -221,7 +249,21 @@ module sadring_model_loop #(
     );
 
     sadring_logic #(
-        `include "sadring_presets.svh"
+        .PRESET_STATE        (PRESET_STATE),
+        .PRESET_RATIO        (PRESET_RATIO),
+        .PRESET_BAND         (PRESET_BAND),
+        .PRESET_CODE         (PRESET_CODE),
+        .PRESET_FRACTION     (PRESET_FRACTION),
+        .PRESET_INTEGRAL     (PRESET_INTEGRAL),
+        .PRESET_PERIOD_STEPS (PRESET_PERIOD_STEPS),
+        .PRESET_DCO_GAIN     (PRESET_DCO_GAIN),
+        .PRESET_ZERO_WEIGHT  (PRESET_ZERO_WEIGHT),
+        .PRESET_KP           (PRESET_KP),
+        .PRESET_KI           (PRESET_KI),
+        .PRESET_KQ0          (PRESET_KQ0),
+        .PRESET_ENABLE       (PRESET_ENABLE),
+        .PRESET_BIAS_WAIT    (PRESET_BIAS_WAIT),
+        .PRESET_LDO_WAIT     (PRESET_LDO_WAIT)
     ) core (
         .ckl    (ckl),
         .rst_n  (rst_n),

@@ -9,6 +9,7 @@ module sadring_model_tdc (
     input  logic        fb,
     input  logic        enable,
     input  real         vdd,
+    input  real         step_scale,
     output logic        up,
     output logic        dn,
     output logic        upd,
@@ -46,7 +47,7 @@ module sadring_model_tdc (
         if (e > 0.0) beyond = e - tdc_zero_pos_ps;
         else beyond = -e + tdc_zero_neg_ps;
         if (beyond <= 0.0) return 0;
-        count = int'($floor(beyond / tdc_step_ps)) + 1;
+        count = int'($floor(beyond / (tdc_step_ps * step_scale))) + 1;
         return count > tdc_taps ? tdc_taps : count;
     endfunction
 
