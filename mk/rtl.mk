@@ -16,12 +16,18 @@ rtl-lint:
 	$(VERILATOR) --lint-only -Wall --top-module sadring_logic $(RTL_SOURCES)
 	$(VERILATOR) --lint-only -Wall --top-module sadring_cosim benches/cosim/sadring_cosim.sv $(RTL_SOURCES)
 
-# The bench prints failures and cases; a non-zero exit marks a run that broke.
+# The bench closes the logic around the real-number model at the committed typical
+# parameters, and prints failures, listed misses and cases; a non-zero exit marks a
+# run that broke.
+MODEL_BLOCKS := $(filter-out model/sadring_model_bench.sv,$(sort $(wildcard model/sadring_model_*.sv)))
+
 rtl-test:
-	mkdir -p $(RTL_BUILD)
-	$(VERILATOR) --binary --timing -j 2 --timescale 1ps/1fs --no-sched-zero-delay --top-module sadring_bench \
+	mkdir -p $(RTL_BUILD)/include
+	cp model/sadring_params_tt.svh $(RTL_BUILD)/include/sadring_params.svh
+	$(VERILATOR) --binary --timing -j 2 --timescale 1ps/1fs --top-module sadring_bench \
+	    -Wno-ZERODLY -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC -Wno-REALCVT +incdir+$(RTL_BUILD)/include \
 	    --Mdir $(RTL_BUILD)/bench_obj_dir -o sadring_bench \
-	    $(RTL_SOURCES) $(sort $(wildcard tests/rtl/*_model.sv)) tests/rtl/sadring_bench.sv
+	    $(RTL_SOURCES) $(MODEL_BLOCKS) tests/rtl/sadring_bench.sv
 	$(RTL_BUILD)/bench_obj_dir/sadring_bench
 
 rtl-reset:

@@ -44,8 +44,8 @@ module sadring_model_tdc (
     function automatic int taps_for(input real e);
         real beyond;
         int  count;
-        if (e > 0.0) beyond = e - tdc_zero_pos_ps;
-        else beyond = -e + tdc_zero_neg_ps;
+        if (e > 0.0) beyond = e - tdc_zero_pos_ps * step_scale;
+        else beyond = -e + tdc_zero_neg_ps * step_scale;
         if (beyond <= 0.0) return 0;
         count = int'($floor(beyond / (tdc_step_ps * step_scale))) + 1;
         return count > tdc_taps ? tdc_taps : count;

@@ -12,7 +12,8 @@ from model.analysis import (AnalysisError, bandwidth_and_peaking, first_settled,
                             worst_bandwidth)
 from model.run import ModelError, write_params  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 # Lock-in and transfer
@@ -297,3 +298,27 @@ def test_cold_start_of_the_model_locks(tmp_path):
     cycles = lock_cycles(trace["lock"], hold=100)
     assert cycles is not None and cycles <= 150
     assert np.all(np.abs(trace["error_ps"][cycles:]) <= 30.0)
+
+
+def committed_params():
+    import ast
+    import re
+    params = {}
+    for line in (ROOT / "model" / "sadring_params_tt.svh").read_text().splitlines():
+        found = re.match(r"localparam (?:real|int) (\w+)(?: \[\d+\])* = (.*);$", line)
+        if found:
+            params[found.group(1)] = ast.literal_eval(found.group(2).replace("'{", "[").replace("}", "]"))
+    return params
+
+
+def test_logic_bench_start_points_match_the_committed_parameters():
+    import re
+    from model.run import start_point
+    bench = (ROOT / "tests" / "rtl" / "sadring_bench.sv").read_text()
+    value = dict((name, int(number)) for name, number in
+                 re.findall(r"localparam int\s+(WARM_\w+|SLOW_\w+)\s*=\s*(\d+);", bench))
+    params = committed_params()
+    band, sixteenths = start_point(params, 8)
+    assert (value["WARM_BAND"], value["WARM_CODE"], value["WARM_FRACTION"]) == (band, *divmod(sixteenths, 16))
+    band, sixteenths = start_point(params, 4)
+    assert band == 0 and (value["SLOW_CODE"], value["SLOW_FRACTION"]) == divmod(sixteenths, 16)

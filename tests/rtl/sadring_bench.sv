@@ -1,8 +1,10 @@
-// Self-checking bench of sadring_logic around behavioural loop models
+// Self-checking bench of sadring_logic around the real-number model at the typical parameters
 
 `timescale 1ps / 1fs
 
 module sadring_bench;
+
+    `include "sadring_params.svh"
 
     localparam int  COLD   = 0;
     localparam int  WARM   = 1;
@@ -12,24 +14,62 @@ module sadring_bench;
     localparam int  LOOPS  = 5;
     localparam real LOCK_WINDOW_PS = 30.0;
 
-    // warm loop preset: 4.0 GHz sits at band 5, code 152 of the nominal model
-    localparam int  WARM_BAND = 5;
-    localparam int  WARM_CODE = 152;
+    // Start points of the typical parameters (start_point in model/run.py):
+    // 4.0 GHz at band 6, code 112 and 3/16, 2.0 GHz at band 0, code 106 and 13/16.
+    localparam int  WARM_BAND     = 6;
+    localparam int  WARM_CODE     = 112;
+    localparam int  WARM_FRACTION = 3;
+    localparam int  SLOW_CODE     = 106;
+    localparam int  SLOW_FRACTION = 13;
+
+    // The cases were written for an oscillator of 2.2 GHz, 1300 ppm a code and a
+    // 10 ps TDC step; their values are taken as scale factors of the model's ring
+    // frequency, ring gain and TDC step about those.
+    localparam real BASE_GHZ = 2.2;
+    localparam real BASE_PPM = 1300.0;
+    localparam real BASE_STEP_PS = 10.0;
+
+    // the first FB edge of a preset run lags its REF edge by the ring's start
+    // delay plus the buffer and divider delays
+    localparam real FB_PATH_PS = bufdiv_delay_ps + div_delay_ps;
+
+    // drift in codes of the 1300 ppm the cases were written for
+    localparam real CODE_RATIO = 1.0 + BASE_PPM * 1.0e-6;
+
+    localparam int POINTS = $size(dco_vreg_v);
+    localparam int MIDDLE = POINTS / 2;
+
+    // ring frequency of the model at a code, its gain scaled as sadring_model_dco does
+    function automatic real model_ghz(input int band, input real code, input real gain);
+        real v;
+        real ln_f;
+        int  k;
+        v = dac_vrefl_v + (dac_vrefh_v - dac_vrefl_v) * code / 256.0 + ldo_offset_v;
+        k = 0;
+        while (k < POINTS - 2 && v > dco_vreg_v[k + 1]) k++;
+        ln_f = $ln(dco_f_ghz[band][k]) + $ln(dco_f_ghz[band][k + 1] / dco_f_ghz[band][k])
+             / (dco_vreg_v[k + 1] - dco_vreg_v[k]) * (v - dco_vreg_v[k]);
+        return dco_f_ghz[band][MIDDLE] * $exp(gain * (ln_f - $ln(dco_f_ghz[band][MIDDLE])));
+    endfunction
 
     logic        rst_n       [LOOPS];
     logic        run         [LOOPS];
+    longint      seed        [LOOPS];
     real         start_delay [LOOPS];
-    real         base_ghz    [LOOPS];
-    real         band_ratio  [LOOPS];
-    real         code_ppm    [LOOPS];
-    real         drift       [LOOPS];
-    real         step_ps     [LOOPS];
-    real         shift_ps    [LOOPS];
-    logic        shift_strobe[LOOPS];
+    real         ring_scale  [LOOPS];
+    real         ring_gain   [LOOPS];
+    real         step_scale  [LOOPS];
+    real         advance_ps  [LOOPS];
     real         modulation_ps [LOOPS];
     real         modulation_mhz[LOOPS];
+    real         modulation_origin[LOOPS];
     real         jitter_ps     [LOOPS];
     real         ref_offset_ps [LOOPS];
+    real         ref_time_ps   [LOOPS];
+    real         vdd         [LOOPS];
+    real         vreg        [LOOPS];
+    logic        ckout       [LOOPS];
+    logic        ref_clock   [LOOPS];
     logic        psel        [LOOPS];
     logic        penable     [LOOPS];
     logic        pwrite      [LOOPS];
@@ -39,59 +79,62 @@ module sadring_bench;
     logic        ckl         [LOOPS];
     logic [2:0]  state       [LOOPS];
     logic        lock        [LOOPS];
-    logic [7:0]  d           [LOOPS];
-    logic [7:0]  b           [LOOPS];
-    logic [2:0]  p           [LOOPS];
-    logic        bias_en     [LOOPS];
-    logic        ldo_en      [LOOPS];
     real         phase_ps    [LOOPS];
     int          pairs       [LOOPS];
 
     // loops by preset: cold start, LOCK at N = 8, TRACK at N = 4 and 8, FIX at N = 8
-    localparam int PRESET_STATES [LOOPS] = '{0, 4, 2, 2, 3};
-    localparam int PRESET_RATIOS [LOOPS] = '{8, 8, 4, 8, 8};
-    localparam int PRESET_BANDS  [LOOPS] = '{0, WARM_BAND, 0, WARM_BAND, WARM_BAND};
-    localparam int PRESET_CODES  [LOOPS] = '{128, WARM_CODE, 128, WARM_CODE, WARM_CODE};
-    localparam int PRESET_ON     [LOOPS] = '{0, 1, 1, 1, 1};
+    localparam int PRESET_STATES    [LOOPS] = '{0, 4, 2, 2, 3};
+    localparam int PRESET_RATIOS    [LOOPS] = '{8, 8, 4, 8, 8};
+    localparam int PRESET_BANDS     [LOOPS] = '{0, WARM_BAND, 0, WARM_BAND, WARM_BAND};
+    localparam int PRESET_CODES     [LOOPS] = '{128, WARM_CODE, SLOW_CODE, WARM_CODE, WARM_CODE};
+    localparam int PRESET_FRACTIONS [LOOPS] = '{0, WARM_FRACTION, SLOW_FRACTION, WARM_FRACTION, WARM_FRACTION};
+    localparam int PRESET_ON        [LOOPS] = '{0, 1, 1, 1, 1};
 
     for (genvar i = 0; i < LOOPS; i++) begin : g_loop
-        sadring_loop_model #(
-            .PRESET_STATE (PRESET_STATES[i]),
-            .PRESET_RATIO (PRESET_RATIOS[i]),
-            .PRESET_BAND  (PRESET_BANDS[i]),
-            .PRESET_CODE  (PRESET_CODES[i]),
-            .PRESET_ENABLE(PRESET_ON[i])
+        sadring_model_loop #(
+            .PRESET_STATE    (PRESET_STATES[i]),
+            .PRESET_RATIO    (PRESET_RATIOS[i]),
+            .PRESET_BAND     (PRESET_BANDS[i]),
+            .PRESET_CODE     (PRESET_CODES[i]),
+            .PRESET_FRACTION (PRESET_FRACTIONS[i]),
+            .PRESET_ENABLE   (PRESET_ON[i]),
+            .PRESET_BIAS_WAIT(2),
+            .PRESET_LDO_WAIT (1)
         ) loop (
-            .rst_n       (rst_n[i]),
-            .run         (run[i]),
-            .start_delay (start_delay[i]),
-            .base_ghz    (base_ghz[i]),
-            .band_ratio  (band_ratio[i]),
-            .code_ppm    (code_ppm[i]),
-            .drift       (drift[i]),
-            .step_ps     (step_ps[i]),
-            .shift_ps    (shift_ps[i]),
-            .shift_strobe(shift_strobe[i]),
-            .modulation_ps (modulation_ps[i]),
-            .modulation_mhz(modulation_mhz[i]),
-            .jitter_ps   (jitter_ps[i]),
-            .psel        (psel[i]),
-            .penable     (penable[i]),
-            .pwrite      (pwrite[i]),
-            .paddr       (paddr[i]),
-            .pwdata      (pwdata[i]),
-            .prdata      (prdata[i]),
-            .ckl         (ckl[i]),
-            .state       (state[i]),
-            .lock        (lock[i]),
-            .d           (d[i]),
-            .b           (b[i]),
-            .p           (p[i]),
-            .bias_en     (bias_en[i]),
-            .ldo_en      (ldo_en[i]),
-            .phase_ps    (phase_ps[i]),
-            .ref_offset_ps(ref_offset_ps[i]),
-            .pairs       (pairs[i])
+            .rst_n               (rst_n[i]),
+            .run                 (run[i]),
+            .seed                (seed[i]),
+            .ref_advance_ps      (advance_ps[i]),
+            .modulation_ps       (modulation_ps[i]),
+            .modulation_mhz      (modulation_mhz[i]),
+            .modulation_origin_ps(modulation_origin[i]),
+            .jitter_rms_ps       (jitter_ps[i]),
+            .ripple_mv           (0.0),
+            .ripple_mhz          (0.0),
+            .ripple_origin_ps    (0.0),
+            .droop_start_ps      (-1.0),
+            .ring_delay_ps       (start_delay[i]),
+            .shifter_centred     (PRESET_ON[i] != 0),
+            .ring_scale          (ring_scale[i]),
+            .ring_gain           (ring_gain[i]),
+            .step_scale          (step_scale[i]),
+            .psel                (psel[i]),
+            .penable             (penable[i]),
+            .pwrite              (pwrite[i]),
+            .paddr               (paddr[i]),
+            .pwdata              (pwdata[i]),
+            .prdata              (prdata[i]),
+            .ref_clock           (ref_clock[i]),
+            .ckl                 (ckl[i]),
+            .ckout               (ckout[i]),
+            .lock                (lock[i]),
+            .state               (state[i]),
+            .error_ps            (phase_ps[i]),
+            .ref_time_ps         (ref_time_ps[i]),
+            .ref_offset_ps       (ref_offset_ps[i]),
+            .pairs               (pairs[i]),
+            .vdd                 (vdd[i]),
+            .vreg                (vreg[i])
         );
     end
 
@@ -138,13 +181,11 @@ module sadring_bench;
         rst_n[loop]        = 1'b1;
         #1;
         rst_n[loop]        = 1'b0;
-        base_ghz[loop]     = base;
-        band_ratio[loop]   = 1.12;
-        code_ppm[loop]     = ppm;
-        drift[loop]        = 0.0;
-        step_ps[loop]      = step;
+        ring_scale[loop]   = base / BASE_GHZ;
+        ring_gain[loop]    = ppm / BASE_PPM;
+        step_scale[loop]   = step / BASE_STEP_PS;
         start_delay[loop]  = delay_ps;
-        shift_ps[loop]     = 0.0;
+        advance_ps[loop]   = 0.0;
         modulation_ps[loop]  = 0.0;
         modulation_mhz[loop] = 0.0;
         jitter_ps[loop]    = 0.0;
@@ -157,6 +198,11 @@ module sadring_bench;
         run[loop] = 1'b1;
         #500;
         rst_n[loop] = 1'b1;
+    endtask
+
+    // a lasting step of REF's phase: a positive shift delays REF
+    task automatic shift_reference(input int loop, input real shift);
+        advance_ps[loop] = advance_ps[loop] - shift;
     endtask
 
     function automatic real magnitude(input real value);
@@ -274,8 +320,6 @@ module sadring_bench;
                 base = 2.05 + 0.05 * real'((phase * 3 + ratio) % 7);
                 ppm  = 900.0 + 100.0 * real'((phase * 5 + ratio * 3) % 9);
                 step = 8.5 + 0.5 * real'((phase + ratio) % 8);
-                // keep the oscillator within its own range rule: band 0 reaches 2.0 GHz
-                if (base > 1.98 * $pow(1.0 + ppm * 1.0e-6, 128.0)) base = 1.98 * $pow(1.0 + ppm * 1.0e-6, 128.0);
                 if (trace_index == COLD) $display("sweep point N=%0d phase=%0d", ratio, phase);
                 start_loop(COLD, base, ppm, 100.0 + 250.0 * real'(phase), step);
                 tick(COLD, 2);
@@ -307,8 +351,7 @@ module sadring_bench;
         int   cleared;
         real  worst;
         logic pass;
-        shift_ps[WARM]     = shift;
-        shift_strobe[WARM] = !shift_strobe[WARM];
+        shift_reference(WARM, shift);
         cleared = 0;
         cycles  = 0;
         tick(WARM, 2);
@@ -328,12 +371,12 @@ module sadring_bench;
         always @(posedge ckl[i]) begin
             if (trace_index == i)
                 $display("%0t L%0d st=%0d tp=%0d band=%0d code=%0d.%0d stored=%0d d=%0d p=%0d sync=%0d Q=%0d sgn=%0d phase=%.1f k2=%0d g=%0d scale=%0d lock=%0d bad=%0d",
-                         $time, i, state[i], g_loop[i].loop.dut.acquisition.track_phase, g_loop[i].loop.dut.acquisition.band,
-                         g_loop[i].loop.dut.acquisition.code[11:4], g_loop[i].loop.dut.acquisition.code[3:0],
-                         g_loop[i].loop.dut.acquisition.stored[11:4], d[i], p[i], g_loop[i].loop.dut.acquisition.sync,
-                         g_loop[i].loop.dut.acquisition.count, g_loop[i].loop.dut.acquisition.sgn, phase_ps[i],
-                         g_loop[i].loop.dut.acquisition.period_steps, g_loop[i].loop.dut.acquisition.dco_gain,
-                         g_loop[i].loop.dut.acquisition.scale, lock[i], g_loop[i].loop.dut.acquisition.bad_count);
+                         $time, i, state[i], g_loop[i].loop.core.acquisition.track_phase, g_loop[i].loop.core.acquisition.band,
+                         g_loop[i].loop.core.acquisition.code[11:4], g_loop[i].loop.core.acquisition.code[3:0],
+                         g_loop[i].loop.core.acquisition.stored[11:4], g_loop[i].loop.d, g_loop[i].loop.p, g_loop[i].loop.core.acquisition.sync,
+                         g_loop[i].loop.core.acquisition.count, g_loop[i].loop.core.acquisition.sgn, phase_ps[i],
+                         g_loop[i].loop.core.acquisition.period_steps, g_loop[i].loop.core.acquisition.dco_gain,
+                         g_loop[i].loop.core.acquisition.scale, lock[i], g_loop[i].loop.core.acquisition.bad_count);
         end
     end
 
@@ -359,7 +402,7 @@ module sadring_bench;
         real        worst;
         logic [7:0] visited;
         logic       pass;
-        start_loop(WARM, 2.2, 1300.0, 1000.0 - 80.0 + error_ps, 10.0);
+        start_loop(WARM, 2.2, 1300.0, 1000.0 - FB_PATH_PS + error_ps, 10.0);
         wait_lock(WARM, 200, lock_cycles, visited);
         watch(WARM, 40, worst, unlocked);
         pass = lock_cycles <= 60 && unlocked == 0 && worst <= LOCK_WINDOW_PS && visited == 8'b0001_0000;
@@ -375,8 +418,7 @@ module sadring_bench;
         logic [7:0]  visited;
         logic [31:0] status;
         logic        pass;
-        shift_ps[WARM]     = shift;
-        shift_strobe[WARM] = !shift_strobe[WARM];
+        shift_reference(WARM, shift);
         tick(WARM, 4);
         visited = '0;
         cycles  = 0;
@@ -412,7 +454,7 @@ module sadring_bench;
                                      lock_cycles, spent[2], spent[3], spent[4], worst));
     endtask
 
-    // slow oscillator drift in lock, in codes of the nominal model
+    // slow oscillator drift in lock, in codes of 1300 ppm
     task automatic drift_in_lock(input string name, input real codes, input int cycles, input int settle,
                                  input logic expect_band);
         int         unlocked;
@@ -421,11 +463,11 @@ module sadring_bench;
         real        start;
         logic [7:0] visited;
         logic       pass;
-        start   = drift[WARM];
+        start   = ring_scale[WARM];
         lost    = 0;
         visited = '0;
         for (int k = 1; k <= cycles; k++) begin
-            drift[WARM] = (1.0 + start) * $pow(1.0013, -codes * real'(k) / real'(cycles)) - 1.0;
+            ring_scale[WARM] = start * $pow(CODE_RATIO, -codes * real'(k) / real'(cycles));
             tick(WARM);
             if (!lock[WARM]) lost = lost + 1;
             visited[state[WARM]] = 1'b1;
@@ -440,7 +482,7 @@ module sadring_bench;
         else
             pass = lost == 0 && visited == 8'b0001_0000 && unlocked == 0 && worst <= LOCK_WINDOW_PS;
         report(name, pass, $sformatf("flag_low_cycles = %0d  states = %b  last40_max_ps = %.1f  stored = %0d",
-                                     lost, visited[4:0], worst, g_loop[WARM].loop.dut.acquisition.stored[11:4]));
+                                     lost, visited[4:0], worst, g_loop[WARM].loop.core.acquisition.stored[11:4]));
     endtask
 
     // a gain the loop can't scale must end in a calibration failure
@@ -539,8 +581,8 @@ module sadring_bench;
         report($sformatf("bandwidth_n%0d", ratio),
                bandwidth_mhz >= 15.0 && bandwidth_mhz <= 25.0 && peak_db <= 1.5,
                $sformatf("bw_mhz = %.1f  peaking_db = %.2f  kp = %0d  ki = %0d  scale = %0d  amplitude_ps = 40",
-                         bandwidth_mhz, peak_db, g_loop[COLD].loop.dut.kp, g_loop[COLD].loop.dut.ki,
-                         g_loop[COLD].loop.dut.acquisition.scale));
+                         bandwidth_mhz, peak_db, g_loop[COLD].loop.core.kp, g_loop[COLD].loop.core.ki,
+                         g_loop[COLD].loop.core.acquisition.scale));
     endtask
 
     // with jitter on the detector and modulation below one step, Q = 0 readings
@@ -560,9 +602,9 @@ module sadring_bench;
         wait_lock(COLD, 400, lock_cycles, visited);
         for (int k = 0; k < 32768; k++) begin
             tick(COLD);
-            if (debug_weight && g_loop[COLD].loop.dut.acquisition.pairs > 1021)
-                $display("weight %0d agreement %0d", g_loop[COLD].loop.dut.acquisition.zero_weight_fine,
-                         g_loop[COLD].loop.dut.acquisition.agreement);
+            if (debug_weight && g_loop[COLD].loop.core.acquisition.pairs > 1021)
+                $display("weight %0d agreement %0d", g_loop[COLD].loop.core.acquisition.zero_weight_fine,
+                         g_loop[COLD].loop.core.acquisition.agreement);
         end
         read_register(COLD, 8'h04, status);
         // the test modulation correlates the signs, so the weight is held while measuring
@@ -576,7 +618,7 @@ module sadring_bench;
                magnitude(error) <= 0.10 && peak_db <= 1.5 && state[COLD] == 3'd4,
                $sformatf("bw_mhz = %.1f (clean %.1f, %.1f %%)  peaking_db = %.2f  sigma_ps = %.1f  step_ps = %.1f  amplitude_ps = %.1f  zero_weight = %0d/128 before, %0d after",
                          bandwidth_mhz, bandwidth_clean[ratio], 100.0 * error, peak_db, sigma, step, amplitude,
-                         status[27:20], g_loop[COLD].loop.dut.acquisition.zero_weight),
+                         status[27:20], g_loop[COLD].loop.core.acquisition.zero_weight),
                magnitude(error) > 0.10 && magnitude(error) <= 0.30 && peak_db <= 1.5 && state[COLD] == 3'd4);
         jitter_ps[COLD] = 0.0;
     endtask
@@ -598,14 +640,18 @@ module sadring_bench;
         wait_lock(COLD, 400, lock_cycles, visited);
         tick(COLD, 20);
         // phase per code per update in steps; the scale holds 256 / measured gain
-        true_gain     = 2000.0 * ppm * 1.0e-6 / step;
-        loop_gain     = true_gain * real'(g_loop[COLD].loop.dut.acquisition.scale) / 256.0;
-        step_measured = 4000.0 / (real'(ratio) * real'(g_loop[COLD].loop.dut.acquisition.period_steps));
+        true_gain     = 2000.0 * (model_ghz(g_loop[COLD].loop.core.acquisition.band,
+                                            real'(g_loop[COLD].loop.core.acquisition.stored[11:4]) + 1.0, ring) /
+                                  model_ghz(g_loop[COLD].loop.core.acquisition.band,
+                                            real'(g_loop[COLD].loop.core.acquisition.stored[11:4]), ring) - 1.0)
+                      / (tdc_step_ps * step_factor);
+        loop_gain     = true_gain * real'(g_loop[COLD].loop.core.acquisition.scale) / 256.0;
+        step_measured = 4000.0 / (real'(ratio) * real'(g_loop[COLD].loop.core.acquisition.period_steps));
         report($sformatf("gain_n%0d_ring%0d_step%0d", ratio, int'(100.0 * ring), int'(100.0 * step_factor)),
                lock[COLD] && magnitude(loop_gain - 1.0) <= 0.10,
                $sformatf("loop_gain = %.3f of set  dco_gain = %0d/1024 (true %.1f)  step_ps = %.2f (true %.2f)  lock_cycles = %0d",
-                         loop_gain, g_loop[COLD].loop.dut.acquisition.dco_gain, true_gain * 1024.0,
-                         step_measured, step, lock_cycles));
+                         loop_gain, g_loop[COLD].loop.core.acquisition.dco_gain, true_gain * 1024.0,
+                         step_measured, tdc_step_ps * step_factor, lock_cycles));
     endtask
 
     // A reference phase step at a TDC step away from nominal: the flag must never
@@ -623,8 +669,7 @@ module sadring_bench;
         write_register(COLD, 8'h00, 32'(8 << 4) | 32'h1);
         wait_lock(COLD, 400, lock_cycles, visited);
         tick(COLD, 40);
-        shift_ps[COLD]     = shift;
-        shift_strobe[COLD] = !shift_strobe[COLD];
+        shift_reference(COLD, shift);
         // the shifted edge is the next REF rising edge, read at the second CKL edge
         tick(COLD, 2);
         first_low = !lock[COLD];
@@ -639,7 +684,7 @@ module sadring_bench;
         report($sformatf("gross_step%0d_%0sps", int'(10.0 * step), shift > 0 ? $sformatf("plus%0d", int'(shift)) : $sformatf("minus%0d", int'(-shift))),
                first_low && standing == 0 && lock[COLD] && unlocked == 0 && worst <= LOCK_WINDOW_PS,
                $sformatf("step_ps = %.1f  flag_low_at_first_update = %0d  flag_up_beyond_window = %0d  relock_cycles = %0d  last20_max_ps = %.1f  gross_steps = %0d",
-                         step, first_low, standing, cycles, worst, g_loop[COLD].loop.dut.acquisition.gross_steps));
+                         step, first_low, standing, cycles, worst, g_loop[COLD].loop.core.acquisition.gross_steps));
     endtask
 
     // a CTRL write that changes the loop drops the flag at the write's own edge
@@ -678,7 +723,7 @@ module sadring_bench;
         off = 1'b1;
         repeat (100) begin
             tick(COLD);
-            if (bias_en[COLD] || ldo_en[COLD] || state[COLD] != 3'd0) off = 1'b0;
+            if (g_loop[COLD].loop.bias_en || g_loop[COLD].loop.ldo_en || state[COLD] != 3'd0) off = 1'b0;
         end
         read_register(COLD, 8'h04, status);
         read_register(COLD, 8'h00, control);
@@ -720,16 +765,15 @@ module sadring_bench;
         for (int loop = 0; loop < LOOPS; loop++) begin
             rst_n[loop]        = 1'b0;
             run[loop]          = 1'b0;
-            shift_strobe[loop] = 1'b0;
-            shift_ps[loop]     = 0.0;
+            seed[loop]         = 64'(loop + 1);
+            advance_ps[loop]   = 0.0;
+            modulation_origin[loop] = 0.0;
             modulation_ps[loop]  = 0.0;
             modulation_mhz[loop] = 0.0;
             jitter_ps[loop]    = 0.0;
-            base_ghz[loop]     = 2.2;
-            band_ratio[loop]   = 1.12;
-            code_ppm[loop]     = 1300.0;
-            drift[loop]        = 0.0;
-            step_ps[loop]      = 10.0;
+            ring_scale[loop]   = 1.0;
+            ring_gain[loop]    = 1.0;
+            step_scale[loop]   = 1.0;
             start_delay[loop]  = 500.0;
             psel[loop]         = 1'b0;
             penable[loop]      = 1'b0;
@@ -759,10 +803,11 @@ module sadring_bench;
         // review cases: TRACK entry 8 % slow at N = 4 with the SYNC offset, FIX
         // entry half a DCO period out at the fast step, and a target half-way
         // between codes at the slow step, which only the sigma-delta can hold
-        preset_entry(TRACK4, "track_entry_n4_slow_8pct", 2.0 * 0.92, 1300.0, 12.0, 1000.0, 110, 2);
-        preset_entry(FIX8, "fix_entry_plus_half_period", 2.2, 1300.0, 8.5, 1000.0 - 80.0 + 125.0, 60, 3);
-        preset_entry(FIX8, "fix_entry_minus_half_period", 2.2, 1300.0, 8.5, 1000.0 - 80.0 - 125.0, 60, 3);
-        preset_entry(TRACK8, "track_hold_half_code", 4.0 / (1.762342 * $pow(1.0009, 24.5)), 900.0, 12.0, 1000.0, 110, 2);
+        preset_entry(TRACK4, "track_entry_n4_slow_8pct", BASE_GHZ * 0.92, 1300.0, 12.0, 1000.0, 110, 2);
+        preset_entry(FIX8, "fix_entry_plus_half_period", 2.2, 1300.0, 8.5, 1000.0 - FB_PATH_PS + 125.0, 60, 3);
+        preset_entry(FIX8, "fix_entry_minus_half_period", 2.2, 1300.0, 8.5, 1000.0 - FB_PATH_PS - 125.0, 60, 3);
+        preset_entry(TRACK8, "track_hold_half_code", BASE_GHZ * 4.0 / model_ghz(WARM_BAND, real'(WARM_CODE) + 0.5, 900.0 / BASE_PPM),
+                     900.0, 12.0, 1000.0, 110, 2);
 
         // loop bandwidth at every ratio, then with jitter, where Q = 0 readings dominate
         for (int ratio = 4; ratio <= 8; ratio++) bandwidth(ratio);

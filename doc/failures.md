@@ -196,6 +196,43 @@ the locked grid gives 12.4). In lock the mean period is the reference's over the
 grid now uses that period, and the bench fails the figure if the edges' mean period differs
 from it by more than 20 ppm.
 
+**The settled state kept the nominal gains.** `settled_state` started the logic in LOCK
+from its default presets and returned band, code, fraction and integral only, so a deck
+started from it ran with the nominal DCO gain (266/1024) and period where the logic had
+measured 240/1024 and 50 half steps on the typical case, and the integral was folded into the
+code. It now cold-starts the model, checks that the loop settled and held LOCK over the last
+40 of 600 cycles, and returns every LOCK preset from the logic's registers (stored code, not
+the dithered one). A preset run from it stays within 1.5 ps of a −0.2 ps mean from its first
+update.
+
+**The logic's bench on the model: TDC spread without its zero bin.** The first port scaled the
+TDC step for the gain-spread cases but kept the fitted zero bin (±13.4 ps, 1.5 steps), so at
+65 % of the step the bin covered 2.3 steps and four spread cases read the period as 10 ps.
+The step scale now applies to the zero-bin edges too, which is what a slower or faster delay
+line does.
+
+**The logic's bench on the model: drift beyond band 7.** The drift case, written as 160 codes
+of the behavioural ring's 1300 ppm, was first taken in codes of the model at 4.0 GHz
+(1670 ppm). The ring then ended 23 % slow instead of 19 %, needing 5.2 GHz of band 7's
+5.4 GHz top, and the loop ended at code 255 with 2 ns of error, which was not traced further.
+The drift is again counted in codes of 1300 ppm, and the case passes.
+
+**Open: seven cases of the logic's bench fail around the model at tt.** With the bench on
+model/sadring_params_tt.svh (make rtl-test), these fail and count in failures:
+fix_entry_minus_half_period (FIX falls back to TRACK for 26 cycles, lock in 64 cycles against
+60), bandwidth_n4 and bandwidth_n8 (14.9 and 14.8 MHz against 15 to 25 MHz with 40 ps of
+modulation), bandwidth_jitter_n4_3ps (+17.5 %), gain_n4_ring135_step65 and
+gain_n8_ring135_step65 (no lock in 400 cycles, gain and period left at nominal, loop gain 2.5)
+and gain_n8_ring65_step100 (the period left at nominal, loop gain 1.115 against 1.10). The
+listed miss bandwidth_jitter_n8_2ps reads +14.6 %. They are findings on the logic, which
+is not changed here, and their causes have not been traced yet.
+
+**Open: the model bench's bandwidth is far above the logic bench's.** On the fit at tt the
+model bench (sub-step modulation with 2 ps of jitter) gives 27.8 to 29.7 MHz, while the
+logic's bench on the same parameters gives 14.8 to 15.9 MHz with 40 ps of modulation. The
+bang-bang gain of Q = 0 readings at small errors is the likely difference, which the zero
+weight is meant to servo out.
+
 ## Model fit
 
 **The ring runs aborted on the band enable nodes.** With a largest step of 5 ps or more,
