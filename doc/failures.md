@@ -225,7 +225,8 @@ modulation), bandwidth_jitter_n4_3ps (+17.5 %), gain_n4_ring135_step65 and
 gain_n8_ring135_step65 (no lock in 400 cycles, gain and period left at nominal, loop gain 2.5)
 and gain_n8_ring65_step100 (the period left at nominal, loop gain 1.115 against 1.10). The
 listed miss bandwidth_jitter_n8_2ps reads +14.6 %. They are findings on the logic, which
-is not changed here, and their causes have not been traced yet.
+is not changed here, and their causes have not been traced yet. Note that the fitted zero bin
+reaches 1.48 steps on each side, where the behavioural blocks had exactly one step.
 
 **Open: the model bench's bandwidth is far above the logic bench's.** On the fit at tt the
 model bench (sub-step modulation with 2 ps of jitter) gives 27.8 to 29.7 MHz, while the
