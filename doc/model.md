@@ -58,7 +58,9 @@ LOCK over the last 40, and returns the logic's registers there as its LOCK prese
 stored code and fraction, integral, period in TDC half steps, DCO gain, zero weight and the
 KP, KI and KQ0 registers. The preset run also needs the phase of its first pair, which is
 returned as settled_phase_ps and set through the ring's start delay. A model run started this
-way stays within 1.5 ps of its mean error (about −0.2 ps on the typical case) from its first
-update. The lock flag, which has no preset, rises after its usual run of good cycles.
+way is settled from its first update. On the hand-made typical case its error has a mean of
+−0.2 ps and stays within 1.4 ps of it. On the fit at tt, where the loop rests at −4.6 ps, the
+mean is −4.65 ps and the error stays within 3.3 ps of it, the same ripple as the cold run's
+last 40 cycles (−6.6 to −1.4 ps). The lock flag, which has no preset, rises after its usual run of good cycles.
 `step_response` starts from the same presets with REF 100 ps ahead and returns the phase
 error of the next 60 cycles.
