@@ -18,6 +18,9 @@ module sadring_model_bench;
     real         droop_start_ps       = -1.0;
     real         ring_delay_ps        = 0.0;
     logic        shifter_centred      = 1'b0;
+    real         ring_scale           = 1.0;
+    real         ring_gain            = 1.0;
+    real         step_scale           = 1.0;
     logic        psel    = 1'b0;
     logic        penable = 1'b0;
     logic        pwrite  = 1'b0;
@@ -31,11 +34,14 @@ module sadring_model_bench;
     logic [2:0]  state;
     real         error_ps;
     real         ref_time_ps;
+    real         ref_offset_ps;
     int          pairs;
     real         vdd;
     real         vreg;
 
-    sadring_model_loop loop (.*);
+    sadring_model_loop #(
+        `include "sadring_presets.svh"
+    ) loop (.*);
 
     // settings
     string mode;
@@ -86,8 +92,10 @@ module sadring_model_bench;
         if (cycle >= 0) begin
             $display("c %0d %.4f %.4f %0d %0d %0d", cycle, ref_time_ps, error_ps, pairs, lock, state);
             if (snapshots != 0)
-                $display("s %0d %0d %0d %0d %0d", cycle, loop.core.acquisition.band, loop.core.acquisition.stored,
-                         loop.core.acquisition.integral, loop.core.acquisition.scale);
+                $display("s %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, loop.core.acquisition.band,
+                         loop.core.acquisition.stored, loop.core.acquisition.integral,
+                         loop.core.acquisition.period_steps, loop.core.acquisition.dco_gain,
+                         loop.core.acquisition.zero_weight, loop.core.kp, loop.core.ki, loop.core.kq0);
             if (analog != 0)
                 $display("a %0d %.6f %.6f %.6f %.4f %0d", cycle, vdd, loop.vref, vreg, loop.frequency_ghz, loop.d);
             if (lock && lock_seen < 0) lock_seen = cycle;

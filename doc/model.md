@@ -5,9 +5,11 @@ so that cold start, calibration and the long loop runs can be simulated in secon
 event driven SystemVerilog for Verilator (`--timing`, 1 ps / 1 fs), one block a file in
 model/. Every number in it comes from one generated include of localparams, written by
 `write_params` in model/run.py from the fit at the corner. Their names are the fit's keys.
-The committed model/sadring_params_tt.svh comes from a hand-made typical case
-(tests/cases/model_params_typical.json, typed in from release 0.1's figures) until the fit
-at tt replaces it, and its first line says which.
+The committed model/sadring_params_tt.svh comes from the fit at tt. It is regenerated with
+`signoff sim signoff/sadring.toml fit --corner tt` and then
+`make model-params FIT=<run>/fit/tt/fit.json`, and its first line says so. The unit tests
+use the hand-made typical case in tests/cases/model_params_typical.json instead, so that
+they don't depend on a fit.
 
 ## Blocks
 
@@ -20,7 +22,7 @@ at tt replaces it, and its first line says which.
 | sadring_model_buf | Ring to CKOUT and to CKDIV through delays that move with VDD. No edge passes until the level shifter has centred, shift_centre_ns after the ring starts. |
 | sadring_model_div | Ratio 3 + P, P taken at each FB rise, SYNC restarting the count at the next REF rise, FB through a delay that moves with VDD. |
 | sadring_model_tdc | Three-state PFD and start-stop TDC. e = t(FB) − t(REF) gives Q from the zero-bin edges and the step (56 taps at most) and SGN from the sign offset. Q, SGN and UPD follow the second edge after the PFD's delay. |
-| sadring_model_loop | The blocks around sadring_logic, with the reference (phase advance, sine modulation, Gaussian jitter from a fixed seed) and VDD (ripple, droop). |
+| sadring_model_loop | The blocks around sadring_logic, with the reference (phase advance, sine modulation, Gaussian jitter from a fixed seed) and VDD (ripple, droop). Its PRESET_ parameters are the logic's, and three scale factors, all 1 in the model bench, spread the blocks for the logic's bench: the ring's frequency, its gain (ln f scaled about the grid's middle point) and the TDC step with its zero bin. |
 | sadring_model_bench | The harness. Plusargs choose the start (cold, or the logic's presets) and the stimulus, and it prints one line a reference cycle. |
 
 The analog nodes (VDD, VREF, VREG) are updated every 20 ps. At the start of a run, while
@@ -50,7 +52,15 @@ nominal, as a stand-in for a calibration error, and prints those results as note
 parameter file in place of the fit. It then has no corner environment, so the random-jitter
 figure fails.
 
-For the transistor decks, `settled_state` in model/run.py starts the logic in LOCK at
-4.0 GHz and returns its presets once the loop has settled (the specification's rule), and
-`step_response` starts from them with REF 100 ps ahead and returns the phase error of the
-next 60 cycles.
+For the transistor decks, `settled_state` in model/run.py cold-starts the model at 4.0 GHz
+(N = 8), runs 600 cycles, checks that the loop has settled (the specification's rule) and held
+LOCK over the last 40, and returns the logic's registers there as its LOCK presets: band,
+stored code and fraction, integral, period in TDC half steps, DCO gain, zero weight and the
+KP, KI and KQ0 registers. The preset run also needs the phase of its first pair, which is
+returned as settled_phase_ps and set through the ring's start delay. A model run started this
+way is settled from its first update. On the hand-made typical case its error has a mean of
+−0.2 ps and stays within 1.4 ps of it. On the fit at tt, where the loop rests at −4.6 ps, the
+mean is −4.65 ps and the error stays within 3.3 ps of it, the same ripple as the cold run's
+last 40 cycles (−6.6 to −1.4 ps). The lock flag, which has no preset, rises after its usual run of good cycles.
+`step_response` starts from the same presets with REF 100 ps ahead and returns the phase
+error of the next 60 cycles.
