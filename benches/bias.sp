@@ -25,6 +25,7 @@ xldo VDD 0 0 NB VREF VREG sadring_ldo
 .control
 let tstop = 6u
 let ten = 100n
+save v(NB) v(VREFL) v(VREFH) v(VDD_B) i(Vdd_bias)
 * The step is capped at 0.1 ns: with longer steps the run stalls on the enable edge.
 tran 2n 6u 0 0.1n
 let tlast = time[length(time)-1]

@@ -87,6 +87,7 @@ set duty4 = -1
 set delay_low = 1e9
 set delay_high = 0
 
+save v(REF) v(CK) v(FB) v(VDD) i(Vdivider)
 foreach f $frequencies
   let hertz = $f*1e9
   alterparam fck = $&hertz

@@ -1,33 +1,37 @@
 * ring bench: band coverage of sadring_dco through the real bias, DAC and regulator
 
-.option method=trap itl1=500
+.option method=trap itl1=500 klu
 
 * One transient walks the bands up at code 0, takes the top band at codes 120 and 136,
 * then walks the bands down at code 255. Every code step goes up, where the regulator
 * settles fastest, and the operating point is solved only once.
 * Each window holds five cycles at 1.3 GHz (code 0) or 1.6 GHz (code 255) in band 0,
 * 12 % more a band, after the settling time that opens it.
+* A band step settles to 0.01 % in 0.75 ns and the start in 1.5 ns. A code step needs 2 to
+* 3 ns, because VREG follows the DAC through the regulator, and at ss the top band is still
+* rising by about 0.05 % a cycle when it is read, so f_high reads slightly low there.
 .param slow=1.3e9 fast=1.6e9 grow=1.12 cycles=5
+.param first_settle=1.5n band_settle=0.75n
 .param t0=0
-.param t1={t0+3n+cycles/slow}
-.param t2={t1+1n+cycles/(slow*grow)}
-.param t3={t2+1n+cycles/(slow*pow(grow,2))}
-.param t4={t3+1n+cycles/(slow*pow(grow,3))}
-.param t5={t4+1n+cycles/(slow*pow(grow,4))}
-.param t6={t5+1n+cycles/(slow*pow(grow,5))}
-.param t7={t6+1n+cycles/(slow*pow(grow,6))}
-.param t8={t7+1n+cycles/(slow*pow(grow,7))}
+.param t1={t0+first_settle+cycles/slow}
+.param t2={t1+band_settle+cycles/(slow*grow)}
+.param t3={t2+band_settle+cycles/(slow*pow(grow,2))}
+.param t4={t3+band_settle+cycles/(slow*pow(grow,3))}
+.param t5={t4+band_settle+cycles/(slow*pow(grow,4))}
+.param t6={t5+band_settle+cycles/(slow*pow(grow,5))}
+.param t7={t6+band_settle+cycles/(slow*pow(grow,6))}
+.param t8={t7+band_settle+cycles/(slow*pow(grow,7))}
 .param t9={t8+3n+cycles/(slow*pow(grow,7))}
 .param t10={t9+2n+cycles/(slow*pow(grow,7))}
 .param t11={t10+3n+cycles/(fast*pow(grow,7))}
-.param t12={t11+1n+cycles/(fast*pow(grow,6))}
-.param t13={t12+1n+cycles/(fast*pow(grow,5))}
-.param t14={t13+1n+cycles/(fast*pow(grow,4))}
-.param t15={t14+1n+cycles/(fast*pow(grow,3))}
-.param t16={t15+1n+cycles/(fast*pow(grow,2))}
-.param t17={t16+1n+cycles/(fast*grow)}
-.param t18={t17+1n+cycles/fast}
-.csparam vdd_v={vdd}
+.param t12={t11+band_settle+cycles/(fast*pow(grow,6))}
+.param t13={t12+band_settle+cycles/(fast*pow(grow,5))}
+.param t14={t13+band_settle+cycles/(fast*pow(grow,4))}
+.param t15={t14+band_settle+cycles/(fast*pow(grow,3))}
+.param t16={t15+band_settle+cycles/(fast*pow(grow,2))}
+.param t17={t16+band_settle+cycles/(fast*grow)}
+.param t18={t17+band_settle+cycles/fast}
+.csparam vdd_v={vdd} first_settle={first_settle} band_settle={band_settle}
 .csparam t0={t0} t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} t6={t6} t7={t7} t8={t8} t9={t9}
 .csparam t10={t10} t11={t11} t12={t12} t13={t13} t14={t14} t15={t15} t16={t16} t17={t17} t18={t18}
 
@@ -110,8 +114,8 @@ let start[15] = t15
 let start[16] = t16
 let start[17] = t17
 let start[18] = t18
-let settle = 1n + 0*vector(18)
-let settle[0] = 3n
+let settle = band_settle + 0*vector(18)
+let settle[0] = first_settle
 let settle[8] = 3n
 let settle[9] = 2n
 let settle[10] = 3n

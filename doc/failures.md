@@ -175,3 +175,21 @@ corner and with its previous state (3 to 4 ps of hysteresis), so no fixed delay 
 it right at 3 ps of lead everywhere. It reads wrong at +3 ps at tt and at +3 and +6 ps at ss,
 and it sets the point where the closed loop rests (-21 ps at tt, +6 ps at ss, -27 ps at ff).
 A symmetric decision, such as an arbiter on REF and FB, is needed and not built yet.
+
+## Block-bench run time
+
+**A longer step stalled the div bench.** With a largest step of a fiftieth of the input
+period (10 ps at 2 GHz, 5 ps at 4 GHz) the runs at ff and 0 °C stopped with "timestep too
+small" at the inner drain node of the kit's CK driver (xck1.n_m0_d), 43 ps and 562 ps into
+the run, and a 10 GΩ shunt on every node did not help. The 3 ps cap stays, so the bench
+still takes a little over 3 CPU-minutes a run.
+
+**The same in the bias bench.** A largest step of 0.5 or 1 ns stops 1 ns after the enable
+edge at the enable inverter's inner drain node (xen.n_m0_d), at tt and 0 °C. The 0.1 ns cap
+stays. The bench takes under half a CPU-minute a run anyway.
+
+**A 3.5 ps step moved the top of the ring's range.** At 3.5 ps (50 steps a cycle at 5.7 GHz)
+the ring bench ran 17 % faster, but the top of bands 6 and 7 read 0.07 % low at tt, 0 °C and
+wire 1, which is more than the 0.02 % that the 4-cycle reading scatters there. The
+trapezoidal rule's error grows with the step, so the bench keeps 3 ps and saves its time on
+the settling instead.
