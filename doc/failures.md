@@ -182,7 +182,7 @@ A symmetric decision, such as an arbiter on REF and FB, is needed and not built 
 period (10 ps at 2 GHz, 5 ps at 4 GHz) the runs at ff and 0 °C stopped with "timestep too
 small" at the inner drain node of the kit's CK driver (xck1.n_m0_d), 43 ps and 562 ps into
 the run, and a 10 GΩ shunt on every node did not help. The 3 ps cap stays, so the bench
-still takes a little over 3 CPU-minutes a run.
+still takes about 3 CPU-minutes a run.
 
 **The same in the bias bench.** A largest step of 0.5 or 1 ns stops 1 ns after the enable
 edge at the enable inverter's inner drain node (xen.n_m0_d), at tt and 0 °C. The 0.1 ns cap
