@@ -184,7 +184,7 @@ small" at the inner drain node of the kit's CK driver (xck1.n_m0_d), 43 ps and 5
 the run, and a 10 GΩ shunt on every node did not help. The 3 ps cap stays, so the bench
 still takes about 3 CPU-minutes a run.
 
-**The same in the bias bench.** A largest step of 0.5 or 1 ns stops 1 ns after the enable
+**The same in the bias bench.** A largest step of 0.5 or 1 ns stops about 1 ns after the enable
 edge at the enable inverter's inner drain node (xen.n_m0_d), at tt and 0 °C. The 0.1 ns cap
 stays. The bench takes under half a CPU-minute a run anyway.
 
