@@ -264,3 +264,73 @@ def settle_time(errors, band):
         raise MeasureError(
             f"last phase error {values[-1]:.4g} s is outside the band {band:.4g} s (not settled)")
     return float(times[outside[-1] + 1])
+
+
+def settled(errors, window=20, tolerance=2e-12):
+    """(settled, difference): mean of the last window of errors against the window before."""
+    times, values = _error_values(errors)
+    if not isinstance(window, (int, np.integer)) or isinstance(window, bool) or window < 1:
+        raise MeasureError(f"window must be a count of errors, not {window!r}")
+    if not (tolerance > 0):
+        raise MeasureError(f"settling tolerance must be positive, not {tolerance}")
+    if values.size < 2 * window:
+        raise MeasureError(f"{values.size} phase errors, need at least {2 * window}")
+    difference = float(np.mean(values[-window:]) - np.mean(values[-2 * window:-window]))
+    return abs(difference) <= tolerance, difference
+
+
+def flag_held(t, v, level, t0, t1):
+    """True when v stays above level at every sample in [t0, t1] and at both ends."""
+    t, v = _waveform(t, v)
+    if not math.isfinite(level):
+        raise MeasureError(f"flag level {level} is not finite")
+    if not (t0 < t1):
+        raise MeasureError(f"window [{t0}, {t1}] is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window [{t0:.6g}, {t1:.6g}] s runs outside the data "
+                           f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+    inside = v[(t >= t0) & (t <= t1)]
+    ends = np.interp([t0, t1], t, v)
+    return bool(np.all(inside > level) and np.all(ends > level))
+
+
+def errors_after(errors, start, count):
+    """The count errors whose REF edges come at or after start."""
+    times, values = _error_values(errors)
+    if not isinstance(count, (int, np.integer)) or isinstance(count, bool) or count < 1:
+        raise MeasureError(f"count must be a number of errors, not {count!r}")
+    if not math.isfinite(start):
+        raise MeasureError(f"start time {start} is not finite")
+    later = np.flatnonzero(times >= start)
+    if later.size < count:
+        raise MeasureError(f"{later.size} phase errors from {start:.6g} s, need {count}")
+    chosen = later[:count]
+    return list(zip(times[chosen].tolist(), values[chosen].tolist()))
+
+
+def model_error_pct(measured, model, step):
+    """100 * rms(measured - model) / step, over two trajectories of equal length."""
+    try:
+        measured = np.asarray(measured, dtype=float)
+        model = np.asarray(model, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("trajectories must be sequences of numbers") from None
+    if measured.ndim != 1 or model.ndim != 1 or measured.size == 0:
+        raise MeasureError("trajectories must be non-empty one-dimensional sequences")
+    if measured.size != model.size:
+        raise MeasureError(f"trajectories differ in length: {measured.size} and {model.size}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("a trajectory holds a value that is not finite")
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"step must be positive, not {step}")
+    return float(100.0 * np.sqrt(np.mean((measured - model) ** 2)) / step)
+
+
+def next_edge(last, period, earliest):
+    """First time last + k * period, k a whole number, at or after earliest."""
+    for name, value in (("last edge", last), ("period", period), ("earliest time", earliest)):
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise MeasureError(f"{name} must be a finite number, not {value!r}")
+    if not (period > 0):
+        raise MeasureError(f"period must be positive, not {period}")
+    return last + period * max(0, math.ceil((earliest - last) / period - 1e-9))

@@ -6,8 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import (MeasureError, crossings, frequency, lock_figures, mean_power,  # noqa: E402
-                     phase_errors, read_wrdata, reached, settle_time)
+from measure import (MeasureError, crossings, errors_after, flag_held, frequency,  # noqa: E402
+                     lock_figures, mean_power, model_error_pct, next_edge, phase_errors,
+                     read_wrdata, reached, settle_time, settled)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -356,6 +357,145 @@ def test_settle_time_never():
 def test_settle_time_empty():
     with pytest.raises(MeasureError):
         settle_time([], 20 * PS)
+
+
+# Settling test
+
+def test_settled_within_tolerance():
+    values = [10.0] * 20 + [11.5] * 20
+    ok, difference = settled(errors_from(values))
+    assert ok
+    assert difference == pytest.approx(1.5 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("early, late, sign", [(10.0, 13.0, 1), (13.0, 10.0, -1)])
+def test_settled_refuses_a_drift_either_way(early, late, sign):
+    ok, difference = settled(errors_from([early] * 20 + [late] * 20))
+    assert not ok
+    assert difference == pytest.approx(sign * 3.0 * PS, abs=1e-16)
+
+
+def test_settled_uses_only_the_last_two_windows():
+    values = [200.0] * 10 + [-5.0] * 20 + [-4.0] * 20
+    ok, difference = settled(errors_from(values))
+    assert ok
+    assert difference == pytest.approx(1.0 * PS, abs=1e-16)
+
+
+def test_settled_too_few():
+    with pytest.raises(MeasureError):
+        settled(errors_from([0.0] * 39))
+
+
+@pytest.mark.parametrize("errors", [[], [(1.0, float("nan"))] * 40, [(1.0, 2.0, 3.0)] * 40, "abc"])
+def test_settled_garbled(errors):
+    with pytest.raises(MeasureError):
+        settled(errors)
+
+
+# Lock flag held
+
+def flag(low_from=None, low_to=None, stop=40 * NS):
+    t = np.arange(0.0, stop + 0.5 * PS, 5 * PS)
+    v = np.full(t.size, HIGH)
+    if low_from is not None:
+        v[(t >= low_from) & (t <= low_to)] = 0.0
+    return t, v
+
+
+def test_flag_held_high():
+    t, v = flag()
+    assert flag_held(t, v, LEVEL, 10 * NS, 40 * NS)
+
+
+@pytest.mark.parametrize("low_from, low_to", [(20 * NS, 20.05 * NS), (39.99 * NS, 40 * NS)])
+def test_flag_held_catches_a_dip(low_from, low_to):
+    t, v = flag(low_from, low_to)
+    assert not flag_held(t, v, LEVEL, 10 * NS, 40 * NS)
+
+
+def test_flag_held_ignores_a_dip_before_the_window():
+    t, v = flag(2 * NS, 3 * NS)
+    assert flag_held(t, v, LEVEL, 10 * NS, 40 * NS)
+
+
+@pytest.mark.parametrize("t0, t1", [(10 * NS, 41 * NS), (-1 * NS, 5 * NS), (20 * NS, 10 * NS)])
+def test_flag_held_window_refused(t0, t1):
+    t, v = flag()
+    with pytest.raises(MeasureError):
+        flag_held(t, v, LEVEL, t0, t1)
+
+
+def test_flag_held_garbled():
+    t, v = flag()
+    v[7] = float("nan")
+    with pytest.raises(MeasureError):
+        flag_held(t, v, LEVEL, 10 * NS, 40 * NS)
+
+
+# Step trajectories
+
+def test_errors_after_picks_the_window():
+    errors = errors_from(list(range(70)))
+    chosen = errors_after(errors, 9 * NS, 60)
+    assert chosen[0] == (10 * NS, 5 * PS)
+    assert len(chosen) == 60
+    assert chosen[-1][1] == pytest.approx(64 * PS)
+
+
+def test_errors_after_too_few():
+    with pytest.raises(MeasureError):
+        errors_after(errors_from(list(range(70))), 30 * NS, 60)
+
+
+@pytest.mark.parametrize("count", [0, 2.5, True])
+def test_errors_after_bad_count(count):
+    with pytest.raises(MeasureError):
+        errors_after(errors_from(list(range(70))), 0.0, count)
+
+
+def test_model_error_known_answer():
+    # a constant 20 ps apart over 60 cycles is 20 % of a 100 ps step
+    measured = [100 * np.exp(-k / 5) + 20 for k in range(60)]
+    model = [100 * np.exp(-k / 5) for k in range(60)]
+    assert model_error_pct(measured, model, 100.0) == pytest.approx(20.0)
+    assert model_error_pct(model, measured, 100.0) == pytest.approx(20.0)
+
+
+def test_model_error_rms_not_mean():
+    # +10 and -10 ps alternately: rms 10 ps, mean 0
+    measured = [10.0 if k % 2 else -10.0 for k in range(60)]
+    assert model_error_pct(measured, [0.0] * 60, 100.0) == pytest.approx(10.0)
+    assert model_error_pct(measured, [0.0] * 60, 50.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("measured, model, step", [
+    ([1.0] * 60, [1.0] * 59, 100.0),
+    ([], [], 100.0),
+    ([1.0] * 60, [float("nan")] * 60, 100.0),
+    ([1.0] * 60, [1.0] * 60, 0.0),
+    (["a"] * 60, [1.0] * 60, 100.0),
+])
+def test_model_error_refused(measured, model, step):
+    with pytest.raises(MeasureError):
+        model_error_pct(measured, model, step)
+
+
+# REF placement
+
+def test_next_edge_known_answer():
+    assert next_edge(1.579 * NS, 2.005 * NS, 2.715 * NS) == pytest.approx(3.584 * NS, abs=1e-16)
+
+
+def test_next_edge_already_late():
+    assert next_edge(3.0 * NS, 2.0 * NS, 2.5 * NS) == pytest.approx(3.0 * NS)
+
+
+@pytest.mark.parametrize("last, period, earliest", [
+    (1 * NS, 0.0, 3 * NS), (1 * NS, -2 * NS, 3 * NS), (float("nan"), 2 * NS, 3 * NS), ("1n", 2 * NS, 3 * NS)])
+def test_next_edge_refused(last, period, earliest):
+    with pytest.raises(MeasureError):
+        next_edge(last, period, earliest)
 
 
 # Whole chain from a table

@@ -175,3 +175,24 @@ corner and with its previous state (3 to 4 ps of hysteresis), so no fixed delay 
 it right at 3 ps of lead everywhere. It reads wrong at +3 ps at tt and at +3 and +6 ps at ss,
 and it sets the point where the closed loop rests (-21 ps at tt, +6 ps at ss, -27 ps at ff).
 A symmetric decision, such as an arbiter on REF and FB, is needed and not built yet.
+
+## Closed-loop benches, release 0.2
+
+**The loop deck aborted at a 5 ps largest step.** With the step raised from 2 to 5 ps the
+deck stopped with "timestep too small" about 3.1 ns into the run (at tt, with or without
+REF edges), and at 2.2 ns when a `stop`/`resume` pair was placed at 2.0 ns. An uninterrupted
+4 ns run at 5 ps finished, so the failure depends on the exact step sequence. The kit cells
+in the deck (the REF driver, the logic's output buffers and the PFD's flip-flops) are the
+extracted views, whose tiny parasitic capacitors gave the same trouble in the tdc bench. The
+benches use 3 ps, which finished every run tried.
+
+**No settling in chunks.** The plan was one run that stops every 10 reference cycles, tests
+the settling rule in the control script and resumes until settled. Because `resume` is one
+of the perturbations that trip the abort above, each deck is one transient of fixed length.
+The loop bench reruns once, longer, when the first run has not settled.
+
+**REF placed from a start run.** Without `resume`, REF's first edge cannot be placed in the
+same run from FB's measured phase. A start run of 2.5 ns with REF held low gives FB's last
+edge and the ring's period, and the main run repeats that start exactly (same presets and
+initial conditions) before REF's first edge. The preset band, code and gains come from the
+model, never from this run.
