@@ -16,7 +16,7 @@ RATIO = 8
 LEAD = 15e-12           # REF ahead of FB at the first REF edge
 DRIVER_DELAY = 8e-12    # REF driver, its input's mid-swing to REF's, so the lead is read at the PFD
 START = 2.5e-9          # REF held low while the regulator, ring and buffer settle from their presets
-STEP = 5e-12            # largest time step: 50 points a DCO cycle, where no jitter is read
+STEP = 3e-12            # largest time step: 83 points a DCO cycle; 5 ps aborts at the kit cells
 FRACTION_BITS = 4
 
 Q_NETS = [f"Q{k}" for k in range(56)]

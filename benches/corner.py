@@ -76,10 +76,7 @@ def run_ngspice(deck_path, log_path, timeout_s):
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited {proc.returncode} on {deck_path.name}, see {log_path}")
     for line in text.splitlines():
-        # a singular-matrix warning during the operating point is not fatal: stop times are checked.
-        # A `stop` breakpoint reports itself as a paused doAnalyses, which is not a failure.
-        if re.search(r"doAnalyses: pause requested", line):
-            continue
+        # a singular-matrix warning during the operating point is not fatal: stop times are checked
         if re.match(r"^\s*error\b", line, re.IGNORECASE) or \
                 re.search(r"timestep too small|simulation aborted|doAnalyses", line, re.IGNORECASE):
             raise SpiceError(f"{deck_path.name}: {line.strip()}")
