@@ -1,5 +1,6 @@
 """Whole-loop transistor decks at N = 8, started in LOCK from the model's settled state."""
 
+import os
 import re
 import subprocess
 import sys
@@ -327,6 +328,12 @@ def run_deck(env, name, library, band, levels, first, count, step_at=None):
     return text, cpu, values, waves
 
 
+def bench_cpu():
+    """CPU seconds of every process this bench has started so far (fit, model, builds, ngspice)."""
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def print_cost(cpu, start_cpu, values, cycles):
     # the main run repeats the start run before REF's first edge, so its cost comes off
     steps = values["run_points"]
@@ -335,3 +342,4 @@ def print_cost(cpu, start_cpu, values, cycles):
     print(f"steps = {steps:.0f}")
     print(f"cost_s_per_cycle = {(cpu - start_cpu) / cycles:.2f}")
     print(f"cost_ms_per_step = {1e3 * cpu / steps:.2f}")
+    print(f"bench_cpu_s = {bench_cpu():.0f}")

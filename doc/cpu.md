@@ -1,45 +1,63 @@
 # Simulation cost
 
-The closed loop on transistors is the longest run of the project. This page gives its size,
-the measured cost of one ngspice time step, and the CPU time of the loop deck, so that the
-benches can be planned against CI's aim of 30 minutes on 8 cores.
+The closed loop on transistors is the longest run of the project. Two decks run it at every
+corner, both at N = 8 and 4.0 GHz and both started in LOCK from the model's settled band,
+code, fraction and gains:
 
-## The loop deck
-
-| quantity | value | run |
+| bench | what it runs | reference cycles |
 |---|---|---|
-| transistors in sadring_top | 2,087 | loop bench at tt, counted from the netlist it simulated |
-| fins in sadring_top | 14,483 | same run |
-| largest time step | 2 ps (125 points a DCO cycle) | loop bench |
-| reference cycles simulated | 40 after the first REF edge, 89 ns in all | loop bench at tt |
-| time steps | 45,059 | loop bench at tt, schematic |
-| cost a time step | 61 ms of CPU (59 at ss, 61 at ff) | loop bench, schematic (CPU time of the run over its steps, three corners side by side) |
-| CPU time of the loop deck | 46 minutes (2,760 s; 2,675 at ss, 2,766 at ff) | loop bench, schematic, sharing the machine with other runs |
-| whole loop bench at tt | about 60 minutes | tuning run, TDC step, pre-run of 11 ns and the loop deck |
+| loop | REF about 15 ps ahead of FB, until the mean of the last 20 errors is within 2 ps of the 20 before | 40, rerun with 60 if not settled |
+| step | 5 cycles, then REF 100 ps earlier from then on, 60 cycles | 65 |
 
-The transistor count is near the plan's 2,000. The fins are dominated by three parts that
-are cheap to simulate: the regulator's pass device (2,400 fins), the ring's MOS-capacitor
-loads and the TDC's wide stage inverters. The cost of a step splits roughly as the TDC 46 %,
-the DAC 22 %, the PFD 18 % (the kit's flip-flops carry their extracted parasitics) and the
-rest 14 %, measured by running the deck for 6 ns with each block replaced by a stub.
+Each bench first runs the model's fit and settled state, then a start run of 2.5 ns with REF
+held low, which gives FB's phase and the ring's period, and then the main run, which repeats
+that start before REF's first edge. Neither deck stops and resumes, because a resumed run
+aborted (see Design failures, section Closed-loop benches, release 0.2). Every figure below is from the schematic at
+tt, with the development stand-in for the model's start state (band 6, code 112 and 6/16,
+Kp 13, Ki 21, KQ0 13, from release 0.1's tuning run), since the fit and model were not in
+the tree when these runs were made.
+
+## Cost of a reference cycle
+
+We measured the cost with a short deck of 8 reference cycles, changing one thing at a time.
+The cost a cycle is the CPU time of the main run less that of the start run, over the cycles
+simulated.
+
+| deck | largest step | steps a cycle | CPU a step | CPU a cycle | run |
+|---|---|---|---|---|---|
+| release 0.1, 8 ns settling, probe run | 2 ps | 1,011 | 61 ms | 61.7 s | release 0.1 loop bench at tt, shared machine |
+| presets from the model, 2.5 ns start | 2 ps | about 1,040 | 40 ms | 42.6 s | short deck, tt, 8 cycles |
+| same | 3 ps | about 700 | 44 ms | 30.3 s | short deck, tt, 8 cycles |
+| same | 5 ps | | | aborted at 3.1 ns | short deck, tt |
+
+The 2 ps row of this release costs less a step than release 0.1's figure; the two were not
+run side by side, so part of that difference may be the machine's load. The 3 ps step moves
+the phase errors of the 8-cycle window by 0 to 2.9 ps against the 2 ps run, growing by
+about 0.4 ps a cycle, because the ring runs 0.016 % slower at the finer step (FB period
+2004.16 ps against 2004.48 ps in the two start runs). The start run costs 41 s at 3 ps.
+
+Other changes removed whole runs: the tuning runs of three bands and the TDC step run gave
+way to the model's fit, and the 11 ns probe with REF held low is gone.
+
+## Whole decks
+
+| run | cycles | CPU | figures |
+|---|---|---|---|
+| `signoff sim signoff/sadring.toml loop --corner tt`, first run | 40 | 24.6 minutes for the bench (start run 35.6 s) | not settled: the last 20 errors average 8.41 ps below the 20 before; errors from +10.8 ps at the first edge to -4.0 ps at the last, lock flag high from 36.6 ns on, worst of the last 20 errors 8.33 ps, mean -4.97 ps, 1.304 mW |
+
+That run's first 20 errors still carry the start from 15 ps ahead, so the 40-cycle run could
+not meet the settling rule, and the bench went on to its 60-cycle run, which was stopped
+by hand to free the core. The figures of the 40-cycle run were read from its waves with
+the bench's own report step.
 
 ## Against the plan
 
-The plan budgets the loop deck at 25 minutes a corner. The deck at tt takes about twice that,
-so the bench carries a 90-minute time-out. The block benches need about 230 CPU-minutes in
-all (ring 12 runs of about 6 minutes, tdc 12 of about 8, div 6 of 5, ldo 12 of 2, bias 6 of
-2), about 30 minutes on 8 cores, and signoff starts the three loop runs after them, in the
-order of the specification's rows. A whole `signoff run` therefore takes about 85 to 90
-minutes, well over CI's 30-minute aim. This figure is an estimate from the runs above: no
-whole run of .ci/run was timed to its end for this release.
+The plan allows each transistor deck 30 CPU-minutes a corner. At 30.3 s a cycle the loop
+deck needs about 20 minutes for its 40 cycles and the step deck about 33 minutes for its 65,
+plus the fit (planned at about 5 minutes) and the start run (41 s). So the step deck misses
+the 30-minute aim at tt, and the loop deck misses it whenever it reruns with 60 cycles. The
+PFD and TDC, which took 18 % and 46 % of the cost a step in release 0.1, are being
+redesigned, and these figures must be measured again with the new blocks.
 
-The specification's split stands in where a corner's deck would pass 30 minutes, and it is
-the plan for the next release:
-
-| run | what it gives | estimated CPU time a corner |
-|---|---|---|
-| settling run with behavioural oscillator and divider, fitted to their benches at the corner, transistor PFD, TDC, DAC and regulator | lock, static phase error | about 20 minutes |
-| ten reference cycles on transistors alone, started in lock | the right count and a correction of the right sign | about 10 minutes |
-
-The estimates scale the measured 61 ms a step by the share of the blocks that remain
-transistors. Neither run is built yet.
+The block benches need about 230 CPU-minutes in all (release 0.1's figure), and CI's aim of
+30 minutes on 8 cores is missed: the six closed-loop decks alone take about 160 CPU-minutes.
