@@ -43,11 +43,11 @@ way to the model's fit, and the 11 ns probe with REF held low is gone.
 
 | run | cycles | CPU | figures |
 |---|---|---|---|
-| `signoff sim signoff/sadring.toml loop --corner tt`, first run | 40 | 24.6 minutes for the bench (start run 35.6 s) | not settled: the last 20 errors average 8.41 ps below the 20 before; errors from +10.8 ps at the first edge to -4.0 ps at the last, lock flag high from 36.6 ns on, worst of the last 20 errors 8.33 ps, mean -4.97 ps, 1.304 mW |
+| `signoff sim signoff/sadring.toml loop --corner tt`, first run | 40 | 24.6 minutes for the whole command, including under a minute of its stopped second run (start run 35.6 s) | not settled: the last 20 errors average 8.41 ps below the 20 before; errors from +10.8 ps at the first edge to -4.0 ps at the last, lock flag high from 36.6 ns on, worst of the last 20 errors 8.33 ps, mean -4.97 ps, 1.304 mW |
 
 That run's first 20 errors still carry the start from 15 ps ahead, so the 40-cycle run could
 not meet the settling rule, and the bench went on to its 60-cycle run, which was stopped
-by hand to free the core. The figures of the 40-cycle run were read from its waves with
+early to free the core for the step deck. The figures of the 40-cycle run were read from its waves with
 the bench's own report step.
 
 ## Against the plan
