@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from corner import ROOT, SpiceError, deck_start, netlist_text, parse_figures, run_ngspice  # noqa: E402
+from corner import ROOT, SpiceError, deck_start, parse_figures, run_ngspice  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 

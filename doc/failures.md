@@ -196,3 +196,9 @@ same run from FB's measured phase. A start run of 2.5 ns with REF held low gives
 edge and the ring's period, and the main run repeats that start exactly (same presets and
 initial conditions) before REF's first edge. The preset band, code and gains come from the
 model, never from this run.
+
+**The 40-cycle loop run could not settle.** At tt the errors ran from +10.8 ps at the first
+REF edge to -4 ps, and the first 20 of them, which hold that start, average 8.4 ps above the
+last 20, against the 2 ps of the settling rule. The bench then reruns with 60 cycles, which
+costs 100 cycles in all. A start nearer the loop's resting error, or chunks once a resumed
+run can be trusted, would save the rerun.
