@@ -329,3 +329,29 @@ the ring bench ran 17 % faster, but the top of bands 6 and 7 read 0.07 % low at 
 wire 1, which is more than the 0.02 % that the 4-cycle reading scatters there. The
 trapezoidal rule's error grows with the step, so the bench keeps 3 ps and saves its time on
 the settling instead.
+## Closed-loop benches, release 0.2
+
+**The loop deck aborted at a 5 ps largest step.** With the step raised from 2 to 5 ps the
+deck stopped with "timestep too small" about 3.1 ns into the run (at tt, with or without
+REF edges), and at 2.2 ns when a `stop`/`resume` pair was placed at 2.0 ns. An uninterrupted
+4 ns run at 5 ps finished, so the failure depends on the exact step sequence. The kit cells
+in the deck (the REF driver, the logic's output buffers and the PFD's flip-flops) are the
+extracted views, whose tiny parasitic capacitors gave the same trouble in the tdc bench. The
+benches use 3 ps, which finished every run tried.
+
+**No settling in chunks.** The plan was one run that stops every 10 reference cycles, tests
+the settling rule in the control script and resumes until settled. Because `resume` is one
+of the perturbations that trip the abort above, each deck is one transient of fixed length.
+The loop bench reruns once, longer, when the first run has not settled.
+
+**REF placed from a start run.** Without `resume`, REF's first edge cannot be placed in the
+same run from FB's measured phase. A start run of 2.5 ns with REF held low gives FB's last
+edge and the ring's period, and the main run repeats that start exactly (same presets and
+initial conditions) before REF's first edge. The preset band, code and gains come from the
+model, never from this run.
+
+**The 40-cycle loop run could not settle.** At tt the errors ran from +10.8 ps at the first
+REF edge to -4 ps, and the first 20 of them, which hold that start, average 8.4 ps above the
+last 20, against the 2 ps of the settling rule. The bench then reruns with 60 cycles, which
+costs 100 cycles in all. A start nearer the loop's resting error, or chunks once a resumed
+run can be trusted, would save the rerun.
