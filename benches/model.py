@@ -76,7 +76,9 @@ class Bench:
                 worst = cycles if worst is None else max(worst, cycles)
         print(f"lock_cycles = {worst}", flush=True)
 
-    # closed-loop transfer at one ratio and amplitude
+    # Closed-loop transfer at one ratio and amplitude. The zero-bin weight is held
+    # from the modulation's start, at the value it adapted to in jitter alone, because
+    # a real reference has no modulation for the weight's servo to follow.
     def transfer_sweep(self, ratio, amplitude_ps, index, gain_word=0):
         frequencies, gains = [], []
         for period in MODULATION_PERIODS:
@@ -88,7 +90,7 @@ class Bench:
                 f"after_lock={AFTER_LOCK}", f"stimulus_cycles={settle + window + 2}",
                 f"modulation={amplitude_ps:.4f}", f"modulation_mhz={mhz:.6f}",
                 f"jitter={JITTER_RMS_PS}", f"seed={1000 * ratio + 100 * index + period}",
-                f"gain_word={gain_word:x}"])
+                f"gain_word={gain_word:x}", "hold_weight"])
             if trace["stimulus"] is None:
                 raise ModelError(f"N = {ratio}: no lock, so no modulation was applied")
             first = trace["stimulus"][0] + settle

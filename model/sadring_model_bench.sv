@@ -53,6 +53,8 @@ module sadring_model_bench;
     int    droop;
     int    snapshots;
     int    analog;
+    int    weights;
+    int    hold_weight;
     logic [31:0] gain_word;
 
     int  cycle = -1;
@@ -88,6 +90,8 @@ module sadring_model_bench;
             if (snapshots != 0)
                 $display("s %0d %0d %0d %0d %0d", cycle, loop.core.acquisition.band, loop.core.acquisition.stored,
                          loop.core.acquisition.integral, loop.core.acquisition.scale);
+            if (weights != 0)
+                $display("w %0d %0d", cycle, loop.core.acquisition.zero_weight_fine);
             if (analog != 0)
                 $display("a %0d %.6f %.6f %.6f %.4f %0d", cycle, vdd, loop.vref, vreg, loop.frequency_ghz, loop.d);
             if (lock && lock_seen < 0) lock_seen = cycle;
@@ -137,6 +141,8 @@ module sadring_model_bench;
         droop     = $test$plusargs("droop") ? 1 : 0;
         snapshots = $test$plusargs("snapshots") ? 1 : 0;
         analog    = $test$plusargs("analog") ? 1 : 0;
+        weights   = $test$plusargs("weights") ? 1 : 0;
+        hold_weight = $test$plusargs("hold_weight") ? 1 : 0;
         if (!$value$plusargs("gain_word=%h", gain_word)) gain_word = '0;
         shifter_centred = mode == "preset";
 
@@ -162,8 +168,11 @@ module sadring_model_bench;
             @(posedge ckl);
             #1;
             if (stimulus_cycle < 0 && ((stimulus_at >= 0 && cycle >= stimulus_at)
-                || (after_lock >= 0 && lock_seen >= 0 && cycle >= lock_seen + after_lock)))
+                || (after_lock >= 0 && lock_seen >= 0 && cycle >= lock_seen + after_lock))) begin
+                // the zero-bin weight is held from here, as adapted in jitter alone
+                if (hold_weight != 0) write_register(8'h00, 32'(ratio << 4) | 32'h9);
                 apply_stimulus();
+            end
         end
         $display("first_lock_cycle = %0d", lock_seen);
         $display("stimulus_cycle = %0d", stimulus_cycle);

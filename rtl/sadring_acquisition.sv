@@ -9,9 +9,9 @@ module sadring_acquisition #(
     parameter int          PRESET_BAND     = 0,
     parameter int          PRESET_CODE     = 128,
     parameter int          PRESET_FRACTION = 0,
-    parameter int          PRESET_KP       = 41,
+    parameter int          PRESET_KP       = 120,
     parameter int          PRESET_KI       = 40,
-    parameter int          PRESET_KQ0      = 41,
+    parameter int          PRESET_KQ0      = 34,
     parameter int          PRESET_INTEGRAL = 0,
     parameter int          PRESET_PERIOD_STEPS = 0,
     parameter int          PRESET_DCO_GAIN = 266,
@@ -95,7 +95,7 @@ module sadring_acquisition #(
     localparam logic       PRESET_ON  = PRESET != START;
     localparam logic       PRESET_CAL = PRESET == FIX || PRESET == LOCK;
     localparam logic [11:0] CODE_TOP  = 12'hFFF;
-    localparam int         HOLD_RUN   = 20;
+    localparam int         HOLD_RUN   = 12;
     localparam int         EDGE_RUN   = 16;
     localparam int         FOLLOW_RUN = 64;
     localparam int         GOOD_RUN   = 16;
@@ -346,12 +346,14 @@ module sadring_acquisition #(
     logic signed [20:0] ki_scaled;
     logic [19:0]        kq0_full;
     logic signed [20:0] gain_now;
-    logic signed [15:0] proportional;
+    logic signed [19:0] proportional;
     logic signed [33:0] integral_step;
     logic [5:0]         gear_left;
     logic signed [33:0] integral_next;
     logic signed [33:0] integral_guarded;
-    logic signed [15:0] lock_code;
+    logic signed [23:0] lock_fine;
+    logic signed [23:0] lock_code;
+    logic [3:0]         lock_residue;
     logic [33:0]        integral_size;
     logic signed [33:0] one_code;
 
@@ -375,14 +377,19 @@ module sadring_acquisition #(
     end
 
     assign gain_now         = count == 0 ? kq0_scaled : kp_scaled;
-    assign proportional     = 16'((32'(gain_now) * 32'(x2) + 32'sd4096) >>> 13);
+    assign proportional     = 20'((32'(gain_now) * 32'(x2) + 32'sd256) >>> 9);
     // for the first updates after FIX the integral runs four times faster, so the
     // frequency error that TRACK leaves in the stored code is gone within the lock budget
     assign integral_step    = 34'(ki_scaled * x2);
     assign integral_next    = integral + (gear_left != 0 ? integral_step <<< 2 : integral_step);
     assign integral_size    = integral_next < 0 ? 34'(-integral_next) : 34'(integral_next);
     assign integral_guarded = integral_size > ({26'd0, guard} << 23) ? '0 : integral_next;
-    assign lock_code        = $signed({4'd0, stored}) + proportional + 16'(integral_guarded >>> 19);
+    // The PI sum is kept in 1/256 code and its remainder below the 1/16 code step
+    // is carried to the next update. Rounding it away set the Q = 0 correction
+    // in whole sixteenths (3 or 4 at the nominal gain), and the bandwidth in steps of 25 %.
+    assign lock_fine        = $signed({8'd0, stored, 4'd0}) + 24'(proportional)
+                            + 24'(integral_guarded >>> 15) + $signed({20'd0, lock_residue});
+    assign lock_code        = lock_fine >>> 4;
 
     // Zero-bin weight. Near lock most readings are Q = 0, a bang-bang detector whose
     // gain is set by the jitter. The signs of Q = 0 readings three to five updates
@@ -460,6 +467,7 @@ module sadring_acquisition #(
             fix_skip           <= PRESET == FIX ? 2'd2 : 2'd0;
             fix_positive       <= 1'b0;
             integral           <= 34'(PRESET_INTEGRAL);
+            lock_residue       <= '0;
             gear_left          <= '0;
             follow_count       <= '0;
             bad_count          <= '0;
@@ -741,6 +749,7 @@ module sadring_acquisition #(
                                 state        <= LOCK;
                                 code         <= stored;
                                 integral     <= '0;
+                                lock_residue <= '0;
                                 gear_left    <= 6'(GEAR_RUN);
                                 zero_history <= '0;
                                 agreement    <= '0;
@@ -773,7 +782,8 @@ module sadring_acquisition #(
                         if (usable) begin
                             integral <= integral_guarded;
                             if (gear_left != 0) gear_left <= gear_left - 1'b1;
-                            code     <= clamp_code(lock_code);
+                            code     <= lock_code < 0 ? 12'd0 : lock_code > 24'sd4095 ? CODE_TOP : lock_code[11:0];
+                            lock_residue <= lock_fine[3:0];
 
                             sign_history <= {sign_history[3:0], sgn};
                             zero_history <= {zero_history[3:0], count == 0};
