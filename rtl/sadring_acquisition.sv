@@ -9,9 +9,9 @@ module sadring_acquisition #(
     parameter int          PRESET_BAND     = 0,
     parameter int          PRESET_CODE     = 128,
     parameter int          PRESET_FRACTION = 0,
-    parameter int          PRESET_KP       = 120,
+    parameter int          PRESET_KP       = 41,
     parameter int          PRESET_KI       = 40,
-    parameter int          PRESET_KQ0      = 34,
+    parameter int          PRESET_KQ0      = 37,
     parameter int          PRESET_INTEGRAL = 0,
     parameter int          PRESET_PERIOD_STEPS = 0,
     parameter int          PRESET_DCO_GAIN = 266,
@@ -95,7 +95,7 @@ module sadring_acquisition #(
     localparam logic       PRESET_ON  = PRESET != START;
     localparam logic       PRESET_CAL = PRESET == FIX || PRESET == LOCK;
     localparam logic [11:0] CODE_TOP  = 12'hFFF;
-    localparam int         HOLD_RUN   = 12;
+    localparam int         HOLD_RUN   = 20;
     localparam int         EDGE_RUN   = 16;
     localparam int         FOLLOW_RUN = 64;
     localparam int         GOOD_RUN   = 16;
@@ -415,6 +415,16 @@ module sadring_acquisition #(
             end
         end
     end
+
+    // Starting weight: the bang-bang gain of Q = 0 readings grows with the TDC step
+    // at a given jitter, so the weight is the nominal step (9.1 ps, N x period =
+    // 440 half steps) over the measured one. 4766 is 2048 / 440 in Q.10.
+    logic [23:0] weight_product;
+    logic [11:0] weight_start;
+
+    assign weight_product = 24'(ratio) * 24'(period_steps) * 24'd4766;
+    assign weight_start   = (weight_product >> 10) > 24'd4095 ? 12'hFFF
+                          : (weight_product >> 10) < 24'(ZERO_FLOOR) ? ZERO_FLOOR : 12'(weight_product >> 10);
 
     assign weight_error = 14'(agreement) - 14'(ZERO_TARGET);
     assign weight_next  = 14'($signed({2'b00, zero_weight_fine})) + (weight_error >>> 1);
@@ -750,6 +760,7 @@ module sadring_acquisition #(
                                 code         <= stored;
                                 integral     <= '0;
                                 lock_residue <= '0;
+                                if (!weight_hold) zero_weight_fine <= weight_start;
                                 gear_left    <= 6'(GEAR_RUN);
                                 zero_history <= '0;
                                 agreement    <= '0;
@@ -793,7 +804,7 @@ module sadring_acquisition #(
                             end else if (11'(pairs + 11'(pairs_now)) >= 11'(ZERO_PAIRS)) begin
                                 agreement <= '0;
                                 pairs     <= '0;
-                                if (weight_next > 14'sd2048) zero_weight_fine <= 12'd2048;
+                                if (weight_next > 14'sd4095) zero_weight_fine <= 12'hFFF;
                                 else if (weight_next < 14'($signed({2'b00, ZERO_FLOOR}))) zero_weight_fine <= ZERO_FLOOR;
                                 else zero_weight_fine <= 12'(weight_next);
                             end else begin
