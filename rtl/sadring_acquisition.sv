@@ -11,7 +11,7 @@ module sadring_acquisition #(
     parameter int          PRESET_FRACTION = 0,
     parameter int          PRESET_KP       = 41,
     parameter int          PRESET_KI       = 40,
-    parameter int          PRESET_KQ0      = 37,
+    parameter int          PRESET_KQ0      = 36,
     parameter int          PRESET_INTEGRAL = 0,
     parameter int          PRESET_PERIOD_STEPS = 0,
     parameter int          PRESET_DCO_GAIN = 266,
@@ -392,10 +392,12 @@ module sadring_acquisition #(
     assign lock_code        = lock_fine >>> 4;
 
     // Zero-bin weight. Near lock most readings are Q = 0, a bang-bang detector whose
-    // gain is set by the jitter. The signs of Q = 0 readings three to five updates
-    // apart are anti-correlated by the loop's own correction, more so the higher the
-    // loop gain, so each window of 1024 such pairs moves the weight by its agreement
-    // count against the count a loop at the set gain gives (ZERO_TARGET).
+    // gain is set by the jitter and the TDC step. The weight starts from the step on
+    // entry to LOCK (below), then the servo moves it. The signs of Q = 0 readings
+    // three to five updates apart are anti-correlated by the loop's own correction,
+    // more so the higher the loop gain, so each window of 1024 such pairs moves the
+    // weight by its agreement count against the count a loop at the set gain gives
+    // (ZERO_TARGET). At the present gains it drifts down slowly, so CTRL[3] holds it.
     logic [4:0]         sign_history;
     logic [4:0]         zero_history;
     logic signed [12:0] agreement;

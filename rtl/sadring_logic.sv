@@ -13,7 +13,9 @@
 //   PRESET_INTEGRAL      PI integral, signed, 2^-23 code (8388608 = one code)
 //   PRESET_PERIOD_STEPS  DCO period in TDC half steps (4000 / (N * step_ps)), 0 for nominal
 //   PRESET_DCO_GAIN      phase per code per update, Q.10 TDC steps (266 = 0.26)
-//   PRESET_ZERO_WEIGHT   adapted weight of Q = 0 readings, Q.7 (128 = 1)
+//   PRESET_ZERO_WEIGHT   adapted weight of Q = 0 readings, Q.7 (128 = 1); every
+//                        entry to LOCK from FIX sets it to 9.1 ps over the TDC step
+//                        unless CTRL[3] holds it
 //   PRESET_KP            fraction of the error removed per update, Q0.8
 //   PRESET_KI            integral gain, fraction of the error per update, Q0.14
 //   PRESET_KQ0           Kp for Q = 0 readings before the zero weight, Q0.8
@@ -32,7 +34,7 @@ module sadring_logic #(
     parameter int PRESET_ZERO_WEIGHT  = 128,
     parameter int PRESET_KP           = 41,
     parameter int PRESET_KI           = 40,
-    parameter int PRESET_KQ0          = 37,
+    parameter int PRESET_KQ0          = 36,
     parameter int PRESET_ENABLE       = 0,
     parameter int PRESET_BIAS_WAIT    = 64,   // units of 16 CKL cycles
     parameter int PRESET_LDO_WAIT     = 8

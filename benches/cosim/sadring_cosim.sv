@@ -19,7 +19,7 @@ module sadring_cosim #(
     parameter int PRESET_ZERO_WEIGHT  = 128,
     parameter int PRESET_KP           = 41,
     parameter int PRESET_KI           = 40,
-    parameter int PRESET_KQ0          = 37,
+    parameter int PRESET_KQ0          = 36,
     parameter int PRESET_ENABLE       = 0,
     parameter int PRESET_BIAS_WAIT    = 64,
     parameter int PRESET_LDO_WAIT     = 8

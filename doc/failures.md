@@ -274,3 +274,36 @@ the bandwidth comes out 24 % low, 18 %, 20 % and 8 % high and 17 % low, with ada
 of 42 to 65/128. The first-order sigma-delta's periodic pattern adds a deterministic dither
 to the jitter, which changes the bang-bang gain and also correlates the signs that the weight
 servo reads. The bench's case at 2.2 GHz fails (+20 %) and stays in.
+
+**The bandwidth moved in steps of a quarter.** The PI sum was rounded to a sixteenth of a
+code, so a Q = 0 reading moved the code by 3, 4 or 5 sixteenths and nothing between. On the
+model at tt (2 ps of jitter, 0.3-step modulation) KQ0 of 27 and 30 gave 14 and 22 MHz, and a
+weight change of a few percent could jump the bandwidth by a quarter. The PI sum is now
+formed in 1/256 code and its remainder below the sixteenth is carried to the next update,
+so the code's running sum follows the exact sum and the gain is continuous.
+
+**The bandwidth followed the TDC step across corners.** With KQ0 fixed at 34, the model
+gave 18 to 20 MHz at ff, 20 to 21 at tt and 24 to 25 at ss at the 0.3-step modulation,
+because the bang-bang gain of Q = 0 readings is the step over the jitter. The zero-bin
+weight is now set on every entry to LOCK to 9.1 ps over the measured step (from the DCO
+period in TDC steps), and KQ0 is 34.
+
+**Open: the zero-bin weight's servo drifts.** Its agreement count hardly depends on the
+weight at the present gains, so the window noise (about 32 counts in 1,024 pairs) walks the
+weight down without a settling point. The model bench now holds the weight from the start
+of its modulation, which is the weight the loop reached in jitter alone. A loop left
+adapting for tens of microseconds will have a lower bandwidth than the rows report.
+
+**Open: the bandwidth at 0.8 step is about 0.6 of that at 0.3 step.** With 2 ps of jitter
+against an 8 to 10.5 ps step, Q = 0 readings act as a sign detector whose describing
+function falls as one over the error's amplitude, and no Q = 1 readings occur at 0.8 step
+at ss. KP at 120 raised the 0.8-step figure at tt to 17 to 21 MHz, and it also brought the
+droop's largest error from 34 to 21 ps, but it left ss unchanged (KP 200 gave the same 12
+MHz) and the logic's own bench then peaked 3.7 to 4.6 dB with 40 ps modulation. KP stays at
+41. Note that the two loops disagree at 40 ps: the model at tt, N = 8 gives 15, 22.5 and 40
+MHz at KP 41, 60 and 80, where the logic's bench gives 20.5 to 22.7 MHz at KP 41.
+
+**A shorter frequency hold before FIX cost a jitter case.** Twelve readings in place of
+twenty cut the worst lock at tt from 146 to 136 cycles on the model, but the logic's bench
+case at N = 4 with 3 ps of jitter fell to 13 % under its clean bandwidth. The hold is
+twenty again.

@@ -38,13 +38,23 @@ below. Every run uses a fixed seed.
 | figure | experiment |
 |---|---|
 | lock_cycles | Cold start at N = 4..8, each from 8 ring start delays (0 to 1,750 ps against REF). Cycles from the enabling write until the lock flag asserts and stays up for 100 more. A run that never holds the flag prints its length plus one. |
-| bw_mhz, peaking_db | Cold start through the logic's own calibration at each ratio, 2 ps rms reference jitter, then reference phase modulation of 0.3 and 0.8 TDC steps at 13 frequencies from 1 to 62.5 MHz (whole numbers of reference cycles a period). The transfer is the least-squares sine fit of FB's phase over the reference's, over at least 2,000 cycles. The −3 dB point is interpolated in log frequency. One line each a ratio, the worse amplitude. |
+| bw_mhz, peaking_db | Cold start through the logic's own calibration at each ratio, 2 ps rms reference jitter, then reference phase modulation of 0.3 and 0.8 TDC steps at 13 frequencies from 1 to 62.5 MHz (whole numbers of reference cycles a period). The transfer is the least-squares sine fit of FB's phase over the reference's, over at least 2,000 cycles. The −3 dB point is interpolated in log frequency. One line each a ratio, the worse amplitude. The zero-bin weight is held (CTRL[3]) from the modulation's start. |
 | droop_relock_cycles | Locked at N = 8, VDD falls 50 mV in 2 ns, stays 100 ns and returns in 2 ns. Cycles from the droop's start until the flag is up and \|e\| ≤ 30 ps for the rest of a 400-cycle run. A band search counts every cycle to the end of the run. |
 | sij_pp_ps | Locked at N = 4 and 8, 10 mV peak on VDD at 12 frequencies from 1 to 200 MHz. Peak-to-peak TIE of CKOUT over at least 2 µs and three ripple periods, after 250 cycles or one ripple period of settling, against the grid of the reference period over N. |
 | rj_rms_ps | The random-jitter estimate of model/jitter.py. |
 
 The bench also runs the bandwidth sweep with the PI gains written at 0.85 and 1.15 of
 nominal, as a stand-in for a calibration error, and prints those results as notes.
+
+We hold the zero-bin weight while the reference is modulated because a real reference
+has no modulation. The weight's servo reads the signs of Q = 0 readings, and a
+modulation of a few picoseconds correlates those signs by itself, so a weight adapted
+during the sweep would belong to a loop that no user runs. The bandwidth measured is
+therefore that of the loop with the weight it reached in 2 ps of jitter alone, 300
+cycles after the lock flag. The logic sets that weight on entry to LOCK from the TDC
+step (9.1 ps over the step), and in 300 cycles the servo moves it by under 2 %. Left
+running, the servo drifts further down (1.0 to 0.67 in 40,000 cycles at tt, N = 8),
+which the bandwidth figures do not cover.
 
 `python3 benches/model.py --params FILE --out DIR` runs the bench outside signoff on a
 parameter file in place of the fit. It then has no corner environment, so the random-jitter
