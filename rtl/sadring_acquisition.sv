@@ -793,7 +793,10 @@ module sadring_acquisition #(
                         // A saturated reading gives no magnitude, and after a start with FB
                         // running ahead of REF it has the wrong sign, so it stays out of the PI.
                         if (usable) begin
-                            integral <= integral_guarded;
+                            // A reading of 6 steps or more is a transient the proportional
+                            // path removes. Integrating it winds the integral up while the
+                            // regulator sits at its dropout in a droop.
+                            if (x2_size < 9'd13) integral <= integral_guarded;
                             if (gear_left != 0) gear_left <= gear_left - 1'b1;
                             code     <= lock_code < 0 ? 12'd0 : lock_code > 24'sd4095 ? CODE_TOP : lock_code[11:0];
                             lock_residue <= lock_fine[3:0];
