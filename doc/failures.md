@@ -307,3 +307,24 @@ MHz at KP 41, 60 and 80, where the logic's bench gives 20.5 to 22.7 MHz at KP 41
 twenty cut the worst lock at tt from 146 to 136 cycles on the model, but the logic's bench
 case at N = 4 with 3 ps of jitter fell to 13 % under its clean bandwidth. The hold is
 twenty again.
+
+**The integral wound up in the droop at ss.** With the regulator at its dropout the code
+can't raise the ring's frequency, so the error stood at 160 to 180 ps for the 100 ns of the
+droop while the integral grew. After the droop it drove the error to −94 ps, and the flag
+came back 180 cycles after the droop's start, without a band search. LOCK now integrates
+only readings under six steps (x2 under 13), which the proportional path removes anyway,
+and the same droop recovers in 77 cycles, of which the first 50 are the droop itself.
+
+**Open: BAND can end on a held reading.** At ss with the ring 18 % slow (N = 7 and 8, some
+start phases), two usable readings in a row were one reading held across a missing FB
+edge, so the vernier read no drift and BAND ended in the wrong band. TRACK then ran the
+code to its end and a second search followed, which makes the worst cold start at ss 178
+cycles. Requiring equal REF and FB counts for the vernier stopped that case but lengthened
+other searches (ff worst 185 cycles), so it was not kept.
+
+**Open: supply ripple from 1.6 to 4 MHz.** With KQ0 at 36 the model at tt gives 23.5 ps
+peak-to-peak with 10 mV of ripple, most of it at 1.6 and 2.6 MHz, where the needed
+correction outruns what Q = 0 readings can give in one update and the error walks out to
+the first bin. Without ripple the loop's own pattern (sigma-delta and the Q = 0 limit cycle)
+is 4.2 to 6.7 ps at the three corners. At ss a ripple run at N = 4 slips cycles (mean period
+27 ppm off), so the bench prints no figure there.

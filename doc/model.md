@@ -52,8 +52,8 @@ modulation of a few picoseconds correlates those signs by itself, so a weight ad
 during the sweep would belong to a loop that no user runs. The bandwidth measured is
 therefore that of the loop with the weight it reached in 2 ps of jitter alone, 300
 cycles after the lock flag. The logic sets that weight on entry to LOCK from the TDC
-step (9.1 ps over the step), and in 300 cycles the servo moves it by under 2 %. Left
-running, the servo drifts further down (1.0 to 0.67 in 40,000 cycles at tt, N = 8),
+step (9.1 ps over the step), and by then the servo has moved it by 2 % at most. Left
+running, the servo drifts further down (1.0 to 0.63 in 39,000 cycles at tt, N = 8),
 which the bandwidth figures do not cover.
 
 `python3 benches/model.py --params FILE --out DIR` runs the bench outside signoff on a
