@@ -286,7 +286,7 @@ so the code's running sum follows the exact sum and the gain is continuous.
 gave 18 to 20 MHz at ff, 20 to 21 at tt and 24 to 25 at ss at the 0.3-step modulation,
 because the bang-bang gain of Q = 0 readings is the step over the jitter. The zero-bin
 weight is now set on every entry to LOCK to 9.1 ps over the measured step (from the DCO
-period in TDC steps), and KQ0 is 34.
+period in TDC steps), and KQ0 is 36.
 
 **Open: the zero-bin weight's servo drifts.** Its agreement count hardly depends on the
 weight at the present gains, so the window noise (about 32 counts in 1,024 pairs) walks the
@@ -326,5 +326,5 @@ other searches (ff worst 185 cycles), so it was not kept.
 peak-to-peak with 10 mV of ripple, most of it at 1.6 and 2.6 MHz, where the needed
 correction outruns what Q = 0 readings can give in one update and the error walks out to
 the first bin. Without ripple the loop's own pattern (sigma-delta and the Q = 0 limit cycle)
-is 4.2 to 6.7 ps at the three corners. At ss a ripple run at N = 4 slips cycles (mean period
+is 4.2 to 7.0 ps at the three corners. At ss a ripple run at N = 4 slips cycles (mean period
 27 ppm off), so the bench prints no figure there.
