@@ -11,7 +11,7 @@ module sadring_acquisition #(
     parameter int          PRESET_FRACTION = 0,
     parameter int          PRESET_KP       = 41,
     parameter int          PRESET_KI       = 40,
-    parameter int          PRESET_KQ0      = 41,
+    parameter int          PRESET_KQ0      = 36,
     parameter int          PRESET_INTEGRAL = 0,
     parameter int          PRESET_PERIOD_STEPS = 0,
     parameter int          PRESET_DCO_GAIN = 266,
@@ -346,12 +346,14 @@ module sadring_acquisition #(
     logic signed [20:0] ki_scaled;
     logic [19:0]        kq0_full;
     logic signed [20:0] gain_now;
-    logic signed [15:0] proportional;
+    logic signed [19:0] proportional;
     logic signed [33:0] integral_step;
     logic [5:0]         gear_left;
     logic signed [33:0] integral_next;
     logic signed [33:0] integral_guarded;
-    logic signed [15:0] lock_code;
+    logic signed [23:0] lock_fine;
+    logic signed [23:0] lock_code;
+    logic [3:0]         lock_residue;
     logic [33:0]        integral_size;
     logic signed [33:0] one_code;
 
@@ -375,20 +377,27 @@ module sadring_acquisition #(
     end
 
     assign gain_now         = count == 0 ? kq0_scaled : kp_scaled;
-    assign proportional     = 16'((32'(gain_now) * 32'(x2) + 32'sd4096) >>> 13);
+    assign proportional     = 20'((32'(gain_now) * 32'(x2) + 32'sd256) >>> 9);
     // for the first updates after FIX the integral runs four times faster, so the
     // frequency error that TRACK leaves in the stored code is gone within the lock budget
     assign integral_step    = 34'(ki_scaled * x2);
     assign integral_next    = integral + (gear_left != 0 ? integral_step <<< 2 : integral_step);
     assign integral_size    = integral_next < 0 ? 34'(-integral_next) : 34'(integral_next);
     assign integral_guarded = integral_size > ({26'd0, guard} << 23) ? '0 : integral_next;
-    assign lock_code        = $signed({4'd0, stored}) + proportional + 16'(integral_guarded >>> 19);
+    // The PI sum is kept in 1/256 code and its remainder below the 1/16 code step
+    // is carried to the next update. Rounding it away set the Q = 0 correction
+    // in whole sixteenths (3 or 4 at the nominal gain), and the bandwidth in steps of 25 %.
+    assign lock_fine        = $signed({8'd0, stored, 4'd0}) + 24'(proportional)
+                            + 24'(integral_guarded >>> 15) + $signed({20'd0, lock_residue});
+    assign lock_code        = lock_fine >>> 4;
 
     // Zero-bin weight. Near lock most readings are Q = 0, a bang-bang detector whose
-    // gain is set by the jitter. The signs of Q = 0 readings three to five updates
-    // apart are anti-correlated by the loop's own correction, more so the higher the
-    // loop gain, so each window of 1024 such pairs moves the weight by its agreement
-    // count against the count a loop at the set gain gives (ZERO_TARGET).
+    // gain is set by the jitter and the TDC step. The weight starts from the step on
+    // entry to LOCK (below), then the servo moves it. The signs of Q = 0 readings
+    // three to five updates apart are anti-correlated by the loop's own correction,
+    // more so the higher the loop gain, so each window of 1024 such pairs moves the
+    // weight by its agreement count against the count a loop at the set gain gives
+    // (ZERO_TARGET). At the present gains it drifts down slowly, so CTRL[3] holds it.
     logic [4:0]         sign_history;
     logic [4:0]         zero_history;
     logic signed [12:0] agreement;
@@ -408,6 +417,16 @@ module sadring_acquisition #(
             end
         end
     end
+
+    // Starting weight: the bang-bang gain of Q = 0 readings grows with the TDC step
+    // at a given jitter, so the weight is the nominal step (9.1 ps, N x period =
+    // 440 half steps) over the measured one. 4766 is 2048 / 440 in Q.10.
+    logic [23:0] weight_product;
+    logic [11:0] weight_start;
+
+    assign weight_product = 24'(ratio) * 24'(period_steps) * 24'd4766;
+    assign weight_start   = (weight_product >> 10) > 24'd4095 ? 12'hFFF
+                          : (weight_product >> 10) < 24'(ZERO_FLOOR) ? ZERO_FLOOR : 12'(weight_product >> 10);
 
     assign weight_error = 14'(agreement) - 14'(ZERO_TARGET);
     assign weight_next  = 14'($signed({2'b00, zero_weight_fine})) + (weight_error >>> 1);
@@ -460,6 +479,7 @@ module sadring_acquisition #(
             fix_skip           <= PRESET == FIX ? 2'd2 : 2'd0;
             fix_positive       <= 1'b0;
             integral           <= 34'(PRESET_INTEGRAL);
+            lock_residue       <= '0;
             gear_left          <= '0;
             follow_count       <= '0;
             bad_count          <= '0;
@@ -741,6 +761,8 @@ module sadring_acquisition #(
                                 state        <= LOCK;
                                 code         <= stored;
                                 integral     <= '0;
+                                lock_residue <= '0;
+                                if (!weight_hold) zero_weight_fine <= weight_start;
                                 gear_left    <= 6'(GEAR_RUN);
                                 zero_history <= '0;
                                 agreement    <= '0;
@@ -771,9 +793,13 @@ module sadring_acquisition #(
                         // A saturated reading gives no magnitude, and after a start with FB
                         // running ahead of REF it has the wrong sign, so it stays out of the PI.
                         if (usable) begin
-                            integral <= integral_guarded;
+                            // A reading of 6 steps or more is a transient the proportional
+                            // path removes. Integrating it winds the integral up while the
+                            // regulator sits at its dropout in a droop.
+                            if (x2_size < 9'd13) integral <= integral_guarded;
                             if (gear_left != 0) gear_left <= gear_left - 1'b1;
-                            code     <= clamp_code(lock_code);
+                            code     <= lock_code < 0 ? 12'd0 : lock_code > 24'sd4095 ? CODE_TOP : lock_code[11:0];
+                            lock_residue <= lock_fine[3:0];
 
                             sign_history <= {sign_history[3:0], sgn};
                             zero_history <= {zero_history[3:0], count == 0};
@@ -783,7 +809,7 @@ module sadring_acquisition #(
                             end else if (11'(pairs + 11'(pairs_now)) >= 11'(ZERO_PAIRS)) begin
                                 agreement <= '0;
                                 pairs     <= '0;
-                                if (weight_next > 14'sd2048) zero_weight_fine <= 12'd2048;
+                                if (weight_next > 14'sd4095) zero_weight_fine <= 12'hFFF;
                                 else if (weight_next < 14'($signed({2'b00, ZERO_FLOOR}))) zero_weight_fine <= ZERO_FLOOR;
                                 else zero_weight_fine <= 12'(weight_next);
                             end else begin
