@@ -7,71 +7,63 @@ Vdrive VDDD 0 pwl(0 0 200p {vdd})
 Vground VSS 0 0
 
 * 500 MHz reference, rising at 1 ns, 3 ns, ... after the inverting driver
-Vref refs 0 pulse({vdd} 0 990p 20p 20p 980p 2n)
+* A 4 ps RC rounds the source's corners, where the kit's extracted drivers
+* stall Newton.
+Vref ref_source 0 pulse({vdd} 0 990p 20p 20p 980p 2n)
+Rref ref_source refs {1k*rfac}
+Cref refs VSS {4f*cfac}
 Xref VSS VDDD refs REF INVx2_ASAP7_75t_R
 Cw_ref REF VSS {1f*wire}
 
 * FB, one lead a cycle (ps, positive when FB leads)
-* +100 +300 +800 -800 -347 -211 +143 +293 +41 -67 +100 0
-* -100 0 +3 -3 +6 -6 +9 -9 +15 -15 +15 +9
-* +6 +3 -15 -9 -6 -3
-* FB is high 1000 ps in the first 22 cycles and 450 ps, the divider's
-* shortest, in the last 8. Cycles 2 and 3 run past the end of the line.
-Vfb fbs 0 pwl(0 {vdd}
+* +100 +800 -800 -347 +143 -3 +3 -67 +6
+* -6 +9 -9 +15 -15 0 +2 -2 +41
+* FB is high 1000 ps in the first 15 cycles and 450 ps, the divider's
+* shortest, in the last 3. Cycles 1 and 2 run past the end of the line.
+Vfb fb_source 0 pwl(0 {vdd}
 + 890p {vdd} 910p 0 1890p 0 1910p {vdd}
-+ 2690p {vdd} 2710p 0 3690p 0 3710p {vdd}
-+ 4190p {vdd} 4210p 0 5190p 0 5210p {vdd}
-+ 7790p {vdd} 7810p 0 8790p 0 8810p {vdd}
-+ 9337p {vdd} 9357p 0 10337p 0 10357p {vdd}
-+ 11201p {vdd} 11221p 0 12201p 0 12221p {vdd}
-+ 12847p {vdd} 12867p 0 13847p 0 13867p {vdd}
-+ 14697p {vdd} 14717p 0 15697p 0 15717p {vdd}
-+ 16949p {vdd} 16969p 0 17949p 0 17969p {vdd}
-+ 19057p {vdd} 19077p 0 20057p 0 20077p {vdd}
-+ 20890p {vdd} 20910p 0 21890p 0 21910p {vdd}
-+ 22990p {vdd} 23010p 0 23990p 0 24010p {vdd}
-+ 25090p {vdd} 25110p 0 26090p 0 26110p {vdd}
-+ 26990p {vdd} 27010p 0 27990p 0 28010p {vdd}
-+ 28987p {vdd} 29007p 0 29987p 0 30007p {vdd}
-+ 30993p {vdd} 31013p 0 31993p 0 32013p {vdd}
-+ 32984p {vdd} 33004p 0 33984p 0 34004p {vdd}
-+ 34996p {vdd} 35016p 0 35996p 0 36016p {vdd}
-+ 36981p {vdd} 37001p 0 37981p 0 38001p {vdd}
-+ 38999p {vdd} 39019p 0 39999p 0 40019p {vdd}
-+ 40975p {vdd} 40995p 0 41975p 0 41995p {vdd}
-+ 43005p {vdd} 43025p 0 44005p 0 44025p {vdd}
-+ 44975p {vdd} 44995p 0 45425p 0 45445p {vdd}
-+ 46981p {vdd} 47001p 0 47431p 0 47451p {vdd}
-+ 48984p {vdd} 49004p 0 49434p 0 49454p {vdd}
-+ 50987p {vdd} 51007p 0 51437p 0 51457p {vdd}
-+ 53005p {vdd} 53025p 0 53455p 0 53475p {vdd}
-+ 54999p {vdd} 55019p 0 55449p 0 55469p {vdd}
-+ 56996p {vdd} 57016p 0 57446p 0 57466p {vdd}
-+ 58993p {vdd} 59013p 0 59443p 0 59463p {vdd}
++ 2190p {vdd} 2210p 0 3190p 0 3210p {vdd}
++ 5790p {vdd} 5810p 0 6790p 0 6810p {vdd}
++ 7337p {vdd} 7357p 0 8337p 0 8357p {vdd}
++ 8847p {vdd} 8867p 0 9847p 0 9867p {vdd}
++ 10993p {vdd} 11013p 0 11993p 0 12013p {vdd}
++ 12987p {vdd} 13007p 0 13987p 0 14007p {vdd}
++ 15057p {vdd} 15077p 0 16057p 0 16077p {vdd}
++ 16984p {vdd} 17004p 0 17984p 0 18004p {vdd}
++ 18996p {vdd} 19016p 0 19996p 0 20016p {vdd}
++ 20981p {vdd} 21001p 0 21981p 0 22001p {vdd}
++ 22999p {vdd} 23019p 0 23999p 0 24019p {vdd}
++ 24975p {vdd} 24995p 0 25975p 0 25995p {vdd}
++ 27005p {vdd} 27025p 0 28005p 0 28025p {vdd}
++ 28990p {vdd} 29010p 0 29990p 0 30010p {vdd}
++ 30988p {vdd} 31008p 0 31438p 0 31458p {vdd}
++ 32992p {vdd} 33012p 0 33442p 0 33462p {vdd}
++ 34949p {vdd} 34969p 0 35399p 0 35419p {vdd}
 + )
+Rfb fb_source fbs {1k*rfac}
+Cfb fbs VSS {4f*cfac}
 Xfb VSS VDDD fbs FB INVx2_ASAP7_75t_R
 Cw_fb FB VSS {1f*wire}
 
-Xpfd VDDP VSS REF FB up dn upd start stop sadring_pfd
-Xtdc VDDT VSS REF FB start stop
+Xpfd VDDP VSS REF FB up dn upd start stop upq dnq sadring_pfd
+Xtdc VDDT VSS upq dnq start stop
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55
 + sgn sadring_tdc
 
-.param tstop=61000p
+.param tstop=36600p
 .csparam tstop={tstop}
 .csparam vhalf={vdd/2}
-.csparam cycles=30
-* The kit flip-flop's stacked nodes (xpfd.xup.n_m0_s) stall Newton with 5 ps
-* steps. A 10 Gohm shunt on every node and a 3 ps ceiling let every run finish.
-.option method=trap klu rshunt=1e10
-.save v(REF) v(FB) v(start) v(stop) v(upd) v(up) v(dn) v(sgn) i(Vpfd) i(Vtdc)
-.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27)
-.save v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55)
-.save v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27)
-.save v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) v(xtdc.tap41) v(xtdc.tap42) v(xtdc.tap43) v(xtdc.tap44) v(xtdc.tap45) v(xtdc.tap46) v(xtdc.tap47) v(xtdc.tap48) v(xtdc.tap49) v(xtdc.tap50) v(xtdc.tap51) v(xtdc.tap52) v(xtdc.tap53) v(xtdc.tap54) v(xtdc.tap55)
+.csparam cycles=18
+* A 10 Gohm shunt and a 0.01 fF capacitor on every node also help Newton. The
+* ceiling sets the timing accuracy: at ss a 5 ps ceiling read the step 0.8 ps
+* larger than this 2 ps one.
+.option method=trap klu rshunt=1e10 cshunt=1e-17
+.save v(REF) v(FB) v(start) v(stop) v(upd) v(sgn) i(Vpfd) i(Vtdc)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55)
+.save v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) v(xtdc.tap41) v(xtdc.tap42) v(xtdc.tap43) v(xtdc.tap44) v(xtdc.tap45) v(xtdc.tap46) v(xtdc.tap47) v(xtdc.tap48) v(xtdc.tap49) v(xtdc.tap50) v(xtdc.tap51) v(xtdc.tap52) v(xtdc.tap53) v(xtdc.tap54) v(xtdc.tap55)
 * The PFD and TDC together give ngspice no operating point, so the run starts
 * from zero and the first cycles are left out of every figure.
-.tran 1p {tstop} 0 3p uic
+.tran 1p {tstop} 0 2p uic
 
 .control
 set noaskquit
@@ -85,8 +77,8 @@ if last < tstop - 1e-12
   quit 1
 end
 
-compose nominal values 100 300 800 (-800) (-347) (-211) 143 293 41 (-67) 100 0 (-100) 0 3 (-3) 6 (-6) 9 (-9) 15 (-15) 15 9 6 3 (-15) (-9) (-6) (-3)
-compose checked values 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
+compose nominal values 100 800 (-800) (-347) 143 (-3) 3 (-67) 6 (-6) 9 (-9) 15 (-15) 0 2 (-2) 41
+let first_checked = 3
 let lead = vector(cycles)
 let tref = vector(cycles)
 let code = vector(cycles)
@@ -95,11 +87,12 @@ let polarity = vector(cycles)
 let missing = 0
 
 * lead at the PFD inputs, code and sign as the logic reads them at REF falling
+* A failed measure keeps its old value, so each one starts from -99.
 let n = 0
 while n < cycles
   let m = n + 1
-  let tr = -1
-  let tf = -1
+  let tr = -99
+  let tf = -99
   meas tran tr when v(REF)=$&vhalf rise=$&m
   meas tran tf when v(FB)=$&vhalf rise=$&m
   if tr < 0 or tf < 0
@@ -113,9 +106,9 @@ while n < cycles
   let bad = 0
   let k = 0
   while k < 56
-    let qv = -1
+    let qv = -99
     meas tran qv find v(q$&k) at=$&tread
-    if qv < 0
+    if qv < -1
       let missing = missing + 1
     end
     if qv > vhalf
@@ -128,9 +121,9 @@ while n < cycles
     end
     let k = k + 1
   end
-  let sv = -1
+  let sv = -99
   meas tran sv find v(sgn) at=$&tread
-  if sv < 0
+  if sv < -1
     let missing = missing + 1
   end
   let code[n] = ones
@@ -148,15 +141,15 @@ let early = vector(56)
 let late = vector(56)
 let k = 0
 while k < 56
-  let tfirst = tref[2] - lead[2] * 1e-12
-  let tk = -1
+  let tfirst = tref[1] - lead[1] * 1e-12
+  let tk = -99
   meas tran tk when v(xtdc.tap$&k)=$&vhalf rise=1 td=$&tfirst
   let early[k] = (tk - tfirst) * 1e12
   if tk < 0
     let missing = missing + 1
   end
-  let tfirst = tref[3]
-  let tk = -1
+  let tfirst = tref[2]
+  let tk = -99
   meas tran tk when v(xtdc.tap$&k)=$&vhalf rise=1 td=$&tfirst
   let late[k] = (tk - tfirst) * 1e12
   if tk < 0
@@ -191,7 +184,7 @@ let low_fb = -1e6
 let high_fb = 1e6
 let low_ref = -1e6
 let high_ref = 1e6
-let n = 4
+let n = first_checked
 while n < cycles
   let size = abs(lead[n])
   let q = code[n]
@@ -222,6 +215,7 @@ while n < cycles
   end
   let n = n + 1
 end
+echo "sampling bracket: FB first $&low_fb to $&high_fb ps, REF first $&low_ref to $&high_ref ps"
 * The tap delays and the codes come from different cycles, so the bracket can
 * cross by a fraction of a ps. Beyond 2 ps the codes are wrong.
 if low_fb > high_fb + 2 or low_ref > high_ref + 2
@@ -238,22 +232,27 @@ let range_ps = early[55] - sample_fb
 if late[55] - sample_ref < range_ps
   let range_ps = late[55] - sample_ref
 end
-let zero_bin_ps = (early[0] - sample_fb + late[0] - sample_ref) / 2
+* lead at which the code leaves 0, for each sign
+let zero_bin_fb_ps = early[0] - sample_fb
+let zero_bin_ref_ps = late[0] - sample_ref
 
 * Small-lead sequence. A code is wrong when it is bubbled, has the wrong sign,
-* or falls outside the codes that the tap delays allow with the sampling point
-* bracket widened by 2 ps, which also catches a stale code. At a nominal lead
-* of exactly 0 the edges meet within the drivers' skew, so either sign is right.
+* falls outside the codes that the tap delays allow with the sampling point
+* bracket widened by 2 ps (which also catches a stale code), or is not 0 at a
+* lead of 3 ps or less. At a nominal lead of exactly 0 the edges meet within
+* the drivers' skew, so either sign is right.
 let seq_errors = 0
-let i = 0
-while i < length(checked)
-  let n = checked[i]
+let n = first_checked
+while n < cycles
   let size = abs(lead[n])
   let wrong = bubble[n]
   if nominal[n] > 0 and polarity[n] = 0
     let wrong = 1
   end
   if nominal[n] < 0 and polarity[n] = 1
+    let wrong = 1
+  end
+  if abs(nominal[n]) <= 3 and code[n] > 0
     let wrong = 1
   end
   if lead[n] > 0
@@ -290,27 +289,27 @@ while i < length(checked)
     echo "tdc: cycle $&n, lead $&shown_lead ps, sign $&shown_sign, code $&shown_code is wrong"
   end
   let seq_errors = seq_errors + wrong
-  let i = i + 1
+  let n = n + 1
 end
 
 * supply power of each block over the sequence
-let settled = tref[10] - 1e-9
+let settled = tref[first_checked] - 1e-9
 meas tran pfd_current avg i(Vpfd) from=$&settled to=$&tstop
 meas tran tdc_current avg i(Vtdc) from=$&settled to=$&tstop
 let pfd_uw = -pfd_current * vhalf * 2e6
 let tdc_uw = -tdc_current * vhalf * 2e6
 
-* PFD delays in a cycle where FB leads by 100 ps
-let fb_edge = tref[10] - lead[10] * 1e-12
+* PFD delays in a cycle where FB leads by 143 ps
+let fb_edge = tref[4] - lead[4] * 1e-12
 let look = fb_edge - 5e-11
 meas tran start_edge when v(start)=$&vhalf rise=1 td=$&look
 meas tran stop_edge when v(stop)=$&vhalf rise=1 td=$&look
 meas tran stop_end when v(stop)=$&vhalf fall=1 td=$&look
 meas tran upd_edge when v(upd)=$&vhalf rise=1 td=$&look
 let start_delay_ps = (start_edge - fb_edge) * 1e12
-let stop_delay_ps = (stop_edge - tref[10]) * 1e12
+let stop_delay_ps = (stop_edge - tref[4]) * 1e12
 let stop_width_ps = (stop_end - stop_edge) * 1e12
-let upd_delay_ps = (upd_edge - tref[10]) * 1e12
+let upd_delay_ps = (upd_edge - tref[4]) * 1e12
 
 echo "leads: $&lead"
 echo "codes: $&code"
@@ -318,7 +317,8 @@ echo "signs: $&polarity"
 echo "step_max_ps = $&step_max_ps"
 echo "step_mean_ps = $&step_mean_ps"
 echo "range_ps = $&range_ps"
-echo "zero_bin_ps = $&zero_bin_ps"
+echo "zero_bin_fb_ps = $&zero_bin_fb_ps"
+echo "zero_bin_ref_ps = $&zero_bin_ref_ps"
 echo "seq_errors = $&seq_errors"
 echo "start_delay_ps = $&start_delay_ps"
 echo "stop_delay_ps = $&stop_delay_ps"

@@ -1,22 +1,34 @@
 * sadring_tdc: start-stop delay line, one rank of TSPC samplers
 
-* RC stage: the step is mostly the resistor against a gate load, and both track
-* the corner in opposite senses, so the step moves far less than a plain inverter's.
+* RC stage: a strong inverter into an ideal resistor and a large gate, so the
+* step is mostly R times the gate capacitance. That spreads less over the corners
+* than inverter delays do (ss 105 C over ff 0 C: 1.31 here, 1.49 for an 8-fin
+* driver into 24 fins).
 * The pull-up on gate clears the line at inverter speed when START falls.
 .subckt sadring_tdc_stage VDD VSS IN OUT
-* 8 fins: stiff source for the resistor
-Npd drive IN VDD VDD pmos_slvt l=20n nfin=8
-Nnd drive IN VSS VSS nmos_slvt l=20n nfin=8
-* 1.0 kohm: 11.4 ps step at ss 105 C, wire 2, and 7.7 ps at ff 0 C
+* 20 fins: the driver's own resistance stays small beside the resistor
+Npd drive IN VDD VDD pmos_slvt l=20n nfin=20
+Nnd drive IN VSS VSS nmos_slvt l=20n nfin=20
+* 1.0 kohm into 40 fins: 10.9 ps step at ss 105 C, wire 2, and 8.3 ps at ff 0 C
 R1 drive gate {1.0k*rfac}
 * 4 fins: fast return, off while the edge travels
 Nclear gate IN VDD VDD pmos_slvt l=20n nfin=4
-* 24 fins: its gate is the timing capacitor, and it swamps the tap wire
-Npo OUT gate VDD VDD pmos_slvt l=20n nfin=24
-Nno OUT gate VSS VSS nmos_slvt l=20n nfin=24
+* 40 fins: its gate is the timing capacitor, and it swamps the tap wire
+Npo OUT gate VDD VDD pmos_slvt l=20n nfin=40
+Nno OUT gate VSS VSS nmos_slvt l=20n nfin=40
 Cw_drive drive VSS {0.15f*wire}
 Cw_gate gate VSS {0.15f*wire}
 .ends sadring_tdc_stage
+
+* buffer with a stage's input and output, about two thirds of a step
+.subckt sadring_tdc_buffer VDD VSS IN OUT
+* 20 and 40 fins: the same loads as a stage
+Npd drive IN VDD VDD pmos_slvt l=20n nfin=20
+Nnd drive IN VSS VSS nmos_slvt l=20n nfin=20
+Npo OUT drive VDD VDD pmos_slvt l=20n nfin=40
+Nno OUT drive VSS VSS nmos_slvt l=20n nfin=40
+Cw_drive drive VSS {0.15f*wire}
+.ends sadring_tdc_buffer
 
 * TSPC flip-flop with a static output: the keeper holds Q for the 2 ns to the next clock
 .subckt sadring_tdc_sampler VDD VSS D CK Q
@@ -46,7 +58,7 @@ Cw_qb qb VSS {0.15f*wire}
 Cw_s3 s3 VSS {0.15f*wire}
 .ends sadring_tdc_sampler
 
-.subckt sadring_tdc VDD VSS REF FB START STOP
+.subckt sadring_tdc VDD VSS UPQ DNQ START STOP
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 Q32 Q33 Q34 Q35 Q36 Q37 Q38 Q39 Q40 Q41 Q42 Q43 Q44 Q45 Q46 Q47 Q48 Q49 Q50 Q51 Q52 Q53 Q54 Q55
 + SGN
 
@@ -74,7 +86,7 @@ Ncp2 stop2 stop1 VDD VDD pmos_slvt l=20n nfin=5
 Ncn2 stop2 stop1 VSS VSS nmos_slvt l=20n nfin=5
 Ncp3 stop3 stop2 VDD VDD pmos_slvt l=20n nfin=12
 Ncn3 stop3 stop2 VSS VSS nmos_slvt l=20n nfin=12
-* 32 fins: 224 clocked fins plus the spine
+* 32 fins: 232 clocked fins plus the spine
 Ncp4 clock stop3 VDD VDD pmos_slvt l=20n nfin=32
 Ncn4 clock stop3 VSS VSS nmos_slvt l=20n nfin=32
 Cw_stop1 stop1 VSS {0.15f*wire}
@@ -84,13 +96,15 @@ Cw_stop3 stop3 VSS {0.15f*wire}
 Cw_clock clock VSS {3.5f*wire}
 
 * delay line
-* Two stages ahead of tap 0 set the zero code: the samplers catch an edge up to
-* about one step after the clock, and the PFD's gates close up near zero lead.
-Xlead0 VDD VSS launch lead1 sadring_tdc_stage
-Xlead1 VDD VSS lead1 lead2 sadring_tdc_stage
-Cw_lead1 lead1 VSS {0.5f*wire}
-Cw_lead2 lead2 VSS {0.5f*wire}
-Xstage0 VDD VSS lead2 tap0 sadring_tdc_stage
+* A stage and a buffer ahead of tap 0 centre the zero code for small leads.
+* START comes up to 6 ps early when the two flip-flops set within a gate delay
+* of each other, so the first code boundary is set from leads of 2 to 15 ps,
+* not extrapolated from the long ones.
+Xlead VDD VSS launch lead sadring_tdc_stage
+Xbuffer VDD VSS lead buffered sadring_tdc_buffer
+Cw_lead lead VSS {0.5f*wire}
+Cw_buffered buffered VSS {0.5f*wire}
+Xstage0 VDD VSS buffered tap0 sadring_tdc_stage
 Xstage1 VDD VSS tap0 tap1 sadring_tdc_stage
 Xstage2 VDD VSS tap1 tap2 sadring_tdc_stage
 Xstage3 VDD VSS tap2 tap3 sadring_tdc_stage
@@ -208,16 +222,34 @@ Xsample53 VDD VSS tap53 clock Q53 sadring_tdc_sampler
 Xsample54 VDD VSS tap54 clock Q54 sadring_tdc_sampler
 Xsample55 VDD VSS tap55 clock Q55 sadring_tdc_sampler
 
-* sign: FB as seen at the rising REF edge
-* The sampler still takes an edge that comes a few ps after its clock, so FB
-* goes through two 1-fin inverters to put the decision at zero lead.
-Nfp1 fb1 FB VDD VDD pmos_slvt l=20n nfin=1
-Nfn1 fb1 FB VSS VSS nmos_slvt l=20n nfin=1
-Nfp2 fb2 fb1 VDD VDD pmos_slvt l=20n nfin=1
-Nfn2 fb2 fb1 VSS VSS nmos_slvt l=20n nfin=1
-Cw_fb1 fb1 VSS {0.15f*wire}
-Cw_fb2 fb2 VSS {0.15f*wire}
-Xsign VDD VSS fb2 REF SGN sadring_tdc_sampler
+* sign
+* A mutex on the PFD's flip-flop outputs decides which one set first, so the
+* decision is symmetric and sits at zero lead. Its outputs are sampled with the
+* taps, after it has resolved and before the reset clears both flip-flops.
+* 2 fins: a stronger pair resolves faster
+Nmp1 win_dn DNQ VDD VDD pmos_slvt l=20n nfin=2
+Nmp2 win_dn win_up VDD VDD pmos_slvt l=20n nfin=2
+Nmn1 win_dn DNQ mutex_dn VSS nmos_slvt l=20n nfin=2
+Nmn2 mutex_dn win_up VSS VSS nmos_slvt l=20n nfin=2
+Nmp3 win_up UPQ VDD VDD pmos_slvt l=20n nfin=2
+Nmp4 win_up win_dn VDD VDD pmos_slvt l=20n nfin=2
+Nmn3 win_up UPQ mutex_up VSS nmos_slvt l=20n nfin=2
+Nmn4 mutex_up win_dn VSS VSS nmos_slvt l=20n nfin=2
+* 1 fin: light, equal loads on both sides
+Ngp1 first_dn win_dn VDD VDD pmos_slvt l=20n nfin=1
+Ngn1 first_dn win_dn VSS VSS nmos_slvt l=20n nfin=1
+Ngp2 first_up win_up VDD VDD pmos_slvt l=20n nfin=1
+Ngn2 first_up win_up VSS VSS nmos_slvt l=20n nfin=1
+Xsign VDD VSS first_dn clock SGN sadring_tdc_sampler
+* dummy: the same load on the other side of the mutex
+Xsign_dummy VDD VSS first_up clock sign_dummy sadring_tdc_sampler
+Cw_win_dn win_dn VSS {0.15f*wire}
+Cw_win_up win_up VSS {0.15f*wire}
+Cw_mutex_dn mutex_dn VSS {0.15f*wire}
+Cw_mutex_up mutex_up VSS {0.15f*wire}
+Cw_first_dn first_dn VSS {0.15f*wire}
+Cw_first_up first_up VSS {0.15f*wire}
+Cw_sign_dummy sign_dummy VSS {1f*wire}
 
 * taps
 Cw_tap0 tap0 VSS {0.5f*wire}

@@ -12,8 +12,8 @@ xbuf VDD VREG VSS OSC CKOUT CKDIV sadring_buf
 xdiv VDD VSS CKDIV REF SYNC P0 P1 P2 FB sadring_div
 
 * phase detection
-xpfd VDD VSS REF FB UP DN UPD START STOP sadring_pfd
-xtdc VDD VSS REF FB START STOP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 Q32 Q33 Q34 Q35 Q36 Q37 Q38 Q39 Q40 Q41 Q42 Q43 Q44 Q45 Q46 Q47 Q48 Q49 Q50 Q51 Q52 Q53 Q54 Q55 SGN sadring_tdc
+xpfd VDD VSS REF FB UP DN UPD START STOP UPQ DNQ sadring_pfd
+xtdc VDD VSS UPQ DNQ START STOP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 Q32 Q33 Q34 Q35 Q36 Q37 Q38 Q39 Q40 Q41 Q42 Q43 Q44 Q45 Q46 Q47 Q48 Q49 Q50 Q51 Q52 Q53 Q54 Q55 SGN sadring_tdc
 
 * wire loads of the logic's nets; each block loads the nets it drives
 Cw_bias_en BIAS_EN VSS {1f*wire}

@@ -175,3 +175,44 @@ corner and with its previous state (3 to 4 ps of hysteresis), so no fixed delay 
 it right at 3 ps of lead everywhere. It reads wrong at +3 ps at tt and at +3 and +6 ps at ss,
 and it sets the point where the closed loop rests (-21 ps at tt, +6 ps at ss, -27 ps at ff).
 A symmetric decision, such as an arbiter on REF and FB, is needed and not built yet.
+
+## Phase detection, release 0.2
+
+**The line's step spread too far over the corners.** With the 8-fin driver into a 24-fin
+gate the step was 11.30 ps at ss 105 °C (wire 2) and 7.61 ps at ff 0 °C, a ratio of 1.49
+in a ten-stage chain run at a 0.5 ps step, so no resistor met both 11.4 ps and 441 ps. The
+inverter delays set most of the step and spread more than the resistor does. A 20-fin
+driver into a 40-fin gate puts more of the step in R times the gate capacitance: 10.85 and
+8.27 ps, a ratio of 1.31.
+
+**The bench's timing depended on its time step.** ngspice's truncation-error control has no
+effect on these devices here (trtol=1 left every figure unchanged), so the step ceiling sets
+the accuracy. At ss the step read 12.2 ps with a 5 ps ceiling, 11.55 ps with 3 ps and
+11.45 ps with 2 ps, and with 3 ps the sampling point bracketed by different cycles
+disagreed by 2.4 ps. The bench runs at 2 ps; a ten-stage chain shows that 2 ps still reads
+the step about 1 % (ss) to 1.7 % (ff) longer than 0.5 ps does.
+
+**Runs stalled at the kit's drivers.** At ff the 2 ps run stopped with "timestep too small"
+at the ground source on a corner of the FB source (28.99 ns), and a 5 ps run at the PFD's
+arm node on the first REF edge. Every stall fell on a breakpoint of a source. A 0.01 fF
+capacitor on every node did not cure it. A 4 ps RC on each driver's input, which rounds the
+sources' corners, cured that run, but one run at ss 0 °C still stalled at a corner
+(20.98 ns) and passed after the next design change. Gear stalled at tt 0 °C (25.98 ns).
+Breakpoint-free B-source PWLs ran through, but the PFD's supply then read −28 to −46 µW,
+which we could not explain, so the bench keeps PWL sources, the RC and trapezoidal steps. A
+stall makes the run fail, never a figure.
+
+**START came early for small leads.** When the two flip-flops set within a gate delay of
+each other, both inputs of the first-edge NAND switch together and START comes up to 6 ps
+early, while STOP stays within 1.5 ps. With one stage ahead of tap 0, tuned on the long
+leads, leads of 0 to 15 ps all read Q = 1 at ss. A buffer of about two thirds of a step
+after that stage sets the first boundary between 9 and 15 ps at ss and ff. The NAND's
+series stack was also split, since with one order START came 3 ps later after a DN edge
+than after an UP edge. At ff 105 °C with doubled wire load, leads of ±15 ps then read 0
+where the long leads allowed only 1; the NAND and NOR now have 4-fin devices, which move
+less when both inputs switch together.
+
+**The sequence check passed off-centre codes.** A code of 1 at a lead of a few ps fell
+within what the long leads' bracket allowed when the zero bin was wide, so the check let it
+pass. It now also fails any code above 0 at a lead of 3 ps or less, and a reading that is
+slightly negative no longer counts as a failed measurement (a failed measure leaves −99).
