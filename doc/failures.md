@@ -209,8 +209,10 @@ leads, leads of 0 to 15 ps all read Q = 1 at ss. A buffer of about two thirds of
 after that stage sets the first boundary between 9 and 15 ps at ss and ff. The NAND's
 series stack was also split, since with one order START came 3 ps later after a DN edge
 than after an UP edge. At ff 105 °C with doubled wire load, leads of ±15 ps then read 0
-where the long leads allowed only 1; the NAND and NOR now have 4-fin devices, which move
-less when both inputs switch together.
+where the long leads allowed only 1. The NAND and NOR now have 4-fin devices, which move
+less when both inputs switch together, but the miss stays: the long leads put the first
+boundary at 11.9 to 13.0 ps there (step 9.3 ps), and leads of ±15 ps still read 0, so
+tdc_sequence reads 2 at that condition and is met at the other eleven.
 
 **The sequence check passed off-centre codes.** A code of 1 at a lead of a few ps fell
 within what the long leads' bracket allowed when the zero bin was wide, so the check let it
