@@ -19,6 +19,7 @@ DRIVER_DELAY = 8e-12    # REF driver, its input's mid-swing to REF's, so the lea
 START = 2.5e-9          # REF held low while the regulator, ring and buffer settle from their presets
 STEP = 3e-12            # largest time step: 83 points a DCO cycle; 5 ps aborts at the kit cells
 FRACTION_BITS = 4
+INTEGRAL_SHIFT = 19     # the integral's weight in sixteenths of a code, as sadring_acquisition adds it
 
 Q_NETS = [f"Q{k}" for k in range(56)]
 D_NETS = [f"D{k}" for k in range(8)]
@@ -99,20 +100,60 @@ def preset_levels(params, state):
     return {"vrefl": low, "vrefh": high, "vref": vref, "vreg": vref + offset}
 
 
+def held_code(state):
+    """The code the DAC holds until REF's first edge: the logic's start sum with its fraction dropped,
+    since the fraction dithers on the reference clock."""
+    sixteenths = int(state["PRESET_CODE"]) * 2 ** FRACTION_BITS + int(state["PRESET_FRACTION"]) + \
+        (int(state.get("PRESET_INTEGRAL", 0)) >> INTEGRAL_SHIFT)
+    return sixteenths >> FRACTION_BITS
+
+
+def reference_deck(env, code):
+    vdd = env["vdd"]
+    lines = [deck_start(env, "sadring closed loop: bias and DAC operating point at the held code")]
+    lines.append("Vsupply vdd 0 {vdd}")
+    for k in range(8):
+        lines.append(f"Vd{k} d{k} 0 {((code >> k) & 1) * vdd}")
+    lines.append("xbias vdd 0 vdd nb vrefl vrefh sadring_bias")
+    lines.append("xdac vdd 0 vrefl vrefh " + " ".join(f"d{k}" for k in range(8)) + " vref sadring_dac")
+    lines.append(".nodeset v(nb)=0.32 v(vrefl)=0.45 v(vrefh)=0.58 v(vref)=0.5 v(xbias.vxf)=0.385")
+    return lines
+
+
+def reference_levels(env, code):
+    """Every node of the bias and DAC at the code the DAC holds until REF's first edge, from an operating point."""
+    lines = reference_deck(env, code) + control(["op", "print all"])
+    deck = env["dir"] / "reference_op.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text, _, _ = run_ngspice(deck, env["dir"] / "reference_op.log", 300)
+    return reference_nodes(text)
+
+
+def reference_nodes(text):
+    nodes = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*((?:xbias|xdac)\.[\w.]+|nb|vrefl|vrefh|vref)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            nodes[match.group(1)] = float(match.group(2))
+    missing = [n for n in ("nb", "vrefl", "vrefh", "vref", "xbias.pgr", "xbias.vxf") if n not in nodes]
+    if missing:
+        raise LoopError(f"the reference operating point printed no {', '.join(missing)}, see reference_op.log")
+    return nodes
+
+
 def initial_conditions(levels, vdd):
-    # The references' filters have time constants of 0.15 to 4.5 us, so they start at the
-    # fitted levels, with the start-up timer run out. VX sits at VREFH over the regulator's
-    # gain of 1.515 (typical run, offset included). The buffer's coupling node starts at its
-    # trip point, or it needs several ns to centre.
-    nodes = {
-        "xtop.VREFL": levels["vrefl"], "xtop.VREFH": levels["vrefh"], "xtop.VREF": levels["vref"],
-        "xtop.VREG": levels["vreg"], "xtop.NB": 0.3329,
-        "xtop.xbias.vxf": levels["vrefh"] / 1.515, "xtop.xbias.vx": levels["vrefh"] / 1.515,
-        "xtop.xbias.pb": 0.3836, "xtop.xbias.tm": vdd,
+    # The references' filters have time constants of 0.15 to 4.5 us, so the bias and DAC start
+    # at their operating point with the start-up timer run out. Left at zero, the VREFH
+    # regulator's inner nodes pulled VREFL and VREFH 1 mV low for tens of ns. The buffer's
+    # coupling node starts at its trip point, or it needs several ns to centre.
+    nodes = {f"xtop.{name.upper() if '.' not in name else name}": value
+             for name, value in levels["reference_nodes"].items()}
+    nodes.update({
+        "xtop.VREG": levels["vreg"],
         "xtop.xbuf.drive": levels["vreg"] / 2, "xtop.xbuf.bias": vdd / 2, "xtop.xbuf.shifted": vdd / 2,
         # ring nodes spread below VREG so it starts at once
         "xtop.xdco.ring0": 0.0, "xtop.xdco.ring1": 0.2, "xtop.xdco.ring2": 0.4,
-    }
+    })
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
 
 
@@ -283,6 +324,9 @@ def prepare(env):
     params, state, workdir = start_state(env)
     presets = logic_presets(state)
     levels = preset_levels(params, state)
+    levels["reference_nodes"] = reference_levels(env, held_code(state))
+    levels["vref"] = levels["reference_nodes"]["vref"]
+    levels["vreg"] = levels["vref"] + float(params["ldo_offset_v"])
     for name, value in sorted(presets.items()):
         print(f"{name.lower()} = {value}")
     print(f"preset_vreg_v = {levels['vreg']:.4f}")

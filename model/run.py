@@ -164,14 +164,34 @@ def simulate(binary, arguments, log_path=None, timeout_s=600):
 
 # Operating point
 
+def _parabola(grid, row, first, vreg):
+    total = 0.0
+    for i in range(3):
+        term = math.log(row[first + i])
+        for m in range(3):
+            if m != i:
+                term *= (vreg - grid[first + m]) / (grid[first + i] - grid[first + m])
+        total += term
+    return total
+
+
 def _grid_ghz(params, band, vreg):
+    """The ring model's f(VREG), as in sadring_model_dco."""
     grid = params["dco_vreg_v"]
     row = params["dco_f_ghz"][band]
+    points = len(grid)
     k = 0
-    while k < len(grid) - 2 and vreg > grid[k + 1]:
+    while k < points - 2 and vreg > grid[k + 1]:
         k += 1
-    slope = math.log(row[k + 1] / row[k]) / (grid[k + 1] - grid[k])
-    return row[k] * math.exp(slope * (vreg - grid[k]))
+    if points < 3 or vreg < grid[0] or vreg > grid[-1]:
+        slope = math.log(row[k + 1] / row[k]) / (grid[k + 1] - grid[k])
+        return row[k] * math.exp(slope * (vreg - grid[k]))
+    if k == 0:
+        return math.exp(_parabola(grid, row, 0, vreg))
+    if k == points - 2:
+        return math.exp(_parabola(grid, row, points - 3, vreg))
+    t = (vreg - grid[k]) / (grid[k + 1] - grid[k])
+    return math.exp((1 - t) * _parabola(grid, row, k - 1, vreg) + t * _parabola(grid, row, k, vreg))
 
 
 def operating_code(params, band, target_ghz):

@@ -322,3 +322,42 @@ def test_logic_bench_start_points_match_the_committed_parameters():
     assert (value["WARM_BAND"], value["WARM_CODE"], value["WARM_FRACTION"]) == (band, *divmod(sixteenths, 16))
     band, sixteenths = start_point(params, 4)
     assert band == 0 and (value["SLOW_CODE"], value["SLOW_FRACTION"]) == divmod(sixteenths, 16)
+
+
+# ring law between grid points
+
+def ring_params(law):
+    grid = [0.45, 0.48, 0.51, 0.54, 0.57]
+    return {"dco_vreg_v": grid, "dco_f_ghz": [[law(v) for v in grid]] * 8}
+
+
+def test_ring_law_follows_a_bent_ln_f_exactly():
+    from model.run import _grid_ghz
+    # ln f quadratic in VREG: each parabola holds it, so the blend does too
+    law = lambda v: math.exp(1.4 + 3.0 * (v - 0.51) - 12.0 * (v - 0.51) ** 2)  # noqa: E731
+    params = ring_params(law)
+    for v in (0.452, 0.47, 0.4999, 0.513, 0.55, 0.569):
+        assert _grid_ghz(params, 6, v) == pytest.approx(law(v), rel=1e-9)
+    # a straight ln f segment would read 0.4999 V low by 12 * 0.0099 * 0.0201 = 0.24 %
+    straight = law(0.48) * math.exp((math.log(law(0.51)) - math.log(law(0.48))) / 0.03 * 0.0199)
+    assert law(0.4999) / straight - 1 == pytest.approx(12 * 0.0199 * 0.0101, rel=0.02)
+
+
+def test_ring_law_is_continuous_and_meets_the_grid():
+    from model.run import _grid_ghz
+    law = lambda v: 2.0 + 40.0 * (v - 0.45) - 60.0 * (v - 0.45) ** 2 + 300.0 * (v - 0.45) ** 3  # noqa: E731
+    params = ring_params(law)
+    for v in params["dco_vreg_v"]:
+        assert _grid_ghz(params, 0, v) == pytest.approx(law(v), rel=1e-12)
+        assert _grid_ghz(params, 0, v - 1e-9) == pytest.approx(_grid_ghz(params, 0, v + 1e-9), rel=1e-6)
+    # beyond the ends along the end segments
+    below = law(0.45) * math.exp((math.log(law(0.48)) - math.log(law(0.45))) / 0.03 * -0.01)
+    assert _grid_ghz(params, 0, 0.44) == pytest.approx(below, rel=1e-12)
+
+
+def test_ring_law_rejects_a_bad_grid():
+    from model.run import _grid_ghz
+    params = ring_params(lambda v: 4.0)
+    params["dco_f_ghz"][0] = [4.0, 4.0, -1.0, 4.0, 4.0]
+    with pytest.raises(ValueError):
+        _grid_ghz(params, 0, 0.5)

@@ -15,12 +15,12 @@ module sadring_bench;
     localparam real LOCK_WINDOW_PS = 30.0;
 
     // Start points of the typical parameters (start_point in model/run.py):
-    // 4.0 GHz at band 6, code 112 and 3/16, 2.0 GHz at band 0, code 106 and 13/16.
+    // 4.0 GHz at band 6, code 111 and 8/16, 2.0 GHz at band 0, code 105 and 14/16.
     localparam int  WARM_BAND     = 6;
-    localparam int  WARM_CODE     = 112;
-    localparam int  WARM_FRACTION = 3;
-    localparam int  SLOW_CODE     = 106;
-    localparam int  SLOW_FRACTION = 13;
+    localparam int  WARM_CODE     = 111;
+    localparam int  WARM_FRACTION = 8;
+    localparam int  SLOW_CODE     = 105;
+    localparam int  SLOW_FRACTION = 14;
 
     // The cases were written for an oscillator of 2.2 GHz, 1300 ppm a code and a
     // 10 ps TDC step; their values are taken as scale factors of the model's ring
@@ -40,15 +40,34 @@ module sadring_bench;
     localparam int MIDDLE = POINTS / 2;
 
     // ring frequency of the model at a code, its gain scaled as sadring_model_dco does
+    function automatic real parabola(input int band, input int first, input real v);
+        real sum = 0.0;
+        for (int i = 0; i < 3; i++) begin
+            real term = $ln(dco_f_ghz[band][first + i]);
+            for (int m = 0; m < 3; m++)
+                if (m != i) term *= (v - dco_vreg_v[first + m]) / (dco_vreg_v[first + i] - dco_vreg_v[first + m]);
+            sum += term;
+        end
+        return sum;
+    endfunction
+
     function automatic real model_ghz(input int band, input real code, input real gain);
         real v;
         real ln_f;
+        real t;
         int  k;
         v = dac_vrefl_v + (dac_vrefh_v - dac_vrefl_v) * code / 256.0 + ldo_offset_v;
         k = 0;
         while (k < POINTS - 2 && v > dco_vreg_v[k + 1]) k++;
-        ln_f = $ln(dco_f_ghz[band][k]) + $ln(dco_f_ghz[band][k + 1] / dco_f_ghz[band][k])
-             / (dco_vreg_v[k + 1] - dco_vreg_v[k]) * (v - dco_vreg_v[k]);
+        t = (v - dco_vreg_v[k]) / (dco_vreg_v[k + 1] - dco_vreg_v[k]);
+        if (v < dco_vreg_v[0] || v > dco_vreg_v[POINTS - 1])
+            ln_f = $ln(dco_f_ghz[band][k]) + $ln(dco_f_ghz[band][k + 1] / dco_f_ghz[band][k]) * t;
+        else if (k == 0)
+            ln_f = parabola(band, 0, v);
+        else if (k == POINTS - 2)
+            ln_f = parabola(band, POINTS - 3, v);
+        else
+            ln_f = (1.0 - t) * parabola(band, k - 1, v) + t * parabola(band, k, v);
         return dco_f_ghz[band][MIDDLE] * $exp(gain * (ln_f - $ln(dco_f_ghz[band][MIDDLE])));
     endfunction
 

@@ -355,3 +355,22 @@ REF edge to -4 ps, and the first 20 of them, which hold that start, average 8.4 
 last 20, against the 2 ps of the settling rule. The bench then reruns with 60 cycles, which
 costs 100 cycles in all. A start nearer the loop's resting error, or chunks once a resumed
 run can be trusted, would save the rerun.
+## Model fit, ring law at the operating point
+
+**The loop deck's ring ran 0.22 % slow against the model.** Started in LOCK from the model's
+settled state at tt (band 6, code 112 and 10/16), the start run read FB's period as 2004.5 ps.
+An 8 ns run of the same deck showed three causes. First, the deck's initial conditions left
+the bias's inner nodes (the VREFH regulator's amplifier, its pass gate and the start-up
+chain) at zero, so VREFL and VREFH fell 1.0 and 0.7 mV in the first 0.6 ns and were still
+0.4 mV low at 8 ns. VREF sat 0.77 mV below the DAC's line, although an operating point of the
+bias and DAC puts it on the line at code 112 (508.57 mV, within 0.01 mV). Second, VREG was
+still 0.3 mV below its later level in the 1 to 2 ns window where the period is read. Third,
+the model read the ring 0.13 % slow there, because ln f was interpolated linearly between
+grid points 32.5 mV apart and the ring's ln f bends (its slope falls from 3.8 to 2.5 /V over
+the grid). The ring with the real regulator and its ring load, in the fit's own slew run,
+agreed with the same law to 0.08 % slow at 512.6 mV, which the bend accounts for. The fix
+starts the bias and DAC at an operating point of their own at the held code, and the model
+blends the parabolas through neighbouring grid points, which meets both transistor runs to
+0.003 %. Note that the DAC holds the whole code until REF's first edge, because the
+fraction dithers on the reference clock, so the start run's period belongs to code 112 and
+not to 112 and 10/16.
