@@ -374,3 +374,18 @@ blends the parabolas through neighbouring grid points, which meets both transist
 0.003 %. Note that the DAC holds the whole code until REF's first edge, because the
 fraction dithers on the reference clock, so the start run's period belongs to code 112 and
 not to 112 and 10/16.
+
+With both changes, the loop bench at tt (`signoff sim signoff/sadring.toml loop --corner tt -j 1`,
+stopped after its start run) settled the model at band 6, code 110 and 13/16 with an
+integral of 11/16, so the DAC held code 111 before REF's first edge. The start run, repeated
+with the bias and DAC at the operating point of code 111, read FB's period as 2002.72 ps (schematic, tt),
+against 2001.54 ps from the model at code 111 and 2000 ps at the dithered 111 and 8/16. The
+remaining 0.06 % is VREG still settling in the 1 to 2 ns window where the period is read,
+because the regulator's inner nodes still start at zero.
+
+The new ring law moves the logic bench (run with Verilator at -j 1 on the committed typical
+parameters, 52 cases) from 7 failures and 1 listed miss to 8 failures and none. With it,
+phase_step_plus300ps, bandwidth_n6 and bandwidth_jitter_n8_2ps fail (the last one was the
+listed miss, and its bandwidth error grew from 14.6 to 22.4 %), while bandwidth_n8 and
+gain_n8_ring65_step100 now pass. The ring's local gain at the start points changed with the
+law, and these cases sit near their limits. This was not resolved.
