@@ -451,3 +451,37 @@ tdc_sequence reads 2 at that condition and is met at the other eleven.
 within what the long leads' bracket allowed when the zero bin was wide, so the check let it
 pass. It now also fails any code above 0 at a lead of 3 ps or less, and a reading that is
 slightly negative no longer counts as a failed measurement (a failed measure leaves −99).
+## Model fit, ring law at the operating point
+
+**The loop deck's ring ran 0.22 % slow against the model.** Started in LOCK from the model's
+settled state at tt (band 6, code 112 and 10/16), the start run read FB's period as 2004.5 ps.
+An 8 ns run of the same deck showed three causes. First, the deck's initial conditions left
+the bias's inner nodes (the VREFH regulator's amplifier, its pass gate and the start-up
+chain) at zero, so VREFL and VREFH fell 1.0 and 0.7 mV in the first 0.6 ns and were still
+0.4 mV low at 8 ns. VREF sat 0.77 mV below the DAC's line, although an operating point of the
+bias and DAC puts it on the line at code 112 (508.57 mV, within 0.01 mV). Second, VREG was
+still 0.3 mV below its later level in the 1 to 2 ns window where the period is read. Third,
+the model read the ring 0.13 % slow there, because ln f was interpolated linearly between
+grid points 32.5 mV apart and the ring's ln f bends (its slope falls from 3.8 to 2.5 /V over
+the grid). The ring with the real regulator and its ring load, in the fit's own slew run,
+agreed with the same law to 0.08 % slow at 512.6 mV, which the bend accounts for. The fix
+starts the bias and DAC at an operating point of their own at the held code, and the model
+blends the parabolas through neighbouring grid points, which meets both transistor runs to
+0.003 %. Note that the DAC holds the whole code until REF's first edge, because the
+fraction dithers on the reference clock, so the start run's period belongs to code 112 and
+not to 112 and 10/16.
+
+With both changes, the loop bench at tt (`signoff sim signoff/sadring.toml loop --corner tt -j 1`,
+stopped after its start run) settled the model at band 6, code 110 and 13/16 with an
+integral of 11/16, so the DAC held code 111 before REF's first edge. The start run, repeated
+with the bias and DAC at the operating point of code 111, read FB's period as 2002.72 ps (schematic, tt),
+against 2001.54 ps from the model at code 111 and 2000 ps at the dithered 111 and 8/16. The
+remaining 0.06 % is VREG still settling in the 1 to 2 ns window where the period is read,
+because the regulator's inner nodes still start at zero.
+
+The new ring law moves the logic bench (run with Verilator at -j 1 on the committed typical
+parameters, 52 cases) from 7 failures and 1 listed miss to 8 failures and none. With it,
+phase_step_plus300ps, bandwidth_n6 and bandwidth_jitter_n8_2ps fail (the last one was the
+listed miss, and its bandwidth error grew from 14.6 to 22.4 %), while bandwidth_n8 and
+gain_n8_ring65_step100 now pass. The ring's local gain at the start points changed with the
+law, and these cases sit near their limits. This was not resolved.
