@@ -185,7 +185,10 @@ def netlist(env, library, band, levels, pattern):
     lines.append("VDD vdd 0 {vdd}")
     lines.append("VDDL vddl 0 {vdd}")
     lines.append("Vstim vstim 0 {vdd}")
-    lines.append(f"Vrefn refn 0 PWL({pattern})")
+    # a 4 ps RC rounds the source's corners, where the kit's extracted driver stalls Newton
+    lines.append(f"Vrefn refn_source 0 PWL({pattern})")
+    lines.append("Rrefn refn_source refn 1k")
+    lines.append("Crefn refn 0 4f")
     lines.append("xrefdrv 0 vstim refn REF INVx2_ASAP7_75t_R")
     # RST_N must fall after the start: the two-state model acts only on an edge
     lines.append("Vrst rst_a 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0 1.5n 0 1.52n {vdd})")
