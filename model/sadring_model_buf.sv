@@ -7,6 +7,7 @@ module sadring_model_buf (
     input  logic ring,
     input  logic running,
     input  logic centred_at_start,
+    input  logic run,
     input  real  vdd,
     output logic ckout,
     output logic ckdiv
@@ -21,6 +22,9 @@ module sadring_model_buf (
     real  divider_delay_ps;
 
     initial centred_from = 0.0;
+
+    // every run starts afresh, so a preset run restarted by the bench is centred again
+    always @(posedge run) first_start = 1'b1;
 
     always @(posedge running) begin
         if (!(first_start && centred_at_start)) centred_from = $realtime + shift_centre_ns * 1000.0;

@@ -217,6 +217,7 @@ module sadring_model_loop #(
         .ring            (ring),
         .running         (running),
         .centred_at_start(shifter_centred),
+        .run             (run),
         .vdd             (vdd),
         .ckout           (ckout),
         .ckdiv           (ckdiv)

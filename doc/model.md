@@ -19,7 +19,7 @@ they don't depend on a fit.
 | sadring_model_dac | VREF = VREFL + (VREFH − VREFL)·D/256, settling with dac_tau_ns. |
 | sadring_model_ldo | VREG follows min(VREF + ldo_offset_v, VDD − ldo_dropout_v) through one pole at ldo_bw_mhz and a slew limit of ldo_slew_v_per_ns. VDD reaches VREG through ldo_psrr_db. |
 | sadring_model_dco | f = f_band(VREG)·(1 + k·ΔVDD). ln f is interpolated linearly in VREG over the fitted grid, and the period is taken afresh every half period. |
-| sadring_model_buf | Ring to CKOUT and to CKDIV through delays that move with VDD. No edge passes until the level shifter has centred, shift_centre_ns after the ring starts. |
+| sadring_model_buf | Ring to CKOUT and to CKDIV through delays that move with VDD. No edge passes until the level shifter has centred, shift_centre_ns after the ring starts, except at the first ring start of a run started from the presets. |
 | sadring_model_div | Ratio 3 + P, P taken at each FB rise, SYNC restarting the count at the next REF rise, FB through a delay that moves with VDD. |
 | sadring_model_tdc | Three-state PFD and start-stop TDC. e = t(FB) − t(REF) gives Q from the zero-bin edges and the step (56 taps at most) and SGN from the sign offset. Q, SGN and UPD follow the second edge after the PFD's delay. |
 | sadring_model_loop | The blocks around sadring_logic, with the reference (phase advance, sine modulation, Gaussian jitter from a fixed seed) and VDD (ripple, droop). Its PRESET_ parameters are the logic's, and three scale factors, all 1 in the model bench, spread the blocks for the logic's bench: the ring's frequency, its gain (ln f scaled about the grid's middle point) and the TDC step with its zero bin. |
