@@ -81,9 +81,10 @@ module sadring_band_search #(
     localparam int EXIT_CODES   = codes_for_ppm(EXIT_PPM);
     localparam int BAND_RECIP   = (65536 + BAND_CODES / 2) / BAND_CODES;
     localparam int COUNT_LIMIT  = 127;
-    // The vernier takes three quarters of its estimate, so a ring gain over TDC step
-    // up to twice nominal still converges (at the full estimate it rings for ever).
-    localparam int VERNIER_Q6   = (48000000 + TDC_REF_STEPS * CODE_PPM) / (2 * TDC_REF_STEPS * CODE_PPM);
+    // The vernier takes half of its estimate, so a ring gain over TDC step up to four
+    // times nominal still converges. The ring at tt already runs 1.4 times the nominal
+    // gain over step, and at three quarters the spread's 2.5 times rang for ever.
+    localparam int VERNIER_Q6   = (32000000 + TDC_REF_STEPS * CODE_PPM) / (2 * TDC_REF_STEPS * CODE_PPM);
 
     typedef enum logic [1:0] {
         IDLE,
