@@ -312,6 +312,44 @@ the bandwidth comes out 24 % low, 18 %, 20 % and 8 % high and 17 % low, with ada
 of 42 to 65/128. The first-order sigma-delta's periodic pattern adds a deterministic dither
 to the jitter, which changes the bang-bang gain and also correlates the signs that the weight
 servo reads. The bench's case at 2.2 GHz fails (+20 %) and stays in.
+**No lock at 2.5 times the nominal ring gain over TDC step, around the model.** The model's
+ring at tt already has 1.4 times the gain over step that the logic's constants assume
+(1300 ppm a code, 10 ps), so the bench's spread with the ring 35 % steep and the step 35 %
+small (gain_n4_ring135_step65 and gain_n8_ring135_step65) put BAND's vernier at 1.9 times
+deadbeat. Its code moved from 128 to 94, 131, 91 and 137 and never settled, so TRACK never
+measured the period or the DCO gain. The vernier now takes half of its estimate, which
+converges up to four times the nominal gain over step, and both cases lock with loop gains
+of 0.96 to 1.05 of set. Five eighths was also tried and left gain_n8_ring65_step65 at 1.115.
+On the model bench with the fits at the three corners (lock and bandwidth only) the mean
+lock time moved from 101.7 to 104.6 cycles at tt, 121.5 to 124.4 at ss and 110.5 to 109.0
+at ff, and the worst from 146 to 149, 178 to 190 and 157 to 144.
+
+**Open: the gain doublet reads low when it crosses the zero bin.** The doublet steps the
+code toward zero phase, so at a low gain over step its readings run from one side of the
+zero bin to the other (at N = 8, ring 65 %, from +32 to −98 ps and back). Every nonzero
+reading of the fitted TDC is about half a step smaller than the decode assumes, with the
+opposite sign on each side, so the area and the gain come out low and the loop gain high.
+The same case read 1.085 of set on its own and 1.168 in the whole bench, where only the
+20 ps analog grid's phase against the run differs, and gain_n4_ring65_step100 read 0.957
+and 1.145. These two cases fail in the bench and are not listed. A doublet that steps away
+from zero would keep its readings on one side, where the offset cancels in the baseline,
+but it has not been tried.
+
+**A restarted preset loop started with its level shifter off centre.** The model's buffer
+treated only the first ring start of a simulation as centred, so the second preset run on
+the bench's FIX loop (fix_entry_minus_half_period) lost its first 4.6 ns of edges and began
+627 ps late instead of 125 ps early. FIX read saturated codes and fell back to TRACK (lock
+in 64 cycles against 60). The buffer now re-arms the centred start at every rise of the
+loop's run input, and the case locks in 28 cycles.
+
+**Open: the clean bandwidth with 40 ps of modulation sits at 15 MHz.** Around the model at
+tt the bench reads 14.9 to 16.7 MHz over N = 4 to 8 in three runs, and which ratios fall just under
+15 MHz changes with the start point that BAND leaves. We suspect the fitted zero bin, whose
+1.48 steps a side the decode reads as one step, so every nonzero reading comes out about
+half a step small, but this was not checked. The five bandwidth cases are listed misses
+while they read 14 to 15 MHz, and the two jittered cases (+15 to +25 %) are listed misses
+for the reason already given for N = 8.
+
 ## Block-bench run time
 
 **A longer step stalled the div bench.** With a largest step of a fiftieth of the input
