@@ -332,8 +332,9 @@ opposite sign on each side, so the area and the gain come out low and the loop g
 The same case read 1.085 of set on its own and 1.168 in the whole bench, where only the
 20 ps analog grid's phase against the run differs, and gain_n4_ring65_step100 read 0.957
 and 1.145. These two cases fail in the bench and are not listed. A doublet that steps away
-from zero would keep its readings on one side, where the offset cancels in the baseline,
-but it has not been tried.
+from zero keeps its readings on one side, where the offset cancels in the baseline. Tried
+alone on the 18 spread points (one point a run), it put 17 within 0.975 to 1.099 of set but
+gain_n4_ring65_step100 at 1.219, which was not traced, so the logic keeps the old direction.
 
 **A restarted preset loop started with its level shifter off centre.** The model's buffer
 treated only the first ring start of a simulation as centred, so the second preset run on
