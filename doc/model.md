@@ -74,3 +74,18 @@ mean is −4.65 ps and the error stays within 3.3 ps of it, the same ripple as t
 last 40 cycles (−6.6 to −1.4 ps). The lock flag, which has no preset, rises after its usual run of good cycles.
 `step_response` starts from the same presets with REF 100 ps ahead and returns the phase
 error of the next 60 cycles.
+
+## The regulator fault
+
+The circuit fault aimed at the model (tests/faults/vreg_wire_nanofarad.patch, fault
+`circuit_model` against the peaking row) writes the wire load on VREG in nanofarads instead
+of femtofarads, so about 1 nF sits beside the 145 pF decap. At ss the fit then reads
+ldo_bw_mhz as 34.0 MHz and ldo_slew_v_per_ns as 0.96 mV/ns, against 306 MHz and 7.4 mV/ns
+clean. With the clean fit the model's peaking at ss is 0.57 to 0.78 dB over N = 4..8. With
+the fault it is 2.10 to 3.24 dB at N = 5..8, and at N = 4 the loop loses lock under the
+0.8-step modulation, so the bench prints no figure for that ratio and exits with an error.
+Under signoff that error leaves every row of the model bench unmeasured, which counts as a
+crash and not as a catch, so the fault is not caught yet. Only ss was run. The figures come
+from the model on the schematic fit: `signoff sim signoff/sadring.toml fit --corner ss -j 1`
+on a clean and on a patched copy, then `python3 benches/model.py --params <fit.json> --only
+bandwidth`, and `signoff sim signoff/sadring.toml model --corner ss -j 1` on the patched copy.
