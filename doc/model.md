@@ -85,7 +85,9 @@ clean. With the clean fit the model's peaking at ss is 0.57 to 0.78 dB over N = 
 the fault it is 2.10 to 3.24 dB at N = 5..8, and at N = 4 the loop loses lock under the
 0.8-step modulation, so the bench prints no figure for that ratio and exits with an error.
 Under signoff that error leaves every row of the model bench unmeasured, which counts as a
-crash and not as a catch, so the fault is not caught yet. Only ss was run. The figures come
+crash and not as a catch, so the fault is not caught yet. At tt the fault gives 78 MHz and
+1.18 mV/ns, every ratio locks and the peaking stays at 0.63 to 1.01 dB, within the limit. The
+fault was not run at ff. The figures come
 from the model on the schematic fit: `signoff sim signoff/sadring.toml fit --corner ss -j 1`
-on a clean and on a patched copy, then `python3 benches/model.py --params <fit.json> --only
+on a clean and on a patched copy (patched only at tt), then `python3 benches/model.py --params <fit.json> --only
 bandwidth`, and `signoff sim signoff/sadring.toml model --corner ss -j 1` on the patched copy.
