@@ -809,7 +809,7 @@ TDC_FIRST = 1e-9
 # the line's range at every corner.
 TDC_CYCLES = [(400, 0), (100, 0), (-100, 0), (0, 0), (3, 0), (-3, 0), (6, 0), (-6, 0),
               (100, -KVDD_MV), (100, KVDD_MV)]
-TDC_STEP = 3e-12
+TDC_STEP = 2e-12
 
 
 def driver_pulses(edges, vdd, high=1e-9):
