@@ -322,10 +322,11 @@ def finfet_count(text):
     return count("sadring_top", {})
 
 
-def prepare(env):
+def prepare(env, extra=None):
     """Fit, model state, logic library and levels; prints the start."""
     params, state, workdir = start_state(env)
     presets = logic_presets(state)
+    presets.update(extra or {})
     levels = preset_levels(params, state)
     levels["reference_nodes"] = reference_levels(env, held_code(state))
     levels["vref"] = levels["reference_nodes"]["vref"]

@@ -13,10 +13,16 @@ from corner import environment, netlist_text  # noqa: E402
 RUNS = [40, 60]         # reference cycles; the longer run only when the shorter has not settled
 WINDOW = 20
 
+# The deck starts where acquisition hands over to LOCK, with the fast integral of the
+# first 40 updates still to run. The model's settled integral leaves the transistor ring
+# about 0.05 % off, and the plain integral (zero near 1.2 MHz) would take longer than the
+# run to remove it.
+ENTRY = {"PRESET_GEAR": 40}
+
 
 def main():
     env = environment()
-    _, state, _, library, levels = loop.prepare(env)
+    _, state, _, library, levels = loop.prepare(env, ENTRY)
     band = int(state["PRESET_BAND"])
     first, start_cpu = loop.first_reference(env, library, band, levels)
 

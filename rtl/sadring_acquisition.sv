@@ -16,6 +16,7 @@ module sadring_acquisition #(
     parameter int          PRESET_PERIOD_STEPS = 0,
     parameter int          PRESET_DCO_GAIN = 266,
     parameter int          PRESET_ZERO_WEIGHT = 128,
+    parameter int          PRESET_GEAR        = 0,
     parameter int          CODE_PPM        = 1300,
     parameter int          BAND_STEP_PPM   = 120000,
     parameter logic [14:0] BAND_TABLE      = {3'd5, 3'd4, 3'd3, 3'd1, 3'd0},
@@ -480,7 +481,7 @@ module sadring_acquisition #(
             fix_positive       <= 1'b0;
             integral           <= 34'(PRESET_INTEGRAL);
             lock_residue       <= '0;
-            gear_left          <= '0;
+            gear_left          <= 6'(PRESET_GEAR);
             follow_count       <= '0;
             bad_count          <= '0;
             good_count         <= '0;

@@ -19,6 +19,8 @@
 //   PRESET_KP            fraction of the error removed per update, Q0.8
 //   PRESET_KI            integral gain, fraction of the error per update, Q0.14
 //   PRESET_KQ0           Kp for Q = 0 readings before the zero weight, Q0.8
+//   PRESET_GEAR          updates left of the fast integral that follows entry to LOCK
+//                        from FIX (40 at that entry, 0 once it has run out)
 // The DAC code starts at the stored code plus the integral, and the scale
 // (2^18 / PRESET_DCO_GAIN) is derived, so it can't disagree with the gain.
 
@@ -32,6 +34,7 @@ module sadring_logic #(
     parameter int PRESET_PERIOD_STEPS = 0,
     parameter int PRESET_DCO_GAIN     = 266,
     parameter int PRESET_ZERO_WEIGHT  = 128,
+    parameter int PRESET_GEAR         = 0,
     parameter int PRESET_KP           = 41,
     parameter int PRESET_KI           = 40,
     parameter int PRESET_KQ0          = 36,
@@ -232,7 +235,8 @@ module sadring_logic #(
         .PRESET_INTEGRAL(PRESET_INTEGRAL),
         .PRESET_PERIOD_STEPS(PRESET_PERIOD_STEPS),
         .PRESET_DCO_GAIN(PRESET_DCO_GAIN),
-        .PRESET_ZERO_WEIGHT(PRESET_ZERO_WEIGHT)
+        .PRESET_ZERO_WEIGHT(PRESET_ZERO_WEIGHT),
+        .PRESET_GEAR       (PRESET_GEAR)
     ) acquisition (
         .clock             (ckl),
         .rst_n             (rst_n),
