@@ -18,6 +18,7 @@ LEAD = 15e-12           # REF ahead of FB at the first REF edge
 DRIVER_DELAY = 8e-12    # REF driver, its input's mid-swing to REF's, so the lead is read at the PFD
 START = 2.5e-9          # REF held low while the regulator, ring and buffer settle from their presets
 STEP = 3e-12            # largest time step: 83 points a DCO cycle; 5 ps aborts at the kit cells
+FAST_STEP = 2e-12       # at the fast process the kit's extracted cells stall Newton at 3 ps
 FRACTION_BITS = 4
 INTEGRAL_SHIFT = 19     # the integral's weight in sixteenths of a code, as sadring_acquisition adds it
 
@@ -32,6 +33,10 @@ FIXED = {"PRESET_STATE": 4, "PRESET_ENABLE": 1, "PRESET_RATIO": RATIO}
 
 class LoopError(SpiceError):
     pass
+
+
+def largest_step():
+    return FAST_STEP if os.environ.get("SIGNOFF_PROCESS") == "ff" else STEP
 
 
 def thermometer(band):
@@ -227,7 +232,7 @@ def start_control(vdd):
     window = START - 1.5e-9
     return [
         "save v(FB) v(xtop.ckdiv)",
-        f"tran 1p {START:.6e} 0 {STEP:.3e} uic",
+        f"tran 1p {START:.6e} 0 {largest_step():.3e} uic",
         "let tstop = time[length(time) - 1]",
         "echo start_stop = $&tstop",
         f"meas tran fb_last when v(FB)={half} rise=last",
@@ -242,7 +247,7 @@ def start_control(vdd):
 def main_control(stop):
     return [
         f"save {' '.join(SAVED.values())}",
-        f"tran 1p {stop:.6e} 0 {STEP:.3e} uic",
+        f"tran 1p {stop:.6e} 0 {largest_step():.3e} uic",
         "rusage time",
         "let tstop = time[length(time) - 1]",
         "echo run_stop = $&tstop",

@@ -453,7 +453,9 @@ def vreg_noise_run(env, op, folder):
     """VREG noise density (V^2/Hz) of the bias, DAC and regulator at the operating code, ring as load."""
     code = op["code"]
     vdd = env["vdd"]
-    deck = _sparse_deck(env, f"sadring jitter: regulator noise at N = {op['ratio']}")
+    # A 1 Tohm shunt on every node lets the operating point converge at ff (it stalled at
+    # the band nets); its own noise is far below the devices'.
+    deck = _sparse_deck(env, f"sadring jitter: regulator noise at N = {op['ratio']}") + ".option rshunt=1e12\n"
     bits = [f"Vd{k} D{k} 0 {vdd if code >> k & 1 else 0}" for k in range(8)]
     deck += "\n".join([line for line in _ring_lines(env, op) if not line.startswith("Vsupply")] + bits + [
         "Vsupply VDD 0 {vdd} ac 1",
