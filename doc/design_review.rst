@@ -178,3 +178,132 @@ the plan as it stood, and each is entered here with what the design does about i
        FB high and low for at least 500 ps at the loop's operating points (a ratio N at N
        times 0.5 GHz and its one-cycle jumps).
      - div bench (figure fb_min_pulse_ps).
+
+Review of release 0.1
+---------------------
+
+A second round read the netlists, benches and logic of release 0.1, ran its CI on a clean
+clone and ran the logic's behavioural loop around further cases. A further reviewer then
+read the revised plan and recomputed its numbers (V13 to V16). The last column says what
+covers each case in release 0.2, and says so plainly where the case stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The sign came from a separate sampler on FB with a corner-dependent decision
+       point and a few ps of hysteresis, so the loop rested at -20.9 ps at tt, +5.7 ps
+       at ss and -26.9 ps at ff, where the lock flag stayed low.
+     - Blocks lock_all_corners
+     - SGN from a mutex on the PFD's two flip-flop outputs, captured on the samplers'
+       clock and held to the next cycle. The PFD uses our own flip-flops.
+     - tdc bench (leads of 2 and 3 ps of both signs read Q = 0 with the right sign at
+       every condition); mc bench (mean zero crossing +0.76 ps at ss); loop bench at
+       every corner.
+   * - V2
+     - The regulator's PSRR is 22 to 37 dB and its dropout about 60 mV at ss 105 °C,
+       measured with a resistor load and a clean bias.
+     - Blocks ripple_deviation, risks supply_jitter and droop_recovery
+     - 4.0 GHz at VREG of 0.50 V or less at ss, 100 mV of headroom through the droop,
+       PSRR of 42 dB or more with the real bias, DAC and ring.
+     - Open. The model fit now measures PSRR with the ring as the load (37 dB at ss,
+       42 to 44 dB at tt and ff) and the VREF path (22 to 47 dB). The regulator and ring
+       are redesigned in the next release; ripple_deviation, supply_jitter and
+       droop_recovery stay in signoff/pending.
+   * - V3
+     - A quarter of the error a update gave a 44 to 52 MHz closed-loop bandwidth.
+     - Blocks bandwidth
+     - Kp of 0.16 of the error an update (GAIN register 41 in Q0.8), set in the
+       logic's loop with its real timing.
+     - model bench (bw_mhz at every ratio and corner); logic bench bandwidth cases.
+   * - V4
+     - VDD-domain buffer stages and the DAC decoder couple supply ripple into the
+       frequency read at CKOUT.
+     - Risks ripple_deviation and supply_jitter
+     - The ripple row reads the ring after the buffer's VREG-domain stage; the VDD-domain
+       delays are fitted per block (buf, div, PFD) and carried by the model.
+     - model fit (delay sensitivities); model bench supply_jitter. The ripple bench and
+       the decoder's coupling are open for the next release.
+   * - V5
+     - TDC step 11.65 ps at ss 105 °C wire 2, range 453 ps at ff, ff wire-2 runs
+       aborted, and 1 to 16 wrong codes in every run.
+     - Blocks tdc_step, tdc_range, lock
+     - RC stages with a 20-fin driver into a 40-fin gate, one lead stage and a buffer
+       that centre the zero code, inputs through a 4 ps RC in the bench.
+     - tdc bench at every condition: step 11.0 ps worst, range 474 ps worst, every run
+       complete; tdc_sequence met at 11 of 12 conditions (2 wrong codes at ff 105 °C
+       wire 2, listed in signoff/pending).
+   * - V6
+     - Q = 0 readings act as a bang-bang detector whose gain is set by jitter.
+     - Blocks bandwidth and peaking
+     - The zero-bin weight is set from the measured TDC step on every entry to LOCK and
+       servoed on sign statistics of Q = 0 readings; bandwidth measured with 2 ps of
+       reference jitter and modulation of 0.3 and 0.8 step.
+     - model bench bandwidth and peaking rows. The servo does not settle and the
+       bandwidth at 0.8 step stays below 15 MHz; bandwidth stays in signoff/pending.
+   * - V7
+     - Ring devices at l = 40 and 100 nm, which the kit cannot draw.
+     - Risk
+     - Every device at 20 nm, longer channels as stacks.
+     - Open for the next release (the ring's redesign).
+   * - V8
+     - The gross threshold was in TDC steps, and the lock flag stayed up two cycles
+       after a ratio write. The bench checked only the last 20 cycles of a hold.
+     - Blocks lock_time, risks the lock rows
+     - Threshold held in ps and converted with the measured step; a CTRL write that
+       changes ratio, enable or the manual band or code clears the flag on its own
+       edge; the whole 100-cycle hold is checked.
+     - logic bench cases of 100 ps steps at a step of ±30 %, and ratio, code and enable
+       writes.
+   * - V9
+     - The small-lead sequence could not fail.
+     - Risk
+     - Locked row tdc_sequence.
+     - tdc bench.
+   * - V10
+     - The loop run lasted 40 cycles from a probe's code with an unsettled integral, and
+       the flag was read at one sample.
+     - Risks static_phase_error
+     - Start from the model's settled band, code, fraction, integral and gains; run until
+       settled by the specification's rule; flag high through all of the last 20 cycles.
+     - loop bench.
+   * - V11
+     - CI took 82 minutes, the loop decks starting last.
+     - Blocks the CI aim
+     - Loop, step, mismatch and model rows first; decks at a 3 ps step from a short
+       start; block benches cut to about 100 CPU-minutes.
+     - CI minutes printed by .ci/run; the CPU table in doc/cpu.md.
+   * - V12
+     - Acquisition never runs on transistors; the level shifter's centring and VREG's
+       slew were not in any model.
+     - Risks lock_time
+     - The model carries the shifter's centring time and VREG's slew, fitted at the
+       corner.
+     - model fit; model bench lock_time.
+   * - V13
+     - A 60-cycle deck a corner costs 62 CPU-minutes.
+     - Blocks the CI aim and the 120-minute limit
+     - Two decks a corner (loop and step), each started in LOCK from the model's state.
+     - loop and step benches print their CPU time; doc/cpu.md.
+   * - V14
+     - Kp for 20 MHz depends on when the code reaches the ring.
+     - Blocks bandwidth
+     - Kp set in the logic's loop, PI zero near 1.2 MHz, gain calibration within ±10 %.
+     - logic bench gain-spread cases; model bench bandwidth at every ratio.
+   * - V15
+     - 0.03 % of ring deviation at 5 MHz alone gives 6.6 to 8.3 ps of closed-loop jitter.
+     - Blocks supply_jitter
+     - Ring deviation of 0.012 % or less from 3 to 10 MHz (PSRR of 48 dB there).
+     - Open for the next release; supply_jitter stays in signoff/pending.
+   * - V16
+     - VREFH at 0.591 V leaves 24 mV through the droop at ss.
+     - Blocks range_high margin and droop_recovery
+     - VREFH at 0.515 V or less at ss, the top band 5 % faster.
+     - Open for the next release; the model's droop case clamps at the fitted VREFH and
+       regulator dropouts.

@@ -21,57 +21,73 @@ REF ──┬──────────────────────�
 
 ## Results
 
-Release 0.1: the whole loop on transistors locks at the typical corner, started in LOCK
-from a preset band and code with a phase error of about 100 ps. Every figure below is a
-transistor-level schematic simulation in ngspice (nothing is drawn, so no figure comes from
-an extracted layout), except the logic's, which come from its register-level bench. Each
-names its bench; the loop figures come from `signoff sim signoff/sadring.toml loop --corner CORNER` on a clean
-clone of this release, and the block figures from the block benches under `signoff run` and
-`signoff sim` at every corner.
+Release 0.2: the loop starts in LOCK from the real-number model's settled state at every
+corner, its sign comes from a mutex on the PFD's own flip-flops, and the model, fitted at
+each corner from short transistor runs, runs cold start, bandwidth, droop and supply ripple
+in seconds. Nothing is drawn, so no figure comes from an extracted layout. Transistor figures
+are schematic simulations in ngspice; model figures come from the real-number SystemVerilog
+model (model/, under Verilator) with the parameters that its bench fits at that corner. Each
+figure names its bench. The runs are `signoff sim signoff/sadring.toml BENCH --corner C` on
+the release's tree (loop, step and model at tt, ss and ff, mc at ss), and the block figures
+come from the block benches at every corner and condition.
 
-| figure | limit | result | bench and run |
+| figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks at tt (lock_typical) | locked | locked, worst error of the last 20 cycles 22.4 ps | loop, tt (40 cycles) |
-| static phase error | 20 ps at ss | +5.7 ps at ss, -20.9 ps at tt | loop, ss and tt |
-| settling from a 86 ps phase error | | within ±30 ps after 5 cycles | loop, tt |
-| whole loop at ss and ff (lock_all_corners) | locked | locked at ss; not locked at ff (flag low, worst error 31.7 ps, rest point -26.9 ps) | loop, ss and ff |
-| power of the blocks at 4.0 GHz | 28 mW | 1.31 mW | loop, tt |
-| lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.64 to 1.67 GHz | ring, tt at 0 and 105 °C, wire 1 and 2 |
-| highest frequency, band 7 at code 255 | 4.0 GHz or more | 5.06 to 5.62 GHz | ring, tt at 0 and 105 °C, wire 1 and 2 |
-| least band overlap | 10 % or more | 23.5 % | ring, tt at 0 and 105 °C, wire 1 and 2 |
-| regulator bandwidth, worse load | 200 MHz or more | 210 MHz (ss, worst corner) | ldo, tt, ss, ff at 0 and 105 °C, wire 1 and 2 |
-| bias start-up | 2000 ns or less | 1080 ns (ss, worst corner) | bias, tt, ss, ff at 0 and 105 °C |
-| divider, highest input frequency | 7 GHz or more | 10 GHz (highest tested) | div, tt, ss, ff at 0 and 105 °C |
-| TDC step, worst | 12 ps or less | 10.3 ps at tt, 11.65 ps at ss, 105 °C, wire 2 | tdc at tt (signoff), at ss (plain ngspice) |
-| TDC range | 420 ps or more | 488 ps at tt, about 440 ps at ff (line alone, an estimate) | tdc at tt (signoff) |
-| logic bench failures | 0 | 0 of 22 cases | rtl (register level, behavioural blocks) |
+| whole loop locks at ss (lock_all_corners) | locked | locked, settled in 40 cycles, worst error of the last 20 cycles 2.6 ps | schematic, loop at ss |
+| whole loop locks at tt and ff | locked | LOOP_TT_FF | schematic, loop at tt and ff |
+| static phase error | 20 ps at ss | -0.34 ps at ss | schematic, loop at ss |
+| static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 4.56 ps (mean +0.76 ps, sigma 1.27 ps, 30 seeds) | schematic, mc at ss |
+| model against transistors, 100 ps phase step | 20 % | 5.99 % at tt, 10.01 % at ss STEP_FF | schematic and model, step |
+| power of the blocks at 4.0 GHz | 28 mW | POWER_TT (1.17 mW at ss) | schematic, loop |
+| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 141 at tt, 187 at ss (not met) MODEL_FF_LOCK | model |
+| closed-loop bandwidth, every ratio | 15 to 25 MHz | 12.1 to 15.3 MHz at tt, 14.4 to 15.0 MHz at ss (not met) | model |
+| peaking, every ratio | 1.5 dB | 0.90 dB at tt, 1.09 dB at ss | model |
+| droop recovery | 30 cycles | 88 at tt, 77 at ss (not met) | model |
+| supply-induced jitter | 10 ps | 27.6 ps at tt, 61.8 ps at ss (not met) | model |
+| random jitter, an estimate | 5 ps at ss | 3.58 ps at ss (3.11 at tt) | model with .noise and the ring's impulse sensitivity |
+| lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.715 GHz worst (ff, 0 °C, wire 1) | schematic, ring |
+| highest frequency, band 7 at code 255 | 4.0 GHz or more | 4.838 GHz worst (ss, 105 °C, wire 2) | schematic, ring |
+| least band overlap | 10 % or more | 20.6 % (ff, 105 °C, wire 1) | schematic, ring |
+| highest reachable frequency | 7 GHz or less | 5.62 GHz | schematic, ring |
+| regulator bandwidth | 200 MHz or more | 214 MHz (ss, 105 °C, wire 2) | schematic, ldo |
+| TDC step, worst | 12 ps or less | 11.0 ps (ss, 105 °C, wire 2) | schematic, tdc |
+| TDC range, worst | 420 ps or more | 474 ps (ff, 0 °C, wire 1) | schematic, tdc |
+| TDC wrong codes in the small-lead sequence | 0 | 0 at 11 conditions, 2 at ff, 105 °C, wire 2 (not met) | schematic, tdc |
+| divider, highest input frequency | 7 GHz or more | 10 GHz (highest tested) | schematic, div |
+| bias start-up | 2000 ns or less | 1080 ns (ss, 105 °C) | schematic, bias |
+| logic bench failures | 0 | 2 of 52 cases, and 3 listed misses (not met) | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
 
-The loop's transient (phase error per reference cycle, from the loop bench at tt):
+The loop's transient at tt, phase error per reference cycle:
 
 ![lock transient](doc/lock_tt.png)
 
-Rows of the specification that are not met or not built yet are listed in
-signoff/pending with their reasons. The model, the ripple and mismatch benches, the flow and
-the bring-up library come in later releases.
+Phase noise by source, from the random-jitter estimate at ss:
+
+![phase noise](doc/phase_noise.png)
+
+Rows of the specification that are not met or not built yet are listed in signoff/pending
+with their reasons and best figures, and doc/failures.md records the attempts. The ripple
+bench, the flow and the bring-up library come in later releases.
 
 ## Running it
 
 The PDK, ngspice 45, Verilator, Icarus Verilog and the `signoff` command must be installed
 (see Tools below). Set up once, then run the typical closed-loop demo (the whole loop on
-transistors at tt, about an hour):
+transistors at tt, 40 reference cycles, about half an hour of CPU):
 
 ```
 python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt
 make demo
 ```
 
-The tests are `make test`, which runs the measurement unit tests, then
-`signoff run signoff/sadring.toml` whole (every block bench at every corner, the logic's
-self-checking bench and reset test, and the closed loop at each corner), and prints the open
-items of signoff/pending. CI runs `.ci/run`, which installs what the tests use and then runs
-`make test`. The closed loop takes about an hour and starts after the block benches, so a
-whole run takes about an hour and a half (see Simulation cost in doc/).
+The tests are `make test`, which runs the unit tests of the measurements, the fit and the
+model, then `signoff run signoff/sadring.toml` whole (the loop, step, mismatch and model
+benches first, then every block bench at every corner and condition, and the logic's bench
+and reset test), and prints the open items of signoff/pending. CI runs `.ci/run`, which
+installs what the tests use and then runs `make test`; it prints its minutes at the end.
+`make model-params FIT=path/fit.json` regenerates the model's typical parameters
+(model/sadring_params_tt.svh) from a fit at tt.
 
 ## Tools
 
@@ -83,7 +99,8 @@ is listed in signoff/pending with its reason.
 
 Other tools: ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit (under PDK_ROOT),
 Verilator (the logic runs inside ngspice through d_cosim, built with ngspice's vlnggen),
-Icarus Verilog (reset test), Python 3 with numpy and pytest.
+Verilator also runs the real-number model (model/). Icarus Verilog runs the reset test, and
+Python 3 with numpy and pytest runs the fit, the model bench and the unit tests.
 
 ## Layout of the repository
 
@@ -91,7 +108,8 @@ Icarus Verilog (reset test), Python 3 with numpy and pytest.
 |---|---|
 | spice/ | one hand-written subcircuit a leaf block, and sadring_top.sp, which wires them |
 | rtl/ | the logic in SystemVerilog, one module a file |
-| benches/ | ngspice decks of the block benches, the closed-loop bench and its measurements |
-| tests/ | unit tests of the measurements, the logic's bench and reset test, inputs |
+| benches/ | ngspice decks of the block benches, the loop, step, mismatch and model benches, and their measurements |
+| model/ | the real-number block models, their fit from short transistor runs, and the random-jitter estimate |
+| tests/ | unit tests, the logic's bench and reset test, planted faults, inputs |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design failures, simulation cost |
+| doc/ | design review, design failures, the model, simulation cost, plots |
