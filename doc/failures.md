@@ -217,16 +217,12 @@ of the behavioural ring's 1300 ppm, was first taken in codes of the model at 4.0
 5.4 GHz top, and the loop ended at code 255 with 2 ns of error, which was not traced further.
 The drift is again counted in codes of 1300 ppm, and the case passes.
 
-**Open: seven cases of the logic's bench fail around the model at tt.** With the bench on
-model/sadring_params_tt.svh (make rtl-test), these fail and count in failures:
-fix_entry_minus_half_period (FIX falls back to TRACK for 26 cycles, lock in 64 cycles against
-60), bandwidth_n4 and bandwidth_n8 (14.9 and 14.8 MHz against 15 to 25 MHz with 40 ps of
-modulation), bandwidth_jitter_n4_3ps (+17.5 %), gain_n4_ring135_step65 and
-gain_n8_ring135_step65 (no lock in 400 cycles, gain and period left at nominal, loop gain 2.5)
-and gain_n8_ring65_step100 (the period left at nominal, loop gain 1.115 against 1.10). The
-listed miss bandwidth_jitter_n8_2ps reads +14.6 %. They are findings on the logic, which
-is not changed here, and their causes have not been traced yet. Note that the fitted zero bin
-reaches 1.48 steps on each side, where the behavioural blocks had exactly one step.
+**Seven cases of the logic's bench failed around the model at tt.** When the bench moved
+onto model/sadring_params_tt.svh, seven cases failed that had passed around the behavioural
+blocks. Three were mended: the model's level shifter centred only at the first ring start of
+a simulation (fixed in the model), and BAND's vernier ran at about 1.9 times deadbeat on the
+model's ring (now half its estimate, see the logic's section). Two gain-spread cases still
+fail and three bandwidth cases are listed misses; signoff/pending carries rtl_tests.
 
 **Open: the model bench's bandwidth is far above the logic bench's.** On the fit at tt the
 model bench (sub-step modulation with 2 ps of jitter) gives 27.8 to 29.7 MHz, while the
@@ -524,3 +520,22 @@ phase_step_plus300ps, bandwidth_n6 and bandwidth_jitter_n8_2ps fail (the last on
 listed miss, and its bandwidth error grew from 14.6 to 22.4 %), while bandwidth_n8 and
 gain_n8_ring65_step100 now pass. The ring's local gain at the start points changed with the
 law, and these cases sit near their limits. This was not resolved.
+
+## Closed loop, release 0.2 integration
+
+**The 40-cycle loop run did not settle at tt.** Started from the model's settled state, the
+transistor ring ran about 0.05 % off the model's frequency, and the plain integral (its zero
+near 1.2 MHz, about 65 updates) was still removing it at the end of 40 cycles: the errors
+went from +13.6 ps down to +3.7 ps, 4.9 ps between the two 20-cycle means. The deck now
+starts where acquisition hands over to LOCK, with the logic's fast integral of the first 40
+updates armed (PRESET_GEAR), and at ss it then settles within 40 cycles (last 20 errors
+within 2.6 ps, mean -0.34 ps). At tt the first 20 cycles still carry the start (mean 9.6 ps)
+and the errors sit within 2 ps of zero from cycle 22, so the bench's 60-cycle run decides.
+
+**Every fit and deck aborted at ff.** The kit's extracted REF driver stalled Newton
+("timestep too small") in the fit's TDC deck and in the loop decks' start run at a 3 ps
+step, with and without a 4 ps RC on the driver's input. Both run at a 2 ps step at ff now,
+which costs about 40 % more there. The regulator-noise deck of the random-jitter estimate
+had no operating point at ff (stalled at the band nets); a 1 Tohm shunt on every node lets it
+converge, and its noise is far below the devices'.
+
