@@ -36,7 +36,7 @@ on a machine shared with other runs.
 | bench | runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
 | step | tt, ss, ff | 36 to 37 minutes at tt and ss (2,230 and 2,157 s) | about 115 minutes |
-| loop | tt, ss, ff | 25.6 minutes at ss (settled in 40 cycles); LOOP_TT_CPU | LOOP_ALL_CPU |
+| loop | tt, ss, ff | 25.6 minutes at ss (settled in 40 cycles); at tt and ff the 40-cycle run did not settle, so a 60-cycle run follows (about 20 plus 30 CPU-minutes at tt, 40 percent more at ff) | about 150 minutes |
 | mc | ss | 26 minutes (30 seeds) | 26 minutes |
 | model | tt, ss, ff | 7.2 to 8.6 minutes | about 24 minutes |
 | tdc | 12 conditions | 3.4 to 3.6 minutes | 46.5 minutes |
@@ -52,4 +52,7 @@ whenever its 40-cycle run has not settled and the 60-cycle run follows.
 
 ## Against the plan
 
-CI_TIME
+The whole CI is about 450 CPU-minutes, and the longest bench, the loop at ff with its
+60-cycle run, takes about 75 CPU-minutes, so CI misses its 30-minute aim. A clean-clone
+`.ci/run` of this release was started but had not finished when this page was written, so
+its minutes are not recorded here; .ci/run prints them as its last line.
