@@ -34,11 +34,12 @@ come from the block benches at every corner and condition.
 | figure | limit | result | source, bench |
 |---|---|---|---|
 | whole loop locks at ss (lock_all_corners) | locked | locked, settled in 40 cycles, worst error of the last 20 cycles 2.6 ps | schematic, loop at ss |
-| whole loop at tt and ff | locked | 40-cycle runs: errors within 2.3 ps of zero from cycle 22 on and the flag up, but not settled by the rule (the first 20 cycles carry the start), so the bench runs 60 cycles; see below | schematic, loop at tt and ff |
+| whole loop locks at tt (lock_typical) | locked | locked in the 60-cycle run (the 40-cycle run had not settled), spe -0.36 ps | schematic, loop at tt |
+| whole loop at ff | locked | 40-cycle run: errors within 2.3 ps of zero from cycle 22 on and the flag up, not settled by the rule; its 60-cycle run was not recorded here | schematic, loop at ff |
 | static phase error | 20 ps at ss | -0.34 ps at ss | schematic, loop at ss |
 | static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 4.56 ps (mean +0.76 ps, sigma 1.27 ps, 30 seeds) | schematic, mc at ss |
 | model against transistors, 100 ps phase step | 20 % | 5.99 % at tt, 10.01 % at ss, ff not recorded here | schematic and model, step |
-| power of the blocks at 4.0 GHz | 28 mW | 1.17 mW at ss (tt from the 60-cycle run) | schematic, loop |
+| power of the blocks at 4.0 GHz | 28 mW | 1.31 mW at tt (1.17 mW at ss) | schematic, loop |
 | lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 141 at tt, 187 at ss (not met) | model |
 | closed-loop bandwidth, every ratio | 15 to 25 MHz | 12.1 to 15.3 MHz at tt, 14.4 to 15.0 MHz at ss (not met) | model |
 | peaking, every ratio | 1.5 dB | 0.90 dB at tt, 1.09 dB at ss | model |
