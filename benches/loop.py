@@ -10,7 +10,8 @@ import closed_loop as loop  # noqa: E402
 import measure  # noqa: E402
 from corner import environment, netlist_text  # noqa: E402
 
-RUNS = [40, 60]         # reference cycles; the longer run only when the shorter has not settled
+CYCLES = 60             # reference cycles of the one run
+LEAST = 40              # the shortest run the settling rule may judge
 WINDOW = 20
 
 # The deck starts where acquisition hands over to LOCK, with the fast integral of the
@@ -26,18 +27,18 @@ def main():
     band = int(state["PRESET_BAND"])
     first, start_cpu = loop.first_reference(env, library, band, levels)
 
-    spent = 0.0
-    for count in RUNS:
-        text, cpu, values, waves = loop.run_deck(env, "loop", library, band, levels, first, count)
-        spent += cpu
-        errors = phase_errors(env, waves)
-        settled, difference = measure.settled(errors, WINDOW)
-        print(f"run_{count}_settle_difference_ps = {difference * 1e12:.2f}")
-        if settled:
-            break
-    report(env, waves, errors, settled, difference)
+    # One run of fixed length. The specification's run lasts until it has settled; a run
+    # stopped at the first count where it has would hold the same errors (the simulation
+    # is causal), so the figures are read there, and the lock flag must hold to the end.
+    text, cpu, values, waves = loop.run_deck(env, "loop", library, band, levels, first, CYCLES)
+    errors = phase_errors(env, waves)
+    count, difference = measure.settled_at(errors, WINDOW, least=LEAST)
+    settled = count is not None
+    judged = errors[:count] if settled else errors
+    print(f"settled_at_cycles = {count if settled else 0}")
+    report(env, waves, errors, judged, settled, difference)
     loop.print_cost(cpu, start_cpu, values, len(errors))
-    print(f"cpu_all_runs_s = {spent + start_cpu:.0f}")
+    print(f"cpu_all_runs_s = {cpu + start_cpu:.0f}")
 
 
 def phase_errors(env, waves):
@@ -47,21 +48,24 @@ def phase_errors(env, waves):
     return measure.phase_errors(t_ref, v_ref, t_fb, v_fb, vdd / 2)
 
 
-def report(env, waves, errors, settled, difference):
+def report(env, waves, errors, judged, settled, difference):
     vdd = env["vdd"]
     t_lock, v_lock = waves["lock"]
     t_i, i_vdd = waves["ivdd"]
-    last = errors[-WINDOW:]
+    last = judged[-WINDOW:]
     t0 = last[0][0] - loop.REF_PERIOD / 2
     t1 = t0 + WINDOW * loop.REF_PERIOD
     held = measure.flag_held(t_lock, v_lock, vdd / 2, last[0][0], t_lock[-1])
-    locked, spe, worst = measure.lock_figures(errors, held, WINDOW)
+    locked, spe, worst = measure.lock_figures(judged, held, WINDOW)
     power = measure.mean_power(t_i, i_vdd, vdd, t0, t1)
 
     print(f"first_error_ps = {errors[0][1] * 1e12:.2f}")
     print(f"settle_difference_ps = {difference * 1e12:.2f}")
     print(f"settled = {int(settled)}")
     print(f"worst_error_ps = {worst * 1e12:.2f}")
+    after = [abs(error) for _, error in errors[len(judged):]]
+    if after:
+        print(f"worst_error_after_ps = {max(after) * 1e12:.2f}")
     print(f"lock_flag = {int(held)}")
     print(f"locked = {int(locked and settled)}")
     print(f"spe_ps = {spe * 1e12:.2f}")

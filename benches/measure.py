@@ -279,6 +279,23 @@ def settled(errors, window=20, tolerance=2e-12):
     return abs(difference) <= tolerance, difference
 
 
+def settled_at(errors, window=20, tolerance=2e-12, least=40):
+    """(count, difference): the first count of errors, at least `least`, at which the run
+    has settled by settled(); a run stopped there would have ended with these errors, so
+    the run lasts that long. (None, difference at the full length) when it never does."""
+    times, values = _error_values(errors)
+    if not isinstance(least, (int, np.integer)) or isinstance(least, bool) or least < 2 * window:
+        raise MeasureError(f"the shortest run must be a count of at least two windows, not {least!r}")
+    if values.size < least:
+        raise MeasureError(f"{values.size} phase errors, need at least {least}")
+    pairs = list(zip(times, values))
+    for count in range(least, values.size + 1):
+        ok, difference = settled(pairs[:count], window, tolerance)
+        if ok:
+            return count, difference
+    return None, difference
+
+
 def flag_held(t, v, level, t0, t1):
     """True when v stays above level at every sample in [t0, t1] and at both ends."""
     t, v = _waveform(t, v)

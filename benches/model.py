@@ -8,7 +8,6 @@ import math
 import numpy as np
 import os
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,8 +218,8 @@ def main():
         else:
             from corner import environment
             env = environment()
-            from model.fit import fit
-            params = fit(env)
+            from model.fit import shared_fit
+            params = shared_fit(env)
             workdir = env["dir"] / "model"
         bench = Bench(params, workdir)
     except Exception as error:  # a missing fit, a failed fit or build stops the bench

@@ -189,13 +189,16 @@ def worst_bandwidth(values_mhz, low=15.0, high=25.0):
 
 # Time interval error
 
-def tie_peak_to_peak(edges_ps, period_ps=None, tolerance_ppm=20.0):
+def tie_peak_to_peak(edges_ps, period_ps=None):
     """Peak-to-peak time interval error against an ideal grid.
 
     In lock the mean period is the reference's over the ratio, so a caller that knows
-    it passes period_ps, and the edges' own mean period must agree with it. Without
-    it the grid takes the mean of the edge-to-edge periods. A least-squares line
-    would tilt with a slow modulation and read it high."""
+    it passes period_ps, and the edges must stay on that grid: a drift of half a period
+    or more between the first and last edge means a slipped cycle, so no lock. The
+    drift itself may be as large as the modulation's peak-to-peak, since the window
+    need not end at the phase where it started. Without period_ps the grid takes the
+    mean of the edge-to-edge periods. A least-squares line would tilt with a slow
+    modulation and read it high."""
     t = _finite(edges_ps, "tie")
     if t.size < 3:
         raise AnalysisError("tie: fewer than three edges")
@@ -204,8 +207,10 @@ def tie_peak_to_peak(edges_ps, period_ps=None, tolerance_ppm=20.0):
     index = np.arange(t.size, dtype=float)
     mean_period = (t[-1] - t[0]) / (t.size - 1)
     if period_ps is not None:
-        if abs(mean_period / period_ps - 1.0) > tolerance_ppm * 1e-6:
-            raise AnalysisError(f"tie: mean period {mean_period:.4f} ps is not the locked {period_ps:.4f} ps")
+        drift = t[-1] - t[0] - period_ps * (t.size - 1)
+        if abs(drift) >= period_ps / 2:
+            raise AnalysisError(f"tie: the edges drift {drift:.1f} ps from the locked {period_ps:.4f} ps grid "
+                                f"over {t.size - 1} periods, a slipped cycle")
         mean_period = period_ps
     error = t - (t[0] + mean_period * index)
     return float(error.max() - error.min())

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Block parameters of the real-number model, fitted from short transistor runs at one corner."""
 
+import fcntl
+import hashlib
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -13,7 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-from corner import SpiceError, deck_start, environment, netlist_text, parse_figures, run_ngspice  # noqa: E402
+from corner import (SpiceError, deck_start, environment, header_text, netlist_text, parse_figures,  # noqa: E402
+                    run_ngspice)
 
 
 class FitError(RuntimeError):
@@ -1048,6 +1052,42 @@ def fit(env, cpu=None):
                               "slew_up_v_per_ns": slew["slew_up_v_per_ns"],
                               "averaged_load_offset_v": averaged}
     return {key: plain(value) for key, value in params.items()}
+
+
+def fit_key(env):
+    """A digest of all that decides the fit: the corner's header and netlist as the benches
+    get them, the conditions, and the sources of the fit and the benches' helpers."""
+    digest = hashlib.sha256()
+    for text in (header_text(env), netlist_text(env), f"{env['corner']} {env['vdd']} {env['temp']}"):
+        digest.update(text.encode())
+    for folder in ("model", "benches"):
+        for source in sorted((ROOT / folder).glob("*.py")):
+            digest.update(source.name.encode() + source.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def shared_fit(env, cpu=None):
+    """fit(env), run once for every bench of the tree that asks with the same key.
+
+    The benches of one corner (loop, step, model) fit the same blocks from the same
+    netlist; the first to ask runs the fit and leaves fit.json under build/fits/KEY, and
+    the others wait on its lock and read it. A fit that failed leaves nothing, so the
+    next bench runs it again and fails on its own."""
+    folder = ROOT / "build" / "fits" / fit_key(env)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = folder / "fit.json"
+        if result.is_file():
+            made = (folder / "made_by.txt").read_text().strip()
+            print(f"fit: shared, run by {made}", file=sys.stderr, flush=True)
+            return json.loads(result.read_text())
+        params = fit(env, cpu)
+        (folder / "made_by.txt").write_text(f"{env['dir']}\n")
+        partial = folder / f"fit.json.{os.getpid()}"
+        partial.write_text(json.dumps(params, indent=1) + "\n")
+        partial.replace(result)
+        return params
 
 
 def plain(value):

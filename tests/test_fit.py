@@ -276,3 +276,43 @@ def test_tone_amplitude_with_offset_and_drift():
         fit.tone_amplitude(times[:6], values[:6], 200e6)
     with pytest.raises(MeasureError):
         fit.tone_amplitude(times[:20], values[:20], 200e6)
+
+
+# One fit a key, shared by the benches of a corner
+
+def shared_env(tmp_path, header):
+    folder = tmp_path / f"run{len(list(tmp_path.iterdir()))}"
+    folder.mkdir()
+    return {"header": header + "\n", "netlist": "* cells\n", "dir": folder, "corner": "tt",
+            "vdd": 0.7, "temp": 25.0}
+
+
+def test_shared_fit_runs_once_a_key(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "ROOT", tmp_path)
+    calls = []
+
+    def counted(env, cpu=None):
+        calls.append(env["dir"])
+        return {"corner": env["corner"], "calls": len(calls)}
+
+    monkeypatch.setattr(fit, "fit", counted)
+    first = fit.shared_fit(shared_env(tmp_path, "* tt header"))
+    again = fit.shared_fit(shared_env(tmp_path, "* tt header"))
+    other = fit.shared_fit(shared_env(tmp_path, "* ss header"))
+    assert first == again == {"corner": "tt", "calls": 1}
+    assert other["calls"] == 2
+    assert len(calls) == 2
+
+
+def test_shared_fit_leaves_nothing_when_the_fit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "ROOT", tmp_path)
+
+    def broken(env, cpu=None):
+        raise FitError("no ring")
+
+    monkeypatch.setattr(fit, "fit", broken)
+    with pytest.raises(FitError):
+        fit.shared_fit(shared_env(tmp_path, "* tt header"))
+    assert not list((tmp_path / "build" / "fits").glob("*/fit.json"))
+    monkeypatch.setattr(fit, "fit", lambda env, cpu=None: {"ok": 1})
+    assert fit.shared_fit(shared_env(tmp_path, "* tt header")) == {"ok": 1}

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import (MeasureError, crossings, errors_after, flag_held, frequency,  # noqa: E402
                      lock_figures, mean_power, model_error_pct, next_edge, phase_errors,
-                     read_wrdata, reached, settle_time, settled)
+                     read_wrdata, reached, settle_time, settled, settled_at)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -510,3 +510,31 @@ def test_chain_from_table(tmp_path):
     assert (locked, static, worst) == (0, pytest.approx(100 * PS, abs=0.01 * PS),
                                        pytest.approx(100 * PS, abs=0.01 * PS))
     assert frequency(*table["v(fb)"], LEVEL) == pytest.approx(500e6, rel=1e-6)
+
+
+# The first count at which a run has settled
+
+def test_settled_at_the_first_count():
+    # 9 ps for 30 errors, then 0: the two windows first agree within 2 ps at count 66,
+    # where the earlier window holds four of the 9 ps errors (mean 1.8 ps; 2.25 at 65)
+    values = [9.0] * 30 + [0.0] * 40
+    count, difference = settled_at(errors_from(values))
+    assert count == 66
+    assert difference == pytest.approx(-1.8e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_at_never(sign):
+    values = [sign * 10.0] * 30 + [0.0] * 30
+    count, difference = settled_at(errors_from(values))
+    assert count is None
+    assert difference == pytest.approx(-sign * 5.0e-12)
+
+
+def test_settled_at_least_forty():
+    count, _ = settled_at(errors_from([0.0] * 50))
+    assert count == 40
+    with pytest.raises(MeasureError):
+        settled_at(errors_from([0.0] * 39))
+    with pytest.raises(MeasureError):
+        settled_at(errors_from([0.0] * 50), least=30)

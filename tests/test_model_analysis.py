@@ -125,7 +125,19 @@ def test_tie_on_the_locked_grid():
     assert tie_peak_to_peak(edges, period_ps=500.0) == pytest.approx(6.0, abs=0.01)
     assert tie_peak_to_peak(edges) > 6.5
     with pytest.raises(AnalysisError):
-        tie_peak_to_peak(500.1 * n, period_ps=500.0)
+        tie_peak_to_peak(500.1 * n, period_ps=500.0)   # 800 ps of drift: slipped cycles
+
+
+def test_tie_on_the_locked_grid_with_a_large_slow_modulation():
+    # 30 ps peak at 1.6 MHz over 2 us ends away from its start phase: a drift of tens of
+    # ps, which is no slip, so the figure is read on the locked grid
+    period = 250.0
+    n = np.arange(8001)
+    edges = period * n + 30.0 * np.sin(2 * np.pi * n * period * 1.6e-6)
+    assert abs(edges[-1] - edges[0] - period * 8000) > 5.0
+    assert tie_peak_to_peak(edges, period_ps=period) == pytest.approx(60.0, abs=0.5)
+    with pytest.raises(AnalysisError):
+        tie_peak_to_peak(edges + 0.02 * n, period_ps=period)   # 160 ps of drift
 
 
 def test_tie_fails_on_bad_edges():
