@@ -1058,8 +1058,11 @@ def fit_key(env):
     """A digest of all that decides the fit: the corner's header and netlist as the benches
     get them, the conditions, and the sources of the fit and the benches' helpers."""
     digest = hashlib.sha256()
-    for text in (header_text(env), netlist_text(env), f"{env['corner']} {env['vdd']} {env['temp']}"):
-        digest.update(text.encode())
+    for text in (header_text(env), netlist_text(env)):
+        # signoff heads each bench's netlist with a comment naming the bench
+        lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+        digest.update("\n".join(lines).encode())
+    digest.update(f"{env['corner']} {env['vdd']} {env['temp']}".encode())
     for folder in ("model", "benches"):
         for source in sorted((ROOT / folder).glob("*.py")):
             digest.update(source.name.encode() + source.read_bytes())

@@ -296,9 +296,9 @@ def test_shared_fit_runs_once_a_key(tmp_path, monkeypatch):
         return {"corner": env["corner"], "calls": len(calls)}
 
     monkeypatch.setattr(fit, "fit", counted)
-    first = fit.shared_fit(shared_env(tmp_path, "* tt header"))
-    again = fit.shared_fit(shared_env(tmp_path, "* tt header"))
-    other = fit.shared_fit(shared_env(tmp_path, "* ss header"))
+    first = fit.shared_fit(shared_env(tmp_path, "* bench loop\n.lib tt"))
+    again = fit.shared_fit(shared_env(tmp_path, "* bench step\n.lib tt"))
+    other = fit.shared_fit(shared_env(tmp_path, ".lib ss"))
     assert first == again == {"corner": "tt", "calls": 1}
     assert other["calls"] == 2
     assert len(calls) == 2
