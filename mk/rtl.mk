@@ -25,7 +25,7 @@ rtl-test:
 	mkdir -p $(RTL_BUILD)/include
 	cp model/sadring_params_tt.svh $(RTL_BUILD)/include/sadring_params.svh
 	$(VERILATOR) --binary --timing -j 2 --timescale 1ps/1fs --top-module sadring_bench \
-	    -Wno-ZERODLY -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC -Wno-REALCVT +incdir+$(RTL_BUILD)/include \
+	    -Wno-ZERODLY -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC -Wno-REALCVT +incdir+$(RTL_BUILD)/include +incdir+model \
 	    --Mdir $(RTL_BUILD)/bench_obj_dir -o sadring_bench \
 	    $(RTL_SOURCES) $(MODEL_BLOCKS) tests/rtl/sadring_bench.sv
 	$(RTL_BUILD)/bench_obj_dir/sadring_bench

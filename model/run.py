@@ -128,7 +128,7 @@ def build(params, workdir, presets=None, jobs=1):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     digest = hashlib.sha1(json.dumps([params, presets], sort_keys=True, default=str).encode())
-    for path in sources():
+    for path in sources() + sorted(MODEL_DIR.glob("*.svh")):
         digest.update(path.read_bytes())
     folder = workdir / f"model_{digest.hexdigest()[:12]}"
     binary = folder / "obj_dir" / "sadring_model"
@@ -139,7 +139,7 @@ def build(params, workdir, presets=None, jobs=1):
     write_presets(presets, folder / "sadring_presets.svh")
     command = ["verilator", "--binary", "--timing", "-j", str(jobs), "--timescale", "1ps/1fs",
                "-Wno-ZERODLY", "-Wno-WIDTHEXPAND", "-Wno-WIDTHTRUNC", "-Wno-REALCVT",
-               "--top-module", "sadring_model_bench", f"+incdir+{folder}",
+               "--top-module", "sadring_model_bench", f"+incdir+{folder}", f"+incdir+{MODEL_DIR}",
                "--Mdir", str(folder / "obj_dir"), "-o", "sadring_model"] + [str(p) for p in sources()]
     with open(folder / "build.log", "w") as log:
         result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -36,39 +36,13 @@ module sadring_bench;
     // drift in codes of the 1300 ppm the cases were written for
     localparam real CODE_RATIO = 1.0 + BASE_PPM * 1.0e-6;
 
-    localparam int POINTS = $size(dco_vreg_v);
-    localparam int MIDDLE = POINTS / 2;
+    `include "sadring_dco_law.svh"
 
     // ring frequency of the model at a code, its gain scaled as sadring_model_dco does
-    function automatic real parabola(input int band, input int first, input real v);
-        real sum = 0.0;
-        for (int i = 0; i < 3; i++) begin
-            real term = $ln(dco_f_ghz[band][first + i]);
-            for (int m = 0; m < 3; m++)
-                if (m != i) term *= (v - dco_vreg_v[first + m]) / (dco_vreg_v[first + i] - dco_vreg_v[first + m]);
-            sum += term;
-        end
-        return sum;
-    endfunction
-
     function automatic real model_ghz(input int band, input real code, input real gain);
         real v;
-        real ln_f;
-        real t;
-        int  k;
         v = dac_vrefl_v + (dac_vrefh_v - dac_vrefl_v) * code / 256.0 + ldo_offset_v;
-        k = 0;
-        while (k < POINTS - 2 && v > dco_vreg_v[k + 1]) k++;
-        t = (v - dco_vreg_v[k]) / (dco_vreg_v[k + 1] - dco_vreg_v[k]);
-        if (v < dco_vreg_v[0] || v > dco_vreg_v[POINTS - 1])
-            ln_f = $ln(dco_f_ghz[band][k]) + $ln(dco_f_ghz[band][k + 1] / dco_f_ghz[band][k]) * t;
-        else if (k == 0)
-            ln_f = parabola(band, 0, v);
-        else if (k == POINTS - 2)
-            ln_f = parabola(band, POINTS - 3, v);
-        else
-            ln_f = (1.0 - t) * parabola(band, k - 1, v) + t * parabola(band, k, v);
-        return dco_f_ghz[band][MIDDLE] * $exp(gain * (ln_f - $ln(dco_f_ghz[band][MIDDLE])));
+        return dco_f_ghz[band][MIDDLE] * $exp(gain * $ln(grid_ghz(band, v) / dco_f_ghz[band][MIDDLE]));
     endfunction
 
     logic        rst_n       [LOOPS];

@@ -539,3 +539,22 @@ which costs about 40 % more there. The regulator-noise deck of the random-jitter
 had no operating point at ff (stalled at the band nets); a 1 Tohm shunt on every node lets it
 converge, and its noise is far below the devices'.
 
+
+**The rerun cost the loop bench 40 cycles.** A 40-cycle run that had not settled was thrown
+away and a 60-cycle run started from the beginning, 100 cycles in all at tt and ff, which
+made the ff deck CI's longest job (a clean-clone CI took 71 minutes). The bench now runs 60
+cycles once and reads the figures at the first count of at least 40 where the settling
+rule holds. A run stopped there would have held exactly these errors, and the lock flag must
+still hold to the end of the 60 cycles.
+
+**The model bench at ss printed nothing.** Its ripple run at N = 8 and 1.6 MHz read a mean
+CKOUT period 22 ppm off the locked one, and the TIE measure refused anything past 20 ppm as a
+lost lock, so the bench exited non-zero and signoff dropped every figure of that corner. With
+64 ps of TIE the window's ends alone move the mean period by that much. The measure now
+refuses only a drift of half a period between the first and last edges, which a slipped
+cycle always gives.
+
+**Each corner ran the same fit three times.** The loop, step and model benches each fitted
+the blocks at their corner, about 4 CPU-minutes apiece. The first bench of a corner now
+runs the fit and leaves it under build/fits, keyed by a digest of the corner's header,
+netlist and the fit's sources, and the others wait for it and read it.
