@@ -10,7 +10,7 @@ import closed_loop as loop  # noqa: E402
 import measure  # noqa: E402
 from corner import environment, netlist_text  # noqa: E402
 
-CYCLES = 60             # reference cycles of the one run
+CYCLES = 66             # reference cycles of the one run; ff settles at 58
 LEAST = 40              # the shortest run the settling rule may judge
 WINDOW = 20
 

@@ -74,8 +74,8 @@ bench, the flow and the bring-up library come in later releases.
 ## Running it
 
 The PDK, ngspice 45, Verilator, Icarus Verilog and the `signoff` command must be installed
-(see Tools below). Set up once, then run the typical closed-loop demo (the whole loop on
-transistors at tt, 40 reference cycles, about half an hour of CPU):
+(see Tools below). Set up once, then run the typical closed-loop demo (the loop bench at
+tt: the whole loop on transistors for 66 reference cycles, about 40 CPU-minutes):
 
 ```
 python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt
