@@ -96,7 +96,7 @@ module sadring_acquisition #(
     localparam logic       PRESET_ON  = PRESET != START;
     localparam logic       PRESET_CAL = PRESET == FIX || PRESET == LOCK;
     localparam logic [11:0] CODE_TOP  = 12'hFFF;
-    localparam int         HOLD_RUN   = 20;
+    localparam int         HOLD_RUN   = 16;
     localparam int         EDGE_RUN   = 16;
     localparam int         FOLLOW_RUN = 64;
     localparam int         GOOD_RUN   = 16;
@@ -284,6 +284,7 @@ module sadring_acquisition #(
     logic [2:0]         size_shift;
     logic signed [7:0]  hold_low_next;
     logic [8:0]         x2_size;
+    logic [8:0]         wrap_limit;
     logic signed [7:0]  hold_high_next;
     logic signed [12:0] area2;
     logic [12:0]        area_size;
@@ -298,6 +299,7 @@ module sadring_acquisition #(
     assign track_code     = $signed({4'd0, code}) + 16'(track_product >>> 12);
     assign period_nominal = 8'(12'(2 * TDC_REF_STEPS) / {8'd0, ratio});
     assign period_sense   = jump_up ? 8'(delta2 - drift2) : 8'(drift2 - delta2);
+    assign wrap_limit     = period_measured ? {1'b0, period_steps[7:1]} + 9'd2 : {1'b0, period_nominal} + 9'd2;
     assign hold_low_next  = x2 < hold_low ? x2 : hold_low;
     assign x2_size        = x2 < 0 ? 9'(-x2) : 9'(x2);
     assign hold_high_next = x2 > hold_high ? x2 : hold_high;
@@ -666,10 +668,13 @@ module sadring_acquisition #(
                                                     code <= clamp_code(track_code);
                                                 end
                                             end
-                                        end else if (saturated || (period_measured
-                                                     && x2_size > {1'b0, period_steps[7:1]} + 9'd2)) begin
+                                        end else if (saturated || x2_size > wrap_limit) begin
                                             // Wrap to the nearest DCO edge beyond half a period, so
-                                            // FIX never has more than half a period to remove.
+                                            // FIX never has more than half a period to remove. Until
+                                            // the period is measured the limit is a whole nominal
+                                            // period, which can't make a true period under twice
+                                            // nominal wrap back and forth, and each wrap gives the
+                                            // measurement another chance.
                                             jump_now    <= 1'b1;
                                             jump_up     <= x2 < 0;
                                             jump_age    <= 2'd2;
@@ -694,7 +699,7 @@ module sadring_acquisition #(
                                                                + (x2 > 0 ? 16'sd16 : -16'sd16) * (16'sd1 <<< size_shift));
                                             end
 
-                                            // frequency lock: readings within one step for 20 updates
+                                            // frequency lock: readings within one step for 16 updates
                                             if (gains_valid) begin
                                                 if (hold_count == 0 || hold_high_next - hold_low_next > 8'sd2) begin
                                                     hold_count <= 5'd1;
@@ -758,7 +763,10 @@ module sadring_acquisition #(
                             fix_updates <= fix_updates + 1'b1;
                             if (saturated) begin
                                 bad_count <= bad_count + 1'b1;
-                            end else if (count == 0 || fix_updates >= 6'(FIX_LIMIT)) begin
+                            // A stored code half a code off can hold the phase one bin out
+                            // while FIX toggles next to it, so a Q = 1 reading near the stored
+                            // code ends FIX too; the lock flag takes Q = 1 as inside.
+                            end else if (count == 0 || (count == 6'd1 && fix_size <= 12'd1) || fix_updates >= 6'(FIX_LIMIT)) begin
                                 state        <= LOCK;
                                 code         <= stored;
                                 integral     <= '0;

@@ -152,6 +152,7 @@ module sadring_band_search #(
     logic       window_done;
     logic signed [7:0]  x2_last;
     logic               last_usable;
+    logic               last_equal;
     logic               vernier_hit;
     logic               vernier_used;
     logic signed [13:0] vernier_error;
@@ -181,7 +182,9 @@ module sadring_band_search #(
     // the DCO runs fast when FB leads, so a falling reading means code down
     assign drift2         = 9'(x2) - 9'(x2_last);
     assign vernier_next   = 14'((32'(drift2) * VERNIER_Q6 + 32'sd32) >>> 6);
-    assign vernier_hit    = usable && last_usable && ref_edges != 0;
+    // A reading held across a missing FB edge repeats exactly and reads as no drift,
+    // so an equal pair counts only when the reading before it was equal as well.
+    assign vernier_hit    = usable && last_usable && ref_edges != 0 && (drift2 != 0 || last_equal);
     assign count_error    = $signed({2'b00, log_table[ref_edges]}) - $signed({2'b00, log_table[fb_edges]});
     assign log_error      = vernier_used ? vernier_error : count_error;
     assign offset         = $signed({6'd0, code}) - 14'sd128 + log_error;
@@ -210,6 +213,7 @@ module sadring_band_search #(
             fine        <= 1'b0;
             x2_last       <= '0;
             last_usable   <= 1'b0;
+            last_equal    <= 1'b0;
             vernier_used  <= 1'b0;
             vernier_error <= '0;
         end else if (!active) begin
@@ -226,6 +230,7 @@ module sadring_band_search #(
                         ref_edges    <= '0;
                         fb_edges     <= '0;
                         last_usable  <= 1'b0;
+                        last_equal   <= 1'b0;
                         vernier_used <= 1'b0;
                         // the gated outputs say which edge leads
                         if (dn_sync && !up_sync) fb_faster <= 1'b1;
@@ -238,6 +243,7 @@ module sadring_band_search #(
                     fb_edges    <= fb_edges_next;
                     x2_last     <= x2;
                     last_usable <= usable;
+                    last_equal  <= usable && last_usable && drift2 == 0;
                     if (vernier_hit) begin
                         phase         <= DECIDING;
                         vernier_used  <= 1'b1;

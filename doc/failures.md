@@ -539,3 +539,48 @@ which costs about 40 % more there. The regulator-noise deck of the random-jitter
 had no operating point at ff (stalled at the band nets); a 1 Tohm shunt on every node lets it
 converge, and its noise is far below the devices'.
 
+## Logic, lock time at the corners
+
+The figures below come from the model bench with the fits of this tree at each corner
+(`python3 benches/model.py --params <corner fit> --only lock`, model, no transistors) and from
+the logic's bench (`make rtl-test`, model at the committed typical parameters).
+
+**BAND ended on a held reading (ss, 184 cycles).** At ss, N = 8 and start phase 0, FB ran 18 %
+slow, so one REF cycle had no FB edge and its reading was the previous one, held. The two
+equal readings were taken as a vernier pair with no drift, BAND finished in band 5 at code 128,
+TRACK ran the code to 255 and a second search followed. An equal pair now counts only when the
+reading before it was equal as well, since a held reading repeats once and a true zero drift
+repeats for longer. The case locks in 110 cycles.
+
+**TRACK never measured the period (ss, N = 5).** The first readings after SYNC were saturated
+(590 and 643 ps), so the period measurement on the first wrap had no usable pair, and without a
+measured period TRACK only wrapped on saturated readings. The phase then grew to 537 ps while
+the code converged, and FIX spent 37 cycles removing more than a DCO period. Before the period
+is measured TRACK now wraps beyond a whole nominal period, which gives the measurement another
+chance and keeps a true period of up to twice nominal from wrapping back and forth. The worst
+cold start at ss went from 161 to 140 cycles.
+
+**FIX toggled one bin out (ff, 152 cycles).** At ff, N = 7 and start phase 5, the stored code
+from TRACK was about half a code high, and FIX toggled between one and two codes below it, which
+held the phase at −12.7 ps, just outside the 10.1 ps zero bin, for 20 updates. FIX now also
+ends on a Q = 1 reading within one code of the stored code. The lock flag already counts Q = 1
+as inside, and LOCK's integral removes the stored code's error. The worst at ff went to 138.
+
+**A coarse window within one edge was tried and dropped.** Keeping band and code when the short
+window's count differs by one edge (13 %, within its quantization) left the long window to
+decide. At tt, N = 8 the ring was then 8 % slow, too far for two usable readings in a row, so
+the long window ran its 32 cycles, and the worst went to 154 at tt and 158 at ss. Not kept.
+
+**The frequency hold is 16 readings.** With the three changes above, a hold of 16 readings in
+place of 20 took the worst cold starts to 137 (tt), 136 (ss) and 134 (ff) cycles. The logic's
+bench then kept its one failure (gain_n8_ring65_step100, see the gain doublet) and its listed
+misses, and bandwidth_n5 now reads 14.7 MHz, within its listed miss. The droop's relock at tt
+moved from 64 to 97 cycles, because after the droop the error rests near −22 ps for about 30
+cycles and now touches the gross limit once, which drops the flag. The hold change alone gives
+97 and the other three changes alone give 93, so the figure moves in steps with any change of
+where acquisition leaves the loop. Its largest error stayed at 34.6 ps, and ss (77) and ff (66
+to 67) did not move.
+
+**A decode that reads the zero bin as 1.5 steps was tried and dropped.** Adding a half step to
+every nonzero reading (the tt fit's zero bin) in the decode broke acquisition at tt and ss
+(worst 219 and 421 cycles, lock not held at ss, N = 8). It was not traced. Not kept.
