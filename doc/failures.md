@@ -584,3 +584,31 @@ to 67) did not move.
 **A decode that reads the zero bin as 1.5 steps was tried and dropped.** Adding a half step to
 every nonzero reading (the tt fit's zero bin) in the decode broke acquisition at tt and ss
 (worst 219 and 421 cycles, lock not held at ss, N = 8). It was not traced. Not kept.
+
+**Open: the gain doublet still reads low at N = 8, ring 65 %.** Three calibration changes were
+tried on top of the acquisition above, each with the logic's bench (52 cases) and the second
+also with the model bench at the three corners. None is kept, and
+gain_n8_ring65_step100 still fails.
+
+- The doublet's readings on the far side of zero from its start were moved outward by a half
+  step, which is twice a quarter-step excess of the zero bin (the fits give 1.17, 1.18 and
+  1.50 steps a side at ss, ff and tt, where the decode assumes one). The 18 spread cases read
+  0.957 to 1.101 of set with the 20-reading hold, with gain_n8_ring65_step100 at 1.101. The
+  truer gain lowered the clean bandwidth at N = 8 to 13.4 MHz, below its listed miss, so
+  bandwidth_n8 and bandwidth_jitter_n8_2ps (+40 %) failed. With the 16-reading hold the case
+  read 1.103, and bandwidth_n8 and bandwidth_jitter_n4_3ps (+36.6 %) failed.
+- The same doublet change with LOCK taking every nonzero reading a quarter step further out
+  (the PI works in quarter steps). The bench kept one failure, gain_n8_ring65_step100 at 1.103
+  of set, and the other 17 spread cases read 0.959 to 1.063. bandwidth_n4 passed at 16.3 MHz,
+  and the listed misses fell from 5 to 3. On the model the worst bandwidth moved from 12.57 to
+  12.71 MHz at tt, 12.26 to 11.84 at ss and 14.83 to 15.00 at ff, peaking stayed under
+  0.86 dB, the droop's relock read 65, 76 and 58 cycles and the supply-induced jitter 28.1,
+  52.5 and 10.1 ps. Not kept, because the ss bandwidth came out lower and the failing case
+  was not cured.
+- As the second, with zero-bin readings on the far side moved as well. The spread cases
+  did not change beyond 0.6 %, gain_n8_ring65_step100 read 1.103, and
+  bandwidth_jitter_n4_3ps failed at +31.3 %. Not kept.
+
+In this case the period reads 8.62 ps a step against 9.09 and the gain 214/1024 against 236
+even with the far side moved, so the doublet's own quantization (about 8 %) and the period
+measurement are left, and neither was traced.
