@@ -550,7 +550,7 @@ slow, so one REF cycle had no FB edge and its reading was the previous one, held
 equal readings were taken as a vernier pair with no drift, BAND finished in band 5 at code 128,
 TRACK ran the code to 255 and a second search followed. An equal pair now counts only when the
 reading before it was equal as well, since a held reading repeats once and a true zero drift
-repeats for longer. The case locks in 110 cycles.
+repeats for longer. The case then locks in 109 cycles (106 with the final changes).
 
 **TRACK never measured the period (ss, N = 5).** The first readings after SYNC were saturated
 (590 and 643 ps), so the period measurement on the first wrap had no usable pair, and without a
