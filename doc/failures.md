@@ -558,3 +558,76 @@ cycle always gives.
 the blocks at their corner, about 4 CPU-minutes apiece. The first bench of a corner now
 runs the fit and leaves it under build/fits, keyed by a digest of the corner's header,
 netlist and the fit's sources, and the others wait for it and read it.
+## Logic, lock time at the corners
+
+The figures below come from the model bench with the fits of this tree at each corner
+(`python3 benches/model.py --params <corner fit> --only lock`, model, no transistors) and from
+the logic's bench (`make rtl-test`, model at the committed typical parameters).
+
+**BAND ended on a held reading (ss, 184 cycles).** At ss, N = 8 and start phase 0, FB ran 18 %
+slow, so one REF cycle had no FB edge and its reading was the previous one, held. The two
+equal readings were taken as a vernier pair with no drift, BAND finished in band 5 at code 128,
+TRACK ran the code to 255 and a second search followed. An equal pair now counts only when the
+reading before it was equal as well, since a held reading repeats once and a true zero drift
+repeats for longer. The case then locks in 109 cycles (106 with the final changes).
+
+**TRACK never measured the period (ss, N = 5).** The first readings after SYNC were saturated
+(590 and 643 ps), so the period measurement on the first wrap had no usable pair, and without a
+measured period TRACK only wrapped on saturated readings. The phase then grew to 537 ps while
+the code converged, and FIX spent 37 cycles removing more than a DCO period. Before the period
+is measured TRACK now wraps beyond a whole nominal period, which gives the measurement another
+chance and keeps a true period of up to twice nominal from wrapping back and forth. The worst
+cold start at ss went from 161 to 140 cycles.
+
+**FIX toggled one bin out (ff, 152 cycles).** At ff, N = 7 and start phase 5, the stored code
+from TRACK was about half a code high, and FIX toggled between one and two codes below it, which
+held the phase at −12.7 ps, just outside the 10.1 ps zero bin, for 20 updates. FIX now also
+ends on a Q = 1 reading within one code of the stored code. The lock flag already counts Q = 1
+as inside, and LOCK's integral removes the stored code's error. The worst at ff went to 138.
+
+**A coarse window within one edge was tried and dropped.** Keeping band and code when the short
+window's count differs by one edge (13 %, within its quantization) left the long window to
+decide. At tt, N = 8 the ring was then 8 % slow, too far for two usable readings in a row, so
+the long window ran its 32 cycles, and the worst went to 154 at tt and 158 at ss. Not kept.
+
+**The frequency hold is 16 readings.** With the three changes above, a hold of 16 readings in
+place of 20 took the worst cold starts to 137 (tt), 136 (ss) and 134 (ff) cycles. The logic's
+bench then kept its one failure (gain_n8_ring65_step100, see the gain doublet) and its listed
+misses, and bandwidth_n5 now reads 14.7 MHz, within its listed miss. The droop's relock at tt
+moved from 64 to 97 cycles, because after the droop the error rests near −22 ps for about 30
+cycles and now touches the gross limit once, which drops the flag. The hold change alone gives
+97 and the other three changes alone give 93, so the figure moves in steps with any change of
+where acquisition leaves the loop. Its largest error stayed at 34.6 ps, and ss (77) and ff (66
+to 67) did not move.
+
+**A decode that reads the zero bin as 1.5 steps was tried and dropped.** Adding a half step to
+every nonzero reading (the tt fit's zero bin) in the decode broke acquisition at tt and ss
+(worst 219 and 421 cycles, lock not held at ss, N = 8). It was not traced. Not kept.
+
+**Open: the gain doublet still reads low at N = 8, ring 65 %.** Three calibration changes were
+tried on top of the acquisition above, each with the logic's bench (52 cases) and the second
+also with the model bench at the three corners. None is kept, and
+gain_n8_ring65_step100 still fails.
+
+- The doublet's readings on the far side of zero from its start were moved outward by a half
+  step, which is twice a quarter-step excess of the zero bin (the fits give 1.17, 1.18 and
+  1.50 steps a side at ss, ff and tt, where the decode assumes one). The 18 spread cases read
+  0.957 to 1.101 of set with the 20-reading hold, with gain_n8_ring65_step100 at 1.101. The
+  truer gain lowered the clean bandwidth at N = 8 to 13.4 MHz, below its listed miss, so
+  bandwidth_n8 and bandwidth_jitter_n8_2ps (+40 %) failed. With the 16-reading hold the case
+  read 1.103, and bandwidth_n8 and bandwidth_jitter_n4_3ps (+36.6 %) failed.
+- The same doublet change with LOCK taking every nonzero reading a quarter step further out
+  (the PI works in quarter steps). The bench kept one failure, gain_n8_ring65_step100 at 1.103
+  of set, and the other 17 spread cases read 0.959 to 1.063. bandwidth_n4 passed at 16.3 MHz,
+  and the listed misses fell from 5 to 3. On the model the worst bandwidth moved from 12.57 to
+  12.71 MHz at tt, 12.26 to 11.84 at ss and 14.83 to 15.00 at ff, peaking stayed under
+  0.86 dB, the droop's relock read 65, 76 and 58 cycles and the supply-induced jitter 28.1,
+  52.5 and 10.1 ps. Not kept, because the ss bandwidth came out lower and the failing case
+  was not cured.
+- As the second, with zero-bin readings on the far side moved as well. The spread cases
+  did not change beyond 0.6 %, gain_n8_ring65_step100 read 1.103, and
+  bandwidth_jitter_n4_3ps failed at +31.3 %. Not kept.
+
+In this case the period reads 8.62 ps a step against 9.09 and the gain 214/1024 against 236
+even with the far side moved, so the doublet's own quantization (about 8 %) and the period
+measurement are left, and neither was traced.
