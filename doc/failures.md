@@ -539,3 +539,16 @@ which costs about 40 % more there. The regulator-noise deck of the random-jitter
 had no operating point at ff (stalled at the band nets); a 1 Tohm shunt on every node lets it
 converge, and its noise is far below the devices'.
 
+
+## Circuit fault for the model
+
+**The first two TDC slips moved the step too little or too far.** Before the fault was
+planted, two slips in the TDC's delay stage were measured with the tdc bench at ss, 105 °C
+and wire 1 (`signoff sim signoff/sadring.toml tdc --corner ss --at temp=105 --at wire=1 -j 1`,
+schematic). The load pair drawn with 80 fins each instead of 40 gave a step of 15.3 ps, about
+1.5 times the clean fit's 10.3 ps at ss, because the resistor and the driver only charge part
+of the delay. That puts the random-jitter estimate at about 5.0 ps, too close to its limit for
+a fault. The driver drawn with 2 fins instead of 20 gave taps 34.7 ps apart, so 34 of the
+bench's 112 tap crossings fell outside its window and ngspice exited with an error, which is
+a crash and no catch. The driver at 4 fins doubles the step and keeps the model locked at
+every ratio, and that slip is the planted fault (tests/faults/tdc_driver_four_fins.patch).

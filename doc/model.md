@@ -77,12 +77,23 @@ last 40 cycles (−6.6 to −1.4 ps). The lock flag, which has no preset, rises 
 `step_response` starts from the same presets with REF 100 ps ahead and returns the phase
 error of the next 60 cycles.
 
+## The TDC fault
+
+The circuit fault `circuit_model` (tests/faults/tdc_driver_four_fins.patch) draws the TDC
+stage's driver with 4 fins instead of 20. The driver's resistance then adds to the stage's
+1 kohm, and the fit at ss reads a step of 20.0 ps against 10.3 ps clean. The logic measures
+the period in steps and sizes its gains from it, and the model still locks at every ratio
+and start phase (213 cycles at worst). The TDC's quantization rises from 3.3 to 6.5 ps rms,
+which takes the random-jitter estimate at ss from 3.46 to 6.52 ps, past its 5 ps limit.
+These figures come from the model on the schematic fit, `signoff sim signoff/sadring.toml
+model --corner ss -j 1` on a clean and on a patched tree.
+
 ## The regulator fault
 
-The circuit fault aimed at the model (tests/faults/vreg_wire_nanofarad.patch, fault
-`circuit_model` against the peaking row) writes the wire load on VREG in nanofarads instead
-of femtofarads, so about 1 nF sits beside the 145 pF decap. At ss the fit then reads
-ldo_bw_mhz as 34.0 MHz and ldo_slew_v_per_ns as 0.96 mV/ns, against 306 MHz and 7.4 mV/ns
+The first circuit fault aimed at the model (tests/faults/vreg_wire_nanofarad.patch, against
+the peaking row, with no entry in the configuration) writes the wire load on VREG in
+nanofarads instead of femtofarads, so about 1 nF sits beside the 145 pF decap. At ss the fit
+then reads ldo_bw_mhz as 34.0 MHz and ldo_slew_v_per_ns as 0.96 mV/ns, against 306 MHz and 7.4 mV/ns
 clean. With the clean fit the model's peaking at ss is 0.57 to 0.78 dB over N = 4..8. With
 the fault it is 2.10 to 3.24 dB at N = 5..8, and at N = 4 the loop loses lock under the
 0.8-step modulation, so the bench prints no figure for that ratio and exits with an error.
