@@ -540,6 +540,45 @@ had no operating point at ff (stalled at the band nets); a 1 Tohm shunt on every
 converge, and its noise is far below the devices'.
 
 
+**The 3 ps step at ff, tried again.** The stall is not the REF driver's alone. In decks cut
+from the ff loop bench's run folder (schematic, ff, 0 °C, wire 1), the start run stopped at
+1.916 ns with REF still held, and the last accepted points showed the extracted kit
+inverters ringing from one step to the next, as the trapezoidal rule leaves their
+sub-femtofarad nodes undamped. In the TDC deck the REF driver's input net rang by 0.6 µV
+about 0 V, within the 1 µV node tolerance, and refn was the node named at the stall. In the
+loop deck the logic's buffer pair on D0 rang by 0.16 mV. Each change below only moved the
+stall, since any small change of a deck moves it.
+
+| Try, at a 3 ps step | TDC deck | Loop deck, 10 cycles |
+|---|---|---|
+| as before: INVx2 driver behind the 4 ps RC | stall at 1.26 ns | start stalls at 1.916 ns |
+| no RC | stall at 17.4 ns | |
+| INVx1 SL driver behind the RC | stall at 19.5 ns | |
+| INVx1 then INVx2 in series | stall at 3.55 ns | |
+| 2 Mohm to each rail on the drivers' outputs | ran once, then stalled at 17.3 ns with the resistors scaled by rfac | stall at 5.09 ns (D0 buffers), and at 1.916 ns with the same on all 22 buffer pairs |
+| xmu = 0.3, 0.4, 0.45, 0.49 | stalls at 53 ps (0.4), 5.14 ns, 3.07 ns | stalls at 0.37 ns (0.3), 4.00 ns (0.4), 1.08 ns (0.45) |
+| trtol = 50, vntol = 10 µV, abstol = 0.1 nA, pivrel = 0.1, Sparse for KLU | stalls at 1.19 to 1.26 ns | |
+| trtol = 1000, itl4 = 100 | | start stalls at 1.916 ns |
+| rshunt = 10 Gohm | (in the deck already) | start stalls at 2.10 ns |
+| gear | stall at 1.22 ns | |
+| chgtol = 0.1 fC | runs, 144 s | stopped by hand at 3.0 ns, 2.5 times the 2 ps cost so far |
+| xmu = 0.4 and chgtol = 1 fC | | stopped by hand at 6.9 ns, 1.4 times the 2 ps cost so far |
+| reltol = 1e-4 | runs, 99 s against 121 s at 2 ps | stopped by hand at 7.5 ns, 57 s a cycle against 35 s at 2 ps |
+| reltol = 3e-4, 5e-4 | | runs, 428 and 381 s against 393 s at 2 ps, errors 0.9 to 2.9 ps above the 2 ps run's |
+
+The trtol setting does nothing in the loop decks, because ngspice sets trtol to 1 wherever
+XSPICE devices are present. The loop decks stay at a 2 ps step at ff. The settings that kept
+them running at 3 ps cost more than the 2 ps step or saved 3 %, and at 3 ps the phase errors
+of the first 10 cycles (11.6 to 18.0 ps with reltol = 5e-4) drifted up to 2.9 ps from those
+at 2 ps (9.3 to 16.7 ps), against the 0.5 ps we would accept. The two 3 ps runs agree within
+0.3 ps, so the drift comes from the step and not from reltol.
+
+The fit's TDC deck also ran through at 3 ps with reltol = 1e-4 at tt, ss and ff (and at ff
+with wire 2, and with 105 °C and wire 2), in 87 to 99 CPU-seconds against 113 to 121 at
+2 ps. It moved the fitted TDC, though: the 400 ps lead read one code less at ss and ff, the
+step about 3 %, the zero-bin edges up to 2 ps and the PFD delay 0.4 to 0.5 ps. That is too
+much change for half a CPU-minute a fit, so the fit keeps 2 ps for its TDC deck.
+
 **The rerun cost the loop bench 40 cycles.** A 40-cycle run that had not settled was thrown
 away and a 60-cycle run started from the beginning, 100 cycles in all at tt and ff, which
 made the ff deck CI's longest job (a clean-clone CI took 71 minutes). The bench now runs 60
@@ -631,3 +670,23 @@ gain_n8_ring65_step100 still fails.
 In this case the period reads 8.62 ps a step against 9.09 and the gain 214/1024 against 236
 even with the far side moved, so the doublet's own quantization (about 8 %) and the period
 measurement are left, and neither was traced.
+## Circuit fault for the model
+
+**A regulator slip made the model bench fail, not miss.** The first circuit fault aimed at
+the peaking row wrote the wire load on VREG in nanofarads, so about 1 nF sat beside the
+145 pF decap. At ss the fit read the regulator at 34 MHz against 306 MHz, and the model's
+peaking rose to 2.10 to 3.24 dB at N = 5..8, but at N = 4 the loop lost lock under the
+0.8-step modulation, so the bench exited with an error and left every row of the corner
+unmeasured, which is a crash and no catch. The patch was deleted once the TDC driver slip
+below caught through the fit.
+
+**The first two TDC slips moved the step too little or too far.** Before the fault was
+planted, two slips in the TDC's delay stage were measured with the tdc bench at ss, 105 °C
+and wire 1 (`signoff sim signoff/sadring.toml tdc --corner ss --at temp=105 --at wire=1 -j 1`,
+schematic). The load pair drawn with 80 fins each instead of 40 gave a step of 15.3 ps, about
+1.5 times the clean fit's 10.3 ps at ss, because the resistor and the driver only charge part
+of the delay. That puts the random-jitter estimate at about 5.0 ps, too close to its limit for
+a fault. The driver drawn with 2 fins instead of 20 gave taps 34.7 ps apart, so 34 of the
+bench's 112 tap crossings fell outside its window and ngspice exited with an error, which is
+a crash and no catch. The driver at 4 fins doubles the step and keeps the model locked at
+every ratio, and that slip is the planted fault (tests/faults/tdc_driver_four_fins.patch).
