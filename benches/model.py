@@ -8,6 +8,8 @@ import math
 import numpy as np
 import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -231,17 +233,26 @@ def main():
                    ("jitter", bench.supply_jitter),
                    ("random", lambda: random_jitter(env, params, workdir))]
     chosen = set(args.only.split(",")) if args.only else None
-    for name, experiment in experiments:
-        if chosen is not None and name not in chosen:
-            continue
-        begun = os.times()
+
+    def attempt(name, experiment):
+        begun = time.monotonic()
         try:
             experiment()
         except Exception as error:  # every failure of one experiment is reported, the rest still run
             failures.append(name)
             note(f"FAILED {name}: {type(error).__name__}: {error}")
-        spent = os.times()
-        note(f"{name}: {spent.children_user - begun.children_user + spent.user - begun.user:.1f} CPU-seconds")
+        note(f"{name}: {time.monotonic() - begun:.1f} seconds")
+
+    # The random-jitter estimate runs its ngspice decks beside the model runs, which need
+    # nothing of it.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        beside = [pool.submit(attempt, name, experiment) for name, experiment in experiments
+                  if name == "random" and (chosen is None or name in chosen)]
+        for name, experiment in experiments:
+            if name != "random" and (chosen is None or name in chosen):
+                attempt(name, experiment)
+        for future in beside:
+            future.result()
 
     ended = os.times()
     cpu = (ended.user - started.user) + (ended.children_user - started.children_user) + \

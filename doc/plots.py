@@ -47,7 +47,7 @@ def tuning(run, out):
     axis.set_xlabel("band")
     axis.set_ylabel("frequency at codes 0 and 255 (GHz)")
     axis.set_title("Band coverage, ring-and-regulator bench (schematic)", fontsize=10)
-    axis.legend(fontsize=6, ncol=2)
+    axis.legend(fontsize=6, ncol=2, loc="upper left")
     fig.text(0.01, 0.01, source("ring bench at every corner and condition"), fontsize=6)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

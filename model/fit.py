@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,9 +42,11 @@ MAX_STEP = 3e-12
 def run_deck(env, cpu, part, name, text, timeout_s=600):
     folder = env["dir"] / "fit"
     folder.mkdir(parents=True, exist_ok=True)
+    # decks run two at a time here, so the start-up file is written only when it differs
     init = env["dir"] / ".spiceinit"
-    if init.is_file():
-        (folder / ".spiceinit").write_text(init.read_text())
+    local = folder / ".spiceinit"
+    if init.is_file() and (not local.is_file() or local.read_text() != init.read_text()):
+        local.write_text(init.read_text())
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
@@ -54,6 +57,14 @@ def run_deck(env, cpu, part, name, text, timeout_s=600):
         raise FitError(f"{name}: ngspice ran past {timeout_s} s") from None
     cpu[part] = cpu.get(part, 0.0) + seconds
     return log
+
+
+def run_deck_folder(env):
+    folder = env["dir"] / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    init = env["dir"] / ".spiceinit"
+    if init.is_file():
+        (folder / ".spiceinit").write_text(init.read_text())
 
 
 def figures(log, name, pattern, expected):
@@ -1017,27 +1028,36 @@ def fit(env, cpu=None):
     """Every block parameter of the model at env's corner, from short transistor runs."""
     cpu = {} if cpu is None else cpu
     params = {"corner": env["corner"], "vdd_v": env["vdd"], "temp_c": env["temp"]}
+    run_deck_folder(env)
 
-    ends = fit_ends(env, cpu)
-    grid = vreg_grid(ends)
-    table, current = fit_ring(env, cpu, grid)
-    band, vreg = four_ghz_point(grid, table)
+    # Two decks at a time: the TDC beside the ring, then the path beside the regulator's.
+    # Each branch keeps its own CPU parts.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tdc = pool.submit(fit_tdc, env, cpu)
+        ends = fit_ends(env, cpu)
+        grid = vreg_grid(ends)
+        table, current = fit_ring(env, cpu, grid)
+        band, vreg = four_ghz_point(grid, table)
+        path = pool.submit(fit_path, env, cpu, band, vreg)
+
+        load = ring_load(grid, current[band])
+        lsb = (ends["dac_vrefh_v"] - ends["dac_vrefl_v"]) / 256
+        code = min(255, max(0, round((vreg - ends["dac_vrefl_v"]) / lsb)))
+        reference = fit_ref(env, cpu, code, load)
+        regulator = fit_ldo(env, cpu, vreg, load)
+        slew = fit_slew(env, cpu, band, vreg, lsb)
+        checked = fit_ripple_check(env, cpu, band, vreg)
+        fitted_path, fitted_tdc = path.result(), tdc.result()
+
     params["dco_vreg_v"] = grid
     params["dco_f_ghz"] = [[hz / 1e9 for hz in row] for row in table]
     params.update(ends)
-    params.update(fit_path(env, cpu, band, vreg))
-
-    load = ring_load(grid, current[band])
-    lsb = (ends["dac_vrefh_v"] - ends["dac_vrefl_v"]) / 256
-    code = min(255, max(0, round((vreg - ends["dac_vrefl_v"]) / lsb)))
-    params.update(fit_ref(env, cpu, code, load))
-    regulator = fit_ldo(env, cpu, vreg, load)
-    slew = fit_slew(env, cpu, band, vreg, lsb)
+    params.update(fitted_path)
+    params.update(reference)
     params.update({key: regulator[key] for key in ("ldo_bw_mhz", "ldo_psrr_db", "ldo_dropout_v")})
     params["psrr_mhz"] = list(PSRR_MHZ)
     params.update({key: slew[key] for key in ("ldo_offset_v", "ldo_slew_v_per_ns")})
-    params.update(fit_tdc(env, cpu))
-    checked = fit_ripple_check(env, cpu, band, vreg)
+    params.update(fitted_tdc)
 
     # the averaged ring load and the ring itself must agree on the regulator's operating point
     averaged = regulator["ldo_vreg_dc_v"] - vreg

@@ -27,37 +27,44 @@ each corner from short transistor runs, runs cold start, bandwidth, droop and su
 in seconds. Nothing is drawn, so no figure comes from an extracted layout. Transistor figures
 are schematic simulations in ngspice; model figures come from the real-number SystemVerilog
 model (model/, under Verilator) with the parameters that its bench fits at that corner. Each
-figure names its bench. The runs are `signoff sim signoff/sadring.toml BENCH --corner C` on
-the release's tree (loop, step and model at tt, ss and ff, mc at ss), and the block figures
-come from the block benches at every corner and condition.
+figure names its bench. All of them come from one run of `.ci/run` on a clean clone of the
+release's tree (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss and ff, mc
+at ss, the block benches at every corner and condition), which took 54 minutes on 8 cores.
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks at ss (lock_all_corners) | locked | locked, settled in 40 cycles, worst error of the last 20 cycles 2.6 ps | schematic, loop at ss |
-| whole loop locks at tt (lock_typical) | locked | locked in the 60-cycle run (the 40-cycle run had not settled), spe -0.36 ps | schematic, loop at tt |
-| whole loop at ff | locked | 40-cycle run: errors within 2.3 ps of zero from cycle 22 on and the flag up, not settled by the rule; its 60-cycle run was not recorded here | schematic, loop at ff |
-| static phase error | 20 ps at ss | -0.34 ps at ss | schematic, loop at ss |
+| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 54, 40 and 58 of 66 cycles, worst error of the last 20 cycles 2.0, 2.1 and 2.3 ps | schematic, loop |
+| static phase error | 20 ps at ss | -0.32 ps at ss (-0.07 ps at tt, -1.21 ps at ff) | schematic, loop |
 | static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 4.56 ps (mean +0.76 ps, sigma 1.27 ps, 30 seeds) | schematic, mc at ss |
-| model against transistors, 100 ps phase step | 20 % | 5.99 % at tt, 10.01 % at ss, ff not recorded here | schematic and model, step |
-| power of the blocks at 4.0 GHz | 28 mW | 1.31 mW at tt (1.17 mW at ss) | schematic, loop |
-| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 141 at tt, 187 at ss (not met) | model |
-| closed-loop bandwidth, every ratio | 15 to 25 MHz | 12.1 to 15.3 MHz at tt, 14.4 to 15.0 MHz at ss (not met) | model |
-| peaking, every ratio | 1.5 dB | 0.90 dB at tt, 1.09 dB at ss | model |
-| droop recovery | 30 cycles | 88 at tt, 77 at ss (not met) | model |
-| supply-induced jitter | 10 ps | 27.6 ps at tt, 61.8 ps at ss (not met) | model |
-| random jitter, an estimate | 5 ps at ss | 3.58 ps at ss (3.11 at tt) | model with .noise and the ring's impulse sensitivity |
+| model against transistors, 100 ps phase step | 20 % | 6.51 % at tt, 9.87 % at ss, 6.67 % at ff | schematic and model, step |
+| power of the blocks at 4.0 GHz | 28 mW | 1.31 mW at tt (1.17 mW at ss, 1.54 mW at ff) | schematic, loop |
+| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 137 at tt, 136 at ss, 134 at ff | model |
+| closed-loop bandwidth, every ratio | 15 to 25 MHz | 12.6 to 15.1 MHz at tt, 12.3 to 13.3 MHz at ss, 14.8 to 27.2 MHz at ff (not met) | model |
+| peaking, every ratio | 1.5 dB | 0.75 dB at tt, 0.86 dB at ss, 0.97 dB at ff | model |
+| droop recovery | 30 cycles | 97 at tt, 77 at ss, 67 at ff (not met) | model |
+| supply-induced jitter | 10 ps | 27.7 ps at tt, 64.9 ps at ss, 10.1 ps at ff (not met) | model |
+| random jitter, an estimate | 5 ps at ss | 3.46 ps at ss (3.11 at tt, 2.95 at ff) | model with .noise and the ring's impulse sensitivity |
 | lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.715 GHz worst (ff, 0 °C, wire 1) | schematic, ring |
 | highest frequency, band 7 at code 255 | 4.0 GHz or more | 4.838 GHz worst (ss, 105 °C, wire 2) | schematic, ring |
 | least band overlap | 10 % or more | 20.6 % (ff, 105 °C, wire 1) | schematic, ring |
 | highest reachable frequency | 7 GHz or less | 5.62 GHz | schematic, ring |
-| regulator bandwidth | 200 MHz or more | 214 MHz (ss, 105 °C, wire 2) | schematic, ldo |
+| regulator bandwidth | 200 MHz or more | 210 MHz (ss, 105 °C, wire 1) | schematic, ldo |
 | TDC step, worst | 12 ps or less | 11.0 ps (ss, 105 °C, wire 2) | schematic, tdc |
 | TDC range, worst | 420 ps or more | 474 ps (ff, 0 °C, wire 1) | schematic, tdc |
 | TDC wrong codes in the small-lead sequence | 0 | 0 at 11 conditions, 2 at ff, 105 °C, wire 2 (not met) | schematic, tdc |
 | divider, highest input frequency | 7 GHz or more | 10 GHz (highest tested) | schematic, div |
 | bias start-up | 2000 ns or less | 1080 ns (ss, 105 °C) | schematic, bias |
-| logic bench failures | 0 | 2 of 52 cases, and 3 listed misses (not met) | logic around the model at tt, rtl |
+| logic bench failures | 0 | 1 of 52 cases, and 5 listed misses (not met) | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
+
+The two planted faults: the TDC driver drawn with 4 fins (tests/faults/tdc_driver_four_fins.patch)
+is caught by the random-jitter estimate at ss through the fit, and the logic slip
+(tests/faults/gross_without_ratio.patch) cannot be caught while the logic's bench still
+fails one case without it.
+
+Band coverage at every corner and condition, each band at codes 0 and 255:
+
+![tuning curves](doc/tuning.png)
 
 The loop's transient at tt, phase error per reference cycle:
 
@@ -75,7 +82,7 @@ bench, the flow and the bring-up library come in later releases.
 
 The PDK, ngspice 45, Verilator, Icarus Verilog and the `signoff` command must be installed
 (see Tools below). Set up once, then run the typical closed-loop demo (the loop bench at
-tt: the whole loop on transistors for 66 reference cycles, about 40 CPU-minutes):
+tt: the whole loop on transistors for 66 reference cycles, about 35 CPU-minutes):
 
 ```
 python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt
