@@ -26,11 +26,12 @@ pending:
 demo:
 	signoff sim $(CONFIG) loop --corner tt
 
-# the committed typical parameters, from a fit.json of `signoff sim signoff/sadring.toml fit --corner tt`
+# the committed typical parameters, from the fit.json that a bench at tt leaves under build/fits
+# (`signoff sim signoff/sadring.toml model --corner tt`; made_by.txt beside it names the run)
 model-params:
-	@test -f "$(FIT)" || { echo "usage: make model-params FIT=RUN/fit/tt/fit.json"; exit 1; }
+	@test -f "$(FIT)" || { echo "usage: make model-params FIT=build/fits/KEY/fit.json"; exit 1; }
 	$(PYTHON) model/run.py $(FIT) model/sadring_params_tt.svh \
-	    "the fit (signoff sim $(CONFIG) fit --corner tt, then make model-params FIT=<run>/fit/tt/fit.json)"
+	    "the fit at tt (signoff sim $(CONFIG) model --corner tt, then make model-params FIT=build/fits/<key>/fit.json)"
 
 clean:
 	rm -rf build

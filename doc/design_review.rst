@@ -260,7 +260,7 @@ covers each case in release 0.2, and says so plainly where the case stays open.
        changes ratio, enable or the manual band or code clears the flag on its own
        edge; the whole 100-cycle hold is checked.
      - logic bench cases of 100 ps steps at a step of ±30 %, and ratio, code and enable
-       writes.
+       writes; model bench lock_time (137, 136 and 134 cycles at tt, ss and ff).
    * - V9
      - The small-lead sequence could not fail.
      - Risk
@@ -272,13 +272,15 @@ covers each case in release 0.2, and says so plainly where the case stays open.
      - Risks static_phase_error
      - Start from the model's settled band, code, fraction, integral and gains; run until
        settled by the specification's rule; flag high through all of the last 20 cycles.
-     - loop bench.
+     - loop bench: one 66-cycle run a corner, read where it first settles (after 54, 40
+       and 58 cycles at tt, ss and ff), locked at every corner.
    * - V11
      - CI took 82 minutes, the loop decks starting last.
      - Blocks the CI aim
      - Loop, step, mismatch and model rows first; decks at a 3 ps step from a short
        start; block benches cut to about 100 CPU-minutes.
-     - CI minutes printed by .ci/run; the CPU table in doc/cpu.md.
+     - CI minutes printed by .ci/run (47 minutes in a clean-clone run of release 0.2,
+       against the 30-minute aim); the CPU table in doc/cpu.md.
    * - V12
      - Acquisition never runs on transistors; the level shifter's centring and VREG's
        slew were not in any model.
@@ -290,7 +292,9 @@ covers each case in release 0.2, and says so plainly where the case stays open.
      - A 60-cycle deck a corner costs 62 CPU-minutes.
      - Blocks the CI aim and the 120-minute limit
      - Two decks a corner (loop and step), each started in LOCK from the model's state.
-     - loop and step benches print their CPU time; doc/cpu.md.
+     - loop and step benches print their CPU time; doc/cpu.md. The decks take 26 to 27
+       CPU-minutes at tt and ss and 37 to 38 at ff, where the 2 ps step is needed; the ff
+       overrun is listed in signoff/pending.
    * - V14
      - Kp for 20 MHz depends on when the code reaches the ring.
      - Blocks bandwidth

@@ -30,7 +30,6 @@ def test_flat_floor_integrates_to_known_rms():
 
 
 def test_dbc_round_trip():
-    f = frequency_grid(1e6, 250e6, 20)
     psd = timing_psd_from_dbc(np.linspace(-120, -90, 20), 2e9)
     assert phase_noise_dbc(psd, 2e9) == pytest.approx(np.linspace(-120, -90, 20))
 

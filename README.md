@@ -29,7 +29,7 @@ are schematic simulations in ngspice; model figures come from the real-number Sy
 model (model/, under Verilator) with the parameters that its bench fits at that corner. Each
 figure names its bench. All of them come from one run of `.ci/run` on a clean clone of the
 release's tree (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss and ff, mc
-at ss, the block benches at every corner and condition), which took 54 minutes on 8 cores.
+at ss, the block benches at every corner and condition), which took 47 minutes on 8 cores.
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
@@ -82,7 +82,7 @@ bench, the flow and the bring-up library come in later releases.
 
 The PDK, ngspice 45, Verilator, Icarus Verilog and the `signoff` command must be installed
 (see Tools below). Set up once, then run the typical closed-loop demo (the loop bench at
-tt: the whole loop on transistors for 66 reference cycles, about 35 CPU-minutes):
+tt: the whole loop on transistors for 66 reference cycles, about 30 CPU-minutes):
 
 ```
 python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt

@@ -9,22 +9,21 @@ settled band, code, fraction, integral and gains:
 | loop | REF about 15 ps ahead of FB, from the logic's entry to LOCK (fast integral armed); the figures are read at the first count of at least 40 where the mean of the last 20 errors is within 2 ps of the 20 before | 66 |
 | step | 5 cycles, then REF 100 ps earlier from then on, 60 cycles, against the model from the same state | 65 |
 
-Before its deck, each bench needs the model's fit at its corner (about 4.5 CPU-minutes) and
-settled state. The first bench of a corner runs the fit and the others read it from
-build/fits. A start run of 2.5 ns with REF held low then gives FB's phase and the ring's
-period, so REF's first edge can be placed, and the main run repeats that start before REF's
-first edge. The largest time step is 3 ps (83 points a DCO cycle), and 2 ps at ff, where the
-kit's extracted cells stall Newton at 3 ps (doc/failures.md lists what was tried).
+Before its deck, each bench needs the model's fit at its corner and its settled state. The
+first bench of a corner runs the fit (about 4.5 CPU-minutes, two decks at a time) and the
+others read it from build/fits. A start run of 2.5 ns with REF held low then gives FB's
+phase and the ring's period, so REF's first edge can be placed, and the main run repeats
+that start before REF's first edge. The largest time step is 3 ps (83 points a DCO cycle),
+and 2 ps at ff, where the kit's extracted cells stall Newton at 3 ps (doc/failures.md lists
+what was tried).
 
 ## Cost of a reference cycle
 
 | deck | largest step | CPU a step | CPU a cycle | run |
 |---|---|---|---|---|
 | release 0.1, kit flip-flops in the PFD | 2 ps | 61 ms | 61.7 s | release 0.1 loop bench at tt |
-| loop, tt | 3 ps | 37 ms | 25.4 s | clean-clone CI of release 0.2 |
-| loop, ss | 3 ps | 35 ms | 24.2 s | same |
-| loop, ff | 2 ps | 34 ms | 34.3 s | same |
-| step, tt / ss / ff | 3 / 3 / 2 ps | 37 / 36 / 34 ms | 25.2 / 24.6 / 34.3 s | same |
+| loop, tt / ss / ff | 3 / 3 / 2 ps | 34 / 34 / 32 ms | 23.6 / 23.3 / 33.1 s | clean-clone CI of release 0.2 |
+| step, tt / ss / ff | 3 / 3 / 2 ps | 34 / 34 / 32 ms | 23.8 / 23.0 / 33.1 s | same |
 
 ## CPU time a bench
 
@@ -33,18 +32,18 @@ all benches of the sign-off in parallel). A bench that ran its corner's fit carr
 
 | bench | runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | tt, ss, ff | 33.5 min at tt (with the fit), 27.8 min at ss, 39.3 min at ff | 101 minutes |
-| step | tt, ss, ff | 28.6 min at tt, 32.3 min at ss (with the fit), 43.3 min at ff (with the fit) | 104 minutes |
-| model | tt, ss, ff | about 3 minutes with the fit read, 8 minutes with it run | 9 minutes |
-| mc | ss | 23.7 minutes (30 seeds) | 24 minutes |
+| loop | tt, ss, ff | 27.1 min at tt, 31.2 min at ss (with the fit), 37.9 min at ff; the deck alone 26.9, 26.6 and 37.7 | 96 minutes |
+| step | tt, ss, ff | 31.5 min at tt (with the fit), 26.2 min at ss, 42.0 min at ff (with the fit); the deck alone 26.7, 25.9 and 37.2 | 100 minutes |
+| model | tt, ss, ff | about 3 minutes with the fit read | 8 minutes |
+| mc | ss | 22.1 minutes (30 seeds) | 22 minutes |
 | tdc, ring, div, bias, ldo | every condition | 3.5, 2.5, 3.2, 0.4 minutes and 2 seconds a run (release 0.2's block-bench measurements, not timed again in CI) | about 99 minutes |
 | rtl | once | about 3.5 minutes | 4 minutes |
-| faults | circuit fault (model at ss with its own fit) and logic fault (rtl) | 7 minutes of wall time, after the benches | about 12 minutes |
+| faults | circuit fault (model at ss with its own fit) and logic fault (rtl) | 3.7 minutes of wall time, after the benches | about 10 minutes |
 
 ## Against the plan
 
-The clean-clone `.ci/run` of release 0.2 took 54 minutes on 8 cores (344 CPU-minutes of user
+The clean-clone `.ci/run` of release 0.2 took 47 minutes on 8 cores (333 CPU-minutes of user
 time), within the 60-minute limit but not the 30-minute aim. Its critical path is the ff
-step deck (43 minutes of CPU with the fit) followed by the faults (7 minutes). The loop and
-step decks at tt and ss stay under the plan's 30 CPU-minutes a deck; the ff decks, at 2 ps,
-take 39 and 43.
+step deck (42 CPU-minutes with the fit) followed by the faults. The decks at tt and ss stay
+under the plan's 30 CPU-minutes a deck, and the ff decks, at 2 ps, take 37 to 38, which
+signoff/pending lists.
