@@ -96,7 +96,7 @@ module sadring_acquisition #(
     localparam logic       PRESET_ON  = PRESET != START;
     localparam logic       PRESET_CAL = PRESET == FIX || PRESET == LOCK;
     localparam logic [11:0] CODE_TOP  = 12'hFFF;
-    localparam int         HOLD_RUN   = 16;
+    localparam int         HOLD_RUN   = 20;
     localparam int         EDGE_RUN   = 16;
     localparam int         FOLLOW_RUN = 64;
     localparam int         GOOD_RUN   = 16;
@@ -699,7 +699,7 @@ module sadring_acquisition #(
                                                                + (x2 > 0 ? 16'sd16 : -16'sd16) * (16'sd1 <<< size_shift));
                                             end
 
-                                            // frequency lock: readings within one step for 16 updates
+                                            // frequency lock: readings within one step for 20 updates
                                             if (gains_valid) begin
                                                 if (hold_count == 0 || hold_high_next - hold_low_next > 8'sd2) begin
                                                     hold_count <= 5'd1;

@@ -629,15 +629,21 @@ window's count differs by one edge (13 %, within its quantization) left the long
 decide. At tt, N = 8 the ring was then 8 % slow, too far for two usable readings in a row, so
 the long window ran its 32 cycles, and the worst went to 154 at tt and 158 at ss. Not kept.
 
-**The frequency hold is 16 readings.** With the three changes above, a hold of 16 readings in
-place of 20 took the worst cold starts to 137 (tt), 136 (ss) and 134 (ff) cycles. The logic's
-bench then kept its one failure (gain_n8_ring65_step100, see the gain doublet) and its listed
-misses, and bandwidth_n5 now reads 14.7 MHz, within its listed miss. The droop's relock at tt
-moved from 64 to 97 cycles, because after the droop the error rests near −22 ps for about 30
-cycles and now touches the gross limit once, which drops the flag. The hold change alone gives
-97 and the other three changes alone give 93, so the figure moves in steps with any change of
-where acquisition leaves the loop. Its largest error stayed at 34.6 ps, and ss (77) and ff (66
-to 67) did not move.
+**A frequency hold of 16 readings was tried and dropped.** With the three changes above, a
+hold of 16 readings in place of 20 took the worst cold starts to 137 (tt), 136 (ss) and 134
+(ff) cycles. The technique declares frequency lock after 20 updates within one step, so the
+hold stays at 20, which gives 141, 140 and 138 cycles (model bench, lock sweep on the fits of
+the release's clean-clone run). The droop's relock at tt moves in steps with any change of
+where acquisition leaves the loop: 64 cycles before these changes, 97 with the shorter hold
+and 93 with the three changes alone, because after the droop the error rests near −22 ps for
+about 30 cycles and touches the gross limit once, which drops the flag. Its largest error
+stays at 34.6 ps, and ss (77) and ff (66 to 67) hardly move.
+
+**The hold back at 20 moved the logic's bench.** With the hold at 20 readings, the gain
+doublet case gain_n8_ring65_step100 reads 1.061 of set and passes, and bandwidth_jitter_n8_2ps
+fails instead: 21.1 MHz with 2 ps of jitter against 14.2 MHz clean, 48 % apart, past the 30 %
+its listed miss allows. That is the open dependence of the jittered bandwidth at N = 8 on the
+code's fraction (see "Logic, loop gains and lock flag"), so the bench still has one failure.
 
 **A decode that reads the zero bin as 1.5 steps was tried and dropped.** Adding a half step to
 every nonzero reading (the tt fit's zero bin) in the decode broke acquisition at tt and ss
