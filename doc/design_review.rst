@@ -260,7 +260,7 @@ covers each case in release 0.2, and says so plainly where the case stays open.
        changes ratio, enable or the manual band or code clears the flag on its own
        edge; the whole 100-cycle hold is checked.
      - logic bench cases of 100 ps steps at a step of ±30 %, and ratio, code and enable
-       writes; model bench lock_time (137, 136 and 134 cycles at tt, ss and ff).
+       writes; model bench lock_time (141, 140 and 138 cycles at tt, ss and ff).
    * - V9
      - The small-lead sequence could not fail.
      - Risk
@@ -279,7 +279,7 @@ covers each case in release 0.2, and says so plainly where the case stays open.
      - Blocks the CI aim
      - Loop, step, mismatch and model rows first; decks at a 3 ps step from a short
        start; block benches cut to about 100 CPU-minutes.
-     - CI minutes printed by .ci/run (47 minutes in a clean-clone run of release 0.2,
+     - CI minutes printed by .ci/run (45 minutes in a clean-clone run of release 0.2,
        against the 30-minute aim); the CPU table in doc/cpu.md.
    * - V12
      - Acquisition never runs on transistors; the level shifter's centring and VREG's
@@ -292,8 +292,8 @@ covers each case in release 0.2, and says so plainly where the case stays open.
      - A 60-cycle deck a corner costs 62 CPU-minutes.
      - Blocks the CI aim and the 120-minute limit
      - Two decks a corner (loop and step), each started in LOCK from the model's state.
-     - loop and step benches print their CPU time; doc/cpu.md. The decks take 26 to 27
-       CPU-minutes at tt and ss and 37 to 38 at ff, where the 2 ps step is needed; the ff
+     - loop and step benches print their CPU time; doc/cpu.md. The decks take 25 to 27
+       CPU-minutes at tt and ss and 37 at ff, where the 2 ps step is needed; the ff
        overrun is listed in signoff/pending.
    * - V14
      - Kp for 20 MHz depends on when the code reaches the ring.

@@ -29,20 +29,20 @@ are schematic simulations in ngspice; model figures come from the real-number Sy
 model (model/, under Verilator) with the parameters that its bench fits at that corner. Each
 figure names its bench. All of them come from one run of `.ci/run` on a clean clone of the
 release's tree (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss and ff, mc
-at ss, the block benches at every corner and condition), which took 47 minutes on 8 cores.
+at ss, the block benches at every corner and condition), which took 45 minutes on 8 cores.
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 54, 40 and 58 of 66 cycles, worst error of the last 20 cycles 2.0, 2.1 and 2.3 ps | schematic, loop |
-| static phase error | 20 ps at ss | -0.32 ps at ss (-0.07 ps at tt, -1.21 ps at ff) | schematic, loop |
+| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 54, 40 and 58 of 66 cycles, worst error of the last 20 cycles 1.4, 2.8 and 2.3 ps | schematic, loop |
+| static phase error | 20 ps at ss | -0.38 ps at ss (-0.01 ps at tt, -1.21 ps at ff) | schematic, loop |
 | static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 4.56 ps (mean +0.76 ps, sigma 1.27 ps, 30 seeds) | schematic, mc at ss |
-| model against transistors, 100 ps phase step | 20 % | 6.51 % at tt, 9.87 % at ss, 6.67 % at ff | schematic and model, step |
+| model against transistors, 100 ps phase step | 20 % | 7.16 % at tt, 9.31 % at ss, 6.67 % at ff | schematic and model, step |
 | power of the blocks at 4.0 GHz | 28 mW | 1.31 mW at tt (1.17 mW at ss, 1.54 mW at ff) | schematic, loop |
-| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 137 at tt, 136 at ss, 134 at ff | model |
-| closed-loop bandwidth, every ratio | 15 to 25 MHz | 12.6 to 15.1 MHz at tt, 12.3 to 13.3 MHz at ss, 14.8 to 27.2 MHz at ff (not met) | model |
-| peaking, every ratio | 1.5 dB | 0.75 dB at tt, 0.86 dB at ss, 0.97 dB at ff | model |
-| droop recovery | 30 cycles | 97 at tt, 77 at ss, 67 at ff (not met) | model |
-| supply-induced jitter | 10 ps | 27.7 ps at tt, 64.9 ps at ss, 10.1 ps at ff (not met) | model |
+| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 141 at tt, 140 at ss, 138 at ff | model |
+| closed-loop bandwidth, every ratio | 15 to 25 MHz | 12.6 to 15.4 MHz at tt, 12.0 to 12.9 MHz at ss, 15.0 to 26.4 MHz at ff (not met) | model |
+| peaking, every ratio | 1.5 dB | 0.87 dB at tt, 0.74 dB at ss, 0.89 dB at ff | model |
+| droop recovery | 30 cycles | 93 at tt, 77 at ss, 66 at ff (not met) | model |
+| supply-induced jitter | 10 ps | 27.6 ps at tt, 65.2 ps at ss, 10.1 ps at ff (not met) | model |
 | random jitter, an estimate | 5 ps at ss | 3.46 ps at ss (3.11 at tt, 2.95 at ff) | model with .noise and the ring's impulse sensitivity |
 | lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.715 GHz worst (ff, 0 °C, wire 1) | schematic, ring |
 | highest frequency, band 7 at code 255 | 4.0 GHz or more | 4.838 GHz worst (ss, 105 °C, wire 2) | schematic, ring |
@@ -54,7 +54,7 @@ at ss, the block benches at every corner and condition), which took 47 minutes o
 | TDC wrong codes in the small-lead sequence | 0 | 0 at 11 conditions, 2 at ff, 105 °C, wire 2 (not met) | schematic, tdc |
 | divider, highest input frequency | 7 GHz or more | 10 GHz (highest tested) | schematic, div |
 | bias start-up | 2000 ns or less | 1080 ns (ss, 105 °C) | schematic, bias |
-| logic bench failures | 0 | 1 of 52 cases, and 5 listed misses (not met) | logic around the model at tt, rtl |
+| logic bench failures | 0 | 1 of 52 cases, and 3 listed misses (not met) | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
 
 The two planted faults: the TDC driver drawn with 4 fins (tests/faults/tdc_driver_four_fins.patch)

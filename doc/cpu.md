@@ -22,8 +22,8 @@ what was tried).
 | deck | largest step | CPU a step | CPU a cycle | run |
 |---|---|---|---|---|
 | release 0.1, kit flip-flops in the PFD | 2 ps | 61 ms | 61.7 s | release 0.1 loop bench at tt |
-| loop, tt / ss / ff | 3 / 3 / 2 ps | 34 / 34 / 32 ms | 23.6 / 23.3 / 33.1 s | clean-clone CI of release 0.2 |
-| step, tt / ss / ff | 3 / 3 / 2 ps | 34 / 34 / 32 ms | 23.8 / 23.0 / 33.1 s | same |
+| loop, tt / ss / ff | 3 / 3 / 2 ps | 33 / 33 / 31 ms | 23.0 / 22.2 / 31.9 s | clean-clone CI of release 0.2 |
+| step, tt / ss / ff | 3 / 3 / 2 ps | 34 / 34 / 32 ms | 23.0 / 23.0 / 32.3 s | same |
 
 ## CPU time a bench
 
@@ -32,18 +32,18 @@ all benches of the sign-off in parallel). A bench that ran its corner's fit carr
 
 | bench | runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | tt, ss, ff | 27.1 min at tt, 31.2 min at ss (with the fit), 37.9 min at ff; the deck alone 26.9, 26.6 and 37.7 | 96 minutes |
-| step | tt, ss, ff | 31.5 min at tt (with the fit), 26.2 min at ss, 42.0 min at ff (with the fit); the deck alone 26.7, 25.9 and 37.2 | 100 minutes |
-| model | tt, ss, ff | about 3 minutes with the fit read | 8 minutes |
-| mc | ss | 22.1 minutes (30 seeds) | 22 minutes |
+| loop | tt, ss, ff | 26.7 min at tt, 25.8 min at ss, 36.9 min at ff; the deck alone 26.4, 25.5 and 36.7 | 89 minutes |
+| step | tt, ss, ff | 31.1 min at tt, 31.1 min at ss and 41.8 min at ff, each with its corner's fit; the deck alone 26.1, 26.0 and 36.7 | 104 minutes |
+| model | tt, ss, ff | about 3 minutes with the fit read | 9 minutes |
+| mc | ss | 21.8 minutes (30 seeds) | 22 minutes |
 | tdc, ring, div, bias, ldo | every condition | 3.5, 2.5, 3.2, 0.4 minutes and 2 seconds a run (release 0.2's block-bench measurements, not timed again in CI) | about 99 minutes |
 | rtl | once | about 3.5 minutes | 4 minutes |
-| faults | circuit fault (model at ss with its own fit) and logic fault (rtl) | 3.7 minutes of wall time, after the benches | about 10 minutes |
+| faults | circuit fault (model at ss with its own fit) and logic fault (rtl) | 3.1 minutes of wall time, after the benches | about 10 minutes |
 
 ## Against the plan
 
-The clean-clone `.ci/run` of release 0.2 took 47 minutes on 8 cores (333 CPU-minutes of user
+The clean-clone `.ci/run` of release 0.2 took 45 minutes on 8 cores (319 CPU-minutes of user
 time), within the 60-minute limit but not the 30-minute aim. Its critical path is the ff
 step deck (42 CPU-minutes with the fit) followed by the faults. The decks at tt and ss stay
-under the plan's 30 CPU-minutes a deck, and the ff decks, at 2 ps, take 37 to 38, which
+under the plan's 30 CPU-minutes a deck, and the ff decks, at 2 ps, take 37, which
 signoff/pending lists.
