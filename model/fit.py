@@ -40,13 +40,7 @@ MAX_STEP = 3e-12
 # ngspice runs
 
 def run_deck(env, cpu, part, name, text, timeout_s=600):
-    folder = env["dir"] / "fit"
-    folder.mkdir(parents=True, exist_ok=True)
-    # decks run two at a time here, so the start-up file is written only when it differs
-    init = env["dir"] / ".spiceinit"
-    local = folder / ".spiceinit"
-    if init.is_file() and (not local.is_file() or local.read_text() != init.read_text()):
-        local.write_text(init.read_text())
+    folder = run_deck_folder(env)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
@@ -62,9 +56,12 @@ def run_deck(env, cpu, part, name, text, timeout_s=600):
 def run_deck_folder(env):
     folder = env["dir"] / "fit"
     folder.mkdir(parents=True, exist_ok=True)
+    # decks run two at a time here, so the start-up file is written only when it differs
     init = env["dir"] / ".spiceinit"
-    if init.is_file():
-        (folder / ".spiceinit").write_text(init.read_text())
+    local = folder / ".spiceinit"
+    if init.is_file() and (not local.is_file() or local.read_text() != init.read_text()):
+        local.write_text(init.read_text())
+    return folder
 
 
 def figures(log, name, pattern, expected):
