@@ -245,11 +245,11 @@ def main():
 
     # The random-jitter estimate runs its ngspice decks beside the model runs, which need
     # nothing of it.
+    selected = [(name, experiment) for name, experiment in experiments if chosen is None or name in chosen]
     with ThreadPoolExecutor(max_workers=1) as pool:
-        beside = [pool.submit(attempt, name, experiment) for name, experiment in experiments
-                  if name == "random" and (chosen is None or name in chosen)]
-        for name, experiment in experiments:
-            if name != "random" and (chosen is None or name in chosen):
+        beside = [pool.submit(attempt, name, experiment) for name, experiment in selected if name == "random"]
+        for name, experiment in selected:
+            if name != "random":
                 attempt(name, experiment)
         for future in beside:
             future.result()
