@@ -1,0 +1,243 @@
+"""Ripple bench figures: the ring's period-by-period frequency deviation under VDD ripple."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BANDS = ("low", "high")
+FREQUENCIES_MHZ = (10, 20, 50, 100, 150, 200)
+WAVES = ("drive", "ckout", "vreg", "vdd")
+
+# Three standard errors of the fitted amplitude must stay within half the specification's
+# 0.05 %, or the fit can't tell a pass from a fail and gives no figure.
+RESOLUTION = 0.05e-2 / 6
+LEAST_PERIODS = 8
+
+_SEGMENT = re.compile(r"^ripple segment (\w+) (\S+) (\S+) (\S+)\s*$")
+_VALUE = re.compile(r"^ripple (stop|settle|amplitude) (\S+)\s*$")
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{what} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{what} {text} is not finite")
+    return value
+
+
+def parse_schedule(text):
+    """(stop, settle, [(band, frequency, start, end)]) from the deck's 'ripple ...' lines."""
+    values, segments = {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("ripple "):
+            continue
+        if match := _SEGMENT.match(line):
+            band = match[1]
+            if band not in BANDS:
+                raise MeasureError(f"segment of unknown band '{band}'")
+            frequency, start, end = (_number(match[k], f"segment {name}")
+                                     for k, name in ((2, "frequency"), (3, "start"), (4, "end")))
+            if not (frequency > 0 and end > start >= 0):
+                raise MeasureError(f"segment '{line}' has no positive frequency or span")
+            segments.append((band, frequency, start, end))
+        elif match := _VALUE.match(line):
+            if match[1] in values:
+                raise MeasureError(f"'ripple {match[1]}' is given twice")
+            values[match[1]] = _number(match[2], match[1])
+        else:
+            raise MeasureError(f"unparsed schedule line '{line}'")
+
+    for name in ("stop", "settle", "amplitude"):
+        if name not in values:
+            raise MeasureError(f"the schedule gives no '{name}'")
+    if not segments:
+        raise MeasureError("the schedule lists no segment")
+    for (_, _, _, end), (_, _, start, _) in zip(segments, segments[1:]):
+        if not math.isclose(start, end, rel_tol=1e-5, abs_tol=1e-15):
+            raise MeasureError(f"segments are not contiguous at {end:.6g} s")
+    if segments[-1][3] > values["stop"] * (1 + 1e-5):
+        raise MeasureError("the last segment ends after the run")
+    if values["settle"] < 0:
+        raise MeasureError("settling time is negative")
+
+    for band in BANDS:
+        given = {round(frequency / 1e6, 3) for name, frequency, _, _ in segments if name == band}
+        missing = [f for f in FREQUENCIES_MHZ if f not in given]
+        if missing:
+            raise MeasureError(f"band {band} has no segment at {missing} MHz")
+    seen = [(band, round(frequency)) for band, frequency, _, _ in segments]
+    if len(set(seen)) != len(seen):
+        raise MeasureError("a band repeats a ripple frequency")
+    return values["stop"], values["settle"], segments
+
+
+def crossings(t, v, reference, edge="rise", share=0.5):
+    """Crossings of v through share * reference on the given edge, both sampled at t.
+
+    Each crossing is refined on the cubic through the two samples either side, so the
+    period error stays well below that of a straight line between the samples.
+    """
+    t, v = measure._waveform(t, v)
+    _, reference = measure._waveform(t, reference)
+    if edge == "rise":
+        difference = v - share * reference
+    elif edge == "fall":
+        difference = share * reference - v
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    found = np.flatnonzero((difference[:-1] < 0) & (difference[1:] >= 0))
+    edges = []
+    for k in found:
+        lo, hi = t[k], t[k + 1]
+        linear = lo + (0 - difference[k]) / (difference[k + 1] - difference[k]) * (hi - lo)
+        if k < 1 or k + 2 >= t.size or np.any(np.diff(t[k - 1:k + 3]) <= 0):
+            edges.append(linear)
+            continue
+        scale = hi - lo
+        coefficients = np.polyfit((t[k - 1:k + 3] - lo) / scale, difference[k - 1:k + 3], 3)
+        roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+        edges.append(lo + roots[0] * scale if len(roots) == 1 else linear)
+    return np.array(edges, dtype=float)
+
+
+def period_frequencies(edges):
+    """(mid-period times, frequencies) of successive rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("need at least two edges for a period")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("edges do not increase")
+    median = float(np.median(periods))
+    odd = np.flatnonzero((periods < 0.5 * median) | (periods > 1.5 * median))
+    if odd.size:
+        index = int(odd[0])
+        raise MeasureError(f"period {periods[index]:.4g} s at {edges[index]:.6g} s is far from "
+                           f"the median {median:.4g} s (runt or missing edge)")
+    return 0.5 * (edges[:-1] + edges[1:]), 1.0 / periods
+
+
+def sine_fit(times, values, frequency):
+    """Least-squares fit of offset, drift and a sine at the given frequency.
+
+    Returns (offset, amplitude, residual rms, amplitude standard error), the offset taken
+    at the middle of the window.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasureError("fit times and values differ in shape")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("fit input holds a value that is not finite")
+    if times.size < LEAST_PERIODS:
+        raise MeasureError(f"{times.size} periods in the window, need at least {LEAST_PERIODS}")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"ripple frequency must be positive, not {frequency}")
+    span = times[-1] - times[0]
+    if span * frequency < 0.75:
+        raise MeasureError(f"the window holds {span * frequency:.2f} ripple periods, need 0.75")
+
+    middle = 0.5 * (times[0] + times[-1])
+    angle = 2 * math.pi * frequency * times
+    basis = np.column_stack([np.ones_like(times), (times - middle) / span,
+                             np.cos(angle), np.sin(angle)])
+    solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < 4:
+        raise MeasureError("the fit is singular")
+    residual = values - basis @ solution
+    freedom = times.size - 4
+    rms = float(np.sqrt(np.sum(residual ** 2) / max(freedom, 1)))
+    covariance = np.linalg.inv(basis.T @ basis)
+    sigma = rms * math.sqrt(max(covariance[2, 2], covariance[3, 3]))
+    return float(solution[0]), float(math.hypot(solution[2], solution[3])), rms, sigma
+
+
+def deviation(times, frequencies, ripple, start, end):
+    """Relative deviation of one window: (fitted, raw largest, residual, standard error)."""
+    inside = (times >= start) & (times <= end)
+    t, f = times[inside], frequencies[inside]
+    offset, amplitude, rms, sigma = sine_fit(t, f, ripple)
+    if offset <= 0:
+        raise MeasureError("fitted mean frequency is not positive")
+    raw = float(np.max(np.abs(f / np.mean(f) - 1)))
+    return amplitude / offset, raw, rms / offset, sigma / offset
+
+
+def figures(waves, stop, settle, segments):
+    """Figures in percent, by name. Raises where a window can't resolve the limit."""
+    t = waves["drive"][0]
+    measure.reached(t, stop, 1e-12)
+    series = {}
+    for name, signal, reference in (("ring", "drive", "vreg"), ("ckout", "ckout", "vdd")):
+        rising = period_frequencies(crossings(t, waves[signal][1], waves[reference][1], "rise"))
+        falling = period_frequencies(crossings(t, waves[signal][1], waves[reference][1], "fall"))
+        # Periods between falling edges are read too, which halves the noise variance
+        times = np.concatenate((rising[0], falling[0]))
+        order = np.argsort(times, kind="stable")
+        series[name] = (times[order], np.concatenate((rising[1], falling[1]))[order])
+
+    results = {}
+    worst = {"ring": 0.0, "ckout": 0.0}
+    raw = {"ring": 0.0, "ckout": 0.0}
+    noise = {"ring": 0.0, "ckout": 0.0}
+    error = {"ring": 0.0, "ckout": 0.0}
+    for band, ripple, start, end in segments:
+        key = f"{'lo' if band == 'low' else 'hi'}{round(ripple / 1e6)}"
+        for name, (times, frequencies) in series.items():
+            try:
+                fitted, largest, rms, sigma = deviation(times, frequencies, ripple, start + settle, end)
+            except MeasureError as failure:
+                raise MeasureError(f"{name} at {key} MHz: {failure}") from None
+            if sigma > RESOLUTION:
+                raise MeasureError(
+                    f"{name} at {key} MHz: amplitude error {100 * sigma:.4f} % exceeds "
+                    f"{100 * RESOLUTION:.4f} % (residual {100 * rms:.4f} %), the fit can't resolve the limit")
+            label = key if name == "ring" else f"ck_{key}"
+            results[f"{label}_pct"] = 100 * fitted
+            worst[name] = max(worst[name], fitted)
+            raw[name] = max(raw[name], largest)
+            noise[name] = max(noise[name], rms)
+            error[name] = max(error[name], sigma)
+
+    results["dev_max_pct"] = 100 * worst["ring"]
+    results["ckout_dev_max_pct"] = 100 * worst["ckout"]
+    results["raw_max_pct"] = 100 * raw["ring"]
+    results["ckout_raw_max_pct"] = 100 * raw["ckout"]
+    results["noise_pct"] = 100 * noise["ring"]
+    results["ckout_noise_pct"] = 100 * noise["ckout"]
+    results["fit_error_pct"] = 100 * error["ring"]
+    return results
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        log = folder / "run.log"
+        try:
+            text = log.read_text()
+        except (OSError, UnicodeDecodeError) as failure:
+            raise MeasureError(f"{log}: cannot read ({failure})") from None
+        stop, settle, segments = parse_schedule(text)
+        waves = measure.read_wrdata(folder / "ripple_waves.txt", WAVES)
+        values = figures(waves, stop, settle, segments)
+    except MeasureError as failure:
+        print(f"error: {failure}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
