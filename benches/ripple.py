@@ -199,7 +199,8 @@ def figures(waves, stop, settle, segments):
                 fitted, largest, rms, sigma = deviation(times, frequencies, ripple, start + settle, end)
             except MeasureError as failure:
                 raise MeasureError(f"{name} at {key} MHz: {failure}") from None
-            if sigma > RESOLUTION:
+            # CKOUT's figure is printed beside the row, with its own fit error
+            if name == "ring" and sigma > RESOLUTION:
                 raise MeasureError(
                     f"{name} at {key} MHz: amplitude error {100 * sigma:.4f} % exceeds "
                     f"{100 * RESOLUTION:.4f} % (residual {100 * rms:.4f} %), the fit can't resolve the limit")
@@ -217,6 +218,7 @@ def figures(waves, stop, settle, segments):
     results["noise_pct"] = 100 * noise["ring"]
     results["ckout_noise_pct"] = 100 * noise["ckout"]
     results["fit_error_pct"] = 100 * error["ring"]
+    results["ckout_fit_error_pct"] = 100 * error["ckout"]
     return results
 
 

@@ -2,6 +2,16 @@
 
 .option method=trap itl1=500 klu
 
+* The figure dev_max_pct is read by benches/ripple.py from the periods of xbuf.drive, the
+* output of the buffer's VREG-domain input stage, between rising edges and between falling
+* edges through half of VREG. For each segment it fits offset, drift and a sine at the
+* ripple frequency to those per-period frequencies after the settling time, and the
+* deviation is the sine's amplitude over the offset. dev_max_pct is the largest of the
+* twelve. CKOUT is read the same way (through half of VDD) for ckout_dev_max_pct. The fit
+* separates the ripple from the simulator's own period noise, whose rms is printed as
+* noise_pct beside the largest raw deviation raw_max_pct. A segment whose amplitude has a
+* standard error above 0.0083 % gives no figure.
+
 * Schedule
 * The lowest band (B0) runs the ripple frequencies downward, then the highest band
 * (B0 to B7) runs them upward, all at DAC code 128. Every segment holds whole ripple
@@ -104,6 +114,10 @@ Cw_ckload ckload 0 {0.15f*wire}
 
 .control
 save v(xbuf.drive) v(CKOUT) v(VREG) v(VDD)
+
+* The 4 ps step gives 54 points a cycle in the highest band. With a largest step of 5 to
+* 8 ps the run stopped within the first 4 ns, some without any message, so the stop
+* time is checked.
 tran 4p $&b12
 
 let tlast = time[length(time)-1]

@@ -181,6 +181,18 @@ def test_noisy_edges_fail_resolution():
         ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
 
 
+def test_noisy_ckout_is_printed_with_its_fit_error():
+    rng = np.random.default_rng(5)
+    waves = waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3))
+    t, ckout = waves["ckout"]
+    jitter = np.convolve(rng.standard_normal(t.size), np.ones(200) / 200, mode="same")
+    waves["ckout"] = (t, np.interp(t + 30 * PS * jitter, t, ckout))
+    values = ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
+    assert values["ckout_fit_error_pct"] > 100 * ripple.RESOLUTION
+    assert values["fit_error_pct"] < 100 * ripple.RESOLUTION
+    assert values["dev_max_pct"] == pytest.approx(0.2 * sinc(100e6), rel=0.02)
+
+
 def test_too_few_periods_fail():
     short = [("low", 200e6, 0.0, 3 * NS)]
     waves = waves_for(short, (1e-3,), (1e-3,))
