@@ -163,10 +163,23 @@ def sine_fit(times, values, frequency):
     return float(solution[0]), float(math.hypot(solution[2], solution[3])), rms, sigma
 
 
-def deviation(times, frequencies, ripple, start, end):
-    """Relative deviation of one window: (fitted, raw largest, residual, standard error)."""
-    inside = (times >= start) & (times <= end)
-    t, f = times[inside], frequencies[inside]
+def window_periods(edges, start, end):
+    """(mid-period times, frequencies) of the periods wholly inside [start, end]."""
+    inside = edges[(edges >= start) & (edges <= end)]
+    return period_frequencies(inside)
+
+
+def deviation(rising, falling, ripple, start, end):
+    """Relative deviation of one window: (fitted, raw largest, residual, standard error).
+
+    Periods between falling edges join those between rising edges, which halves the
+    variance of the simulator's period noise in the fit.
+    """
+    parts = [window_periods(edges, start, end) for edges in (rising, falling)]
+    times = np.concatenate([part[0] for part in parts])
+    frequencies = np.concatenate([part[1] for part in parts])
+    order = np.argsort(times, kind="stable")
+    t, f = times[order], frequencies[order]
     offset, amplitude, rms, sigma = sine_fit(t, f, ripple)
     if offset <= 0:
         raise MeasureError("fitted mean frequency is not positive")
@@ -180,12 +193,8 @@ def figures(waves, stop, settle, segments):
     measure.reached(t, stop, 1e-12)
     series = {}
     for name, signal, reference in (("ring", "drive", "vreg"), ("ckout", "ckout", "vdd")):
-        rising = period_frequencies(crossings(t, waves[signal][1], waves[reference][1], "rise"))
-        falling = period_frequencies(crossings(t, waves[signal][1], waves[reference][1], "fall"))
-        # Periods between falling edges are read too, which halves the noise variance
-        times = np.concatenate((rising[0], falling[0]))
-        order = np.argsort(times, kind="stable")
-        series[name] = (times[order], np.concatenate((rising[1], falling[1]))[order])
+        series[name] = tuple(crossings(t, waves[signal][1], waves[reference][1], edge)
+                             for edge in ("rise", "fall"))
 
     results = {}
     worst = {"ring": 0.0, "ckout": 0.0}
@@ -194,9 +203,9 @@ def figures(waves, stop, settle, segments):
     error = {"ring": 0.0, "ckout": 0.0}
     for band, ripple, start, end in segments:
         key = f"{'lo' if band == 'low' else 'hi'}{round(ripple / 1e6)}"
-        for name, (times, frequencies) in series.items():
+        for name, (rising, falling) in series.items():
             try:
-                fitted, largest, rms, sigma = deviation(times, frequencies, ripple, start + settle, end)
+                fitted, largest, rms, sigma = deviation(rising, falling, ripple, start + settle, end)
             except MeasureError as failure:
                 raise MeasureError(f"{name} at {key} MHz: {failure}") from None
             # CKOUT's figure is printed beside the row, with its own fit error

@@ -1,6 +1,6 @@
 * ripple bench: sadring_dco frequency deviation under 10 mV of VDD ripple, open loop
 
-.option method=trap itl1=500 klu
+.option method=trap itl1=500 klu rshunt=1e10 cshunt=1e-17
 
 * The figure dev_max_pct is read by benches/ripple.py from the periods of xbuf.drive, the
 * output of the buffer's VREG-domain input stage, between rising edges and between falling
