@@ -119,6 +119,7 @@ save v(xbuf.drive) v(CKOUT) v(VREG) v(VDD)
 * 8 ps the run stopped within the first 4 ns, some without any message, so the stop
 * time is checked.
 tran 4p $&b12
+rusage time
 
 let tlast = time[length(time)-1]
 if tlast lt b12 - 1p
