@@ -20,6 +20,8 @@ WAVES = ("drive", "ckout", "vreg", "vdd")
 # 0.05 %, or the fit can't tell a pass from a fail and gives no figure.
 RESOLUTION = 0.05e-2 / 6
 LEAST_PERIODS = 8
+BLOCKS = 10
+LEAST_BLOCKS = 7
 
 _SEGMENT = re.compile(r"^ripple segment (\w+) (\S+) (\S+) (\S+)\s*$")
 _VALUE = re.compile(r"^ripple (stop|settle|amplitude) (\S+)\s*$")
@@ -156,10 +158,21 @@ def sine_fit(times, values, frequency):
     if rank < 4:
         raise MeasureError("the fit is singular")
     residual = values - basis @ solution
-    freedom = times.size - 4
-    rms = float(np.sqrt(np.sum(residual ** 2) / max(freedom, 1)))
+    rms = float(np.sqrt(np.sum(residual ** 2) / max(times.size - 4, 1)))
+
+    # The simulator's period error follows the phase of its fixed step against the cycle,
+    # a pattern far above the ripple frequency that barely reaches the fit. So the noise
+    # is read from the residual averaged over tenths of a ripple period (batch means),
+    # which keeps the slow part that can pass for ripple.
+    block = np.floor((times - times[0]) * BLOCKS * frequency).astype(int)
+    counts = np.bincount(block)
+    sums = np.bincount(block, weights=residual)
+    used = counts > 0
+    if np.count_nonzero(used) < LEAST_BLOCKS:
+        raise MeasureError(f"{np.count_nonzero(used)} blocks of periods, need {LEAST_BLOCKS} to read the noise")
+    slow = float(np.sum(sums[used] ** 2 / counts[used]) / max(np.count_nonzero(used) - 4, 1))
     covariance = np.linalg.inv(basis.T @ basis)
-    sigma = rms * math.sqrt(max(covariance[2, 2], covariance[3, 3]))
+    sigma = math.sqrt(slow * max(covariance[2, 2], covariance[3, 3]))
     return float(solution[0]), float(math.hypot(solution[2], solution[3])), rms, sigma
 
 

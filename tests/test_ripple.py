@@ -163,6 +163,27 @@ def test_fit_known_amplitude_and_noise_floor():
     assert sigma / offset < 5e-5
 
 
+def test_step_pattern_is_not_counted_as_noise():
+    # a period error repeating every 4 periods, as a fixed step against a 4.6 GHz cycle gives
+    times = np.arange(0, 17 * NS, 217 * PS)
+    pattern = 6e-4 * np.cos(np.pi / 2 * np.arange(times.size) + 0.4)
+    values = 4.6e9 * (1 + 8e-4 * np.sin(2 * np.pi * 50e6 * times) + pattern)
+    offset, amplitude, rms, sigma = ripple.sine_fit(times, values, 50e6)
+    assert rms / offset > 4e-4
+    assert sigma / offset < ripple.RESOLUTION
+    # what does leak into the fit stays within its own standard error
+    assert abs(amplitude / offset - 8e-4) < 3 * sigma / offset
+
+
+def test_slow_noise_is_counted():
+    rng = np.random.default_rng(11)
+    times = np.arange(0, 17 * NS, 217 * PS)
+    walk = np.cumsum(rng.standard_normal(times.size)) * 1e-4
+    values = 4.6e9 * (1 + 8e-4 * np.sin(2 * np.pi * 50e6 * times) + walk)
+    offset, amplitude, rms, sigma = ripple.sine_fit(times, values, 50e6)
+    assert sigma / offset > ripple.RESOLUTION
+
+
 def test_fit_ignores_drift():
     times = np.arange(0, 20 * NS, 0.4 * NS)
     values = 2.5e9 * (1 + 5e-4 * (times / (20 * NS)) + 1e-4 * np.sin(2 * np.pi * 50e6 * times))
