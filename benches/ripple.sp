@@ -1,6 +1,6 @@
 * ripple bench: sadring_dco frequency deviation under 10 mV of VDD ripple, open loop
 
-.option method=trap itl1=500 klu rshunt=1e10 cshunt=1e-17
+.option method=trap itl1=500 klu
 
 * The figure dev_max_pct is read by benches/ripple.py from the periods of xbuf.drive, the
 * output of the buffer's VREG-domain input stage, between rising edges and between falling
@@ -49,11 +49,10 @@ Vphase phase 0 pwl(0 0 {b0} 0 {b1} {twopi*c1} {b2} {twopi*c2} {b3} {twopi*c3} {b
 + {b10} {twopi*c10} {b11} {twopi*c11} {b12} {twopi*c12})
 Bsupply VDD 0 V = {vdd} + {amplitude}*sin(v(phase))
 
-* Enable, band and code drivers
-* Kit inverters on the rippled VDD drive every VDD-level input, as the logic does. A bit
-* is high where its inverter's input is grounded.
-Xen 0 VDD 0 EN INVx1_ASAP7_75t_R
-Cw_en EN 0 {1f*wire}
+* Band and code drivers
+* Kit inverters on the rippled VDD drive the band and code inputs, as the logic does. A
+* bit is high where its inverter's input is grounded. EN is tied to VDD, because a kit
+* inverter there stopped the run at tt and ff (timestep too small at its drain node).
 
 Vband band_low 0 pwl(0 {vdd} {b6} {vdd} {b6+20p} 0)
 Xb0 0 VDD 0 B0 INVx1_ASAP7_75t_R
@@ -93,9 +92,9 @@ Cw_d6 D6 0 {1f*wire}
 Cw_d7 D7 0 {1f*wire}
 
 * Ring and regulator
-xbias VDD 0 EN NB VREFL VREFH sadring_bias
+xbias VDD 0 VDD NB VREFL VREFH sadring_bias
 xdac VDD 0 VREFL VREFH D0 D1 D2 D3 D4 D5 D6 D7 VREF sadring_dac
-xldo VDD 0 EN NB VREF VREG sadring_ldo
+xldo VDD 0 VDD NB VREF VREG sadring_ldo
 xdco VREG 0 B0 B1 B2 B3 B4 B5 B6 B7 OSC sadring_dco
 xbuf VDD VREG 0 OSC CKOUT CKDIV sadring_buf
 
