@@ -200,6 +200,22 @@ def deviation(rising, falling, ripple, start, end):
     return amplitude / offset, raw, rms / offset, sigma / offset
 
 
+def ripple_amplitude(t, v, frequency, start, end):
+    """Amplitude of the sine at frequency in v over [start, end], from an even resampling."""
+    t, v = measure._waveform(t, v)
+    if not (t[0] <= start < end <= t[-1] + 1e-12):
+        raise MeasureError(f"window [{start:.6g}, {end:.6g}] s runs outside the data")
+    end = min(end, t[-1])
+    # Even points, so the simulator's dense steps at the ring's edges weigh no more
+    even = np.linspace(start, end, 4000)
+    values = np.interp(even, t, v)
+    angle = 2 * math.pi * frequency * even
+    basis = np.column_stack([np.ones_like(even), (even - even.mean()) / (end - start),
+                             np.cos(angle), np.sin(angle)])
+    solution = np.linalg.lstsq(basis, values, rcond=None)[0]
+    return float(math.hypot(solution[2], solution[3]))
+
+
 def figures(waves, stop, settle, segments):
     """Figures in percent, by name. Raises where a window can't resolve the limit."""
     t = waves["drive"][0]
@@ -214,8 +230,15 @@ def figures(waves, stop, settle, segments):
     raw = {"ring": 0.0, "ckout": 0.0}
     noise = {"ring": 0.0, "ckout": 0.0}
     error = {"ring": 0.0, "ckout": 0.0}
+    psrr = math.inf
     for band, ripple, start, end in segments:
         key = f"{'lo' if band == 'low' else 'hi'}{round(ripple / 1e6)}"
+        supply = ripple_amplitude(t, waves["vdd"][1], ripple, start + settle, end)
+        regulated = ripple_amplitude(t, waves["vreg"][1], ripple, start + settle, end)
+        if supply <= 0 or regulated <= 0:
+            raise MeasureError(f"no ripple on VDD or VREG at {key} MHz")
+        results[f"vreg_{key}_mv"] = 1e3 * regulated
+        psrr = min(psrr, 20 * math.log10(supply / regulated))
         for name, (rising, falling) in series.items():
             try:
                 fitted, largest, rms, sigma = deviation(rising, falling, ripple, start + settle, end)
@@ -240,6 +263,7 @@ def figures(waves, stop, settle, segments):
     results["noise_pct"] = 100 * noise["ring"]
     results["ckout_noise_pct"] = 100 * noise["ckout"]
     results["fit_error_pct"] = 100 * error["ring"]
+    results["psrr_min_db"] = psrr
     results["ckout_fit_error_pct"] = 100 * error["ckout"]
     return results
 

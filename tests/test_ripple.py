@@ -87,8 +87,8 @@ def modulated(times, carrier, segments, swing, reference):
 def waves_for(segments, ring_depths, clock_depths, carrier=2.5e9, step=1 * PS, stop=None):
     stop = stop or segments[-1][3]
     t = np.arange(0.0, stop + step / 2, step)
-    vreg = VREG + 1e-4 * np.sin(2 * np.pi * 50e6 * t)
-    vdd = VDD + 0.01 * np.sin(2 * np.pi * 50e6 * t)
+    vreg = VREG + 1e-4 * np.sin(2 * np.pi * np.where(t < 10 * NS, 200e6, 100e6) * t)
+    vdd = VDD + 0.01 * np.sin(2 * np.pi * np.where(t < 10 * NS, 200e6, 100e6) * t)
     ring_segments = [(start, end, f, depth) for (_, f, start, end), depth in zip(segments, ring_depths)]
     clock_segments = [(start, end, f, depth) for (_, f, start, end), depth in zip(segments, clock_depths)]
     drive = modulated(t, carrier, ring_segments, VREG, vreg)
@@ -116,6 +116,8 @@ def test_known_deviation_at_ring_and_ckout():
     assert values["ckout_dev_max_pct"] == pytest.approx(values["ck_lo200_pct"])
     assert values["raw_max_pct"] >= values["dev_max_pct"] * 0.95
     assert values["noise_pct"] < 0.005
+    assert values["vreg_lo200_mv"] == pytest.approx(0.1, rel=0.02)
+    assert values["psrr_min_db"] == pytest.approx(40.0, abs=0.2)
 
 
 def test_worst_in_both_orders():
