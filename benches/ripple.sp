@@ -114,10 +114,10 @@ Cw_ckload ckload 0 {0.15f*wire}
 .control
 save v(xbuf.drive) v(CKOUT) v(VREG) v(VDD)
 
-* The 4 ps step gives 54 points a cycle in the highest band. With a largest step of 5 to
-* 8 ps the run stopped within the first 4 ns, some without any message, so the stop
-* time is checked.
-tran 4p $&b12
+* A 3 ps step. Larger steps stopped the run: 5 to 8 ps within the first 4 ns, some
+* without any message, and 4 ps at tt and ff with "timestep too small" at the drain node
+* of a kit driver held high. So the stop time is checked.
+tran 3p $&b12
 rusage time
 
 let tlast = time[length(time)-1]

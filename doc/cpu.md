@@ -37,7 +37,7 @@ all benches of the sign-off in parallel). A bench that ran its corner's fit carr
 | model | tt, ss, ff | about 3 minutes with the fit read | 9 minutes |
 | mc | ss | 21.8 minutes (30 seeds) | 22 minutes |
 | tdc, ring, div, bias, ldo | every condition | 3.5, 2.5, 3.2, 0.4 minutes and 2 seconds a run (release 0.2's block-bench measurements, not timed again in CI) | about 99 minutes |
-| ripple | every condition (12) | 15.6 min at ss, 105 °C, wire 2 (934 s of ngspice analysis time, `signoff sim` outside CI, not yet in a CI run) | about 180 minutes, if the other conditions cost the same |
+| ripple | every condition (12) | 22.5 min at tt, 25 °C, wire 1 with the committed 3 ps step (1351 s of ngspice analysis time), 15.6 min at ss, 105 °C, wire 2 with 4 ps (934 s); `signoff sim` outside CI, not yet in a CI run | about 270 minutes at 3 ps, if the other conditions cost the same |
 | rtl | once | about 3.5 minutes | 4 minutes |
 | faults | circuit fault (model at ss with its own fit) and logic fault (rtl) | 3.1 minutes of wall time, after the benches | about 10 minutes |
 

@@ -702,8 +702,8 @@ every ratio, and that slip is the planted fault (tests/faults/tdc_driver_four_fi
 **The ring moves about three times the limit at 200 MHz.** The first runs of the ripple
 bench on release 0.2's regulator, VREF path and ring read dev_max_pct = 0.143 % at ss,
 105 °C, wire 2 (`signoff sim signoff/sadring.toml ripple --corner ss --at temp=105 --at wire=2 -j 1`,
-schematic) and 0.158 % at tt, 25 °C, wire 1 (same command at tt, from the deck before EN
-was tied to VDD), both in the highest band at 200 MHz. The deviation rises with the ripple
+schematic, 4 ps step) and 0.157 % at tt, 25 °C, wire 1 (same command at tt, 3 ps step),
+both in the highest band at 200 MHz, with 0.171 and 0.184 % at CKOUT. The deviation rises with the ripple
 frequency (at tt: 0.025 to 0.04 % from 10 to 50 MHz, 0.079 % at 100 MHz, 0.12 % at 150 MHz)
 and is the same in both bands. It follows VREG's own ripple, which the bench prints: the
 ring reads 3.0 /V of VREG at tt and 2.6 /V at ss in every segment, and the regulator with
@@ -715,8 +715,7 @@ redesign of release 0.3 addresses the row; until then it stays on the pending li
 **A largest step above 4 ps stopped the run.** At tt a largest step of 5, 6 or 8 ps
 stopped the transient within its first 4 ns, some runs with "timestep too small" and
 others with no message at all, where 4 ps (54 points a cycle in the highest band at code
-128) ran. The deck keeps 4 ps and checks its stop time, and the measurement checks it
-again.
+128) ran at ss. The deck checks its stop time, and the measurement checks it again.
 
 **The kit inverters with a high output stalled Newton.** The first runs drove EN through
 a kit inverter like the band bits. At tt that run stopped at 98 ns and at ff at 38 ns with
@@ -724,14 +723,16 @@ a kit inverter like the band bits. At tt that run stopped at 98 ns and at ff at 
 node shunts (rshunt, cshunt) set. EN is now tied to VDD, as in the ldo bench, and then ff
 stopped at 45 ns at the same node of B0's driver (xb0.n_m0_d), and at 0.8 ns with trap
 damping (xmu = 0.4). Both nodes belong to inverters whose output is held high on the rippled
-supply, with the extracted drain network's 0.03 ohm segments. A run at ff with a 2 ps step
-was started to see whether the smaller step carries it, as it does for the loop decks.
+supply, with the extracted drain network's 0.03 ohm segments. The same tt run with a 3 ps
+step then ran to its end (22.5 CPU-minutes), and the committed deck uses 3 ps. At ff a 2 ps
+step ran 30 minutes without a stall and was stopped by the bench's time-out before its end.
+ff has not been run at 3 ps.
 
-**The bench costs about 15 CPU-minutes a run, three times its plan.** The schedule needs
-one period of 10 MHz and one of 20 MHz in each band, so 440 ns of transient, and a point
-costs 8.5 ms at 4 ps. Removing the DAC from a 6 ns test run cut its CPU time from 15.3 to
+**The bench costs 15 to 23 CPU-minutes a run, three to four times its plan.** The schedule
+needs one period of 10 MHz and one of 20 MHz in each band, so 440 ns of transient, and a
+point costs 8.5 ms (934 s at 4 ps at ss, 1351 s at 3 ps at tt). Removing the DAC from a 6 ns test run cut its CPU time from 15.3 to
 4.2 s, so the DAC's 500 or so devices take about 73 % of every point while its code does
-not change. With 12 runs in CI this is about 3 CPU-hours.
+not change. With 12 runs in CI this is about 4.5 CPU-hours at 3 ps.
 
 **The simulator's period noise is a pattern, not white.** With a fixed 4 ps step the
 period error repeats with the step's phase against the cycle (every 4 cycles at 4.6 GHz),
