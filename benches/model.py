@@ -167,6 +167,26 @@ class Bench:
 
     # supply-induced jitter
     def supply_jitter(self):
+        # The loop's own pattern (sigma-delta, code steps, Q = 0 dither) on a clean supply, over
+        # the same window as the ripple runs, is a term of the ripple runs' figure.
+        pattern = None
+        for ratio in RIPPLE_RATIOS:
+            settle, window = 250, 1000
+            trace = self.run(f"sij_n{ratio}_clean", [
+                "mode=cold", f"ratio={ratio}", f"cycles={LOCK_RUN + AFTER_LOCK + settle + window + 10}",
+                f"after_lock={AFTER_LOCK}", f"stimulus_cycles={settle + window}",
+                f"edges_after={settle}", "ripple=0", f"ripple_mhz={RIPPLE_MHZ[0]}"])
+            if trace["stimulus"] is None:
+                raise ModelError(f"N = {ratio}: no lock on a clean supply")
+            edges = trace["edges_ps"]
+            span_ns = (edges[-1] - edges[0]) / 1000.0 if edges.size else 0.0
+            if span_ns < 1990.0:
+                raise ModelError(f"N = {ratio}, clean supply: CKOUT window of {span_ns:.0f} ns is too short")
+            tie = analysis.tie_peak_to_peak(edges, period_ps=1e6 / (REF_MHZ * ratio))
+            note(f"clean supply N = {ratio}: TIE {tie:.2f} ps peak-to-peak over {span_ns:.0f} ns")
+            pattern = tie if pattern is None else max(pattern, tie)
+        print(f"sij_clean_pp_ps = {pattern:.3f}", flush=True)
+
         worst = None
         for ratio in RIPPLE_RATIOS:
             for index, mhz in enumerate(RIPPLE_MHZ):
