@@ -8,6 +8,7 @@ CONFIG := signoff/sadring.toml
 all: cosim-lib
 
 include mk/rtl.mk
+include mk/wire.mk
 
 # the README's test command
 test: unit signoff pending
