@@ -9,6 +9,7 @@ all: cosim-lib
 
 include mk/rtl.mk
 include mk/wire.mk
+include mk/crossings.mk
 
 # the README's test command
 test: unit signoff pending
