@@ -696,3 +696,16 @@ a fault. The driver drawn with 2 fins instead of 20 gave taps 34.7 ps apart, so 
 bench's 112 tap crossings fell outside its window and ngspice exited with an error, which is
 a crash and no catch. The driver at 4 fins doubles the step and keeps the model locked at
 every ratio, and that slip is the planted fault (tests/faults/tdc_driver_four_fins.patch).
+
+## Crossings and the doubled-load runs
+
+The passive crossings were first run as `signoff sim signoff/sadring.toml ldo --corner ss
+--at rfac=0.85 --at cfac=0.90 --at temp=105 --at wire=1`. signoff refused it with "the deck
+of bench ldo never uses {cfac}", because it looks for a condition's name in the bench deck
+alone, and the regulator's decap (145 pF times cfac) sits in the cell under it. The ring,
+div and bias decks would be refused in the same way. `make crossings` now gives each
+crossing a corner of its own, in a configuration under build/crossings that includes the
+project's, so rfac and cfac reach every deck and cell as the locked corners' do. The run's
+deck (run.sp) shows `.param rfac=0.85` and `.param cfac=0.9` ahead of the cells, and the
+cells use {850*rfac} and {145p*cfac}. Note also that `--at temp=0,vdd=0.665` reads as a
+sweep of temp over "0" and "vdd=0.665", so every condition needs its own `--at`.
