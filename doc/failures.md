@@ -707,5 +707,6 @@ div and bias decks would be refused in the same way. `make crossings` now gives 
 crossing a corner of its own, in a configuration under build/crossings that includes the
 project's, so rfac and cfac reach every deck and cell as the locked corners' do. The run's
 deck (run.sp) shows `.param rfac=0.85` and `.param cfac=0.9` ahead of the cells, and the
-cells use {850*rfac} and {145p*cfac}. Note also that `--at temp=0,vdd=0.665` reads as a
-sweep of temp over "0" and "vdd=0.665", so every condition needs its own `--at`.
+cells use {850*rfac} and {145p*cfac}. Note also that commas in `--at` separate the values
+of one sweep, so `--at temp=0,vdd=0.665` is refused ("at.temp takes numbers") and every
+condition needs its own `--at`.
