@@ -8,6 +8,8 @@ CONFIG := signoff/sadring.toml
 all: cosim-lib
 
 include mk/rtl.mk
+include mk/wire.mk
+include mk/crossings.mk
 
 # the README's test command
 test: unit signoff pending
