@@ -9,9 +9,9 @@ module sadring_acquisition #(
     parameter int          PRESET_BAND     = 0,
     parameter int          PRESET_CODE     = 128,
     parameter int          PRESET_FRACTION = 0,
-    parameter int          PRESET_KP       = 41,
+    parameter int          PRESET_KP       = 53,
     parameter int          PRESET_KI       = 40,
-    parameter int          PRESET_KQ0      = 36,
+    parameter int          PRESET_KQ0      = 28,
     parameter int          PRESET_INTEGRAL = 0,
     parameter int          PRESET_PERIOD_STEPS = 0,
     parameter int          PRESET_DCO_GAIN = 266,
@@ -113,6 +113,9 @@ module sadring_acquisition #(
     localparam int          ZERO_PAIRS      = 1024;
     localparam int          ZERO_TARGET     = -70;
     localparam logic [11:0] ZERO_FLOOR      = 12'd410;
+    localparam int          BOOST_MAX       = 16;
+    localparam int          BOOST_SHIFT     = 3;
+    localparam int          BOOST_DOWN      = 2;
 
     typedef enum logic [2:0] {
         SYNCING,
@@ -349,6 +352,9 @@ module sadring_acquisition #(
     logic signed [20:0] ki_scaled;
     logic [19:0]        kq0_full;
     logic signed [20:0] gain_now;
+    logic signed [20:0] kq0_boosted;
+    logic [4:0]         zero_boost;
+    logic               zero_run;
     logic signed [19:0] proportional;
     logic signed [33:0] integral_step;
     logic [5:0]         gear_left;
@@ -379,7 +385,13 @@ module sadring_acquisition #(
         end
     end
 
-    assign gain_now         = count == 0 ? kq0_scaled : kp_scaled;
+    // Adaptive Q = 0 step. A sign detector's gain falls as the error it sees grows,
+    // so sub-step modulation of 0.8 steps gave about half the bandwidth of 0.3 steps.
+    // Every Q = 0 reading that ends a run of three of one sign raises the boost by
+    // one eighth of KQ0, up to three times KQ0, and any other reading lowers it by
+    // two eighths. Jitter alone seldom makes such runs, a larger error does.
+    assign kq0_boosted      = kq0_scaled + 21'((32'(kq0_scaled) * 32'(zero_boost)) >>> BOOST_SHIFT);
+    assign gain_now         = count == 0 ? kq0_boosted : kp_scaled;
     assign proportional     = 20'((32'(gain_now) * 32'(x2) + 32'sd256) >>> 9);
     // for the first updates after FIX the integral runs four times faster, so the
     // frequency error that TRACK leaves in the stored code is gone within the lock budget
@@ -420,6 +432,8 @@ module sadring_acquisition #(
             end
         end
     end
+
+    assign zero_run = count == 0 && zero_history[1:0] == 2'b11 && sign_history[1:0] == {2{sgn}};
 
     // Starting weight: the bang-bang gain of Q = 0 readings grows with the TDC step
     // at a given jitter, so the weight is the nominal step (9.1 ps, N x period =
@@ -470,6 +484,7 @@ module sadring_acquisition #(
             zero_weight_fine   <= 12'(PRESET_ZERO_WEIGHT * 16);
             sign_history       <= '0;
             zero_history       <= '0;
+            zero_boost         <= '0;
             agreement          <= '0;
             pairs              <= '0;
             measure_step       <= '0;
@@ -774,6 +789,7 @@ module sadring_acquisition #(
                                 if (!weight_hold) zero_weight_fine <= weight_start;
                                 gear_left    <= 6'(GEAR_RUN);
                                 zero_history <= '0;
+                                zero_boost   <= '0;
                                 agreement    <= '0;
                                 pairs        <= '0;
                                 follow_count <= '0;
@@ -810,6 +826,8 @@ module sadring_acquisition #(
                             code     <= lock_code < 0 ? 12'd0 : lock_code > 24'sd4095 ? CODE_TOP : lock_code[11:0];
                             lock_residue <= lock_fine[3:0];
 
+                            if (zero_run) zero_boost <= zero_boost >= 5'(BOOST_MAX) ? 5'(BOOST_MAX) : zero_boost + 1'b1;
+                            else zero_boost <= zero_boost <= 5'(BOOST_DOWN) ? '0 : zero_boost - 5'(BOOST_DOWN);
                             sign_history <= {sign_history[3:0], sgn};
                             zero_history <= {zero_history[3:0], count == 0};
                             if (weight_hold) begin

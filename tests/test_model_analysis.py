@@ -336,6 +336,20 @@ def test_logic_bench_start_points_match_the_committed_parameters():
     assert band == 0 and (value["SLOW_CODE"], value["SLOW_FRACTION"]) == divmod(sixteenths, 16)
 
 
+
+def test_model_loop_passes_the_logic_gains_unchanged():
+    # Both benches take the loop's defaults, so a gain kept only in sadring_logic
+    # would never be simulated.
+    import re
+    from model.run import logic_presets
+    loop = (ROOT / "model" / "sadring_model_loop.sv").read_text()
+    defaults = dict((name, int(value)) for name, value in
+                    re.findall(r"parameter\s+int\s+(PRESET_\w+)\s*=\s*(-?\d+)", loop))
+    logic = logic_presets()
+    for name in ("PRESET_KP", "PRESET_KI", "PRESET_KQ0", "PRESET_DCO_GAIN", "PRESET_ZERO_WEIGHT"):
+        assert defaults[name] == logic[name], name
+
+
 # ring law between grid points
 
 def ring_params(law):

@@ -18,9 +18,9 @@ module sadring_cosim #(
     parameter int PRESET_DCO_GAIN     = 266,
     parameter int PRESET_ZERO_WEIGHT  = 128,
     parameter int PRESET_GEAR         = 0,
-    parameter int PRESET_KP           = 41,
+    parameter int PRESET_KP           = 53,
     parameter int PRESET_KI           = 40,
-    parameter int PRESET_KQ0          = 36,
+    parameter int PRESET_KQ0          = 28,
     parameter int PRESET_ENABLE       = 0,
     parameter int PRESET_BIAS_WAIT    = 64,
     parameter int PRESET_LDO_WAIT     = 8
