@@ -18,7 +18,7 @@ module sadring_model_loop #(
     parameter int  PRESET_GEAR          = 0,
     parameter int  PRESET_KP            = 53,
     parameter int  PRESET_KI            = 40,
-    parameter int  PRESET_KQ0           = 28,
+    parameter int  PRESET_KQ0           = 29,
     parameter int  PRESET_ENABLE        = 0,
     parameter int  PRESET_BIAS_WAIT     = 64,
     parameter int  PRESET_LDO_WAIT      = 8

@@ -11,7 +11,7 @@ module sadring_acquisition #(
     parameter int          PRESET_FRACTION = 0,
     parameter int          PRESET_KP       = 53,
     parameter int          PRESET_KI       = 40,
-    parameter int          PRESET_KQ0      = 28,
+    parameter int          PRESET_KQ0      = 29,
     parameter int          PRESET_INTEGRAL = 0,
     parameter int          PRESET_PERIOD_STEPS = 0,
     parameter int          PRESET_DCO_GAIN = 266,
@@ -113,7 +113,7 @@ module sadring_acquisition #(
     localparam int          ZERO_PAIRS      = 1024;
     localparam int          ZERO_TARGET     = -70;
     localparam logic [11:0] ZERO_FLOOR      = 12'd410;
-    localparam int          BOOST_MAX       = 16;
+    localparam int          BOOST_MAX       = 14;
     localparam int          BOOST_SHIFT     = 3;
     localparam int          BOOST_DOWN      = 2;
 
@@ -249,8 +249,8 @@ module sadring_acquisition #(
     logic                measure_up;
     logic [2:0]          measure_shift;
     logic [11:0]         measure_base;
-    logic signed [7:0]   measure_x0;
-    logic signed [12:0]  measure_sum;
+    logic signed [8:0]   measure_x0;
+    logic signed [14:0]  measure_sum;
     logic [5:0]          fix_updates;
     logic [1:0]          fix_skip;
     logic                fix_positive;
@@ -289,8 +289,9 @@ module sadring_acquisition #(
     logic [8:0]         x2_size;
     logic [8:0]         wrap_limit;
     logic signed [7:0]  hold_high_next;
-    logic signed [12:0] area2;
-    logic [12:0]        area_size;
+    logic signed [8:0]  x4;
+    logic signed [14:0] area2;
+    logic [14:0]        area_size;
     logic [31:0]        gain_product;
     logic [11:0]        gain_measured;
 
@@ -317,9 +318,15 @@ module sadring_acquisition #(
 
     // gain from the phase area of a +-step doublet of 7 updates each way (49
     // code-updates per code), Q.10; the ends are the baseline, a straight drift
-    assign area2         = measure_sum - 13'(8 * 32'(measure_x0)) - 13'(8 * 32'(x2));
-    assign area_size     = area2 < 0 ? 13'(-area2) : 13'(area2);
-    assign gain_product  = (32'(area_size) * 32'd2675 + (32'd1 << (7 + measure_shift))) >> (8 + measure_shift);
+    //
+    // The TDC's zero bin reaches 1.17 to 1.5 steps a side where the decode assumes
+    // one, so every nonzero reading comes out small. The doublet therefore steps
+    // away from zero first, which keeps its readings on one side, and sums them in
+    // quarter steps, a quarter step further out when Q > 0.
+    assign x4            = count == 0 ? 9'(2 * 32'(x2)) : x2 > 0 ? 9'(2 * 32'(x2) + 1) : 9'(2 * 32'(x2) - 1);
+    assign area2         = measure_sum - 15'(8 * 32'(measure_x0)) - 15'(8 * 32'(x4));
+    assign area_size     = area2 < 0 ? 15'(-area2) : 15'(area2);
+    assign gain_product  = (32'(area_size) * 32'd2675 + (32'd1 << (8 + measure_shift))) >> (9 + measure_shift);
     assign gain_measured = gain_product > 32'hFFF ? 12'hFFF : gain_product[11:0];
 
     // FIX rule
@@ -388,8 +395,8 @@ module sadring_acquisition #(
     // Adaptive Q = 0 step. A sign detector's gain falls as the error it sees grows,
     // so sub-step modulation of 0.8 steps gave about half the bandwidth of 0.3 steps.
     // Every Q = 0 reading that ends a run of three of one sign raises the boost by
-    // one eighth of KQ0, up to three times KQ0, and any other reading lowers it by
-    // two eighths. Jitter alone seldom makes such runs, a larger error does.
+    // one eighth of KQ0, up to 14 eighths, and any other reading lowers it by two.
+    // Jitter alone seldom makes such runs, a larger error does.
     assign kq0_boosted      = kq0_scaled + 21'((32'(kq0_scaled) * 32'(zero_boost)) >>> BOOST_SHIFT);
     assign gain_now         = count == 0 ? kq0_boosted : kp_scaled;
     assign proportional     = 20'((32'(gain_now) * 32'(x2) + 32'sd256) >>> 9);
@@ -704,14 +711,14 @@ module sadring_acquisition #(
                                             end else quiet_count <= '0;
                                             if (!gains_valid && quiet_count == 2'd3 && !divide_busy) begin
                                                 track_phase   <= MEASURING;
-                                                measure_up    <= x2 > 0;
+                                                measure_up    <= x2 < 0;
                                                 measure_shift <= size_shift;
                                                 measure_base  <= code;
-                                                measure_x0    <= x2;
+                                                measure_x0    <= x4;
                                                 measure_sum   <= '0;
                                                 measure_step  <= '0;
                                                 code          <= clamp_code($signed({4'd0, code})
-                                                               + (x2 > 0 ? 16'sd16 : -16'sd16) * (16'sd1 <<< size_shift));
+                                                               + (x2 < 0 ? 16'sd16 : -16'sd16) * (16'sd1 <<< size_shift));
                                             end
 
                                             // frequency lock: readings within one step for 20 updates
@@ -744,7 +751,7 @@ module sadring_acquisition #(
                                         quiet_count <= '0;
                                     end else begin
                                         measure_step <= measure_step + 1'b1;
-                                        measure_sum  <= measure_sum + 13'(x2);
+                                        measure_sum  <= measure_sum + 15'(x4);
                                         if (measure_step == 5'd6)
                                             code <= clamp_code($signed({4'd0, measure_base})
                                                   - (measure_up ? 16'sd16 : -16'sd16) * (16'sd1 <<< measure_shift));

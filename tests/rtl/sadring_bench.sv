@@ -207,16 +207,9 @@ module sadring_bench;
     // of that reason (the caller's explained flag) holds; any other failure counts.
     function automatic logic listed_miss(input string name);
         case (name)
-            // the jittered bandwidth at N = 8 follows the code's fraction and the
-            // sigma-delta's pattern, about 20 % above the clean one
-            "bandwidth_jitter_n8_2ps": return 1'b1;
-            // the same with 3 ps of jitter at N = 4, 15 to 25 % high around the model
+            // With 3 ps of jitter at N = 4 the Q = 0 readings' gain falls further than
+            // the zero weight's servo restores, 13 to 19 % under the clean bandwidth
             "bandwidth_jitter_n4_3ps": return 1'b1;
-            // Around the model at tt the clean bandwidth with 40 ps of modulation sits at
-            // 14.9 to 15.4 MHz, against 15 MHz written for the behavioural TDC. The fitted
-            // zero bin reaches 1.48 steps a side where the decode assumes one, which is the
-            // suspected cause and has not been confirmed.
-            "bandwidth_n4", "bandwidth_n5", "bandwidth_n6", "bandwidth_n7", "bandwidth_n8": return 1'b1;
             default:                   return 1'b0;
         endcase
     endfunction
