@@ -167,8 +167,8 @@ the plan as it stood, and each is entered here with what the design does about i
      - Risks bandwidth and peaking
      - Q = 0 readings have their own proportional weight (GAIN register, KQ0), to be set
        from the estimated jitter.
-     - Not built yet: the model bench's bandwidth and peaking rows with jitter injected and
-       reference modulation below one TDC step. Listed in signoff/pending.
+     - The model bench's bandwidth and peaking rows, with 2 ps of reference jitter and
+       modulation below one TDC step (see V6).
    * - S6
      - A 2/3 divider chain gives FB a pulse one input period wide, so with FB leading by
        more than that, FB has fallen when REF samples it and the TDC's sign is reversed.
@@ -219,8 +219,9 @@ covers each case in release 0.2, and says so plainly where the case stays open.
    * - V3
      - A quarter of the error a update gave a 44 to 52 MHz closed-loop bandwidth.
      - Blocks bandwidth
-     - Kp of 0.16 of the error an update (GAIN register 41 in Q0.8), set in the
-       logic's loop with its real timing.
+     - Kp of 0.21 of the error an update (GAIN register 53 in Q0.8), set in the
+       logic's loop with its real timing. Nonzero readings come out half a step small
+       through the fitted zero bin, so the linear loop sits near 20 MHz at this Kp.
      - model bench (bw_mhz at every ratio and corner); logic bench bandwidth cases.
    * - V4
      - VDD-domain buffer stages and the DAC decoder couple supply ripple into the
@@ -243,10 +244,12 @@ covers each case in release 0.2, and says so plainly where the case stays open.
      - Q = 0 readings act as a bang-bang detector whose gain is set by jitter.
      - Blocks bandwidth and peaking
      - The zero-bin weight is set from the measured TDC step on every entry to LOCK and
-       servoed on sign statistics of Q = 0 readings; bandwidth measured with 2 ps of
-       reference jitter and modulation of 0.3 and 0.8 step.
-     - model bench bandwidth and peaking rows. The servo does not settle and the
-       bandwidth at 0.8 step stays below 15 MHz; bandwidth stays in signoff/pending.
+       servoed on sign statistics of Q = 0 readings. The Q = 0 step (KQ0 29) rises by an
+       eighth for every third reading of one sign in a row, up to 14 eighths, which holds
+       the gain as the error grows. Bandwidth measured with 2 ps of reference jitter and
+       modulation of 0.3 and 0.8 step.
+     - model bench bandwidth and peaking rows: 18.1 to 23.2 MHz and at most 1.22 dB over
+       the three corners on the fits of the release's clean-clone run (model).
    * - V7
      - Ring devices at l = 40 and 100 nm, which the kit cannot draw.
      - Risk

@@ -696,3 +696,61 @@ a fault. The driver drawn with 2 fins instead of 20 gave taps 34.7 ps apart, so 
 bench's 112 tap crossings fell outside its window and ngspice exited with an error, which is
 a crash and no catch. The driver at 4 fins doubles the step and keeps the model locked at
 every ratio, and that slip is the planted fault (tests/faults/tdc_driver_four_fins.patch).
+
+## Rows left open by release 0.2
+
+The figures below come from the model bench on the corner fits of the release's clean-clone
+run (`python3 benches/model.py --params <corner fit> --only lock,bandwidth`, model, no
+transistors) and from the logic's bench (`make rtl-test`, model at the committed typical
+parameters). A bandwidth range spans both modulation amplitudes at every ratio.
+
+**bandwidth, attempt 1:** Two causes were found. The model loop kept its own defaults for the
+logic's gains (KP 41, KI 40, KQ0 41), so both benches had run KQ0 at 41 since KQ0 was set to
+36 in the logic. The row's figures of release 0.2 belong to KQ0 = 41. The main cause is the
+sign detector. Sub-step modulation never leaves the zero bin (1.17 to 1.5 steps a side), so
+the loop is bang-bang, and the 0.8-step modulation gave 12.0 to 16.6 MHz where 0.3 step gave
+22.6 to 26.4 MHz at the three corners. Changing KQ0 alone moves both together (KQ0 24 gave
+12.5 and 8.1 MHz at tt, N = 4, and KQ0 48 gave 26.2 and 15.5 MHz). The fix is an adaptive
+step for Q = 0 readings, as in an adaptive delta modulator. A Q = 0 reading that ends a run
+of three of one sign raises a boost by one eighth of KQ0 and any other reading lowers it by
+two eighths. Jitter alone seldom makes such runs, and a larger error does. A run of four or
+a boost of at most one KQ0 left the 0.8-step bandwidth 14.6 to 17.3 MHz against 20.2 to 21.8
+MHz at 0.3 step (tt and ss, N = 5 and 7). With runs of three, at most 16 eighths and KQ0 28,
+the model loop taking the logic's gains, the bandwidth was 18.8 to 24.0 MHz at tt, 17.9 to
+24.4 at ss and 18.7 to 21.5 at ff, peaking at most 1.26 dB, and lock time 141, 140 and 138
+cycles. The row is met.
+
+**rtl_tests, attempt 1:** The logic's bench judges the jittered bandwidth (2 ps of modulation)
+against the clean one with 40 ps of modulation, which is mostly linear readings. Those read
+half a step small through the wide zero bin, so the clean loop sat at 14.1 to 16.2 MHz while
+the Q = 0 path now gives about 20. KP was raised from 41 to 53 (0.21 of the error an update).
+Every bandwidth case then passed (18.5 to 21.3 MHz clean, the jittered cases +2.5 and −7.3 %),
+and the model bench kept 18.6 to 24.2 MHz at tt, 18.9 to 23.6 at ss and 19.0 to 21.6 at ff,
+with the droop's relock at 62, 73 and 0 cycles. But gain_n8_ring65_step100 failed at 1.172
+of set (DCO gain 201/1024 against 235.6), the open doublet error of release 0.2, which moves
+with the run's timing (1.061 in the run before).
+
+**rtl_tests, attempt 2:** The doublet was turned to step away from zero first, so its readings
+stay on one side of the zero bin and the bin's excess cancels against the baseline. 17 of the
+18 spread points read 0.980 to 1.037 of set, and gain_n4_ring65_step100 failed at 1.102 (DCO
+gain 219 against 241.2). Its trace showed why. It started on a Q = 0 reading of +1 half step,
+rose to +23 and came back to −5, because the ring drifted 6 half steps over the doublet, so
+twelve positive readings each came out a half step small.
+
+**rtl_tests, attempt 3:** As attempt 2, with the doublet's readings summed in quarter steps and
+every nonzero reading taken a quarter step further out (between the excess of 0.17 step at
+ss and ff and 0.5 at tt). All 18 spread points read 0.973 to 1.045 of set, and the bench has
+no failure in 52 cases. The one listed miss is bandwidth_jitter_n4_3ps, 16.3 MHz against
+20.0 clean (−18.6 %), where 3 ps of jitter lowers the Q = 0 gain more than the weight's servo
+restores (150/128 after 32,768 cycles).
+
+**bandwidth, attempt 2:** The calibration of rtl_tests attempt 3 reads the gain a few percent
+higher at tt, and the boost then spread the tt bandwidth to 17.4 to 25.1 MHz (N = 6, 0.8 step,
+over the limit, on a flat stretch of the response from 20 to 25 MHz). A boost of at most 12
+eighths with KQ0 29 gave 15.6 to 21.1 MHz at tt, 17.5 to 23.3 at ss and 18.1 to 21.6 at ff.
+At most 14 eighths with KQ0 29 is kept: 18.1 to 23.2 MHz at tt, 18.8 to 23.2 at ss and 18.6
+to 21.4 at ff, peaking at most 1.22 dB. Lock time is 142, 148 and 139 cycles. At ss, N = 5,
+start phase 1 FIX now takes 9 updates where it took 1, from the phase that TRACK leaves, and
+that case sets the 148. The droop's relock is 65, 73 and 60 cycles (93, 77 and 66 before),
+still outside its limit. With the PI gains written at 0.85 and 1.15 of nominal the bandwidth
+spans 16.1 to 26.3 MHz over the three corners (printed by the bench, not judged).

@@ -60,8 +60,20 @@ during the sweep would belong to a loop that no user runs. The bandwidth measure
 therefore that of the loop with the weight it reached in 2 ps of jitter alone, 300
 cycles after the lock flag. The logic sets that weight on entry to LOCK from the TDC
 step (9.1 ps over the step), and by then the servo has moved it by 2 % at most. Left
-running, the servo drifts further down (1.0 to 0.63 in 39,000 cycles at tt, N = 8),
-which the bandwidth figures do not cover.
+running, the servo drifts further down (1.0 to 0.63 in 39,000 cycles at tt, N = 8,
+measured before the adaptive Q = 0 step below and not repeated since), which the
+bandwidth figures do not cover.
+
+Sub-step modulation stays inside the TDC's zero bin, so the figure is that of the Q = 0
+path, a sign detector whose gain falls as the error grows. With a fixed KQ0 the 0.8-step
+modulation gave about 0.55 of the bandwidth of 0.3 step. The logic therefore raises the
+Q = 0 step while readings run on one side (three in a row add one eighth of KQ0, up to 14
+eighths, and any other reading takes two eighths off). On the fits of the release's
+clean-clone run, KQ0 29 and KP 53 give 18.1 to 23.2 MHz at tt, 18.8 to 23.2 at ss and
+18.6 to 21.4 at ff over both amplitudes and every ratio, peaking at most 1.22 dB (model,
+`--only lock,bandwidth`). Note that the model loop passes the logic's own gains, which a
+unit test checks, because a default kept in sadring_model_loop once ran both benches at a
+KQ0 the logic did not have.
 
 `python3 benches/model.py --params FILE --out DIR` runs the bench outside signoff on a
 parameter file in place of the fit. It then has no corner environment, so the random-jitter
