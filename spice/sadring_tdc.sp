@@ -31,7 +31,7 @@ Cw_drive drive VSS {0.15f*wire}
 .ends sadring_tdc_buffer
 
 * TSPC flip-flop with a static output: the keeper holds Q for the 2 ns to the next clock
-.subckt sadring_tdc_sampler VDD VSS D CK Q
+.subckt sadring_tdc_sampler VDD VSS D CK CKB Q
 * 1 fin: light load on the tap
 Np1 s1 D VDD VDD pmos_slvt l=20n nfin=1
 Np2 n1 CK s1 VDD pmos_slvt l=20n nfin=1
@@ -47,15 +47,23 @@ Nn5 s3 n2 VSS VSS nmos_slvt l=20n nfin=2
 * 1 fin: drives 1 fF to the logic
 Np6 Q qb VDD VDD pmos_slvt l=20n nfin=1
 Nn6 Q qb VSS VSS nmos_slvt l=20n nfin=1
-* RVT, 1 fin: weak keeper
-Npk qb Q VDD VDD pmos_rvt l=20n nfin=1
-Nnk qb Q VSS VSS nmos_rvt l=20n nfin=1
+* RVT, 1 fin: weak keeper, off while CK is high
+* A keeper that fights the decision held the last code for edges that reached
+* the tap within a few ps of the clock, so it only holds Q once CK falls.
+* The clocked devices sit at the rails, so the clock's load does not depend on
+* the code held.
+Npc keep_p CK VDD VDD pmos_rvt l=20n nfin=1
+Npk qb Q keep_p VDD pmos_rvt l=20n nfin=1
+Nnk qb Q keep_n VSS nmos_rvt l=20n nfin=1
+Nnc keep_n CKB VSS VSS nmos_rvt l=20n nfin=1
 Cw_s1 s1 VSS {0.15f*wire}
 Cw_n1 n1 VSS {0.15f*wire}
 Cw_n2 n2 VSS {0.15f*wire}
 Cw_s2 s2 VSS {0.15f*wire}
 Cw_qb qb VSS {0.15f*wire}
 Cw_s3 s3 VSS {0.15f*wire}
+Cw_keep_p keep_p VSS {0.15f*wire}
+Cw_keep_n keep_n VSS {0.15f*wire}
 .ends sadring_tdc_sampler
 
 .subckt sadring_tdc VDD VSS UPQ DNQ START STOP
@@ -73,6 +81,8 @@ Nsp3 start3 start2 VDD VDD pmos_slvt l=20n nfin=12
 Nsn3 start3 start2 VSS VSS nmos_slvt l=20n nfin=12
 Nsp4 launch start3 VDD VDD pmos_slvt l=20n nfin=24
 Nsn4 launch start3 VSS VSS nmos_slvt l=20n nfin=24
+* 58 fins: the gate load that the keepers put on stop3
+Nsdummy VSS start3 VSS VSS nmos_rvt l=20n nfin=58
 Cw_start1 start1 VSS {0.15f*wire}
 Cw_start2 start2 VSS {0.15f*wire}
 Cw_start3 start3 VSS {0.15f*wire}
@@ -86,7 +96,7 @@ Ncp2 stop2 stop1 VDD VDD pmos_slvt l=20n nfin=5
 Ncn2 stop2 stop1 VSS VSS nmos_slvt l=20n nfin=5
 Ncp3 stop3 stop2 VDD VDD pmos_slvt l=20n nfin=12
 Ncn3 stop3 stop2 VSS VSS nmos_slvt l=20n nfin=12
-* 32 fins: 232 clocked fins plus the spine
+* 32 fins: 290 clocked fins plus the spine
 Ncp4 clock stop3 VDD VDD pmos_slvt l=20n nfin=32
 Ncn4 clock stop3 VSS VSS nmos_slvt l=20n nfin=32
 Cw_stop1 stop1 VSS {0.15f*wire}
@@ -165,62 +175,62 @@ Xstage56 VDD VSS tap55 tail sadring_tdc_stage
 Cw_tail tail VSS {0.5f*wire}
 
 * samplers
-Xsample0 VDD VSS tap0 clock Q0 sadring_tdc_sampler
-Xsample1 VDD VSS tap1 clock Q1 sadring_tdc_sampler
-Xsample2 VDD VSS tap2 clock Q2 sadring_tdc_sampler
-Xsample3 VDD VSS tap3 clock Q3 sadring_tdc_sampler
-Xsample4 VDD VSS tap4 clock Q4 sadring_tdc_sampler
-Xsample5 VDD VSS tap5 clock Q5 sadring_tdc_sampler
-Xsample6 VDD VSS tap6 clock Q6 sadring_tdc_sampler
-Xsample7 VDD VSS tap7 clock Q7 sadring_tdc_sampler
-Xsample8 VDD VSS tap8 clock Q8 sadring_tdc_sampler
-Xsample9 VDD VSS tap9 clock Q9 sadring_tdc_sampler
-Xsample10 VDD VSS tap10 clock Q10 sadring_tdc_sampler
-Xsample11 VDD VSS tap11 clock Q11 sadring_tdc_sampler
-Xsample12 VDD VSS tap12 clock Q12 sadring_tdc_sampler
-Xsample13 VDD VSS tap13 clock Q13 sadring_tdc_sampler
-Xsample14 VDD VSS tap14 clock Q14 sadring_tdc_sampler
-Xsample15 VDD VSS tap15 clock Q15 sadring_tdc_sampler
-Xsample16 VDD VSS tap16 clock Q16 sadring_tdc_sampler
-Xsample17 VDD VSS tap17 clock Q17 sadring_tdc_sampler
-Xsample18 VDD VSS tap18 clock Q18 sadring_tdc_sampler
-Xsample19 VDD VSS tap19 clock Q19 sadring_tdc_sampler
-Xsample20 VDD VSS tap20 clock Q20 sadring_tdc_sampler
-Xsample21 VDD VSS tap21 clock Q21 sadring_tdc_sampler
-Xsample22 VDD VSS tap22 clock Q22 sadring_tdc_sampler
-Xsample23 VDD VSS tap23 clock Q23 sadring_tdc_sampler
-Xsample24 VDD VSS tap24 clock Q24 sadring_tdc_sampler
-Xsample25 VDD VSS tap25 clock Q25 sadring_tdc_sampler
-Xsample26 VDD VSS tap26 clock Q26 sadring_tdc_sampler
-Xsample27 VDD VSS tap27 clock Q27 sadring_tdc_sampler
-Xsample28 VDD VSS tap28 clock Q28 sadring_tdc_sampler
-Xsample29 VDD VSS tap29 clock Q29 sadring_tdc_sampler
-Xsample30 VDD VSS tap30 clock Q30 sadring_tdc_sampler
-Xsample31 VDD VSS tap31 clock Q31 sadring_tdc_sampler
-Xsample32 VDD VSS tap32 clock Q32 sadring_tdc_sampler
-Xsample33 VDD VSS tap33 clock Q33 sadring_tdc_sampler
-Xsample34 VDD VSS tap34 clock Q34 sadring_tdc_sampler
-Xsample35 VDD VSS tap35 clock Q35 sadring_tdc_sampler
-Xsample36 VDD VSS tap36 clock Q36 sadring_tdc_sampler
-Xsample37 VDD VSS tap37 clock Q37 sadring_tdc_sampler
-Xsample38 VDD VSS tap38 clock Q38 sadring_tdc_sampler
-Xsample39 VDD VSS tap39 clock Q39 sadring_tdc_sampler
-Xsample40 VDD VSS tap40 clock Q40 sadring_tdc_sampler
-Xsample41 VDD VSS tap41 clock Q41 sadring_tdc_sampler
-Xsample42 VDD VSS tap42 clock Q42 sadring_tdc_sampler
-Xsample43 VDD VSS tap43 clock Q43 sadring_tdc_sampler
-Xsample44 VDD VSS tap44 clock Q44 sadring_tdc_sampler
-Xsample45 VDD VSS tap45 clock Q45 sadring_tdc_sampler
-Xsample46 VDD VSS tap46 clock Q46 sadring_tdc_sampler
-Xsample47 VDD VSS tap47 clock Q47 sadring_tdc_sampler
-Xsample48 VDD VSS tap48 clock Q48 sadring_tdc_sampler
-Xsample49 VDD VSS tap49 clock Q49 sadring_tdc_sampler
-Xsample50 VDD VSS tap50 clock Q50 sadring_tdc_sampler
-Xsample51 VDD VSS tap51 clock Q51 sadring_tdc_sampler
-Xsample52 VDD VSS tap52 clock Q52 sadring_tdc_sampler
-Xsample53 VDD VSS tap53 clock Q53 sadring_tdc_sampler
-Xsample54 VDD VSS tap54 clock Q54 sadring_tdc_sampler
-Xsample55 VDD VSS tap55 clock Q55 sadring_tdc_sampler
+Xsample0 VDD VSS tap0 clock stop3 Q0 sadring_tdc_sampler
+Xsample1 VDD VSS tap1 clock stop3 Q1 sadring_tdc_sampler
+Xsample2 VDD VSS tap2 clock stop3 Q2 sadring_tdc_sampler
+Xsample3 VDD VSS tap3 clock stop3 Q3 sadring_tdc_sampler
+Xsample4 VDD VSS tap4 clock stop3 Q4 sadring_tdc_sampler
+Xsample5 VDD VSS tap5 clock stop3 Q5 sadring_tdc_sampler
+Xsample6 VDD VSS tap6 clock stop3 Q6 sadring_tdc_sampler
+Xsample7 VDD VSS tap7 clock stop3 Q7 sadring_tdc_sampler
+Xsample8 VDD VSS tap8 clock stop3 Q8 sadring_tdc_sampler
+Xsample9 VDD VSS tap9 clock stop3 Q9 sadring_tdc_sampler
+Xsample10 VDD VSS tap10 clock stop3 Q10 sadring_tdc_sampler
+Xsample11 VDD VSS tap11 clock stop3 Q11 sadring_tdc_sampler
+Xsample12 VDD VSS tap12 clock stop3 Q12 sadring_tdc_sampler
+Xsample13 VDD VSS tap13 clock stop3 Q13 sadring_tdc_sampler
+Xsample14 VDD VSS tap14 clock stop3 Q14 sadring_tdc_sampler
+Xsample15 VDD VSS tap15 clock stop3 Q15 sadring_tdc_sampler
+Xsample16 VDD VSS tap16 clock stop3 Q16 sadring_tdc_sampler
+Xsample17 VDD VSS tap17 clock stop3 Q17 sadring_tdc_sampler
+Xsample18 VDD VSS tap18 clock stop3 Q18 sadring_tdc_sampler
+Xsample19 VDD VSS tap19 clock stop3 Q19 sadring_tdc_sampler
+Xsample20 VDD VSS tap20 clock stop3 Q20 sadring_tdc_sampler
+Xsample21 VDD VSS tap21 clock stop3 Q21 sadring_tdc_sampler
+Xsample22 VDD VSS tap22 clock stop3 Q22 sadring_tdc_sampler
+Xsample23 VDD VSS tap23 clock stop3 Q23 sadring_tdc_sampler
+Xsample24 VDD VSS tap24 clock stop3 Q24 sadring_tdc_sampler
+Xsample25 VDD VSS tap25 clock stop3 Q25 sadring_tdc_sampler
+Xsample26 VDD VSS tap26 clock stop3 Q26 sadring_tdc_sampler
+Xsample27 VDD VSS tap27 clock stop3 Q27 sadring_tdc_sampler
+Xsample28 VDD VSS tap28 clock stop3 Q28 sadring_tdc_sampler
+Xsample29 VDD VSS tap29 clock stop3 Q29 sadring_tdc_sampler
+Xsample30 VDD VSS tap30 clock stop3 Q30 sadring_tdc_sampler
+Xsample31 VDD VSS tap31 clock stop3 Q31 sadring_tdc_sampler
+Xsample32 VDD VSS tap32 clock stop3 Q32 sadring_tdc_sampler
+Xsample33 VDD VSS tap33 clock stop3 Q33 sadring_tdc_sampler
+Xsample34 VDD VSS tap34 clock stop3 Q34 sadring_tdc_sampler
+Xsample35 VDD VSS tap35 clock stop3 Q35 sadring_tdc_sampler
+Xsample36 VDD VSS tap36 clock stop3 Q36 sadring_tdc_sampler
+Xsample37 VDD VSS tap37 clock stop3 Q37 sadring_tdc_sampler
+Xsample38 VDD VSS tap38 clock stop3 Q38 sadring_tdc_sampler
+Xsample39 VDD VSS tap39 clock stop3 Q39 sadring_tdc_sampler
+Xsample40 VDD VSS tap40 clock stop3 Q40 sadring_tdc_sampler
+Xsample41 VDD VSS tap41 clock stop3 Q41 sadring_tdc_sampler
+Xsample42 VDD VSS tap42 clock stop3 Q42 sadring_tdc_sampler
+Xsample43 VDD VSS tap43 clock stop3 Q43 sadring_tdc_sampler
+Xsample44 VDD VSS tap44 clock stop3 Q44 sadring_tdc_sampler
+Xsample45 VDD VSS tap45 clock stop3 Q45 sadring_tdc_sampler
+Xsample46 VDD VSS tap46 clock stop3 Q46 sadring_tdc_sampler
+Xsample47 VDD VSS tap47 clock stop3 Q47 sadring_tdc_sampler
+Xsample48 VDD VSS tap48 clock stop3 Q48 sadring_tdc_sampler
+Xsample49 VDD VSS tap49 clock stop3 Q49 sadring_tdc_sampler
+Xsample50 VDD VSS tap50 clock stop3 Q50 sadring_tdc_sampler
+Xsample51 VDD VSS tap51 clock stop3 Q51 sadring_tdc_sampler
+Xsample52 VDD VSS tap52 clock stop3 Q52 sadring_tdc_sampler
+Xsample53 VDD VSS tap53 clock stop3 Q53 sadring_tdc_sampler
+Xsample54 VDD VSS tap54 clock stop3 Q54 sadring_tdc_sampler
+Xsample55 VDD VSS tap55 clock stop3 Q55 sadring_tdc_sampler
 
 * sign
 * A mutex on the PFD's flip-flop outputs decides which one set first, so the
@@ -240,9 +250,9 @@ Ngp1 first_dn win_dn VDD VDD pmos_slvt l=20n nfin=1
 Ngn1 first_dn win_dn VSS VSS nmos_slvt l=20n nfin=1
 Ngp2 first_up win_up VDD VDD pmos_slvt l=20n nfin=1
 Ngn2 first_up win_up VSS VSS nmos_slvt l=20n nfin=1
-Xsign VDD VSS first_dn clock SGN sadring_tdc_sampler
+Xsign VDD VSS first_dn clock stop3 SGN sadring_tdc_sampler
 * dummy: the same load on the other side of the mutex
-Xsign_dummy VDD VSS first_up clock sign_dummy sadring_tdc_sampler
+Xsign_dummy VDD VSS first_up clock stop3 sign_dummy sadring_tdc_sampler
 Cw_win_dn win_dn VSS {0.15f*wire}
 Cw_win_up win_up VSS {0.15f*wire}
 Cw_mutex_dn mutex_dn VSS {0.15f*wire}
