@@ -47,11 +47,11 @@ Nn5 s3 n2 VSS VSS nmos_slvt l=20n nfin=2
 * 1 fin: drives 1 fF to the logic
 Np6 Q qb VDD VDD pmos_slvt l=20n nfin=1
 Nn6 Q qb VSS VSS nmos_slvt l=20n nfin=1
-* RVT, 1 fin: weak keeper, off while CK is high
-* A keeper that fights the decision held the last code for edges that reached
-* the tap within a few ps of the clock, so it only holds Q once CK falls.
-* The clocked devices sit at the rails, so the clock's load does not depend on
-* the code held.
+* RVT, 1 fin: weak keeper
+* The keeper is switched off while CK is high, because one that fought the
+* output stage held the last code when a tap's edge came within a few ps of the
+* clock. Its clocked devices sit at the rails, so their load on the clock does
+* not depend on the code held.
 Npc keep_p CK VDD VDD pmos_rvt l=20n nfin=1
 Npk qb Q keep_p VDD pmos_rvt l=20n nfin=1
 Nnk qb Q keep_n VSS nmos_rvt l=20n nfin=1
