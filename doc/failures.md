@@ -696,3 +696,49 @@ a fault. The driver drawn with 2 fins instead of 20 gave taps 34.7 ps apart, so 
 bench's 112 tap crossings fell outside its window and ngspice exited with an error, which is
 a crash and no catch. The driver at 4 fins doubles the step and keeps the model locked at
 every ratio, and that slip is the planted fault (tests/faults/tdc_driver_four_fins.patch).
+
+## TDC sequence, release 0.3
+
+**Attempt 1: the samplers' keepers held the last code.** At ff, 105 °C and wire 2, leads of
+±15 ps read Q = 0 where the long leads put the first boundary at 11.9 to 13.0 ps. START was
+not the cause there. A copy of the tdc bench that printed START, STOP, the tap 0 crossing
+and the sampler clock every cycle (schematic, ff, 105 °C, wire 2, not committed) showed
+START at ±15 ps only 0.07 ps earlier than at long leads and STOP 0.1 ps later. START came
+early by 3.0 ps at a lead of 0, 1.6 ps at ±3, 0.6 ps at ±6 and 0.2 ps at ±9, where the codes
+are 0 anyway. The same deck run once with the bench's own lead order and once with the leads
+falling from 143 ps to 0 put tap 0's crossing 4.8 ps after the sampler clock at ±15 ps in
+both runs, to 0.01 ps. Q0 read 0 in the bench's order, where the cycles before read Q0 = 0,
+and 1 in the falling order, where they read 1. The falling order also read Q1 = 1 at ±20 ps
+with tap 1 crossing 9.1 ps after the clock. Each sampler's static keeper (RVT, 1 fin, driven
+from Q) fights the output stage while the clock is high, so when a tap's edge races the
+clock and the dynamic node is only part discharged, the decision leans to the code held from
+the cycle before.
+
+The keeper now gets a series pmos on the clock and a series nmos on the clock driver's
+inverted node (stop3), both at the rails, so it only holds Q while the clock is low. A
+58-fin gate on the launch buffer's third node carries the load that the keepers add to
+stop3, so START and STOP still reach the line and the samplers with about the same delay.
+This met the row at all 12 conditions. The tdc bench, one condition a run
+(`signoff sim signoff/sadring.toml tdc --corner C -j 1 --at temp=T --at wire=W`,
+schematic), read:
+
+| corner | temp (°C) | wire | seq_errors | step_max_ps | range_ps | zero_bin_fb_ps | zero_bin_ref_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1 | 0 | 8.986 | 500.2 | 12.08 | 11.51 |
+| tt | 0 | 2 | 0 | 9.430 | 520.6 | 7.82 | 5.79 |
+| tt | 105 | 1 | 0 | 9.540 | 534.2 | 16.18 | 12.62 |
+| tt | 105 | 2 | 0 | 9.999 | 561.7 | 12.19 | 12.30 |
+| ss | 0 | 1 | 0 | 9.676 | 544.3 | 14.84 | 14.23 |
+| ss | 0 | 2 | 0 | 10.268 | 568.6 | 4.91 | 7.16 |
+| ss | 105 | 1 | 0 | 10.337 | 578.2 | 14.67 | 11.07 |
+| ss | 105 | 2 | 0 | 10.997 | 612.4 | 9.81 | 9.78 |
+| ff | 0 | 1 | 0 | 8.533 | 473.8 | 12.30 | 13.98 |
+| ff | 0 | 2 | 0 | 8.895 | 491.1 | 8.73 | 9.70 |
+| ff | 105 | 1 | 0 | 8.996 | 500.7 | 11.90 | 11.20 |
+| ff | 105 | 2 | 0 | 9.365 | 519.3 | 8.42 | 11.92 |
+
+The worst step (10.997 ps at ss, 105 °C, wire 2) and the worst range (473.8 ps at ff, 0 °C,
+wire 1) read the same as in release 0.2. The zero bins are the midpoints of
+the sampling-point brackets, which are up to 10 ps wide where few long leads end near a
+boundary. Every sign in the sequence was right, including the leads of ±2 ps, so the zero
+crossing stays within ±2 ps.
