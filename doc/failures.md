@@ -705,14 +705,14 @@ not the cause there. A copy of the tdc bench that printed START, STOP, the tap 0
 and the sampler clock every cycle (schematic, ff, 105 °C, wire 2, not committed) showed
 START at ±15 ps only 0.07 ps earlier than at long leads and STOP 0.1 ps later. START came
 early by 3.0 ps at a lead of 0, 1.6 ps at ±3, 0.6 ps at ±6 and 0.2 ps at ±9, where the codes
-are 0 anyway. The same deck run once with the bench's own lead order and once with the leads
-falling from 143 ps to 0 put tap 0's crossing 4.8 ps after the sampler clock at ±15 ps in
-both runs, to 0.01 ps. Q0 read 0 in the bench's order, where the cycles before read Q0 = 0,
-and 1 in the falling order, where they read 1. The falling order also read Q1 = 1 at ±20 ps
-with tap 1 crossing 9.1 ps after the clock. Each sampler's static keeper (RVT, 1 fin, driven
-from Q) fights the output stage while the clock is high, so when a tap's edge races the
-clock and the dynamic node is only part discharged, the decision leans to the code held from
-the cycle before.
+are 0 anyway. The same deck run once with the bench's own lead order and once with leads of
+both signs falling in size from 143 ps to 0 put tap 0's crossing 4.8 ps after the sampler
+clock at ±15 ps in both runs, to 0.01 ps. Q0 read 0 in the bench's order, where the cycles
+before read Q0 = 0, and 1 in the falling order, where they read 1. The falling order also
+read Q1 = 1 at ±20 ps, where tap 0 crossed at the clock and tap 1 one 9.3 ps step later.
+Each sampler's static keeper (RVT, 1 fin, driven from Q) fights the output stage while the
+clock is high, so when a tap's edge races the clock and the dynamic node is only part
+discharged, the decision leans to the code held from the cycle before.
 
 The keeper now gets a series pmos on the clock and a series nmos on the clock driver's
 inverted node (stop3), both at the rails, so it only holds Q while the clock is low. A
