@@ -741,4 +741,8 @@ The worst step (10.997 ps at ss, 105 °C, wire 2) and the worst range (473.8 ps 
 wire 1) read the same as in release 0.2. The zero bins are the midpoints of
 the sampling-point brackets, which are up to 10 ps wide where few long leads end near a
 boundary. Every sign in the sequence was right, including the leads of ±2 ps, so the zero
-crossing stays within ±2 ps.
+crossing stays within ±2 ps. The mc bench at ss (`signoff sim signoff/sadring.toml mc
+--corner ss -j 1`, 30 seeds, schematic) read a static phase error of 0.91 ps mean and
+1.79 ps sigma, so 6.29 ps at 3 sigma against 4.56 ps in release 0.2. Its crossings fall on
+the midpoints of its lead grid (0, ±2 and ±4.6 ps), so a seed or two moving by one grid
+step accounts for the change.
