@@ -744,5 +744,5 @@ boundary. Every sign in the sequence was right, including the leads of ±2 ps, s
 crossing stays within ±2 ps. The mc bench at ss (`signoff sim signoff/sadring.toml mc
 --corner ss -j 1`, 30 seeds, schematic) read a static phase error of 0.91 ps mean and
 1.79 ps sigma, so 6.29 ps at 3 sigma against 4.56 ps in release 0.2. Its crossings fall on
-the midpoints of its lead grid (0, ±2 and ±4.6 ps), so a seed or two moving by one grid
-step accounts for the change.
+the midpoints of its lead grid (0, ±2 and ±4.6 ps), and we did not compare them seed by
+seed with release 0.2's.
