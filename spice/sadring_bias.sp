@@ -65,7 +65,7 @@ Cw_tm tm VSS {0.15f*wire}
 Cw_short short VSS {0.15f*wire}
 Cw_ready ready VSS {0.15f*wire}
 
-* reference regulator: VREFH = 1.523 VX
+* reference regulator: VREFH = 1.295 VX
 Nota ota_t NB VSS VSS nmos_rvt l=20n nfin=1  $ about 1 uA
 Noia ota_m vfb ota_t VSS nmos_lvt l=20n nfin=2  $ lvt: tail headroom at the 0.38 V input
 Noib pgr vxf ota_t VSS nmos_lvt l=20n nfin=2
@@ -73,9 +73,9 @@ Nola ota_m ota_m VDD VDD pmos_lvt l=20n nfin=1  $ 1 fin: about 0.5 uA a side
 Nolb pgr ota_m VDD VDD pmos_lvt l=20n nfin=1
 Npgoff pgr EN VDD VDD pmos_rvt l=20n nfin=1  $ disable: regulator pass device off
 Npr VREFH pgr VDD VDD pmos_lvt l=20n nfin=4  $ carries the 7 uA of string and dividers
-R4 VREFH vfb {345k*rfac}
-R5 vfb VSS {655k*rfac}
-R2 VREFL VSS {66.4k*rfac}
+R4 VREFH vfb {228k*rfac}
+R5 vfb VSS {772k*rfac}
+R2 VREFL VSS {60k*rfac}
 Ch VREFH VSS {20p*cfac}
 Cl VREFL VSS {10p*cfac}
 Cw_ota_t ota_t VSS {0.15f*wire}

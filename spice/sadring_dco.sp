@@ -1,18 +1,28 @@
 * sadring_dco: three-stage ring of tri-state inverter banks on VREG
 
 * One tri-state unit. Enable devices sit at the rails, so the data pair switches the output.
+* Each position is a stack of two 20 nm fins, the kit's only drawn gate, standing in for
+* a 40 nm channel to keep the flicker down.
 .subckt sadring_dco_unit VREG VSS IN OUT EN ENB fins=1
-Npe pe ENB VREG VREG pmos_slvt l=40n nfin={fins}  $ 2x minimum length for flicker
-Npd OUT IN pe VREG pmos_lvt l=40n nfin={fins}  $ LVT: 2.7 to 3.4 /V of tuning against the MOS load
-Nnd OUT IN ne VSS nmos_lvt l=40n nfin={fins}
-Nne ne EN VSS VSS nmos_slvt l=40n nfin={fins}
+Npe1 pe ENB VREG VREG pmos_slvt l=20n nfin={fins}  $ enable stacks: slvt, little headroom lost at 0.39 V
+Npe2 pm ENB pe VREG pmos_slvt l=20n nfin={fins}
+Npd1 pd IN pm VREG pmos_slvt l=20n nfin={fins}  $ slvt data: 3.1 /V of tuning at tt over the 0.39 to 0.51 V window
+Npd2 OUT IN pd VREG pmos_slvt l=20n nfin={fins}
+Nnd2 OUT IN nd VSS nmos_slvt l=20n nfin={fins}
+Nnd1 nd IN nm VSS nmos_slvt l=20n nfin={fins}
+Nne2 nm EN ne VSS nmos_slvt l=20n nfin={fins}
+Nne1 ne EN VSS VSS nmos_slvt l=20n nfin={fins}
 Cw_pe pe VSS {0.15f*wire}
+Cw_pm pm VSS {0.15f*wire}
+Cw_pd pd VSS {0.15f*wire}
+Cw_nd nd VSS {0.15f*wire}
+Cw_nm nm VSS {0.15f*wire}
 Cw_ne ne VSS {0.15f*wire}
 .ends sadring_dco_unit
 
 * Stage of eight units, with the node's MOS load
 .subckt sadring_dco_stage VREG VSS IN OUT E0 E1 E2 E3 E4 E5 E6 E7 EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7
-x0 VREG VSS IN OUT E0 EB0 sadring_dco_unit fins=100  $ band 0 alone: 1.7 GHz at 0.46 V
+x0 VREG VSS IN OUT E0 EB0 sadring_dco_unit fins=100  $ band 0 alone: 1.36 GHz at 0.39 V, ss 105 C, wire 2
 x1 VREG VSS IN OUT E1 EB1 sadring_dco_unit fins=12  $ each unit adds about 12 % drive
 x2 VREG VSS IN OUT E2 EB2 sadring_dco_unit fins=14
 x3 VREG VSS IN OUT E3 EB3 sadring_dco_unit fins=15
@@ -22,9 +32,10 @@ x6 VREG VSS IN OUT E6 EB6 sadring_dco_unit fins=21
 x7 VREG VSS IN OUT E7 EB7 sadring_dco_unit fins=25
 
 * The load is MOS gate capacitance, not an ideal capacitor, so it tracks the devices over
-* corners: ff against ss moves the ring by 1.2 where an ideal load gives 1.8.
-Ncn VSS OUT VSS VSS nmos_slvt l=100n nfin=350  $ about 65 fF with the PMOS half
-Ncp VREG OUT VREG VREG pmos_slvt l=100n nfin=350  $ symmetric C(V) keeps the duty near 50 %
+* corners. LVT rather than SLVT: its capacitance still grows across the window, which
+* takes about 0.15 /V off the tuning gain.
+Ncn VSS OUT VSS VSS nmos_lvt l=20n nfin=750  $ 4.0 GHz at 0.49 V in band 7, ss 105 C, wire 2
+Ncp VREG OUT VREG VREG pmos_lvt l=20n nfin=750  $ symmetric C(V) keeps the duty near 50 %
 Cw_out OUT VSS {0.5f*wire}
 .ends sadring_dco_stage
 
