@@ -19,7 +19,7 @@ module sadring_acquisition #(
     parameter int          PRESET_GEAR        = 0,
     parameter int          CODE_PPM        = 1300,
     parameter int          BAND_STEP_PPM   = 120000,
-    parameter logic [14:0] BAND_TABLE      = {3'd5, 3'd4, 3'd3, 3'd1, 3'd0},
+    parameter logic [14:0] BAND_TABLE      = {3'd7, 3'd6, 3'd4, 3'd3, 3'd1},
     parameter int          GAIN_NOMINAL    = 266,
     parameter int          TRACK_GAIN      = 39,   // 0.3 of deadbeat, /4096 of the scale
     parameter int          TDC_REF_STEPS   = 200,

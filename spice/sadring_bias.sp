@@ -73,9 +73,9 @@ Nola ota_m ota_m VDD VDD pmos_lvt l=20n nfin=1  $ 1 fin: about 0.5 uA a side
 Nolb pgr ota_m VDD VDD pmos_lvt l=20n nfin=1
 Npgoff pgr EN VDD VDD pmos_rvt l=20n nfin=1  $ disable: regulator pass device off
 Npr VREFH pgr VDD VDD pmos_lvt l=20n nfin=4  $ carries the 7 uA of string and dividers
-R4 VREFH vfb {228k*rfac}
+R4 VREFH vfb {228k*rfac}  $ top code 0.508 V at ss 105 C, 107 mV under VDD in a 50 mV droop
 R5 vfb VSS {772k*rfac}
-R2 VREFL VSS {60k*rfac}
+R2 VREFL VSS {60k*rfac}  $ code 0 at 0.388 V at ss: 22 % band overlap there
 Ch VREFH VSS {20p*cfac}
 Cl VREFL VSS {10p*cfac}
 Cw_ota_t ota_t VSS {0.15f*wire}

@@ -4,9 +4,9 @@
 * Each position is a stack of two 20 nm fins, the kit's only drawn gate, standing in for
 * a 40 nm channel to keep the flicker down.
 .subckt sadring_dco_unit VREG VSS IN OUT EN ENB fins=1
-Npe1 pe ENB VREG VREG pmos_slvt l=20n nfin={fins}  $ enable stacks: slvt, little headroom lost at 0.39 V
+Npe1 pe ENB VREG VREG pmos_slvt l=20n nfin={fins}  $ slvt enables: four in series must still switch at 0.38 V
 Npe2 pm ENB pe VREG pmos_slvt l=20n nfin={fins}
-Npd1 pd IN pm VREG pmos_slvt l=20n nfin={fins}  $ slvt data: 3.1 /V of tuning at tt over the 0.39 to 0.51 V window
+Npd1 pd IN pm VREG pmos_slvt l=20n nfin={fins}  $ slvt data: LVT would need the old 0.45 to 0.58 V window
 Npd2 OUT IN pd VREG pmos_slvt l=20n nfin={fins}
 Nnd2 OUT IN nd VSS nmos_slvt l=20n nfin={fins}
 Nnd1 nd IN nm VSS nmos_slvt l=20n nfin={fins}
@@ -22,7 +22,7 @@ Cw_ne ne VSS {0.15f*wire}
 
 * Stage of eight units, with the node's MOS load
 .subckt sadring_dco_stage VREG VSS IN OUT E0 E1 E2 E3 E4 E5 E6 E7 EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7
-x0 VREG VSS IN OUT E0 EB0 sadring_dco_unit fins=100  $ band 0 alone: 1.36 GHz at 0.39 V, ss 105 C, wire 2
+x0 VREG VSS IN OUT E0 EB0 sadring_dco_unit fins=100  $ band 0 alone: 1.39 GHz at 0.39 V, ss 105 C, wire 2
 x1 VREG VSS IN OUT E1 EB1 sadring_dco_unit fins=12  $ each unit adds about 12 % drive
 x2 VREG VSS IN OUT E2 EB2 sadring_dco_unit fins=14
 x3 VREG VSS IN OUT E3 EB3 sadring_dco_unit fins=15
@@ -32,16 +32,17 @@ x6 VREG VSS IN OUT E6 EB6 sadring_dco_unit fins=21
 x7 VREG VSS IN OUT E7 EB7 sadring_dco_unit fins=25
 
 * The load is MOS gate capacitance, not an ideal capacitor, so it tracks the devices over
-* corners. LVT rather than SLVT: its capacitance still grows across the window, which
-* takes about 0.15 /V off the tuning gain.
-Ncn VSS OUT VSS VSS nmos_lvt l=20n nfin=750  $ 4.0 GHz at 0.49 V in band 7, ss 105 C, wire 2
-Ncp VREG OUT VREG VREG pmos_lvt l=20n nfin=750  $ symmetric C(V) keeps the duty near 50 %
+* corners. RVT, whose inverted share of the swing grows across the window, holds the
+* tuning gain at tt to 3.28 /V where an LVT load gives 3.35 /V. The pair gives 46 fF at
+* 0.38 V and 56 fF at 0.50 V (charge over a full swing at tt).
+Ncn VSS OUT VSS VSS nmos_rvt l=20n nfin=800  $ band 7 at 4.0 GHz from 0.47 V, ss 105 C, wire 2
+Ncp VREG OUT VREG VREG pmos_rvt l=20n nfin=800  $ symmetric C(V) keeps the duty near 50 %
 Cw_out OUT VSS {0.5f*wire}
 .ends sadring_dco_stage
 
 * Band enables from VDD levels to VREG levels
 .subckt sadring_dco_enable VREG VSS B EN ENB
-Npb ENB B VREG VREG pmos_slvt l=20n nfin=2  $ static, drives 3 enable gates
+Npb ENB B VREG VREG pmos_slvt l=20n nfin=2  $ static, drives 6 enable gates
 Nnb ENB B VSS VSS nmos_slvt l=20n nfin=2
 Npe EN ENB VREG VREG pmos_slvt l=20n nfin=2
 Nne EN ENB VSS VSS nmos_slvt l=20n nfin=2

@@ -15,12 +15,12 @@ module sadring_bench;
     localparam real LOCK_WINDOW_PS = 30.0;
 
     // Start points of the typical parameters (start_point in model/run.py):
-    // 4.0 GHz at band 6, code 111 and 8/16, 2.0 GHz at band 0, code 105 and 14/16.
+    // 4.0 GHz at band 6, code 136 and 15/16, 2.0 GHz at band 0, code 127 and 1/16.
     localparam int  WARM_BAND     = 6;
-    localparam int  WARM_CODE     = 111;
-    localparam int  WARM_FRACTION = 8;
-    localparam int  SLOW_CODE     = 105;
-    localparam int  SLOW_FRACTION = 14;
+    localparam int  WARM_CODE     = 136;
+    localparam int  WARM_FRACTION = 15;
+    localparam int  SLOW_CODE     = 127;
+    localparam int  SLOW_FRACTION = 1;
 
     // The cases were written for an oscillator of 2.2 GHz, 1300 ppm a code and a
     // 10 ps TDC step; their values are taken as scale factors of the model's ring

@@ -696,3 +696,35 @@ a fault. The driver drawn with 2 fins instead of 20 gave taps 34.7 ps apart, so 
 bench's 112 tap crossings fell outside its window and ngspice exited with an error, which is
 a crash and no catch. The driver at 4 fins doubles the step and keeps the model locked at
 every ratio, and that slip is the planted fault (tests/faults/tdc_driver_four_fins.patch).
+## Oscillator at 20 nm, release 0.3
+
+**The window scaled from release 0.2 came out 7 mV high.** The first divider ratio for VREFH
+(1.318) was scaled from release 0.2's VREG at the top code and aimed at 0.510 V, but the ring
+bench read 0.5166 V at ss, 105 °C and wire 2, over the 0.515 V that leaves the VREFH
+regulator 100 mV through the droop. VREG at the top code did not scale with the ratio, and
+the cause was not traced. The ratio is now 1.295, set from that measured figure, and the
+bench reads 0.508 V.
+
+**The lower window raised the tuning gain at tt.** With the window moved down by about 75 mV,
+the units' stacked SLVT devices and an LVT gate load gave S = 3.35 /V at tt from codes 0 and
+255, against 3.10 /V in release 0.2 (0.455 to 0.582 V), because the drive sits nearer its
+threshold. LVT data devices are no remedy, since they run below 1 GHz in band 0 at 0.38 V
+(design sweep at tt).
+An RVT load, whose inverted share of the swing grows across the window, brings S to
+3.28 /V. Scaling every unit and the load together by 1.5 or 2 left S at 3.26 /V in a design
+sweep, because at the same frequency the load keeps the same share of the node's
+capacitance. S at tt stays about 6 % above release 0.2, while at ss it is 3 % lower
+(2.67 against 2.75 /V).
+
+**The band table moved with the ring, and the logic's bench needed a new fit.** Over the
+new window each ratio's frequency is held at ss and ff by one band only, so the band table
+changed from {5, 4, 3, 1, 0} to {7, 6, 4, 3, 1} for N = 8 down to 4, which puts each ratio
+between code 55 and 96 at tt. Around the release 0.2 parameters (the old ring) the logic's
+bench then failed bandwidth_n8 (13.8 MHz) and gain_n4_ring65_step135 (1.103 of set).
+model/sadring_params_tt.svh was regenerated from the tt fit of the new ring, and the
+bench's start points follow it.
+
+**The drift case ran out of band 7 at tt.** With a load of 860 fins a side the top of band
+7 at tt was 4.98 GHz, and drift_across_band, which slows the ring by 160 codes of 1300 ppm
+(19 %) in lock at N = 8, needs 4.93 GHz. The loop ended at code 255 with 2 ns of error. The
+load is now 800 fins, so the ring is 3.7 % faster and 4.93 GHz sits at code 208 at tt.
