@@ -78,7 +78,7 @@ Cw_ckload ckload 0 {0.15f*wire}
 * starts at its trip point.
 .nodeset v(NB)=0.32 v(VREFL)=0.45 v(VREFH)=0.58 v(VREF)=0.45 v(VREG)=0.457
 .nodeset v(xbias.vxf)=0.385 v(xbuf.bias)=0.333 v(xbuf.shifted)=0.333
-.ic v(xdco.ring0)=0 v(xdco.ring1)=0.2 v(xdco.ring2)=0.4 v(xbuf.drive)=0.26
+.ic v(xdco.ring0)=0 v(xdco.ring1)=0.15 v(xdco.ring2)=0.3 v(xbuf.drive)=0.26
 
 .control
 save v(CKOUT) v(VREG) i(Vsupply)

@@ -22,7 +22,7 @@ Cw_ne ne VSS {0.15f*wire}
 
 * Stage of eight units, with the node's MOS load
 .subckt sadring_dco_stage VREG VSS IN OUT E0 E1 E2 E3 E4 E5 E6 E7 EB0 EB1 EB2 EB3 EB4 EB5 EB6 EB7
-x0 VREG VSS IN OUT E0 EB0 sadring_dco_unit fins=100  $ band 0 alone: 1.39 GHz at 0.39 V, ss 105 C, wire 2
+x0 VREG VSS IN OUT E0 EB0 sadring_dco_unit fins=100  $ band 0 alone: 1.44 GHz at 0.39 V, ss 105 C, wire 2
 x1 VREG VSS IN OUT E1 EB1 sadring_dco_unit fins=12  $ each unit adds about 12 % drive
 x2 VREG VSS IN OUT E2 EB2 sadring_dco_unit fins=14
 x3 VREG VSS IN OUT E3 EB3 sadring_dco_unit fins=15

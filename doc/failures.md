@@ -728,3 +728,9 @@ bench's start points follow it.
 7 at tt was 4.98 GHz, and drift_across_band, which slows the ring by 160 codes of 1300 ppm
 (19 %) in lock at N = 8, needs 4.93 GHz. The loop ended at code 255 with 2 ns of error. The
 load is now 800 fins, so the ring is 3.7 % faster and 4.93 GHz sits at code 208 at tt.
+
+**The ring bench's operating point failed at ss and 0 °C.** With code 0 at 0.388 V, the
+bench's initial ring node of 0.4 V sat above VREG, and the transient operating point failed
+("timestep too small") at ss, 0 °C and both wire loads. The ring nodes now start at 0, 0.15
+and 0.3 V. The fit, jitter and closed-loop decks still start them at 0, 0.2 and 0.4 V, which
+converged in the tt fit.
