@@ -714,7 +714,7 @@ An RVT load, whose inverted share of the swing grows across the window, brings S
 3.28 /V. Scaling every unit and the load together by 1.5 or 2 left S at 3.26 /V in a design
 sweep, because at the same frequency the load keeps the same share of the node's
 capacitance. S at tt stays about 6 % above release 0.2, while at ss it is 3 % lower
-(2.67 against 2.75 /V).
+(2.69 against 2.75 /V at 105 °C and wire 2).
 
 **The band table moved with the ring, and the logic's bench needed a new fit.** Over the
 new window each ratio's frequency is held at ss and ff by one band only, so the band table
