@@ -816,3 +816,41 @@ crossing stays within ±2 ps. The mc bench at ss (`signoff sim signoff/sadring.t
 1.79 ps sigma, so 6.29 ps at 3 sigma against 4.56 ps in release 0.2. Its crossings fall on
 the midpoints of its lead grid (0, ±2 and ±4.6 ps), and we did not compare them seed by
 seed with release 0.2's.
+## Oscillator at 20 nm, release 0.3
+
+**The window scaled from release 0.2 came out 7 mV high.** The first divider ratio for VREFH
+(1.318) was scaled from release 0.2's VREG at the top code and aimed at 0.510 V, but the ring
+bench read 0.5166 V at ss, 105 °C and wire 2, over the 0.515 V that leaves the VREFH
+regulator 100 mV through the droop. VREG at the top code did not scale with the ratio, and
+the cause was not traced. The ratio is now 1.295, set from that measured figure, and the
+bench reads 0.508 V.
+
+**The lower window raised the tuning gain at tt.** With the window moved down by about 75 mV,
+the units' stacked SLVT devices and an LVT gate load gave S = 3.35 /V at tt from codes 0 and
+255, against 3.10 /V in release 0.2 (0.455 to 0.582 V), because the drive sits nearer its
+threshold. LVT data devices are no remedy, since they run below 1 GHz in band 0 at 0.38 V
+(design sweep at tt).
+An RVT load, whose inverted share of the swing grows across the window, brings S to
+3.28 /V. Scaling every unit and the load together by 1.5 or 2 left S at 3.26 /V in a design
+sweep, because at the same frequency the load keeps the same share of the node's
+capacitance. S at tt stays about 6 % above release 0.2, while at ss it is 3 % lower
+(2.69 against 2.75 /V at 105 °C and wire 2).
+
+**The band table moved with the ring, and the logic's bench needed a new fit.** Over the
+new window each ratio's frequency is held at ss and ff by one band only, so the band table
+changed from {5, 4, 3, 1, 0} to {7, 6, 4, 3, 1} for N = 8 down to 4, which puts each ratio
+between code 55 and 96 at tt. Around the release 0.2 parameters (the old ring) the logic's
+bench then failed bandwidth_n8 (13.8 MHz) and gain_n4_ring65_step135 (1.103 of set).
+model/sadring_params_tt.svh was regenerated from the tt fit of the new ring, and the
+bench's start points follow it.
+
+**The drift case ran out of band 7 at tt.** With a load of 860 fins a side the top of band
+7 at tt was 4.98 GHz, and drift_across_band, which slows the ring by 160 codes of 1300 ppm
+(19 %) in lock at N = 8, needs 4.93 GHz. The loop ended at code 255 with 2 ns of error. The
+load is now 800 fins, so the ring is 3.7 % faster and 4.93 GHz sits at code 208 at tt.
+
+**The ring bench's operating point failed at ss and 0 °C.** With code 0 at 0.388 V, the
+bench's initial ring node of 0.4 V sat above VREG, and the transient operating point failed
+("timestep too small") at ss, 0 °C and both wire loads. The ring nodes now start at 0, 0.15
+and 0.3 V. The fit, jitter and closed-loop decks still start them at 0, 0.2 and 0.4 V, which
+converged in the tt fit.
