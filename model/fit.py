@@ -247,7 +247,7 @@ def ring_deck(env, grid):
     lines.append("Nload_p ckload ckdiv vdd vdd pmos_slvt l=20n nfin=3")
     lines.append("Nload_n ckload ckdiv 0 0 nmos_slvt l=20n nfin=3")
     lines.append("Cw_ckload ckload 0 {0.15f*wire}")
-    lines.append(".ic v(xdco.ring0)=0 v(xdco.ring1)=0.2 v(xdco.ring2)=0.4")
+    lines.append(".ic v(xdco.ring0)=0 v(xdco.ring1)=0.15 v(xdco.ring2)=0.3")
     lines += control_head()
     lines.append("save v(osc) i(vreg)")
     stops = {}
@@ -350,7 +350,7 @@ def path_deck(env, band, vreg):
     lines.append("xfbload 0 vdd fb fbload INVx1_ASAP7_75t_SL")
     # The TSPC divider has no operating point, so the run starts from these nodes and zero
     # elsewhere. The level shifter starts uncentred and its settling is read from this run.
-    lines.append(".ic v(xdco.ring0)=0 v(xdco.ring1)=0.2 v(xdco.ring2)=0.4 " +
+    lines.append(".ic v(xdco.ring0)=0 v(xdco.ring1)=0.15 v(xdco.ring2)=0.3 " +
                  " ".join(f"v(b{k})={level * vdd}" for k, level in enumerate(thermometer(band))))
     lines += control_head()
     lines.append("save v(osc) v(ckout) v(ckdiv) v(fb) v(xbuf.bias)")
@@ -684,7 +684,7 @@ def ring_regulator_deck(env, title, band, vref, supply, reference, stop, name):
     lines.append("Nload_n ckload ckdiv 0 0 nmos_slvt l=20n nfin=3")
     lines.append("Cw_ckload ckload 0 {0.15f*wire}")
     lines.append(f".nodeset v(nb)=0.32 v(vrefl)=0.45 v(vrefh)=0.58 v(vreg)={vref:.4f} v(xbias.vxf)=0.385")
-    lines.append(".ic v(xdco.ring0)=0 v(xdco.ring1)=0.2 v(xdco.ring2)=0.4")
+    lines.append(".ic v(xdco.ring0)=0 v(xdco.ring1)=0.15 v(xdco.ring2)=0.3")
     lines += control_head()
     lines.append("save v(osc) v(vreg) v(vref)")
     lines.append(f"tran 1p {stop:.4e} 0 {MAX_STEP:.4e}")

@@ -320,7 +320,7 @@ def isf_run(env, op, folder):
         f"Vreg VREG 0 {op['vreg_v']:.6f}",
         f"Ikick 0 xdco.ring0 pwl({' '.join(points)})",
         ".nodeset v(xbuf.bias)=0.333 v(xbuf.shifted)=0.333",
-        ".ic v(xdco.ring0)=0 v(xdco.ring1)=0.2 v(xdco.ring2)=0.4",
+        ".ic v(xdco.ring0)=0 v(xdco.ring1)=0.15 v(xdco.ring2)=0.3",
         ".control",
         "save v(xdco.ring0) v(xdco.ring1) v(xdco.ring2)",
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e} 0 {period / STEPS_PER_CYCLE:.4e}",
