@@ -157,7 +157,7 @@ def initial_conditions(levels, vdd):
         "xtop.VREG": levels["vreg"],
         "xtop.xbuf.drive": levels["vreg"] / 2, "xtop.xbuf.bias": vdd / 2, "xtop.xbuf.shifted": vdd / 2,
         # ring nodes spread below VREG so it starts at once
-        "xtop.xdco.ring0": 0.0, "xtop.xdco.ring1": 0.2, "xtop.xdco.ring2": 0.4,
+        "xtop.xdco.ring0": 0.0, "xtop.xdco.ring1": 0.15, "xtop.xdco.ring2": 0.3,
     })
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
 
