@@ -15,12 +15,12 @@ module sadring_bench;
     localparam real LOCK_WINDOW_PS = 30.0;
 
     // Start points of the typical parameters (start_point in model/run.py):
-    // 4.0 GHz at band 6, code 111 and 8/16, 2.0 GHz at band 0, code 105 and 14/16.
+    // 4.0 GHz at band 6, code 136 and 15/16, 2.0 GHz at band 0, code 127 and 1/16.
     localparam int  WARM_BAND     = 6;
-    localparam int  WARM_CODE     = 111;
-    localparam int  WARM_FRACTION = 8;
-    localparam int  SLOW_CODE     = 105;
-    localparam int  SLOW_FRACTION = 14;
+    localparam int  WARM_CODE     = 136;
+    localparam int  WARM_FRACTION = 15;
+    localparam int  SLOW_CODE     = 127;
+    localparam int  SLOW_FRACTION = 1;
 
     // The cases were written for an oscillator of 2.2 GHz, 1300 ppm a code and a
     // 10 ps TDC step; their values are taken as scale factors of the model's ring
@@ -207,16 +207,9 @@ module sadring_bench;
     // of that reason (the caller's explained flag) holds; any other failure counts.
     function automatic logic listed_miss(input string name);
         case (name)
-            // the jittered bandwidth at N = 8 follows the code's fraction and the
-            // sigma-delta's pattern, about 20 % above the clean one
-            "bandwidth_jitter_n8_2ps": return 1'b1;
-            // the same with 3 ps of jitter at N = 4, 15 to 25 % high around the model
+            // With 3 ps of jitter at N = 4 the Q = 0 readings' gain falls further than
+            // the zero weight's servo restores, 13 to 19 % under the clean bandwidth
             "bandwidth_jitter_n4_3ps": return 1'b1;
-            // Around the model at tt the clean bandwidth with 40 ps of modulation sits at
-            // 14.9 to 15.4 MHz, against 15 MHz written for the behavioural TDC. The fitted
-            // zero bin reaches 1.48 steps a side where the decode assumes one, which is the
-            // suspected cause and has not been confirmed.
-            "bandwidth_n4", "bandwidth_n5", "bandwidth_n6", "bandwidth_n7", "bandwidth_n8": return 1'b1;
             default:                   return 1'b0;
         endcase
     endfunction

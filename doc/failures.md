@@ -743,3 +743,160 @@ tenths of a ripple period, which leaves the fast pattern out and keeps slow nois
 (0.0046 % at most at tt). If a corner's ring period and the step beat near a ripple
 frequency, the pattern would pass for ripple. The bench does not guard against that beyond
 the printed noise floor.
+## Crossings and the doubled-load runs
+
+The passive crossings were first run as `signoff sim signoff/sadring.toml ldo --corner ss
+--at rfac=0.85 --at cfac=0.90 --at temp=105 --at wire=1`. signoff refused it with "the deck
+of bench ldo never uses {cfac}", because it looks for a condition's name in the bench deck
+alone, and the regulator's decap (145 pF times cfac) sits in the cell under it. The ring,
+div and bias decks would be refused in the same way. `make crossings` now gives each
+crossing a corner of its own, in a configuration under build/crossings that includes the
+project's, so rfac and cfac reach every deck and cell as the locked corners' do. The run's
+deck (run.sp) shows `.param rfac=0.85` and `.param cfac=0.9` ahead of the cells, and the
+cells use {850*rfac} and {145p*cfac}. Note also that commas in `--at` separate the values
+of one sweep, so `--at temp=0,vdd=0.665` is refused ("at.temp takes numbers") and every
+condition needs its own `--at`.
+## Rows left open by release 0.2
+
+The figures below come from the model bench on the corner fits of the release's clean-clone
+run (`python3 benches/model.py --params <corner fit> --only lock,bandwidth`, model, no
+transistors) and from the logic's bench (`make rtl-test`, model at the committed typical
+parameters). A bandwidth range spans both modulation amplitudes at every ratio.
+
+**bandwidth, attempt 1:** Two causes were found. The model loop kept its own defaults for the
+logic's gains (KP 41, KI 40, KQ0 41), so both benches had run KQ0 at 41 since KQ0 was set to
+36 in the logic. The row's figures of release 0.2 belong to KQ0 = 41. The main cause is the
+sign detector. Sub-step modulation never leaves the zero bin (1.17 to 1.5 steps a side), so
+the loop is bang-bang, and the 0.8-step modulation gave 12.0 to 16.6 MHz where 0.3 step gave
+22.6 to 26.4 MHz at the three corners. Changing KQ0 alone moves both together (KQ0 24 gave
+12.5 and 8.1 MHz at tt, N = 4, and KQ0 48 gave 26.2 and 15.5 MHz). The fix is an adaptive
+step for Q = 0 readings, as in an adaptive delta modulator. A Q = 0 reading that ends a run
+of three of one sign raises a boost by one eighth of KQ0 and any other reading lowers it by
+two eighths. Jitter alone seldom makes such runs, and a larger error does. A run of four or
+a boost of at most one KQ0 left the 0.8-step bandwidth 14.6 to 17.3 MHz against 20.2 to 21.8
+MHz at 0.3 step (tt and ss, N = 5 and 7). With runs of three, at most 16 eighths and KQ0 28,
+the model loop taking the logic's gains, the bandwidth was 18.8 to 24.0 MHz at tt, 17.9 to
+24.4 at ss and 18.7 to 21.5 at ff, peaking at most 1.26 dB, and lock time 141, 140 and 138
+cycles. The row is met.
+
+**rtl_tests, attempt 1:** The logic's bench judges the jittered bandwidth (2 ps of modulation)
+against the clean one with 40 ps of modulation, which is mostly linear readings. Those read
+half a step small through the wide zero bin, so the clean loop sat at 14.1 to 16.2 MHz while
+the Q = 0 path now gives about 20. KP was raised from 41 to 53 (0.21 of the error an update).
+Every bandwidth case then passed (18.5 to 21.3 MHz clean, the jittered cases +2.5 and −7.3 %),
+and the model bench kept 18.6 to 24.2 MHz at tt, 18.9 to 23.6 at ss and 19.0 to 21.6 at ff,
+with the droop's relock at 62, 73 and 0 cycles. But gain_n8_ring65_step100 failed at 1.172
+of set (DCO gain 201/1024 against 235.6), the open doublet error of release 0.2, which moves
+with the run's timing (1.061 in the run before).
+
+**rtl_tests, attempt 2:** The doublet was turned to step away from zero first, so its readings
+stay on one side of the zero bin and the bin's excess cancels against the baseline. 17 of the
+18 spread points read 0.980 to 1.037 of set, and gain_n4_ring65_step100 failed at 1.102 (DCO
+gain 219 against 241.2). Its trace showed why. It started on a Q = 0 reading of +1 half step,
+rose to +23 and came back to −5, because the ring drifted 6 half steps over the doublet, so
+twelve positive readings each came out a half step small.
+
+**rtl_tests, attempt 3:** As attempt 2, with the doublet's readings summed in quarter steps and
+every nonzero reading taken a quarter step further out (between the excess of 0.17 step at
+ss and ff and 0.5 at tt). All 18 spread points read 0.973 to 1.045 of set, and the bench has
+no failure in 52 cases. The one listed miss is bandwidth_jitter_n4_3ps, 16.3 MHz against
+20.0 clean (−18.6 %), where 3 ps of jitter lowers the Q = 0 gain more than the weight's servo
+restores (150/128 after 32,768 cycles).
+
+**bandwidth, attempt 2:** The calibration of rtl_tests attempt 3 reads the gain a few percent
+higher at tt, and the boost then spread the tt bandwidth to 17.4 to 25.1 MHz (N = 6, 0.8 step,
+over the limit, on a flat stretch of the response from 20 to 25 MHz). A boost of at most 12
+eighths with KQ0 29 gave 15.6 to 21.1 MHz at tt, 17.5 to 23.3 at ss and 18.1 to 21.6 at ff.
+At most 14 eighths with KQ0 29 is kept: 18.1 to 23.2 MHz at tt, 18.8 to 23.2 at ss and 18.6
+to 21.4 at ff, peaking at most 1.22 dB. Lock time is 142, 148 and 139 cycles. At ss, N = 5,
+start phase 1 FIX now takes 9 updates where it took 1, from the phase that TRACK leaves, and
+that case sets the 148. The droop's relock is 65, 73 and 60 cycles (93, 77 and 66 before),
+still outside its limit. With the PI gains written at 0.85 and 1.15 of nominal the bandwidth
+spans 16.1 to 26.3 MHz over the three corners (printed by the bench, not judged).
+## TDC sequence, release 0.3
+
+**Attempt 1: the samplers' keepers held the last code.** At ff, 105 °C and wire 2, leads of
+±15 ps read Q = 0 where the long leads put the first boundary at 11.9 to 13.0 ps. START was
+not the cause there. A copy of the tdc bench that printed START, STOP, the tap 0 crossing
+and the sampler clock every cycle (schematic, ff, 105 °C, wire 2, not committed) showed
+START at ±15 ps only 0.07 ps earlier than at long leads and STOP 0.1 ps later. START came
+early by 3.0 ps at a lead of 0, 1.6 ps at ±3, 0.6 ps at ±6 and 0.2 ps at ±9, where the codes
+are 0 anyway. The same deck run once with the bench's own lead order and once with leads of
+both signs falling in size from 143 ps to 0 put tap 0's crossing 4.8 ps after the sampler
+clock at ±15 ps in both runs, to 0.01 ps. Q0 read 0 in the bench's order, where the cycles
+before read Q0 = 0, and 1 in the falling order, where they read 1. The falling order also
+read Q1 = 1 at ±20 ps, where tap 0 crossed at the clock and tap 1 one 9.3 ps step later.
+Each sampler's static keeper (RVT, 1 fin, driven from Q) fights the output stage while the
+clock is high, so when a tap's edge races the clock and the dynamic node is only part
+discharged, the decision leans to the code held from the cycle before.
+
+The keeper now gets a series pmos on the clock and a series nmos on the clock driver's
+inverted node (stop3), both at the rails, so it only holds Q while the clock is low. A
+58-fin gate on the launch buffer's third node carries the load that the keepers add to
+stop3, so START and STOP still reach the line and the samplers with about the same delay.
+This met the row at all 12 conditions. The tdc bench, one condition a run
+(`signoff sim signoff/sadring.toml tdc --corner C -j 1 --at temp=T --at wire=W`,
+schematic), read:
+
+| corner | temp (°C) | wire | seq_errors | step_max_ps | range_ps | zero_bin_fb_ps | zero_bin_ref_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1 | 0 | 8.986 | 500.2 | 12.08 | 11.51 |
+| tt | 0 | 2 | 0 | 9.430 | 520.6 | 7.82 | 5.79 |
+| tt | 105 | 1 | 0 | 9.540 | 534.2 | 16.18 | 12.62 |
+| tt | 105 | 2 | 0 | 9.999 | 561.7 | 12.19 | 12.30 |
+| ss | 0 | 1 | 0 | 9.676 | 544.3 | 14.84 | 14.23 |
+| ss | 0 | 2 | 0 | 10.268 | 568.6 | 4.91 | 7.16 |
+| ss | 105 | 1 | 0 | 10.337 | 578.2 | 14.67 | 11.07 |
+| ss | 105 | 2 | 0 | 10.997 | 612.4 | 9.81 | 9.78 |
+| ff | 0 | 1 | 0 | 8.533 | 473.8 | 12.30 | 13.98 |
+| ff | 0 | 2 | 0 | 8.895 | 491.1 | 8.73 | 9.70 |
+| ff | 105 | 1 | 0 | 8.996 | 500.7 | 11.90 | 11.20 |
+| ff | 105 | 2 | 0 | 9.365 | 519.3 | 8.42 | 11.92 |
+
+The worst step (10.997 ps at ss, 105 °C, wire 2) and the worst range (473.8 ps at ff, 0 °C,
+wire 1) read the same as in release 0.2. The zero bins are the midpoints of
+the sampling-point brackets, which are up to 10 ps wide where few long leads end near a
+boundary. Every sign in the sequence was right, including the leads of ±2 ps, so the zero
+crossing stays within ±2 ps. The mc bench at ss (`signoff sim signoff/sadring.toml mc
+--corner ss -j 1`, 30 seeds, schematic) read a static phase error of 0.91 ps mean and
+1.79 ps sigma, so 6.29 ps at 3 sigma against 4.56 ps in release 0.2. Its crossings fall on
+the midpoints of its lead grid (0, ±2 and ±4.6 ps), and we did not compare them seed by
+seed with release 0.2's.
+## Oscillator at 20 nm, release 0.3
+
+**The window scaled from release 0.2 came out 7 mV high.** The first divider ratio for VREFH
+(1.318) was scaled from release 0.2's VREG at the top code and aimed at 0.510 V, but the ring
+bench read 0.5166 V at ss, 105 °C and wire 2, over the 0.515 V that leaves the VREFH
+regulator 100 mV through the droop. VREG at the top code did not scale with the ratio, and
+the cause was not traced. The ratio is now 1.295, set from that measured figure, and the
+bench reads 0.508 V.
+
+**The lower window raised the tuning gain at tt.** With the window moved down by about 75 mV,
+the units' stacked SLVT devices and an LVT gate load gave S = 3.35 /V at tt from codes 0 and
+255, against 3.10 /V in release 0.2 (0.455 to 0.582 V), because the drive sits nearer its
+threshold. LVT data devices are no remedy, since they run below 1 GHz in band 0 at 0.38 V
+(design sweep at tt).
+An RVT load, whose inverted share of the swing grows across the window, brings S to
+3.28 /V. Scaling every unit and the load together by 1.5 or 2 left S at 3.26 /V in a design
+sweep, because at the same frequency the load keeps the same share of the node's
+capacitance. S at tt stays about 6 % above release 0.2, while at ss it is 3 % lower
+(2.69 against 2.75 /V at 105 °C and wire 2).
+
+**The band table moved with the ring, and the logic's bench needed a new fit.** Over the
+new window each ratio's frequency is held at ss and ff by one band only, so the band table
+changed from {5, 4, 3, 1, 0} to {7, 6, 4, 3, 1} for N = 8 down to 4, which puts each ratio
+between code 55 and 96 at tt. Around the release 0.2 parameters (the old ring) the logic's
+bench then failed bandwidth_n8 (13.8 MHz) and gain_n4_ring65_step135 (1.103 of set).
+model/sadring_params_tt.svh was regenerated from the tt fit of the new ring, and the
+bench's start points follow it.
+
+**The drift case ran out of band 7 at tt.** With a load of 860 fins a side the top of band
+7 at tt was 4.98 GHz, and drift_across_band, which slows the ring by 160 codes of 1300 ppm
+(19 %) in lock at N = 8, needs 4.93 GHz. The loop ended at code 255 with 2 ns of error. The
+load is now 800 fins, so the ring is 3.7 % faster and 4.93 GHz sits at code 208 at tt.
+
+**The ring bench's operating point failed at ss and 0 °C.** With code 0 at 0.388 V, the
+bench's initial ring node of 0.4 V sat above VREG, and the transient operating point failed
+("timestep too small") at ss, 0 °C and both wire loads. The ring nodes now start at 0, 0.15
+and 0.3 V. The fit, jitter and closed-loop decks still start them at 0, 0.2 and 0.4 V, which
+converged in the tt fit.

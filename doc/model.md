@@ -48,6 +48,7 @@ below. Every run uses a fixed seed.
 | bw_mhz, peaking_db | Cold start through the logic's own calibration at each ratio, 2 ps rms reference jitter, then reference phase modulation of 0.3 and 0.8 TDC steps at 13 frequencies from 1 to 62.5 MHz (whole numbers of reference cycles a period). The transfer is the least-squares sine fit of FB's phase over the reference's, over at least 2,000 cycles. The −3 dB point is interpolated in log frequency. One line each a ratio, the worse amplitude. The zero-bin weight is held (CTRL[3]) from the modulation's start. |
 | droop_relock_cycles | Locked at N = 8, VDD falls 50 mV in 2 ns, stays 100 ns and returns in 2 ns. Cycles from the droop's start until the flag is up and \|e\| ≤ 30 ps for the rest of a 400-cycle run. A band search counts every cycle to the end of the run. |
 | sij_pp_ps | Locked at N = 4 and 8, 10 mV peak on VDD at 12 frequencies from 1 to 200 MHz. Peak-to-peak TIE of CKOUT over at least 2 µs and three ripple periods, after 250 cycles or one ripple period of settling, against the grid of the reference period over N. |
+| sij_clean_pp_ps | The same runs as sij_pp_ps at N = 4 and 8 with no ripple: the loop's own pattern (the sigma-delta's code steps, the PI's corrections and the Q = 0 dither), which is part of every ripple run's figure. Printed, not a row. |
 | rj_rms_ps | The random-jitter estimate of model/jitter.py. |
 
 The bench also runs the bandwidth sweep with the PI gains written at 0.85 and 1.15 of
@@ -60,8 +61,20 @@ during the sweep would belong to a loop that no user runs. The bandwidth measure
 therefore that of the loop with the weight it reached in 2 ps of jitter alone, 300
 cycles after the lock flag. The logic sets that weight on entry to LOCK from the TDC
 step (9.1 ps over the step), and by then the servo has moved it by 2 % at most. Left
-running, the servo drifts further down (1.0 to 0.63 in 39,000 cycles at tt, N = 8),
-which the bandwidth figures do not cover.
+running, the servo drifts further down (1.0 to 0.63 in 39,000 cycles at tt, N = 8,
+measured before the adaptive Q = 0 step below and not repeated since), which the
+bandwidth figures do not cover.
+
+Sub-step modulation stays inside the TDC's zero bin, so the figure is that of the Q = 0
+path, a sign detector whose gain falls as the error grows. With a fixed KQ0 the 0.8-step
+modulation gave about 0.55 of the bandwidth of 0.3 step. The logic therefore raises the
+Q = 0 step while readings run on one side (three in a row add one eighth of KQ0, up to 14
+eighths, and any other reading takes two eighths off). On the fits of the release's
+clean-clone run, KQ0 29 and KP 53 give 18.1 to 23.2 MHz at tt, 18.8 to 23.2 at ss and
+18.6 to 21.4 at ff over both amplitudes and every ratio, peaking at most 1.22 dB (model,
+`--only lock,bandwidth`). Note that the model loop passes the logic's own gains, which a
+unit test checks, because a default kept in sadring_model_loop once ran both benches at a
+KQ0 the logic did not have.
 
 `python3 benches/model.py --params FILE --out DIR` runs the bench outside signoff on a
 parameter file in place of the fit. It then has no corner environment, so the random-jitter
