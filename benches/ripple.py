@@ -14,7 +14,7 @@ from measure import MeasureError  # noqa: E402
 
 BANDS = ("low", "high")
 FREQUENCIES_MHZ = (10, 20, 50, 100, 150, 200)
-WAVES = ("drive", "ckout", "vreg", "vdd")
+WAVES = ("drive_low", "ckout_low", "vreg_low", "drive_high", "ckout_high", "vreg_high", "vref", "vdd")
 
 # Three standard errors of the fitted amplitude must stay within half the specification's
 # 0.05 %, or the fit can't tell a pass from a fail and gives no figure.
@@ -65,11 +65,14 @@ def parse_schedule(text):
             raise MeasureError(f"the schedule gives no '{name}'")
     if not segments:
         raise MeasureError("the schedule lists no segment")
-    for (_, _, _, end), (_, _, start, _) in zip(segments, segments[1:]):
-        if not math.isclose(start, end, rel_tol=1e-5, abs_tol=1e-15):
-            raise MeasureError(f"segments are not contiguous at {end:.6g} s")
-    if segments[-1][3] > values["stop"] * (1 + 1e-5):
-        raise MeasureError("the last segment ends after the run")
+    # Both bands run at once, so each band's segments follow one another on their own
+    for band in BANDS:
+        own = [segment for segment in segments if segment[0] == band]
+        for (_, _, _, end), (_, _, start, _) in zip(own, own[1:]):
+            if not math.isclose(start, end, rel_tol=1e-5, abs_tol=1e-15):
+                raise MeasureError(f"segments of band {band} are not contiguous at {end:.6g} s")
+    if max(end for _, _, _, end in segments) > values["stop"] * (1 + 1e-5):
+        raise MeasureError("a segment ends after the run")
     if values["settle"] < 0:
         raise MeasureError("settling time is negative")
 
@@ -218,12 +221,14 @@ def ripple_amplitude(t, v, frequency, start, end):
 
 def figures(waves, stop, settle, segments):
     """Figures in percent, by name. Raises where a window can't resolve the limit."""
-    t = waves["drive"][0]
+    t = waves["vdd"][0]
     measure.reached(t, stop, 1e-12)
     series = {}
-    for name, signal, reference in (("ring", "drive", "vreg"), ("ckout", "ckout", "vdd")):
-        series[name] = tuple(crossings(t, waves[signal][1], waves[reference][1], edge)
-                             for edge in ("rise", "fall"))
+    for band in BANDS:
+        for name, signal, reference in (("ring", f"drive_{band}", f"vreg_{band}"),
+                                        ("ckout", f"ckout_{band}", "vdd")):
+            series[band, name] = tuple(crossings(t, waves[signal][1], waves[reference][1], edge)
+                                       for edge in ("rise", "fall"))
 
     results = {}
     worst = {"ring": 0.0, "ckout": 0.0}
@@ -234,12 +239,16 @@ def figures(waves, stop, settle, segments):
     for band, ripple, start, end in segments:
         key = f"{'lo' if band == 'low' else 'hi'}{round(ripple / 1e6)}"
         supply = ripple_amplitude(t, waves["vdd"][1], ripple, start + settle, end)
-        regulated = ripple_amplitude(t, waves["vreg"][1], ripple, start + settle, end)
+        regulated = ripple_amplitude(t, waves[f"vreg_{band}"][1], ripple, start + settle, end)
         if supply <= 0 or regulated <= 0:
             raise MeasureError(f"no ripple on VDD or VREG at {key} MHz")
         results[f"vreg_{key}_mv"] = 1e3 * regulated
         psrr = min(psrr, 20 * math.log10(supply / regulated))
-        for name, (rising, falling) in series.items():
+        shared = f"vref_{round(ripple / 1e6)}_mv"
+        if shared not in results:
+            results[shared] = 1e3 * ripple_amplitude(t, waves["vref"][1], ripple, start + settle, end)
+        for name in ("ring", "ckout"):
+            rising, falling = series[band, name]
             try:
                 fitted, largest, rms, sigma = deviation(rising, falling, ripple, start + settle, end)
             except MeasureError as failure:

@@ -21,10 +21,10 @@ VDD = 0.7
 # Schedules
 
 def schedule_text(drop=None, extra=""):
-    lines = ["ripple stop 4.3e-07", "ripple settle 3e-09", "ripple amplitude 0.01"]
-    start = 3 * NS
-    for band, order in (("low", (200, 150, 100, 50, 20, 10)), ("high", (10, 20, 50, 100, 150, 200))):
-        for mhz in order:
+    lines = ["ripple stop 1.95e-07", "ripple settle 3e-09", "ripple amplitude 0.01"]
+    for band in ("low", "high"):
+        start = 3 * NS
+        for mhz in (200, 150, 100, 50, 20, 10):
             end = start + 1 / (mhz * 1e6)
             line = f"ripple segment {band} {mhz * 1e6:g} {start:.6g} {end:.6g}"
             if line != drop:
@@ -35,11 +35,17 @@ def schedule_text(drop=None, extra=""):
 
 def test_schedule_reads_twelve_segments():
     stop, settle, segments = ripple.parse_schedule(schedule_text())
-    assert stop == pytest.approx(430 * NS)
+    assert stop == pytest.approx(195 * NS)
     assert settle == pytest.approx(3 * NS)
     assert len(segments) == 12
     assert segments[0] == ("low", 200e6, pytest.approx(3 * NS), pytest.approx(8 * NS))
-    assert segments[-1][0] == "high" and segments[-1][1] == 200e6
+    assert segments[6] == ("high", 200e6, pytest.approx(3 * NS), pytest.approx(8 * NS))
+    assert segments[-1] == ("high", 10e6, pytest.approx(94.667 * NS, rel=1e-4), pytest.approx(194.667 * NS, rel=1e-4))
+
+
+def test_schedule_past_the_stop_fails():
+    with pytest.raises(MeasureError):
+        ripple.parse_schedule(schedule_text().replace("ripple stop 1.95e-07", "ripple stop 1.9e-07"))
 
 
 def test_schedule_missing_frequency_fails():
@@ -51,7 +57,7 @@ def test_schedule_missing_frequency_fails():
 
 
 @pytest.mark.parametrize("change", [
-    ("ripple stop 4.3e-07\n", ""),
+    ("ripple stop 1.95e-07\n", ""),
     ("ripple settle 3e-09", "ripple settle 3e-0x"),
     ("ripple segment low 2e+08", "ripple segment middle 2e+08"),
     ("ripple amplitude 0.01", "ripple amplitude"),
@@ -85,15 +91,22 @@ def modulated(times, carrier, segments, swing, reference):
 
 
 def waves_for(segments, ring_depths, clock_depths, carrier=2.5e9, step=1 * PS, stop=None):
-    stop = stop or segments[-1][3]
+    """Each band's ring and CKOUT modulated in that band's segments only."""
+    stop = stop or max(end for _, _, _, end in segments)
     t = np.arange(0.0, stop + step / 2, step)
-    vreg = VREG + 1e-4 * np.sin(2 * np.pi * np.where(t < 10 * NS, 200e6, 100e6) * t)
-    vdd = VDD + 0.01 * np.sin(2 * np.pi * np.where(t < 10 * NS, 200e6, 100e6) * t)
-    ring_segments = [(start, end, f, depth) for (_, f, start, end), depth in zip(segments, ring_depths)]
-    clock_segments = [(start, end, f, depth) for (_, f, start, end), depth in zip(segments, clock_depths)]
-    drive = modulated(t, carrier, ring_segments, VREG, vreg)
-    ckout = modulated(t, carrier, clock_segments, VDD, vdd)
-    return {"drive": (t, drive), "ckout": (t, ckout), "vreg": (t, vreg), "vdd": (t, vdd)}
+    ripple_hz = np.where(t < 10 * NS, 200e6, 100e6)
+    vdd = VDD + 0.01 * np.sin(2 * np.pi * ripple_hz * t)
+    waves = {"vref": (t, 0.52 + 5e-5 * np.sin(2 * np.pi * ripple_hz * t)), "vdd": (t, vdd)}
+    for band in ("low", "high"):
+        vreg = VREG + 1e-4 * np.sin(2 * np.pi * ripple_hz * t)
+        ring_segments = [(start, end, f, depth) for (name, f, start, end), depth
+                         in zip(segments, ring_depths) if name == band]
+        clock_segments = [(start, end, f, depth) for (name, f, start, end), depth
+                          in zip(segments, clock_depths) if name == band]
+        waves[f"drive_{band}"] = (t, modulated(t, carrier, ring_segments, VREG, vreg))
+        waves[f"ckout_{band}"] = (t, modulated(t, carrier, clock_segments, VDD, vdd))
+        waves[f"vreg_{band}"] = (t, vreg)
+    return waves
 
 
 SEGMENTS = [("low", 200e6, 0.0, 10 * NS), ("high", 100e6, 10 * NS, 30 * NS)]
@@ -117,6 +130,8 @@ def test_known_deviation_at_ring_and_ckout():
     assert values["raw_max_pct"] >= values["dev_max_pct"] * 0.95
     assert values["noise_pct"] < 0.005
     assert values["vreg_lo200_mv"] == pytest.approx(0.1, rel=0.02)
+    assert values["vref_200_mv"] == pytest.approx(0.05, rel=0.02)
+    assert values["vref_100_mv"] == pytest.approx(0.05, rel=0.02)
     assert values["psrr_min_db"] == pytest.approx(40.0, abs=0.2)
 
 
@@ -196,10 +211,10 @@ def test_fit_ignores_drift():
 def test_noisy_edges_fail_resolution():
     rng = np.random.default_rng(3)
     waves = waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3))
-    t, drive = waves["drive"]
+    t, drive = waves["drive_high"]
     # 2 ps of random edge shift: steps of the waveform at random places
     jitter = np.convolve(rng.standard_normal(t.size), np.ones(200) / 200, mode="same")
-    waves["drive"] = (t, np.interp(t + 30 * PS * jitter, t, drive))
+    waves["drive_high"] = (t, np.interp(t + 30 * PS * jitter, t, drive))
     with pytest.raises(MeasureError, match="resolve"):
         ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
 
@@ -207,9 +222,9 @@ def test_noisy_edges_fail_resolution():
 def test_noisy_ckout_is_printed_with_its_fit_error():
     rng = np.random.default_rng(5)
     waves = waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3))
-    t, ckout = waves["ckout"]
+    t, ckout = waves["ckout_high"]
     jitter = np.convolve(rng.standard_normal(t.size), np.ones(200) / 200, mode="same")
-    waves["ckout"] = (t, np.interp(t + 30 * PS * jitter, t, ckout))
+    waves["ckout_high"] = (t, np.interp(t + 30 * PS * jitter, t, ckout))
     values = ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
     assert values["ckout_fit_error_pct"] > 100 * ripple.RESOLUTION
     assert values["fit_error_pct"] < 100 * ripple.RESOLUTION
@@ -231,11 +246,11 @@ def test_run_short_of_stop_fails():
 
 def test_missing_edge_fails():
     waves = waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3))
-    t, drive = waves["drive"]
+    t, drive = waves["drive_low"]
     held = drive.copy()
     gap = (t > 5 * NS) & (t < 5.5 * NS)
     held[gap] = 0.0
-    waves["drive"] = (t, held)
+    waves["drive_low"] = (t, held)
     with pytest.raises(MeasureError):
         ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
 
@@ -258,7 +273,7 @@ def test_post_without_waves_fails(tmp_path):
 
 def test_post_with_garbled_waves_fails(tmp_path):
     (tmp_path / "run.log").write_text(schedule_text())
-    (tmp_path / "ripple_waves.txt").write_text(" 0 0.1 0 0.2 0 0.5 0 0.7\n 1e-12 x 1e-12 0.2\n")
+    (tmp_path / "ripple_waves.txt").write_text(" 0 0.1 0 0.2 0 0.5 0 0.1 0 0.2 0 0.5 0 0.52 0 0.7\n 1e-12 x 1e-12 0.2\n")
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "dev_max_pct" not in done.stdout
