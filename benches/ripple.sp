@@ -34,7 +34,8 @@
 .param b5={b4+n5/f5}
 .param b6={b5+n6/f6}
 .param c1={n1} c2={c1+n2} c3={c2+n3} c4={c3+n4} c5={c4+n5} c6={c5+n6}
-.csparam settle_time={settle_time} amplitude={amplitude}
+.param largest_step={vdd > 0.72 ? 2p : 3p}
+.csparam settle_time={settle_time} amplitude={amplitude} largest_step={largest_step}
 .csparam b0={b0} b1={b1} b2={b2} b3={b3} b4={b4} b5={b5} b6={b6}
 .csparam f1={f1} f2={f2} f3={f3} f4={f4} f5={f5} f6={f6}
 
@@ -49,22 +50,15 @@ Bsupply VDD 0 V = {vdd} + {amplitude}*sin(v(phase))
 * bit is high where its inverter's input is grounded. EN is tied to VDD, because a kit
 * inverter there stopped the run at tt and ff (timestep too small at its drain node).
 
-* The inputs are tied to the rails through 1 kOhm and 4 fF, as in the tdc bench. Tied
-* straight to a rail, the drivers stalled Newton at their NMOS drain node at a 4 ps step.
-Rlow 0 low_in {1k*rfac}
-Clow low_in 0 {4f*cfac}
-Rhigh VDD high_in {1k*rfac}
-Chigh high_in 0 {4f*cfac}
-
 * lowest band
-Xl0 0 VDD low_in L0 INVx1_ASAP7_75t_R
-Xl1 0 VDD high_in L1 INVx1_ASAP7_75t_R
-Xl2 0 VDD high_in L2 INVx1_ASAP7_75t_R
-Xl3 0 VDD high_in L3 INVx1_ASAP7_75t_R
-Xl4 0 VDD high_in L4 INVx1_ASAP7_75t_R
-Xl5 0 VDD high_in L5 INVx1_ASAP7_75t_R
-Xl6 0 VDD high_in L6 INVx1_ASAP7_75t_R
-Xl7 0 VDD high_in L7 INVx1_ASAP7_75t_R
+Xl0 0 VDD 0 L0 INVx1_ASAP7_75t_R
+Xl1 0 VDD VDD L1 INVx1_ASAP7_75t_R
+Xl2 0 VDD VDD L2 INVx1_ASAP7_75t_R
+Xl3 0 VDD VDD L3 INVx1_ASAP7_75t_R
+Xl4 0 VDD VDD L4 INVx1_ASAP7_75t_R
+Xl5 0 VDD VDD L5 INVx1_ASAP7_75t_R
+Xl6 0 VDD VDD L6 INVx1_ASAP7_75t_R
+Xl7 0 VDD VDD L7 INVx1_ASAP7_75t_R
 Cw_l0 L0 0 {1f*wire}
 Cw_l1 L1 0 {1f*wire}
 Cw_l2 L2 0 {1f*wire}
@@ -75,14 +69,14 @@ Cw_l6 L6 0 {1f*wire}
 Cw_l7 L7 0 {1f*wire}
 
 * highest band
-Xh0 0 VDD low_in H0 INVx1_ASAP7_75t_R
-Xh1 0 VDD low_in H1 INVx1_ASAP7_75t_R
-Xh2 0 VDD low_in H2 INVx1_ASAP7_75t_R
-Xh3 0 VDD low_in H3 INVx1_ASAP7_75t_R
-Xh4 0 VDD low_in H4 INVx1_ASAP7_75t_R
-Xh5 0 VDD low_in H5 INVx1_ASAP7_75t_R
-Xh6 0 VDD low_in H6 INVx1_ASAP7_75t_R
-Xh7 0 VDD low_in H7 INVx1_ASAP7_75t_R
+Xh0 0 VDD 0 H0 INVx1_ASAP7_75t_R
+Xh1 0 VDD 0 H1 INVx1_ASAP7_75t_R
+Xh2 0 VDD 0 H2 INVx1_ASAP7_75t_R
+Xh3 0 VDD 0 H3 INVx1_ASAP7_75t_R
+Xh4 0 VDD 0 H4 INVx1_ASAP7_75t_R
+Xh5 0 VDD 0 H5 INVx1_ASAP7_75t_R
+Xh6 0 VDD 0 H6 INVx1_ASAP7_75t_R
+Xh7 0 VDD 0 H7 INVx1_ASAP7_75t_R
 Cw_h0 H0 0 {1f*wire}
 Cw_h1 H1 0 {1f*wire}
 Cw_h2 H2 0 {1f*wire}
@@ -93,14 +87,14 @@ Cw_h6 H6 0 {1f*wire}
 Cw_h7 H7 0 {1f*wire}
 
 * code 128
-Xd0 0 VDD high_in D0 INVx1_ASAP7_75t_R
-Xd1 0 VDD high_in D1 INVx1_ASAP7_75t_R
-Xd2 0 VDD high_in D2 INVx1_ASAP7_75t_R
-Xd3 0 VDD high_in D3 INVx1_ASAP7_75t_R
-Xd4 0 VDD high_in D4 INVx1_ASAP7_75t_R
-Xd5 0 VDD high_in D5 INVx1_ASAP7_75t_R
-Xd6 0 VDD high_in D6 INVx1_ASAP7_75t_R
-Xd7 0 VDD low_in D7 INVx1_ASAP7_75t_R
+Xd0 0 VDD VDD D0 INVx1_ASAP7_75t_R
+Xd1 0 VDD VDD D1 INVx1_ASAP7_75t_R
+Xd2 0 VDD VDD D2 INVx1_ASAP7_75t_R
+Xd3 0 VDD VDD D3 INVx1_ASAP7_75t_R
+Xd4 0 VDD VDD D4 INVx1_ASAP7_75t_R
+Xd5 0 VDD VDD D5 INVx1_ASAP7_75t_R
+Xd6 0 VDD VDD D6 INVx1_ASAP7_75t_R
+Xd7 0 VDD 0 D7 INVx1_ASAP7_75t_R
 Cw_d0 D0 0 {1f*wire}
 Cw_d1 D1 0 {1f*wire}
 Cw_d2 D2 0 {1f*wire}
@@ -137,17 +131,18 @@ Nload_high_n ckload_high CKDIV_HIGH 0 0 nmos_slvt l=20n nfin=3
 Cw_ckload_high ckload_high 0 {0.15f*wire}
 
 * Ring start
-* No node set: with two regulators the operating point failed with those of the ring
-* bench and converged without them, at VREF 0.517 V and VREG 0.519 V at tt.
+* No node hints. With two regulators the operating point failed with the ring bench's
+* hints and converges without them.
 .ic v(xdco_low.ring0)=0 v(xdco_low.ring1)=0.15 v(xdco_low.ring2)=0.3 v(xbuf_low.drive)=0.26
 .ic v(xdco_high.ring0)=0 v(xdco_high.ring1)=0.15 v(xdco_high.ring2)=0.3 v(xbuf_high.drive)=0.26
 
 .control
 save v(xbuf_low.drive) v(CKOUT_LOW) v(VREG_LOW) v(xbuf_high.drive) v(CKOUT_HIGH) v(VREG_HIGH) v(VREF) v(VDD)
 
-* A 4 ps step, which the drivers held high stalled with the default of 10 Newton
-* iterations a time point. So the stop time is checked.
-tran 4p $&b6
+* The largest step is 3 ps, and 2 ps at ff, which is told apart by its 0.735 V supply. At
+* 4 ps the run stopped at tt and ff with "timestep too small" at a kit driver's drain node,
+* as the closed-loop decks do at 3 ps at ff. So the stop time is checked.
+tran $&largest_step $&b6 0 $&largest_step
 rusage time
 
 let tlast = time[length(time)-1]

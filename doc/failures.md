@@ -743,6 +743,26 @@ tenths of a ripple period, which leaves the fast pattern out and keeps slow nois
 (0.0046 % at most at tt). If a corner's ring period and the step beat near a ripple
 frequency, the pattern would pass for ripple. The bench does not guard against that beyond
 the printed noise floor.
+
+**Two rings on one DAC lost the operating point with the ring bench's node hints.** Both
+bands now run at once, each on its own regulator, ring and buffer, from one bias and one
+DAC. With the node hints of the ring bench (VREF, VREG, the bias and the buffers) the
+operating point failed at tt and ff, 0 °C and at tt, 25 °C, through gmin and source
+stepping, with singular-matrix warnings in the DAC and the ring. Without any node hint it
+converged at tt at VREF 0.517 V and VREG 0.519 V (release 0.2's ring), so the deck keeps
+only the ring's initial conditions.
+
+**Nothing tried made a 4 ps step run through.** With the two rings and trap, the run
+stopped with "timestep too small" at 19.5 ns at tt (xh0.n_m0_d) and at 10.3 ns at ff, 0 °C
+(xl0.n_m0_d), also with 100 Newton iterations a point (itl4) in place of 10. Gear stopped
+at 0.4 ns at tt (at xl1.n_m0_d, a driver whose output is low) and at 3.5 ns at ff. A
+tighter truncation-error control (trtol = 1) stopped at 3.1 ns at ff. Tying the drivers'
+inputs to the rails through 1 kOhm and 4 fF, as the tdc bench feeds its drivers, moved the
+trouble node to that RC's node and stopped at 8.75 ns at ff (release 0.2's ring) and
+8.77 ns at tt (the 20 nm ring), after spending 4 to 8 times the CPU a nanosecond. The deck
+therefore runs at 3 ps and at 2 ps at ff, the steps that ran through before, and it reads
+the corner from the supply (0.735 V only at ff) because a plain deck has no corner name.
+
 ## Crossings and the doubled-load runs
 
 The passive crossings were first run as `signoff sim signoff/sadring.toml ldo --corner ss
