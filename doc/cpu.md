@@ -37,7 +37,7 @@ all benches of the sign-off in parallel). A bench that ran its corner's fit carr
 | model | tt, ss, ff | about 3 minutes with the fit read | 9 minutes |
 | mc | ss | 21.8 minutes (30 seeds) | 22 minutes |
 | tdc, ring, div, bias, ldo | every condition | 3.5, 2.5, 3.2, 0.4 minutes and 2 seconds a run (release 0.2's block-bench measurements, not timed again in CI) | about 99 minutes |
-| ripple | every condition (12) | 22.5 min at tt, 25 °C, wire 1 with the committed 3 ps step (1351 s of ngspice analysis time), 15.6 min at ss, 105 °C, wire 2 with 4 ps (934 s); `signoff sim` outside CI, not yet in a CI run | about 270 minutes at 3 ps, if the other conditions cost the same |
+| ripple | every condition (12) | 15.4 min at tt, 25 °C, wire 1 (922 s of ngspice analysis time, 73 804 points at 3 ps, 12.5 ms a point); ff and ss in the failure notes of the ripple bench; `signoff sim` outside CI on the 20 nm ring, not yet in a CI run | about 185 minutes if every condition cost what tt does, and more at ff's 2 ps |
 | rtl | once | about 3.5 minutes | 4 minutes |
 | faults | circuit fault (model at ss with its own fit) and logic fault (rtl) | 3.1 minutes of wall time, after the benches | about 10 minutes |
 
@@ -48,3 +48,13 @@ time), within the 60-minute limit but not the 30-minute aim. Its critical path i
 step deck (42 CPU-minutes with the fit) followed by the faults. The decks at tt and ss stay
 under the plan's 30 CPU-minutes a deck, and the ff decks, at 2 ps, take 37, which
 signoff/pending lists.
+
+The ripple bench runs both bands at once. Two regulators, rings and buffers, one in the
+lowest band and one in the highest, share one bias and one DAC, because the DAC (about 500
+devices at a fixed code) took about 73 % of every point in a 6 ns test of the deck that ran
+one band after the other. So
+the DAC drives two regulator inputs in this bench where the product has one. The run is
+221 ns long, half the 440 ns of one band after the other, and a point costs 12.5 ms at tt
+against 9.2 ms with one ring (the release 0.2 deck at 3 ps, on the earlier ring), so a run
+costs about 68 % of the earlier one. The largest step stays at 3 ps, and 2 ps at ff, since
+4 ps stalled at every try.

@@ -763,6 +763,16 @@ trouble node to that RC's node and stopped at 8.75 ns at ff (release 0.2's ring)
 therefore runs at 3 ps and at 2 ps at ff, the steps that ran through before, and it reads
 the corner from the supply (0.735 V only at ff) because a plain deck has no corner name.
 
+**Both bands at once cut a run to about two thirds, not to a third.** On the 20 nm ring at
+tt, 25 °C, wire 1 (`signoff sim signoff/sadring.toml ripple --corner tt --at temp=25 --at wire=1 -j 1`,
+schematic, 3 ps) the run took 922 s of analysis time for 73 804 points, 12.5 ms a point,
+against 1351 s and 9.2 ms a point for one band after the other on release 0.2's ring. The
+step stays at its largest nearly everywhere, so the cost is set by the number of points
+and by the devices at every point, of which the two rings now carry twice the units of
+release 0.2's ring. That run read dev_max_pct = 0.185 % (0.211 % at CKOUT) in the highest
+band at 200 MHz, 0.185 % in the lowest, with VREG's ripple at 0.60 mV (24.4 dB) and VREF's
+own at 0.54 mV, so most of VREG's ripple arrives through VREF and not past the pass device.
+
 ## Crossings and the doubled-load runs
 
 The passive crossings were first run as `signoff sim signoff/sadring.toml ldo --corner ss
