@@ -771,7 +771,7 @@ step stays at its largest nearly everywhere, so the cost is set by the number of
 and by the devices at every point, of which the two rings now carry twice the units of
 release 0.2's ring. That run read dev_max_pct = 0.185 % (0.211 % at CKOUT) in the highest
 band at 200 MHz, 0.185 % in the lowest, with VREG's ripple at 0.60 mV (24.4 dB) and VREF's
-own at 0.54 mV, so most of VREG's ripple arrives through VREF and not past the pass device.
+own at 0.54 mV, so VREF alone carries nearly as much ripple at 200 MHz as VREG does.
 
 ## Crossings and the doubled-load runs
 
