@@ -772,6 +772,10 @@ and by the devices at every point, of which the two rings now carry twice the un
 release 0.2's ring. That run read dev_max_pct = 0.185 % (0.211 % at CKOUT) in the highest
 band at 200 MHz, 0.185 % in the lowest, with VREG's ripple at 0.60 mV (24.4 dB) and VREF's
 own at 0.54 mV, so VREF alone carries nearly as much ripple at 200 MHz as VREG does.
+At ff, 0 °C, wire 1 (the same command with `--corner ff --at temp=0 --at wire=1`, 2 ps) the
+run went through to its end for the first time, in 1460 s for 110 693 points (13.2 ms a
+point), and read 0.167 % in the lowest band at 200 MHz (0.185 % at CKOUT), 25.4 dB at VREG
+and 0.47 mV on VREF.
 
 ## Crossings and the doubled-load runs
 
