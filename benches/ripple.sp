@@ -15,8 +15,9 @@
 * Two regulated rings run side by side, one in the lowest band (B0) and one in the highest
 * (B0 to B7), both at DAC code 128. They share one bias and one DAC, because the DAC takes
 * most of every time point and would otherwise be paid for over twice the run. So the DAC
-* drives two regulator inputs here where the product has one. The second input's effect on
-* VREF's ripple is measured beside the bench, and vref_*_mv prints VREF's ripple here.
+* drives two regulator inputs here where the product has one. At tt the second input raised
+* VREF's ripple at 200 MHz by about 5 % and the figure by about 4 %, so the figure errs high.
+* vref_*_mv prints VREF's ripple.
 
 * Schedule
 * The ripple frequencies run downward from 200 MHz. Every segment holds whole ripple

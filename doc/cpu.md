@@ -53,7 +53,9 @@ The ripple bench runs both bands at once. Two regulators, rings and buffers, one
 lowest band and one in the highest, share one bias and one DAC, because the DAC (about 500
 devices at a fixed code) took about 73 % of every point in a 6 ns test of the deck that ran
 one band after the other. So
-the DAC drives two regulator inputs in this bench where the product has one. The run is
+the DAC drives two regulator inputs in this bench where the product has one, which at tt
+raised VREF's ripple at 200 MHz by about 5 % and the deviation by about 4 % (failure notes of
+the ripple bench). The run is
 221 ns long, half the 440 ns of one band after the other, and a point costs 12.5 ms at tt
 against 9.2 ms with one ring (the release 0.2 deck at 3 ps, on the earlier ring), so a run
 costs about 68 % of the earlier one. The largest step stays at 3 ps, and 2 ps at ff, since

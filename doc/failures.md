@@ -777,6 +777,15 @@ run went through to its end for the first time, in 1460 s for 110 693 points (13
 point), and read 0.167 % in the lowest band at 200 MHz (0.185 % at CKOUT), 25.4 dB at VREG
 and 0.47 mV on VREF.
 
+**The second regulator input adds about 5 % to VREF's ripple and 4 % to the figure.** The
+bench's tt deck as signoff wrote it (20 nm ring, 25 °C, wire 1) was cut to its 200 MHz
+segment (18 ns at 3 ps, read from 6 to 18 ns by the bench's own fit) and run with both
+copies and with the highest band's copy alone, by plain ngspice in the run folder. VREF
+carried 0.537 mV with two regulator inputs and 0.512 mV with one (+5 %), VREG 0.596 and
+0.571 mV, and the highest band's deviation read 0.185 and 0.178 % (+4 %, fit error
+0.001 %). The bench's figure is therefore about 4 % above that of one regulator on its DAC.
+No dummy stands in to hide it, and the deck says so.
+
 ## Crossings and the doubled-load runs
 
 The passive crossings were first run as `signoff sim signoff/sadring.toml ldo --corner ss
