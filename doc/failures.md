@@ -775,7 +775,8 @@ own at 0.54 mV, so VREF alone carries nearly as much ripple at 200 MHz as VREG d
 At ff, 0 °C, wire 1 (the same command with `--corner ff --at temp=0 --at wire=1`, 2 ps) the
 run went through to its end for the first time, in 1460 s for 110 693 points (13.2 ms a
 point), and read 0.167 % in the lowest band at 200 MHz (0.185 % at CKOUT), 25.4 dB at VREG
-and 0.47 mV on VREF.
+and 0.47 mV on VREF. At ss, 105 °C, wire 2 (3 ps) it took 886 s for 73 806 points and read
+0.152 % in the highest band at 200 MHz (0.174 % at CKOUT), 24.6 dB at VREG.
 
 **The second regulator input adds about 5 % to VREF's ripple and 4 % to the figure.** The
 bench's tt deck as signoff wrote it (20 nm ring, 25 °C, wire 1) was cut to its 200 MHz
