@@ -10,6 +10,7 @@ all: cosim-lib
 include mk/rtl.mk
 include mk/wire.mk
 include mk/crossings.mk
+include mk/ripple.mk
 
 # the README's test command
 test: unit signoff pending

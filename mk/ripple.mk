@@ -1,0 +1,18 @@
+# The ripple bench at all twelve conditions of its row, outside CI: 15 to 24 CPU-minutes a
+# run, about 3.7 CPU-hours in all, more than CI's whole budget.
+
+RIPPLE_JOBS ?= 8
+RIPPLE_DIR  ?= build/ripple
+
+.PHONY: ripple
+
+ripple:
+	rm -rf $(RIPPLE_DIR)
+	mkdir -p $(RIPPLE_DIR)
+	{ echo 'include = "$(CONFIG)"'; echo '[[bench]]'; echo 'name = "ripple"'; \
+	  echo 'deck = "benches/ripple.sp"'; echo 'post = "python3 benches/ripple.py"'; echo 'minutes = 45'; \
+	} > $(RIPPLE_DIR)/ripple.toml
+	{ echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')"; \
+	  echo "date = $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $(RIPPLE_DIR)/run.txt
+	signoff sim $(RIPPLE_DIR)/ripple.toml ripple --corner $(or $(RIPPLE_CORNERS),tt,ss,ff) -j $(RIPPLE_JOBS) \
+	    --out $(RIPPLE_DIR)/run $(RIPPLE_AT)
