@@ -65,14 +65,20 @@ Cw_tm tm VSS {0.15f*wire}
 Cw_short short VSS {0.15f*wire}
 Cw_ready ready VSS {0.15f*wire}
 
-* reference regulator: VREFH = 1.523 VX
+* Reference regulator: VREFH = 1.523 VX. Its supply rejection at 1 to 10 MHz comes from
+* matching: stacked pair and loads raise the amplifier's gain, and the pass device runs at the
+* loads' current density, so pgr sits near ota_m and the pair's drain currents cancel.
 Nota ota_t NB VSS VSS nmos_rvt l=20n nfin=1  $ about 1 uA
-Noia ota_m vfb ota_t VSS nmos_lvt l=20n nfin=2  $ lvt: tail headroom at the 0.38 V input
-Noib pgr vxf ota_t VSS nmos_lvt l=20n nfin=2
-Nola ota_m ota_m VDD VDD pmos_lvt l=20n nfin=1  $ 1 fin: about 0.5 uA a side
-Nolb pgr ota_m VDD VDD pmos_lvt l=20n nfin=1
+Noia ota_m vfb oia VSS nmos_lvt l=20n nfin=4  $ lvt: tail headroom at the 0.38 V input
+Noia2 oia vfb ota_t VSS nmos_lvt l=20n nfin=4  $ stacked for output resistance
+Noib pgr vxf oib VSS nmos_lvt l=20n nfin=4
+Noib2 oib vxf ota_t VSS nmos_lvt l=20n nfin=4
+Nola ota_m ota_m ola VDD pmos_lvt l=20n nfin=2  $ stacked loads, about 0.5 uA a side
+Nola2 ola ota_m VDD VDD pmos_lvt l=20n nfin=2
+Nolb pgr ota_m olb VDD pmos_lvt l=20n nfin=2
+Nolb2 olb ota_m VDD VDD pmos_lvt l=20n nfin=2
 Npgoff pgr EN VDD VDD pmos_rvt l=20n nfin=1  $ disable: regulator pass device off
-Npr VREFH pgr VDD VDD pmos_lvt l=20n nfin=4  $ carries the 7 uA of string and dividers
+Npr VREFH pgr VDD VDD pmos_lvt l=20n nfin=20  $ 7 uA at the loads' density per fin
 R4 VREFH vfb {345k*rfac}
 R5 vfb VSS {655k*rfac}
 R2 VREFL VSS {66.4k*rfac}
@@ -80,6 +86,10 @@ Ch VREFH VSS {20p*cfac}
 Cl VREFL VSS {10p*cfac}
 Cw_ota_t ota_t VSS {0.15f*wire}
 Cw_ota_m ota_m VSS {0.15f*wire}
+Cw_oia oia VSS {0.15f*wire}
+Cw_oib oib VSS {0.15f*wire}
+Cw_ola ola VSS {0.15f*wire}
+Cw_olb olb VSS {0.15f*wire}
 Cw_pgr pgr VSS {0.15f*wire}
 Cw_vfb vfb VSS {0.15f*wire}
 Cw_vrefh VREFH VSS {1f*wire}

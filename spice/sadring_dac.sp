@@ -128,8 +128,16 @@ Nc group C OUT VDD pmos_lvt l=20n nfin=4  $ twice the fine switch, it carries th
 .ends sadring_dac_segment
 
 .subckt sadring_dac VDD VSS VREFL VREFH D0 D1 D2 D3 D4 D5 D6 D7 VOUT
-xfine VDD VSS D0 D1 D2 D3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 sadring_dac_decode
-xcoarse VDD VSS D4 D5 D6 D7 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 sadring_dac_decode
+
+* Quiet supply for the decoders and the switch bodies. The switch gates couple their
+* supply into VOUT, so it is filtered at 4 MHz. The decoders draw only leakage (under
+* 0.2 uA at ss 105 C), and a code change takes its charge from Cq.
+Rq VDD vq {20k*rfac}
+Cq vq VSS {2p*cfac}  $ a code change droops it by about 15 mV
+Cw_vq vq VSS {0.5f*wire}
+
+xfine vq VSS D0 D1 D2 D3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 sadring_dac_decode
+xcoarse vq VSS D4 D5 D6 D7 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 sadring_dac_decode
 Cw_f0 F0 VSS {0.5f*wire}
 Cw_f1 F1 VSS {0.5f*wire}
 Cw_f2 F2 VSS {0.5f*wire}
@@ -164,22 +172,22 @@ Cw_c14 C14 VSS {0.5f*wire}
 Cw_c15 C15 VSS {0.5f*wire}
 
 * string, VREFL to VREFH in 16 segments
-x0 VDD VSS VREFL s1 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 VOUT sadring_dac_segment
-x1 VDD VSS s1 s2 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C1 VOUT sadring_dac_segment
-x2 VDD VSS s2 s3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C2 VOUT sadring_dac_segment
-x3 VDD VSS s3 s4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C3 VOUT sadring_dac_segment
-x4 VDD VSS s4 s5 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C4 VOUT sadring_dac_segment
-x5 VDD VSS s5 s6 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C5 VOUT sadring_dac_segment
-x6 VDD VSS s6 s7 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C6 VOUT sadring_dac_segment
-x7 VDD VSS s7 s8 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C7 VOUT sadring_dac_segment
-x8 VDD VSS s8 s9 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C8 VOUT sadring_dac_segment
-x9 VDD VSS s9 s10 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C9 VOUT sadring_dac_segment
-x10 VDD VSS s10 s11 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C10 VOUT sadring_dac_segment
-x11 VDD VSS s11 s12 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C11 VOUT sadring_dac_segment
-x12 VDD VSS s12 s13 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C12 VOUT sadring_dac_segment
-x13 VDD VSS s13 s14 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C13 VOUT sadring_dac_segment
-x14 VDD VSS s14 s15 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C14 VOUT sadring_dac_segment
-x15 VDD VSS s15 VREFH F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C15 VOUT sadring_dac_segment
+x0 vq VSS VREFL s1 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 VOUT sadring_dac_segment
+x1 vq VSS s1 s2 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C1 VOUT sadring_dac_segment
+x2 vq VSS s2 s3 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C2 VOUT sadring_dac_segment
+x3 vq VSS s3 s4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C3 VOUT sadring_dac_segment
+x4 vq VSS s4 s5 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C4 VOUT sadring_dac_segment
+x5 vq VSS s5 s6 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C5 VOUT sadring_dac_segment
+x6 vq VSS s6 s7 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C6 VOUT sadring_dac_segment
+x7 vq VSS s7 s8 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C7 VOUT sadring_dac_segment
+x8 vq VSS s8 s9 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C8 VOUT sadring_dac_segment
+x9 vq VSS s9 s10 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C9 VOUT sadring_dac_segment
+x10 vq VSS s10 s11 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C10 VOUT sadring_dac_segment
+x11 vq VSS s11 s12 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C11 VOUT sadring_dac_segment
+x12 vq VSS s12 s13 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C12 VOUT sadring_dac_segment
+x13 vq VSS s13 s14 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C13 VOUT sadring_dac_segment
+x14 vq VSS s14 s15 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C14 VOUT sadring_dac_segment
+x15 vq VSS s15 VREFH F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C15 VOUT sadring_dac_segment
 Cw_s1 s1 VSS {0.15f*wire}
 Cw_s2 s2 VSS {0.15f*wire}
 Cw_s3 s3 VSS {0.15f*wire}
