@@ -696,3 +696,44 @@ a fault. The driver drawn with 2 fins instead of 20 gave taps 34.7 ps apart, so 
 bench's 112 tap crossings fell outside its window and ngspice exited with an error, which is
 a crash and no catch. The driver at 4 fins doubles the step and keeps the model locked at
 every ratio, and that slip is the planted fault (tests/faults/tdc_driver_four_fins.patch).
+
+## Regulator and VREF path, release 0.3
+
+All figures here are from the schematic on the ldo bench (`signoff sim signoff/sadring.toml
+ldo`) or from split-supply test decks outside the project, one corner at a time.
+
+- Regulator rejection at ss 105 C was 29 dB at a 0.515 V reference and 3.5 mA. A test deck
+  with every VDD pin of the regulator on its own source showed single paths of -2 to -18 dB
+  that cancel: the first stage's two loads (+0.76 and -0.82 V/V at VREG), the second stage
+  and the pass device with its gate mirror. The cause was their mismatch, not loop gain. The
+  pass device's DIBL (gds about 1.9 times its current per volt at 150 mV) alone limits the
+  rejection to about 34 dB with the loop's 0.37 S. Fixes kept: the gate mirror's drain held
+  near VREG by a cascode (Nx), so it sees the pass device's drain voltage and cancels its
+  supply current; Nn3 cascoded; the first stage stacked; Np2 sized so that out1 sits at mir
+  at the heavy load. In that test deck (bias on a clean supply) ss 105 C reached 52 to 63 dB.
+- A cascode gate at VREG left the regulator a second operating point with VREG at zero and
+  the pass device off, found by an operating point of the VREF path deck. Fix: the cascode
+  bias is two NMOS diodes fed from VDD through a resistor.
+- The stacked first stage raised the loop gain threefold at tt and fivefold at ff: 1.1 GHz
+  light and 2.1 GHz heavy at ff 0 C with 33 degrees of phase margin. A resistor from out1 to
+  mir sets the gain. At 30 kohm the ss bandwidth fell to 55 MHz and the rejection with it, so
+  the rejection is still loop-gain bound. Kept: 1.5 Mohm, and a 1.5 ohm series resistance in
+  the decap for a zero near 1 GHz (ff 0 C heavy: 46.5 degrees; ss 105 C light: 223 MHz).
+- The bias's supply ripple on NB cost the regulator about 8 dB at light load (43.8 dB on the
+  bench against 52 dB with a clean bias). NB is now filtered at 300 kHz inside the regulator,
+  which helps only above about 1 MHz.
+- The VREF path is the weak part: 33 dB at ss 105 C and 40 to 45 dB at tt and ff on the bench
+  at 1 MHz. With VREFH at 0.59 V at ss the VREFH regulator has 75 mV and drops out. With R4
+  and R5 changed only in a test copy to put VREFH at 0.511 V, the split test showed the
+  VREFH regulator's load pair (+0.91 and -0.97 V/V) and pass device (+0.07 V/V), and the
+  beta multiplier (+0.06 and -0.06 V/V). Npr at the loads' current density and a stacked
+  amplifier took that deck from 35 to 45 dB at code 255 and from 42 to 54 dB at code 0. Not
+  enough for 48 dB together with the regulator.
+- The ldo bench's ring load first took 2.5 CPU-minutes a load (one 16 ns transient with the
+  real regulator). It now runs both rings in one 6.3 ns transient on sources at the two
+  VREF levels, about 40 CPU-seconds. Its operating point did not converge at tt with the
+  rings' metastable state, so the transient starts from initial conditions.
+- At ss 0 C the bench fails: the operating point of the dropout point at a 0.655 V reference
+  does not converge with the VREF path in the deck, even swept up from the 0.615 V point.
+  The bandwidth and rejection figures of that run are printed (1434 MHz, 64.7 degrees,
+  45.0 dB at 1 MHz), but the run gives no figures. Not fixed.
