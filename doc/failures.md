@@ -737,3 +737,10 @@ ldo`) or from split-supply test decks outside the project, one corner at a time.
   does not converge with the VREF path in the deck, even swept up from the 0.615 V point.
   The bandwidth and rejection figures of that run are printed (1434 MHz, 64.7 degrees,
   45.0 dB at 1 MHz), but the run gives no figures. Not fixed.
+- The bias bench (bias_startup) no longer completes at ss: at 105 C the references still
+  drift 0.13 % over the last microsecond, and at 0 C the operating point fails. Each of the
+  two changes (the regulator, which loads NB in that bench, and the VREFH regulator's
+  stacked amplifier) breaks it alone; the release 0.2 pair passes (1076 ns at ss 0 C).
+  With the release 0.2 regulator and bias, the new ldo bench reads 191.8 MHz at ss 105 C
+  wire 2 with the ring's own light load (0.23 mA, 622 ohm), below the 200 MHz row, and its
+  ss 0 C run fails in the same way as with the new circuits. Not fixed.
