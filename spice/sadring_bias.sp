@@ -65,13 +65,9 @@ Cw_tm tm VSS {0.15f*wire}
 Cw_short short VSS {0.15f*wire}
 Cw_ready ready VSS {0.15f*wire}
 
-<<<<<<< HEAD
-* reference regulator: VREFH = 1.295 VX
-=======
-* Reference regulator: VREFH = 1.523 VX. Its supply rejection at 1 to 10 MHz comes from
+* Reference regulator: VREFH = 1.295 VX. Its supply rejection at 1 to 10 MHz comes from
 * matching: stacked pair and loads raise the amplifier's gain, and the pass device runs at the
 * loads' current density, so pgr sits near ota_m and the pair's drain currents cancel.
->>>>>>> psrr
 Nota ota_t NB VSS VSS nmos_rvt l=20n nfin=1  $ about 1 uA
 Noia ota_m vfb oia VSS nmos_lvt l=20n nfin=4  $ lvt: tail headroom at the 0.38 V input
 Noia2 oia vfb ota_t VSS nmos_lvt l=20n nfin=4  $ stacked for output resistance
@@ -82,17 +78,10 @@ Nola2 ola ota_m VDD VDD pmos_lvt l=20n nfin=2
 Nolb pgr ota_m olb VDD pmos_lvt l=20n nfin=2
 Nolb2 olb ota_m VDD VDD pmos_lvt l=20n nfin=2
 Npgoff pgr EN VDD VDD pmos_rvt l=20n nfin=1  $ disable: regulator pass device off
-<<<<<<< HEAD
-Npr VREFH pgr VDD VDD pmos_lvt l=20n nfin=4  $ carries the 7 uA of string and dividers
+Npr VREFH pgr VDD VDD pmos_lvt l=20n nfin=20  $ 7 uA at the loads' density per fin
 R4 VREFH vfb {228k*rfac}  $ top code 0.508 V at ss 105 C, 107 mV under VDD in a 50 mV droop
 R5 vfb VSS {772k*rfac}
 R2 VREFL VSS {60k*rfac}  $ code 0 at 0.388 V at ss: 22 % band overlap there
-=======
-Npr VREFH pgr VDD VDD pmos_lvt l=20n nfin=20  $ 7 uA at the loads' density per fin
-R4 VREFH vfb {345k*rfac}
-R5 vfb VSS {655k*rfac}
-R2 VREFL VSS {66.4k*rfac}
->>>>>>> psrr
 Ch VREFH VSS {20p*cfac}
 Cl VREFL VSS {10p*cfac}
 Cw_ota_t ota_t VSS {0.15f*wire}
