@@ -20,6 +20,16 @@ Cw_vref VREF 0 {1f*wire}
 xldo VDD 0 0 NB VREF VREG sadring_ldo
 
 .ic v(VREFL)=0 v(VREFH)=0 v(NB)=0 v(xbias.vxf)=0 v(xbias.tm)=0
+* Disabled-state hints: the regulators' internal nodes float on leakage when off, and
+* without them the operating point does not converge at ss 0 C.
+.ic v(xbias.PB)={vdd} v(xbias.p1)={vdd} v(xbias.p2)={vdd} v(xbias.px)={vdd} v(xbias.VX)=0
+.ic v(xbias.xd)=0 v(xbias.short)={vdd} v(xbias.ready)=0 v(xbias.pgr)={vdd} v(xbias.vfb)=0
+.ic v(xbias.ota_t)=0 v(xbias.ota_m)={vdd} v(xbias.ola)={vdd} v(xbias.olb)={vdd}
+.ic v(xbias.oia)=0 v(xbias.oib)=0
+.ic v(xldo.nbf)=0 v(xldo.tail)=0.5 v(xldo.tsw)=0.07 v(xldo.ia)=0.24 v(xldo.ib)=0.52
+.ic v(xldo.mir)={vdd} v(xldo.out1)={vdd} v(xldo.la)={vdd} v(xldo.lb)={vdd} v(xldo.nd)=0.08
+.ic v(xldo.n3c)=0.41 v(xldo.pg)={vdd} v(xldo.x)={vdd} v(xldo.cas)=0.48 v(xldo.casm)=0.24
+.ic v(VREG)=0 v(xldo.dec)=0
 .option method=trap
 
 .control

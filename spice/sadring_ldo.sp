@@ -7,9 +7,11 @@
 * the first stage's output sits near its mirror node, the driver's drain sits near VREG
 * like the pass device's, and the currents into the VSS-referred nodes are cascoded.
 .subckt sadring_ldo VDD VSS EN NB VREF VREG
-* NB drives only gates here, so it is filtered at 300 kHz against the bias's own ripple
-Rnb NB nbf {1Meg*rfac}
-Cnb nbf VSS {0.5p*cfac}
+* NB drives only gates here, so it is filtered at 300 kHz against the bias's own ripple.
+* The resistor is large and the capacitor small because the filter's charging current
+* comes out of the bias diode and slowed the bias start-up past 2 us at ss 0 C.
+Rnb NB nbf {4Meg*rfac}
+Cnb nbf VSS {0.125p*cfac}
 Cw_nbf nbf VSS {0.15f*wire}
 
 * first stage
