@@ -3,7 +3,8 @@ sadring regulator: bandwidth, phase margin, supply rejection with and without th
 .param vsup={vdd} vr=0.44 acref=0 acvdd=0 rl=1k il=0
 .csparam vdd_v={vdd}
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
-.param vl=0.4 vh=0.5 vstep=0 tstep=3.3n vload=0
+* The ring copies start off, so the first operating points skip their metastable state.
+.param vl=0 vh=0 vstep=0 tstep=3.3n vload=0
 
 * Path copy: the real bias and DAC feed the regulator, and every part of it sits on the
 * rippled supply. The code comes through kit inverters on VDD, as the logic's drivers do.
@@ -328,12 +329,7 @@ foreach index 2 0 1
     alter Vref_r dc = 0.515
     set bottom = 0.615
   end
-  * the 0.655 V point is reached upward from the 0.615 V one, already in dropout
-  if $index eq 1
-    dc Vdd 0.615 0.655 2.5m
-  else
-    dc Vdd $&vdd_v $bottom -2.5m
-  end
+  dc Vdd $&vdd_v $bottom -2.5m
   let supply = v(VDD)
   let out = v(VREG_R)
   let k = length(supply) - 1

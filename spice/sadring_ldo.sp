@@ -66,7 +66,7 @@ Cw_pg pg VSS {0.15f*wire}
 
 * Bleeder: holds the pass current above 0.5 mA so the light-load bandwidth stays above
 * 200 MHz. It also discharges VREG when EN is low.
-Rbleed VREG VSS {850*rfac}
+Rbleed VREG VSS {600*rfac}
 * The decap's series resistance puts a zero near 1 GHz, which holds the phase margin where
 * the loop is fastest (ff, cold, heavy load).
 Cdec VREG dec {145p*cfac}
