@@ -901,3 +901,21 @@ ldo`) or from split-supply test decks outside the project, one corner at a time.
   With the release 0.2 regulator and bias, the new ldo bench reads 191.8 MHz at ss 105 C
   wire 2 with the ring's own light load (0.23 mA, 622 ohm), below the 200 MHz row, and its
   ss 0 C run fails in the same way as with the new circuits. Not fixed.
+- The bias start-up failure at ss had two causes. At 105 C the core crept for about 3 us
+  after enable, because the regulator's NB filter (1 Mohm, 0.5 pF) drew its charging current
+  out of the 2.4 uA bias diode. The timer released the VX filter short near 1 us, before the
+  core had settled, and VREFH then followed the filter's 5.7 us time constant through the
+  last microsecond (0.14 % drift). With the filter at 4 Mohm and 0.125 pF (the same corner
+  frequency, a quarter of the charging current) the core settles inside the short, and ss
+  starts in 1193 ns at 0 C and 992 ns at 105 C. At 0 C the operating point of the disabled
+  state did not converge, because the regulators' internal nodes float on leakage when off.
+  Hints on those nodes in the bias bench alone did not help. With hints on both regulators'
+  nodes the operating point converges, but the start took 2829 ns until the filter change.
+- The ldo bench at ss 0 C failed in the 0.655 V dropout sweep, which started at a fresh
+  operating point at a 0.615 V supply. It now sweeps down from the corner's supply like the
+  other two points. The ss 105 C run then lost its first operating point (trouble at the
+  bias's enable inverter) because both ring copies sat at 0.4 and 0.5 V in their metastable
+  state. The rings now start off and are raised only for their transient.
+- With the new reference window the lightest ring load at ss 105 C is 0.16 mA at 850 ohm,
+  and the light-load bandwidth fell to 181 MHz. The bleeder went from 850 to 600 ohm (about
+  0.15 mA more at code 0), which gives 272 MHz there.
