@@ -909,8 +909,9 @@ ldo`) or from split-supply test decks outside the project, one corner at a time.
   frequency, a quarter of the charging current) the core settles inside the short, and ss
   starts in 1193 ns at 0 C and 992 ns at 105 C. At 0 C the operating point of the disabled
   state did not converge, because the regulators' internal nodes float on leakage when off.
-  Hints on those nodes in the bias bench alone did not help. With hints on both regulators'
-  nodes the operating point converges, but the start took 2829 ns until the filter change.
+  Hints on the ring regulator's nodes alone did not help. With hints on the VREFH
+  regulator's nodes as well the operating point converges, and the start took 2829 ns until
+  the filter change.
 - The ldo bench at ss 0 C failed in the 0.655 V dropout sweep, which started at a fresh
   operating point at a 0.615 V supply. It now sweeps down from the corner's supply like the
   other two points. The ss 105 C run then lost its first operating point (trouble at the
