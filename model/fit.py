@@ -513,7 +513,9 @@ def ldo_deck(env, vref, load):
     lines.append("wrdata ldo_vdd.txt gain")
     lines.append("alterparam acvdd=0")
     lines.append("reset")
-    lines.append(f"dc vsupply {vdd:.4f} {vdd - 0.25:.4f} -0.002")
+    # At tt and ff the 4 GHz reference sits far below the supply, so the sweep runs on below it
+    bottom = min(vdd - 0.25, vref - 0.05)
+    lines.append(f"dc vsupply {vdd:.4f} {bottom:.4f} -0.002")
     lines.append("let y = v(vreg)")
     lines.append("let points = length(y)")
     lines.append("echo ldo_sweep_points = $&points")
