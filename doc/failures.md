@@ -920,3 +920,7 @@ ldo`) or from split-supply test decks outside the project, one corner at a time.
 - With the new reference window the lightest ring load at ss 105 C is 0.16 mA at 850 ohm,
   and the light-load bandwidth fell to 181 MHz. The bleeder went from 850 to 600 ohm (about
   0.15 mA more at code 0), which gives 272 MHz there.
+- The model bench at tt failed in the regulator fit ("level never falls 1 % low down to
+  0.45 V"). The fit swept the supply 250 mV down from 0.7 V, but at tt the 4 GHz VREG is
+  0.44 V and the regulator held it within 1 % down to a 0.45 V supply. The sweep now runs to
+  50 mV below the reference where that is lower. At ss the deck is unchanged.
