@@ -924,3 +924,5 @@ ldo`) or from split-supply test decks outside the project, one corner at a time.
   0.45 V"). The fit swept the supply 250 mV down from 0.7 V, but at tt the 4 GHz VREG is
   0.44 V and the regulator held it within 1 % down to a 0.45 V supply. The sweep now runs to
   50 mV below the reference where that is lower. At ss the deck is unchanged.
+- The model bench at ff then completed its fit but failed in a random-jitter deck
+  (noise_n4.sp: the transient's operating point, "timestep too small"). Not looked into.
