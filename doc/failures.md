@@ -944,3 +944,75 @@ bench's initial ring node of 0.4 V sat above VREG, and the transient operating p
 ("timestep too small") at ss, 0 °C and both wire loads. The ring nodes now start at 0, 0.15
 and 0.3 V. The fit, jitter and closed-loop decks still start them at 0, 0.2 and 0.4 V, which
 converged in the tt fit.
+## Regulator and VREF path, release 0.3
+
+All figures here are from the schematic on the ldo bench (`signoff sim signoff/sadring.toml
+ldo`) or from split-supply test decks outside the project, one corner at a time.
+
+- Regulator rejection at ss 105 C was 29 dB at a 0.515 V reference and 3.5 mA. A test deck
+  with every VDD pin of the regulator on its own source showed single paths of -2 to -18 dB
+  that cancel: the first stage's two loads (+0.76 and -0.82 V/V at VREG), the second stage
+  and the pass device with its gate mirror. The cause was their mismatch, not loop gain. The
+  pass device's DIBL (gds about 1.9 times its current per volt at 150 mV) alone limits the
+  rejection to about 34 dB with the loop's 0.37 S. Fixes kept: the gate mirror's drain held
+  near VREG by a cascode (Nx), so it sees the pass device's drain voltage and cancels its
+  supply current; Nn3 cascoded; the first stage stacked; Np2 sized so that out1 sits at mir
+  at the heavy load. In that test deck (bias on a clean supply) ss 105 C reached 52 to 63 dB.
+- A cascode gate at VREG left the regulator a second operating point with VREG at zero and
+  the pass device off, found by an operating point of the VREF path deck. Fix: the cascode
+  bias is two NMOS diodes fed from VDD through a resistor.
+- The stacked first stage raised the loop gain threefold at tt and fivefold at ff: 1.1 GHz
+  light and 2.1 GHz heavy at ff 0 C with 33 degrees of phase margin. A resistor from out1 to
+  mir sets the gain. At 30 kohm the ss bandwidth fell to 55 MHz and the rejection with it, so
+  the rejection is still loop-gain bound. Kept: 1.5 Mohm, and a 1.5 ohm series resistance in
+  the decap for a zero near 1 GHz (ff 0 C heavy: 46.5 degrees; ss 105 C light: 223 MHz).
+- The bias's supply ripple on NB cost the regulator about 8 dB at light load (43.8 dB on the
+  bench against 52 dB with a clean bias). NB is now filtered at 300 kHz inside the regulator,
+  which helps only above about 1 MHz.
+- The VREF path is the weak part: 33 dB at ss 105 C and 40 to 45 dB at tt and ff on the bench
+  at 1 MHz. With VREFH at 0.59 V at ss the VREFH regulator has 75 mV and drops out. With R4
+  and R5 changed only in a test copy to put VREFH at 0.511 V, the split test showed the
+  VREFH regulator's load pair (+0.91 and -0.97 V/V) and pass device (+0.07 V/V), and the
+  beta multiplier (+0.06 and -0.06 V/V). Npr at the loads' current density and a stacked
+  amplifier took that deck from 35 to 45 dB at code 255 and from 42 to 54 dB at code 0. Not
+  enough for 48 dB together with the regulator.
+- The ldo bench's ring load first took 2.5 CPU-minutes a load (one 16 ns transient with the
+  real regulator). It now runs both rings in one 6.3 ns transient on sources at the two
+  VREF levels, about 40 CPU-seconds. Its operating point did not converge at tt with the
+  rings' metastable state, so the transient starts from initial conditions.
+- At ss 0 C the bench fails: the operating point of the dropout point at a 0.655 V reference
+  does not converge with the VREF path in the deck, even swept up from the 0.615 V point.
+  The bandwidth and rejection figures of that run are printed (1434 MHz, 64.7 degrees,
+  45.0 dB at 1 MHz), but the run gives no figures. Not fixed.
+- The bias bench (bias_startup) no longer completes at ss: at 105 C the references still
+  drift 0.13 % over the last microsecond, and at 0 C the operating point fails. Each of the
+  two changes (the regulator, which loads NB in that bench, and the VREFH regulator's
+  stacked amplifier) breaks it alone; the release 0.2 pair passes (1076 ns at ss 0 C).
+  With the release 0.2 regulator and bias, the new ldo bench reads 191.8 MHz at ss 105 C
+  wire 2 with the ring's own light load (0.23 mA, 622 ohm), below the 200 MHz row, and its
+  ss 0 C run fails in the same way as with the new circuits. Not fixed.
+- The bias start-up failure at ss had two causes. At 105 C the core crept for about 3 us
+  after enable, because the regulator's NB filter (1 Mohm, 0.5 pF) drew its charging current
+  out of the 2.4 uA bias diode. The timer released the VX filter short near 1 us, before the
+  core had settled, and VREFH then followed the filter's 5.7 us time constant through the
+  last microsecond (0.14 % drift). With the filter at 4 Mohm and 0.125 pF (the same corner
+  frequency, a quarter of the charging current) the core settles inside the short, and ss
+  starts in 1193 ns at 0 C and 992 ns at 105 C. At 0 C the operating point of the disabled
+  state did not converge, because the regulators' internal nodes float on leakage when off.
+  Hints on the ring regulator's nodes alone did not help. With hints on the VREFH
+  regulator's nodes as well the operating point converges, and the start took 2829 ns until
+  the filter change.
+- The ldo bench at ss 0 C failed in the 0.655 V dropout sweep, which started at a fresh
+  operating point at a 0.615 V supply. It now sweeps down from the corner's supply like the
+  other two points. The ss 105 C run then lost its first operating point (trouble at the
+  bias's enable inverter) because both ring copies sat at 0.4 and 0.5 V in their metastable
+  state. The rings now start off and are raised only for their transient.
+- With the new reference window the lightest ring load at ss 105 C is 0.16 mA at 850 ohm,
+  and the light-load bandwidth fell to 181 MHz. The bleeder went from 850 to 600 ohm (about
+  0.15 mA more at code 0), which gives 272 MHz there.
+- The model bench at tt failed in the regulator fit ("level never falls 1 % low down to
+  0.45 V"). The fit swept the supply 250 mV down from 0.7 V, but at tt the 4 GHz VREG is
+  0.44 V and the regulator held it within 1 % down to a 0.45 V supply. The sweep now runs to
+  50 mV below the reference where that is lower. At ss the deck is unchanged.
+- The model bench at ff then completed its fit but failed in a random-jitter deck
+  (noise_n4.sp: the transient's operating point, "timestep too small"). Not looked into.
