@@ -424,7 +424,9 @@ def node_noise(vectors, frequencies=NOISE_FREQUENCIES_HZ):
 
 def noise_run(env, op, bias, folder):
     """.noise with the three ring nodes frozen at each bias point; current into ring0's source."""
-    deck = _sparse_deck(env, f"sadring jitter: ring noise at N = {op['ratio']}")
+    # The same 1 Tohm shunt: at ff the 20 nm ring's disabled stacks left a floating node at one
+    # bias point and its operating point failed.
+    deck = _sparse_deck(env, f"sadring jitter: ring noise at N = {op['ratio']}") + ".option rshunt=1e12\n"
     control = ["set filetype=ascii"]
     for index, (v0, v1, v2) in enumerate(bias):
         control += [f"alter vf0 dc = {v0:.6f}", f"alter vf1 dc = {v1:.6f}", f"alter vf2 dc = {v2:.6f}",
