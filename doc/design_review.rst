@@ -52,20 +52,23 @@ Plan review
      - Blocks ripple_deviation, supply_jitter
      - The band inputs pass through VREG-powered inverters inside the oscillator, which
        has no VDD port.
-     - The oscillator cell itself (no VDD port). The ripple bench is not built yet.
+     - The oscillator cell itself (no VDD port). The ripple bench drives the band bits
+       through VDD-powered kit inverters (make ripple, outside CI for its run time).
    * - R5
      - Near threshold the ring's supply sensitivity reaches 4 to 9 /V, so 40 dB of PSRR
        is not enough for the open-loop ripple row.
      - Blocks ripple_deviation
      - SLVT ring devices and a regulator PSRR of 45 dB or more from 1 to 200 MHz.
-     - ldo bench (bandwidth, PSRR figure). The ripple bench is not built yet.
+     - ldo bench (bandwidth, PSRR at 1, 3 and 10 MHz through the regulator and the VREF
+       path together) and the ripple bench (make ripple).
    * - R6
      - References that follow the bias current carry supply ripple and droop onto the
        DAC ends, more than the guard distance in a droop.
      - Blocks ripple_deviation, droop_recovery
      - VREFL and VREFH filtered at 50 kHz or less, with a start-up switch across the
        filter resistors.
-     - bias bench (bias_startup). The ripple bench is not built yet.
+     - bias bench (bias_startup); ldo bench (VREF path rejection, 42 to 50 dB at 1 MHz);
+       model droop row (0 cycles of relock at tt and ss).
    * - R7
      - A 55 degree phase margin with one cycle of latency and the regulator pole peaks
        above 2 dB.
@@ -185,7 +188,7 @@ Review of release 0.1
 A second round read the netlists, benches and logic of release 0.1, ran its CI on a clean
 clone and ran the logic's behavioural loop around further cases. A further reviewer then
 read the revised plan and recomputed its numbers (V13 to V16). The last column says what
-covers each case in release 0.2, and says so plainly where the case stays open.
+covers each case in release 0.3, and says so plainly where the case stays open.
 
 .. list-table::
    :header-rows: 1
@@ -212,10 +215,11 @@ covers each case in release 0.2, and says so plainly where the case stays open.
      - Blocks ripple_deviation, risks supply_jitter and droop_recovery
      - 4.0 GHz at VREG of 0.50 V or less at ss, 100 mV of headroom through the droop,
        PSRR of 42 dB or more with the real bias, DAC and ring.
-     - Open. The model fit now measures PSRR with the ring as the load (37 dB at ss,
-       42 to 44 dB at tt and ff) and the VREF path (22 to 47 dB). The regulator and ring
-       are redesigned in the next release; ripple_deviation, supply_jitter and
-       droop_recovery stay in signoff/pending.
+     - ldo bench at every condition with the ring's measured load and the real bias
+       and DAC: 38.7 to 49.9 dB at 1 MHz through the regulator and VREF path together,
+       42 to 63 dB for the regulator alone; dropout 20 to 42 mV. The top code sits at
+       0.510 V at ss 105 °C, 105 mV under VDD through the droop. The 48 dB target of V15 is
+       missed at 105 °C; the figures are in signoff/pending and doc/failures.md.
    * - V3
      - A quarter of the error a update gave a 44 to 52 MHz closed-loop bandwidth.
      - Blocks bandwidth
@@ -229,8 +233,9 @@ covers each case in release 0.2, and says so plainly where the case stays open.
      - Risks ripple_deviation and supply_jitter
      - The ripple row reads the ring after the buffer's VREG-domain stage; the VDD-domain
        delays are fitted per block (buf, div, PFD) and carried by the model.
-     - model fit (delay sensitivities); model bench supply_jitter. The ripple bench and
-       the decoder's coupling are open for the next release.
+     - model fit (delay sensitivities); model bench supply_jitter. The DAC's decoders run
+       from an RC-filtered VDD (20 kohm, 2 pF). The ripple bench reads the ring at the
+       buffer's VREG-domain stage and prints CKOUT beside it (make ripple).
    * - V5
      - TDC step 11.65 ps at ss 105 °C wire 2, range 453 ps at ff, ff wire-2 runs
        aborted, and 1 to 16 wrong codes in every run.
@@ -254,7 +259,8 @@ covers each case in release 0.2, and says so plainly where the case stays open.
      - Ring devices at l = 40 and 100 nm, which the kit cannot draw.
      - Risk
      - Every device at 20 nm, longer channels as stacks.
-     - Open for the next release (the ring's redesign).
+     - Every ring device at 20 nm, each position a stack of two; ring bench at every
+       condition (range rows met with 1.885 GHz lowest and 4.41 GHz highest worst).
    * - V8
      - The gross threshold was in TDC steps, and the lock flag stayed up two cycles
        after a ratio write. The bench checked only the last 20 cycles of a hold.
@@ -307,10 +313,12 @@ covers each case in release 0.2, and says so plainly where the case stays open.
      - 0.03 % of ring deviation at 5 MHz alone gives 6.6 to 8.3 ps of closed-loop jitter.
      - Blocks supply_jitter
      - Ring deviation of 0.012 % or less from 3 to 10 MHz (PSRR of 48 dB there).
-     - Open for the next release; supply_jitter stays in signoff/pending.
+     - model bench supply_jitter with the fitted rejection of both paths; sij_clean_pp_ps
+       prints the loop's own pattern (4.0 ps at ss, 4.8 ps at tt), which stays above the
+       2 ps budget line at the present code step.
    * - V16
      - VREFH at 0.591 V leaves 24 mV through the droop at ss.
      - Blocks range_high margin and droop_recovery
      - VREFH at 0.515 V or less at ss, the top band 5 % faster.
-     - Open for the next release; the model's droop case clamps at the fitted VREFH and
-       regulator dropouts.
+     - ring bench: 4.0 GHz at VREG 0.465 V and the top code at 0.508 V at ss 105 °C
+       wire 2; model droop row (relock 0 cycles at tt and ss).
