@@ -97,7 +97,7 @@ installs what the tests use and then runs `make test`; it prints its minutes at 
 `make model-params FIT=path/fit.json` regenerates the model's typical parameters
 (model/sadring_params_tt.svh) from a fit at tt.
 
-Three longer runs stay outside CI. `make wire-report RUN=build/signoff/sadring` writes
+Four longer runs stay outside CI. `make wire-report RUN=build/signoff/sadring` writes
 doc/wire_loads.md from a finished sign-off run, with each wire-load row's margin at the
 stated and the doubled loads and how it moves. `make crossings` runs each block's shortest
 bench once at the four crossings of the specification's ranges (slow and cold, fast and hot
@@ -105,7 +105,9 @@ at 0.665 V, and each process against the opposite passives), at -j 8 unless CROS
 says otherwise, into build/crossings, and doc/crossings.py then writes doc/crossings.md with
 every figure against its limit. `make loop-wire2` runs the loop and step benches at ss with
 every wire load doubled, into build/loop_wire2 (about 60 CPU-minutes), and prints locked,
-the static phase error and model_err_pct.
+the static phase error and model_err_pct. `make ripple` runs the ripple bench (the ring and
+regulator under 10 mV of VDD ripple from 10 to 200 MHz) at the twelve conditions of its row,
+into build/ripple; at 15 to 24 CPU-minutes a run it stays outside CI.
 
 ## Tools
 
