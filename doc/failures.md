@@ -1015,4 +1015,38 @@ ldo`) or from split-supply test decks outside the project, one corner at a time.
   0.44 V and the regulator held it within 1 % down to a 0.45 V supply. The sweep now runs to
   50 mV below the reference where that is lower. At ss the deck is unchanged.
 - The model bench at ff then completed its fit but failed in a random-jitter deck
-  (noise_n4.sp: the transient's operating point, "timestep too small"). Not looked into.
+  (noise_n4.sp: the transient's operating point, "timestep too small"). The log showed a
+  singular matrix at an inner node of a disabled unit's enable stack at one of the frozen
+  bias points (point 17 of 40, N = 4), where gmin and source stepping also failed. The
+  ring's noise deck now carries the same 1 Tohm shunt on every node as the regulator's noise
+  deck, and the ff model bench completes (random jitter 2.79 ps).
+
+## Supply rows, release 0.3
+
+The three supply rows were open after release 0.2: droop_recovery (93, 77 and 66 cycles at
+tt, ss and ff), supply_jitter (27.6, 65.2 and 10.1 ps) and ripple_deviation (not built).
+Every model figure below comes from `signoff sim signoff/sadring.toml model --corner C` on
+the schematic fits of that state.
+
+**Attempt 1, the ring's reference window.** With the 20 nm ring the top code sits at
+0.508 V at ss 105 °C, so the VREFH regulator and the pass device keep 107 mV from VDD
+through the droop instead of 24 mV. On release 0.2's regulator the model at tt read a droop
+relock of 57 cycles and 9.43 ps of supply-induced jitter. The regulator's own rejection
+(44 dB at tt, 37 dB at ss) and the VREF path's (22 to 47 dB) still moved VREF and VREG by
+several codes in the droop.
+
+**Attempt 2, matched supply currents in both regulators.** The regulator's VDD paths were
+found one device at a time and made to cancel (see "Regulator and VREF path, release 0.3"),
+the VREFH amplifier stacked with its pass device at the loads' current density, and the
+DAC's decoders put on an RC-filtered supply. On release 0.2's window the ldo bench read only
+29.8 dB at 1 MHz at ss 105 °C, because VREFH at 0.60 V left its regulator in dropout, and the
+bias bench stopped starting at ss.
+
+**Attempt 3, both together, with the start-up fixed.** On the new window the fits read the
+regulator at 51 to 58 dB and the VREF path at 49 to 51 dB at 1 MHz (ss, tt, ff), and 46 to 51
+and 50 to 52 dB at 200 MHz. The model reads a droop relock of 0 cycles at every corner (the
+flag never drops) and supply-induced jitter of 6.2 ps at tt, 5.7 ps at ss and 6.5 ps at ff.
+Both rows are met. The stretch row (5 ps) is not: without ripple the loop's own pattern is
+already 4.0 to 4.8 ps peak-to-peak (sij_clean_pp_ps), set by the 11 ps TDC step and the
+code step of about 1500 ppm, against the 2 ps budget line for that pattern.
+
