@@ -14,7 +14,8 @@ module sadring_band_search #(
     parameter int COARSE_WINDOW = 8,
     parameter int FINE_WINDOW   = 32,
     parameter int SETTLE        = 4,
-    parameter int TDC_REF_STEPS = 200
+    parameter int TDC_REF_STEPS = 200,
+    parameter int FAR_HALF      = 40
 ) (
     input  logic       clock,
     input  logic       rst_n,
@@ -81,6 +82,7 @@ module sadring_band_search #(
     localparam int EXIT_CODES   = codes_for_ppm(EXIT_PPM);
     localparam int BAND_RECIP   = (65536 + BAND_CODES / 2) / BAND_CODES;
     localparam int COUNT_LIMIT  = 127;
+    localparam int FAR_CODES    = FAR_HALF;
     // The vernier takes half of its estimate, so a ring gain over TDC step up to four
     // times nominal still converges. The ring at tt already runs 1.4 times the nominal
     // gain over step, and at three quarters the spread's 2.5 times rang for ever.
@@ -156,6 +158,8 @@ module sadring_band_search #(
     logic               vernier_hit;
     logic               vernier_used;
     logic signed [13:0] vernier_error;
+    logic signed [13:0] vernier_half;
+    logic [13:0]        vernier_size;
     logic signed [13:0] vernier_next;
     logic signed [8:0]  drift2;
     logic signed [13:0] count_error;
@@ -181,7 +185,9 @@ module sadring_band_search #(
 
     // the DCO runs fast when FB leads, so a falling reading means code down
     assign drift2         = 9'(x2) - 9'(x2_last);
-    assign vernier_next   = 14'((32'(drift2) * VERNIER_Q6 + 32'sd32) >>> 6);
+    assign vernier_half   = 14'((32'(drift2) * VERNIER_Q6 + 32'sd32) >>> 6);
+    assign vernier_size   = vernier_half < 0 ? 14'(-vernier_half) : 14'(vernier_half);
+    assign vernier_next   = vernier_size > 14'(FAR_CODES) ? 14'((32'(vernier_half) * 3 + 32'sd1) >>> 1) : vernier_half;
     // A reading held across a missing FB edge repeats exactly and reads as no drift,
     // so an equal pair counts only when the reading before it was equal as well.
     assign vernier_hit    = usable && last_usable && ref_edges != 0 && (drift2 != 0 || last_equal);
@@ -253,7 +259,7 @@ module sadring_band_search #(
                 DECIDING: begin
                     phase       <= SETTLING;
                     settle_left <= 3'(SETTLE);
-                    fine        <= log_error_size < 14'(2 * BAND_CODES);
+                    fine        <= 1'b1;
                     fb_faster   <= log_error < 0;
                 end
                 default: phase <= IDLE;
