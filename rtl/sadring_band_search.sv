@@ -1,11 +1,11 @@
 // Band search: counts edges of the faster of REF and FB within a window of
 // periods of the slower, then moves band and code together by the measured
-// log ratio. A short window jumps bands while the error is over two band
-// steps, a long one sets the code and ends the search once the estimate is
-// within +-4 %. Each window starts with a divider SYNC, which brings FB
-// within the TDC's range, and two usable readings in a row then end the
-// window early, since their difference is the frequency error with far finer
-// resolution than a count.
+// log ratio. The first window is short and jumps bands, every later one is
+// long, sets the code and ends the search once the estimate is within +-4 %.
+// Each window starts with a divider SYNC, which brings FB within the TDC's
+// range, and two usable readings in a row then end the window early, since
+// their difference is the frequency error with far finer resolution than a
+// count.
 
 module sadring_band_search #(
     parameter int CODE_PPM      = 1300,
@@ -14,8 +14,7 @@ module sadring_band_search #(
     parameter int COARSE_WINDOW = 8,
     parameter int FINE_WINDOW   = 32,
     parameter int SETTLE        = 4,
-    parameter int TDC_REF_STEPS = 200,
-    parameter int FAR_HALF      = 40
+    parameter int TDC_REF_STEPS = 200
 ) (
     input  logic       clock,
     input  logic       rst_n,
@@ -82,10 +81,12 @@ module sadring_band_search #(
     localparam int EXIT_CODES   = codes_for_ppm(EXIT_PPM);
     localparam int BAND_RECIP   = (65536 + BAND_CODES / 2) / BAND_CODES;
     localparam int COUNT_LIMIT  = 127;
-    localparam int FAR_CODES    = FAR_HALF;
     // The vernier takes half of its estimate, so a ring gain over TDC step up to four
     // times nominal still converges. The ring at tt already runs 1.4 times the nominal
     // gain over step, and at three quarters the spread's 2.5 times rang for ever.
+    // Beyond FAR_CODES of half estimate (about 10 %) it takes three quarters, because
+    // half of a 25 % error left the DCO outside the TDC range and cost a long window.
+    localparam int FAR_CODES    = 40;
     localparam int VERNIER_Q6   = (32000000 + TDC_REF_STEPS * CODE_PPM) / (2 * TDC_REF_STEPS * CODE_PPM);
 
     typedef enum logic [1:0] {
