@@ -1016,3 +1016,37 @@ ldo`) or from split-supply test decks outside the project, one corner at a time.
   50 mV below the reference where that is lower. At ss the deck is unchanged.
 - The model bench at ff then completed its fit but failed in a random-jitter deck
   (noise_n4.sp: the transient's operating point, "timestep too small"). Not looked into.
+
+## Lock time at ff, release 0.3
+
+- With the fits of the 20 nm ring, regulator and VREF path, the model bench read a lock
+  time of 155 cycles at ff (125 at ss, 117 at tt), the slowest runs at N = 4 (up to 155)
+  and N = 7 (up to 144). The ring's gain
+  per code is about 2040 ppm near code 0 and 1120 ppm near code 255 in every band at ff
+  (1975 to 1165 at tt, 1574 to 1034 at ss), so near the bottom of the window it runs 1.6
+  times CODE_PPM. That gain alone did not set the lock time, because tt has nearly the same
+  gain and locked in 117. The cost came from the band search. At ff the 2.0 GHz of N = 4 lies
+  below the lowest frequency of the table's band 1 (2.016 GHz at code 0), and in the worst
+  run (start phase 3) the first window's vernier read the 25 % error within 4 % but took half
+  of it, as it does for every estimate. That left the DCO in band 0 at code 116, 12 % fast
+  and outside the TDC range, so the next window was a full 32-edge count. The count
+  overshot to code 26 (4 % slow), and because SYNC leaves FB 300 to 560 ps late, the slow
+  DCO drifted away from the TDC range and the vernier waited 22 cycles for the phase to
+  come round. BAND took 74 cycles of the lock time. N = 7 at ff has the same start (3.5 GHz
+  lies below band 6), and there the first count (6 edges for 8) was followed by a second
+  short window that read 8 for 8 and changed nothing.
+- The vernier now takes three quarters of its estimate when half of it is over 40 codes
+  (about 10 %), so a large first step leaves a smaller error to the next window. Near the
+  target it still takes half. Every window after the first is a long one, because a short
+  window cannot resolve the residue a short window leaves. With both changes the model bench
+  (benches/model.py --only lock,bandwidth on the fits of the new circuits, N = 4 to 8 and 8
+  start phases) reads a lock time of 127 cycles at ff (worst N = 7), 125 at ss and 115 at tt,
+  a bandwidth of 16.5 to 21.9 MHz and at most 1.11 dB of peaking over the three corners.
+  BAND_TABLE is unchanged. The worst case at ss (N = 4, start phase 1) did not move. There
+  the DCO starts 2.7 % slow, and the vernier again waits for the phase that SYNC leaves
+  late, so BAND still takes 48 cycles.
+- Two further changes were tried on the model at ff and ss and not kept, because each
+  moved some start phases up as much as it moved others down. A one-cycle ratio jump
+  towards REF on a saturated reading in a long window (the wrap that TRACK makes) read 131
+  at ff and 122 at ss, and half an edge added to the count that does not end the window
+  read 139 at ff and 137 at ss.
