@@ -1,11 +1,11 @@
 // Band search: counts edges of the faster of REF and FB within a window of
 // periods of the slower, then moves band and code together by the measured
-// log ratio. A short window jumps bands while the error is over two band
-// steps, a long one sets the code and ends the search once the estimate is
-// within +-4 %. Each window starts with a divider SYNC, which brings FB
-// within the TDC's range, and two usable readings in a row then end the
-// window early, since their difference is the frequency error with far finer
-// resolution than a count.
+// log ratio. The first window is short and jumps bands, every later one is
+// long, sets the code and ends the search once the estimate is within +-4 %.
+// Each window starts with a divider SYNC, which brings FB within the TDC's
+// range, and two usable readings in a row then end the window early, since
+// their difference is the frequency error with far finer resolution than a
+// count.
 
 module sadring_band_search #(
     parameter int CODE_PPM      = 1300,
@@ -84,6 +84,9 @@ module sadring_band_search #(
     // The vernier takes half of its estimate, so a ring gain over TDC step up to four
     // times nominal still converges. The ring at tt already runs 1.4 times the nominal
     // gain over step, and at three quarters the spread's 2.5 times rang for ever.
+    // Beyond FAR_CODES of half estimate (about 10 %) it takes three quarters, because
+    // half of a 25 % error left the DCO outside the TDC range and cost a long window.
+    localparam int FAR_CODES    = 40;
     localparam int VERNIER_Q6   = (32000000 + TDC_REF_STEPS * CODE_PPM) / (2 * TDC_REF_STEPS * CODE_PPM);
 
     typedef enum logic [1:0] {
@@ -156,6 +159,8 @@ module sadring_band_search #(
     logic               vernier_hit;
     logic               vernier_used;
     logic signed [13:0] vernier_error;
+    logic signed [13:0] vernier_half;
+    logic [13:0]        vernier_size;
     logic signed [13:0] vernier_next;
     logic signed [8:0]  drift2;
     logic signed [13:0] count_error;
@@ -181,7 +186,9 @@ module sadring_band_search #(
 
     // the DCO runs fast when FB leads, so a falling reading means code down
     assign drift2         = 9'(x2) - 9'(x2_last);
-    assign vernier_next   = 14'((32'(drift2) * VERNIER_Q6 + 32'sd32) >>> 6);
+    assign vernier_half   = 14'((32'(drift2) * VERNIER_Q6 + 32'sd32) >>> 6);
+    assign vernier_size   = vernier_half < 0 ? 14'(-vernier_half) : 14'(vernier_half);
+    assign vernier_next   = vernier_size > 14'(FAR_CODES) ? 14'((32'(vernier_half) * 3 + 32'sd1) >>> 1) : vernier_half;
     // A reading held across a missing FB edge repeats exactly and reads as no drift,
     // so an equal pair counts only when the reading before it was equal as well.
     assign vernier_hit    = usable && last_usable && ref_edges != 0 && (drift2 != 0 || last_equal);
@@ -253,7 +260,7 @@ module sadring_band_search #(
                 DECIDING: begin
                     phase       <= SETTLING;
                     settle_left <= 3'(SETTLE);
-                    fine        <= log_error_size < 14'(2 * BAND_CODES);
+                    fine        <= 1'b1;
                     fb_faster   <= log_error < 0;
                 end
                 default: phase <= IDLE;
