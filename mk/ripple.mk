@@ -2,7 +2,7 @@
 # run, about 3.7 CPU-hours in all, more than CI's whole budget.
 # Its runs get 120 minutes each, since they may share the machine with other work.
 
-RIPPLE_JOBS ?= 8
+RIPPLE_JOBS ?= 4
 RIPPLE_DIR  ?= build/ripple
 
 .PHONY: ripple
@@ -15,5 +15,9 @@ ripple:
 	} > $(RIPPLE_DIR)/ripple.toml
 	{ echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')"; \
 	  echo "date = $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $(RIPPLE_DIR)/run.txt
-	signoff sim $(RIPPLE_DIR)/ripple.toml ripple --corner $(or $(RIPPLE_CORNERS),tt,ss,ff) -j $(RIPPLE_JOBS) \
-	    --out $(RIPPLE_DIR)/run $(RIPPLE_AT)
+	$(MAKE) -j 3 $(foreach c,$(or $(RIPPLE_CORNERS),tt ss ff),$(RIPPLE_DIR)/$(c).status)
+
+# One signoff sim a corner, so the three corners' runs go side by side.
+$(RIPPLE_DIR)/%.status:
+	signoff sim $(RIPPLE_DIR)/ripple.toml ripple --corner $* -j $(RIPPLE_JOBS) \
+	    --out $(RIPPLE_DIR)/$* $(RIPPLE_AT) > $(RIPPLE_DIR)/$*.log 2>&1; echo $$? > $@
