@@ -121,6 +121,11 @@ def reference_deck(env, code):
         lines.append(f"Vd{k} d{k} 0 {((code >> k) & 1) * vdd}")
     lines.append("xbias vdd 0 vdd nb vrefl vrefh sadring_bias")
     lines.append("xdac vdd 0 vrefl vrefh " + " ".join(f"d{k}" for k in range(8)) + " vref sadring_dac")
+    # The regulator's inner nodes start from here too: its NB filter (0.5 us) would otherwise
+    # start empty and leave the amplifier starved, and VREG low, for the whole run. About
+    # 1 mA stands for the ring; the loop settles the load-dependent nodes within a few ns.
+    lines.append("xldo vdd 0 vdd nb vref vreg sadring_ldo")
+    lines.append("Rring vreg 0 450")
     lines.append(".nodeset v(nb)=0.32 v(vrefl)=0.45 v(vrefh)=0.58 v(vref)=0.5 v(xbias.vxf)=0.385")
     return lines
 
@@ -137,10 +142,10 @@ def reference_levels(env, code):
 def reference_nodes(text):
     nodes = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*((?:xbias|xdac)\.[\w.]+|nb|vrefl|vrefh|vref)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        match = re.match(r"^\s*((?:xbias|xdac|xldo)\.[\w.]+|nb|vrefl|vrefh|vref)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match:
             nodes[match.group(1)] = float(match.group(2))
-    missing = [n for n in ("nb", "vrefl", "vrefh", "vref", "xbias.pgr", "xbias.vxf") if n not in nodes]
+    missing = [n for n in ("nb", "vrefl", "vrefh", "vref", "xbias.pgr", "xbias.vxf", "xldo.nbf") if n not in nodes]
     if missing:
         raise LoopError(f"the reference operating point printed no {', '.join(missing)}, see reference_op.log")
     return nodes

@@ -16,6 +16,8 @@ n.xbias.nn1#t = 3.328667e-01
 xbias.pgr = 3.924842e-01
 xbias.vxf = 3.841477e-01
 xdac.x0.t1 = 4.519671e-01
+xldo.nbf = 3.328101e-01
+xldo.pg = 2.418000e-01
 vsupply#branch = -1.2e-05
 """
 
@@ -40,10 +42,14 @@ def test_reference_nodes_read_from_the_operating_point():
     assert "n.xbias.nn1#t" not in nodes and "vsupply#branch" not in nodes
     conditions = closed_loop.initial_conditions({"reference_nodes": nodes, "vreg": 0.5105}, 0.7)
     assert "v(xtop.VREF)=0.5086" in conditions and "v(xtop.xbias.pgr)=0.3925" in conditions
+    # the regulator's slow NB filter starts charged
+    assert "v(xtop.xldo.nbf)=0.3328" in conditions and "v(xtop.xldo.pg)=0.2418" in conditions
 
 
 def test_reference_nodes_fail_without_the_references():
     with pytest.raises(closed_loop.LoopError):
         closed_loop.reference_nodes(OP_LOG.replace("xbias.pgr", "xbias.other"))
+    with pytest.raises(closed_loop.LoopError):
+        closed_loop.reference_nodes(OP_LOG.replace("xldo.nbf", "xldo.other"))
     with pytest.raises(closed_loop.LoopError):
         closed_loop.reference_nodes("")
