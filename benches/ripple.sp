@@ -1,6 +1,6 @@
 * ripple bench: sadring_dco frequency deviation under 10 mV of VDD ripple, open loop
 
-.option method=trap itl1=500 klu
+.option method=trap itl1=500 klu rshunt=1e12
 
 * The figure dev_max_pct is read by benches/ripple.py from the periods of the buffers'
 * drive nodes, the outputs of their VREG-domain input stages, between rising edges and
@@ -134,6 +134,11 @@ Cw_ckload_high ckload_high 0 {0.15f*wire}
 * Ring start
 * No node hints. With two regulators the operating point failed with the ring bench's
 * hints and converges without them.
+* With the release 0.3 regulator and bias the operating point failed at tt and ss, 0 C,
+* without these hints, and at ss 0 C even with them until every node got a 1 Tohm shunt,
+* as the jitter decks have; the shunt's current is far below every device's.
+.nodeset v(NB)=0.33 v(VREFL)=0.38 v(VREFH)=0.50 v(VREF)=0.44 v(VREG_LOW)=0.44 v(VREG_HIGH)=0.44 v(xbias.vxf)=0.385
+.nodeset v(xbuf_low.bias)=0.35 v(xbuf_low.shifted)=0.35 v(xbuf_high.bias)=0.35 v(xbuf_high.shifted)=0.35
 .ic v(xdco_low.ring0)=0 v(xdco_low.ring1)=0.15 v(xdco_low.ring2)=0.3 v(xbuf_low.drive)=0.26
 .ic v(xdco_high.ring0)=0 v(xdco_high.ring1)=0.15 v(xdco_high.ring2)=0.3 v(xbuf_high.drive)=0.26
 
