@@ -800,6 +800,18 @@ deck (run.sp) shows `.param rfac=0.85` and `.param cfac=0.9` ahead of the cells,
 cells use {850*rfac} and {145p*cfac}. Note also that commas in `--at` separate the values
 of one sweep, so `--at temp=0,vdd=0.665` is refused ("at.temp takes numbers") and every
 condition needs its own `--at`.
+
+**The loop at ss with doubled loads stopped at its start.** `make loop-wire2` at commit
+ca5c243 ran the fit at wire 2, then both decks stopped at 11.8 ns with "no FB edge within half
+a period of the REF edge": the start run had read FB's period as 2065 ps against REF's
+2000 ps. The first clean-clone CI of release 0.3 failed the same way at all three corners
+(2094, 2064 and 2115 ps at tt, ss and ff). The decks start from initial conditions, and the
+new regulator's NB filter (4 Mohm, 0.125 pF) had none, so it started empty and starved the
+error amplifier for the whole run, with VREG low. The references' operating point now
+includes the regulator, loaded with 450 ohm for the ring, and the decks start its inner
+nodes from there. The loop at wire 2 was not rerun after the fix, so no locked, static phase
+error or step figure exists for it yet.
+
 ## Rows left open by release 0.2
 
 The figures below come from the model bench on the corner fits of the release's clean-clone
