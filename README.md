@@ -21,46 +21,60 @@ REF ──┬──────────────────────�
 
 ## Results
 
-Release 0.2: the loop starts in LOCK from the real-number model's settled state at every
-corner, its sign comes from a mutex on the PFD's own flip-flops, and the model, fitted at
-each corner from short transistor runs, runs cold start, bandwidth, droop and supply ripple
-in seconds. Nothing is drawn, so no figure comes from an extracted layout. Transistor figures
-are schematic simulations in ngspice; model figures come from the real-number SystemVerilog
-model (model/, under Verilator) with the parameters that its bench fits at that corner. Each
-figure names its bench. All of them come from one run of `.ci/run` on a clean clone of the
-release's tree (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss and ff, mc
-at ss, the block benches at every corner and condition), which took 45 minutes on 8 cores.
+Release 0.3: the ring runs on 20 nm devices only, its top code sits at 0.51 V at ss 105 °C
+so both regulators keep 100 mV of headroom through a 50 mV droop, and the regulator and
+the VREF path cancel their own supply currents, so the model's droop and supply-jitter rows
+hold at every corner. Nothing is drawn, so no figure comes from an extracted layout.
+Transistor figures are schematic simulations in ngspice with estimated wire loads; model
+figures come from the real-number SystemVerilog model (model/, under Verilator) with the
+parameters that its bench fits at that corner. Each figure names its bench. They come from
+the clean-clone `.ci/run` of the release's tree at 6c8b40a (`signoff run
+signoff/sadring.toml`: loop, step and model at tt, ss and ff, mc at ss, the block benches at
+every corner and condition), except the ripple bench, which runs outside CI.
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 54, 40 and 58 of 66 cycles, worst error of the last 20 cycles 1.4, 2.8 and 2.3 ps | schematic, loop |
-| static phase error | 20 ps at ss | -0.38 ps at ss (-0.01 ps at tt, -1.21 ps at ff) | schematic, loop |
-| static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 4.56 ps (mean +0.76 ps, sigma 1.27 ps, 30 seeds) | schematic, mc at ss |
-| model against transistors, 100 ps phase step | 20 % | 7.16 % at tt, 9.31 % at ss, 6.67 % at ff | schematic and model, step |
-| power of the blocks at 4.0 GHz | 28 mW | 1.31 mW at tt (1.17 mW at ss, 1.54 mW at ff) | schematic, loop |
-| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 141 at tt, 140 at ss, 138 at ff | model |
-| closed-loop bandwidth, every ratio | 15 to 25 MHz | 12.6 to 15.4 MHz at tt, 12.0 to 12.9 MHz at ss, 15.0 to 26.4 MHz at ff (not met) | model |
-| peaking, every ratio | 1.5 dB | 0.87 dB at tt, 0.74 dB at ss, 0.89 dB at ff | model |
-| droop recovery | 30 cycles | 93 at tt, 77 at ss, 66 at ff (not met) | model |
-| supply-induced jitter | 10 ps | 27.6 ps at tt, 65.2 ps at ss, 10.1 ps at ff (not met) | model |
-| random jitter, an estimate | 5 ps at ss | 3.46 ps at ss (3.11 at tt, 2.95 at ff) | model with .noise and the ring's impulse sensitivity |
-| lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.715 GHz worst (ff, 0 °C, wire 1) | schematic, ring |
-| highest frequency, band 7 at code 255 | 4.0 GHz or more | 4.838 GHz worst (ss, 105 °C, wire 2) | schematic, ring |
-| least band overlap | 10 % or more | 20.6 % (ff, 105 °C, wire 1) | schematic, ring |
-| highest reachable frequency | 7 GHz or less | 5.62 GHz | schematic, ring |
-| regulator bandwidth | 200 MHz or more | 210 MHz (ss, 105 °C, wire 1) | schematic, ldo |
+| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | LOOP_LOCK | schematic, loop |
+| static phase error | 20 ps at ss | LOOP_SPE | schematic, loop |
+| static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 6.29 ps (mean +0.91 ps, sigma 1.79 ps, 30 seeds) | schematic, mc at ss |
+| model against transistors, 100 ps phase step | 20 % | STEP_ERR | schematic and model, step |
+| power of the blocks at 4.0 GHz | 28 mW | LOOP_POWER | schematic, loop |
+| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 115 at tt, 125 at ss, 127 at ff | model |
+| closed-loop bandwidth, every ratio | 15 to 25 MHz | 17.7 to 20.9 MHz at tt, 17.6 to 21.3 MHz at ss, 16.5 to 21.9 MHz at ff | model |
+| peaking, every ratio | 1.5 dB | 1.06 dB at tt, 1.11 dB at ss, 1.09 dB at ff | model |
+| droop recovery | 30 cycles | 0 at every corner (the lock flag stays up) | model |
+| supply-induced jitter | 10 ps | 6.15 ps at tt, 5.73 ps at ss, 6.75 ps at ff (the loop's own pattern without ripple 5.0, 4.0 and 5.2 ps) | model |
+| supply-induced jitter, stretch | 5 ps | 5.73 to 6.75 ps (not met) | model |
+| random jitter, an estimate | 5 ps at ss | 3.30 ps at ss (3.01 at tt, 2.79 at ff) | model with .noise and the ring's impulse sensitivity |
+| lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.891 GHz worst (ff, 105 °C, wire 2) | schematic, ring |
+| highest frequency, band 7 at code 255 | 4.0 GHz or more | 4.449 GHz worst (ss, 105 °C, wire 2) | schematic, ring |
+| least band overlap | 10 % or more | 16.7 % (ff, 105 °C, wire 1) | schematic, ring |
+| highest reachable frequency | 7 GHz or less | 5.88 GHz | schematic, ring |
+| regulator bandwidth | 200 MHz or more | 272 MHz (ss, 105 °C, wire 1) | schematic, ldo |
+| peak frequency deviation under 10 mV of ripple | 0.05 % | 0.15 to 0.19 % at 200 MHz with release 0.2's regulator on the 20 nm ring (not met); not yet run to its end on this release's regulator | schematic, ripple (`make ripple`, outside CI) |
 | TDC step, worst | 12 ps or less | 11.0 ps (ss, 105 °C, wire 2) | schematic, tdc |
 | TDC range, worst | 420 ps or more | 474 ps (ff, 0 °C, wire 1) | schematic, tdc |
-| TDC wrong codes in the small-lead sequence | 0 | 0 at 11 conditions, 2 at ff, 105 °C, wire 2 (not met) | schematic, tdc |
+| TDC wrong codes in the small-lead sequence | 0 | 0 at all 12 conditions | schematic, tdc |
 | divider, highest input frequency | 7 GHz or more | 10 GHz (highest tested) | schematic, div |
-| bias start-up | 2000 ns or less | 1080 ns (ss, 105 °C) | schematic, bias |
-| logic bench failures | 0 | 1 of 52 cases, and 3 listed misses (not met) | logic around the model at tt, rtl |
+| bias start-up | 2000 ns or less | 1193 ns (ss, 0 °C) | schematic, bias |
+| logic bench failures | 0 | 0 of 52 cases, 1 listed miss | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
 
-The two planted faults: the TDC driver drawn with 4 fins (tests/faults/tdc_driver_four_fins.patch)
-is caught by the random-jitter estimate at ss through the fit, and the logic slip
-(tests/faults/gross_without_ratio.patch) cannot be caught while the logic's bench still
-fails one case without it.
+The regulator's supply rejection (ldo bench, the ring's measured load, the real bias and
+DAC) is 38.7 to 49.9 dB at 1 MHz through the regulator and the VREF path together, and 42 to
+63 dB for the regulator alone, over the twelve conditions. doc/wire_loads.md gives every
+wire-load row's margin at the stated and the doubled loads, and doc/crossings.md the block
+benches at the crossings of the specification's ranges.
+
+The three planted faults: the TDC driver drawn with 4 fins
+(tests/faults/tdc_driver_four_fins.patch) is caught by the random-jitter estimate at ss
+through the fit, the regulator's bleeder drawn as 6 kohm (tests/faults/bleeder_six_kohm.patch)
+by the regulator's bandwidth row, and the logic slip (tests/faults/gross_without_ratio.patch)
+by the logic's bench.
+
+The plots below come from release 0.2's clean-clone run (their footers name it) and were not
+made again for this release, so the tuning curves show the ring before its move to 20 nm
+devices.
 
 Band coverage at every corner and condition, each band at codes 0 and 255:
 
@@ -75,8 +89,8 @@ Phase noise by source, from the random-jitter estimate at ss:
 ![phase noise](doc/phase_noise.png)
 
 Rows of the specification that are not met or not built yet are listed in signoff/pending
-with their reasons and best figures, and doc/failures.md records the attempts. The ripple
-bench, the flow and the bring-up library come in later releases.
+with their reasons and best figures, and doc/failures.md records the attempts. The flow and
+the bring-up library come in the next release.
 
 ## Running it
 
