@@ -68,7 +68,7 @@ Plan review
      - VREFL and VREFH filtered at 50 kHz or less, with a start-up switch across the
        filter resistors.
      - bias bench (bias_startup); ldo bench (VREF path rejection, 42 to 50 dB at 1 MHz);
-       model droop row (0 cycles of relock at tt and ss).
+       model droop row (0 cycles of relock at every corner).
    * - R7
      - A 55 degree phase margin with one cycle of latency and the regulator pole peaks
        above 2 dB.
@@ -260,7 +260,7 @@ covers each case in release 0.3, and says so plainly where the case stays open.
      - Risk
      - Every device at 20 nm, longer channels as stacks.
      - Every ring device at 20 nm, each position a stack of two; ring bench at every
-       condition (range rows met with 1.885 GHz lowest and 4.41 GHz highest worst).
+       condition (range rows met with 1.891 GHz lowest and 4.449 GHz highest worst).
    * - V8
      - The gross threshold was in TDC steps, and the lock flag stayed up two cycles
        after a ratio write. The bench checked only the last 20 cycles of a hold.
@@ -313,12 +313,13 @@ covers each case in release 0.3, and says so plainly where the case stays open.
      - 0.03 % of ring deviation at 5 MHz alone gives 6.6 to 8.3 ps of closed-loop jitter.
      - Blocks supply_jitter
      - Ring deviation of 0.012 % or less from 3 to 10 MHz (PSRR of 48 dB there).
-     - model bench supply_jitter with the fitted rejection of both paths; sij_clean_pp_ps
-       prints the loop's own pattern (4.0 ps at ss, 4.8 ps at tt), which stays above the
+     - model bench supply_jitter with the fitted rejection of both paths: 6.15, 5.73 and
+       6.75 ps at tt, ss and ff, met, though the plan's 48 dB is missed at 105 °C; sij_clean_pp_ps
+       prints the loop's own pattern (5.0, 4.0 and 5.2 ps at tt, ss and ff), above the
        2 ps budget line at the present code step.
    * - V16
      - VREFH at 0.591 V leaves 24 mV through the droop at ss.
      - Blocks range_high margin and droop_recovery
      - VREFH at 0.515 V or less at ss, the top band 5 % faster.
      - ring bench: 4.0 GHz at VREG 0.465 V and the top code at 0.508 V at ss 105 °C
-       wire 2; model droop row (relock 0 cycles at tt and ss).
+       wire 2; model droop row (relock 0 cycles at every corner).

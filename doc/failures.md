@@ -1057,9 +1057,10 @@ bias bench stopped starting at ss.
 **Attempt 3, both together, with the start-up fixed.** On the new window the fits read the
 regulator at 51 to 58 dB and the VREF path at 49 to 51 dB at 1 MHz (ss, tt, ff), and 46 to 51
 and 50 to 52 dB at 200 MHz. The model reads a droop relock of 0 cycles at every corner (the
-flag never drops) and supply-induced jitter of 6.2 ps at tt, 5.7 ps at ss and 6.5 ps at ff.
-Both rows are met. The stretch row (5 ps) is not: without ripple the loop's own pattern is
-already 4.0 to 4.8 ps peak-to-peak (sij_clean_pp_ps), set by the 11 ps TDC step and the
+flag never drops) and supply-induced jitter of 6.15 ps at tt, 5.73 ps at ss and 6.75 ps at ff
+(clean-clone CI at 6c8b40a). Both rows are met. The stretch row (5 ps) is not: without ripple
+the loop's own pattern is already 4.0 to 5.2 ps peak-to-peak (sij_clean_pp_ps), set by the
+11 ps TDC step and the
 code step of about 1500 ppm, against the 2 ps budget line for that pattern.
 
   (noise_n4.sp: the transient's operating point, "timestep too small"). Not looked into.
@@ -1097,3 +1098,14 @@ code step of about 1500 ppm, against the 2 ps budget line for that pattern.
   towards REF on a saturated reading in a long window (the wrap that TRACK makes) read 131
   at ff and 122 at ss, and half an edge added to the count that does not end the window
   read 139 at ff and 137 at ss.
+
+The ripple row has two attempts so far. On the 20 nm ring with release 0.2's regulator the
+ripple bench read 0.185 % at tt 25 °C wire 1, 0.152 % at ss 105 °C wire 2 and 0.167 % at ff
+0 °C wire 1, all at 200 MHz, where VREF carried most of VREG's ripple through the DAC's
+decoders. The second attempt is the regulator and VREF path above, whose fits put the
+rejection at 200 MHz at 46 to 51 dB (regulator) and 50 to 52 dB (VREF path) against 37 to 42
+and 26 to 28 dB before, about 20 dB more on the path that dominated. Its ripple runs were
+started at all twelve conditions beside the clean-clone CI, got too little of the machine
+to finish, and were stopped, and their 0 °C runs at tt and ss had first failed their
+operating point. So the row has no figure on the release 0.3 circuits yet, and it stays open.
+
