@@ -50,9 +50,12 @@ CAUSES = {
         "The bandwidth from reference to output is set by the 145 pF decap on VREG against "
         "the pass device's transconductance, and by the error amplifier's inner poles. "
         "The amplifier's nets (tail, mir, out1, nd, pg) carry 0.15 fF each and VREG carries "
-        "1 fF, which is nothing beside the decap. The bandwidth rises by a few MHz at the "
-        "doubled load. We read that as a little more peaking from the amplifier's inner "
-        "poles, which the doubled 0.15 fF loads move down; no run has separated it."),
+        "1 fF, which is nothing beside the decap. At 105 C, where the decap sets the "
+        "bandwidth near 300 MHz, it moves by a few MHz. At 0 C the loop crosses over above "
+        "1 GHz, where the amplifier's inner poles count, and the doubled 0.15 fF loads on "
+        "its cascode and mirror nodes (x, n3c, cas, mir, out1) pull those poles down by a "
+        "few percent. The large margin there is not the one that binds: the row's worst "
+        "case is ss at 105 C, near 270 MHz."),
     "tdc_step": (
         "A delay-line step is a 20-fin inverter into 1.0 kohm (scaled by rfac) and the "
         "80-fin gate of the stage's output inverter, then that inverter into its tap. "
