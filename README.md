@@ -34,11 +34,11 @@ every corner and condition), except the ripple bench, which runs outside CI.
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | LOOP_LOCK | schematic, loop |
-| static phase error | 20 ps at ss | LOOP_SPE | schematic, loop |
+| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 44, 40 and 43 of 66 cycles, worst error of the last 20 cycles 1.8, 1.0 and 2.2 ps | schematic, loop |
+| static phase error | 20 ps at ss | -1.15 ps at ss (-0.36 ps at tt, -4.85 ps at ff) | schematic, loop |
 | static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 6.29 ps (mean +0.91 ps, sigma 1.79 ps, 30 seeds) | schematic, mc at ss |
-| model against transistors, 100 ps phase step | 20 % | STEP_ERR | schematic and model, step |
-| power of the blocks at 4.0 GHz | 28 mW | LOOP_POWER | schematic, loop |
+| model against transistors, 100 ps phase step | 20 % | 2.54 % at tt, 7.70 % at ss, 7.40 % at ff | schematic and model, step |
+| power of the blocks at 4.0 GHz | 28 mW | 1.22 mW at tt (1.19 mW at ss, 1.40 mW at ff) | schematic, loop |
 | lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 115 at tt, 125 at ss, 127 at ff | model |
 | closed-loop bandwidth, every ratio | 15 to 25 MHz | 17.7 to 20.9 MHz at tt, 17.6 to 21.3 MHz at ss, 16.5 to 21.9 MHz at ff | model |
 | peaking, every ratio | 1.5 dB | 1.06 dB at tt, 1.11 dB at ss, 1.09 dB at ff | model |
