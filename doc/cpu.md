@@ -46,8 +46,8 @@ all benches of the sign-off in parallel). A bench that ran its corner's fit carr
 In the clean-clone `.ci/run` of release 0.3 at 6c8b40a the loop decks took 1664, 1608 and
 2206 CPU-seconds at tt, ss and ff (27.7, 26.8 and 36.8 minutes) and the step decks 1612,
 1591 and 2165, about the same as release 0.2's, since the 20 nm ring's stacked units cost
-about 8 % more a step at tt. That run shared the machine with other runs for its first
-half, so its wall time is not a measure of CI's. The rest of this section is release 0.2's.
+about 8 % more a step at tt. Its first minutes shared the machine with a few short
+operating-point runs. The rest of this section is release 0.2's.
 
 
 The clean-clone `.ci/run` of release 0.2 took 45 minutes on 8 cores (319 CPU-minutes of user
