@@ -1109,3 +1109,11 @@ started at all twelve conditions beside the clean-clone CI, got too little of th
 to finish, and were stopped, and their 0 °C runs at tt and ss had first failed their
 operating point. So the row has no figure on the release 0.3 circuits yet, and it stays open.
 
+## Second circuit fault, release 0.3
+
+The regulator's bleeder drawn as 6 kohm instead of 600 ohm gave 37.6 MHz against the
+200 MHz row at ss 105 °C, wire 1, in one run. In the clean-clone CI at 6c8b40a the fault's
+ldo bench then failed its operating point at ff, 0 °C, wire 2 ("timestep too small"), so the
+row errored instead of missing, and signoff counted the fault as not caught. The entry and
+its patch are taken out, and the second circuit fault stays open in signoff/pending.
+
