@@ -66,11 +66,10 @@ DAC) is 38.7 to 49.9 dB at 1 MHz through the regulator and the VREF path togethe
 wire-load row's margin at the stated and the doubled loads, and doc/crossings.md the block
 benches at the crossings of the specification's ranges.
 
-The three planted faults: the TDC driver drawn with 4 fins
-(tests/faults/tdc_driver_four_fins.patch) is caught by the random-jitter estimate at ss
-through the fit, the regulator's bleeder drawn as 6 kohm (tests/faults/bleeder_six_kohm.patch)
-by the regulator's bandwidth row, and the logic slip (tests/faults/gross_without_ratio.patch)
-by the logic's bench.
+The two planted faults: the TDC driver drawn with 4 fins (tests/faults/tdc_driver_four_fins.patch)
+is caught by the random-jitter estimate at ss through the fit, and the logic slip
+(tests/faults/gross_without_ratio.patch) by the logic's bench. The second circuit fault is
+not built yet (signoff/pending).
 
 The plots below come from release 0.2's clean-clone run (their footers name it) and were not
 made again for this release, so the tuning curves show the ring before its move to 20 nm
