@@ -3,7 +3,12 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/sadring.toml
 
-.PHONY: all test unit signoff pending demo model-params clean
+# the benches' Python comes from build/venv once `make setup` has made it
+ifneq ($(wildcard build/venv/bin/python3),)
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+endif
+
+.PHONY: all setup test unit signoff pending demo model-params clean
 
 all: cosim-lib
 
@@ -11,6 +16,11 @@ include mk/rtl.mk
 include mk/wire.mk
 include mk/crossings.mk
 include mk/ripple.mk
+
+# a fresh machine: the Python packages the benches import, in build/venv
+setup:
+	$(PYTHON) -m venv build/venv
+	build/venv/bin/python -m pip install -q -r requirements.txt
 
 # the README's test command
 test: unit signoff pending
