@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Writes the datasheet's table of electrical characteristics from one sign-off run."""
+
+import argparse
+import csv
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = "<!-- characteristics: begin, written by doc/characteristics.py -->"
+END = "<!-- characteristics: end -->"
+NOT_RUN = "not run in this run"
+
+# row of the limits, parameter, conditions, source, digits (or "flag"), stretch row
+ENTRIES = [
+    ("range_low", "Lowest frequency, band 0 at code 0",
+     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, ring bench", 3, None),
+    ("range_high", "Highest frequency, band 7 at code 255",
+     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, ring bench", 3, None),
+    ("range_ceiling", "Highest reachable frequency",
+     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, ring bench", 3, None),
+    ("band_overlap", "Least overlap of adjacent bands",
+     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, ring bench", 1, None),
+    ("ripple_deviation", "Peak frequency deviation, 10 mV ripple, 10 to 200 MHz",
+     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, ripple bench", 3, None),
+    ("lock_all_corners", "Whole loop locks, N = 8",
+     "every corner", "schematic, loop bench", "flag", None),
+    ("static_phase_error", "Static phase error, untrimmed",
+     "ss", "schematic, loop bench", 2, None),
+    ("static_phase_error_mismatch", "Static phase error, offset plus 3σ of mismatch",
+     "ss, 30 seeds", "schematic, mc bench", 2, None),
+    ("power", "Power of the blocks at 4.0 GHz",
+     "tt, N = 8, locked", "schematic, loop bench", 3, None),
+    ("model_match", "Model against transistors, 100 ps phase step",
+     "every corner, N = 8", "schematic and model, step bench", 2, None),
+    ("lock_time", "Lock time from enable, N = 4 to 8, 8 start phases",
+     "every corner", "model, model bench", 0, None),
+    ("bandwidth", "Closed-loop bandwidth, every ratio",
+     "every corner, N = 4 to 8", "model, model bench", 2, None),
+    ("peaking", "Closed-loop peaking, every ratio",
+     "every corner, N = 4 to 8", "model, model bench", 2, None),
+    ("droop_recovery", "Relock after a 50 mV, 100 ns droop",
+     "every corner, N = 8", "model, model bench", 0, None),
+    ("supply_jitter", "Supply-induced jitter, 10 mV ripple, 1 to 200 MHz, peak-to-peak",
+     "every corner, N = 4 and 8", "model, model bench", 2, "supply_jitter_stretch"),
+    ("random_jitter", "Random jitter, 1 to 250 MHz, rms (estimate)",
+     "ss, worst of N = 4 and 8", "model and .noise, model bench", 2, "random_jitter_stretch"),
+    ("ldo_bandwidth", "Regulator bandwidth",
+     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, ldo bench", 0, None),
+    ("tdc_step", "Largest TDC step",
+     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, tdc bench", 2, None),
+    ("tdc_range", "TDC range",
+     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, tdc bench", 0, None),
+    ("tdc_sequence", "Wrong TDC codes in the small-lead sequence",
+     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, tdc bench", 0, None),
+    ("div_fmax", "Divider input frequency, ratios 3 to 9",
+     "every corner, 0 and 105 °C", "schematic, div bench", 1, None),
+    ("bias_startup", "Bias and reference start-up",
+     "every corner, 0 and 105 °C", "schematic, bias bench", 0, None),
+    ("rtl_tests", "Logic bench failures around the model",
+     "typical parameters", "logic and model, rtl bench", 0, None),
+    ("rtl_reset", "Logic outputs unknown after reset",
+     "Icarus", "logic, rtl bench", 0, None),
+    ("flow_setup", "Logic setup slack, 5 % derate",
+     "slow and fast libraries", "routed logic, flow bench", 3, None),
+    ("flow_hold", "Logic hold slack, 5 % derate",
+     "slow and fast libraries", "routed logic, flow bench", 3, None),
+    ("flow_violations", "Routing, placement and electrical violations",
+     "routed logic", "routed logic, flow bench", 0, None),
+    ("logic_power", "Logic power at 500 MHz",
+     "typical library", "routed logic, flow bench", 3, None),
+    ("bringup_tests", "Bring-up library failures against the model",
+     "typical parameters", "C library and model, bringup bench", 0, None),
+]
+
+
+class CharacteristicsError(RuntimeError):
+    pass
+
+
+def read_limits(path):
+    data = tomllib.loads(Path(path).read_text())
+    return {row["name"]: row for row in data.get("spec", [])}
+
+
+def read_report(run):
+    path = Path(run) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise CharacteristicsError(f"{path}: {error}") from error
+    if not isinstance(report.get("figures"), dict) or "spec" not in report.get("checks", {}):
+        raise CharacteristicsError(f"{path}: no figures or no spec check")
+    items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
+    return report["figures"], items
+
+
+def read_values(run):
+    path = Path(run) / "spec" / "values.csv"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteristicsError(f"{path}: {error}") from error
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise CharacteristicsError(f"{path}: no row, where and value columns")
+    values = {}
+    for number, line in enumerate(reader, start=2):
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise CharacteristicsError(f"{path}, line {number}: value {line['value']!r} is not a number")
+        if not math.isfinite(value) or not line["row"] or not line["where"]:
+            raise CharacteristicsError(f"{path}, line {number}: garbled")
+        values.setdefault(line["row"], []).append((line["where"].split()[0], value))
+    return values
+
+
+def number(value, digits):
+    if digits == "flag":
+        if value not in (0.0, 1.0):
+            raise CharacteristicsError(f"flag value {value}")
+        return "locked" if value else "not locked"
+    text = f"{value:.{digits}f}"
+    return "0" if float(text) == 0 else text.replace("-", "−")
+
+
+def limit_text(row, digits):
+    if digits == "flag":
+        if row.get("min") != 1 or "max" in row:
+            raise CharacteristicsError(f"row {row.get('name')} is no lock flag")
+        return "locked"
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"≥ {row['min']:g}"
+    if "max" in row:
+        return f"≤ {row['max']:g}"
+    raise CharacteristicsError(f"row {row.get('name')} has no limit")
+
+
+def status_text(item, found):
+    if not found:
+        return NOT_RUN
+    if item is None:
+        raise CharacteristicsError("a row with figures has no item in the report")
+    status = item.get("status")
+    if status not in ("pass", "fail"):
+        raise CharacteristicsError(f"item status {status!r}")
+    return "met" if status == "pass" else "not met"
+
+
+def entry_line(entry, limits, figures, items, values):
+    row, parameter, conditions, source, digits, stretch = entry
+    if row not in limits:
+        raise CharacteristicsError(f"no row {row} in the limits")
+    limit = limits[row]
+    unit = limit.get("unit", "")
+    found = values.get(row, [])
+    reported = figures.get(f"spec.{row}")
+    if (reported is None) != (not found):
+        raise CharacteristicsError(f"{row}: the report and spec/values.csv disagree on whether it ran")
+    if found and not any(abs(value - reported) <= 1e-6 * max(1.0, abs(reported)) for _, value in found):
+        raise CharacteristicsError(f"{row}: the report's figure {reported} is not among its values")
+
+    if found:
+        all_values = [value for _, value in found]
+        low, high = number(min(all_values), digits), number(max(all_values), digits)
+        typical_values = sorted(value for corner, value in found if corner == "tt")
+        if not typical_values:
+            typical = ", ".join(sorted({corner for corner, _ in found})) + " only"
+        elif typical_values[0] == typical_values[-1]:
+            typical = number(typical_values[0], digits)
+        else:
+            typical = f"{number(typical_values[0], digits)} to {number(typical_values[-1], digits)}"
+    else:
+        low = typical = high = NOT_RUN
+
+    limit_cell = limit_text(limit, digits)
+    if stretch:
+        if stretch not in limits:
+            raise CharacteristicsError(f"no row {stretch} in the limits")
+        limit_cell += f" (stretch {limit_text(limits[stretch], digits)})"
+    status = status_text(items.get(row), found)
+    cells = [parameter, conditions, low, typical, high, unit or "", limit_cell, status, source]
+    return "| " + " | ".join(cells) + " |"
+
+
+def table(run, limits_path, label, entries=ENTRIES):
+    limits = read_limits(limits_path)
+    figures, items = read_report(run)
+    values = read_values(run)
+    lines = [
+        f"Every figure below comes from the {label}. The source column says whether it is a "
+        "schematic simulation or the real-number model fitted to the schematic blocks, and names "
+        "the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max are "
+        "taken over every corner and condition of the row, and typ is the tt value, or the range "
+        "of the tt values where the row runs at two temperatures or wire loads.",
+        "",
+        "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    lines += [entry_line(entry, limits, figures, items, values) for entry in entries]
+    return "\n".join(lines)
+
+
+def write_between_markers(document, text):
+    path = Path(document)
+    content = path.read_text()
+    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
+        raise CharacteristicsError(f"{path}: one pair of characteristics markers needed")
+    head, rest = content.split(BEGIN)
+    _, tail = rest.split(END)
+    path.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="sign-off run folder (build/signoff/sadring)")
+    parser.add_argument("--run-label", required=True, help='e.g. "clean-clone CI at 6c8b40a"')
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "sadring.limits.toml"))
+    parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
+    args = parser.parse_args(argv)
+    try:
+        write_between_markers(args.datasheet, table(args.run, args.limits, args.run_label))
+    except CharacteristicsError as error:
+        print(f"characteristics: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
