@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Phase noise by source from a saved jitter.json of the random-jitter estimate."""
+"""Phase noise by source: reruns the random-jitter estimate on a sign-off run's corners and plots it."""
 
+import argparse
 import io
 import json
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 LABELS = {
     "ring_thermal": "ring, thermal",
@@ -25,47 +31,97 @@ LABELS = {
 }
 
 
-def load(path):
-    result = json.loads(Path(path).read_text())
-    for key in ("ratios", "corner", "commit", "conditions", "rj_rms_ps"):
-        if key not in result:
-            raise SystemExit(f"{path}: no {key}")
+def fit_for(fits, corner):
+    found = []
+    for path in sorted(Path(fits).glob("*/fit.json")):
+        params = json.loads(path.read_text())
+        if params.get("corner") == corner:
+            found.append((path, params))
+    if len(found) != 1:
+        raise SystemExit(f"{fits}: {len(found)} fits at {corner}, one needed")
+    return found[0]
+
+
+def corner_conditions(header):
+    text = Path(header).read_text()
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", text, re.MULTILINE)
+    temp = re.search(r"^\.temp\s+(-?[0-9.]+)", text, re.MULTILINE)
+    wire = re.search(r"^\.param\s+wire\s*=\s*([0-9.]+)", text, re.MULTILINE)
+    if not (vdd and temp and wire):
+        raise SystemExit(f"{header}: no vdd, temp or wire")
+    return float(vdd.group(1)), float(temp.group(1)), float(wire.group(1))
+
+
+def estimate_at(run, fits, corner, work):
+    """The estimate on the run's own corner header, cell netlist and fit, as its model bench ran it."""
+    folder = Path(run) / "spec" / "model" / corner
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+    fit_path, params = fit_for(fits, corner)
+    vdd, temp, wire = corner_conditions(header)
+    out = Path(work) / corner
+    out.mkdir(parents=True, exist_ok=True)
+    os.environ.update({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                       "SIGNOFF_DIR": str(out), "SIGNOFF_CORNER": corner,
+                       "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)})
+    from corner import environment
+    from model.jitter import estimate
+    result = estimate(environment(), params, out / "jitter")
+    result["conditions"] = {"corner": corner, "vdd": vdd, "temp": temp, "wire": wire}
+    result["fit"] = str(fit_path)
+    (out / "jitter.json").write_text(json.dumps(result, indent=1, default=float))
     return result
 
 
-def plot(result, out):
-    ratios = sorted(result["ratios"], key=int)
-    fig, axes = plt.subplots(1, len(ratios), figsize=(8, 3.6), sharey=True)
-    for axis, ratio in zip(axes, ratios):
-        entry = result["ratios"][ratio]
-        f = [x / 1e6 for x in entry["f_hz"]]
-        total = None
-        for name, label in LABELS.items():
-            dbc = entry["closed_dbc"][name]
-            axis.semilogx(f, dbc, lw=1, label=f"{label}: {entry['sources_ps'][name]:.2f} ps")
-            power = [10 ** (x / 10) for x in dbc]
-            total = power if total is None else [a + b for a, b in zip(total, power)]
-        axis.semilogx(f, [10 * math.log10(x) for x in total], color="k", lw=1.5,
-                      label=f"sum: {entry['rms_ps']:.2f} ps rms")
-        op = entry["op"]
-        axis.set_title(f"N = {ratio}, {op['f_hz'] / 1e9:.1f} GHz, band {op['band']}, "
-                       f"loop {entry['loop_bw_mhz']:.0f} MHz", fontsize=9)
-        axis.set_xlabel("offset (MHz)")
-        axis.set_ylim(-170, -80)
-        axis.grid(True, which="both", lw=0.3)
-        axis.legend(fontsize=6, loc="lower left")
-    axes[0].set_ylabel("closed-loop L(f) at CKOUT (dBc/Hz)")
+def check_against_run(run, corner, result):
+    # the rerun must give the figure that the run's model bench printed
+    log = Path(run) / "spec" / "model" / corner / "command.log"
+    match = re.search(r"^rj_rms_ps = ([0-9.]+)", log.read_text(), re.MULTILINE)
+    if not match:
+        raise SystemExit(f"{log}: no rj_rms_ps")
+    if abs(float(match.group(1)) - result["rj_rms_ps"]) > 0.01:
+        raise SystemExit(f"{corner}: the rerun gives {result['rj_rms_ps']:.3f} ps, the run "
+                         f"{match.group(1)} ps")
+
+
+def panel(axis, result, ratio):
+    entry = result["ratios"][ratio]
+    f = [x / 1e6 for x in entry["f_hz"]]
+    total = None
+    for name, label in LABELS.items():
+        dbc = entry["closed_dbc"][name]
+        axis.semilogx(f, dbc, lw=1, label=f"{label}: {entry['sources_ps'][name]:.2f} ps")
+        power = [10 ** (x / 10) for x in dbc]
+        total = power if total is None else [a + b for a, b in zip(total, power)]
+    axis.semilogx(f, [10 * math.log10(x) for x in total], color="k", lw=1.5,
+                  label=f"sum: {entry['rms_ps']:.2f} ps rms")
+    op = entry["op"]
     conditions = result["conditions"]
-    fig.suptitle("Random jitter by source, an estimate from .noise and the ring's impulse sensitivity",
-                 fontsize=9)
-    fig.text(0.01, 0.01,
-             f"Generated by doc/plots_jitter.py from run 'signoff sim jitter --corner "
-             f"{conditions['corner']}' ({conditions['vdd']} V, {conditions['temp']:g} °C, wire "
-             f"{conditions['wire']:g}) at commit {result['commit']}.\nModel estimate on schematic blocks, "
-             f"parameters from {result.get('params', 'model/fit.py')}. "
-             f"Device flicker uses BSIM-CMG's default parameters, because the kit's cards give none.",
-             fontsize=6)
-    fig.tight_layout(rect=(0, 0.08, 1, 0.95))
+    axis.set_title(f"{conditions['corner']} ({conditions['vdd']:g} V, {conditions['temp']:g} °C), N = {ratio}, "
+                   f"{op['f_hz'] / 1e9:.1f} GHz, band {op['band']}", fontsize=8)
+    axis.set_ylim(-175, -65)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=5.5, loc="upper center", ncol=2)
+
+
+def plot(results, label, out):
+    fig, axes = plt.subplots(len(results), 2, figsize=(8, 3.2 * len(results)), sharex=True, sharey=True,
+                             squeeze=False)
+    for row, result in zip(axes, results):
+        for axis, ratio in zip(row, sorted(result["ratios"], key=int)):
+            panel(axis, result, ratio)
+        row[0].set_ylabel("closed-loop L(f) at CKOUT (dBc/Hz)", fontsize=8)
+    for axis in axes[-1]:
+        axis.set_xlabel("offset (MHz)")
+    fig.suptitle("Random jitter by source, integrated 1 to 250 MHz: an estimate from .noise and the "
+                 "ring's impulse sensitivity", fontsize=9)
+    fig.text(0.01, 0.005,
+             f"Generated by doc/plots_jitter.py: model/jitter.py rerun on the corner netlists and fits of the "
+             f"{label} (model on schematic fits).\nThe kit's cards give no flicker parameters, so "
+             f"BSIM-CMG's defaults apply.", fontsize=6)
+    fig.tight_layout(rect=(0, 0.035, 1, 0.97))
     # a palette image keeps the PNG small
     buffer = io.BytesIO()
     fig.savefig(buffer, dpi=72)
@@ -73,11 +129,29 @@ def plot(result, out):
     Image.open(buffer).convert("RGB").quantize(colors=64).save(out, optimize=True)
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: doc/plots_jitter.py JITTER_JSON")
-    plot(load(sys.argv[1]), HERE / "phase_noise.png")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="sign-off run folder (build/signoff/sadring)")
+    parser.add_argument("fits", help="its fits folder (build/fits)")
+    parser.add_argument("--run-label", required=True, help='e.g. "clean-clone CI at 6c8b40a"')
+    parser.add_argument("--corners", default="ss,tt")
+    parser.add_argument("--work", default=str(ROOT / "build" / "doc_jitter"))
+    parser.add_argument("--reuse", action="store_true", help="plot the saved estimates of --work")
+    parser.add_argument("--out", default=str(HERE / "phase_noise.png"))
+    args = parser.parse_args(argv)
+
+    results = []
+    for corner in args.corners.split(","):
+        saved = Path(args.work) / corner / "jitter.json"
+        if args.reuse:
+            result = json.loads(saved.read_text())
+        else:
+            result = estimate_at(args.run, args.fits, corner, args.work)
+        check_against_run(args.run, corner, result)
+        results.append(result)
+    plot(results, args.run_label, args.out)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
