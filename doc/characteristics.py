@@ -6,6 +6,7 @@ import csv
 import json
 import math
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -36,8 +37,8 @@ ENTRIES = [
      "tt, N = 8, locked", "schematic, loop bench", 3, None),
     ("model_match", "Model against transistors, 100 ps phase step",
      "every corner, N = 8", "schematic and model, step bench", 2, None),
-    ("lock_time", "Lock time from enable, N = 4 to 8, 8 start phases",
-     "every corner", "model, model bench", 0, None),
+    ("lock_time", "Lock time from enable, bias and regulator ready",
+     "every corner, N = 4 to 8, 8 start phases", "model, model bench", 0, None),
     ("bandwidth", "Closed-loop bandwidth, every ratio",
      "every corner, N = 4 to 8", "model, model bench", 2, None),
     ("peaking", "Closed-loop peaking, every ratio",
@@ -193,12 +194,12 @@ def table(run, limits_path, label, entries=ENTRIES):
     limits = read_limits(limits_path)
     figures, items = read_report(run)
     values = read_values(run)
-    lines = [
-        f"Every figure below comes from the {label}. The source column says whether it is a "
-        "schematic simulation or the real-number model fitted to the schematic blocks, and names "
-        "the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max are "
-        "taken over every corner and condition of the row, and typ is the tt value, or the range "
-        "of the tt values where the row runs at two temperatures or wire loads.",
+    lead = (f"Every figure below comes from the {label}. The source column says whether it is a "
+            "schematic simulation or the real-number model fitted to the schematic blocks, and names "
+            "the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max "
+            "are taken over every corner and condition of the row, and typ is the tt value, or the "
+            "range of the tt values where the row runs at several temperatures, wire loads or ratios.")
+    lines = textwrap.wrap(lead, 92, break_on_hyphens=False) + [
         "",
         "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |",
         "|---|---|---|---|---|---|---|---|---|",

@@ -33,7 +33,7 @@ def lines_by_row(run):
 
 def test_min_typical_max():
     text, rows = lines_by_row(CASE)
-    assert "test run at abc1234" in text
+    assert "from the test run at abc1234." in " ".join(text.split())
     assert rows["tdc_step"][2:8] == ["4.50", "9.00 to 10.00", "12.50", "ps", "≤ 12", "not met"]
     assert rows["bandwidth"][2:8] == ["16.00", "18.00 to 20.00", "24.00", "MHz", "15 to 25", "met"]
     assert rows["supply_jitter"][2:7] == ["5.50", "6.00", "7.25", "ps", "≤ 10 (stretch ≤ 5)"]

@@ -1,0 +1,375 @@
+# sadring datasheet
+
+sadring is a 2.0 to 4.0 GHz all-digital PLL for the fabric clock of a network-on-chip switch
+die, on the ASAP7 predictive FinFET models. A 500 MHz reference and an integer ratio N from 4
+to 8 give 2.0 to 4.0 GHz in 500 MHz steps, with a closed-loop bandwidth near 20 MHz. The ring
+oscillator runs from its own low-dropout regulator, whose reference is a resistor-string DAC
+driven by the loop code, so the switching router logic around it moves the clock as little
+as possible. The design is pre-layout. Every transistor figure here is a schematic
+simulation in ngspice with estimated wire loads, and every loop figure that needs a long run
+comes from a real-number model fitted to those schematic blocks at the same corner.
+
+The IP has two parts. The analog macro (sadring_top) holds the phase detector, TDC,
+oscillator, regulator, DAC, bias, divider and output buffer, all hand-written SPICE. The
+logic (sadring_logic, SystemVerilog) reads the TDC once a reference cycle and drives the DAC
+code, the band enables and the divider ratio. It is clocked by CKL, the reference inverted,
+so it reads the TDC half a period after the edges it compares.
+
+## Block diagram
+
+```
+                    sadring_top (analog macro)                       sadring_logic
+   ┌─────────────────────────────────────────────────────────────┐   ┌─────────────────────┐
+   │       ┌─────┐ START, STOP ┌─────┐                           │   │ clocked by CKL,     │
+REF┼──┬───►│ PFD ├────────────►│ TDC ├─── Q[55:0], SGN ──────────┼──►│ REF inverted        │
+   │  │ ┌─►│     ├─── UP, DN, UPD ───────────────────────────────┼──►│                     │
+   │  │ │  └─────┘                                               │   │ START, BAND, TRACK, │
+   │  │ ├──────────────────────────────────────── FB ────────────┼──►│ FIX, LOCK           │
+   │  │ │                  ┌─────┐ VREG ┌───────┐ VREF ┌─────┐   │   │                     │
+   │  │ │                  │ DCO │◄─────┤  LDO  │◄─────┤ DAC │◄──┼───┤ D[7:0]              │
+   │  │ │                  └─┬─▲─┘      └─▲───▲─┘      └──▲──┘   │   │                     │
+   │  │ │                    │ │          │NB └───────────┼──────┼───┤ LDO_EN              │
+   │  │ │                    │ │          │   ┌───────────┴──┐   │   │ register port       │
+   │  │ │                    │ │          └───┤     bias     │◄──┼───┤ BIAS_EN             │
+   │  │ │                    │ │              └──────────────┘   │   │                     │
+   │  │ │                    │ └─────────────────────────────────┼───┤ B[7:0]              │
+   │  │ │                    │ OUT                               │   │                     │
+   │  │ │  ┌─────┐ CKDIV  ┌──▼──┐                                │   │                     │
+   │  └─┼─►│ DIV │◄───────┤ BUF │                                │   │                     │
+   │    └──┤ 3..9│        └──┬──┘                                │   │                     │
+   │       └──▲──┘           │                                   │   │                     │
+   │          └──────────────┼───────────────────────────────────┼───┤ P[2:0], SYNC        │
+   └─────────────────────────┼───────────────────────────────────┘   └─────────────────────┘
+                             ▼ CKOUT (fabric load, 50 fF)
+```
+
+The three-state PFD compares REF with the divided clock FB. Its first edge launches the TDC's
+delay line (START) and its second samples it (STOP), so every cycle gives a thermometer count
+Q of 12 ps steps or less and a sign SGN. UP and DN, gated, serve the band search. The logic
+turns the reading into a DAC code. The DAC sets VREF between VREFL and VREFH from the bias
+block, the regulator makes VREG from VREF, and VREG sets the speed of the three-stage ring.
+B[7:0] switches units of the ring in and out, which selects one of eight bands. The buffer
+shifts the ring's VREG-level output up to VDD and drives both CKOUT and the divider, which
+divides by N = 3 + P (3 to 9, so the loop can jump one ratio either side of 4 to 8 while it
+tracks).
+
+## Pins and ports
+
+### Analog macro (sadring_top)
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 0.7 V supply of every block. The ring runs from VREG (0.38 to 0.60 V), made inside from VDD. |
+| VSS | supply | Ground |
+| REF | input | 500 MHz reference |
+| BIAS_EN | input | Starts the bias block |
+| LDO_EN | input | Starts the regulator |
+| D[7:0] | input | DAC code, 0 to 255 |
+| B[7:0] | input | Ring units, thermometer coded. Band b has B[0] to B[b] set. |
+| P[2:0] | input | Divider ratio, N = 3 + P |
+| SYNC | input | Restarts the divider's count at the next REF rising edge |
+| CKOUT | output | Fabric clock, N × 500 MHz, into 50 fF |
+| FB | output | Divided clock, as the PFD sees it |
+| UP, DN | output | Gated PFD outputs for the band search |
+| UPD | output | Update strobe, after both PFD edges |
+| Q[55:0] | output | TDC thermometer code |
+| SGN | output | Sign of the phase error, from the PFD's mutex |
+
+### Logic (sadring_logic)
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| ckl | input | 1 | Clock, REF inverted |
+| rst_n | input | 1 | Asynchronous reset, active low |
+| q, sgn, up, dn, upd, fb | input | 56, 1, 1, 1, 1, 1 | From the analog macro |
+| d, b, p, sync | output | 8, 8, 3, 1 | To D, B, P and SYNC of the analog macro |
+| bias_en, ldo_en | output | 1, 1 | To BIAS_EN and LDO_EN |
+| lock | output | 1 | Lock flag (also STATUS[3]) |
+| state | output | 3 | Acquisition state (also STATUS[2:0]) |
+| psel, penable, pwrite | input | 1, 1, 1 | Register port control |
+| paddr | input | 8 | Register address |
+| pwdata | input | 32 | Write data |
+| prdata | output | 32 | Read data |
+| pready | output | 1 | Always 1, so the port has no wait states |
+
+The register port is APB-style and synchronous to CKL. A write takes effect at the CKL edge
+where psel, penable and pwrite are all high, and prdata follows paddr without a clock.
+
+## Registers
+
+| Address | Name | Reset | Access |
+|---|---|---|---|
+| 0x00 | CTRL | 0x0080_0080 | read and write |
+| 0x04 | STATUS | 0x0800_0000 | read, bit 4 cleared by writing 1 |
+| 0x08 | CODE | 0x0800_0800 | read only |
+| 0x0C | GAIN | 0x3D1D_2835 | read and write, bits 31:24 read only |
+| 0x10 | TIMING | 0x0101_0840 | read and write |
+| 0x14 | GUARD | 0x001E_480C | read and write |
+| 0x18 | TDC | 0x010A_0000 | read only |
+| 0x1C | ID | 0x5AD0_0100 | read only |
+
+The reset values were read back from the RTL after reset, in Icarus. Bits not listed below
+are reserved and read 0.
+
+**CTRL (0x00)**
+
+| Bits | Field | Reset | Description |
+|---|---|---|---|
+| 0 | ENABLE | 0 | 1 starts the loop from START. 0 turns the bias and regulator off and clears the calibration. |
+| 1 | RESTART | 0 | Writing 1 restarts acquisition from the band search, without the start-up waits. Reads 0. |
+| 2 | MANUAL | 0 | 1 holds the ring at BAND and CODE of this register, open loop |
+| 3 | WEIGHT_HOLD | 0 | 1 holds the weight of zero readings at its present value |
+| 7:4 | RATIO | 8 | N, 4 to 8. A write outside that range is refused, sets STATUS.RATIO_ERROR and clears ENABLE. |
+| 10:8 | BAND | 0 | Band in manual mode |
+| 23:16 | CODE | 128 | DAC code in manual mode |
+
+**STATUS (0x04)**
+
+| Bits | Field | Reset | Description |
+|---|---|---|---|
+| 2:0 | STATE | 0 | 0 START, 1 BAND, 2 TRACK, 3 FIX, 4 LOCK |
+| 3 | LOCK | 0 | Lock flag |
+| 4 | LOSS | 0 | Set when the loop leaves LOCK after LOSS_LIMIT saturated or invalid readings. Writing 1 clears it. |
+| 7:5 | BAND | 0 | Band in use |
+| 8 | SATURATED | 0 | The last TDC reading was saturated |
+| 9 | CAL_FAILED | 0 | Calibration failed: a measured gain out of range, or SEARCH_LIMIT band searches without success. The loop stays off until RESTART is written or ENABLE is cleared. |
+| 10 | RATIO_ERROR | 0 | The last ratio written was outside 4 to 8 |
+| 19:16 | SEARCHES | 0 | Band searches since the loop was enabled |
+| 27:20 | ZERO_WEIGHT | 128 | Weight of zero readings in LOCK, 128 = 1 |
+
+**CODE (0x08)**
+
+| Bits | Field | Reset | Description |
+|---|---|---|---|
+| 11:0 | CODE | 0x800 | Loop code in sixteenths of a DAC step, ahead of the sigma-delta |
+| 27:16 | STORED | 0x800 | Tracking code stored at the end of TRACK, in sixteenths |
+
+**GAIN (0x0C)**
+
+| Bits | Field | Reset | Description |
+|---|---|---|---|
+| 7:0 | KP | 53 | Proportional gain, fraction of the error removed per update, /256 |
+| 15:8 | KI | 40 | Integral gain, /16384 |
+| 23:16 | KQ0 | 29 | Proportional gain for zero readings, /256 |
+| 31:24 | SCALE | 0x3D | Bits 11:4 of the code-per-step scale, derived from the measured oscillator gain |
+
+**TIMING (0x10)**
+
+| Bits | Field | Reset | Description |
+|---|---|---|---|
+| 7:0 | BIAS_WAIT | 64 | Wait after BIAS_EN, in units of 16 reference cycles (1,024 cycles, 2.05 µs at reset) |
+| 15:8 | LDO_WAIT | 8 | Wait after LDO_EN, in units of 16 reference cycles (128 cycles, 256 ns at reset) |
+| 19:16 | LOCK_WINDOW | 1 | TDC count at or below which a reading counts as in lock |
+| 24:20 | LOCK_RUN | 16 | Readings in a row inside the window that set the lock flag, and outside it that clear it |
+
+**GUARD (0x14)**
+
+| Bits | Field | Reset | Description |
+|---|---|---|---|
+| 7:0 | GUARD | 12 | Distance D in DAC codes. FIX restores the stored code beyond it, and LOCK clears its integral path when it would pass it. |
+| 11:8 | LOSS_LIMIT | 8 | Saturated or invalid readings that send LOCK back to TRACK |
+| 15:12 | SEARCH_LIMIT | 4 | Band searches before calibration fails |
+| 23:16 | GROSS_PS | 30 | A reading of this many picoseconds or more clears the lock flag at once. The logic converts it with the measured TDC step. |
+
+**TDC (0x18)**
+
+| Bits | Field | Reset | Description |
+|---|---|---|---|
+| 5:0 | COUNT | 0 | Count of the last reading |
+| 6 | SGN | 0 | Sign of the last reading |
+| 7 | VALID | 0 | The last reading had no bubble |
+| 15:8 | PERIOD | 0 | Oscillator period in TDC half steps, measured in TRACK (0 until then) |
+| 27:16 | DCO_GAIN | 266 | Measured phase per code per update, in TDC steps /1024 |
+
+**ID (0x1C)** reads 0x5AD0_0100.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Supply VDD | 0.665 | 0.700 | 0.735 | V | |
+| Temperature | 0 | 25 | 105 | °C | |
+| Reference frequency | | 500 | | MHz | 50 % duty, 20 ps edges |
+| Ratio N | 4 | | 8 | | |
+| Output frequency | 2.0 | | 4.0 | GHz | 500 MHz steps |
+| Load at CKOUT | | 51 | | fF | 50 fF of fabric and 1 fF of wire |
+
+The three corners are tt (typical models, 0.700 V, 25 °C, nominal passives), ss (slow
+models, 0.665 V, 105 °C, resistors ×1.15 and capacitors ×1.10) and ff (fast models, 0.735 V,
+0 °C, resistors ×0.85 and capacitors ×0.90). The block benches also run each corner at 0 and
+105 °C and with every wire load doubled, which stands in for layout. In the testbenches the
+reference comes through a kit inverter (INVx2), so the PFD sees a real source impedance, and
+the random-jitter estimate assumes a white reference floor of −150 dBc/Hz.
+
+## Electrical characteristics
+
+<!-- characteristics: begin, written by doc/characteristics.py -->
+Every figure below comes from the clean-clone CI at 6c8b40a. The source column says whether
+it is a schematic simulation or the real-number model fitted to the schematic blocks, and
+names the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max
+are taken over every corner and condition of the row, and typ is the tt value, or the range
+of the tt values where the row runs at several temperatures, wire loads or ratios.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 at code 0 | every corner, 0 and 105 °C, wire 1 and 2 | 1.414 | 1.602 to 1.660 | 1.891 | GHz | ≤ 2 | met | schematic, ring bench |
+| Highest frequency, band 7 at code 255 | every corner, 0 and 105 °C, wire 1 and 2 | 4.449 | 4.977 to 5.342 | 5.876 | GHz | ≥ 4 | met | schematic, ring bench |
+| Highest reachable frequency | every corner, 0 and 105 °C, wire 1 and 2 | 4.449 | 4.977 to 5.342 | 5.876 | GHz | ≤ 7 | met | schematic, ring bench |
+| Least overlap of adjacent bands | every corner, 0 and 105 °C, wire 1 and 2 | 16.7 | 19.8 to 35.0 | 37.8 | % | ≥ 10 | met | schematic, ring bench |
+| Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | every corner, 0 and 105 °C, wire 1 and 2 | not run in this run | not run in this run | not run in this run | % | ≤ 0.05 | not run in this run | schematic, ripple bench |
+| Whole loop locks, N = 8 | every corner | locked | locked | locked |  | locked | met | schematic, loop bench |
+| Static phase error, untrimmed | ss | −1.15 | ss only | −1.15 | ps | ≤ 20 | met | schematic, loop bench |
+| Static phase error, offset plus 3σ of mismatch | ss, 30 seeds | 6.29 | ss only | 6.29 | ps | ≤ 20 | met | schematic, mc bench |
+| Power of the blocks at 4.0 GHz | tt, N = 8, locked | 1.221 | 1.221 | 1.221 | mW | ≤ 28 | met | schematic, loop bench |
+| Model against transistors, 100 ps phase step | every corner, N = 8 | 2.54 | 2.54 | 7.70 | % | ≤ 20 | met | schematic and model, step bench |
+| Lock time from enable, bias and regulator ready | every corner, N = 4 to 8, 8 start phases | 115 | 115 | 127 | cycles | ≤ 150 | met | model, model bench |
+| Closed-loop bandwidth, every ratio | every corner, N = 4 to 8 | 16.49 | 17.67 to 20.93 | 21.94 | MHz | 15 to 25 | met | model, model bench |
+| Closed-loop peaking, every ratio | every corner, N = 4 to 8 | 0.59 | 0.75 to 1.06 | 1.11 | dB | ≤ 1.5 | met | model, model bench |
+| Relock after a 50 mV, 100 ns droop | every corner, N = 8 | 0 | 0 | 0 | cycles | ≤ 30 | met | model, model bench |
+| Supply-induced jitter, 10 mV ripple, 1 to 200 MHz, peak-to-peak | every corner, N = 4 and 8 | 5.73 | 6.15 | 6.75 | ps | ≤ 10 (stretch ≤ 5) | met | model, model bench |
+| Random jitter, 1 to 250 MHz, rms (estimate) | ss, worst of N = 4 and 8 | 3.30 | ss only | 3.30 | ps | ≤ 5 (stretch ≤ 4) | met | model and .noise, model bench |
+| Regulator bandwidth | every corner, 0 and 105 °C, wire 1 and 2 | 272 | 311 to 1494 | 1687 | MHz | ≥ 200 | met | schematic, ldo bench |
+| Largest TDC step | every corner, 0 and 105 °C, wire 1 and 2 | 8.53 | 8.99 to 10.00 | 11.00 | ps | ≤ 12 | met | schematic, tdc bench |
+| TDC range | every corner, 0 and 105 °C, wire 1 and 2 | 474 | 500 to 562 | 612 | ps | ≥ 420 | met | schematic, tdc bench |
+| Wrong TDC codes in the small-lead sequence | every corner, 0 and 105 °C, wire 1 and 2 | 0 | 0 | 0 |  | ≤ 0 | met | schematic, tdc bench |
+| Divider input frequency, ratios 3 to 9 | every corner, 0 and 105 °C | 10.0 | 10.0 | 10.0 | GHz | ≥ 7 | met | schematic, div bench |
+| Bias and reference start-up | every corner, 0 and 105 °C | 596 | 782 to 818 | 1193 | ns | ≤ 2000 | met | schematic, bias bench |
+| Logic bench failures around the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | logic and model, rtl bench |
+| Logic outputs unknown after reset | Icarus | 0 | 0 | 0 |  | ≤ 0 | met | logic, rtl bench |
+| Logic setup slack, 5 % derate | slow and fast libraries | not run in this run | not run in this run | not run in this run | ns | ≥ 0 | not run in this run | routed logic, flow bench |
+| Logic hold slack, 5 % derate | slow and fast libraries | not run in this run | not run in this run | not run in this run | ns | ≥ 0 | not run in this run | routed logic, flow bench |
+| Routing, placement and electrical violations | routed logic | not run in this run | not run in this run | not run in this run |  | ≤ 0 | not run in this run | routed logic, flow bench |
+| Logic power at 500 MHz | typical library | not run in this run | not run in this run | not run in this run | mW | ≤ 4 | not run in this run | routed logic, flow bench |
+| Bring-up library failures against the model | typical parameters | not run in this run | not run in this run | not run in this run |  | ≤ 0 | not run in this run | C library and model, bringup bench |
+<!-- characteristics: end -->
+
+The table is written by doc/characteristics.py from a sign-off run folder
+(`python3 doc/characteristics.py build/signoff/sadring --run-label "..."`), so it can be
+made again from any run. A figure the run did not produce reads "not run in this run".
+
+### Tuning curves
+
+![Tuning curves](tuning.png)
+
+Across the DAC code each band spans 47 % of its lowest frequency at tt and ff and 38 % at ss,
+and neighbouring bands overlap by 16.7 % or more at every corner and condition of the ring
+bench. The curves are the ring's fitted f(VREG) through the DAC and the regulator at each
+corner, and the circles are the ring bench's own codes 0 and 255 where it ran at the corner's
+temperature (ss at 105 °C and ff at 0 °C, wire 1). Both come from the clean-clone CI at
+6c8b40a.
+
+### Acquisition and lock
+
+![Cold start in the model](lock_model.png)
+
+A cold start at tt and N = 8 in the model, on the fit at tt of the clean-clone CI at 6c8b40a
+(start phase 0 of the model bench's lock run, rerun with the ring frequency logged). The band
+search runs from cycle 3 to 22, tracking from 22 to 72, phase fixing from 72 to 81, and the
+lock flag rises at cycle 97, after 16 readings in the window. The bench's lock time is the
+worst of the 40 such runs (N = 4 to 8, 8 start phases) at each corner.
+
+![Transistor loop](lock_loop.png)
+
+The whole loop on transistors at tt, ss and ff (loop bench, clean-clone CI at 6c8b40a). Each
+run starts in LOCK from the model's settled state with REF about 15 ps ahead, and its lock,
+static phase error and power are read from the 20 cycles before the marked point, where the
+loop has settled.
+
+### Jitter
+
+![Supply-induced jitter](supply_jitter.png)
+
+Supply-induced jitter against ripple frequency, 10 mV peak on VDD, in the model at tt, ss and
+ff (model bench, clean-clone CI at 6c8b40a). The dotted lines are the same loop without
+ripple. Most of each figure is the loop's own pattern (the sigma-delta's code steps and the
+PI's corrections), 3.6 to 5.2 ps at N = 4 and 8, and the ripple raises it by 2.1 ps at most
+(ss, N = 8).
+
+![Phase noise by source](phase_noise.png)
+
+Phase noise at CKOUT by source, closed loop, at ss and tt. This is an estimate from .noise at
+the ring's bias points and its impulse sensitivity, since ngspice has no periodic noise
+analysis. It was rerun with model/jitter.py on the corner netlists and fits of the
+clean-clone CI at 6c8b40a and gives the run's own figures (3.30 ps rms at ss, 3.01 ps at tt).
+The TDC's quantization dominates (3.19 ps of the 3.30 ps at ss). The kit's cards give no
+flicker parameters, so the ring's flicker term uses BSIM-CMG's defaults.
+
+### Layout of the logic
+
+The logic goes through the kit's stock OpenROAD flow, and doc/flow_layout.png shows the
+routed block as the flow's own script draws it.
+
+![Routed logic](flow_layout.png)
+
+## Modes
+
+In normal operation the loop runs on its own. Writing CTRL with ENABLE set and RATIO = N
+starts it, and it acquires and holds lock at N × 500 MHz.
+
+A ratio can be changed while the loop runs. The write drops the lock flag at once and
+restarts acquisition from the band search, so the new frequency is reached in the lock
+time of a cold start without the start-up waits. Any write that changes the ratio, band,
+code or enable drops the flag the same way. A ratio outside 4 to 8 is refused. STATUS shows
+RATIO_ERROR and the loop is turned off.
+
+In manual mode (CTRL.MANUAL = 1) the ring runs open loop at CTRL.BAND and CTRL.CODE, with
+the bias and regulator on. The state stays START and the lock flag stays low. This mode is
+meant for checking the tuning curve of a part, for example band 7 at code 255 for the top of
+the range.
+
+RESTART repeats acquisition from the band search without the start-up waits.
+WEIGHT_HOLD freezes the weight that the loop gives zero readings of the TDC. The model bench
+sets it while it modulates the reference to measure the bandwidth, and it is not needed in
+normal operation.
+
+## Bring-up sequence
+
+The C bring-up library in sw/ follows this sequence at the register level.
+
+1. Read ID and check that it is 0x5AD0_0100.
+2. Write CTRL with ENABLE = 0, so the loop is off and the bias and regulator are disabled.
+3. Program GAIN, TIMING and GUARD where the reset values are not wanted. BIAS_WAIT must cover
+   the bias block's start-up (1,193 ns at worst in the bias bench of the clean-clone CI at
+   6c8b40a) and LDO_WAIT the regulator's.
+4. Write CTRL with RATIO = N and ENABLE = 1. The logic asserts BIAS_EN, waits 16 × BIAS_WAIT
+   cycles, asserts LDO_EN, waits 16 × LDO_WAIT cycles, then starts the band search.
+5. Poll STATUS until LOCK is set, with a bound. At the reset waits the start-up takes about
+   1,150 reference cycles, and the specification allows 150 cycles of lock time after that.
+   CAL_FAILED or RATIO_ERROR ends the wait at once with an error.
+6. Write 1 to STATUS.LOSS to clear it, and read it later to learn whether lock was lost
+   since.
+
+A part that cannot lock shows CAL_FAILED after SEARCH_LIMIT failed band searches, or never
+sets LOCK within the bound. Either way the library reports that the part did not lock.
+
+## Known limitations
+
+The following items are open in this release.
+
+- **Ripple deviation.** The ring's peak frequency deviation under 10 mV of supply ripple (at
+  most 0.05 % from 10 to 200 MHz) has not been measured on this release's regulator. The
+  ripple bench costs 15 to 24 CPU-minutes a run, so it runs outside CI, and its runs on the
+  release 0.3 circuits did not finish. With the release 0.2 regulator and reference path it
+  read 0.15 to 0.19 % at 200 MHz, which misses the limit. The fits put the new regulator's
+  rejection at 200 MHz at 46 to 51 dB and the reference path's at 50 to 52 dB, against 37 to
+  42 dB and 26 to 28 dB before.
+- **Logic flow figures.** Setup and hold slack, routing violations and the logic's power come
+  from the flow script, which was not part of the run at 6c8b40a.
+- **Bring-up library.** Its failures against the model, including a part that cannot lock,
+  were not part of the run at 6c8b40a.
+- **Planted faults.** Two of the four planted faults of the verification are missing. One is
+  a slip in the flow's layout, which needs the flow script, and the other a second circuit
+  fault. The regulator bleeder fault that was tried made the ldo bench fail to converge at
+  ff, 0 °C and doubled wire loads instead of missing its row, so it was taken out.
+- **Simulation time at ff.** The transistor loop and step runs at ff take about 37
+  CPU-minutes each, against a plan of 30, because ff needs a 2 ps time step. They still
+  finish inside CI's hour.
+- **Fast devices with slow passives.** At ff devices with resistors ×1.15 and capacitors
+  ×1.10 (0 °C, 0.735 V) the ldo and tdc benches stop with "timestep too small", so the
+  regulator's bandwidth and the TDC's step and range have no figure at that crossing.
+
+Besides these items, three things should be kept in mind. The random jitter is an estimate
+from device noise and sensitivities, not a noise simulation of the running loop. The
+supply-induced jitter misses its 5 ps stretch goal at every corner (5.73 to 6.75 ps). Nothing
+is drawn, so no figure comes from an extracted layout, and an extracted ring is expected to
+run slower than its schematic.
