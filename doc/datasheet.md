@@ -59,7 +59,7 @@ tracks).
 
 | Pin | Direction | Description |
 |---|---|---|
-| VDD | supply | 0.7 V supply of every block. The ring runs from VREG (0.38 to 0.60 V), made inside from VDD. |
+| VDD | supply | 0.7 V supply of every block. The ring runs from VREG, which the regulator makes inside from VDD. |
 | VSS | supply | Ground |
 | REF | input | 500 MHz reference |
 | BIAS_EN | input | Starts the bias block |
@@ -348,11 +348,13 @@ The following items are open in this release.
 
 - **Ripple deviation.** The ring's peak frequency deviation under 10 mV of supply ripple (at
   most 0.05 % from 10 to 200 MHz) has not been measured on this release's regulator. The
-  ripple bench costs 15 to 24 CPU-minutes a run, so it runs outside CI, and its runs on the
-  release 0.3 circuits did not finish. With the release 0.2 regulator and reference path it
-  read 0.15 to 0.19 % at 200 MHz, which misses the limit. The fits put the new regulator's
-  rejection at 200 MHz at 46 to 51 dB and the reference path's at 50 to 52 dB, against 37 to
-  42 dB and 26 to 28 dB before.
+  ripple bench costs 15 to 24 CPU-minutes a run, so it runs outside CI (`make ripple`), and
+  its runs on the release 0.3 circuits did not finish. On this ring with release 0.2's
+  regulator and reference path it read 0.152 to 0.185 % at 200 MHz (ss 105 °C wire 2, ff
+  0 °C wire 1 and tt 25 °C wire 1, schematic, in the design failure notes), which misses the
+  limit. The corner fits of the clean-clone CI at 6c8b40a put the new regulator's rejection
+  at 200 MHz at 45.5 to 50.9 dB and the reference path's at 49.6 to 51.5 dB, where release
+  0.2 had 37 to 42 dB and 26 to 28 dB.
 - **Logic flow figures.** Setup and hold slack, routing violations and the logic's power come
   from the flow script, which was not part of the run at 6c8b40a.
 - **Bring-up library.** Its failures against the model, including a part that cannot lock,
@@ -361,9 +363,9 @@ The following items are open in this release.
   a slip in the flow's layout, which needs the flow script, and the other a second circuit
   fault. The regulator bleeder fault that was tried made the ldo bench fail to converge at
   ff, 0 °C and doubled wire loads instead of missing its row, so it was taken out.
-- **Simulation time at ff.** The transistor loop and step runs at ff take about 37
-  CPU-minutes each, against a plan of 30, because ff needs a 2 ps time step. They still
-  finish inside CI's hour.
+- **Simulation time at ff.** The transistor loop and step decks at ff took 36.8 and 36.1
+  CPU-minutes in the clean-clone CI at 6c8b40a, against a plan of 30 a deck, because ff
+  needs a 2 ps time step. They still finish inside CI's hour.
 - **Fast devices with slow passives.** At ff devices with resistors ×1.15 and capacitors
   ×1.10 (0 °C, 0.735 V) the ldo and tdc benches stop with "timestep too small", so the
   regulator's bandwidth and the TDC's step and range have no figure at that crossing.
