@@ -178,7 +178,7 @@ are reserved and read 0.
 | 5:0 | COUNT | 0 | Count of the last reading |
 | 6 | SGN | 0 | Sign of the last reading |
 | 7 | VALID | 0 | The last reading had no bubble |
-| 15:8 | PERIOD | 0 | Oscillator period in TDC half steps, measured in TRACK (0 until then) |
+| 15:8 | PERIOD | 0 | Oscillator period in TDC half steps, measured in TRACK. It reads 400 / N before that, and 0 while the loop is off. |
 | 27:16 | DCO_GAIN | 266 | Measured phase per code per update, in TDC steps /1024 |
 
 **ID (0x1C)** reads 0x5AD0_0100.
@@ -307,9 +307,9 @@ In normal operation the loop runs on its own. Writing CTRL with ENABLE set and R
 starts it, and it acquires and holds lock at N × 500 MHz.
 
 A ratio can be changed while the loop runs. The write drops the lock flag at once and
-restarts acquisition from the band search, so the new frequency is reached in the lock
-time of a cold start without the start-up waits. Any write that changes the ratio, band,
-code or enable drops the flag the same way. A ratio outside 4 to 8 is refused. STATUS shows
+restarts acquisition from the band search, as a cold start does once its waits are over.
+Any write that changes RATIO, ENABLE or MANUAL, or the band or code in manual mode, drops
+the flag the same way. A ratio outside 4 to 8 is refused. STATUS shows
 RATIO_ERROR and the loop is turned off.
 
 In manual mode (CTRL.MANUAL = 1) the ring runs open loop at CTRL.BAND and CTRL.CODE, with
