@@ -57,7 +57,7 @@ ENTRIES = [
      "every corner, 0 and 105 °C, wire 1 and 2", "schematic, tdc bench", 0, None),
     ("tdc_sequence", "Wrong TDC codes in the small-lead sequence",
      "every corner, 0 and 105 °C, wire 1 and 2", "schematic, tdc bench", 0, None),
-    ("div_fmax", "Divider input frequency, ratios 3 to 9",
+    ("div_fmax", "Divider input frequency, ratios 3 to 9 (highest tested)",
      "every corner, 0 and 105 °C", "schematic, div bench", 1, None),
     ("bias_startup", "Bias and reference start-up",
      "every corner, 0 and 105 °C", "schematic, bias bench", 0, None),

@@ -232,7 +232,7 @@ of the tt values where the row runs at several temperatures, wire loads or ratio
 | Largest TDC step | every corner, 0 and 105 °C, wire 1 and 2 | 8.53 | 8.99 to 10.00 | 11.00 | ps | ≤ 12 | met | schematic, tdc bench |
 | TDC range | every corner, 0 and 105 °C, wire 1 and 2 | 474 | 500 to 562 | 612 | ps | ≥ 420 | met | schematic, tdc bench |
 | Wrong TDC codes in the small-lead sequence | every corner, 0 and 105 °C, wire 1 and 2 | 0 | 0 | 0 |  | ≤ 0 | met | schematic, tdc bench |
-| Divider input frequency, ratios 3 to 9 | every corner, 0 and 105 °C | 10.0 | 10.0 | 10.0 | GHz | ≥ 7 | met | schematic, div bench |
+| Divider input frequency, ratios 3 to 9 (highest tested) | every corner, 0 and 105 °C | 10.0 | 10.0 | 10.0 | GHz | ≥ 7 | met | schematic, div bench |
 | Bias and reference start-up | every corner, 0 and 105 °C | 596 | 782 to 818 | 1193 | ns | ≤ 2000 | met | schematic, bias bench |
 | Logic bench failures around the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | logic and model, rtl bench |
 | Logic outputs unknown after reset | Icarus | 0 | 0 | 0 |  | ≤ 0 | met | logic, rtl bench |
