@@ -11,11 +11,12 @@ include mk/rtl.mk
 include mk/wire.mk
 include mk/crossings.mk
 include mk/ripple.mk
+include mk/bringup.mk
 
 # the README's test command
 test: unit signoff pending
 
-unit:
+unit: sw-unit
 	$(PYTHON) -m pytest -q tests
 
 signoff:
