@@ -171,19 +171,21 @@ enum sadring_result sadring_wait_lock(const struct sadring *device, unsigned loc
 /* The logic restarts acquisition itself when an enabled loop gets a new ratio. */
 enum sadring_result sadring_set_ratio(const struct sadring *device, unsigned ratio, unsigned lock_cycles)
 {
+    uint32_t previous;
     uint32_t control;
     uint32_t status;
 
     if (!usable(device) || lock_cycles == 0) return SADRING_BAD_ARGUMENT;
     if (!ratio_allowed(ratio)) return refuse_ratio(device, ratio);
 
-    control = read_register(device, SADRING_CTRL);
-    control = (control & ~(RATIO_FIELD | SADRING_CTRL_RESTART)) | (uint32_t)ratio << SADRING_CTRL_RATIO_SHIFT;
+    previous = read_register(device, SADRING_CTRL);
+    control = (previous & ~(RATIO_FIELD | SADRING_CTRL_RESTART)) | (uint32_t)ratio << SADRING_CTRL_RATIO_SHIFT;
     write_register(device, SADRING_CTRL, control);
 
-    /* the flag drops at the write's own edge */
+    /* a new ratio drops the flag at the write's own edge */
     status = read_register(device, SADRING_STATUS);
     if (status & SADRING_STATUS_RATIO_ERROR) return SADRING_DEVICE_ERROR;
+    if ((status & SADRING_STATUS_LOCK) && control != previous) return SADRING_DEVICE_ERROR;
     if (!(control & SADRING_CTRL_ENABLE) || (control & SADRING_CTRL_MANUAL)) return SADRING_OK;
 
     return sadring_wait_lock(device, lock_cycles);

@@ -59,6 +59,7 @@ public:
         top->rst_n = 1;
         top->run = 0;
         top->ring_scale = 1.0;
+        top->ring_gain = 1.0;
         top->ref_advance_ps = 0.0;
         top->psel = 0;
         top->penable = 0;
@@ -72,11 +73,12 @@ public:
     ~Harness() { top->final(); }
 
     // the reset needs a falling edge, since two-state signals start low
-    void reset(double ring_scale)
+    void reset(double ring_scale, double ring_gain = 1.0)
     {
         top->run = 0;
         top->rst_n = 1;
         top->ring_scale = ring_scale;
+        top->ring_gain = ring_gain;
         top->ref_advance_ps = 0.0;
         idle_bus();
         advance_ps(1.0);
@@ -153,6 +155,7 @@ public:
     }
 
     long lock_cycles() const { return band_entry >= 0 && lock_rise >= 0 ? lock_rise - band_entry : -1; }
+    long since_band_entry() const { return band_entry >= 0 ? cycles - band_entry : -1; }
 
     void begin_case(long budget)
     {
@@ -297,8 +300,10 @@ public:
 
     int run()
     {
+        run_case("start_n4_fast_ring", [&] { return start(4, 1.08, 1.3); });
+        run_case("start_n8_slow_ring", [&] { return start(8, 0.92, 0.7); });
         for (unsigned ratio = 4; ratio <= 8; ratio++)
-            run_case(format("start_n%u", ratio).c_str(), [&] { return start(ratio); });
+            run_case(format("start_n%u", ratio).c_str(), [&] { return start(ratio, 1.0, 1.0); });
         run_case("loss_of_lock_n8", [&] { return loss_of_lock(); });
         run_case("ratio_change_8_to_5", [&] { return ratio_change(5); });
         run_case("enable_off_on_n5", [&] { return enable_off_on(5); });
@@ -320,7 +325,7 @@ public:
     }
 
 private:
-    static constexpr int expected_cases = 14;
+    static constexpr int expected_cases = 16;
 
     template <typename Body>
     void run_case(const char *name, Body body)
@@ -348,17 +353,19 @@ private:
         return result;
     }
 
-    Outcome start(unsigned ratio)
+    // the ring's frequency and gain per code scaled from the typical fit
+    Outcome start(unsigned ratio, double ring_scale, double ring_gain)
     {
         sadring_config config;
-        harness.reset(1.0);
+        harness.reset(ring_scale, ring_gain);
         sadring_defaults(&config, ratio);
         harness.arm_tracker();
         sadring_result result = call(sadring_start(&device, &config));
         long lock_cycles = harness.lock_cycles();
         Outcome hold = check_lock(harness, ratio);
         bool pass = result == SADRING_LOCKED && hold.pass && lock_cycles >= 0 && lock_cycles <= SPEC_LOCK_CYCLES;
-        return {pass, format("lock %ld cycles after BAND entry, %s", lock_cycles, hold.text.c_str())};
+        return {pass, format("ring scale %.2f, gain %.2f, lock %ld cycles after BAND entry, %s", ring_scale, ring_gain,
+                             lock_cycles, hold.text.c_str())};
     }
 
     // REF delayed by 1000 ps in lock: saturated readings, loss, relock through TRACK
@@ -397,7 +404,7 @@ private:
         sadring_config config;
         sadring_result stopped = sadring_stop(&device);
         harness.edges(4);
-        int fb_start = model.fb_edges;
+        uint32_t fb_start = model.fb_edges;
         harness.edges(50);
         bool off = !model.lock && model.state == 0 && !model.ldo_en && model.fb_edges == fb_start;
 
@@ -417,7 +424,7 @@ private:
     {
         Vsadring_bringup_top &model = harness.model();
         harness.edges(4);
-        int fb_start = model.fb_edges;
+        uint32_t fb_start = model.fb_edges;
         harness.edges(50);
         bool off = !model.lock && model.state == 0 && !model.ldo_en && model.fb_edges == fb_start;
         uint32_t status = harness.read(SADRING_STATUS);
@@ -478,6 +485,7 @@ private:
         config.lock_cycles = lock_cycles;
         harness.arm_tracker();
         sadring_result result = call(sadring_start(&device, &config));
+        long elapsed = harness.since_band_entry();
         long waited = harness.waited_cycles();
         long reads = harness.read_count();
         long allowed = (config.bias_wait + config.ldo_wait) * 16 + 3 + 16 + config.lock_cycles;
@@ -486,8 +494,10 @@ private:
         bool pass = (result == SADRING_CALIBRATION_FAILED || result == SADRING_TIMEOUT) && !harness.lock_seen()
                  && waited <= allowed && reads <= allowed_reads;
         harness.model().ring_scale = 1.0;
-        return {pass, format("ring scale %.2f, %ld of %ld cycles waited, %ld of %ld reads, band searches %u, state %u",
-                             SLOW_RING, waited, allowed, reads, allowed_reads, status.band_searches, status.state)};
+        return {pass, format("ring scale %.2f, %ld of %ld cycles waited, %ld of %ld reads, returned %ld cycles after "
+                             "BAND entry, band searches %u, state %u",
+                             SLOW_RING, waited, allowed, reads, allowed_reads, elapsed, status.band_searches,
+                             status.state)};
     }
 
     // every call refused before any bus access or wait

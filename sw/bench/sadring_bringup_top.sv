@@ -6,6 +6,7 @@ module sadring_bringup_top (
     input  logic        rst_n,
     input  logic        run,
     input  real         ring_scale,
+    input  real         ring_gain,
     input  real         ref_advance_ps,
 
     // register port
@@ -51,7 +52,7 @@ module sadring_bringup_top (
         .ring_delay_ps       (500.0),
         .shifter_centred     (1'b0),
         .ring_scale          (ring_scale),
-        .ring_gain           (1.0),
+        .ring_gain           (ring_gain),
         .step_scale          (1.0),
         .psel                (psel),
         .penable             (penable),

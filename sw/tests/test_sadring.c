@@ -382,7 +382,13 @@ static void test_ratio_change_and_stop(void)
     CHECK(!(fake.control & SADRING_CTRL_ENABLE));
     CHECK((fake.control >> SADRING_CTRL_RATIO_SHIFT & 15u) == 5);
 
-    /* a flag that stays up after the stop is the device's fault */
+    /* a flag that stays up over a new ratio is the device's fault */
+    fake_init(&fake);
+    device = device_of(&fake);
+    CHECK(sadring_start(&device, &config) == SADRING_LOCKED);
+    CHECK(sadring_set_ratio(&device, 6, 200) == SADRING_DEVICE_ERROR);
+
+    /* and so is one that stays up after the stop */
     fake_init(&fake);
     device = device_of(&fake);
     CHECK(sadring_start(&device, &config) == SADRING_LOCKED);
