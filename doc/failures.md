@@ -1117,3 +1117,18 @@ ldo bench then failed its operating point at ff, 0 °C, wire 2 ("timestep too sm
 row errored instead of missing, and signoff counted the fault as not caught. The entry and
 its patch are taken out, and the second circuit fault stays open in signoff/pending.
 
+## Bring-up library, release 1.0
+
+**The cannot-lock case passed a library that overran its bound.** To see whether the bench
+catches slips in the library, we ran it on altered copies. One had the lock wait's timeout
+test off by one (`>` for `>=`), so at the bound it kept reading STATUS with zero-cycle waits.
+The case still passed. Each read takes two reference cycles on the register port, so the logic
+reported its calibration failure after a while, and the cycles given to the wait callback
+stayed within the bound. The case now also allows at most one STATUS read for every 4 waited
+cycles, plus 20. The unit tests hung on the same slip, so `make sw-unit` runs them under a
+60 s timeout, which turns a hang into a failure.
+
+**A rebuilt library did not reach the bench.** Verilator's generated makefile links the
+harness without a dependency on the library's object file, so after sadring.o was rebuilt
+the old binary stayed and the bench ran the old library. The `bringup` target now removes
+the binary before Verilator builds it.
