@@ -83,10 +83,10 @@ module sadring_bringup_top (
     end
 
     always @(posedge loop.fb) begin
-        fb_edges   = fb_edges + 1;
-        fb_last_ps = $realtime;
+        fb_edges   <= fb_edges + 1;
+        fb_last_ps <= $realtime;
     end
 
-    always @(posedge ckout) ckout_edges = ckout_edges + 1;
+    always @(posedge ckout) ckout_edges <= ckout_edges + 1;
 
 endmodule
