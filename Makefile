@@ -16,6 +16,7 @@ include mk/rtl.mk
 include mk/wire.mk
 include mk/crossings.mk
 include mk/ripple.mk
+include mk/bringup.mk
 
 # a fresh machine: the Python packages the benches import, in build/venv
 setup:
@@ -25,7 +26,7 @@ setup:
 # the README's test command
 test: unit signoff pending
 
-unit:
+unit: sw-unit
 	$(PYTHON) -m pytest -q tests
 
 signoff:
