@@ -39,43 +39,59 @@ save v(NB) v(VREFL) v(VREFH) v(VDD_B) i(Vdd_bias)
 * The step is capped at 0.1 ns: with longer steps the run stalls on the enable edge.
 tran 2n 6u 0 0.1n
 let tlast = time[length(time)-1]
+let k = length(time) - 1
+let fnb = v(NB)[k]
+let fl = v(VREFL)[k]
+let fh = v(VREFH)[k]
+
+* A bias that stays in the zero-current state ends with its nodes near 0 V, where the relative tests
+* below mean nothing. Every node works above 0.3 V, so 0.1 V marks a bias that never started.
+let started = (fnb gt 0.1) & (fl gt 0.1) & (fh gt 0.1)
+
+* A start-up not complete at the end of the run (not started, or references still moving) is
+* given the run's length after enable as its time, a lower bound, so it reads as a miss.
+let unfinished = (tlast - ten)*1e9
 if tlast < tstop - 1n
   echo "error: run stopped at $&tlast s, before $&tstop s"
 else
-  let k = length(time) - 1
-  let fnb = v(NB)[k]
-  let fl = v(VREFL)[k]
-  let fh = v(VREFH)[k]
-  let bad = abs(v(NB) - fnb) gt 0.01*fnb
-  let bad = bad + (abs(v(VREFL) - fl) gt 0.01*fl)
-  let bad = bad + (abs(v(VREFH) - fh) gt 0.01*fh)
-  let j = k
-  while j gt 0
-    if bad[j] gt 0
-      break
-    end
-    let j = j - 1
-  end
-  let settle = time[j] - ten
-  let start_ns = settle*1e9
-  let charge = integ(i(Vdd_bias))
-  let m = k
-  while time[m] gt 5u
-    let m = m - 1
-  end
-
-  * A slow tail would move the end value itself: the last microsecond must be flat.
-  let drift = abs(v(NB)[k] - v(NB)[m])/fnb
-  let drift = drift + abs(v(VREFL)[k] - v(VREFL)[m])/fl
-  let drift = drift + abs(v(VREFH)[k] - v(VREFH)[m])/fh
-  let power_uw = -(charge[k] - charge[m])/(time[k] - time[m])*v(VDD_B)[k]*1e6
-  let vrefl_v = fl
-  let vrefh_v = fh
-  let nb_v = fnb
-  if drift gt 1e-3
-    echo "error: references still moving at the end, drift $&drift over the last microsecond"
+  if started eq 0
+    echo "bias not started by the end of the run"
+    let start_ns = unfinished
+    print start_ns
   else
-    print start_ns vrefl_v vrefh_v nb_v power_uw
+    let bad = abs(v(NB) - fnb) gt 0.01*fnb
+    let bad = bad + (abs(v(VREFL) - fl) gt 0.01*fl)
+    let bad = bad + (abs(v(VREFH) - fh) gt 0.01*fh)
+    let j = k
+    while j gt 0
+      if bad[j] gt 0
+        break
+      end
+      let j = j - 1
+    end
+    let settle = time[j] - ten
+    let start_ns = settle*1e9
+    let charge = integ(i(Vdd_bias))
+    let m = k
+    while time[m] gt 5u
+      let m = m - 1
+    end
+
+    * A slow tail would move the end value itself: the last microsecond must be flat.
+    let drift = abs(v(NB)[k] - v(NB)[m])/fnb
+    let drift = drift + abs(v(VREFL)[k] - v(VREFL)[m])/fl
+    let drift = drift + abs(v(VREFH)[k] - v(VREFH)[m])/fh
+    let power_uw = -(charge[k] - charge[m])/(time[k] - time[m])*v(VDD_B)[k]*1e6
+    let vrefl_v = fl
+    let vrefh_v = fh
+    let nb_v = fnb
+    if drift gt 1e-3
+      echo "references still moving at the end, drift $&drift over the last microsecond"
+      let start_ns = unfinished
+      print start_ns
+    else
+      print start_ns vrefl_v vrefh_v nb_v power_uw
+    end
   end
 end
 .endc
