@@ -66,10 +66,11 @@ DAC) is 38.7 to 49.9 dB at 1 MHz through the regulator and the VREF path togethe
 wire-load row's margin at the stated and the doubled loads, and doc/crossings.md the block
 benches at the crossings of the specification's ranges.
 
-The two planted faults: the TDC driver drawn with 4 fins (tests/faults/tdc_driver_four_fins.patch)
+Three faults are planted. The TDC driver drawn with 4 fins (tests/faults/tdc_driver_four_fins.patch)
 is caught by the random-jitter estimate at ss through the fit, and the logic slip
-(tests/faults/gross_without_ratio.patch) by the logic's bench. The second circuit fault is
-not built yet (signoff/pending).
+(tests/faults/gross_without_ratio.patch) by the logic's bench. VREFL's capacitor drawn as
+100 pF instead of 10 pF (tests/faults/vrefl_cap_decade.patch) is caught by the bias start-up
+row, which then reads 5900 ns, the run's length, at all six of its conditions.
 
 The plots below come from release 0.2's clean-clone run (their footers name it) and were not
 made again for this release, so the tuning curves show the ring before its move to 20 nm

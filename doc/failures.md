@@ -1117,3 +1117,35 @@ ldo bench then failed its operating point at ff, 0 °C, wire 2 ("timestep too sm
 row errored instead of missing, and signoff counted the fault as not caught. The entry and
 its patch are taken out, and the second circuit fault stays open in signoff/pending.
 
+
+## Circuit fault for the bias bench, release 1.0
+
+**A slow start-up read as an error.** VREFL's capacitor drawn as 100 pF where 10 pF was meant
+(tests/faults/vrefl_cap_decade.patch) makes VREFL settle through the reference divider with
+a time constant of about 1.45 µs at tt instead of 145 ns. The bias bench then found the
+references still moving in its last microsecond and printed an error with no figure, so the
+row would have errored rather than missed, and signoff does not count that as a catch. A
+bias that never leaves the zero-current state was worse off. Its end values near 0 V make
+the relative settling tests meaningless, and with VREFH held at 0 V in a stand-in run the
+drift test divided by zero while the bench still printed a passing start time. The bench now
+gives either case the run's length after enable (5900 ns) as its start time. That is a lower
+bound, and it misses the 2000 ns row. A bias counts as started when NB, VREFL and VREFH all
+end above 0.1 V, far under their working levels of 0.31 V and up. The figures of the clean
+circuit did not move, to the last digit printed, at any of the six conditions, and
+tests/test_bias_measure.py runs the bench's measurement on stand-in waveforms.
+
+Both the clean and the patched design were run at every condition of the row
+(`signoff sim signoff/sadring.toml bias --corner tt,ss,ff --at temp=0,105 -j 1`, schematic,
+wire 1, the patched one on a copy of the project with the patch applied):
+
+| corner | temperature | start, clean | start, fault | drift in the last µs, fault |
+|---|---|---|---|---|
+| tt | 0 °C | 818.2 ns | 5900 ns | 1.94 % |
+| tt | 105 °C | 781.5 ns | 5900 ns | 1.93 % |
+| ss | 0 °C | 1192.9 ns | 5900 ns | 3.68 % |
+| ss | 105 °C | 992.0 ns | 5900 ns | 3.34 % |
+| ff | 0 °C | 620.1 ns | 5900 ns | 0.82 % |
+| ff | 105 °C | 596.1 ns | 5900 ns | 0.83 % |
+
+The fault misses the row at all six, with no error, and is the `circuit_block` entry of
+the sign-off configuration. Its six runs took 2.2 CPU-minutes together.
