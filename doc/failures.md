@@ -1132,7 +1132,10 @@ gives either case the run's length after enable (5900 ns) as its start time. Tha
 bound, and it misses the 2000 ns row. A bias counts as started when NB, VREFL and VREFH all
 end above 0.1 V, far under their working levels of 0.31 V and up. The figures of the clean
 circuit did not move, to the last digit printed, at any of the six conditions, and
-tests/test_bias_measure.py runs the bench's measurement on stand-in waveforms.
+tests/test_bias_measure.py runs the bench's measurement on stand-in waveforms. One run on
+transistors tried the other case. With the start-up device's gate drawn on the inverted
+enable, the core stayed off at tt and 0 °C, and the bench read 5900 ns where before the
+change it had stopped with an error. That slip is not planted.
 
 Both the clean and the patched design were run at every condition of the row
 (`signoff sim signoff/sadring.toml bias --corner tt,ss,ff --at temp=0,105 -j 1`, schematic,
