@@ -1134,7 +1134,8 @@ end above 0.1 V, far under their working levels of 0.31 V and up. The figures of
 circuit did not move, to the last digit printed, at any of the six conditions, and
 tests/test_bias_measure.py runs the bench's measurement on stand-in waveforms. One run on
 transistors tried the other case. With the start-up device's gate drawn on the inverted
-enable, the core stayed off at tt and 0 °C, and the bench read 5900 ns where before the
+enable, the core stayed off at tt and 0 °C (NB at 12 mV and both references under 1 mV at
+the end), and the bench read 5900 ns where before the
 change it had stopped with an error. That slip is not planted.
 
 Both the clean and the patched design were run at every condition of the row
