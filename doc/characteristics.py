@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- characteristics: begin, written by doc/characteristics.py -->"
 END = "<!-- characteristics: end -->"
 NOT_RUN = "not run in this run"
+OUTSIDE = "outside CI"
 
 # row of the limits, parameter, conditions, source, digits (or "flag"), stretch row
 ENTRIES = [
@@ -154,7 +155,7 @@ def status_text(item, found):
     return "met" if status == "pass" else "not met"
 
 
-def entry_line(entry, limits, figures, items, values):
+def entry_line(entry, limits, figures, items, values, outside=None):
     row, parameter, conditions, source, digits, stretch = entry
     if row not in limits:
         raise CharacteristicsError(f"no row {row} in the limits")
@@ -166,6 +167,12 @@ def entry_line(entry, limits, figures, items, values):
         raise CharacteristicsError(f"{row}: the report and spec/values.csv disagree on whether it ran")
     if found and not any(abs(value - reported) <= 1e-6 * max(1.0, abs(reported)) for _, value in found):
         raise CharacteristicsError(f"{row}: the report's figure {reported} is not among its values")
+
+    # a row that CI doesn't run may come from runs of its own, named in the source and never
+    # judged here
+    outside_label = None
+    if not found and outside and row in outside[1]:
+        outside_label, found = outside[0], outside[1][row]
 
     if found:
         all_values = [value for _, value in found]
@@ -185,26 +192,45 @@ def entry_line(entry, limits, figures, items, values):
         if stretch not in limits:
             raise CharacteristicsError(f"no row {stretch} in the limits")
         limit_cell += f" (stretch {limit_text(limits[stretch], digits)})"
-    status = status_text(items.get(row), found)
+    if outside_label:
+        status, source = OUTSIDE, f"{source} ({outside_label})"
+    else:
+        status = status_text(items.get(row), found)
     cells = [parameter, conditions, low, typical, high, unit or "", limit_cell, status, source]
     return "| " + " | ".join(cells) + " |"
 
 
-def table(run, limits_path, label, entries=ENTRIES):
+def read_outside(folders, label):
+    if not folders:
+        return None
+    if not label:
+        raise CharacteristicsError("runs outside CI need a label")
+    values = {}
+    for folder in folders:
+        for row, found in read_values(folder).items():
+            values.setdefault(row, []).extend(found)
+    return label, values
+
+
+def table(run, limits_path, label, entries=ENTRIES, outside_runs=(), outside_label=None):
     limits = read_limits(limits_path)
     figures, items = read_report(run)
     values = read_values(run)
+    outside = read_outside(outside_runs, outside_label)
     lead = (f"Every figure below comes from the {label}. The source column says whether it is a "
             "schematic simulation or the real-number model fitted to the schematic blocks, and names "
             "the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max "
             "are taken over every corner and condition of the row, and typ is the tt value, or the "
             "range of the tt values where the row runs at several temperatures, wire loads or ratios.")
+    if outside:
+        lead += (f" A row that CI does not run is taken from the {outside[0]}, says so in its source, "
+                 "and is not judged in this table.")
     lines = textwrap.wrap(lead, 92, break_on_hyphens=False) + [
         "",
         "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    lines += [entry_line(entry, limits, figures, items, values) for entry in entries]
+    lines += [entry_line(entry, limits, figures, items, values, outside) for entry in entries]
     return "\n".join(lines)
 
 
@@ -224,9 +250,14 @@ def main(argv=None):
     parser.add_argument("--run-label", required=True, help='e.g. "clean-clone CI at 6c8b40a"')
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "sadring.limits.toml"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--outside", action="append", default=[],
+                        help="a `signoff sim` folder of a row that CI does not run (repeatable)")
+    parser.add_argument("--outside-label", help='e.g. "make ripple at 756c9d6"')
     args = parser.parse_args(argv)
     try:
-        write_between_markers(args.datasheet, table(args.run, args.limits, args.run_label))
+        text = table(args.run, args.limits, args.run_label, outside_runs=args.outside,
+                     outside_label=args.outside_label)
+        write_between_markers(args.datasheet, text)
     except CharacteristicsError as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 1

@@ -72,42 +72,55 @@ is caught by the random-jitter estimate at ss through the fit, and the logic sli
 100 pF instead of 10 pF (tests/faults/vrefl_cap_decade.patch) is caught by the bias start-up
 row, which then reads 5900 ns, the run's length, at all six of its conditions.
 
-The plots below come from release 0.2's clean-clone run (their footers name it) and were not
-made again for this release, so the tuning curves show the ring before its move to 20 nm
-devices.
+The plots come from the same clean-clone run, each made by a committed script in doc/ whose
+footer names the run. doc/datasheet.md has them all with the registers, the pins and the
+electrical characteristics over the corners.
 
-Band coverage at every corner and condition, each band at codes 0 and 255:
+Tuning curves, every band against the DAC code at tt, ss and ff, from the corner fits of
+the schematic blocks:
 
 ![tuning curves](doc/tuning.png)
 
-The loop's transient at tt, phase error per reference cycle:
+A cold start at tt in the model, from the enabling write through band search, tracking and
+phase fixing to lock:
 
-![lock transient](doc/lock_tt.png)
+![lock transient in the model](doc/lock_model.png)
 
-Phase noise by source, from the random-jitter estimate at ss:
+The whole loop on transistors at tt, ss and ff, started in LOCK with REF about 15 ps ahead:
+
+![lock transient on transistors](doc/lock_loop.png)
+
+Phase noise by source, from the random-jitter estimate at ss and tt:
 
 ![phase noise](doc/phase_noise.png)
+
+Supply-induced jitter against the ripple frequency, 10 mV on VDD, in the model:
+
+![supply-induced jitter](doc/supply_jitter.png)
 
 Rows of the specification that are not met or not built yet are listed in signoff/pending
 with their reasons and best figures, and doc/failures.md records the attempts. The flow and
 the bring-up library come in the next release.
 
-## Running it
+## Getting started
 
-The PDK, ngspice 45, Verilator, Icarus Verilog and the `signoff` command must be installed
-(see Tools below). Set up once, then run the typical closed-loop demo (the loop bench at
-tt: the whole loop on transistors for 66 reference cycles, about 30 CPU-minutes):
+The PDK (under PDK_ROOT), ngspice 45, Verilator, Icarus Verilog, OpenROAD flow scripts
+(under FLOW_HOME), g++ and the `signoff` command must be installed (see Tools below). One
+command sets up a fresh machine, putting the Python packages the benches import into
+build/venv, and another runs the demo, the whole loop on transistors at tt for 66 reference
+cycles (about 30 CPU-minutes):
 
 ```
-python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt
+make setup
 make demo
 ```
 
-The tests are `make test`, which runs the unit tests of the measurements, the fit and the
-model, then `signoff run signoff/sadring.toml` whole (the loop, step, mismatch and model
-benches first, then every block bench at every corner and condition, and the logic's bench
-and reset test), and prints the open items of signoff/pending. CI runs `.ci/run`, which
-installs what the tests use and then runs `make test`; it prints its minutes at the end.
+`make test` runs the tests: the unit tests of the measurements, the fit, the model and the
+bring-up library, then `signoff run signoff/sadring.toml` whole (the loop, step, mismatch and
+model benches first, then every block bench at every corner and condition, the logic's
+bench and reset test, the flow and the bring-up bench, then the planted faults), and it
+prints the open items of signoff/pending. CI runs `.ci/run`, which installs what the tests
+use, sets up and runs `make test`, and prints its minutes at the end.
 `make model-params FIT=path/fit.json` regenerates the model's typical parameters
 (model/sadring_params_tt.svh) from a fit at tt.
 
