@@ -18,7 +18,6 @@ export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
 
 # floorplan
-# A loose placement halves the router's first-pass violations, and with them its time.
 export CORE_UTILIZATION = 30
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.45
