@@ -1,6 +1,6 @@
 # Picture of the routed logic for the docs:
 #   klayout -zz -r flow/layout_png.py -rd gds=RUN/results/asap7/sadring_logic/base/6_final.gds -rd png=doc/flow_layout.png
-# doc/flow_layout.png was made from the run that flow/README.md names.
+# doc/flow_layout.png comes from `signoff sim signoff/sadring.toml flow` at 47037e6 (routed layout).
 
 import os
 

@@ -122,6 +122,44 @@ the static phase error and model_err_pct. `make ripple` runs the ripple bench (t
 regulator under 10 mV of VDD ripple from 10 to 200 MHz) at the twelve conditions of its row,
 into build/ripple; at 15 to 24 CPU-minutes a run it stays outside CI.
 
+## The logic's layout
+
+flow/run.sh takes the logic (rtl/*.sv, top module sadring_logic) through the stock
+OpenROAD flow scripts of the ASAP7 platform in $FLOW_HOME, from Yosys (read_slang) to the
+routed database. Synthesis maps to the slow library, and the flow repairs at the slow and
+fast corners with a hold margin. After the clock tree, flow/post_cts.tcl repairs hold in
+full and setup for a bounded number of moves. Then the script opens the routed database
+once for each corner (slow, fast and typical libraries, with the extracted parasitics,
+the committed SDC and the 5 % derate set again) and flow/reports.py prints the figures.
+The SDC, flow/sadring_logic.sdc, states the clocks and every port's budget with its reason.
+CKL runs at 2000 ps, and FB is a clock of its own for the band search's edge counter,
+whose Gray count crosses into CKL under a bounded delay.
+
+By hand, on two cores (NUM_CORES changes that):
+
+```
+FLOW_HOME=/opt/orfs/flow bash flow/run.sh build/flow
+```
+
+The run folder holds the stock flow's logs, reports and results under
+*/asap7/sadring_logic/base, and final/ holds the three corner reports. The flow bench runs
+the same script (`signoff sim signoff/sadring.toml flow`). A run takes about 22 minutes on
+two cores, 13 of them in the detailed router. `klayout -zz -r flow/layout_png.py -rd gds=...
+-rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
+
+The figures below come from `signoff sim signoff/sadring.toml flow` at 47037e6, on the
+routed layout with extracted parasitics (15,676 cells after synthesis, a die of 79.5 µm
+square). Power is report_power's vector-less estimate with OpenSTA's default activities.
+
+| figure | limit | result |
+|---|---|---|
+| setup slack, worst of slow and fast | 0 ns or more | -4.387 ns at slow, -1.865 ns at fast (not met) |
+| hold slack, worst of slow and fast | 0 ns or more | 0.023 ns at fast, 0.064 ns at slow |
+| routing, placement and electrical violations | 0 | 0 (0 + 0 + 0) |
+| power of the logic at 500 MHz, typical library | 4 mW | 118 mW (not met) |
+
+![routed logic](doc/flow_layout.png)
+
 ## Tools
 
 The sign-off command `signoff` is a tool this project needs: it runs every bench at the
@@ -141,6 +179,7 @@ Python 3 with numpy and pytest runs the fit, the model bench and the unit tests.
 |---|---|
 | spice/ | one hand-written subcircuit a leaf block, and sadring_top.sp, which wires them |
 | rtl/ | the logic in SystemVerilog, one module a file |
+| flow/ | the logic's layout: the stock OpenROAD flow's settings, constraints and hooks, the corner sessions and the report parser |
 | benches/ | ngspice decks of the block benches, the loop, step, mismatch and model benches, and their measurements |
 | model/ | the real-number block models, their fit from short transistor runs, and the random-jitter estimate |
 | tests/ | unit tests, the logic's bench and reset test, planted faults, inputs |

@@ -39,6 +39,7 @@ all benches of the sign-off in parallel). A bench that ran its corner's fit carr
 | tdc, ring, div, bias, ldo | every condition | 3.5, 2.5, 3.2, 0.4 minutes and 2 seconds a run (release 0.2's block-bench measurements, not timed again in CI) | about 99 minutes |
 | ripple | not in CI: `make ripple` runs its 12 conditions | 15.4 min at tt, 25 °C, wire 1 (922 s of ngspice analysis time, 73 804 points at 3 ps, 12.5 ms a point); 24.3 min at ff, 0 °C, wire 1 with 2 ps (1460 s, 110 693 points, 13.2 ms a point); 14.8 min at ss, 105 °C, wire 2 (886 s); `signoff sim` on the 20 nm ring with release 0.2's regulator | about 220 minutes, if the other conditions cost what tt and ff do, which is why it stays outside CI |
 | rtl | once | about 3.5 minutes | 4 minutes |
+| flow | once (no corners); its layout fault only with --release | 22.3 minutes of wall time and 36.5 CPU-minutes on two cores (`signoff sim signoff/sadring.toml flow` at 47037e6, beside one other flow run on one core), 13.1 minutes of it in the detailed router | 37 minutes |
 | faults | circuit fault (model at ss with its own fit) and logic fault (rtl) | 3.1 minutes of wall time, after the benches | about 10 minutes |
 
 ## Against the plan

@@ -1117,3 +1117,56 @@ ldo bench then failed its operating point at ff, 0 °C, wire 2 ("timestep too sm
 row errored instead of missing, and signoff counted the fault as not caught. The entry and
 its patch are taken out, and the second circuit fault stays open in signoff/pending.
 
+
+## Logic flow, release 1.0
+
+**Setup at the slow corner.** The logic misses setup by far at both corners. In the first
+synthesised netlist at the slow library (ideal clocks, no wires, OpenSTA by hand) the worst
+path ran 6.67 ns from the TDC input q[5] into the DAC code register acquisition.code[10],
+against a 2 ns period with q arriving 1.5 ns after CKL, and the worst path between
+registers (code[5] to code[0]) took 4.42 ns. The thermometer popcount of q, the
+sign, the products with the scaled gains (Kp, Ki, the FIX rule's reach) and the PI sum all
+settle in the cycle that reads the TDC. The same netlist with the cell names moved to the
+SLVT library read 2.69 ns between registers and 4.63 ns from q, so no choice of
+threshold closes it either. The routed run's figures are in the README (the logic's
+layout). The cure is in the RTL: register q and sgn at CKL, and split the PI and the FIX
+rule over two cycles. That delays the code by a cycle, so Kp has to be set again in the
+behavioural loop with its real timing, as it was for V14. It was not done here, and
+flow_setup stays open.
+
+**The stock repair after the clock tree ran for minutes.** With the stock
+SKIP_CTS_REPAIR_TIMING = 0, repair_timing at the clock tree ran 390 iterations in the
+80 s before it was stopped by hand, moved the worst slack from -4436 to -4381 ps and left
+all 354 setup endpoints failing. The earlier run with TNS_END_PERCENT at its default of 100
+behaved the same. The flow now skips it, and flow/post_cts.tcl repairs setup for at most 100 iterations on the
+worst path, then hold in full with the 20 ps margin, then legalises. TNS_END_PERCENT = 5
+keeps the floorplan's setup repair short too.
+
+**Run time.** The logic maps to 15,676 cells (698 flip-flops, 1,440 full adders and 1,488
+half adders), several times what the plan assumed for the flow. At 45 % utilisation on two
+cores the whole run took 18 min 54 s of wall time and 30.8 CPU-minutes. The detailed
+router took 11 min 22 s of it: 2,915 violations after its first pass, then 288, 192, 1
+and 0. A looser floorplan (30 %, placement density 0.45) left 2,648 after the first pass,
+then 232, 91, 2, 2 and 0, and the bench's run took 22 min 15 s beside another flow run, so
+it does not shorten the routing. Dropping the static drop analysis at the end
+saves part of the final report's 75 s. The layout fault reruns the whole flow after every
+other bench, which would take CI past its 60 minutes, so it runs with --release only.
+
+**check_placement returns nothing.** The flow's own log line after detailed placement
+reads "Placement violations ." in this OpenROAD: check_placement returns an empty string
+and stops with DPL-0033 when it finds a violation. The corner sessions therefore run it
+with -report_file_name, and reports.py counts the markers in that JSON file when the check
+fails.
+
+**Power without a workload.** report_power at the typical library gives 118 to 119 mW for the
+routed logic, against 4 mW. It uses OpenSTA's default activities (0.1 a cycle on every
+input), and 99 % of it is combinational, because the activity densities grow through the
+adders and multipliers of the loop arithmetic. Setting the phase inputs to a locked loop's
+activity (q[0] 0.25, q[1] to q[3] 0.05, sgn 0.5, the register port idle) still gave
+87 mW on the placed design, so the registers' own default activity carries most of it.
+The row needs a simulated workload: the routed netlist in the closed loop around the model,
+read with read_vcd. Until then logic_power stays open with the vector-less figure.
+
+**A blank picture.** The first doc/flow_layout.png was white: the last argument of
+save_image_with_options is monochrome, not oversampling. flow/layout_png.py uses
+save_image on a black background.
