@@ -1150,7 +1150,10 @@ and 0. A looser floorplan (30 %, placement density 0.45) left 2,648 after the fi
 then 232, 91, 2, 2 and 0, and the bench's run took 22 min 15 s beside another flow run, so
 it does not shorten the routing. Dropping the static drop analysis at the end
 saves part of the final report's 75 s. The layout fault reruns the whole flow after every
-other bench, which would take CI past its 60 minutes, so it runs with --release only.
+other bench, which would take CI past its 60 minutes, so it runs with --release only. Run
+once by hand on a patched copy of 47037e6 (`NUM_CORES=1 signoff sim signoff/sadring.toml
+flow`, 31.6 minutes on one core), it missed flow_hold at -0.091 ns and met the other
+rows it met before.
 
 **check_placement returns nothing.** The flow's own log line after detailed placement
 reads "Placement violations ." in this OpenROAD: check_placement returns an empty string
