@@ -21,16 +21,18 @@ REF ──┬──────────────────────�
 
 ## Results
 
-Release 0.3: the ring runs on 20 nm devices only, its top code sits at 0.51 V at ss 105 °C
-so both regulators keep 100 mV of headroom through a 50 mV droop, and the regulator and
-the VREF path cancel their own supply currents, so the model's droop and supply-jitter rows
-hold at every corner. Nothing is drawn, so no figure comes from an extracted layout.
-Transistor figures are schematic simulations in ngspice with estimated wire loads; model
-figures come from the real-number SystemVerilog model (model/, under Verilator) with the
-parameters that its bench fits at that corner. Each figure names its bench. They come from
-the clean-clone `.ci/run` of the release's tree at 6c8b40a (`signoff run
-signoff/sadring.toml`: loop, step and model at tt, ss and ff, mc at ss, the block benches at
-every corner and condition), except the ripple bench, which runs outside CI.
+Release 1.0 adds the logic's layout through the kit's stock OpenROAD flow, a C bring-up
+library run against the model, and the datasheet (doc/datasheet.md). The ring runs on 20 nm
+devices only, its top code sits at 0.51 V at ss 105 °C so both regulators keep 100 mV of
+headroom through a 50 mV droop, and the regulator and the VREF path cancel their own supply
+currents. Nothing analog is drawn, so no figure comes from an extracted layout. Transistor
+figures are schematic simulations in ngspice with estimated wire loads. Model figures come
+from the real-number SystemVerilog model (model/, under Verilator) with the parameters that
+its bench fits at that corner. Each figure names its bench. They come from the clean-clone
+`.ci/run` at 6c8b40a (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss and
+ff, mc at ss, the block benches at every corner and condition), except the ripple bench,
+which runs outside CI as `make ripple` (at 756c9d6, the same circuits), and the flow and
+bring-up benches, which came later (their runs are named below).
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
@@ -51,7 +53,7 @@ every corner and condition), except the ripple bench, which runs outside CI.
 | least band overlap | 10 % or more | 16.7 % (ff, 105 °C, wire 1) | schematic, ring |
 | highest reachable frequency | 7 GHz or less | 5.88 GHz | schematic, ring |
 | regulator bandwidth | 200 MHz or more | 272 MHz (ss, 105 °C, wire 1) | schematic, ldo |
-| peak frequency deviation under 10 mV of ripple | 0.05 % | 0.15 to 0.19 % at 200 MHz with release 0.2's regulator on the 20 nm ring (not met); not yet run to its end on this release's regulator | schematic, ripple (`make ripple`, outside CI) |
+| peak frequency deviation under 10 mV of ripple, 10 to 200 MHz | 0.05 % | 0.0236 to 0.0321 %, worst at ss 105 °C wire 2 (doc/ripple.md); not judged in CI | schematic, ripple (`make ripple` at 756c9d6, outside CI) |
 | TDC step, worst | 12 ps or less | 11.0 ps (ss, 105 °C, wire 2) | schematic, tdc |
 | TDC range, worst | 420 ps or more | 474 ps (ff, 0 °C, wire 1) | schematic, tdc |
 | TDC wrong codes in the small-lead sequence | 0 | 0 at all 12 conditions | schematic, tdc |
@@ -59,6 +61,10 @@ every corner and condition), except the ripple bench, which runs outside CI.
 | bias start-up | 2000 ns or less | 1193 ns (ss, 0 °C) | schematic, bias |
 | logic bench failures | 0 | 0 of 52 cases, 1 listed miss | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
+| bring-up library failures against the model | 0 | 0 of 16 cases, lock 85 to 110 cycles after START | model at typical, bringup (`signoff sim` at 8ee4f35) |
+| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup -4.387 ns (not met), hold +0.023 ns | routed logic, flow (`signoff sim` at 47037e6) |
+| logic routing, placement and electrical violations | 0 | 0 | routed logic, flow |
+| logic power at 500 MHz | 4 mW | 118 mW, a vector-less estimate (not met) | routed logic, flow |
 
 The regulator's supply rejection (ldo bench, the ring's measured load, the real bias and
 DAC) is 38.7 to 49.9 dB at 1 MHz through the regulator and the VREF path together, and 42 to
@@ -66,11 +72,15 @@ DAC) is 38.7 to 49.9 dB at 1 MHz through the regulator and the VREF path togethe
 wire-load row's margin at the stated and the doubled loads, and doc/crossings.md the block
 benches at the crossings of the specification's ranges.
 
-Three faults are planted. The TDC driver drawn with 4 fins (tests/faults/tdc_driver_four_fins.patch)
+Four faults are planted. The TDC driver drawn with 4 fins (tests/faults/tdc_driver_four_fins.patch)
 is caught by the random-jitter estimate at ss through the fit, and the logic slip
 (tests/faults/gross_without_ratio.patch) by the logic's bench. VREFL's capacitor drawn as
 100 pF instead of 10 pF (tests/faults/vrefl_cap_decade.patch) is caught by the bias start-up
-row, which then reads 5900 ns, the run's length, at all six of its conditions.
+row, which then reads 5900 ns, the run's length, at all six of its conditions. The layout
+slip, a post-CTS hook that has lost its hold repair (tests/faults/post_cts_without_hold_repair.patch),
+missed the hold row at -0.091 ns in one run by hand. Its entry runs with `--release` only,
+because its flow run of about 22 minutes would start after every bench and take CI past 60
+minutes.
 
 The plots come from the same clean-clone run, each made by a committed script in doc/ whose
 footer names the run. doc/datasheet.md has them all with the registers, the pins and the
@@ -98,9 +108,13 @@ Supply-induced jitter against the ripple frequency, 10 mV on VDD, in the model:
 
 ![supply-induced jitter](doc/supply_jitter.png)
 
-Rows of the specification that are not met or not built yet are listed in signoff/pending
-with their reasons and best figures, and doc/failures.md records the attempts. The flow and
-the bring-up library come in the next release.
+Rows of the specification that are not met, or met only outside CI, are listed in
+signoff/pending with their reasons and best figures, and doc/failures.md records the
+attempts. Two are not met: the logic's setup slack and its power. The logic settles the TDC
+count, the gain products and the PI sum in the cycle that reads the TDC, which needs a
+pipeline stage in the RTL and new loop gains, and its power figure is a vector-less
+estimate that needs a simulated workload. The ripple row is met at all twelve conditions,
+but only outside CI.
 
 ## Getting started
 
@@ -134,7 +148,8 @@ every figure against its limit. `make loop-wire2` runs the loop and step benches
 every wire load doubled, into build/loop_wire2 (about 60 CPU-minutes), and prints locked,
 the static phase error and model_err_pct. `make ripple` runs the ripple bench (the ring and
 regulator under 10 mV of VDD ripple from 10 to 200 MHz) at the twelve conditions of its row,
-into build/ripple; at 15 to 24 CPU-minutes a run it stays outside CI.
+into build/ripple; at 17 to 37 CPU-minutes a run (295 for the twelve at 756c9d6) it stays
+outside CI.
 
 ## The logic's layout
 
@@ -174,6 +189,27 @@ square). Power is report_power's vector-less estimate with OpenSTA's default act
 
 ![routed logic](doc/flow_layout.png)
 
+## Bring-up library
+
+sw/ holds a small C library (sadring.h, sadring.c, plain C that also builds as C++) that
+programs the registers, starts the loop and reports its lock. It reaches the hardware only
+through read, write and wait callbacks, so an SoC supplies its own bus. sw/README.md gives
+the whole API and an example.
+
+| function | does |
+|---|---|
+| `sadring_defaults(config, ratio)` | the logic's reset values, a ratio and a 300-cycle lock bound |
+| `sadring_start(device, config)` | ratio with the loop off, waits, guard and gains, then the enable; checks STATUS after the bias and regulator waits, then waits for lock |
+| `sadring_wait_lock(device, cycles)` | polls STATUS for the lock flag within the bound |
+| `sadring_set_ratio(device, ratio, cycles)` | a new ratio, then waits for lock |
+| `sadring_stop`, `sadring_check`, `sadring_clear_loss` | loop off, read the state and result, clear the sticky loss |
+
+Results are distinct for lock, timeout, loss of lock, calibration failure, a refused ratio,
+a start stuck in START, a missing device and a bad argument. A bad argument (a null handle,
+a ratio outside 4..8 that can't be sent, a manual code out of range) is refused before any
+bus access, so the loop stays off. The bringup bench runs the library against the logic and
+the model under Verilator, with a target the ring can't reach among its cases.
+
 ## Tools
 
 The sign-off command `signoff` is a tool this project needs: it runs every bench at the
@@ -184,8 +220,10 @@ is listed in signoff/pending with its reason.
 
 Other tools: ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit (under PDK_ROOT),
 Verilator (the logic runs inside ngspice through d_cosim, built with ngspice's vlnggen),
-Verilator also runs the real-number model (model/). Icarus Verilog runs the reset test, and
-Python 3 with numpy and pytest runs the fit, the model bench and the unit tests.
+Verilator also runs the real-number model (model/) and the bring-up bench. Icarus Verilog
+runs the reset test, OpenROAD flow scripts with Yosys and OpenROAD lay out the logic,
+KLayout draws its picture, g++ and gcc build the bring-up library, and Python 3 with numpy
+and pytest runs the fit, the model bench and the unit tests.
 
 ## Layout of the repository
 
@@ -196,6 +234,7 @@ Python 3 with numpy and pytest runs the fit, the model bench and the unit tests.
 | flow/ | the logic's layout: the stock OpenROAD flow's settings, constraints and hooks, the corner sessions and the report parser |
 | benches/ | ngspice decks of the block benches, the loop, step, mismatch and model benches, and their measurements |
 | model/ | the real-number block models, their fit from short transistor runs, and the random-jitter estimate |
+| sw/ | the C bring-up library, its unit tests and its bench against the model |
 | tests/ | unit tests, the logic's bench and reset test, planted faults, inputs |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design review, design failures, the model, simulation cost, plots |
