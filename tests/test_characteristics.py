@@ -121,3 +121,35 @@ def test_main_exits_non_zero_on_a_bad_run(tmp_path):
                                  str(CASE / "limits.toml"), "--datasheet", str(document)])
     assert code == 1
     assert document.read_text() == f"{BEGIN}\n{END}\n"
+
+
+# Rows from runs outside CI
+
+OUTSIDE = ROOT / "tests" / "cases" / "characteristics_outside"
+
+
+def test_outside_run_fills_a_row_not_run():
+    text = characteristics.table(CASE, CASE / "limits.toml", "test run at abc1234", ENTRIES,
+                                 outside_runs=[OUTSIDE], outside_label="make flow at def5678")
+    line = next(line for line in text.splitlines() if line.startswith("| Logic setup"))
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[2:5] == ["−0.500", "−0.500 to 0.250", "0.250"]
+    assert cells[7] == characteristics.OUTSIDE
+    assert cells[8].endswith("(make flow at def5678)")
+    assert "taken from the make flow at def5678" in " ".join(text.split())
+
+
+def test_outside_run_never_replaces_a_row_that_ran():
+    _, rows = lines_by_row(CASE)
+    text = characteristics.table(CASE, CASE / "limits.toml", "test run at abc1234", ENTRIES,
+                                 outside_runs=[OUTSIDE], outside_label="make flow at def5678")
+    line = next(line for line in text.splitlines() if line.startswith("| Largest TDC step"))
+    assert [cell.strip() for cell in line.strip("|").split("|")][2:8] == rows["tdc_step"][2:8]
+
+
+def test_outside_run_without_label_or_values_fails(tmp_path):
+    with pytest.raises(CharacteristicsError, match="label"):
+        characteristics.table(CASE, CASE / "limits.toml", "x", ENTRIES, outside_runs=[OUTSIDE])
+    with pytest.raises(CharacteristicsError):
+        characteristics.table(CASE, CASE / "limits.toml", "x", ENTRIES, outside_runs=[tmp_path],
+                              outside_label="y")

@@ -208,7 +208,9 @@ Every figure below comes from the clean-clone CI at 6c8b40a. The source column s
 it is a schematic simulation or the real-number model fitted to the schematic blocks, and
 names the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max
 are taken over every corner and condition of the row, and typ is the tt value, or the range
-of the tt values where the row runs at several temperatures, wire loads or ratios.
+of the tt values where the row runs at several temperatures, wire loads or ratios. A row
+that CI does not run is taken from the `make ripple` run at 756c9d6, says so in its source,
+and is not judged in this table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -216,7 +218,7 @@ of the tt values where the row runs at several temperatures, wire loads or ratio
 | Highest frequency, band 7 at code 255 | every corner, 0 and 105 °C, wire 1 and 2 | 4.449 | 4.977 to 5.342 | 5.876 | GHz | ≥ 4 | met | schematic, ring bench |
 | Highest reachable frequency | every corner, 0 and 105 °C, wire 1 and 2 | 4.449 | 4.977 to 5.342 | 5.876 | GHz | ≤ 7 | met | schematic, ring bench |
 | Least overlap of adjacent bands | every corner, 0 and 105 °C, wire 1 and 2 | 16.7 | 19.8 to 35.0 | 37.8 | % | ≥ 10 | met | schematic, ring bench |
-| Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | every corner, 0 and 105 °C, wire 1 and 2 | not run in this run | not run in this run | not run in this run | % | ≤ 0.05 | not run in this run | schematic, ripple bench |
+| Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | every corner, 0 and 105 °C, wire 1 and 2 | 0.024 | 0.028 to 0.032 | 0.032 | % | ≤ 0.05 | outside CI | schematic, ripple bench (`make ripple` run at 756c9d6) |
 | Whole loop locks, N = 8 | every corner | locked | locked | locked |  | locked | met | schematic, loop bench |
 | Static phase error, untrimmed | ss | −1.15 | ss only | −1.15 | ps | ≤ 20 | met | schematic, loop bench |
 | Static phase error, offset plus 3σ of mismatch | ss, 30 seeds | 6.29 | ss only | 6.29 | ps | ≤ 20 | met | schematic, mc bench |
@@ -346,23 +348,25 @@ sets LOCK within the bound. Either way the library reports that the part did not
 
 The following items are open in this release.
 
-- **Ripple deviation.** The ring's peak frequency deviation under 10 mV of supply ripple (at
-  most 0.05 % from 10 to 200 MHz) has not been measured on this release's regulator. The
-  ripple bench costs 15 to 24 CPU-minutes a run, so it runs outside CI (`make ripple`), and
-  its runs on the release 0.3 circuits did not finish. On this ring with release 0.2's
-  regulator and reference path it read 0.152 to 0.185 % at 200 MHz (ss 105 °C wire 2, ff
-  0 °C wire 1 and tt 25 °C wire 1, schematic, in the design failure notes), which misses the
-  limit. The corner fits of the clean-clone CI at 6c8b40a put the new regulator's rejection
-  at 200 MHz at 45.5 to 50.9 dB and the reference path's at 49.6 to 51.5 dB, where release
-  0.2 had 37 to 42 dB and 26 to 28 dB.
-- **Logic flow figures.** Setup and hold slack, routing violations and the logic's power come
-  from the flow script, which was not part of the run at 6c8b40a.
-- **Bring-up library.** Its failures against the model, including a part that cannot lock,
-  were not part of the run at 6c8b40a.
-- **Planted faults.** Two of the four planted faults of the verification are missing. One is
-  a slip in the flow's layout, which needs the flow script, and the other a second circuit
-  fault. The regulator bleeder fault that was tried made the ldo bench fail to converge at
-  ff, 0 °C and doubled wire loads instead of missing its row, so it was taken out.
+- **Logic setup slack.** The routed logic misses setup by 4.39 ns at the slow library and
+  1.87 ns at the fast one (flow bench at 47037e6, 5 % derate). The logic reads the TDC and
+  settles its count, the gain products and the PI sum into the code register within the
+  same CKL cycle. The cure is a pipeline stage after the TDC reading, with the loop gains set
+  again for the extra update of latency. Hold, routing, placement and electrical checks are
+  clean.
+- **Logic power.** The flow reports 118 mW at 500 MHz against 4 mW. This is OpenSTA's
+  vector-less estimate with its default activities, 99 % of it combinational, so it
+  overstates a loop whose TDC reading barely moves in lock. A figure from a simulated
+  workload (the routed netlist in the loop around the model) has not been made.
+- **Ripple deviation, outside CI.** The ring's peak deviation under 10 mV of supply ripple
+  reads 0.024 to 0.032 % at all twelve conditions against 0.05 % (`make ripple` at 756c9d6,
+  schematic). Its runs take 17 to 37 CPU-minutes each, so CI does not run the bench and the
+  sign-off lists the row as open.
+- **Layout fault.** The planted slip in the flow's layout runs only with `signoff run
+  --release`, because its flow run of about 22 minutes would take CI past its hour. It
+  missed the hold row once in a run by hand.
+- **Flow run time.** The flow takes about 22 minutes on two cores, 13 of them in the detailed
+  router, for 15,676 cells.
 - **Simulation time at ff.** The transistor loop and step decks at ff took 36.8 and 36.1
   CPU-minutes in the clean-clone CI at 6c8b40a, against a plan of 30 a deck, because ff
   needs a 2 ps time step. They still finish inside CI's hour.
