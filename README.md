@@ -29,10 +29,11 @@ currents. Nothing analog is drawn, so no figure comes from an extracted layout. 
 figures are schematic simulations in ngspice with estimated wire loads. Model figures come
 from the real-number SystemVerilog model (model/, under Verilator) with the parameters that
 its bench fits at that corner. Each figure names its bench. They come from the clean-clone
-`.ci/run` at 6c8b40a (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss and
-ff, mc at ss, the block benches at every corner and condition), except the ripple bench,
-which runs outside CI as `make ripple` (at 756c9d6, the same circuits), and the flow and
-bring-up benches, which came later (their runs are named below).
+`.ci/run` at 6ebdc08 (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
+and ff, mc at ss, the block benches at every corner and condition, the logic's bench, the
+flow and the bring-up bench), which gave the same figures as the run at 6c8b40a that the
+plots come from, since the circuits and the model have not changed. The ripple bench runs
+outside CI as `make ripple` (at 756c9d6, the same circuits).
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
@@ -61,8 +62,8 @@ bring-up benches, which came later (their runs are named below).
 | bias start-up | 2000 ns or less | 1193 ns (ss, 0 °C) | schematic, bias |
 | logic bench failures | 0 | 0 of 52 cases, 1 listed miss | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
-| bring-up library failures against the model | 0 | 0 of 16 cases, lock 85 to 110 cycles after START | model at typical, bringup (`signoff sim` at 8ee4f35) |
-| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup -4.387 ns (not met), hold +0.023 ns | routed logic, flow (`signoff sim` at 47037e6) |
+| bring-up library failures against the model | 0 | 0 of 16 cases, lock 85 to 110 cycles after START | model at typical, bringup |
+| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup -4.387 ns (not met), hold +0.023 ns | routed logic, flow |
 | logic routing, placement and electrical violations | 0 | 0 | routed logic, flow |
 | logic power at 500 MHz | 4 mW | 118 mW, a vector-less estimate (not met) | routed logic, flow |
 
@@ -82,7 +83,7 @@ missed the hold row at -0.091 ns in one run by hand. Its entry runs with `--rele
 because its flow run of about 22 minutes would start after every bench and take CI past 60
 minutes.
 
-The plots come from the same clean-clone run, each made by a committed script in doc/ whose
+The plots come from the clean-clone run at 6c8b40a, each made by a committed script in doc/ whose
 footer names the run. doc/datasheet.md has them all with the registers, the pins and the
 electrical characteristics over the corners.
 

@@ -45,6 +45,14 @@ all benches of the sign-off in parallel). A bench that ran its corner's fit carr
 
 ## Against the plan
 
+The clean-clone `.ci/run` of release 1.0 at 6ebdc08 took 60 minutes 1 second on 8 cores (353
+CPU-minutes of user time), at the 60-minute limit. Its spec phase took 3268 s and its faults
+303 s. The loop and step decks were done after about 40 minutes. The flow bench started
+only then, because signoff starts the runs in the order of the specification's rows and the
+flow's rows come last, and it ran for about 15 minutes on two cores while the other six
+cores stood idle.
+
+
 In the clean-clone `.ci/run` of release 0.3 at 6c8b40a the loop decks took 1664, 1608 and
 2206 CPU-seconds at tt, ss and ff (27.7, 26.8 and 36.8 minutes) and the step decks 1612,
 1591 and 2165, about the same as release 0.2's, since the 20 nm ring's stacked units cost

@@ -204,7 +204,7 @@ the random-jitter estimate assumes a white reference floor of −150 dBc/Hz.
 ## Electrical characteristics
 
 <!-- characteristics: begin, written by doc/characteristics.py -->
-Every figure below comes from the clean-clone CI at 6c8b40a. The source column says whether
+Every figure below comes from the clean-clone CI at 6ebdc08. The source column says whether
 it is a schematic simulation or the real-number model fitted to the schematic blocks, and
 names the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max
 are taken over every corner and condition of the row, and typ is the tt value, or the range
@@ -238,11 +238,11 @@ and is not judged in this table.
 | Bias and reference start-up | every corner, 0 and 105 °C | 596 | 782 to 818 | 1193 | ns | ≤ 2000 | met | schematic, bias bench |
 | Logic bench failures around the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | logic and model, rtl bench |
 | Logic outputs unknown after reset | Icarus | 0 | 0 | 0 |  | ≤ 0 | met | logic, rtl bench |
-| Logic setup slack, 5 % derate | slow and fast libraries | not run in this run | not run in this run | not run in this run | ns | ≥ 0 | not run in this run | routed logic, flow bench |
-| Logic hold slack, 5 % derate | slow and fast libraries | not run in this run | not run in this run | not run in this run | ns | ≥ 0 | not run in this run | routed logic, flow bench |
-| Routing, placement and electrical violations | routed logic | not run in this run | not run in this run | not run in this run |  | ≤ 0 | not run in this run | routed logic, flow bench |
-| Logic power at 500 MHz | typical library | not run in this run | not run in this run | not run in this run | mW | ≤ 4 | not run in this run | routed logic, flow bench |
-| Bring-up library failures against the model | typical parameters | not run in this run | not run in this run | not run in this run |  | ≤ 0 | not run in this run | C library and model, bringup bench |
+| Logic setup slack, 5 % derate | slow and fast libraries | −4.387 | −4.387 | −4.387 | ns | ≥ 0 | not met | routed logic, flow bench |
+| Logic hold slack, 5 % derate | slow and fast libraries | 0.023 | 0.023 | 0.023 | ns | ≥ 0 | met | routed logic, flow bench |
+| Routing, placement and electrical violations | routed logic | 0 | 0 | 0 |  | ≤ 0 | met | routed logic, flow bench |
+| Logic power at 500 MHz | typical library | 118.000 | 118.000 | 118.000 | mW | ≤ 4 | not met | routed logic, flow bench |
+| Bring-up library failures against the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | C library and model, bringup bench |
 <!-- characteristics: end -->
 
 The table is written by doc/characteristics.py from a sign-off run folder
