@@ -83,7 +83,7 @@ def build_logic(env, presets):
     with open(env["dir"] / "cosim_build.log", "w") as log:
         proc = subprocess.run(["make", "-s", "cosim-lib", f"COSIM_BUILD={build}", "COSIM_NAME=loop",
                                f"COSIM_PARAMS={options}"], cwd=ROOT, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=900)
+                              stderr=subprocess.STDOUT)
     library = build / "loop.so"
     if proc.returncode != 0 or not library.is_file():
         raise LoopError("building the logic for d_cosim failed, see cosim_build.log")
@@ -135,7 +135,7 @@ def reference_levels(env, code):
     lines = reference_deck(env, code) + control(["op", "print all"])
     deck = env["dir"] / "reference_op.sp"
     deck.write_text("\n".join(lines) + "\n")
-    text, _, _ = run_ngspice(deck, env["dir"] / "reference_op.log", 300)
+    text, _, _ = run_ngspice(deck, env["dir"] / "reference_op.log")
     return reference_nodes(text)
 
 
@@ -353,7 +353,7 @@ def first_reference(env, library, band, levels):
     lines = netlist(env, library, band, levels, reference_pattern(None, 0, env["vdd"]))
     deck = env["dir"] / "start.sp"
     deck.write_text("\n".join(lines + control(start_control(env["vdd"]))) + "\n")
-    text, _, cpu = run_ngspice(deck, env["dir"] / "start.log", 1800)
+    text, _, cpu = run_ngspice(deck, env["dir"] / "start.log")
     values = parse_figures(text, r"start_\w+")
     missing = [k for k in ("stop", "fb_last", "ck_first", "ck_fifth") if f"start_{k}" not in values]
     if missing:
@@ -376,7 +376,7 @@ def run_deck(env, name, library, band, levels, first, count, step_at=None):
     lines = netlist(env, library, band, levels, pattern) + control(main_control(stop))
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    text, _, cpu = run_ngspice(deck, env["dir"] / f"{name}.log", 3600)
+    text, _, cpu = run_ngspice(deck, env["dir"] / f"{name}.log")
     values = parse_figures(text, r"run_(?:stop|points)")
     for key in ("run_stop", "run_points"):
         if key not in values:

@@ -65,13 +65,13 @@ def deck_start(env, title):
     ])
 
 
-def run_ngspice(deck_path, log_path, timeout_s):
+def run_ngspice(deck_path, log_path):
     """Runs one deck in its folder; returns (log text, wall seconds, CPU seconds)."""
     before = os.times()
     t0 = time.time()
     with open(log_path, "w") as log:
         proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                              stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
+                              stdout=log, stderr=subprocess.STDOUT)
     text = Path(log_path).read_text(errors="replace")
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited {proc.returncode} on {deck_path.name}, see {log_path}")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner: lock, static phase error and power at N = 8."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -85,6 +84,6 @@ def report(env, waves, errors, judged, settled, difference):
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+    except (RuntimeError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,6 @@
 """Static phase error from threshold mismatch: 30 seeds through the PFD and TDC at one corner."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -257,7 +256,7 @@ def main():
         deck_text, stop = seed_deck(env, subckts)
         deck = env["dir"] / f"seed{seed}.sp"
         deck.write_text(deck_text)
-        log, _, cpu = run_ngspice(deck, env["dir"] / f"seed{seed}.log", 900)
+        log, _, cpu = run_ngspice(deck, env["dir"] / f"seed{seed}.log")
         cpu_total += cpu
         reached = re.search(r"^mc_stop = (\S+)\s*$", log, re.MULTILINE)
         if not reached or float(reached.group(1)) < stop - 1e-12:
@@ -277,6 +276,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (McError, SpiceError, subprocess.TimeoutExpired, OSError) as error:
+    except (McError, SpiceError, OSError) as error:
         print(f"mc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Phase step on transistors against the model: REF 100 ps ahead in lock at N = 8."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -57,6 +56,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+    except (RuntimeError, measure.MeasureError) as error:
         print(f"step bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-ROWS = ["range_low", "range_high", "band_overlap", "range_ceiling", "ripple_deviation",
+ROWS = ["ripple_deviation", "range_low", "range_high", "band_overlap", "range_ceiling",
         "ldo_bandwidth", "tdc_step", "tdc_range", "tdc_sequence"]
 NEAR_PCT = 5.0
 

@@ -7,7 +7,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -39,16 +38,14 @@ MAX_STEP = 3e-12
 
 # ngspice runs
 
-def run_deck(env, cpu, part, name, text, timeout_s=600):
+def run_deck(env, cpu, part, name, text):
     folder = run_deck_folder(env)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
-        log, _, seconds = run_ngspice(deck, folder / f"{name}.log", timeout_s)
+        log, _, seconds = run_ngspice(deck, folder / f"{name}.log")
     except SpiceError as error:
         raise FitError(str(error)) from None
-    except subprocess.TimeoutExpired:
-        raise FitError(f"{name}: ngspice ran past {timeout_s} s") from None
     cpu[part] = cpu.get(part, 0.0) + seconds
     return log
 

@@ -330,7 +330,7 @@ def isf_run(env, op, folder):
         ".endc", ".end", ""])
     path = folder / f"kicks_n{op['ratio']}.sp"
     path.write_text(deck)
-    text, _, cpu = run_ngspice(path, folder / f"kicks_n{op['ratio']}.log", timeout_s=900)
+    text, _, cpu = run_ngspice(path, folder / f"kicks_n{op['ratio']}.log")
     _check_log(text, stop, path.name)
 
     try:
@@ -439,7 +439,7 @@ def noise_run(env, op, bias, folder):
         ".control"] + control + [".endc", ".end", ""])
     path = folder / f"noise_n{op['ratio']}.sp"
     path.write_text(deck)
-    text, _, cpu = run_ngspice(path, folder / f"noise_n{op['ratio']}.log", timeout_s=600)
+    text, _, cpu = run_ngspice(path, folder / f"noise_n{op['ratio']}.log")
     done = [int(x) for x in re.findall(r"^noise_done = (\d+)", text, re.M)]
     if done != list(range(len(bias))):
         raise JitterError(f"{path.name}: noise runs finished {done}, expected {len(bias)}")
@@ -473,7 +473,7 @@ def vreg_noise_run(env, op, folder):
         ".endc", ".end", ""])
     path = folder / f"vreg_n{op['ratio']}.sp"
     path.write_text(deck)
-    text, _, cpu = run_ngspice(path, folder / f"vreg_n{op['ratio']}.log", timeout_s=300)
+    text, _, cpu = run_ngspice(path, folder / f"vreg_n{op['ratio']}.log")
     if not re.search(r"^noise_done = 0", text, re.M):
         raise JitterError(f"{path.name}: noise run did not finish")
     match = re.search(r"^vreg_dc\s*=\s*([-+0-9.eE]+)", text, re.M)
@@ -688,6 +688,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (JitterError, SpiceError, MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (JitterError, SpiceError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

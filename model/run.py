@@ -148,10 +148,10 @@ def build(params, workdir, presets=None, jobs=1):
     return binary
 
 
-def simulate(binary, arguments, log_path=None, timeout_s=600):
+def simulate(binary, arguments, log_path=None):
     """Runs the model binary with plusargs; returns its parsed trace."""
     result = subprocess.run([str(binary)] + [f"+{a}" for a in arguments], capture_output=True,
-                            text=True, timeout=timeout_s)
+                            text=True)
     if log_path is not None:
         Path(log_path).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
