@@ -67,11 +67,14 @@ def deck_start(env, title):
 
 def run_ngspice(deck_path, log_path):
     """Runs one deck in its folder; returns (log text, wall seconds, CPU seconds)."""
-    before = os.times()
     t0 = time.time()
     with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                              stdout=log, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT)
+        # The child's own usage, because decks run beside each other in threads and os.times
+        # would add a neighbour's CPU to every run that ends while it waits.
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
     text = Path(log_path).read_text(errors="replace")
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited {proc.returncode} on {deck_path.name}, see {log_path}")
@@ -80,9 +83,7 @@ def run_ngspice(deck_path, log_path):
         if re.match(r"^\s*error\b", line, re.IGNORECASE) or \
                 re.search(r"timestep too small|simulation aborted|doAnalyses", line, re.IGNORECASE):
             raise SpiceError(f"{deck_path.name}: {line.strip()}")
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    return text, time.time() - t0, cpu
+    return text, time.time() - t0, usage.ru_utime + usage.ru_stime
 
 
 def parse_figures(text, pattern):
