@@ -40,12 +40,13 @@ pending:
 demo:
 	signoff sim $(CONFIG) loop --corner tt
 
-# the committed typical parameters, from the fit.json that a bench at tt leaves under build/fits
-# (`signoff sim signoff/sadring.toml model --corner tt`; made_by.txt beside it names the run)
+# the committed typical parameters, from the fit.json that every fitting bench leaves in its
+# own run folder (`signoff sim signoff/sadring.toml model --corner tt --out build/try/model_tt`
+# leaves build/try/model_tt/spec/model/tt/fit.json)
 model-params:
-	@test -f "$(FIT)" || { echo "usage: make model-params FIT=build/fits/KEY/fit.json"; exit 1; }
+	@test -f "$(FIT)" || { echo "usage: make model-params FIT=<run folder>/fit.json"; exit 1; }
 	$(PYTHON) model/run.py $(FIT) model/sadring_params_tt.svh \
-	    "the fit at tt (signoff sim $(CONFIG) model --corner tt, then make model-params FIT=build/fits/<key>/fit.json)"
+	    "the fit at tt (signoff sim $(CONFIG) model --corner tt, then make model-params FIT=<run folder>/fit.json)"
 
 clean:
 	rm -rf build

@@ -47,7 +47,7 @@ def thermometer(band):
 def start_state(env):
     from model import fit, run
 
-    params = fit.shared_fit(env)
+    params = fit.fit(env)
     workdir = env["dir"] / "model"
     workdir.mkdir(parents=True, exist_ok=True)
     state = run.settled_state(params, workdir, ratio=RATIO)

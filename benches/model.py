@@ -240,8 +240,8 @@ def main():
         else:
             from corner import environment
             env = environment()
-            from model.fit import shared_fit
-            params = shared_fit(env)
+            from model.fit import fit
+            params = fit(env)
             workdir = env["dir"] / "model"
         bench = Bench(params, workdir)
     except Exception as error:  # a missing fit, a failed fit or build stops the bench

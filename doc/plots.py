@@ -45,16 +45,16 @@ def save(fig, out):
 
 
 def fits_by_corner(fits):
+    # the model bench's fit of each corner, in its run folder
     found = {}
-    for path in sorted(Path(fits).glob("*/fit.json")):
+    for corner in CORNERS:
+        path = Path(fits) / corner / "fit.json"
+        if not path.is_file():
+            raise SystemExit(f"{fits}: no fit at {corner}")
         params = json.loads(path.read_text())
-        corner = params.get("corner")
-        if corner in found:
-            raise SystemExit(f"{fits}: two fits at {corner}")
+        if params.get("corner") != corner:
+            raise SystemExit(f"{path} holds the fit at {params.get('corner')}")
         found[corner] = params
-    missing = [c for c in CORNERS if c not in found]
-    if missing:
-        raise SystemExit(f"{fits}: no fit at {', '.join(missing)}")
     return found
 
 
@@ -261,7 +261,7 @@ def supply_jitter(run, label, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="sign-off run folder (build/signoff/sadring)")
-    parser.add_argument("fits", help="its fits folder (build/fits)")
+    parser.add_argument("fits", help="its model bench's folder (build/signoff/sadring/spec/model)")
     parser.add_argument("--run-label", required=True, help='e.g. "clean-clone CI at 6c8b40a"')
     parser.add_argument("--only", default="tuning,lock,loop,jitter")
     parser.add_argument("--work", default=str(ROOT / "build" / "doc_plots"))

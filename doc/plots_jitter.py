@@ -32,14 +32,14 @@ LABELS = {
 
 
 def fit_for(fits, corner):
-    found = []
-    for path in sorted(Path(fits).glob("*/fit.json")):
-        params = json.loads(path.read_text())
-        if params.get("corner") == corner:
-            found.append((path, params))
-    if len(found) != 1:
-        raise SystemExit(f"{fits}: {len(found)} fits at {corner}, one needed")
-    return found[0]
+    # the model bench's fit at the corner, in its run folder
+    path = Path(fits) / corner / "fit.json"
+    if not path.is_file():
+        raise SystemExit(f"{fits}: no fit at {corner}")
+    params = json.loads(path.read_text())
+    if params.get("corner") != corner:
+        raise SystemExit(f"{path} holds the fit at {params.get('corner')}")
+    return path, params
 
 
 def corner_conditions(header):
@@ -132,7 +132,7 @@ def plot(results, label, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="sign-off run folder (build/signoff/sadring)")
-    parser.add_argument("fits", help="its fits folder (build/fits)")
+    parser.add_argument("fits", help="its model bench's folder (build/signoff/sadring/spec/model)")
     parser.add_argument("--run-label", required=True, help='e.g. "clean-clone CI at 6c8b40a"')
     parser.add_argument("--corners", default="ss,tt")
     parser.add_argument("--work", default=str(ROOT / "build" / "doc_jitter"))

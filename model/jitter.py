@@ -663,7 +663,7 @@ def main():
     result["commit"] = _commit()
     result["conditions"] = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"],
                             "wire": float(os.environ.get("SIGNOFF_WIRE", "1"))}
-    result["params"] = args.params.replace("{corner}", env["corner"]) if args.params else "model/fit.py"
+    result["params"] = args.params.replace("{corner}", env["corner"]) if args.params else "model.fit"
     (Path(env["dir"]) / "jitter.json").write_text(json.dumps(result, indent=1, default=float))
 
     print("note: random jitter is an estimate from .noise at frozen bias points and the ring's "

@@ -3,10 +3,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
 
 import closed_loop  # noqa: E402
-import fit  # noqa: E402
+from model.fit import path, reference, regulator, ring, tdc  # noqa: E402
 
 # the header signoff writes for a command bench under --at wire=2
 HEADER = """* ss wire=2.0
@@ -34,15 +34,15 @@ def levels():
 
 def decks(env):
     grid = [0.4, 0.5, 0.6]
-    load = fit.ring_load(grid, [1e-3, 2e-3, 3e-3])
-    yield "fit ends", fit.ends_deck(env)
-    yield "fit dropout", fit.vrefh_drop_deck(env)[0]
-    yield "fit ring", fit.ring_deck(env, grid)[0]
-    yield "fit path", fit.path_deck(env, 4, 0.5)[0]
-    yield "fit regulator", fit.ldo_deck(env, 0.5, load)
-    yield "fit reference", fit.ref_deck(env, 100, load)
-    yield "fit slew", fit.slew_deck(env, 4, 0.5, 0.001)
-    yield "fit tdc", fit.tdc_deck(env)[0]
+    load = ring.ring_load(grid, [1e-3, 2e-3, 3e-3])
+    yield "fit ends", reference.ends_deck(env)
+    yield "fit dropout", reference.vrefh_drop_deck(env)[0]
+    yield "fit ring", ring.ring_deck(env, grid)[0]
+    yield "fit path", path.path_deck(env, 4, 0.5)[0]
+    yield "fit regulator", regulator.ldo_deck(env, 0.5, load)
+    yield "fit reference", reference.ref_deck(env, 100, load)
+    yield "fit slew", regulator.slew_deck(env, 4, 0.5, 0.001)
+    yield "fit tdc", tdc.tdc_deck(env)[0]
     yield "loop reference", "\n".join(closed_loop.reference_deck(env, 100))
     yield "loop", "\n".join(closed_loop.netlist(env, "loop.so", 4, levels(), "0 0.665 1 0.665"))
 
@@ -57,9 +57,4 @@ def test_every_deck_of_the_loop_and_step_benches_takes_the_header_wire(tmp_path)
 def test_loop_deck_scales_its_own_wire_loads():
     text = "\n".join(closed_loop.netlist(environment(Path("."), 2.0), "loop.so", 4, levels(), "0 0 1 0"))
     assert "Cw_ref REF 0 {1f*wire}" in text
-
-
-def test_fit_is_not_shared_across_wire_loads(tmp_path):
-    assert fit.fit_key(environment(tmp_path, 1.0)) != fit.fit_key(environment(tmp_path, 2.0))
-    assert fit.fit_key(environment(tmp_path, 2.0)) == fit.fit_key(environment(tmp_path, 2.0))
 

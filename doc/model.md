@@ -6,11 +6,10 @@ event driven SystemVerilog for Verilator (`--timing`, 1 ps / 1 fs), one block a 
 model/. Every number in it comes from one generated include of localparams, written by
 `write_params` in model/run.py from the fit at the corner. Their names are the fit's keys.
 The committed model/sadring_params_tt.svh comes from the fit at tt, and its first line says
-how it was made. The fit is now run by the first of the loop, step and model benches at a
-corner and kept under build/fits, one folder a digest of the corner's netlist and the fit's
-sources, where the other benches of that corner read it. The include is regenerated with
-`signoff sim signoff/sadring.toml model --corner tt` and then
-`make model-params FIT=build/fits/<key>/fit.json` (made_by.txt in the folder names the run). The unit tests
+how it was made. Each of the loop, step and model benches runs the fit itself in its own run
+folder and leaves fit.json there, so no bench is judged on another bench's fit. The include
+is regenerated with `signoff sim signoff/sadring.toml model --corner tt --out build/try/model_tt`
+and then `make model-params FIT=build/try/model_tt/spec/model/tt/fit.json`. The unit tests
 use the hand-made typical case in tests/cases/model_params_typical.json instead, so that
 they don't depend on a fit.
 
