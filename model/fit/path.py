@@ -9,8 +9,10 @@ from .spice import (KVDD_MV, MAX_STEP, FitError, bits, check_stops, control_head
                     instance, run_deck, stop_echo, thermometer, waves)
 
 RATIO = 8
-PATH_STOP = 12e-9
-PATH_SETTLE = 6.5e-9
+# Supply offset, start of the reading and stop of each run. The low run lasts until the level
+# shifter has centred, which it times. The delays move under 0.1 ps while it centres, so the
+# high run is read from an earlier start.
+PATH_RUNS = {"low": (-KVDD_MV, 6.5e-9, 12e-9), "high": (KVDD_MV, 3.5e-9, 6e-9)}
 
 
 def path_deck(env, band, vreg):
@@ -32,18 +34,18 @@ def path_deck(env, band, vreg):
     lines += control_head()
     lines.append("save v(osc) v(ckout) v(ckdiv) v(fb) v(xbuf.bias)")
     stops = {}
-    for side, delta in (("low", -KVDD_MV), ("high", KVDD_MV)):
+    for side, (delta, _, stop) in PATH_RUNS.items():
         supply = vdd + delta / 1000
         lines.append(f"alter vsupply dc = {supply:.5f}")
         for k, level in enumerate(thermometer(band)):
             lines.append(f"alter vbn{k} dc = {(1 - level) * supply:.5f}")
         for k in range(3):
             lines.append(f"alter vp{k} dc = {ratio_bits[k] * supply:.5f}")
-        lines.append(f"tran 1p {PATH_STOP:.4e} 0 {MAX_STEP:.4e} uic")
+        lines.append(f"tran 1p {stop:.4e} 0 {MAX_STEP:.4e} uic")
         lines += stop_echo(f"path_{side}_stop")
         lines.append(f"wrdata path_{side}.txt v(osc) v(ckout) v(ckdiv) v(fb) v(xbuf.bias)")
         lines.append("destroy all")
-        stops[f"path_{side}_stop"] = PATH_STOP
+        stops[f"path_{side}_stop"] = stop
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n", stops
@@ -113,22 +115,22 @@ def fit_path(env, cpu, band, vreg):
     log = run_deck(env, cpu, "path", "path", text)
     check_stops(figures(log, "path", r"path_\w+_stop", stops), stops, "path")
     found = {}
-    for side, delta in (("low", -KVDD_MV), ("high", KVDD_MV)):
+    for side, (delta, settle, stop) in PATH_RUNS.items():
         supply = vdd + delta / 1000
         data = waves(env, f"path_{side}.txt", ["osc", "ckout", "ckdiv", "fb", "bias"])
         t, osc = data["osc"]
         try:
-            measure.reached(t, PATH_STOP, 1e-12)
-            after = int(np.sum(measure.crossings(t, osc, vreg / 2, "rise") < PATH_SETTLE))
+            measure.reached(t, stop, 1e-12)
+            after = int(np.sum(measure.crossings(t, osc, vreg / 2, "rise") < settle))
             hz = measure.frequency(t, osc, vreg / 2, after)
             # the buffer inverts from OSC to CKOUT and to CKDIV
             figure = {"hz": hz}
             for name in ("ckout", "ckdiv"):
-                rise = edge_delays(t, osc, vreg / 2, "rise", t, data[name][1], supply / 2, "fall", PATH_SETTLE)
-                fall = edge_delays(t, osc, vreg / 2, "fall", t, data[name][1], supply / 2, "rise", PATH_SETTLE)
+                rise = edge_delays(t, osc, vreg / 2, "rise", t, data[name][1], supply / 2, "fall", settle)
+                fall = edge_delays(t, osc, vreg / 2, "fall", t, data[name][1], supply / 2, "rise", settle)
                 figure[name] = 0.5 * (rise + fall)
             figure["div"] = latest_edge_delays(t, data["ckdiv"][1], supply / 2, t, data["fb"][1], supply / 2,
-                                               PATH_SETTLE)
+                                               settle)
             if side == "low":
                 figure["centre"] = centring_time(t, data["bias"][1], t, osc, vreg / 2, 0.01 * supply)
         except measure.MeasureError as error:

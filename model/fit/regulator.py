@@ -89,10 +89,12 @@ def fit_ldo(env, cpu, vref, load):
 # offset at 4.0 GHz and slew on a large code step, with the ring itself as load
 
 SLEW_CODES = 64
-SLEW_SETTLE = 7e-9       # regulator and ring settled from the held start
-SLEW_DOWN = 10e-9
-SLEW_UP = 15e-9
-SLEW_STOP = 19e-9
+# The regulator and the ring settle from the held start within 2 ns. The slow step down needs
+# its whole 5 ns, the fast step up 3.5 ns.
+SLEW_SETTLE = 3e-9
+SLEW_DOWN = 5e-9
+SLEW_UP = 10e-9
+SLEW_STOP = 13.5e-9
 
 
 def ring_regulator_deck(env, title, band, vref, supply, reference, stop, name):
@@ -184,8 +186,8 @@ def fit_slew(env, cpu, band, vref, lsb):
 
 CHECK_HZ = 200e6
 CHECK_RIPPLE = 0.01
-CHECK_SETTLE = 7e-9
-CHECK_STOP = CHECK_SETTLE + 4 / CHECK_HZ
+CHECK_SETTLE = 3e-9
+CHECK_STOP = CHECK_SETTLE + 3 / CHECK_HZ
 CHECK_LIMIT_DB = 3.0
 
 

@@ -11,6 +11,10 @@ from .spice import (BANDS, MAX_STEP, STEPS_PER_CYCLE, FitError, check_stops, con
 
 GRID = 5
 TARGET_HZ = 4.0e9
+# The ring is at its own rate from the first cycle after its start, so one edge is skipped
+# and three cycles are timed. Twice as many move f by under 1e-4.
+RING_CYCLES = 4
+RING_SKIP = 1
 
 
 def vreg_grid(ends):
@@ -65,7 +69,7 @@ def ring_deck(env, grid):
             lines.append(f"alter vb{k} dc = {level * vdd}")
         for index, vreg in enumerate(grid):
             hz = guess_hz(band, vreg)
-            stop = 0.2e-9 + 8 / hz
+            stop = 0.2e-9 + RING_CYCLES / hz
             lines.append(f"alter vreg dc = {vreg:.5f}")
             lines.append(f"tran 1p {stop:.4e} 0 {min(MAX_STEP, 1 / (STEPS_PER_CYCLE * hz)):.4e}")
             lines += stop_echo(f"ring_b{band}_{index}_stop")
@@ -101,7 +105,7 @@ def fit_ring(env, cpu, grid):
             data = waves(env, f"ring_b{band}_{index}.txt", ["osc", "ivreg"])
             t, v = data["osc"]
             try:
-                hz, amps = cycle_figures(t, v, data["ivreg"][1], vreg / 2, 3)
+                hz, amps = cycle_figures(t, v, data["ivreg"][1], vreg / 2, RING_SKIP)
             except measure.MeasureError as error:
                 raise FitError(f"ring band {band} at {vreg:.3f} V: {error}") from None
             row.append(hz)

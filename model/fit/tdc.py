@@ -9,8 +9,14 @@ from corner import deck_start
 from .spice import KVDD_MV, FitError, check_stops, control_head, figures, instance, run_deck, stop_echo, waves
 
 TAPS = 56
-TDC_PERIOD = 2e-9
+# The codes of a 400 ps lead are settled 0.5 ns after REF at ss, so the cycles come at 1 GHz.
+# Codes and delays are those of 500 MHz cycles to 0.01 ps.
+TDC_PERIOD = 1e-9
 TDC_FIRST = 1e-9
+TDC_READ = 0.65e-9
+# the supply ramps after the read, 0.3 to 0.1 ns ahead of the REF edge of the cycle that uses it
+TDC_RAMP = 0.3e-9
+TDC_WINDOW = 0.45e-9
 # e = t(FB) - t(REF) in ps for each cycle, and the supply offset in mV. The step comes from the
 # codes at 100 and 400 ps, so one code of quantization is about 3 % of it; 400 ps stays inside
 # the line's range at every corner.
@@ -19,7 +25,7 @@ TDC_CYCLES = [(400, 0), (100, 0), (-100, 0), (0, 0), (3, 0), (-3, 0), (6, 0), (-
 TDC_STEP = 2e-12
 
 
-def driver_pulses(edges, vdd, high=1e-9):
+def driver_pulses(edges, vdd, high):
     # a kit inverter's input, so its output rises at each edge with a 20 ps ramp
     points = [f"0 {vdd}"]
     for edge in edges:
@@ -35,7 +41,7 @@ def supply_steps(vdd, cycles):
     for k, (_, offset) in enumerate(cycles):
         target = vdd + offset / 1000
         if target != level:
-            at = TDC_FIRST + k * TDC_PERIOD - 0.6e-9
+            at = TDC_FIRST + k * TDC_PERIOD - TDC_RAMP
             points += [f"{at:.6e} {level:.5f}", f"{at + 0.2e-9:.6e} {target:.5f}"]
             level = target
     return " ".join(points)
@@ -45,14 +51,14 @@ def tdc_deck(env, cycles=TDC_CYCLES, step=TDC_STEP):
     vdd = env["vdd"]
     ref_edges = [TDC_FIRST + k * TDC_PERIOD for k in range(len(cycles))]
     fb_edges = [edge + lead * 1e-12 for edge, (lead, _) in zip(ref_edges, cycles)]
-    stop = TDC_FIRST + len(cycles) * TDC_PERIOD - 0.5e-9
+    stop = ref_edges[-1] + TDC_READ + 0.1e-9
     lines = [deck_start(env, "sadring fit: PFD and TDC codes, sign and delays")]
     # the kit flip-flops' stacked nodes stall Newton without a shunt on every node
     lines.append(".option rshunt=1e10")
     lines.append(f"Vsupply vdd 0 pwl({supply_steps(vdd, cycles)})")
     lines.append("Vstim vstim 0 {vdd}")
     # a 4 ps RC rounds the sources' corners, where the kit's extracted drivers stall Newton at ff
-    lines.append(f"Vrefn refn_source 0 pwl({driver_pulses(ref_edges, vdd)})")
+    lines.append(f"Vrefn refn_source 0 pwl({driver_pulses(ref_edges, vdd, 0.5 * TDC_PERIOD)})")
     lines.append(f"Vfbn fbn_source 0 pwl({driver_pulses(fb_edges, vdd, 450e-12)})")
     lines.append("Rrefn refn_source refn 1k")
     lines.append("Crefn refn 0 4f")
@@ -105,16 +111,16 @@ def read_cycles(data, ref_edges, vdd, cycles):
         if near.size != 1:
             raise measure.MeasureError(f"{near.size} REF edges near {nominal:.4g} s")
         r = float(near[0])
-        near = feedback[np.abs(feedback - r) < 0.25 * TDC_PERIOD]
+        near = feedback[np.abs(feedback - r) < TDC_WINDOW]
         if near.size != 1:
             raise measure.MeasureError(f"{near.size} FB edges near the REF edge at {r:.4g} s")
         f = float(near[0])
         first, second = min(r, f), max(r, f)
-        start = starts[(starts > first) & (starts < first + 0.25 * TDC_PERIOD)]
-        stop = stops[(stops > second) & (stops < second + 0.25 * TDC_PERIOD)]
+        start = starts[(starts > first) & (starts < first + TDC_WINDOW)]
+        stop = stops[(stops > second) & (stops < second + TDC_WINDOW)]
         if start.size != 1 or stop.size != 1:
             raise measure.MeasureError(f"cycle at {r:.4g} s: {start.size} START and {stop.size} STOP edges")
-        read = r + 0.5 * TDC_PERIOD
+        read = r + TDC_READ
         levels = [np.interp(read, t, data[f"q{k}"][1]) > supply / 2 for k in range(TAPS)]
         rows.append({"e": f - r, "code": thermometer_code(levels), "offset": offset,
                      "sgn": bool(np.interp(read, t, data["sgn"][1]) > supply / 2),
@@ -192,7 +198,7 @@ def tdc_figures(rows):
 
 
 def fit_tdc(env, cpu):
-    text, stop, edges = tdc_deck(env)
+    text, stop, edges = tdc_deck(env, TDC_CYCLES, TDC_STEP)
     log = run_deck(env, cpu, "tdc", "tdc", text)
     check_stops(figures(log, "tdc", "tdc_stop", ["tdc_stop"]), {"tdc_stop": stop}, "tdc")
     names = ["vdd", "ref", "fb", "start", "stop", "sgn"] + [f"q{k}" for k in range(TAPS)]

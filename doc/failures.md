@@ -1224,3 +1224,28 @@ read with read_vcd. Until then logic_power stays open with the vector-less figur
 **A blank picture.** The first doc/flow_layout.png was white: the last argument of
 save_image_with_options is monochrome, not oversampling. flow/layout_png.py uses
 save_image on a black background.
+
+## The model's fit, one file a block
+
+**Time-out arguments left behind.** The change that took ngspice's wall-clock limit out of
+the benches dropped the limit from the fit's run_deck but left the old 300, 600 and 900 s
+arguments at its nine calls, so every fit, and every bench that fits, stopped with a
+TypeError before its first deck. The arguments are gone.
+
+**Two decks counted in each other's CPU.** run_ngspice took a deck's CPU from os.times()
+before and after the run. The fit runs two decks at a time in threads, so a deck that ended
+while the other was waiting was counted in both. The CPU now comes from the child's own
+usage (os.wait4).
+
+**A longer time step for the TDC deck.** With a largest step of 4 ps instead of 2 ps the TDC
+deck took 161 instead of 284 CPU-seconds at ss, but the 400 ps lead read 37 instead of 38,
+which moves the step from 10.34 to 10.71 ps. The time points of the 2 ps run lie 2 ps
+apart all through, even on the line's edges, so the step is set by the limit and a longer
+limit costs accuracy. The deck keeps 2 ps and runs its cycles at 1 GHz instead, because the
+codes of a 400 ps lead have settled 0.5 ns after REF at ss.
+
+**FB not found at the shorter period.** The first runs at 1.2 and 1.0 ns stopped at the
+first cycle with "0 FB edges near the REF edge": read_cycles looked for FB within a quarter
+of the period, which no longer reaches a 400 ps lead. FB, START and STOP are now looked for
+within 0.45 ns of their edges at any period. At 1.0 ns every code and SGN level is the same
+as at 2 ns, and the delays are within 0.003 ps.
