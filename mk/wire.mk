@@ -16,7 +16,8 @@ LOOP_WIRE2_JOBS ?= 2
 .PHONY: loop-wire2
 
 # The loop and step benches at ss with every wire load doubled, outside CI: about
-# 60 CPU-minutes, 30 minutes of wall time at -j 2. Both read one fit, made at wire = 2.
+# 60 CPU-minutes, 30 minutes of wall time at -j 2, measured when the two benches shared one
+# fit. Each now fits the blocks itself at wire = 2.
 loop-wire2:
 	signoff sim $(CONFIG) loop step --corner ss --at wire=2 -j $(LOOP_WIRE2_JOBS) --out $(LOOP_WIRE2_DIR); \
 	status=$$?; \

@@ -9,9 +9,11 @@ settled band, code, fraction, integral and gains:
 | loop | REF about 15 ps ahead of FB, from the logic's entry to LOCK (fast integral armed); the figures are read at the first count of at least 40 where the mean of the last 20 errors is within 2 ps of the 20 before | 66 |
 | step | 5 cycles, then REF 100 ps earlier from then on, 60 cycles, against the model from the same state | 65 |
 
-Before its deck, each bench needs the model's fit at its corner and its settled state. The
-first bench of a corner runs the fit (about 4.5 CPU-minutes, two decks at a time) and the
-others read it from build/fits. A start run of 2.5 ns with REF held low then gives FB's
+Before its deck, each bench needs the model's fit at its corner and its settled state. Every
+bench runs the fit itself in its own run folder, two decks at a time. At ec2d346 it took
+569 CPU-seconds in the model bench at ss (`signoff sim signoff/sadring.toml model --corner ss
+-j 1`, beside other runs with a load of about 7 on 8 cores), against 844 before its decks were
+shortened. A start run of 2.5 ns with REF held low then gives FB's
 phase and the ring's period, so REF's first edge can be placed, and the main run repeats
 that start before REF's first edge. The largest time step is 3 ps (83 points a DCO cycle),
 and 2 ps at ff, where the kit's extracted cells stall Newton at 3 ps (doc/failures.md lists

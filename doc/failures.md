@@ -1249,3 +1249,20 @@ first cycle with "0 FB edges near the REF edge": read_cycles looked for FB withi
 of the period, which no longer reaches a 400 ps lead. FB, START and STOP are now looked for
 within 0.45 ns of their edges at any period. At 1.0 ns every code and SGN level is the same
 as at 2 ns, and the delays are within 0.003 ps.
+
+**Model figures move with any small change of the fit.** With the shortened decks every
+fitted value at ss moved by less than its resolution (ring frequencies by 6.5e-5 at most),
+yet the model bench at ss read a lock time of 132 cycles against 125, bandwidths of 18.1 to
+22.2 MHz against 17.6 to 21.3 and peaking up to 1.21 dB against 1.11. The model is
+deterministic: `python3 benches/model.py --params` on the earlier fit.json gives the earlier
+figures exactly. Scaling only the earlier fit's ring frequencies by 1 + 6.5e-5 moves them as
+far (121 cycles, 17.6 to 21.4 MHz, 1.09 dB, sij_pp_ps 6.07 against 5.73), so these figures
+carry a spread of this size from the loop's own search and dither, whatever decks the fit
+runs.
+
+**Not reached: 2.5 CPU-minutes a fit.** The fit took 844, 847 and 923 CPU-seconds at ss, tt
+and ff before and 569, 563 and 539 after, measured beside other runs (load about 7 on 8
+cores). The TDC deck (about 170 s) and the ring's 40 runs (about 190 s) are most of it. Each
+keeps its 2 and 3 ps steps, which the kit's cells and the ring's frequency error need, and
+the grid's five VREG points, because a parabola through three of them misses the other two
+by 0.12 % at ss and 0.22 % at tt.
