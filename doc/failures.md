@@ -1224,3 +1224,45 @@ read with read_vcd. Until then logic_power stays open with the vector-less figur
 **A blank picture.** The first doc/flow_layout.png was white: the last argument of
 save_image_with_options is monochrome, not oversampling. flow/layout_png.py uses
 save_image on a black background.
+
+## The model's fit, one file a block
+
+**Time-out arguments left behind.** The change that took ngspice's wall-clock limit out of
+the benches dropped the limit from the fit's run_deck but left the old 300, 600 and 900 s
+arguments at its nine calls, so every fit, and every bench that fits, stopped with a
+TypeError before its first deck. The arguments are gone.
+
+**Two decks counted in each other's CPU.** run_ngspice took a deck's CPU from os.times()
+before and after the run. The fit runs two decks at a time in threads, so a deck that ended
+while the other was waiting was counted in both. The CPU now comes from the child's own
+usage (os.wait4).
+
+**A longer time step for the TDC deck.** With a largest step of 4 ps instead of 2 ps the TDC
+deck took 161 instead of 284 CPU-seconds at ss, but the 400 ps lead read 37 instead of 38,
+which moves the step from 10.34 to 10.71 ps. The time points of the 2 ps run lie 2 ps
+apart all through, even on the line's edges, so the step is set by the limit and a longer
+limit costs accuracy. The deck keeps 2 ps and runs its cycles at 1 GHz instead, because the
+codes of a 400 ps lead have settled 0.5 ns after REF at ss.
+
+**FB not found at the shorter period.** The first runs at 1.2 and 1.0 ns stopped at the
+first cycle with "0 FB edges near the REF edge": read_cycles looked for FB within a quarter
+of the period, which no longer reaches a 400 ps lead. FB, START and STOP are now looked for
+within 0.45 ns of their edges at any period. At 1.0 ns every code and SGN level is the same
+as at 2 ns, and the delays are within 0.003 ps.
+
+**Model figures move with any small change of the fit.** With the shortened decks every
+fitted value at ss moved by less than its resolution (ring frequencies by 6.5e-5 at most),
+yet the model bench at ss read a lock time of 132 cycles against 125, bandwidths of 18.1 to
+22.2 MHz against 17.6 to 21.3 and peaking up to 1.21 dB against 1.11. The model is
+deterministic: `python3 benches/model.py --params` on the earlier fit.json gives the earlier
+figures exactly. Scaling only the earlier fit's ring frequencies by 1 + 6.5e-5 moves them as
+far (121 cycles, 17.6 to 21.4 MHz, 1.09 dB, sij_pp_ps 6.07 against 5.73), so these figures
+carry a spread of this size from the loop's own search and dither, whatever decks the fit
+runs.
+
+**Not reached: 2.5 CPU-minutes a fit.** The fit took 844, 847 and 923 CPU-seconds at ss, tt
+and ff before and 569, 563 and 539 after, measured beside other runs (load about 7 on 8
+cores). The TDC deck (about 170 s) and the ring's 40 runs (about 190 s) are most of it. Each
+keeps its 2 and 3 ps steps, which the kit's cells and the ring's frequency error need, and
+the grid's five VREG points, because a parabola through three of them misses the other two
+by 0.12 % at ss and 0.22 % at tt.
