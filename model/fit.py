@@ -177,7 +177,7 @@ def dropout(supply, level, nominal, fraction=0.01):
 
 
 def fit_ends(env, cpu):
-    log = run_deck(env, cpu, "dac", "ends", ends_deck(env), 300)
+    log = run_deck(env, cpu, "dac", "ends", ends_deck(env))
     keys = [f"code{c}_{n}" for c in (0, 255) for n in ("vref", "vrefl", "vrefh", "nb")]
     values = figures(log, "ends", r"code\d+_\w+", keys)
     if values["code0_nb"] < 0.1:
@@ -187,7 +187,7 @@ def fit_ends(env, cpu):
         raise FitError(f"DAC end points {low:.4f} and {high:.4f} V are out of order")
 
     text, stop = vrefh_drop_deck(env)
-    log = run_deck(env, cpu, "dac", "vrefh_drop", text, 300)
+    log = run_deck(env, cpu, "dac", "vrefh_drop", text)
     check_stops(figures(log, "vrefh_drop", "drop_stop", ["drop_stop"]), {"drop_stop": stop}, "vrefh_drop")
     data = waves(env, "vrefh_drop.txt", ["vdd", "vrefh"])
     t, supply = data["vdd"]
@@ -279,7 +279,7 @@ def cycle_figures(t, v, current, level, skip):
 
 def fit_ring(env, cpu, grid):
     text, stops = ring_deck(env, grid)
-    log = run_deck(env, cpu, "ring", "ring", text, 900)
+    log = run_deck(env, cpu, "ring", "ring", text)
     values = figures(log, "ring", r"ring_b\d_\d_stop", stops)
     check_stops(values, stops, "ring")
     table, current = [], []
@@ -433,7 +433,7 @@ PATH_SETTLE = 6.5e-9
 def fit_path(env, cpu, band, vreg):
     vdd = env["vdd"]
     text, stops = path_deck(env, band, vreg)
-    log = run_deck(env, cpu, "path", "path", text, 900)
+    log = run_deck(env, cpu, "path", "path", text)
     check_stops(figures(log, "path", r"path_\w+_stop", stops), stops, "path")
     found = {}
     for side, delta in (("low", -KVDD_MV), ("high", KVDD_MV)):
@@ -569,7 +569,7 @@ def reversed_sweep(env, name):
 
 
 def fit_ldo(env, cpu, vref, load):
-    log = run_deck(env, cpu, "ldo", "ldo", ldo_deck(env, vref, load), 300)
+    log = run_deck(env, cpu, "ldo", "ldo", ldo_deck(env, vref, load))
     values = figures(log, "ldo", r"ldo_\w+", ["ldo_vreg", "ldo_sweep_points", "ldo_sweep_top"])
     if values["ldo_sweep_points"] < 120:
         raise FitError(f"ldo: dropout sweep stopped after {values['ldo_sweep_points']:.0f} points")
@@ -644,7 +644,7 @@ def rise_time_constant(t, v, start, fraction=1 - math.exp(-1)):
 
 
 def fit_ref(env, cpu, code, load):
-    log = run_deck(env, cpu, "dac", "ref", ref_deck(env, code, load), 300)
+    log = run_deck(env, cpu, "dac", "ref", ref_deck(env, code, load))
     check_stops(figures(log, "ref", "dac_stop", ["dac_stop"]), {"dac_stop": DAC_STOP}, "ref")
     supply = waves(env, "ref_vdd.txt", ["gain"])["gain"]
     t, vref = waves(env, "ref_step.txt", ["vref"])["vref"]
@@ -743,7 +743,7 @@ def slower(down, up):
 
 
 def fit_slew(env, cpu, band, vref, lsb):
-    log = run_deck(env, cpu, "ldo", "slew", slew_deck(env, band, vref, lsb), 600)
+    log = run_deck(env, cpu, "ldo", "slew", slew_deck(env, band, vref, lsb))
     check_stops(figures(log, "slew", "slew_stop", ["slew_stop"]), {"slew_stop": SLEW_STOP}, "slew")
     data = waves(env, "slew.txt", ["osc", "vreg", "vref"])
     t, osc = data["osc"]
@@ -794,7 +794,7 @@ def fit_ripple_check(env, cpu, band, vref):
     supply = f"sin({{vdd}} {CHECK_RIPPLE} {CHECK_HZ:.4e} {CHECK_SETTLE:.4e})"
     text = ring_regulator_deck(env, "sadring fit: regulator supply rejection with the ring itself",
                                band, vref, supply, f"{vref:.5f}", CHECK_STOP, "ripple")
-    log = run_deck(env, cpu, "ldo", "ripple", text, 600)
+    log = run_deck(env, cpu, "ldo", "ripple", text)
     check_stops(figures(log, "ripple", "ripple_stop", ["ripple_stop"]), {"ripple_stop": CHECK_STOP}, "ripple")
     data = waves(env, "ripple.txt", ["osc", "vreg", "vref"])
     t, osc = data["osc"]
@@ -997,7 +997,7 @@ def tdc_figures(rows):
 
 def fit_tdc(env, cpu):
     text, stop, edges = tdc_deck(env)
-    log = run_deck(env, cpu, "tdc", "tdc", text, 900)
+    log = run_deck(env, cpu, "tdc", "tdc", text)
     check_stops(figures(log, "tdc", "tdc_stop", ["tdc_stop"]), {"tdc_stop": stop}, "tdc")
     names = ["vdd", "ref", "fb", "start", "stop", "sgn"] + [f"q{k}" for k in range(TAPS)]
     data = waves(env, "tdc.txt", names)
