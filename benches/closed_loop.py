@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit_cells  # noqa: E402
 import measure  # noqa: E402
 from corner import ROOT, SpiceError, deck_start, parse_figures, run_ngspice  # noqa: E402
 
@@ -17,8 +18,12 @@ RATIO = 8
 LEAD = 15e-12           # REF ahead of FB at the first REF edge
 DRIVER_DELAY = 8e-12    # REF driver, its input's mid-swing to REF's, so the lead is read at the PFD
 START = 2.5e-9          # REF held low while the regulator, ring and buffer settle from their presets
-STEP = 3e-12            # largest time step: 83 points a DCO cycle; 5 ps aborts at the kit cells
-FAST_STEP = 2e-12       # at the fast process the kit's extracted cells stall Newton at 3 ps
+# largest time step by process: 3 ps is 83 points a DCO cycle
+STEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 3e-12}
+STEP_OVERRIDE = "SADRING_LOOP_STEP_PS"
+# The decks take these kit cells from the kit's schematic netlists: the extracted views'
+# sub-femtofarad nodes ring undamped under trap and stall Newton at 3 ps at ff.
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 FRACTION_BITS = 4
 INTEGRAL_SHIFT = 19     # the integral's weight in sixteenths of a code, as sadring_acquisition adds it
 
@@ -35,8 +40,39 @@ class LoopError(SpiceError):
     pass
 
 
+def process():
+    name = os.environ.get("SIGNOFF_PROCESS", "")
+    if name not in STEPS:
+        raise LoopError(f"no closed-loop settings for process {name!r}")
+    return name
+
+
 def largest_step():
-    return FAST_STEP if os.environ.get("SIGNOFF_PROCESS") == "ff" else STEP
+    # a finer step for the step-size comparisons, given in ps
+    override = os.environ.get(STEP_OVERRIDE)
+    if override:
+        try:
+            step = float(override) * 1e-12
+        except ValueError:
+            raise LoopError(f"{STEP_OVERRIDE} = {override!r} is not a number") from None
+        if not 0.5e-12 <= step <= 10e-12:
+            raise LoopError(f"{STEP_OVERRIDE} = {override} is out of range")
+        return step
+    return STEPS[process()]
+
+
+def schematic_kit_netlist(env):
+    """The corner's netlist in the run folder, with KIT_CELLS from the kit's schematics."""
+    netlist = env["netlist"]
+    if "\n" not in netlist and Path(netlist).is_file():
+        netlist = Path(netlist).read_text()
+    try:
+        text = kit_cells.without_cells(netlist, KIT_CELLS) + "\n".join(kit_cells.schematic_cells(KIT_CELLS))
+    except kit_cells.KitCellError as error:
+        raise LoopError(str(error)) from None
+    path = env["dir"] / "cells_kit_schematic.spice"
+    path.write_text(text + "\n")
+    return path
 
 
 def thermometer(band):
@@ -335,6 +371,9 @@ def finfet_count(text):
 def prepare(env, extra=None):
     """Fit, model state, logic library and levels; prints the start."""
     params, state, workdir = start_state(env)
+    # the fit keeps the netlist signoff hands over; the decks from here on use this one
+    env["netlist"] = str(schematic_kit_netlist(env))
+    print(f"largest_step_ps = {largest_step() * 1e12:g}")
     presets = logic_presets(state)
     presets.update(extra or {})
     levels = preset_levels(params, state)

@@ -325,22 +325,24 @@ def errors_after(errors, start, count):
     return list(zip(times[chosen].tolist(), values[chosen].tolist()))
 
 
-def model_error_pct(measured, model, step):
-    """100 * rms(measured - model) / step, over two trajectories of equal length."""
+def model_error_pct(measured, model, step, cycles=40):
+    """100 * max |measured - model| / step, over two trajectories of cycles errors each."""
     try:
         measured = np.asarray(measured, dtype=float)
         model = np.asarray(model, dtype=float)
     except (TypeError, ValueError):
         raise MeasureError("trajectories must be sequences of numbers") from None
-    if measured.ndim != 1 or model.ndim != 1 or measured.size == 0:
-        raise MeasureError("trajectories must be non-empty one-dimensional sequences")
-    if measured.size != model.size:
-        raise MeasureError(f"trajectories differ in length: {measured.size} and {model.size}")
+    if not isinstance(cycles, (int, np.integer)) or isinstance(cycles, bool) or cycles < 1:
+        raise MeasureError(f"cycles must be a count of errors, not {cycles!r}")
+    if measured.ndim != 1 or model.ndim != 1:
+        raise MeasureError("trajectories must be one-dimensional sequences")
+    if measured.size != cycles or model.size != cycles:
+        raise MeasureError(f"trajectories of {measured.size} and {model.size} errors, need {cycles} each")
     if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
         raise MeasureError("a trajectory holds a value that is not finite")
     if not (math.isfinite(step) and step > 0):
         raise MeasureError(f"step must be positive, not {step}")
-    return float(100.0 * np.sqrt(np.mean((measured - model) ** 2)) / step)
+    return float(100.0 * np.max(np.abs(measured - model)) / step)
 
 
 def next_edge(last, period, earliest):

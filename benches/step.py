@@ -9,8 +9,8 @@ import closed_loop as loop  # noqa: E402
 import measure  # noqa: E402
 from corner import environment  # noqa: E402
 
-BEFORE = 5              # reference cycles ahead of the step
-CYCLES = 60
+BEFORE = 3              # reference cycles ahead of the step, the fewest the model's stimulus allows
+CYCLES = 40
 STEP_PS = 100.0
 
 
@@ -19,12 +19,6 @@ def main():
     vdd = env["vdd"]
     params, state, workdir, library, levels = loop.prepare(env)
     band = int(state["PRESET_BAND"])
-
-    from model import run as model_run
-    expected = [float(e) for e in model_run.step_response(params, state, workdir, step_ps=STEP_PS,
-                                                          cycles=CYCLES)]
-    if len(expected) != CYCLES:
-        raise loop.LoopError(f"the model gave {len(expected)} errors, not {CYCLES}")
 
     first, start_cpu = loop.first_reference(env, library, band, levels)
     text, cpu, values, waves = loop.run_deck(env, "step", library, band, levels, first,
@@ -37,18 +31,30 @@ def main():
     after = measure.errors_after(errors, first + (BEFORE - 0.5) * loop.REF_PERIOD, CYCLES)
     measured = [e * 1e12 for _, e in after]
     before = [e * 1e12 for t, e in errors if t < after[0][0]]
-    if not before:
-        raise loop.LoopError("no phase error before the step")
+    if len(before) != BEFORE:
+        raise loop.LoopError(f"{len(before)} phase errors before the step, not {BEFORE}")
 
-    print(f"first_error_ps = {errors[0][1] * 1e12:.2f}")
+    # The model starts from the same state and the deck's first phase error, and takes the
+    # step at the same REF edge.
+    from model import run as model_run
+    model_before, expected = model_run.step_response(params, state, workdir, before[0], BEFORE,
+                                                     CYCLES, STEP_PS)
+
+    print(f"first_error_ps = {before[0]:.2f}")
+    print(f"model_first_error_ps = {model_before[0]:.2f}")
     print(f"error_before_step_ps = {before[-1]:.2f}")
+    print(f"model_before_step_ps = {model_before[-1]:.2f}")
     print(f"transistor_first_ps = {measured[0]:.2f}")
     print(f"model_first_ps = {expected[0]:.2f}")
-    print(f"model_err_pct = {measure.model_error_pct(measured, expected, STEP_PS):.2f}")
+    differences = [abs(mine - theirs) for mine, theirs in zip(measured, expected)]
+    print(f"worst_cycle = {differences.index(max(differences))}")
+    print(f"model_err_pct = {measure.model_error_pct(measured, expected, STEP_PS, CYCLES):.2f}")
     loop.print_cost(cpu, start_cpu, values, len(errors))
 
     with open(env["dir"] / "step.txt", "w") as table:
-        table.write("# cycle transistor_ps model_ps\n")
+        table.write("# cycle transistor_ps model_ps, cycle 0 at the step\n")
+        for k, (mine, theirs) in enumerate(zip(before, model_before)):
+            table.write(f"{k - BEFORE} {mine:.3f} {theirs:.3f}\n")
         for k, (mine, theirs) in enumerate(zip(measured, expected)):
             table.write(f"{k} {mine:.3f} {theirs:.3f}\n")
 

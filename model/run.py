@@ -48,6 +48,9 @@ SNAPSHOT_PRESETS = {"band": "PRESET_BAND", "integral": "PRESET_INTEGRAL", "perio
                     "kp": "PRESET_KP", "ki": "PRESET_KI", "kq0": "PRESET_KQ0"}
 LOCK_STATE = 4
 
+# the harness applies its stimulus after the cycle numbered stimulus_at, and REF takes it an edge later
+STEP_STIMULUS_OFFSET = 2
+
 
 class ModelError(RuntimeError):
     pass
@@ -277,17 +280,31 @@ def presets_of(state):
     return {k: int(v) for k, v in state.items() if k.startswith("PRESET_") and k in known}
 
 
-def step_response(params, state, workdir, step_ps=100.0, cycles=60):
-    """From the settled state, REF stepped step_ps ahead: e (ps) at each of the next cycles."""
+def step_response(params, state, workdir, first_phase_ps, before, cycles=40, step_ps=100.0,
+                  stimulus_offset=STEP_STIMULUS_OFFSET):
+    """From the settled state with first_phase_ps at the first pair, REF stepped step_ps ahead
+    at the pair numbered before: the errors (ps) of the pairs before the step, and of cycles pairs from it."""
+    if before < stimulus_offset:
+        raise ModelError(f"the step needs at least {stimulus_offset} cycles before it, not {before}")
     binary = build(params, workdir, presets_of(state))
-    phase = state.get("settled_phase_ps", 0.0) + step_ps
-    trace = simulate(binary, ["mode=preset", f"cycles={cycles + 8}",
-                              f"ring_delay={ring_delay_for(params, phase):.4f}"],
+    trace = simulate(binary, ["mode=preset", f"cycles={before + cycles + 8}",
+                              f"ring_delay={ring_delay_for(params, first_phase_ps):.4f}",
+                              f"stimulus_at={before - stimulus_offset}", f"advance={step_ps:.4f}"],
                      Path(workdir) / f"step_{int(step_ps)}.log")
-    _, errors, _ = pairs_only(trace)
-    if errors.size < cycles:
-        raise ModelError(f"step response: {errors.size} PFD pairs, {cycles} needed")
-    return [float(e) for e in errors[:cycles]]
+    times, errors, _ = pairs_only(trace)
+
+    # the stepped pair is the one whose REF edge came a step early
+    periods = np.diff(times)
+    period = 1e6 / REF_MHZ
+    short = np.flatnonzero(np.abs(periods - (period - step_ps)) < 0.01 * period)
+    if short.size != 1 or np.any(np.abs(np.delete(periods, short) - period) > 0.01 * period):
+        raise ModelError("step response: REF edges are not one period apart with one step")
+    stepped = int(short[0]) + 1
+    if stepped != before:
+        raise ModelError(f"step response: the step came at pair {stepped}, not {before}")
+    if errors.size < before + cycles:
+        raise ModelError(f"step response: {errors.size} PFD pairs, {before + cycles} needed")
+    return [float(e) for e in errors[:before]], [float(e) for e in errors[before:before + cycles]]
 
 
 def main():

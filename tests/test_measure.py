@@ -454,27 +454,51 @@ def test_errors_after_bad_count(count):
         errors_after(errors_from(list(range(70))), 0.0, count)
 
 
+def first_order(gain, cycles=40, step=100.0):
+    # the error after a step, removed at a fraction gain of itself each reference cycle
+    return [step * (1 - gain) ** k for k in range(cycles)]
+
+
 def test_model_error_known_answer():
-    # a constant 20 ps apart over 60 cycles is 20 % of a 100 ps step
-    measured = [100 * np.exp(-k / 5) + 20 for k in range(60)]
-    model = [100 * np.exp(-k / 5) for k in range(60)]
+    # one cycle 20 ps apart, the rest equal: the largest difference, not the rms
+    measured = first_order(0.1)
+    model = list(measured)
+    model[7] += 20.0
     assert model_error_pct(measured, model, 100.0) == pytest.approx(20.0)
-    assert model_error_pct(model, measured, 100.0) == pytest.approx(20.0)
+    assert model_error_pct(measured, model, 50.0) == pytest.approx(40.0)
 
 
-def test_model_error_rms_not_mean():
-    # +10 and -10 ps alternately: rms 10 ps, mean 0
-    measured = [10.0 if k % 2 else -10.0 for k in range(60)]
-    assert model_error_pct(measured, [0.0] * 60, 100.0) == pytest.approx(10.0)
-    assert model_error_pct(measured, [0.0] * 60, 50.0) == pytest.approx(20.0)
+@pytest.mark.parametrize("gain", [0.2, 0.05])
+def test_model_error_twice_or_half_the_gain_fails_the_row(gain):
+    # 26.9 % at twice the gain and 25.9 % at half, where an rms over the cycles reads under 20 %
+    measured, model = first_order(0.1), first_order(gain)
+    assert model_error_pct(measured, model, 100.0) > 20.0
+    assert model_error_pct(measured, model, 100.0) == pytest.approx(26.9 if gain > 0.1 else 25.9, abs=0.1)
+    assert np.sqrt(np.mean((np.array(measured) - np.array(model)) ** 2)) < 20.0
+
+
+def test_model_error_worst_of_unequal_differences_in_both_orders():
+    # +5 ps at one cycle and -30 ps at another: 30 % whichever way round
+    measured = first_order(0.1)
+    model = list(measured)
+    model[3] += 5.0
+    model[12] -= 30.0
+    assert model_error_pct(measured, model, 100.0) == pytest.approx(30.0)
+    assert model_error_pct(model, measured, 100.0) == pytest.approx(30.0)
+    model[3] += 40.0
+    assert model_error_pct(measured, model, 100.0) == pytest.approx(45.0)
+    assert model_error_pct(model, measured, 100.0) == pytest.approx(45.0)
 
 
 @pytest.mark.parametrize("measured, model, step", [
-    ([1.0] * 60, [1.0] * 59, 100.0),
+    ([1.0] * 40, [1.0] * 39, 100.0),
+    ([1.0] * 39, [1.0] * 39, 100.0),
+    ([1.0] * 60, [1.0] * 60, 100.0),
     ([], [], 100.0),
-    ([1.0] * 60, [float("nan")] * 60, 100.0),
-    ([1.0] * 60, [1.0] * 60, 0.0),
-    (["a"] * 60, [1.0] * 60, 100.0),
+    ([1.0] * 40, [float("nan")] * 40, 100.0),
+    ([float("inf")] + [1.0] * 39, [1.0] * 40, 100.0),
+    ([1.0] * 40, [1.0] * 40, 0.0),
+    (["a"] * 40, [1.0] * 40, 100.0),
 ])
 def test_model_error_refused(measured, model, step):
     with pytest.raises(MeasureError):

@@ -294,9 +294,10 @@ def test_settled_state_starts_a_run_that_stays_settled(tmp_path):
     assert abs(errors.mean()) <= 2.0 and np.all(np.abs(errors) <= 4.0)
     assert np.all(trace["state"] == 4)
 
-    # REF 100 ps ahead shows as e = +100 ps, then falls
-    response = step_response(params, state, tmp_path)
-    assert len(response) == 60 and 95.0 <= response[0] <= 105.0
+    # from 15 ps at the first pair, REF 100 ps ahead from the fourth shows as e = +100 ps, then falls
+    before, response = step_response(params, state, tmp_path, 15.0, 3)
+    assert len(before) == 3 and 13.0 <= before[0] <= 17.0 and max(before) <= 17.0
+    assert len(response) == 40 and 95.0 <= response[0] - before[-1] <= 105.0
     assert abs(response[-1]) <= 30.0 and max(response[1:]) <= response[0] + 3.0
 
 
