@@ -18,8 +18,8 @@ RATIO = 8
 LEAD = 15e-12           # REF ahead of FB at the first REF edge
 DRIVER_DELAY = 8e-12    # REF driver, its input's mid-swing to REF's, so the lead is read at the PFD
 START = 2.5e-9          # REF held low while the regulator, ring and buffer settle from their presets
-# largest time step by process: 3 ps is 83 points a DCO cycle
-STEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 3e-12}
+# largest time step by process: 3 ps is 83 points a DCO cycle, and at ff the divider stalls Newton at 3 ps
+STEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
 STEP_OVERRIDE = "SADRING_LOOP_STEP_PS"
 # The decks take these kit cells from the kit's schematic netlists: the extracted views'
 # sub-femtofarad nodes ring undamped under trap and stall Newton at 3 ps at ff.

@@ -6,16 +6,24 @@ settled band, code, fraction, integral and gains:
 
 | bench | what it runs | reference cycles |
 |---|---|---|
-| loop | REF about 15 ps ahead of FB, from the logic's entry to LOCK (fast integral armed); the figures are read at the first count of at least 40 where the mean of the last 20 errors is within 2 ps of the 20 before | 66 |
-| step | 5 cycles, then REF 100 ps earlier from then on, 60 cycles, against the model from the same state | 65 |
+| loop | REF about 15 ps ahead of FB, from the logic's entry to LOCK (fast integral armed); the figures are read at the first count of at least 40 where the mean of the last 20 errors is within 2 ps of the 20 before | 54 at tt, 50 at ss, 53 at ff |
+| step | 3 cycles, then REF 100 ps earlier from then on, 40 cycles, against the model from the same first phase error through the same cycles | 43 |
+
+The loop deck can't stop on the settling rule, and a run that ends unsettled fails lock, so
+its length at each process is the settle count (44 at tt with the schematic kit cells; 40
+at ss and 43 at ff in the clean-clone CI at 6ebdc08) with about ten cycles to spare. The
+step deck needs two cycles before the step for the model's harness and one more to read the
+error before it.
 
 Before its deck, each bench needs the model's fit at its corner and its settled state. The
 first bench of a corner runs the fit (about 4.5 CPU-minutes, two decks at a time) and the
 others read it from build/fits. A start run of 2.5 ns with REF held low then gives FB's
 phase and the ring's period, so REF's first edge can be placed, and the main run repeats
-that start before REF's first edge. The largest time step is 3 ps (83 points a DCO cycle),
-and 2 ps at ff, where the kit's extracted cells stall Newton at 3 ps (doc/failures.md lists
-what was tried).
+that start before REF's first edge. The decks take their kit cells (the REF driver, the
+logic's buffers and the divider's SYNC flip-flop) from the kit's schematic netlists, which
+the bench converts into its run folder. The largest time step is 3 ps (83 points a DCO
+cycle), and 2 ps at ff, where the divider's own front stage stalls Newton at 3 ps (the
+design failure notes list what was tried).
 
 ## Cost of a reference cycle
 

@@ -1224,3 +1224,35 @@ read with read_vcd. Until then logic_power stays open with the vector-less figur
 **A blank picture.** The first doc/flow_layout.png was white: the last argument of
 save_image_with_options is monochrome, not oversampling. flow/layout_png.py uses
 save_image on a black background.
+
+## Closed-loop decks on the kit's schematic cells, release 1.0
+
+The loop and step decks now take the REF driver (INVx2), the logic's buffers (INVx1 and
+INVx2) and the divider's SYNC flip-flop (DFFHQNx1) from the kit's schematic netlists, with
+0.15 fF times {wire} on each internal net of a cell, in place of the extracted views. The fit
+still takes the extracted views that signoff hands the bench. At tt the loop bench read
+(`signoff sim signoff/sadring.toml loop --corner tt -j 1` at dafe20c, schematic) settled at
+44 cycles, static phase error -0.32 ps, worst error of the last 20 cycles 1.83 ps and
+1.218 mW, against 44, -0.36 ps, 1.8 ps and 1.22 mW with the extracted cells in the
+clean-clone CI at 6ebdc08. It took 38,116 steps for 54 cycles, 706 a cycle as before, so
+the cells do not change the step count. The 2.5 ns start deck, run once with each set of
+cells on the same machine at the same time, took 876 points in 66.6 CPU-seconds with the
+schematic cells and 877 in 76.4 with the extracted ones.
+
+**The 3 ps step at ff still stalls, in the divider.** With the schematic cells the ff start
+run (2.5 ns, REF held) ran through at 3 ps, where it stalled at 1.916 ns before. The main
+run then stopped at 5.14 ns with "timestep too small", after singular-matrix warnings at
+the thermal node of Npb1 in the divider's own front stage (xdiv.xextra_front, a
+sadring_div_front_aoi32, whose three parallel B devices share p1 and p2). So the kit cells
+were not the only cause, and ff stays at a 2 ps step. 4 ps was not tried at any corner,
+since 3 ps did not hold at ff. We have not found the fix for the divider's stage yet.
+
+**CPU-seconds on a busy host.** These runs shared the machine with other benches (load 5 to
+7 on 8 cores), and a step cost 75 ms at tt against 33 ms in the clean-clone CI, so the tt
+loop bench took 2,927 CPU-seconds for 54 cycles. The step counts above are the figures to
+compare with CI, and the deck's CPU time follows from CI's cost a step.
+
+**A loop run at ss was stopped.** It ran beside the tt run and had used 30 CPU-minutes
+without finishing, so it was stopped to free a core. The ss and ff loop lengths (50 and 53
+cycles) therefore rest on the clean-clone CI's settle counts (40 and 43) with ten cycles to
+spare, not on runs with the schematic cells.

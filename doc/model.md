@@ -90,8 +90,11 @@ way is settled from its first update. On the hand-made typical case its error ha
 −0.2 ps and stays within 1.4 ps of it. On the fit at tt, where the loop rests at −4.6 ps, the
 mean is −4.65 ps and the error stays within 3.3 ps of it, the same ripple as the cold run's
 last 40 cycles (−6.6 to −1.4 ps). The lock flag, which has no preset, rises after its usual run of good cycles.
-`step_response` starts from the same presets with REF 100 ps ahead and returns the phase
-error of the next 60 cycles.
+`step_response` starts from the same presets with the first phase error that the step deck
+measured on transistors, runs the deck's cycles before the step, moves REF 100 ps earlier at
+the same edge as the deck and returns the errors before the step and of the 40 cycles from it.
+The harness applies its stimulus after the cycle numbered stimulus_at and REF takes it one
+edge later, so the step needs at least two cycles before it.
 
 ## The TDC fault
 
