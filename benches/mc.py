@@ -13,7 +13,7 @@ from corner import SpiceError, environment, header_text, netlist_include, run_ng
 SEEDS = range(1, 31)
 SIGMA_ONE_FIN = 0.025      # V, threshold sigma of a 1-fin device; sigma / sqrt(nfin) for more
 CELLS = ("sadring_pfd", "sadring_tdc")
-PERIOD = 1e-9
+PERIOD = 0.65e-9
 STEP = 3e-12
 
 # one lead a cycle after a warm-up cycle (ps, positive when FB leads), signs mixed
@@ -151,9 +151,10 @@ def seed_deck(env, subckts):
     lines += subckts
     lines += [
         "VDD vdd 0 pwl(0 0 200p {vdd})",
-        # REF at 1 GHz: every decision is over within 150 ps of the edges, so the
-        # shorter period changes no reading and halves the run. A 4 ps RC rounds
-        # the sources' corners, where the kit's drivers stall Newton.
+        # REF at 1.54 GHz: every decision is over within 150 ps of the edges, and FB
+        # keeps the divider's shortest level of 450 ps, so the shorter period changes
+        # no reading. A 4 ps RC rounds the sources' corners, where the kit's drivers
+        # stall Newton.
         f"Vref ref_source 0 pulse({vdd} 0 {PERIOD - 10e-12:.4e} 20p 20p {PERIOD / 2 - 20e-12:.4e} {PERIOD:.4e})",
         "Rref ref_source refs {1k*rfac}",
         "Cref refs 0 {4f*cfac}",
