@@ -77,3 +77,31 @@ the ripple bench). The run is
 against 9.2 ms with one ring (the release 0.2 deck at 3 ps, on the earlier ring), so a run
 costs about 68 % of the earlier one. The largest step stays at 3 ps, and 2 ps at ff, since
 4 ps stalled at every try.
+
+## Block benches and mc, release 1.0
+
+Each block bench was timed again at the two extreme conditions of its row, one run at a
+time with `/usr/bin/time -v signoff sim signoff/sadring.toml BENCH --corner C --at temp=T
+--at wire=W -j 1` at 3e69d86, on a machine that other runs kept at a load of 6 to 8 on its
+8 cores. The same deck timed twice under such load differed by up to 13 %, so these CPU
+times run well above the release 0.2 figures above and compare only roughly with each other.
+
+| bench | ss, 105 °C (wire 2) | ff, 0 °C (wire 1) | runs in CI |
+|---|---|---|---|
+| tdc | 527 s | 516 s | 12 |
+| ring | 372 s | 444 s | 12 |
+| div | 460 s | 442 s | 6 |
+| ldo | 199 s | 248 s | 12 |
+| bias | 48 s | 52 s | 6 |
+
+At these rates the five benches would take about 4.7 CPU-hours over all their conditions,
+and the ldo bench, at 3 to 4 minutes a run and not 2 seconds, is a sixth of it. The tdc,
+div and ring runs are bound by their largest step over a simulated time that the stimulus
+sets, and the ldo bench spends half its run in operating points, so none of them was
+changed (failure notes of the block-bench run time, release 1.0).
+
+The mc bench at ss ran at REF = 1 GHz for 2.1 minutes a seed under the same load and
+stopped at its 40-minute limit after 19 seeds. At 1.54 GHz (0.65 ns) a seed simulates 6.24
+ns instead of 9.6 and took 1.5 minutes, so 30 seeds take about 46 minutes on such a
+machine. On the idle CI machine, where the 1 GHz bench took 21.8 minutes, that ratio gives
+about 15 to 16 (estimated, not yet timed in CI).

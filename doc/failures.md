@@ -1224,3 +1224,45 @@ read with read_vcd. Until then logic_power stays open with the vector-less figur
 **A blank picture.** The first doc/flow_layout.png was white: the last argument of
 save_image_with_options is monochrome, not oversampling. flow/layout_png.py uses
 save_image on a black background.
+
+## Block-bench and mc run time, release 1.0
+
+**The tdc and div benches offered no cut.** Each run is bound by its largest step (2 ps over
+the tdc bench's 36.6 ns, 3 ps or a fortieth of the input period over the divider's five
+runs), and almost all of the simulated time is set by the stimulus: the tdc bench's 18
+reference cycles at 500 MHz, which its power figures average over, and the divider's plan of
+ratios after the restart. Their stop times leave only a cycle or two after the last edge
+read. The ring deck, profiled at ss, 105 °C and wire 2 with `rusage`, took 20 870 points for
+its 62.3 ns, which is 3 ps a point throughout, at 3.2 Newton iterations a point, and device
+evaluation took 89 % of its CPU time. So only a shorter simulated time saves anything.
+
+**The regulator bench's operating points cost half its run, and we left them.** At ff,
+0 °C and wire 1 (a copy of the bench's deck with `rusage` after each analysis) the
+transient took 93 s, each of the six operating points (two for the reference levels and
+one inside each AC sweep) about 16 to 19 s, and the three dropout sweeps 74 s, of 253 s.
+Every operating point first runs direct Newton for its full 500 iterations (itl1), fails,
+and then converges by dynamic gmin stepping, 2113 iterations in all at code 0. The AC
+sweep for supply rejection repeats the operating point of the sweep before it, but ngspice
+solves a fresh one for every analysis even without a reset (tried: 2113 iterations again).
+With `.option noopiter` the point took 1378 iterations and moved by up to 1e-8 V. With
+itl1=100 it took 1713 and gave the same solution to every printed digit, which would save
+about 20 s a run. We did not adopt it, because it was tried at one condition only and a
+lower limit also bounds each gmin step at the harder conditions.
+
+**Shorter ring windows and band settling moved two figures.** The bench's windows hold five
+cycles at 1.3 GHz (code 0) and 1.6 GHz (code 255) in band 0, where the slowest condition
+reads 1.414 and 2.0 GHz, and a trace of CKOUT at ss, 105 °C and wire 2 showed every band
+step within 0.003 % after 0.5 ns where the bench waits 0.75 ns. With the windows set for
+1.34 and 1.9 GHz and the band steps given 0.5 ns, the run was 55.3 ns long instead of 62.3.
+At ss, 105 °C and wire 2 every frequency stayed within 0.01 %, but at ff, 0 °C and wire 1
+f_high read 5.8771 GHz against 5.8756 (0.026 %, over the 0.02 % that a reading scatters)
+and kdco_mhz_per_code 7.567 against 7.349, because codes 120 and 136 are read while VREG
+still settles and the earlier schedule changed the state they start from. The bench keeps
+its schedule. Its CPU time did not show the 11 % either, since the load of the machine
+changed by more than that between the runs (393 s against 372 s at ss, 440 s against
+444 s at ff).
+
+**mc at 1 GHz ran past its own time limit on a loaded machine.** With seven other runs
+sharing the 8 cores, the bench at REF = 1 GHz took about 2.0 minutes a seed and was
+stopped by signoff's 40-minute limit after 19 seeds. REF now runs at 1.54 GHz (0.65 ns),
+with FB still high for 450 ps.
