@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,276 +9,340 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(BENCHES))
 
 import ripple  # noqa: E402
+from corner import SpiceError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
 VREG = 0.5
 VDD = 0.7
+CARRIERS = {"low": 2.0e9, "high": 4.4e9}
+PLAN = ripple.schedule()
 
 
-# Schedules
+# Tones and schedule
 
-def schedule_text(drop=None, extra=""):
-    lines = ["ripple stop 1.95e-07", "ripple settle 3e-09", "ripple amplitude 0.01"]
-    for band in ("low", "high"):
-        start = 3 * NS
-        for mhz in (200, 150, 100, 50, 20, 10):
-            end = start + 1 / (mhz * 1e6)
-            line = f"ripple segment {band} {mhz * 1e6:g} {start:.6g} {end:.6g}"
-            if line != drop:
-                lines.append(line)
-            start = end
-    return "\n".join(["Circuit: * run", *lines, extra, "Note: done"]) + "\n"
+def test_second_order_products_miss_every_tone():
+    multiples = set(ripple.MULTIPLES)
+    for a in multiples:
+        for b in multiples:
+            assert a + b not in multiples
+            assert abs(a - b) not in multiples
 
 
-def test_schedule_reads_twelve_segments():
-    stop, settle, segments = ripple.parse_schedule(schedule_text())
-    assert stop == pytest.approx(195 * NS)
-    assert settle == pytest.approx(3 * NS)
-    assert len(segments) == 12
-    assert segments[0] == ("low", 200e6, pytest.approx(3 * NS), pytest.approx(8 * NS))
-    assert segments[6] == ("high", 200e6, pytest.approx(3 * NS), pytest.approx(8 * NS))
-    assert segments[-1] == ("high", 10e6, pytest.approx(94.667 * NS, rel=1e-4), pytest.approx(194.667 * NS, rel=1e-4))
+def test_tones_span_the_specification():
+    frequencies = ripple.tones()
+    assert frequencies[-1] == pytest.approx(200e6)
+    assert frequencies[0] == pytest.approx(9.524e6, rel=1e-3)
+    assert max(np.diff(frequencies)) == pytest.approx(19.05e6, rel=1e-3)
 
 
-def test_schedule_past_the_stop_fails():
+def test_sum_of_tones_peaks_low_and_starts_from_zero():
+    peak = ripple.multitone_peak()
+    assert 3.4 < peak < 3.46
+    # tones in phase reach the sum of their amplitudes
+    assert ripple.multitone_peak(phases=(math.pi / 2,) * len(ripple.MULTIPLES)) == pytest.approx(11)
+    zero = ripple.multitone_zero()
+    assert abs(float(ripple.multitone(zero))) < 1e-6
+    assert float(ripple.multitone(zero + 1 * PS)) > 0
+
+
+def test_schedule_holds_whole_periods():
+    single = (PLAN["single_end"] - PLAN["single_start"]) * ripple.SINGLE
+    assert single == pytest.approx(round(single), abs=1e-9)
+    assert (PLAN["stop"] - PLAN["window_from"]) * ripple.BASE == pytest.approx(1.0)
+    assert PLAN["window_start"] == pytest.approx(PLAN["single_end"])
+    control = ripple.control_schedule()
+    assert control["stop"] - control["window_from"] == pytest.approx(PLAN["stop"] - PLAN["window_from"])
+
+
+# Folds of the step's pattern
+
+def test_folds_known_answer():
+    # 4.6 GHz at 4 ps: 54.348 steps a cycle, so the fundamental folds to 0.348 of the ring
+    found = ripple.folds(4.6e9, 4 * PS)
+    assert found[0] == pytest.approx(0.34783 * 4.6e9, rel=1e-4)
+    assert found[1] == pytest.approx(0.30435 * 4.6e9, rel=1e-4)
+    assert found[2] == pytest.approx(0.04348 * 4.6e9, rel=1e-3)
+    assert len(found) == ripple.HARMONICS
+
+
+def test_fold_on_a_tone_is_refused():
+    # 50 steps a cycle plus 200 MHz worth of a cycle
+    ring = 4e9
+    step = 1 / (ring * (50 + 200e6 / ring))
+    assert ripple.folds(ring, step)[0] == pytest.approx(200e6, rel=1e-6)
+    with pytest.raises(MeasureError, match="folds"):
+        ripple.refuse_folds(ring, step, ripple.tones(), ripple.BASE, "ring")
+    ripple.refuse_folds(ring, 1 / (ring * 50.3), ripple.tones(), ripple.BASE, "ring")
+
+
+def test_fold_with_bad_input_fails():
     with pytest.raises(MeasureError):
-        ripple.parse_schedule(schedule_text().replace("ripple stop 1.95e-07", "ripple stop 1.9e-07"))
-
-
-def test_schedule_missing_frequency_fails():
-    text = schedule_text()
-    line = next(line for line in text.splitlines() if line.startswith("ripple segment high 5e+07"))
-    # The segment is gone, so the next one no longer starts where the last ended
+        ripple.folds(0.0, 4 * PS)
     with pytest.raises(MeasureError):
-        ripple.parse_schedule(text.replace(line + "\n", ""))
+        ripple.folds(4e9, -1 * PS)
 
 
-@pytest.mark.parametrize("change", [
-    ("ripple stop 1.95e-07\n", ""),
-    ("ripple settle 3e-09", "ripple settle 3e-0x"),
-    ("ripple segment low 2e+08", "ripple segment middle 2e+08"),
-    ("ripple amplitude 0.01", "ripple amplitude"),
-])
-def test_schedule_garbled_fails(change):
-    old, new = change
-    text = schedule_text()
-    assert old in text
+def test_step_choice_clears_every_fold():
+    step, margin = ripple.choose_step(CARRIERS, PLAN)
+    assert margin > 1
+    for ring in CARRIERS.values():
+        ripple.refuse_folds(ring, step, ripple.tones(), ripple.BASE, "ring")
+        ripple.refuse_folds(ring, step, (ripple.SINGLE,), 1 / 15e-9, "ring")
+
+
+def test_step_choice_in_both_orders():
+    # the first step folds onto 200 MHz in the highest band, the second does not
+    ring = 4.4e9
+    bad = 1 / (ring * (55 + 200e6 / ring))
+    good = 1 / (ring * 55.4)
+    assert ripple.choose_step({"high": ring}, PLAN, (bad, good))[0] == good
+    assert ripple.choose_step({"high": ring}, PLAN, (good, bad))[0] == good
+
+
+def test_step_choice_without_a_clear_step_fails():
+    ring = 4.4e9
+    bad = 1 / (ring * (55 + 200e6 / ring))
     with pytest.raises(MeasureError):
-        ripple.parse_schedule(text.replace(old, new, 1))
-
-
-def test_schedule_without_lines_fails():
+        ripple.choose_step({"high": ring}, PLAN, (bad,))
     with pytest.raises(MeasureError):
-        ripple.parse_schedule("Circuit: * run\nerror: run stopped at 1e-09 s\n")
+        ripple.choose_step({}, PLAN)
+
+
+# Fits
+
+def test_tone_fit_known_amplitudes():
+    times = np.arange(0, 105 * NS, 0.2 * NS)
+    frequencies = ripple.tones()
+    depths = [1e-4 * (k + 1) for k in range(len(frequencies))]
+    values = 3e9 * (1 + 2e-4 * (times / times[-1]) + sum(
+        d * np.sin(2 * np.pi * f * times + k) for k, (d, f) in enumerate(zip(depths, frequencies))))
+    offset, amplitudes, rms, sigmas = ripple.tone_fit(times, values, frequencies)
+    assert offset == pytest.approx(3e9 * (1 + 1e-4), rel=1e-6)
+    assert np.array(amplitudes) / offset == pytest.approx(depths, rel=2e-3)
+    assert max(sigmas) / offset < 1e-6
+
+
+def test_tone_fit_counts_slow_noise():
+    rng = np.random.default_rng(11)
+    times = np.arange(0, 105 * NS, 217 * PS)
+    walk = np.cumsum(rng.standard_normal(times.size)) * 1e-4
+    values = 4.6e9 * (1 + 3e-4 * np.sin(2 * np.pi * 200e6 * times) + walk)
+    _, _, _, sigmas = ripple.tone_fit(times, values, ripple.tones())
+    assert max(sigmas) / 4.6e9 > ripple.RESOLUTION
+
+
+def test_step_pattern_is_not_counted_as_noise():
+    # a period error repeating every 4 periods, as a fixed step against a 4.6 GHz cycle gives
+    times = np.arange(0, 105 * NS, 217 * PS)
+    pattern = 6e-4 * np.cos(np.pi / 2 * np.arange(times.size) + 0.4)
+    values = 4.6e9 * (1 + 3e-4 * np.sin(2 * np.pi * 200e6 * times) + pattern)
+    offset, amplitudes, rms, sigmas = ripple.tone_fit(times, values, ripple.tones())
+    assert rms / offset > 4e-4
+    assert max(sigmas) / offset < ripple.RESOLUTION
+    assert amplitudes[-1] / offset == pytest.approx(3e-4, abs=3 * sigmas[-1] / offset)
+
+
+@pytest.mark.parametrize("change", ["nan", "shape", "few", "short", "none"])
+def test_tone_fit_bad_input_fails(change):
+    times = np.arange(0, 105 * NS, 0.2 * NS)
+    values = np.full_like(times, 3e9)
+    frequencies = ripple.tones()
+    if change == "nan":
+        values[10] = np.nan
+    elif change == "shape":
+        values = values[:-1]
+    elif change == "few":
+        times, values = times[:20], values[:20]
+    elif change == "short":
+        times, values = times[:200], values[:200]
+    elif change == "none":
+        frequencies = ()
+    with pytest.raises(MeasureError):
+        ripple.tone_fit(times, values, frequencies)
+
+
+def test_agreement_of_single_tone_and_window():
+    ripple.agree(3.0e-4, 3.0e-4 + 0.9 * ripple.RESOLUTION, "ring")
+    ripple.agree(3.0e-4 + 0.9 * ripple.RESOLUTION, 3.0e-4, "ring")
+    with pytest.raises(MeasureError, match="apart"):
+        ripple.agree(3.0e-4, 3.0e-4 + 1.1 * ripple.RESOLUTION, "ring")
+    with pytest.raises(MeasureError, match="apart"):
+        ripple.agree(3.0e-4 + 1.1 * ripple.RESOLUTION, 3.0e-4, "ring")
 
 
 # Waveforms
 
-def modulated(times, carrier, segments, swing, reference):
-    """A clock at share 0.5 of reference whose frequency is carrier * (1 + m sin(2 pi f t))
-    inside each (start, end, f, m) segment, with a phase that stays continuous."""
-    phase = np.zeros_like(times)
-    step = np.diff(times, prepend=times[0])
-    frequency = np.full_like(times, carrier)
-    for start, end, ripple_hz, depth in segments:
-        inside = (times >= start) & (times < end)
-        frequency[inside] = carrier * (1 + depth * np.sin(2 * np.pi * ripple_hz * (times[inside] - start)))
-    phase = 2 * np.pi * np.cumsum(frequency * step)
+def stimulus(t, plan):
+    """The deck's ripple in units of one tone."""
+    unit = np.zeros_like(t)
+    if plan.get("single_start") is not None:
+        inside = (t >= plan["single_start"]) & (t < plan["single_end"])
+        unit[inside] = np.sin(2 * np.pi * ripple.SINGLE * (t[inside] - plan["single_start"]))
+    inside = t >= plan["window_start"]
+    unit[inside] = ripple.multitone(t[inside] - plan["window_start"] + ripple.multitone_zero())
+    return unit
+
+
+def modulation(t, plan, depths, single):
+    """Relative frequency deviation: depths[k] at tone k in the window, single on its own."""
+    m = np.zeros_like(t)
+    if plan.get("single_start") is not None:
+        inside = (t >= plan["single_start"]) & (t < plan["single_end"])
+        m[inside] = single * np.sin(2 * np.pi * ripple.SINGLE * (t[inside] - plan["single_start"]))
+    inside = t >= plan["window_start"]
+    u = t[inside] - plan["window_start"] + ripple.multitone_zero()
+    m[inside] = sum(d * np.sin(2 * np.pi * k * ripple.BASE * u + phase)
+                    for d, k, phase in zip(depths, ripple.MULTIPLES, ripple.PHASES))
+    return m
+
+
+def clock(t, carrier, m, swing, reference):
+    phase = 2 * np.pi * np.cumsum(carrier * (1 + m) * np.diff(t, prepend=t[0]))
     return reference * 0.5 + swing * 0.5 * np.tanh(4 * np.sin(phase))
 
 
-def waves_for(segments, ring_depths, clock_depths, carrier=2.5e9, step=1 * PS, stop=None):
-    """Each band's ring and CKOUT modulated in that band's segments only."""
-    stop = stop or max(end for _, _, _, end in segments)
+def depths_rising(top):
+    return [top * (0.3 + 0.7 * k / ripple.MULTIPLES[-1]) for k in ripple.MULTIPLES]
+
+
+def waves_for(ring, ckout, single=None, plan=PLAN, step=1 * PS, stop=None):
+    """ring and ckout: per band, the depth at 200 MHz, the others falling with frequency."""
+    stop = stop or plan["stop"]
     t = np.arange(0.0, stop + step / 2, step)
-    ripple_hz = np.where(t < 10 * NS, 200e6, 100e6)
-    vdd = VDD + 0.01 * np.sin(2 * np.pi * ripple_hz * t)
-    waves = {"vref": (t, 0.52 + 5e-5 * np.sin(2 * np.pi * ripple_hz * t)), "vdd": (t, vdd)}
-    for band in ("low", "high"):
-        vreg = VREG + 1e-4 * np.sin(2 * np.pi * ripple_hz * t)
-        ring_segments = [(start, end, f, depth) for (name, f, start, end), depth
-                         in zip(segments, ring_depths) if name == band]
-        clock_segments = [(start, end, f, depth) for (name, f, start, end), depth
-                          in zip(segments, clock_depths) if name == band]
-        waves[f"drive_{band}"] = (t, modulated(t, carrier, ring_segments, VREG, vreg))
-        waves[f"ckout_{band}"] = (t, modulated(t, carrier, clock_segments, VDD, vdd))
+    unit = stimulus(t, plan)
+    vdd = VDD + 0.01 * unit
+    waves = {"vref": (t, 0.52 + 5e-5 * unit), "vdd": (t, vdd)}
+    for band in ripple.BANDS:
+        vreg = VREG + 1e-4 * unit
+        depth = ring.get(band, 0.0)
+        ring_m = modulation(t, plan, depths_rising(depth), depth if single is None else single[band])
+        clock_m = modulation(t, plan, depths_rising(ckout.get(band, 0.0)), ckout.get(band, 0.0))
+        waves[f"drive_{band}"] = (t, clock(t, CARRIERS[band], ring_m, VREG, vreg))
+        waves[f"ckout_{band}"] = (t, clock(t, CARRIERS[band], clock_m, VDD, vdd))
         waves[f"vreg_{band}"] = (t, vreg)
     return waves
 
 
-SEGMENTS = [("low", 200e6, 0.0, 10 * NS), ("high", 100e6, 10 * NS, 30 * NS)]
-
-
-def sinc(ripple_hz, carrier=2.5e9):
+def sinc(ripple_hz, carrier):
     """Period-by-period reading of a sine of frequency: averaging over one period."""
     x = math.pi * ripple_hz / carrier
     return math.sin(x) / x
 
 
+STEP = ripple.choose_step(CARRIERS, PLAN)[0]
+
+
 def test_known_deviation_at_ring_and_ckout():
-    waves = waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3))
-    values = ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
-    assert values["lo200_pct"] == pytest.approx(0.1 * sinc(200e6), rel=0.02)
-    assert values["hi100_pct"] == pytest.approx(0.2 * sinc(100e6), rel=0.02)
-    assert values["ck_lo200_pct"] == pytest.approx(0.3 * sinc(200e6), rel=0.02)
-    assert values["ck_hi100_pct"] == pytest.approx(0.15 * sinc(100e6), rel=0.02)
-    assert values["dev_max_pct"] == pytest.approx(values["hi100_pct"])
-    assert values["ckout_dev_max_pct"] == pytest.approx(values["ck_lo200_pct"])
-    assert values["raw_max_pct"] >= values["dev_max_pct"] * 0.95
-    assert values["noise_pct"] < 0.005
-    assert values["vreg_lo200_mv"] == pytest.approx(0.1, rel=0.02)
-    assert values["vref_200_mv"] == pytest.approx(0.05, rel=0.02)
-    assert values["vref_100_mv"] == pytest.approx(0.05, rel=0.02)
+    waves = waves_for({"low": 2e-4, "high": 3e-4}, {"low": 5e-4, "high": 4e-4})
+    values = ripple.figures(waves, PLAN, STEP)
+    assert values["high_200p0_pct"] == pytest.approx(0.03 * sinc(200e6, 4.4e9), rel=0.02)
+    assert values["high_single_200p0_pct"] == pytest.approx(0.03 * sinc(200e6, 4.4e9), rel=0.02)
+    assert values["low_9p5_pct"] == pytest.approx(0.02 * (0.3 + 0.7 / 21), rel=0.02)
+    assert values["ck_low_200p0_pct"] == pytest.approx(0.05 * sinc(200e6, 2e9), rel=0.02)
+    assert values["dev_max_pct"] == pytest.approx(values["high_200p0_pct"], rel=0.01)
+    assert values["ckout_dev_max_pct"] == pytest.approx(0.05 * sinc(200e6, 2e9), rel=0.02)
+    assert values["single_max_pct"] == pytest.approx(values["high_single_200p0_pct"])
+    assert values["fit_error_pct"] < 0.001
+    assert values["vreg_low_200p0_mv"] == pytest.approx(0.1, rel=0.02)
+    assert values["vref_200p0_mv"] == pytest.approx(0.05, rel=0.02)
     assert values["psrr_min_db"] == pytest.approx(40.0, abs=0.2)
+    assert values["ring_high_window_mhz"] == pytest.approx(4400, rel=1e-4)
 
 
 def test_worst_in_both_orders():
-    first = ripple.figures(waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3)), 30 * NS, 2 * NS, SEGMENTS)
-    second = ripple.figures(waves_for(SEGMENTS, (2e-3, 1e-3), (1.5e-3, 3e-3)), 30 * NS, 2 * NS, SEGMENTS)
-    assert first["dev_max_pct"] == pytest.approx(0.2 * sinc(100e6), rel=0.02)
-    assert second["dev_max_pct"] == pytest.approx(0.2 * sinc(200e6), rel=0.02)
-    assert first["ckout_dev_max_pct"] == pytest.approx(0.3 * sinc(200e6), rel=0.02)
-    assert second["ckout_dev_max_pct"] == pytest.approx(0.3 * sinc(100e6), rel=0.02)
+    first = ripple.figures(waves_for({"low": 2e-4, "high": 3e-4}, {"low": 5e-4, "high": 4e-4}), PLAN, STEP)
+    second = ripple.figures(waves_for({"low": 3e-4, "high": 2e-4}, {"low": 4e-4, "high": 5e-4}), PLAN, STEP)
+    assert first["dev_max_pct"] == pytest.approx(0.03 * sinc(200e6, 4.4e9), rel=0.02)
+    assert second["dev_max_pct"] == pytest.approx(0.03 * sinc(200e6, 2e9), rel=0.02)
+    assert first["ckout_dev_max_pct"] == pytest.approx(0.05 * sinc(200e6, 2e9), rel=0.02)
+    assert second["ckout_dev_max_pct"] == pytest.approx(0.05 * sinc(200e6, 4.4e9), rel=0.02)
 
 
-@pytest.mark.parametrize("edge, offset", [("rise", 0.0), ("fall", 0.3)])
-def test_edges_of_each_sense(edge, offset):
-    # 30 % duty: each rising crossing comes 0.3 of a period before the falling one
-    t = np.arange(0.0, 10 * NS, 1 * PS)
-    period = 400 * PS
-    v = np.where((t / period) % 1.0 < 0.3, VREG, 0.0)
-    v = np.convolve(v, np.ones(10) / 10, mode="same")
-    edges = ripple.crossings(t, v, np.full_like(t, VREG), edge)
-    assert edges.size >= 20
-    # the smoothing centres each crossing on its step
-    place = (edges[2:-2] / period - offset) % 1.0
-    assert np.all(np.minimum(place, 1 - place) < 0.01)
+def test_single_tone_apart_from_window_fails():
+    waves = waves_for({"low": 2e-4, "high": 3e-4}, {}, single={"low": 2e-4, "high": 3e-4 + 2 * ripple.RESOLUTION})
+    with pytest.raises(MeasureError, match="apart"):
+        ripple.figures(waves, PLAN, STEP)
 
 
-def test_edge_threshold_follows_the_reference():
-    t = np.arange(0.0, 2 * NS, 1 * PS)
-    v = 0.3 * (t / (2 * NS))
-    edges = ripple.crossings(t, v, np.full_like(t, 0.2), "rise")
-    assert edges == pytest.approx([2 * NS / 3], abs=0.01 * PS)
-    assert ripple.crossings(t, v, np.full_like(t, 0.2), "fall").size == 0
-    with pytest.raises(MeasureError):
-        ripple.crossings(t, v, np.full_like(t, 0.2), "both")
+def test_fold_on_a_tone_fails_the_run():
+    ring = CARRIERS["high"]
+    step = 1 / (ring * (55 + 100e6 / ring))
+    waves = waves_for({"low": 2e-4, "high": 3e-4}, {})
+    with pytest.raises(MeasureError, match="folds"):
+        ripple.figures(waves, PLAN, step)
 
 
-def test_fit_known_amplitude_and_noise_floor():
-    rng = np.random.default_rng(7)
-    times = np.arange(0, 100 * NS, 0.4 * NS)
-    values = 2.5e9 * (1 + 4e-4 * np.cos(2 * np.pi * 10e6 * times + 0.3))
-    noisy = values + 2.5e9 * 2e-4 * rng.standard_normal(times.size)
-    offset, amplitude, rms, sigma = ripple.sine_fit(times, noisy, 10e6)
-    assert offset == pytest.approx(2.5e9, rel=1e-4)
-    assert amplitude / offset == pytest.approx(4e-4, rel=0.1)
-    assert rms / offset == pytest.approx(2e-4, rel=0.15)
-    assert sigma / offset < 5e-5
-
-
-def test_step_pattern_is_not_counted_as_noise():
-    # a period error repeating every 4 periods, as a fixed step against a 4.6 GHz cycle gives
-    times = np.arange(0, 17 * NS, 217 * PS)
-    pattern = 6e-4 * np.cos(np.pi / 2 * np.arange(times.size) + 0.4)
-    values = 4.6e9 * (1 + 8e-4 * np.sin(2 * np.pi * 50e6 * times) + pattern)
-    offset, amplitude, rms, sigma = ripple.sine_fit(times, values, 50e6)
-    assert rms / offset > 4e-4
-    assert sigma / offset < ripple.RESOLUTION
-    # what does leak into the fit stays within its own standard error
-    assert abs(amplitude / offset - 8e-4) < 3 * sigma / offset
-
-
-def test_slow_noise_is_counted():
-    rng = np.random.default_rng(11)
-    times = np.arange(0, 17 * NS, 217 * PS)
-    walk = np.cumsum(rng.standard_normal(times.size)) * 1e-4
-    values = 4.6e9 * (1 + 8e-4 * np.sin(2 * np.pi * 50e6 * times) + walk)
-    offset, amplitude, rms, sigma = ripple.sine_fit(times, values, 50e6)
-    assert sigma / offset > ripple.RESOLUTION
-
-
-def test_fit_ignores_drift():
-    times = np.arange(0, 20 * NS, 0.4 * NS)
-    values = 2.5e9 * (1 + 5e-4 * (times / (20 * NS)) + 1e-4 * np.sin(2 * np.pi * 50e6 * times))
-    offset, amplitude, rms, sigma = ripple.sine_fit(times, values, 50e6)
-    assert amplitude / offset == pytest.approx(1e-4, rel=0.02)
-
-
-def test_noisy_edges_fail_resolution():
-    rng = np.random.default_rng(3)
-    waves = waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3))
-    t, drive = waves["drive_high"]
-    # 2 ps of random edge shift: steps of the waveform at random places
-    jitter = np.convolve(rng.standard_normal(t.size), np.ones(200) / 200, mode="same")
-    waves["drive_high"] = (t, np.interp(t + 30 * PS * jitter, t, drive))
-    with pytest.raises(MeasureError, match="resolve"):
-        ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
-
-
-def test_noisy_ckout_is_printed_with_its_fit_error():
-    rng = np.random.default_rng(5)
-    waves = waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3))
-    t, ckout = waves["ckout_high"]
-    jitter = np.convolve(rng.standard_normal(t.size), np.ones(200) / 200, mode="same")
-    waves["ckout_high"] = (t, np.interp(t + 30 * PS * jitter, t, ckout))
-    values = ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
-    assert values["ckout_fit_error_pct"] > 100 * ripple.RESOLUTION
-    assert values["fit_error_pct"] < 100 * ripple.RESOLUTION
-    assert values["dev_max_pct"] == pytest.approx(0.2 * sinc(100e6), rel=0.02)
-
-
-def test_too_few_periods_fail():
-    short = [("low", 200e6, 0.0, 3 * NS)]
-    waves = waves_for(short, (1e-3,), (1e-3,))
-    with pytest.raises(MeasureError):
-        ripple.figures(waves, 3 * NS, 0.5 * NS, short)
+def test_control_reads_zero_and_a_tone_fails_it():
+    control = ripple.control_schedule()
+    quiet = waves_for({}, {}, plan=control)
+    values = ripple.figures(quiet, control, STEP, control=True)
+    assert values["control_max_pct"] < 100 * ripple.RESOLUTION / 30
+    loud = waves_for({"high": ripple.RESOLUTION / 2}, {}, plan=control)
+    with pytest.raises(MeasureError, match="control"):
+        ripple.figures(loud, control, STEP, control=True)
 
 
 def test_run_short_of_stop_fails():
-    waves = waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3), stop=25 * NS)
-    with pytest.raises(MeasureError):
-        ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
+    waves = waves_for({"low": 2e-4, "high": 3e-4}, {}, stop=PLAN["stop"] - 2 * NS)
+    with pytest.raises(MeasureError, match="short"):
+        ripple.figures(waves, PLAN, STEP)
 
 
 def test_missing_edge_fails():
-    waves = waves_for(SEGMENTS, (1e-3, 2e-3), (3e-3, 1.5e-3))
+    waves = waves_for({"low": 2e-4, "high": 3e-4}, {})
     t, drive = waves["drive_low"]
     held = drive.copy()
-    gap = (t > 5 * NS) & (t < 5.5 * NS)
-    held[gap] = 0.0
+    held[(t > 50 * NS) & (t < 51.6 * NS)] = 0.0
     waves["drive_low"] = (t, held)
+    with pytest.raises(MeasureError, match="missing edge"):
+        ripple.figures(waves, PLAN, STEP)
+
+
+def test_probe_frequency_known_answer():
+    t = np.arange(0.0, ripple.PROBE_STOP, 1 * PS)
+    waves = {"vdd": (t, np.full_like(t, VDD))}
+    for band, carrier in CARRIERS.items():
+        waves[f"drive_{band}"] = (t, clock(t, carrier, np.zeros_like(t), VREG, np.full_like(t, VREG)))
+        waves[f"vreg_{band}"] = (t, np.full_like(t, VREG))
+    found = ripple.probe_frequencies(waves)
+    assert found["low"] == pytest.approx(2.0e9, rel=1e-6)
+    assert found["high"] == pytest.approx(4.4e9, rel=1e-6)
+
+
+# Decks and logs
+
+def test_kit_inverter_as_bsim_cmg_instances():
+    text = ripple.kit_inverter()
+    lines = text.splitlines()
+    assert lines[0] == ".subckt INVx1_ASAP7_75t_R_cdl A VDD VSS Y"
+    assert "Nm0 Y A VSS VSS nmos_rvt l=20n nfin=3" in lines
+    assert "Nm1 Y A VDD VDD pmos_rvt l=20n nfin=3" in lines
+    assert "w=" not in text
+    assert lines[-1] == ".ends"
+
+
+def test_kit_inverter_missing_cell_fails():
+    with pytest.raises(SpiceError):
+        ripple.kit_inverter(name="INVx99_ASAP7_75t_R")
+
+
+def test_drivers_set_mid_code_and_both_bands():
+    lines = ripple.drivers()
+    high = {line.split()[4]: line.split()[1] for line in lines if line.startswith("X")}
+    # a bit is high where its inverter's input is grounded
+    assert [high[f"L{k}"] for k in range(8)] == ["0"] + ["VDD"] * 7
+    assert [high[f"H{k}"] for k in range(8)] == ["0"] * 8
+    assert [high[f"D{k}"] for k in range(8)] == ["VDD"] * 7 + ["0"]
+
+
+def test_run_values_read_and_missing_fail():
+    values = ripple.run_values("x\nripple_stop = 1.31e-07\nripple_points = 32758\n")
+    assert values == {"stop": pytest.approx(1.31e-7), "points": 32758}
     with pytest.raises(MeasureError):
-        ripple.figures(waves, 30 * NS, 2 * NS, SEGMENTS)
-
-
-# Command
-
-def run_post(folder):
-    return subprocess.run([sys.executable, str(BENCHES / "ripple.py")], cwd=folder,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-                          capture_output=True, text=True)
-
-
-def test_post_without_waves_fails(tmp_path):
-    (tmp_path / "run.log").write_text(schedule_text())
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout.startswith("error:")
-    assert "dev_max_pct" not in done.stdout
-
-
-def test_post_with_garbled_waves_fails(tmp_path):
-    (tmp_path / "run.log").write_text(schedule_text())
-    (tmp_path / "ripple_waves.txt").write_text(" 0 0.1 0 0.2 0 0.5 0 0.1 0 0.2 0 0.5 0 0.52 0 0.7\n 1e-12 x 1e-12 0.2\n")
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "dev_max_pct" not in done.stdout
-
-
-def test_post_without_log_fails(tmp_path):
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout.startswith("error:")
+        ripple.run_values("ripple_stop = 1.31e-07\n")
+    with pytest.raises(MeasureError):
+        ripple.run_values("ripple_stop = nan\nripple_points = 3\n")
+    with pytest.raises(MeasureError):
+        ripple.run_values("ripple_stop = 1.3e-07x\nripple_points = 3\n")
