@@ -51,8 +51,8 @@ STEPS = tuple(round(4.0e-12 - k * 0.0002e-12, 18) for k in range(251))
 PROBE_STOP = 7e-9
 PROBE_FROM = 3e-9
 
-# The control runs at the fastest condition of each corner, where the ring has the fewest
-# steps a cycle
+# The control repeats the run without ripple at the fastest condition of each corner, where
+# the ring has the fewest steps a cycle
 CONTROL_AT = {"temp": 0.0, "wire": 1.0}
 
 
@@ -107,17 +107,6 @@ def schedule():
         "window_start": window_start,
         "window_from": window_start + WINDOW_SETTLE,
         "stop": stop,
-    }
-
-
-def control_schedule():
-    """The window alone, right after the start, for the control without ripple."""
-    window_start = START
-    return {
-        "single_start": None,
-        "window_start": window_start,
-        "window_from": window_start + WINDOW_SETTLE,
-        "stop": window_start + WINDOW_SETTLE + 1 / BASE,
     }
 
 
@@ -625,10 +614,9 @@ def main():
     values = figures(waves, plan, step)
     values["points"] = points
     if is_control(env):
-        control = control_schedule()
-        waves, spent, _ = simulate(env, "control", control, step, control["stop"], 0.0)
+        waves, spent, _ = simulate(env, "control", plan, step, plan["stop"], 0.0)
         cpu += spent
-        values.update(figures(waves, control, step, control=True))
+        values.update(figures(waves, plan, step, control=True))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu:.0f}")

@@ -52,8 +52,6 @@ def test_schedule_holds_whole_periods():
     assert single == pytest.approx(round(single), abs=1e-9)
     assert (PLAN["stop"] - PLAN["window_from"]) * ripple.BASE == pytest.approx(1.0)
     assert PLAN["window_start"] == pytest.approx(PLAN["single_end"])
-    control = ripple.control_schedule()
-    assert control["stop"] - control["window_from"] == pytest.approx(PLAN["stop"] - PLAN["window_from"])
 
 
 # Folds of the step's pattern
@@ -275,13 +273,12 @@ def test_fold_on_a_tone_fails_the_run():
 
 
 def test_control_reads_zero_and_a_tone_fails_it():
-    control = ripple.control_schedule()
-    quiet = waves_for({}, {}, plan=control)
-    values = ripple.figures(quiet, control, STEP, control=True)
+    quiet = waves_for({}, {})
+    values = ripple.figures(quiet, PLAN, STEP, control=True)
     assert values["control_max_pct"] < 100 * ripple.RESOLUTION / 30
-    loud = waves_for({"high": ripple.RESOLUTION / 2}, {}, plan=control)
+    loud = waves_for({"high": ripple.RESOLUTION / 2}, {})
     with pytest.raises(MeasureError, match="control"):
-        ripple.figures(loud, control, STEP, control=True)
+        ripple.figures(loud, PLAN, STEP, control=True)
 
 
 def test_run_short_of_stop_fails():
