@@ -32,8 +32,9 @@ its bench fits at that corner. Each figure names its bench. They come from the c
 `.ci/run` at 6ebdc08 (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
 and ff, mc at ss, the block benches at every corner and condition, the logic's bench, the
 flow and the bring-up bench), which gave the same figures as the run at 6c8b40a that the
-plots come from, since the circuits and the model have not changed. The ripple bench runs
-outside CI as `make ripple` (at 756c9d6, the same circuits).
+plots come from, since the circuits and the model have not changed. The ripple figures in
+this table come from `make ripple` at 756c9d6 (the same circuits), before the ripple bench
+joined the sign-off.
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
@@ -147,10 +148,9 @@ at 0.665 V, and each process against the opposite passives), at -j 8 unless CROS
 says otherwise, into build/crossings, and doc/crossings.py then writes doc/crossings.md with
 every figure against its limit. `make loop-wire2` runs the loop and step benches at ss with
 every wire load doubled, into build/loop_wire2 (about 60 CPU-minutes), and prints locked,
-the static phase error and model_err_pct. `make ripple` runs the ripple bench (the ring and
-regulator under 10 mV of VDD ripple from 10 to 200 MHz) at the twelve conditions of its row,
-into build/ripple; at 17 to 37 CPU-minutes a run (295 for the twelve at 756c9d6) it stays
-outside CI.
+the static phase error and model_err_pct. The ripple bench (the ring and regulator under 10 mV
+of VDD ripple from 10 to 200 MHz) is a bench of the sign-off, and doc/ripple.md gives its
+figures and cost.
 
 ## The logic's layout
 

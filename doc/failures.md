@@ -1224,3 +1224,42 @@ read with read_vcd. Until then logic_power stays open with the vector-less figur
 **A blank picture.** The first doc/flow_layout.png was white: the last argument of
 save_image_with_options is monochrome, not oversampling. flow/layout_png.py uses
 save_image on a black background.
+
+## Ripple bench in the sign-off, release 1.0
+
+**The first probe ran both rings at their top.** The bench's first probe read 5.22 GHz in
+both bands and cost 36 ms a point. The kit's schematic inverter orders its ports A, VDD,
+VSS, Y, where the extracted view the old deck used has VSS, VDD, A, Y, so every band bit
+came out high. The drivers now follow the schematic order, and a test checks the band and
+code bits.
+
+**The ring's frequency depends on the step.** Without ripple at tt the highest band ran at
+4.4593 GHz with a 4 ps step and at 4.4631 GHz with 2 ps, 8.6e-4 apart. A fold of the step's
+pattern moves by m (1 / h f) times the relative change of f times f, 250 MHz for the
+fundamental in the highest band, so a probe at one step can't place the folds for a step
+far from it. The step is therefore chosen between 3.95 and 4.00 ps, where the probe at 4 ps
+came within 4e-5 of the run's own frequencies at tt.
+
+**A run costs three times its plan.** At tt, 105 °C, wire 2 the bench took 1057 CPU-seconds
+(`signoff sim signoff/sadring.toml ripple --corner tt --at temp=105 --at wire=2 -j 1`,
+schematic): 1002 s of ngspice analysis for 32 860 points of the main run (30 ms a point)
+and 62 s for the probe, of which the operating point takes about 30 s in each run. The plan
+assumed about 12 ms a point, the figure of release 0.2's ring and DAC on a quieter machine,
+while this run shared the machine's eight cores with other runs. The main run is 131 ns at
+3.99 ps and can't be shorter with a tone near 10 MHz. The DAC, whose code never changes,
+took about 73 % of every point in the earlier test.
+
+**The control stopped at the 30-minute limit.** The first control (tt, 0 °C, wire 1, the
+window run a second time without ripple right after the start) ran beside the ripple run
+in one command, which then passed signoff's default 30 minutes and was stopped, with the
+control at 69 of its 111 ns. The bench now has `minutes`, and the control repeats the
+ripple run's own timing, because a window that starts 3 ns after the start reads the
+rings' settling (next note).
+
+**The window still holds the rings' settling at 0 °C.** In the tt, 0 °C, wire 1 run, a fit
+of the lowest band's periods at every multiple of 200/21 MHz, odd and even, read 0.0064 %
+at 19 MHz and 0.0028 % at 38 MHz, where no tone lies, falling off with frequency as a slow
+settling does (0.0008 % and less at tt, 105 °C, wire 2). The lowest tone shares that
+error: at 9.5 MHz it read 0.0103 % with the bench's fit and 0.0201 % with the even
+multiples added, because a linear drift and one period of the lowest tone are not far
+apart. Both stay below the 200 MHz figure (0.028 %), which moved by less than 0.0002 %.

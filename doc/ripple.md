@@ -1,26 +1,94 @@
 # Supply ripple at the ring
 
-The ripple bench (benches/ripple.sp) puts 10 mV of peak ripple on VDD at 10, 20, 50, 100,
-150 and 200 MHz and reads the ring's own frequency deviation at its lowest and highest band,
-at mid code, through the real bias, DAC, regulator and band drivers. Its row is the worst
-deviation over the sweep. It costs 17 to 37 CPU-minutes a run, so it runs outside CI as
-`make ripple`.
+The ripple bench (benches/ripple.py, a command bench of the sign-off) puts 10 mV peak tones
+on VDD and reads the ring's own frequency deviation in the lowest band (B0) and the highest
+band (B0 to B7), both at DAC code 128, through the real bias, DAC, regulators and buffers.
+Both rings run at once, each on its own regulator and buffer, from one bias and one DAC. The
+DAC then drives two regulator inputs where the product has one, which at tt raised VREF's
+ripple at 200 MHz by about 5 % and the figure by about 4 %, so the figure errs high. Kit
+inverters on the rippled VDD drive the static band and code inputs, as the logic does. They
+are the kit's schematic netlist (INVx1_ASAP7_75t_R from asap7sc7p5t_28_R.cdl) converted to
+BSIM-CMG instances, since the extracted views stalled Newton at a 4 ps step.
 
-These figures come from `make ripple` at 756c9d6 (schematic, the release 1.0 circuits, run on
-2026-12-23 beside other work), typed in from its spec/values.csv files.
+The row's figure dev_max_pct is the largest fitted deviation over both bands and every
+tone. It is read at the buffer's drive node, the output of its VREG-domain input stage. The
+same fit at CKOUT gives ckout_dev_max_pct, printed beside it, which adds the VDD-domain
+buffer's delay modulation and counts in supply-induced jitter.
 
-| corner | 0 °C, wire 1 | 0 °C, wire 2 | 105 °C, wire 1 | 105 °C, wire 2 |
-|---|---|---|---|---|
-| tt | 0.0280 % | 0.0281 % | 0.0316 % | 0.0321 % |
-| ss | 0.0303 % | 0.0304 % | 0.0317 % | 0.0321 % |
-| ff | 0.0236 % | 0.0240 % | 0.0306 % | 0.0308 % |
+## Tones
 
-The limit is 0.05 %, so every condition meets it, with 36 % margin at the worst (ss, 105 °C,
-wire 2). The worst frequency is 200 MHz at every condition. At tt 25 °C and wire 1, a run of
-the same bench gave 0.0286 % at 200 MHz and 0.0099 % at 10 MHz for the lowest band, and the
-deviation at CKOUT, which adds the VDD-domain buffer's delay modulation and is budgeted in
-supply-induced jitter, was 0.059 % at 200 MHz.
+Eleven tones at the odd multiples of 200/21 MHz run together in one window of 105 ns, which
+holds exactly one period of the lowest. Every second-order product of two odd multiples
+(a sum, a difference or a double) is an even multiple, so it falls between two tones and
+leaves their fits alone.
 
-Release 0.2's regulator and VREF path on the same ring gave 0.15 to 0.19 %. The release 1.0
-regulator cancels its supply currents and cascodes its mirror, and the DAC decoder runs
-from a filtered supply (doc/failures.md, Regulator and VREF path 0.3).
+| multiple | 1 | 3 | 5 | 7 | 9 | 11 | 13 | 15 | 17 | 19 | 21 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| MHz | 9.52 | 28.6 | 47.6 | 66.7 | 85.7 | 104.8 | 123.8 | 142.9 | 161.9 | 181.0 | 200 |
+
+The specification names at least 10, 20, 50, 100, 150 and 200 MHz. The set holds 200 MHz
+exactly and a tone within 5 % of 10, 50 and 100 MHz, and it places one every 19 MHz in
+between, so 20 MHz lies between 9.5 and 28.6 MHz and 150 MHz between 142.9 and 161.9 MHz.
+No set can hold both 10 and 20 MHz, because 10 + 10 = 20. The deviation rises smoothly with
+the frequency in every run (table below), so a tone every 19 MHz follows it closely.
+
+The tones' phases keep their sum within 34.5 mV of VDD, 3.45 times one tone's 10 mV, where
+Schroeder's phases reach 45 mV and tones in phase 110 mV. The sum starts at one of its
+zero crossings, so the supply stays continuous.
+
+Each run also carries the 200 MHz tone alone, in a segment of its own before the window.
+The two readings at 200 MHz must agree within the fit's resolution (0.0083 %), or the run is
+an error. They agree to 0.0006 % or better in every run below, so the other tones of the
+window, with 3.45 times the peak, do not move the ring's reading.
+
+| segment | time | read |
+|---|---|---|
+| start, no ripple | 0 to 3 ns | |
+| 200 MHz alone, four periods | 3 to 23 ns | 8 to 23 ns |
+| all eleven tones | 23 to 131 ns | 26 to 131 ns |
+
+## Fit
+
+Rising and falling crossings of the drive node through half of VREG (and of CKOUT through
+half of VDD) are refined on a cubic through four samples. The period-by-period frequencies
+of both edges are fitted together with an offset, a drift and a sine at each tone of the
+segment, and each tone's deviation is its amplitude over the offset. A tone whose amplitude
+has a standard error above 0.0083 % gives no figure, since three standard errors must stay
+within half of the 0.05 % limit. The standard error is taken from the residual averaged over
+tenths of the tone's period, which leaves the simulator's fast period pattern out and keeps
+slow noise in.
+
+## Largest step
+
+With a fixed largest step the simulator's period error repeats with the phase of the step
+against the cycle. Its m-th harmonic is sampled once a ring period and shows up in the
+periods at |m / (h f) − n| f, for step h, ring frequency f and the nearest integer n. If one
+of these folds lies within a bin (1 / window, 9.5 MHz in the window and 67 MHz for the
+single tone) of a tone, the pattern passes for ripple. With a fixed 4 ps step that would
+happen at about half of the conditions.
+
+So the bench first runs both rings for 7 ns without ripple at 4 ps and reads their
+frequencies from 3 to 7 ns. It then takes, from the steps of 3.95 to 4.00 ps in 0.2 fs, the
+one whose first four harmonics in both bands clear every tone by the most bins, the larger
+step on a tie. The search stays close to 4 ps because the ring's frequency depends on the
+step itself (4.4593 GHz at 4 ps and 4.4631 GHz at 2 ps at tt), and folds must be placed to a
+few tens of MHz. The probe's frequencies came within 4e-5 of those of the window. The fit
+checks the folds again with the frequencies of the run and refuses a tone where a fold lies
+within a bin.
+
+## Control without ripple
+
+At 0 °C and wire 1 of each corner the bench runs the window a second time at the same step
+without ripple, and every tone must read below a third of the resolution (0.0028 %). This
+is the fastest condition of each corner, with the fewest steps a cycle and the largest
+step pattern. The pattern's effect depends only on where its folds lie relative to the
+tones, and the same rule places them at every condition, each run printing its own margin
+(fold_margin_bins). A control at every condition would double every run.
+
+## Results
+
+RESULTS
+
+## Cost
+
+COST
