@@ -38,7 +38,7 @@ zero crossings, so the supply stays continuous.
 
 Each run also carries the 200 MHz tone alone, in a segment of its own before the window.
 The two readings at 200 MHz must agree within the fit's resolution (0.0083 %), or the run is
-an error. They agree to 0.0006 % or better in every run below, so the other tones of the
+an error. They agree to 0.0005 % or better in every run below, so the other tones of the
 window, with 3.45 times the peak, do not move the ring's reading.
 
 | segment | time | read |
@@ -87,8 +87,36 @@ tones, and the same rule places them at every condition, each run printing its o
 
 ## Results
 
-RESULTS
+These figures come from `signoff sim signoff/sadring.toml ripple --corner C --at temp=T
+--at wire=W -j 1` on the schematic, one condition a run, at c476738 (tt at 105 °C and wire 2
+just before 786c060, ss and ff at 105 °C and wire 2 at 786c060, whose bench reads the same
+figures where no control runs), on 2026-12-23 with the machine's eight cores shared with
+other runs. The last column gives the worst figure of `make ripple` at 756c9d6, the bench
+this one replaces, on the same circuits. "Control" is the largest tone of the run without
+ripple, and "step" the largest step chosen.
+
+TABLE
+
+The worst reading is the lowest band at 200 MHz in every run, and the row's limit is
+0.05 %. The two benches agree within 0.0001 % at every condition both have run, so the
+window of eleven tones reads what the six single tones read before. The deviation rises
+smoothly with the frequency in both bands. At tt, 105 °C, wire 2, for example:
+
+| MHz | 9.5 | 28.6 | 47.6 | 66.7 | 85.7 | 104.8 | 123.8 | 142.9 | 161.9 | 181.0 | 200 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| lowest band, % | 0.0195 | 0.0196 | 0.0197 | 0.0202 | 0.0212 | 0.0227 | 0.0243 | 0.0262 | 0.0282 | 0.0302 | 0.0320 |
+| highest band, % | 0.0170 | 0.0172 | 0.0173 | 0.0176 | 0.0186 | 0.0199 | 0.0215 | 0.0235 | 0.0255 | 0.0276 | 0.0297 |
+| CKOUT, lowest band, % | 0.0199 | 0.0208 | 0.0230 | 0.0264 | 0.0308 | 0.0358 | 0.0409 | 0.0459 | 0.0509 | 0.0557 | 0.0604 |
+
+The regulator passes 0.137 mV of 10 mV at 200 MHz there (37 dB), and VREF carries 0.066 mV.
 
 ## Cost
 
-COST
+A run costs about 1100 CPU-seconds (1057 to 1181 s in the table): the 131 ns run at
+about 4 ps takes 32 900 points at 30 ms a point, and the 7 ns probe about 62 s, of which
+the operating point takes about 30 s in each run. The control doubles the run at 0 °C and
+wire 1. That is about three times the plan of 6 CPU-minutes a run, and a run with its
+control passes the 25 minutes that a single run may take. The window can't be shorter with
+a tone near 10 MHz, and the step can't be larger at 50 points a cycle of the highest band.
+The cost is in every point: the DAC, whose code never changes, took about 73 % of each point
+in an earlier test.
