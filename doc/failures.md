@@ -1253,13 +1253,15 @@ took about 73 % of every point in the earlier test.
 window run a second time without ripple right after the start) ran beside the ripple run
 in one command, which then passed signoff's default 30 minutes and was stopped, with the
 control at 69 of its 111 ns. The bench now has `minutes`, and the control repeats the
-ripple run's own timing, because a window that starts 3 ns after the start reads the
-rings' settling (next note).
+ripple run's own timing, so that it reads the window after the same start. With it the tt,
+0 °C, wire 1 run took 2349 CPU-seconds.
 
-**The window still holds the rings' settling at 0 °C.** In the tt, 0 °C, wire 1 run, a fit
-of the lowest band's periods at every multiple of 200/21 MHz, odd and even, read 0.0064 %
-at 19 MHz and 0.0028 % at 38 MHz, where no tone lies, falling off with frequency as a slow
-settling does (0.0008 % and less at tt, 105 °C, wire 2). The lowest tone shares that
-error: at 9.5 MHz it read 0.0103 % with the bench's fit and 0.0201 % with the even
-multiples added, because a linear drift and one period of the lowest tone are not far
-apart. Both stay below the 200 MHz figure (0.028 %), which moved by less than 0.0002 %.
+**Products of the ripple between the tones.** In the tt, 0 °C, wire 1 run, a fit of the
+lowest band's periods at every multiple of 200/21 MHz, odd and even, read 0.0064 % at
+19 MHz and 0.0028 % at 38 MHz, where no tone lies (0.0008 % and less at tt, 105 °C,
+wire 2). The same run without ripple read 0.0005 % at most at every tone, so these are
+second-order products of the ripple, not the rings' settling, and they fall on the even
+multiples, where the odd-multiple set puts them. With the even multiples added to the fit,
+the lowest tone read 0.0201 % in place of 0.0103 %, because a linear drift and one period
+of the lowest tone are not far apart, while the 200 MHz figure moved by less than 0.0002 %.
+The bench keeps the fit of the odd multiples only.

@@ -83,7 +83,13 @@ without ripple, and every tone must read below a third of the resolution (0.0028
 is the fastest condition of each corner, with the fewest steps a cycle and the largest
 step pattern. The pattern's effect depends only on where its folds lie relative to the
 tones, and the same rule places them at every condition, each run printing its own margin
-(fold_margin_bins). A control at every condition would double every run.
+(fold_margin_bins). A control at every condition would double every run. At tt, 0 °C,
+wire 1 the control read 0.0005 % at most (0.0006 % at CKOUT).
+
+The same tt run shows why the tones sit at odd multiples. A fit at every multiple of
+200/21 MHz read up to 0.0064 % of the lowest band at the even ones (19 MHz), where no tone
+lies and the control reads nothing, so these are second-order products of the ripple, and
+the odd-multiple set keeps them off the tones.
 
 ## Results
 
@@ -115,7 +121,7 @@ The regulator passes 0.137 mV of 10 mV at 200 MHz there (37 dB), and VREF carrie
 A run costs about 1100 CPU-seconds (1057 to 1181 s in the table): the 131 ns run at
 about 4 ps takes 32 900 points at 30 ms a point, and the 7 ns probe about 62 s, of which
 the operating point takes about 30 s in each run. The control doubles the run at 0 °C and
-wire 1. That is about three times the plan of 6 CPU-minutes a run, and a run with its
+wire 1 (2349 s at tt). That is about three times the plan of 6 CPU-minutes a run, and a run with its
 control passes the 25 minutes that a single run may take. The window can't be shorter with
 a tone near 10 MHz, and the step can't be larger at 50 points a cycle of the highest band.
 The cost is in every point: the DAC, whose code never changes, took about 73 % of each point
