@@ -15,6 +15,7 @@ all: cosim-lib
 include mk/rtl.mk
 include mk/wire.mk
 include mk/crossings.mk
+include mk/ripple.mk
 include mk/bringup.mk
 
 # a fresh machine: the Python packages the benches import, in build/venv

@@ -43,6 +43,7 @@ DROOP_RATIO = 8
 DROOP_RUN = 400
 
 REF_MHZ = 500.0
+RANDOM_CORNERS = {"ss"}
 
 
 def note(text):
@@ -252,7 +253,16 @@ def main():
                    ("margin", bench.gain_margin), ("droop", bench.droop),
                    ("jitter", bench.supply_jitter),
                    ("random", lambda: random_jitter(env, params, workdir))]
-    chosen = set(args.only.split(",")) if args.only else None
+    # Under signoff the random-jitter estimate runs only where its row is judged, and the gain
+    # margins, which no row judges, only when asked for; each costs minutes of CPU a corner.
+    if args.only:
+        chosen = set(args.only.split(","))
+    else:
+        chosen = {name for name, _ in experiments} - {"margin"}
+        if env is not None and env["corner"] not in RANDOM_CORNERS:
+            chosen.discard("random")
+            note(f"random: not run at {env['corner']}, since random_jitter is judged at "
+                 f"{', '.join(sorted(RANDOM_CORNERS))} only")
 
     def attempt(name, experiment):
         begun = time.monotonic()
@@ -265,7 +275,7 @@ def main():
 
     # The random-jitter estimate runs its ngspice decks beside the model runs, which need
     # nothing of it.
-    selected = [(name, experiment) for name, experiment in experiments if chosen is None or name in chosen]
+    selected = [(name, experiment) for name, experiment in experiments if name in chosen]
     with ThreadPoolExecutor(max_workers=1) as pool:
         beside = [pool.submit(attempt, name, experiment) for name, experiment in selected if name == "random"]
         for name, experiment in selected:
