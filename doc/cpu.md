@@ -104,4 +104,5 @@ The mc bench at ss ran at REF = 1 GHz for 2.1 minutes a seed under the same load
 stopped at its 40-minute limit after 19 seeds. At 1.54 GHz (0.65 ns) a seed simulates 6.24
 ns instead of 9.6 and took 1.5 minutes, so 30 seeds take about 46 minutes on such a
 machine. On the idle CI machine, where the 1 GHz bench took 21.8 minutes, that ratio gives
-about 15 to 16 (estimated, not yet timed in CI).
+about 15 to 16 (estimated, not yet timed in CI). The bench's `minutes` of 40 is still short
+for a machine as loaded as this one.
