@@ -1266,9 +1266,9 @@ changed by more than that between the runs (393 s against 372 s at ss, 440 s aga
 sharing the 8 cores, the bench at REF = 1 GHz took about 2.0 minutes a seed and was
 stopped by signoff's 40-minute limit after 19 seeds. REF now runs at 1.54 GHz (0.65 ns),
 with FB still high for 450 ps. Under the same load that bench also reached its limit, after
-24 seeds at 1.5 minutes a seed, so seeds 25 to 30 were run on their own with the same deck
-(`python3` on benches/mc.py with SEEDS set to 30 down to 25, in signoff's environment of that
-run, schematic, 3e69d86 with the new period). Over all 30 seeds the crossings give a mean of
+25 seeds at 1.5 minutes a seed, so seeds 30 down to 25 were run on their own with the same
+deck (`python3` on benches/mc.py with SEEDS set to them, in signoff's environment of that
+run, schematic, a0dfe4b), and seed 25, run both ways, read +4.61 ps in both. Over all 30 seeds the crossings give a mean of
 +0.909 ps, a sigma of 1.794 ps and 6.290 ps at 3 sigma, the 6.29 ps of the clean-clone CI at
 6ebdc08. In seeds 1 to 19, which both periods ran, every lead read within 0.001 ps and every
 sign the same.
