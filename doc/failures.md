@@ -1381,3 +1381,11 @@ multiples, where the odd-multiple set puts them. With the even multiples added t
 the lowest tone read 0.0201 % in place of 0.0103 %, because a linear drift and one period
 of the lowest tone are not far apart, while the 200 MHz figure moved by less than 0.0002 %.
 The bench keeps the fit of the odd multiples only.
+
+with FB still high for 450 ps. Under the same load that bench also reached its limit, after
+25 seeds at 1.5 minutes a seed, so seeds 30 down to 25 were run on their own with the same
+deck (`python3` on benches/mc.py with SEEDS set to them, in signoff's environment of that
+run, schematic, a0dfe4b), and seed 25, run both ways, read +4.61 ps in both. Over all 30 seeds the crossings give a mean of
++0.909 ps, a sigma of 1.794 ps and 6.290 ps at 3 sigma, the 6.29 ps of the clean-clone CI at
+6ebdc08. In seeds 1 to 19, which both periods ran, every lead read within 0.001 ps and every
+sign the same.
