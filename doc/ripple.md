@@ -38,7 +38,7 @@ zero crossings, so the supply stays continuous.
 
 Each run also carries the 200 MHz tone alone, in a segment of its own before the window.
 The two readings at 200 MHz must agree within the fit's resolution (0.0083 %), or the run is
-an error. They agree to 0.0005 % or better in every run below, so the other tones of the
+an error. They agree to 0.0006 % or better in every run below, so the other tones of the
 window, with 3.45 times the peak, do not move the ring's reading.
 
 | segment | time | read |
@@ -101,10 +101,26 @@ other runs. The last column gives the worst figure of `make ripple` at 756c9d6, 
 this one replaces, on the same circuits. "Control" is the largest tone of the run without
 ripple, and "step" the largest step chosen.
 
-TABLE
+| corner | temp | wire | dev_max_pct | CKOUT | 200 MHz alone | window at 200 MHz | control | step | CPU | `make ripple` at 756c9d6 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 °C | 1 | 0.0281 % | 0.0591 % | 0.0280 % | 0.0001 % | 0.0005 % | 3.9884 ps | 2349 s | 0.0280 % |
+| tt | 0 °C | 2 | 0.0275 % | 0.0625 % | 0.0272 % | 0.0275 % |  | 3.9722 ps | 1221 s | 0.0281 % |
+| tt | 105 °C | 1 | 0.0317 % | 0.0586 % | 0.0311 % | 0.0317 % |  | 3.9792 ps | 1174 s | 0.0316 % |
+| tt | 105 °C | 2 | 0.0321 % | 0.0604 % | 0.0321 % | 0.0320 % |  | 3.9876 ps | 1057 s | 0.0321 % |
+| ss | 0 °C | 1 | not run yet | | | | | | | 0.0303 % |
+| ss | 0 °C | 2 | not run yet | | | | | | | 0.0304 % |
+| ss | 105 °C | 1 | 0.0317 % | 0.0774 % | 0.0317 % | 0.0317 % |  | 3.9506 ps | 1110 s | 0.0317 % |
+| ss | 105 °C | 2 | 0.0322 % | 0.0830 % | 0.0322 % | 0.0321 % |  | 3.9890 ps | 1091 s | 0.0321 % |
+| ff | 0 °C | 1 | not run yet | | | | | | | 0.0236 % |
+| ff | 0 °C | 2 | 0.0241 % | 0.0452 % | 0.0235 % | 0.0241 % |  | 3.9850 ps | 1154 s | 0.0240 % |
+| ff | 105 °C | 1 | 0.0305 % | 0.0454 % | 0.0305 % | 0.0304 % |  | 3.9766 ps | 1181 s | 0.0306 % |
+| ff | 105 °C | 2 | 0.0308 % | 0.0472 % | 0.0308 % | 0.0307 % |  | 3.9802 ps | 1082 s | 0.0308 % |
+
+Three conditions have not been run with this bench: ss and ff at 0 °C and wire 1, where
+the control runs too, and ss at 0 °C and wire 2.
 
 The worst reading is the lowest band at 200 MHz in every run, and the row's limit is
-0.05 %. The two benches agree within 0.0001 % at every condition both have run, so the
+0.05 %. The two benches agree within 0.0006 % at every condition both have run, so the
 window of eleven tones reads what the six single tones read before. The deviation rises
 smoothly with the frequency in both bands. At tt, 105 °C, wire 2, for example:
 
@@ -118,7 +134,7 @@ The regulator passes 0.137 mV of 10 mV at 200 MHz there (37 dB), and VREF carrie
 
 ## Cost
 
-A run costs about 1100 CPU-seconds (1057 to 1181 s in the table): the 131 ns run at
+A run costs about 1100 CPU-seconds (1057 to 1221 s in the table): the 131 ns run at
 about 4 ps takes 32 900 points at 30 ms a point, and the 7 ns probe about 62 s, of which
 the operating point takes about 30 s in each run. The control doubles the run at 0 °C and
 wire 1 (2349 s at tt). That is about three times the plan of 6 CPU-minutes a run, and a run with its
