@@ -371,7 +371,7 @@ def figures(waves, plan, step, control=False):
                     raise MeasureError(f"{label}: {failure}") from None
                 refuse_folds(mean, step, frequencies, width, label)
                 if name == "ring":
-                    results[f"ring_{band}_{segment}_mhz"] = mean / 1e6
+                    results[f"{'control_' if control else ''}ring_{band}_{segment}_mhz"] = mean / 1e6
                 for frequency, value, sigma in zip(frequencies, deviations, sigmas):
                     # CKOUT's figure is printed beside the row, with its own fit error
                     if name == "ring" and sigma > RESOLUTION:
@@ -379,7 +379,7 @@ def figures(waves, plan, step, control=False):
                             f"{label} at {frequency / 1e6:.1f} MHz: amplitude error {100 * sigma:.4f} % "
                             f"exceeds {100 * RESOLUTION:.4f} % (residual {100 * rms:.4f} %), "
                             f"the fit can't resolve the limit")
-                    prefix = "" if name == "ring" else "ck_"
+                    prefix = ("control_" if control else "") + ("" if name == "ring" else "ck_")
                     tag = "single_" if segment == "single" else ""
                     results[f"{prefix}{band}_{tag}{key(frequency)}_pct"] = 100 * value
                     worst[name] = max(worst[name], value)

@@ -276,6 +276,8 @@ def test_control_reads_zero_and_a_tone_fails_it():
     quiet = waves_for({}, {})
     values = ripple.figures(quiet, PLAN, STEP, control=True)
     assert values["control_max_pct"] < 100 * ripple.RESOLUTION / 30
+    # the control's tones never take the names of the ripple run's
+    assert "high_200p0_pct" not in values and "control_high_200p0_pct" in values
     loud = waves_for({"high": ripple.RESOLUTION / 2}, {})
     with pytest.raises(MeasureError, match="control"):
         ripple.figures(loud, PLAN, STEP, control=True)

@@ -1265,3 +1265,8 @@ multiples, where the odd-multiple set puts them. With the even multiples added t
 the lowest tone read 0.0201 % in place of 0.0103 %, because a linear drift and one period
 of the lowest tone are not far apart, while the 200 MHz figure moved by less than 0.0002 %.
 The bench keeps the fit of the odd multiples only.
+
+**The control's tones took the ripple run's names.** At tt, 0 °C, wire 1 the bench printed
+low_200p0_pct = 0.0001 %, the control's reading, because the control's figures were merged
+under the same names. dev_max_pct was not affected. The control's tones now carry a
+control_ prefix, and a test checks it.

@@ -103,7 +103,7 @@ ripple, and "step" the largest step chosen.
 
 | corner | temp | wire | dev_max_pct | CKOUT | 200 MHz alone | window at 200 MHz | control | step | CPU | `make ripple` at 756c9d6 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 °C | 1 | 0.0281 % | 0.0591 % | 0.0280 % | 0.0001 % | 0.0005 % | 3.9884 ps | 2349 s | 0.0280 % |
+| tt | 0 °C | 1 | 0.0281 % | 0.0591 % | 0.0280 % | 0.0281 % (see below) | 0.0005 % | 3.9884 ps | 2349 s | 0.0280 % |
 | tt | 0 °C | 2 | 0.0275 % | 0.0625 % | 0.0272 % | 0.0275 % |  | 3.9722 ps | 1221 s | 0.0281 % |
 | tt | 105 °C | 1 | 0.0317 % | 0.0586 % | 0.0311 % | 0.0317 % |  | 3.9792 ps | 1174 s | 0.0316 % |
 | tt | 105 °C | 2 | 0.0321 % | 0.0604 % | 0.0321 % | 0.0320 % |  | 3.9876 ps | 1057 s | 0.0321 % |
@@ -116,6 +116,9 @@ ripple, and "step" the largest step chosen.
 | ff | 105 °C | 1 | 0.0305 % | 0.0454 % | 0.0305 % | 0.0304 % |  | 3.9766 ps | 1181 s | 0.0306 % |
 | ff | 105 °C | 2 | 0.0308 % | 0.0472 % | 0.0308 % | 0.0307 % |  | 3.9802 ps | 1082 s | 0.0308 % |
 
+At tt, 0 °C, wire 1 the run printed the control's tones under the ripple tones' names, so
+its window figure at 200 MHz was read again from that run's own waveforms by the bench's
+fit at c476738. The bench now prints the control's tones with a control_ prefix.
 Three conditions have not been run with this bench: ss and ff at 0 °C and wire 1, where
 the control runs too, and ss at 0 °C and wire 2.
 
