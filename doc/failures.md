@@ -1339,7 +1339,13 @@ changed by more than that between the runs (393 s against 372 s at ss, 440 s aga
 **mc at 1 GHz ran past its own time limit on a loaded machine.** With seven other runs
 sharing the 8 cores, the bench at REF = 1 GHz took about 2.0 minutes a seed and was
 stopped by signoff's 40-minute limit after 19 seeds. REF now runs at 1.54 GHz (0.65 ns),
-with FB still high for 450 ps.
+with FB still high for 450 ps. Under the same load that bench also reached its limit, after
+25 seeds at 1.5 minutes a seed, so seeds 30 down to 25 were run on their own with the same
+deck (`python3` on benches/mc.py with SEEDS set to them, in signoff's environment of that
+run, schematic, a0dfe4b), and seed 25, run both ways, read +4.61 ps in both. Over all 30 seeds the crossings give a mean of
++0.909 ps, a sigma of 1.794 ps and 6.290 ps at 3 sigma, the 6.29 ps of the clean-clone CI at
+6ebdc08. In seeds 1 to 19, which both periods ran, every lead read within 0.001 ps and every
+sign the same.
 
 ## Ripple bench in the sign-off, release 1.0
 
@@ -1382,10 +1388,7 @@ the lowest tone read 0.0201 % in place of 0.0103 %, because a linear drift and o
 of the lowest tone are not far apart, while the 200 MHz figure moved by less than 0.0002 %.
 The bench keeps the fit of the odd multiples only.
 
-with FB still high for 450 ps. Under the same load that bench also reached its limit, after
-25 seeds at 1.5 minutes a seed, so seeds 30 down to 25 were run on their own with the same
-deck (`python3` on benches/mc.py with SEEDS set to them, in signoff's environment of that
-run, schematic, a0dfe4b), and seed 25, run both ways, read +4.61 ps in both. Over all 30 seeds the crossings give a mean of
-+0.909 ps, a sigma of 1.794 ps and 6.290 ps at 3 sigma, the 6.29 ps of the clean-clone CI at
-6ebdc08. In seeds 1 to 19, which both periods ran, every lead read within 0.001 ps and every
-sign the same.
+**The control's tones took the ripple run's names.** At tt, 0 °C, wire 1 the bench printed
+low_200p0_pct = 0.0001 %, the control's reading, because the control's figures were merged
+under the same names. dev_max_pct was not affected. The control's tones now carry a
+control_ prefix, and a test checks it.
