@@ -1256,3 +1256,18 @@ compare with CI, and the deck's CPU time follows from CI's cost a step.
 without finishing, so it was stopped to free a core. The ss and ff loop lengths (50 and 53
 cycles) therefore rest on the clean-clone CI's settle counts (40 and 43) with ten cycles to
 spare, not on runs with the schematic cells.
+
+**model_match as the largest difference.** The step bench now starts the model from the
+deck's own first phase error and runs the same three cycles before the step, and the
+figure is the largest difference over the 40 cycles from the step, as a share of the step.
+Each figure below is the step bench at dafe20c with 04a1120's steps (`signoff sim
+signoff/sadring.toml step --corner C -j 1`, schematic, shared fits).
+
+| corner | largest step | model_err_pct | worst cycle after the step | first error after the step, transistors / model |
+|---|---|---|---|---|
+| tt | 3 ps | 4.21 % | 37 | 112.7 / 108.7 ps |
+| ss | 3 ps | 11.34 % | 27 | 106.4 / 105.3 ps |
+
+At ss the two agree within 2.6 ps over the first 9 cycles of the decay, and then the
+transistors run on past zero to about -13 ps and stay there while the model comes back to
+-2 to -3 ps. Most of the 11.3 ps is that offset of the tail.
