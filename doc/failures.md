@@ -1267,6 +1267,7 @@ signoff/sadring.toml step --corner C -j 1`, schematic, shared fits).
 |---|---|---|---|---|
 | tt | 3 ps | 4.21 % | 37 | 112.7 / 108.7 ps |
 | ss | 3 ps | 11.34 % | 27 | 106.4 / 105.3 ps |
+| ff | 2 ps | 11.80 % | 32 | 111.0 / 111.6 ps |
 
 At ss the two agree within 2.6 ps over the first 9 cycles of the decay, and then the
 transistors run on past zero to about -13 ps and stay there while the model comes back to
