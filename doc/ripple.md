@@ -1,6 +1,6 @@
 # Supply ripple at the ring
 
-The ripple bench (benches/ripple.py, a command bench of the sign-off) puts 10 mV peak tones
+The ripple bench (benches/ripple.py, a command bench run by `make ripple`) puts 10 mV peak tones
 on VDD and reads the ring's own frequency deviation in the lowest band (B0) and the highest
 band (B0 to B7), both at DAC code 128, through the real bias, DAC, regulators and buffers.
 Both rings run at once, each on its own regulator and buffer, from one bias and one DAC. The
@@ -145,3 +145,9 @@ control passes the 25 minutes that a single run may take. The window can't be sh
 a tone near 10 MHz, and the step can't be larger at 50 points a cycle of the highest band.
 The cost is in every point: the DAC, whose code never changes, took about 73 % of each point
 in an earlier test.
+
+The sign-off on the machine of the release 1.0 run costs about 13 CPU-hours without this
+bench (doc/cpu.md), and its twelve runs would add about 4.6 more, past what CI's two hours
+hold there. So the bench runs outside CI as `make ripple`, which writes a configuration that
+includes the project's and adds the bench, and signoff judges the row there as it would in
+the sign-off. The row stays on the pending list until CI can hold it.
