@@ -4,6 +4,7 @@ import numpy as np
 
 import measure
 from corner import deck_start
+from .readings import cycle_means
 from .ring import ring_lines
 from .spice import (KVDD_MV, MAX_STEP, FitError, bits, check_stops, control_head, figures,
                     instance, run_deck, stop_echo, thermometer, waves)
@@ -93,13 +94,7 @@ def centring_time(t, v, t_clock, v_clock, level_clock, tolerance, tail=10):
         raise measure.MeasureError(f"{edges.size} clock edges, need at least {tail + 2}")
     if not tolerance > 0:
         raise measure.MeasureError(f"tolerance must be positive, not {tolerance}")
-    means = []
-    for first, last in zip(edges[:-1], edges[1:]):
-        inside = (t > first) & (t < last)
-        span = np.concatenate(([first], t[inside], [last]))
-        values = np.concatenate(([np.interp(first, t, v)], v[inside], [np.interp(last, t, v)]))
-        means.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span))) / (last - first))
-    means = np.array(means)
+    _, means = cycle_means(t, v, edges)
     final = float(np.mean(means[-tail:]))
     if np.ptp(means[-tail:]) > tolerance:
         raise measure.MeasureError("the cycle mean is still moving over the last cycles (not centred)")

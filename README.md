@@ -123,8 +123,9 @@ but only outside CI.
 The PDK (under PDK_ROOT), ngspice 45, Verilator, Icarus Verilog, OpenROAD flow scripts
 (under FLOW_HOME), g++ and the `signoff` command must be installed (see Tools below). One
 command sets up a fresh machine, putting the Python packages the benches import into
-build/venv, and another runs the demo, the whole loop on transistors at tt for 66 reference
-cycles (about 30 CPU-minutes):
+build/venv, and another runs the demo, the whole loop on transistors at tt for 54 reference
+cycles, with its own fit of the blocks (about 60 CPU-minutes on the machine of the release
+1.0 sign-off):
 
 ```
 make setup
@@ -136,9 +137,11 @@ bring-up library, then `signoff run signoff/sadring.toml` whole (the loop, step,
 model benches first, then every block bench at every corner and condition, the logic's
 bench and reset test, the flow and the bring-up bench, then the planted faults), and it
 prints the open items of signoff/pending. CI runs `.ci/run`, which installs what the tests
-use, sets up and runs `make test`, and prints its minutes at the end.
-`make model-params FIT=path/fit.json` regenerates the model's typical parameters
-(model/sadring_params_tt.svh) from a fit at tt.
+use, sets up and runs `make test`, and prints its minutes and CPU-minutes at the end. Every
+bench that needs the model fits the blocks itself in its own run folder and leaves its
+fit.json there, and `make model-params FIT=build/signoff/sadring/spec/model/tt/fit.json`
+regenerates the model's typical parameters (model/sadring_params_tt.svh) from such a fit at
+tt.
 
 Four longer runs stay outside CI. `make wire-report RUN=build/signoff/sadring` writes
 doc/wire_loads.md from a finished sign-off run, with each wire-load row's margin at the
@@ -148,8 +151,10 @@ at 0.665 V, and each process against the opposite passives), at -j 8 unless CROS
 says otherwise, into build/crossings, and doc/crossings.py then writes doc/crossings.md with
 every figure against its limit. `make loop-wire2` runs the loop and step benches at ss with
 every wire load doubled, into build/loop_wire2 (about 60 CPU-minutes), and prints locked,
-the static phase error and model_err_pct. The ripple bench (the ring and regulator under 10 mV
-of VDD ripple from 10 to 200 MHz) is a bench of the sign-off, and doc/ripple.md gives its
+the static phase error and model_err_pct. `make ripple` runs the ripple bench (both rings and
+their regulators under eleven 10 mV tones from 9.5 to 200 MHz in one window, and a single
+200 MHz tone) at the twelve conditions of its row, into build/ripple, and signoff judges the
+row there. At about 18 CPU-minutes a run it stays outside CI, and doc/ripple.md gives its
 figures and cost.
 
 ## The logic's layout
