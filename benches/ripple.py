@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit_cells  # noqa: E402
 import measure  # noqa: E402
-from corner import ROOT, SpiceError, environment, header_text, netlist_include, run_ngspice  # noqa: E402
+from corner import ROOT, environment, header_text, netlist_include, run_ngspice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BANDS = ("low", "high")
@@ -429,38 +430,9 @@ def figures(waves, plan, step, control=False):
 
 # Decks
 
-def kit_inverter(name="INVx1_ASAP7_75t_R", library="asap7sc7p5t_28_R.cdl"):
-    """The kit's schematic netlist of one cell as BSIM-CMG instances, renamed with _cdl.
-
-    The extracted views' milliohm segments stall Newton at a 4 ps step, and the schematic
-    view has none. Internal nets get 0.15 fF times the wire load.
-    """
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / library
-    try:
-        text = path.read_text()
-    except OSError as failure:
-        raise SpiceError(f"{path}: cannot read ({failure})") from None
-    match = re.search(rf"^\.SUBCKT\s+{name}\s+(.*?)$(.*?)^\.ENDS", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise SpiceError(f"{path} holds no cell {name}")
-    ports = match[1].split()
-    lines = [f".subckt {name}_cdl {' '.join(ports)}"]
-    nets = set()
-    for line in match[2].strip().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if not fields[0].upper().startswith("M") or len(fields) < 6:
-            raise SpiceError(f"{name}: unexpected line '{line.strip()}'")
-        kept = [f for f in fields[6:] if not f.lower().startswith("w=")]
-        lines.append(" ".join(["N" + fields[0][1:].lower(), *fields[1:6], *kept]))
-        nets.update(fields[1:5])
-    internal = sorted(nets - set(ports))
-    lines += [f"Cw_{net.lower()} {net} {ports[ports.index('VSS')] if 'VSS' in ports else '0'} {{0.15f*wire}}"
-              for net in internal]
-    lines.append(".ends")
-    return "\n".join(lines)
-
+# The static drivers are the kit's schematic inverter, since the extracted view's milliohm
+# segments stall Newton at a 4 ps step.
+DRIVER = "INVx1_ASAP7_75t_R"
 
 def drivers():
     """Static band and code inputs: a bit is high where its inverter's input is grounded."""
@@ -469,7 +441,7 @@ def drivers():
     for prefix, levels in bits.items():
         for index, low in enumerate(levels):
             node = f"{prefix}{index}"
-            lines.append(f"X{node.lower()} {'VDD' if low else '0'} VDD 0 {node} INVx1_ASAP7_75t_R_cdl")
+            lines.append(f"X{node.lower()} 0 VDD {'VDD' if low else '0'} {node} {DRIVER}")
             lines.append(f"Cw_{node.lower()} {node} 0 {{1f*wire}}")
     return lines
 
@@ -532,7 +504,7 @@ def deck(env, title, plan, step, stop, amplitude, waves_file):
         header_text(env),
         netlist_include(env),
         ".option method=trap itl1=500 klu rshunt=1e12",
-        kit_inverter(),
+        *kit_cells.schematic_cells([DRIVER]),
         "",
         "* Supply",
         *supply(plan, amplitude),

@@ -9,7 +9,6 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(BENCHES))
 
 import ripple  # noqa: E402
-from corner import SpiceError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 NS = 1e-9
@@ -312,24 +311,9 @@ def test_probe_frequency_known_answer():
 
 # Decks and logs
 
-def test_kit_inverter_as_bsim_cmg_instances():
-    text = ripple.kit_inverter()
-    lines = text.splitlines()
-    assert lines[0] == ".subckt INVx1_ASAP7_75t_R_cdl A VDD VSS Y"
-    assert "Nm0 Y A VSS VSS nmos_rvt l=20n nfin=3" in lines
-    assert "Nm1 Y A VDD VDD pmos_rvt l=20n nfin=3" in lines
-    assert "w=" not in text
-    assert lines[-1] == ".ends"
-
-
-def test_kit_inverter_missing_cell_fails():
-    with pytest.raises(SpiceError):
-        ripple.kit_inverter(name="INVx99_ASAP7_75t_R")
-
-
 def test_drivers_set_mid_code_and_both_bands():
     lines = ripple.drivers()
-    high = {line.split()[4]: line.split()[1] for line in lines if line.startswith("X")}
+    high = {line.split()[4]: line.split()[3] for line in lines if line.startswith("X")}
     # a bit is high where its inverter's input is grounded
     assert [high[f"L{k}"] for k in range(8)] == ["0"] + ["VDD"] * 7
     assert [high[f"H{k}"] for k in range(8)] == ["0"] * 8
