@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit_cells  # noqa: E402
 import measure  # noqa: E402
-from corner import ROOT, environment, header_text, netlist_include, run_ngspice  # noqa: E402
+from corner import environment, header_text, netlist_include, run_ngspice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BANDS = ("low", "high")
