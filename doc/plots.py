@@ -44,18 +44,20 @@ def save(fig, out):
     Image.open(buffer).convert("RGB").quantize(colors=64).save(out, optimize=True)
 
 
+def fit_for(fits, corner):
+    # the model bench's fit at the corner, in its run folder
+    path = Path(fits) / corner / "fit.json"
+    if not path.is_file():
+        raise SystemExit(f"{fits}: no fit at {corner}")
+    params = json.loads(path.read_text())
+    if params.get("corner") != corner:
+        raise SystemExit(f"{path} holds the fit at {params.get('corner')}")
+    return path, params
+
+
 def fits_by_corner(fits):
-    # the model bench's fit of each corner, in its run folder
-    found = {}
-    for corner in CORNERS:
-        path = Path(fits) / corner / "fit.json"
-        if not path.is_file():
-            raise SystemExit(f"{fits}: no fit at {corner}")
-        params = json.loads(path.read_text())
-        if params.get("corner") != corner:
-            raise SystemExit(f"{path} holds the fit at {params.get('corner')}")
-        found[corner] = params
-    return found
+    # the model bench's fit of each corner
+    return {corner: fit_for(fits, corner)[1] for corner in CORNERS}
 
 
 def log_figures(log):

@@ -20,6 +20,9 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(HERE))
+
+from plots import fit_for  # noqa: E402
 
 LABELS = {
     "ring_thermal": "ring, thermal",
@@ -29,17 +32,6 @@ LABELS = {
     "vreg": "regulator, DAC and bias",
     "reference": "reference (−150 dBc/Hz)",
 }
-
-
-def fit_for(fits, corner):
-    # the model bench's fit at the corner, in its run folder
-    path = Path(fits) / corner / "fit.json"
-    if not path.is_file():
-        raise SystemExit(f"{fits}: no fit at {corner}")
-    params = json.loads(path.read_text())
-    if params.get("corner") != corner:
-        raise SystemExit(f"{path} holds the fit at {params.get('corner')}")
-    return path, params
 
 
 def corner_conditions(header):
