@@ -48,7 +48,9 @@ LEAST_BLOCKS = 7
 
 # Largest step and the simulator's pattern
 HARMONICS = 4
-STEPS = tuple(round(4.0e-12 - k * 0.0002e-12, 18) for k in range(251))
+# At ff, 0 C and wire 1 a step near 4 ps stalled Newton at a band driver's output, so ff runs
+# near 2 ps, as the closed-loop decks do
+STEP_TOP = {"tt": 4.0e-12, "ss": 4.0e-12, "ff": 2.0e-12}
 PROBE_STOP = 7e-9
 PROBE_FROM = 3e-9
 
@@ -142,7 +144,15 @@ def segments_of(plan):
     return ((tones(), BASE), ((SINGLE,), 1 / (plan["single_end"] - plan["single_from"])))
 
 
-def choose_step(ring_hz, plan, candidates=STEPS):
+def steps(process):
+    """Candidate steps, from the process's largest down by 1.25 %."""
+    if process not in STEP_TOP:
+        raise MeasureError(f"no largest step for process {process!r}")
+    top = STEP_TOP[process]
+    return tuple(round(top * (1 - k * 0.00005), 18) for k in range(251))
+
+
+def choose_step(ring_hz, plan, candidates):
     """Largest step whose folds in every band clear every tone by the widest margin.
 
     Returns (step, clearance in bins). The margin is taken over the candidates and ties go
@@ -573,9 +583,10 @@ def main():
     plan = schedule()
 
     # Ring frequencies without ripple at the largest step, for the step's choice
-    waves, cpu, _ = simulate(env, "probe", plan, STEPS[0], PROBE_STOP, 0.0)
+    candidates = steps(os.environ.get("SIGNOFF_PROCESS", ""))
+    waves, cpu, _ = simulate(env, "probe", plan, candidates[0], PROBE_STOP, 0.0)
     ring_hz = probe_frequencies(waves)
-    step, margin = choose_step(ring_hz, plan)
+    step, margin = choose_step(ring_hz, plan, candidates)
     for band, frequency in ring_hz.items():
         print(f"probe_{band}_ghz = {frequency / 1e9:.6f}")
     print(f"step_ps = {step * 1e12:.4f}")

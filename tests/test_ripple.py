@@ -82,7 +82,7 @@ def test_fold_with_bad_input_fails():
 
 
 def test_step_choice_clears_every_fold():
-    step, margin = ripple.choose_step(CARRIERS, PLAN)
+    step, margin = ripple.choose_step(CARRIERS, PLAN, ripple.steps("tt"))
     assert margin > 1
     for ring in CARRIERS.values():
         ripple.refuse_folds(ring, step, ripple.tones(), ripple.BASE, "ring")
@@ -98,13 +98,23 @@ def test_step_choice_in_both_orders():
     assert ripple.choose_step({"high": ring}, PLAN, (good, bad))[0] == good
 
 
+def test_candidate_steps_by_process():
+    for process, top in (("tt", 4 * PS), ("ss", 4 * PS), ("ff", 2 * PS)):
+        candidates = ripple.steps(process)
+        assert candidates[0] == pytest.approx(top, rel=1e-9)
+        assert candidates[-1] == pytest.approx(0.9875 * top, rel=1e-9)
+        assert list(candidates) == sorted(candidates, reverse=True)
+    with pytest.raises(MeasureError):
+        ripple.steps("")
+
+
 def test_step_choice_without_a_clear_step_fails():
     ring = 4.4e9
     bad = 1 / (ring * (55 + 200e6 / ring))
     with pytest.raises(MeasureError):
         ripple.choose_step({"high": ring}, PLAN, (bad,))
     with pytest.raises(MeasureError):
-        ripple.choose_step({}, PLAN)
+        ripple.choose_step({}, PLAN, ripple.steps("tt"))
 
 
 # Fits
@@ -228,7 +238,7 @@ def sinc(ripple_hz, carrier):
     return math.sin(x) / x
 
 
-STEP = ripple.choose_step(CARRIERS, PLAN)[0]
+STEP = ripple.choose_step(CARRIERS, PLAN, ripple.steps("tt"))[0]
 
 
 def test_known_deviation_at_ring_and_ckout():
