@@ -29,27 +29,26 @@ currents. Nothing analog is drawn, so no figure comes from an extracted layout. 
 figures are schematic simulations in ngspice with estimated wire loads. Model figures come
 from the real-number SystemVerilog model (model/, under Verilator) with the parameters that
 its bench fits at that corner. Each figure names its bench. They come from the clean-clone
-`.ci/run` at 6ebdc08 (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
+`.ci/run` at 777e85f (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
 and ff, mc at ss, the block benches at every corner and condition, the logic's bench, the
-flow and the bring-up bench), which gave the same figures as the run at 6c8b40a that the
-plots come from, since the circuits and the model have not changed. The ripple figures in
-this table come from `make ripple` at 756c9d6 (the same circuits), before the ripple bench
-joined the sign-off.
+flow and the bring-up bench), in which every bench fitted the blocks itself and the decks
+took their kit cells from the kit's schematic netlists. The ripple row comes from
+`make ripple` at 777e85f, outside CI.
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 44, 40 and 43 of 66 cycles, worst error of the last 20 cycles 1.8, 1.0 and 2.2 ps | schematic, loop |
-| static phase error | 20 ps at ss | -1.15 ps at ss (-0.36 ps at tt, -4.85 ps at ff) | schematic, loop |
+| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 45, 40 and 45 of 54, 50 and 53 cycles, worst error of the 20 cycles before settling 2.1, 6.8 and 9.8 ps, and 1.3, 1.2 and 1.2 ps after | schematic, loop |
+| static phase error | 20 ps at ss | -2.35 ps at ss (-0.62 ps at tt, -5.90 ps at ff) | schematic, loop |
 | static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 6.29 ps (mean +0.91 ps, sigma 1.79 ps, 30 seeds) | schematic, mc at ss |
-| model against transistors, 100 ps phase step | 20 % | 2.54 % at tt, 7.70 % at ss, 7.40 % at ff | schematic and model, step |
+| model against transistors, 100 ps phase step | 20 % | 3.94 % at tt, 11.93 % at ss, 10.87 % at ff, the largest difference over the 40 cycles after the step | schematic and model, step |
 | power of the blocks at 4.0 GHz | 28 mW | 1.22 mW at tt (1.19 mW at ss, 1.40 mW at ff) | schematic, loop |
-| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 115 at tt, 125 at ss, 127 at ff | model |
-| closed-loop bandwidth, every ratio | 15 to 25 MHz | 17.7 to 20.9 MHz at tt, 17.6 to 21.3 MHz at ss, 16.5 to 21.9 MHz at ff | model |
-| peaking, every ratio | 1.5 dB | 1.06 dB at tt, 1.11 dB at ss, 1.09 dB at ff | model |
+| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 108 at tt, 132 at ss, 127 at ff | model |
+| closed-loop bandwidth, every ratio | 15 to 25 MHz | 19.0 to 21.7 MHz at tt, 18.1 to 22.2 MHz at ss, 17.3 to 21.2 MHz at ff | model |
+| peaking, every ratio | 1.5 dB | 1.07 dB at tt, 1.21 dB at ss, 0.98 dB at ff | model |
 | droop recovery | 30 cycles | 0 at every corner (the lock flag stays up) | model |
-| supply-induced jitter | 10 ps | 6.15 ps at tt, 5.73 ps at ss, 6.75 ps at ff (the loop's own pattern without ripple 5.0, 4.0 and 5.2 ps) | model |
-| supply-induced jitter, stretch | 5 ps | 5.73 to 6.75 ps (not met) | model |
-| random jitter, an estimate | 5 ps at ss | 3.30 ps at ss (3.01 at tt, 2.79 at ff) | model with .noise and the ring's impulse sensitivity |
+| supply-induced jitter | 10 ps | 6.09 ps at tt, 5.79 ps at ss, 7.17 ps at ff (the loop's own pattern without ripple 5.3, 4.3 and 5.7 ps) | model |
+| supply-induced jitter, stretch | 5 ps | 5.79 to 7.17 ps (not met) | model |
+| random jitter, an estimate | 5 ps at ss | 3.30 ps at ss (run at ss only) | model with .noise and the ring's impulse sensitivity |
 | lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.891 GHz worst (ff, 105 °C, wire 2) | schematic, ring |
 | highest frequency, band 7 at code 255 | 4.0 GHz or more | 4.449 GHz worst (ss, 105 °C, wire 2) | schematic, ring |
 | least band overlap | 10 % or more | 16.7 % (ff, 105 °C, wire 1) | schematic, ring |
@@ -63,7 +62,7 @@ joined the sign-off.
 | bias start-up | 2000 ns or less | 1193 ns (ss, 0 °C) | schematic, bias |
 | logic bench failures | 0 | 0 of 52 cases, 1 listed miss | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
-| bring-up library failures against the model | 0 | 0 of 16 cases, lock 85 to 110 cycles after START | model at typical, bringup |
+| bring-up library failures against the model | 0 | 0 of 16 cases, lock 85 to 110 cycles after BAND entry | model at typical, bringup |
 | logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup -4.387 ns (not met), hold +0.023 ns | routed logic, flow |
 | logic routing, placement and electrical violations | 0 | 0 | routed logic, flow |
 | logic power at 500 MHz | 4 mW | 118 mW, a vector-less estimate (not met) | routed logic, flow |
@@ -81,8 +80,8 @@ is caught by the random-jitter estimate at ss through the fit, and the logic sli
 row, which then reads 5900 ns, the run's length, at all six of its conditions. The layout
 slip, a post-CTS hook that has lost its hold repair (tests/faults/post_cts_without_hold_repair.patch),
 missed the hold row at -0.091 ns in one run by hand. Its entry runs with `--release` only,
-because its flow run of about 22 minutes would start after every bench and take CI past 60
-minutes.
+because its flow run (31 minutes and 44 CPU-minutes in the clean-clone CI at 777e85f) would
+start after the benches and lengthen a CI that already takes 76 minutes there.
 
 The plots come from the clean-clone run at 6c8b40a, each made by a committed script in doc/ whose
 footer names the run. doc/datasheet.md has them all with the registers, the pins and the
@@ -124,8 +123,7 @@ The PDK (under PDK_ROOT), ngspice 45, Verilator, Icarus Verilog, OpenROAD flow s
 (under FLOW_HOME), g++ and the `signoff` command must be installed (see Tools below). One
 command sets up a fresh machine, putting the Python packages the benches import into
 build/venv, and another runs the demo, the whole loop on transistors at tt for 54 reference
-cycles, with its own fit of the blocks (about 60 CPU-minutes on the machine of the release
-1.0 sign-off):
+cycles, with its own fit of the blocks (39 CPU-minutes in the clean-clone CI at 777e85f):
 
 ```
 make setup
@@ -178,12 +176,13 @@ FLOW_HOME=/opt/orfs/flow bash flow/run.sh build/flow
 
 The run folder holds the stock flow's logs, reports and results under
 */asap7/sadring_logic/base, and final/ holds the three corner reports. The flow bench runs
-the same script (`signoff sim signoff/sadring.toml flow`). A run takes about 22 minutes on
-two cores, 13 of them in the detailed router. `klayout -zz -r flow/layout_png.py -rd gds=...
+the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at 777e85f
+it took 31 minutes on two cores (44 CPU-minutes), 18 of them in the detailed router. `klayout -zz -r flow/layout_png.py -rd gds=...
 -rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
 
-The figures below come from `signoff sim signoff/sadring.toml flow` at 47037e6, on the
-routed layout with extracted parasitics (15,676 cells after synthesis, a die of 79.5 µm
+The figures below come from the flow bench in the clean-clone CI at 777e85f, which read
+the same figures as `signoff sim signoff/sadring.toml flow` at 47037e6, on the routed
+layout with extracted parasitics (15,676 cells after synthesis, a die of 79.5 µm
 square). Power is report_power's vector-less estimate with OpenSTA's default activities.
 
 | figure | limit | result |

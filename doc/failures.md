@@ -1315,6 +1315,20 @@ At ss the two agree within 2.6 ps over the first 9 cycles of the decay, and then
 transistors run on past zero to about -13 ps and stay there while the model comes back to
 -2 to -3 ps. Most of the 11.3 ps is that offset of the tail.
 
+In the clean-clone CI at 777e85f each bench fitted the blocks itself, and the step bench
+read the following (`signoff run`, schematic):
+
+| corner | largest step | model_err_pct | worst cycle after the step | first error after the step, transistors / model |
+|---|---|---|---|---|
+| tt | 3 ps | 3.94 % | 0 | 112.68 / 108.74 ps |
+| ss | 3 ps | 11.93 % | 26 | 106.42 / 105.72 ps |
+| ff | 2 ps | 10.87 % | 37 | 110.98 / 111.77 ps |
+
+Every figure is within the row's 20 %. At tt the worst difference is now the first cycle
+after the step (3.9 ps). From the same first error of 9.41 ps the two had reached the step
+4.8 ps apart, 15.28 ps on transistors and 10.52 ps in the model. At ss and ff the worst
+difference still lies in the tail.
+
 ## Block-bench and mc run time, release 1.0
 
 **The tdc and div benches offered no cut.** Each run is bound by its largest step (2 ps over
