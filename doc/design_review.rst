@@ -301,9 +301,9 @@ covers each case in release 0.3, and says so plainly where the case stays open.
      - A 60-cycle deck a corner costs 62 CPU-minutes.
      - Blocks the CI aim and the 120-minute limit
      - Two decks a corner (loop and step), each started in LOCK from the model's state.
-     - loop and step benches print their CPU time; doc/cpu.md. The decks take 25 to 27
-       CPU-minutes at tt and ss and 37 at ff, where the 2 ps step is needed; the ff
-       overrun is listed in signoff/pending.
+     - loop and step benches print their CPU time; doc/cpu.md. In the clean-clone CI at
+       777e85f the decks took 27 to 33 CPU-minutes at tt and ss and 36 to 43 at ff, where
+       the 2 ps step is needed; the overrun is listed in signoff/pending (deck_cpu).
    * - V14
      - Kp for 20 MHz depends on when the code reaches the ring.
      - Blocks bandwidth
@@ -313,13 +313,72 @@ covers each case in release 0.3, and says so plainly where the case stays open.
      - 0.03 % of ring deviation at 5 MHz alone gives 6.6 to 8.3 ps of closed-loop jitter.
      - Blocks supply_jitter
      - Ring deviation of 0.012 % or less from 3 to 10 MHz (PSRR of 48 dB there).
-     - model bench supply_jitter with the fitted rejection of both paths: 6.15, 5.73 and
-       6.75 ps at tt, ss and ff, met, though the plan's 48 dB is missed at 105 °C; sij_clean_pp_ps
-       prints the loop's own pattern (5.0, 4.0 and 5.2 ps at tt, ss and ff), above the
-       2 ps budget line at the present code step.
+     - model bench supply_jitter with the fitted rejection of both paths: 6.09, 5.79 and
+       7.17 ps at tt, ss and ff in the clean-clone CI at 777e85f, met, though the plan's
+       48 dB is missed at 105 °C; sij_clean_pp_ps prints the loop's own pattern (5.3, 4.3
+       and 5.7 ps at tt, ss and ff), above the 2 ps budget line at the present code step.
    * - V16
      - VREFH at 0.591 V leaves 24 mV through the droop at ss.
      - Blocks range_high margin and droop_recovery
      - VREFH at 0.515 V or less at ss, the top band 5 % faster.
      - ring bench: 4.0 GHz at VREG 0.465 V and the top code at 0.508 V at ss 105 °C
        wire 2; model droop row (relock 0 cycles at every corner).
+
+Review of the release 1.0 work
+------------------------------
+
+A clean clone at 304a56d ran CI on a machine about 1.9 times slower a simulation step than
+the one of the CPU table, took 1 h 59 min and failed, because the ff loop and step decks
+reached their own time limit of 3600 s and mc had not finished within its 40 minutes. The files were then read again by block. V17 to V21 concern the
+sign-off's cost and two of its measurements. V22 to V32 concern the logic, the loop's gains
+and the block benches, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V17
+     - The sign-off needs about 350 CPU-minutes on the machine of the CPU table and 714 on
+       a machine half as fast, where CI passes its 120 minutes.
+     - Blocks every landing on a slower machine
+     - At most 350 CPU-minutes with the ripple bench and every bench's own fits, at most
+       30 CPU-minutes a run, at most 50 minutes; loop decks by each corner's settle count,
+       the step deck 40 cycles after the step.
+     - doc/cpu.md and `ci minutes`. Not met: the clean-clone CI at 777e85f took 76
+       minutes and 537 CPU-minutes, its longest run 50 CPU-minutes (the ff loop), without
+       the ripple bench. Listed in signoff/pending (ci_time, deck_cpu, ripple_cpu).
+   * - V18
+     - Benches stopped ngspice, the fit and the model after a number of seconds, so a run
+       that was merely slow became an error.
+     - Blocks lock_all_corners and model_match on a slower machine
+     - No wall-clock limit in any bench; each bench's ``minutes`` in the sign-off at
+       least three times its CPU time.
+     - Built. The clean-clone CI at 777e85f ran every bench to its end.
+   * - V19
+     - The ripple bench ran outside CI at 17 to 37 CPU-minutes a run.
+     - Leaves ripple_deviation unjudged in CI
+     - One window of tones at odd multiples of 200/21 MHz and a single 200 MHz tone, kit
+       schematic inverters as static drivers, in CI at all 12 conditions.
+     - The bench is built and met the row at all 12 conditions with `make ripple`, but at
+       12 to 25 CPU-minutes a run it stays outside CI (signoff/pending, ripple_cpu).
+   * - V20
+     - The simulator's period pattern folds onto ripple tones at about half the
+       conditions.
+     - Misleads ripple_deviation
+     - Each condition's step chosen from a probe run so that no fold of the first four
+       harmonics lands within a bin of a tone; a control without ripple at one condition
+       a corner.
+     - ripple bench and its unit tests; the controls read at most 0.0005 %.
+   * - V21
+     - model_err_pct as an rms over 60 cycles passed a model with twice or half the gain.
+     - Misleads model_match
+     - The largest difference over the 40 cycles after the step, the model started from
+       the deck's first error through the same cycles.
+     - step bench and its unit tests; 3.94, 11.93 and 10.87 % at tt, ss and ff in the
+       clean-clone CI at 777e85f.
+

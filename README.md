@@ -33,7 +33,8 @@ its bench fits at that corner. Each figure names its bench. They come from the c
 and ff, mc at ss, the block benches at every corner and condition, the logic's bench, the
 flow and the bring-up bench), in which every bench fitted the blocks itself and the decks
 took their kit cells from the kit's schematic netlists. The ripple row comes from
-`make ripple` at 777e85f, outside CI.
+`make ripple` outside CI (tt and ss at 777e85f, ff at 728af80, whose bench runs ff near
+2 ps).
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
@@ -54,7 +55,7 @@ took their kit cells from the kit's schematic netlists. The ripple row comes fro
 | least band overlap | 10 % or more | 16.7 % (ff, 105 °C, wire 1) | schematic, ring |
 | highest reachable frequency | 7 GHz or less | 5.88 GHz | schematic, ring |
 | regulator bandwidth | 200 MHz or more | 272 MHz (ss, 105 °C, wire 1) | schematic, ldo |
-| peak frequency deviation under 10 mV of ripple, 10 to 200 MHz | 0.05 % | 0.0236 to 0.0321 %, worst at ss 105 °C wire 2 (doc/ripple.md); not judged in CI | schematic, ripple (`make ripple` at 756c9d6, outside CI) |
+| peak frequency deviation under 10 mV of ripple, 10 to 200 MHz | 0.05 % | 0.0241 to 0.0322 % at all 12 conditions, worst at ss 105 °C wire 2 (doc/ripple.md); not judged in CI | schematic, ripple (`make ripple`, tt and ss at 777e85f, ff at 728af80, outside CI) |
 | TDC step, worst | 12 ps or less | 11.0 ps (ss, 105 °C, wire 2) | schematic, tdc |
 | TDC range, worst | 420 ps or more | 474 ps (ff, 0 °C, wire 1) | schematic, tdc |
 | TDC wrong codes in the small-lead sequence | 0 | 0 at all 12 conditions | schematic, tdc |
@@ -83,7 +84,7 @@ missed the hold row at -0.091 ns in one run by hand. Its entry runs with `--rele
 because its flow run (31 minutes and 44 CPU-minutes in the clean-clone CI at 777e85f) would
 start after the benches and lengthen a CI that already takes 76 minutes there.
 
-The plots come from the clean-clone run at 6c8b40a, each made by a committed script in doc/ whose
+The plots come from the clean-clone CI at 777e85f, each made by a committed script in doc/ whose
 footer names the run. doc/datasheet.md has them all with the registers, the pins and the
 electrical characteristics over the corners.
 
@@ -115,7 +116,9 @@ attempts. Two are not met: the logic's setup slack and its power. The logic sett
 count, the gain products and the PI sum in the cycle that reads the TDC, which needs a
 pipeline stage in the RTL and new loop gains, and its power figure is a vector-less
 estimate that needs a simulated workload. The ripple row is met at all twelve conditions,
-but only outside CI.
+but only outside CI. The sign-off itself took 76 minutes and 537 CPU-minutes in the clean-clone
+CI at 777e85f, over its plan of 50 minutes and 350 CPU-minutes with at most 30 a run, and
+signoff/pending lists that too (doc/cpu.md).
 
 ## Getting started
 
@@ -152,8 +155,8 @@ every wire load doubled, into build/loop_wire2 (about 60 CPU-minutes), and print
 the static phase error and model_err_pct. `make ripple` runs the ripple bench (both rings and
 their regulators under eleven 10 mV tones from 9.5 to 200 MHz in one window, and a single
 200 MHz tone) at the twelve conditions of its row, into build/ripple, and signoff judges the
-row there. At about 18 CPU-minutes a run it stays outside CI, and doc/ripple.md gives its
-figures and cost.
+row there. At 12 to 23 CPU-minutes a run, and twice that where its control runs, it stays
+outside CI, and doc/ripple.md gives its figures and cost.
 
 ## The logic's layout
 

@@ -72,8 +72,10 @@ fit of the blocks.
 The runs sum to 528 CPU-minutes. The 537 that .ci/run printed also hold the set-up, the unit
 tests and the short processes that ended between two samples.
 
-The ripple bench runs outside CI, as `make ripple`. Its runs at 777e85f took ... (filled in
-below).
+The ripple bench runs outside CI, as `make ripple`. Its twelve runs (tt and ss at 777e85f,
+ff at 728af80, beside other runs on the same machine) took 698 to 773 CPU-seconds at tt and
+ss, 1359 to 1401 s at ff, where its step is near 2 ps, and 1480 to 2568 s where its control
+runs, 237 CPU-minutes in all (doc/ripple.md, Cost).
 
 ## Against the plan
 
@@ -103,8 +105,8 @@ about 33, so even there the longest run would need a cut in the decks' devices o
 largest step over the time their stimulus needs (failure notes of the block-bench run time),
 and no cut has been found in them.
 
-With the ripple bench in CI the run would add its twelve runs of ... CPU-minutes each, which
-is why it stays outside. The rows the plan's gap leaves open are deck_cpu, ci_time and
+With the ripple bench in CI the run would add its 237 CPU-minutes, and its run at ff, 0 °C
+and wire 1 (43 CPU-minutes) would be another run over 30, which is why it stays outside. The rows the plan's gap leaves open are deck_cpu, ci_time and
 ripple_cpu in signoff/pending.
 
 ## Earlier releases

@@ -204,13 +204,13 @@ the random-jitter estimate assumes a white reference floor of −150 dBc/Hz.
 ## Electrical characteristics
 
 <!-- characteristics: begin, written by doc/characteristics.py -->
-Every figure below comes from the clean-clone CI at 6ebdc08. The source column says whether
+Every figure below comes from the clean-clone CI at 777e85f. The source column says whether
 it is a schematic simulation or the real-number model fitted to the schematic blocks, and
 names the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max
 are taken over every corner and condition of the row, and typ is the tt value, or the range
 of the tt values where the row runs at several temperatures, wire loads or ratios. A row
-that CI does not run is taken from the `make ripple` run at 756c9d6, says so in its source,
-and is not judged in this table.
+that CI does not run is taken from the `make ripple` runs at 777e85f for tt and ss and at
+728af80 for ff, says so in its source, and is not judged in this table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -218,17 +218,17 @@ and is not judged in this table.
 | Highest frequency, band 7 at code 255 | every corner, 0 and 105 °C, wire 1 and 2 | 4.449 | 4.977 to 5.342 | 5.876 | GHz | ≥ 4 | met | schematic, ring bench |
 | Highest reachable frequency | every corner, 0 and 105 °C, wire 1 and 2 | 4.449 | 4.977 to 5.342 | 5.876 | GHz | ≤ 7 | met | schematic, ring bench |
 | Least overlap of adjacent bands | every corner, 0 and 105 °C, wire 1 and 2 | 16.7 | 19.8 to 35.0 | 37.8 | % | ≥ 10 | met | schematic, ring bench |
-| Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | every corner, 0 and 105 °C, wire 1 and 2 | 0.024 | 0.028 to 0.032 | 0.032 | % | ≤ 0.05 | outside CI | schematic, ripple bench (`make ripple` run at 756c9d6) |
+| Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | every corner, 0 and 105 °C, wire 1 and 2 | 0.024 | 0.028 to 0.032 | 0.032 | % | ≤ 0.05 | outside CI | schematic, ripple bench (`make ripple` runs at 777e85f for tt and ss and at 728af80 for ff) |
 | Whole loop locks, N = 8 | every corner | locked | locked | locked |  | locked | met | schematic, loop bench |
-| Static phase error, untrimmed | ss | −1.15 | ss only | −1.15 | ps | ≤ 20 | met | schematic, loop bench |
+| Static phase error, untrimmed | ss | −2.35 | ss only | −2.35 | ps | ≤ 20 | met | schematic, loop bench |
 | Static phase error, offset plus 3σ of mismatch | ss, 30 seeds | 6.29 | ss only | 6.29 | ps | ≤ 20 | met | schematic, mc bench |
-| Power of the blocks at 4.0 GHz | tt, N = 8, locked | 1.221 | 1.221 | 1.221 | mW | ≤ 28 | met | schematic, loop bench |
-| Model against transistors, 100 ps phase step | every corner, N = 8 | 2.54 | 2.54 | 7.70 | % | ≤ 20 | met | schematic and model, step bench |
-| Lock time from enable, bias and regulator ready | every corner, N = 4 to 8, 8 start phases | 115 | 115 | 127 | cycles | ≤ 150 | met | model, model bench |
-| Closed-loop bandwidth, every ratio | every corner, N = 4 to 8 | 16.49 | 17.67 to 20.93 | 21.94 | MHz | 15 to 25 | met | model, model bench |
-| Closed-loop peaking, every ratio | every corner, N = 4 to 8 | 0.59 | 0.75 to 1.06 | 1.11 | dB | ≤ 1.5 | met | model, model bench |
+| Power of the blocks at 4.0 GHz | tt, N = 8, locked | 1.219 | 1.219 | 1.219 | mW | ≤ 28 | met | schematic, loop bench |
+| Model against transistors, 100 ps phase step | every corner, N = 8 | 3.94 | 3.94 | 11.93 | % | ≤ 20 | met | schematic and model, step bench |
+| Lock time from enable, bias and regulator ready | every corner, N = 4 to 8, 8 start phases | 108 | 108 | 132 | cycles | ≤ 150 | met | model, model bench |
+| Closed-loop bandwidth, every ratio | every corner, N = 4 to 8 | 17.34 | 18.97 to 21.69 | 22.18 | MHz | 15 to 25 | met | model, model bench |
+| Closed-loop peaking, every ratio | every corner, N = 4 to 8 | 0.59 | 0.67 to 1.07 | 1.21 | dB | ≤ 1.5 | met | model, model bench |
 | Relock after a 50 mV, 100 ns droop | every corner, N = 8 | 0 | 0 | 0 | cycles | ≤ 30 | met | model, model bench |
-| Supply-induced jitter, 10 mV ripple, 1 to 200 MHz, peak-to-peak | every corner, N = 4 and 8 | 5.73 | 6.15 | 6.75 | ps | ≤ 10 (stretch ≤ 5) | met | model, model bench |
+| Supply-induced jitter, 10 mV ripple, 1 to 200 MHz, peak-to-peak | every corner, N = 4 and 8 | 5.79 | 6.09 | 7.17 | ps | ≤ 10 (stretch ≤ 5) | met | model, model bench |
 | Random jitter, 1 to 250 MHz, rms (estimate) | ss, worst of N = 4 and 8 | 3.30 | ss only | 3.30 | ps | ≤ 5 (stretch ≤ 4) | met | model and .noise, model bench |
 | Regulator bandwidth | every corner, 0 and 105 °C, wire 1 and 2 | 272 | 311 to 1494 | 1687 | MHz | ≥ 200 | met | schematic, ldo bench |
 | Largest TDC step | every corner, 0 and 105 °C, wire 1 and 2 | 8.53 | 8.99 to 10.00 | 11.00 | ps | ≤ 12 | met | schematic, tdc bench |
@@ -258,13 +258,13 @@ and neighbouring bands overlap by 16.7 % or more at every corner and condition o
 bench. The curves are the ring's fitted f(VREG) through the DAC and the regulator at each
 corner, and the circles are the ring bench's own codes 0 and 255 where it ran at the corner's
 temperature (ss at 105 °C and ff at 0 °C, wire 1). Both come from the clean-clone CI at
-6c8b40a.
+777e85f.
 
 ### Acquisition and lock
 
 ![Cold start in the model](lock_model.png)
 
-A cold start at tt and N = 8 in the model, on the fit at tt of the clean-clone CI at 6c8b40a
+A cold start at tt and N = 8 in the model, on the fit at tt of the clean-clone CI at 777e85f
 (start phase 0 of the model bench's lock run, rerun with the ring frequency logged). The band
 search runs from cycle 3 to 22, tracking from 22 to 72, phase fixing from 72 to 81, and the
 lock flag rises at cycle 97, after 16 readings in the window. The bench's lock time is the
@@ -272,7 +272,7 @@ worst of the 40 such runs (N = 4 to 8, 8 start phases) at each corner.
 
 ![Transistor loop](lock_loop.png)
 
-The whole loop on transistors at tt, ss and ff (loop bench, clean-clone CI at 6c8b40a). Each
+The whole loop on transistors at tt, ss and ff (loop bench, clean-clone CI at 777e85f). Each
 run starts in LOCK from the model's settled state with REF about 15 ps ahead, and its lock,
 static phase error and power are read from the 20 cycles before the marked point, where the
 loop has settled.
@@ -282,10 +282,10 @@ loop has settled.
 ![Supply-induced jitter](supply_jitter.png)
 
 Supply-induced jitter against ripple frequency, 10 mV peak on VDD, in the model at tt, ss and
-ff (model bench, clean-clone CI at 6c8b40a). The dotted lines are the same loop without
-ripple. Most of each figure is the loop's own pattern (the sigma-delta's code steps and the
-PI's corrections), 3.6 to 5.2 ps at N = 4 and 8, and the ripple raises it by 2.1 ps at most
-(ss, N = 8).
+ff (model bench, clean-clone CI at 777e85f). The dotted lines are the same loop without
+ripple. Much of each figure is the loop's own pattern (the sigma-delta's code steps and the
+PI's corrections), 2.5 to 5.7 ps at N = 4 and 8, and the ripple raises it by 3.3 ps at most
+(ss, N = 4).
 
 ![Phase noise by source](phase_noise.png)
 
@@ -332,7 +332,7 @@ The C bring-up library in sw/ follows this sequence at the register level.
 2. Write CTRL with ENABLE = 0, so the loop is off and the bias and regulator are disabled.
 3. Program GAIN, TIMING and GUARD where the reset values are not wanted. BIAS_WAIT must cover
    the bias block's start-up (1,193 ns at worst in the bias bench of the clean-clone CI at
-   6c8b40a) and LDO_WAIT the regulator's.
+   777e85f) and LDO_WAIT the regulator's.
 4. Write CTRL with RATIO = N and ENABLE = 1. The logic asserts BIAS_EN, waits 16 × BIAS_WAIT
    cycles, asserts LDO_EN, waits 16 × LDO_WAIT cycles, then starts the band search.
 5. Poll STATUS until LOCK is set, with a bound. At the reset waits the start-up takes about
@@ -349,7 +349,8 @@ sets LOCK within the bound. Either way the library reports that the part did not
 The following items are open in this release.
 
 - **Logic setup slack.** The routed logic misses setup by 4.39 ns at the slow library and
-  1.87 ns at the fast one (flow bench at 47037e6, 5 % derate). The logic reads the TDC and
+  1.87 ns at the fast one (flow bench at 47037e6 and in the clean-clone CI at 777e85f, 5 %
+  derate). The logic reads the TDC and
   settles its count, the gain products and the PI sum into the code register within the
   same CKL cycle. The cure is a pipeline stage after the TDC reading, with the loop gains set
   again for the extra update of latency. Hold, routing, placement and electrical checks are
@@ -359,23 +360,25 @@ The following items are open in this release.
   overstates a loop whose TDC reading barely moves in lock. A figure from a simulated
   workload (the routed netlist in the loop around the model) has not been made.
 - **Ripple deviation, outside CI.** The ring's peak deviation under 10 mV of supply ripple
-  reads 0.024 to 0.032 % at all twelve conditions against 0.05 % (`make ripple` at 756c9d6,
-  schematic). Its runs take 17 to 37 CPU-minutes each, so CI does not run the bench and the
-  sign-off lists the row as open.
+  reads 0.024 to 0.032 % at all twelve conditions against 0.05 % (`make ripple`, schematic,
+  tt and ss at 777e85f and ff at 728af80). Its runs take 12 to 43 CPU-minutes each, so CI
+  does not run the bench and the sign-off lists the row as open.
 - **Layout fault.** The planted slip in the flow's layout runs only with `signoff run
-  --release`, because its flow run of about 22 minutes would take CI past its hour. It
-  missed the hold row once in a run by hand.
-- **Flow run time.** The flow takes about 22 minutes on two cores, 13 of them in the detailed
-  router, for 15,676 cells.
-- **Simulation time at ff.** The transistor loop and step decks at ff took 36.8 and 36.1
-  CPU-minutes in the clean-clone CI at 6c8b40a, against a plan of 30 a deck, because ff
-  needs a 2 ps time step. They still finish inside CI's hour.
+  --release`, because its flow run (31 minutes in the clean-clone CI at 777e85f) would
+  lengthen a CI that already takes 76 minutes there. It missed the hold row once in a run
+  by hand.
+- **Flow run time.** The flow took 31 minutes on two cores (44 CPU-minutes), 18 of them in
+  the detailed router, for 15,676 cells, in the clean-clone CI at 777e85f.
+- **Simulation time.** In the clean-clone CI at 777e85f the sign-off took 76 minutes and 537
+  CPU-minutes against a plan of 50 minutes and 350 CPU-minutes. Every transistor loop and
+  step bench took 33 to 50 CPU-minutes against a plan of 30 a run, the ff loop the most,
+  because every step evaluates all 2,294 devices and ff needs a 2 ps time step.
 - **Fast devices with slow passives.** At ff devices with resistors ×1.15 and capacitors
   ×1.10 (0 °C, 0.735 V) the ldo and tdc benches stop with "timestep too small", so the
   regulator's bandwidth and the TDC's step and range have no figure at that crossing.
 
 Besides these items, three things should be kept in mind. The random jitter is an estimate
 from device noise and sensitivities, not a noise simulation of the running loop. The
-supply-induced jitter misses its 5 ps stretch goal at every corner (5.73 to 6.75 ps). Nothing
+supply-induced jitter misses its 5 ps stretch goal at every corner (5.79 to 7.17 ps). Nothing
 is drawn, so no figure comes from an extracted layout, and an extracted ring is expected to
 run slower than its schematic.

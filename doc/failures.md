@@ -1422,3 +1422,14 @@ The bench keeps the fit of the odd multiples only.
 low_200p0_pct = 0.0001 %, the control's reading, because the control's figures were merged
 under the same names. dev_max_pct was not affected. The control's tones now carry a
 control_ prefix, and a test checks it.
+
+**ff at 0 °C and wire 1 stalled near 4 ps.** The first run of that condition (`make ripple`
+at 777e85f, step 3.9774 ps) stopped at 41.7 ns with "timestep too small" at H0, the output
+of a kit inverter that holds a band bit of the highest band high on the rippled supply.
+Copies of that deck, run to 50 ns, showed where the stall goes. With the static bits tied
+straight to VDD and ground in place of the inverters, it stopped at 5.1 ns at the DAC's
+node xdac.vq. With Gear integration in place of the trapezoidal rule, it stopped at the
+first points, at node L0. At half the step (1.9887 ps) it ran through to 50 ns. The bench
+now takes its candidate steps at ff from 2.00 down to 1.975 ps, as the closed-loop decks
+run ff at 2 ps, and tt and ss keep 4.00 down to 3.95 ps. The fold rule picked 1.9887 ps for
+the same probe frequencies, with the same 3.8 bins of clearance as at 3.9774 ps.
