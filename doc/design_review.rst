@@ -365,7 +365,8 @@ and the block benches, and are not built yet.
      - One window of tones at odd multiples of 200/21 MHz and a single 200 MHz tone, kit
        schematic inverters as static drivers, in CI at all 12 conditions.
      - The bench is built and met the row at all 12 conditions with `make ripple`, but at
-       12 to 25 CPU-minutes a run it stays outside CI (signoff/pending, ripple_cpu).
+       12 to 23 CPU-minutes a run, and up to 43 with its control, it stays outside CI
+       (signoff/pending, ripple_cpu).
    * - V20
      - The simulator's period pattern folds onto ripple tones at about half the
        conditions.

@@ -126,7 +126,7 @@ def main(argv=None):
     parser.add_argument("run", help="sign-off run folder (build/signoff/sadring)")
     parser.add_argument("fits", help="its model bench's folder (build/signoff/sadring/spec/model)")
     parser.add_argument("--run-label", required=True, help='e.g. "clean-clone CI at 6c8b40a"')
-    parser.add_argument("--corners", default="ss,tt")
+    parser.add_argument("--corners", default="ss")
     parser.add_argument("--work", default=str(ROOT / "build" / "doc_jitter"))
     parser.add_argument("--reuse", action="store_true", help="plot the saved estimates of --work")
     parser.add_argument("--out", default=str(HERE / "phase_noise.png"))

@@ -102,7 +102,7 @@ The whole loop on transistors at tt, ss and ff, started in LOCK with REF about 1
 
 ![lock transient on transistors](doc/lock_loop.png)
 
-Phase noise by source, from the random-jitter estimate at ss and tt:
+Phase noise by source, from the random-jitter estimate at ss, N = 4 and 8:
 
 ![phase noise](doc/phase_noise.png)
 

@@ -97,6 +97,11 @@ ended last of them, 53 minutes in, and the block benches ran in the cores that t
 runs freed from 34 minutes in. The logic's bench started only after the last block bench,
 64 minutes in, because signoff starts the runs in the order of the rows.
 
+A second clean-clone `.ci/run`, at 7c43242, differed from 777e85f only in documents and in
+the ripple bench, which CI runs only through its unit tests. It also ended SIGNOFF OPEN with
+the same items and every figure the same, in 91 minutes and 540 CPU-minutes, while four ripple runs and the plots'
+noise decks shared the machine for most of it, so its times are not used above.
+
 The loop and step decks are 235 of the 528 CPU-minutes and the block benches 178. A deck
 spends about 90 % of its time in device evaluation, and all 2294 devices are evaluated at
 every step, the TDC's 1193 among them. At the 33 ms a step of the release 0.2 machine, if

@@ -289,10 +289,11 @@ PI's corrections), 2.5 to 5.7 ps at N = 4 and 8, and the ripple raises it by 3.3
 
 ![Phase noise by source](phase_noise.png)
 
-Phase noise at CKOUT by source, closed loop, at ss and tt. This is an estimate from .noise at
-the ring's bias points and its impulse sensitivity, since ngspice has no periodic noise
-analysis. It was rerun with model/jitter.py on the corner netlists and fits of the
-clean-clone CI at 6c8b40a and gives the run's own figures (3.30 ps rms at ss, 3.01 ps at tt).
+Phase noise at CKOUT by source, closed loop, at ss, where the row is judged and the model
+bench runs the estimate. This is an estimate from .noise at the ring's bias points and its
+impulse sensitivity, since ngspice has no periodic noise analysis. It was rerun with
+model/jitter.py on the corner netlist and fit at ss of the clean-clone CI at 777e85f and
+gives the run's own figure (3.30 ps rms, worst of N = 4 and 8).
 The TDC's quantization dominates (3.19 ps of the 3.30 ps at ss). The kit's cards give no
 flicker parameters, so the ring's flicker term uses BSIM-CMG's defaults.
 
