@@ -94,25 +94,28 @@ The run ended SIGNOFF OPEN. The spec phase took 4057 s with 27 of its 30 items p
 the three others listed open, and the faults took 422 s with all three caught. The flow,
 the mc bench and the six loop and step benches all started at once. The loop bench at ff
 ended last of them, 53 minutes in, and the block benches ran in the cores that the shorter
-runs freed from 34 minutes in. The logic's bench started only after the last block bench,
-64 minutes in, because signoff starts the runs in the order of the rows.
+runs freed from 34 minutes in. The logic's bench started only 64 minutes in, because
+signoff starts the runs in the order of the rows and its rows come after every block
+bench's.
 
 A second clean-clone `.ci/run`, at 7c43242, differed from 777e85f only in documents and in
 the ripple bench, which CI runs only through its unit tests. It also ended SIGNOFF OPEN with
-the same items and every figure the same, in 91 minutes and 540 CPU-minutes, while four ripple runs and the plots'
-noise decks shared the machine for most of it, so its times are not used above.
+the same items and every figure the same, in 91 minutes and 540 CPU-minutes. Four ripple
+runs and the plots' noise decks shared the machine for most of it, so its times are not
+used above.
 
 The loop and step decks are 235 of the 528 CPU-minutes and the block benches 178. A deck
 spends about 90 % of its time in device evaluation, and all 2294 devices are evaluated at
 every step, the TDC's 1193 among them. At the 33 ms a step of the release 0.2 machine, if
 every run scaled alike, the whole run would take about 350 CPU-minutes and the ff loop
-about 33, so even there the longest run would need a cut in the decks' devices or steps. The tdc, div and ring benches are bound by their
-largest step over the time their stimulus needs (failure notes of the block-bench run time),
-and no cut has been found in them.
+about 33, so even there the longest run would need a cut in the decks' devices or steps.
+The tdc, div and ring benches are bound by their largest step over the time their stimulus
+needs (failure notes of the block-bench run time), and no cut has been found in them.
 
 With the ripple bench in CI the run would add its 237 CPU-minutes, and its run at ff, 0 °C
-and wire 1 (43 CPU-minutes) would be another run over 30, which is why it stays outside. The rows the plan's gap leaves open are deck_cpu, ci_time and
-ripple_cpu in signoff/pending.
+and wire 1 (43 CPU-minutes) would be another run over 30, which is why it stays outside.
+The rows the plan's gap leaves open are deck_cpu, ci_time and ripple_cpu in
+signoff/pending.
 
 ## Earlier releases
 
