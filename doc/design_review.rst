@@ -329,9 +329,10 @@ Review of the release 1.0 work
 
 A clean clone at 304a56d ran CI on a machine about 1.9 times slower a simulation step than
 the one of the CPU table, took 1 h 59 min and failed, because the ff loop and step decks
-reached their own time limit of 3600 s and mc had not finished within its 40 minutes. The files were then read again by block. V17 to V21 concern the
-sign-off's cost and two of its measurements. V22 to V32 concern the logic, the loop's gains
-and the block benches, and are not built yet.
+reached their own time limit of 3600 s and mc had not finished within its 40 minutes. The
+files were then read again by block. V17 to V21 concern the sign-off's cost and two of its
+measurements. V22 to V32 concern the logic, the loop's gains and the block benches, and are
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +345,7 @@ and the block benches, and are not built yet.
      - Covered by
    * - V17
      - The sign-off needs about 350 CPU-minutes on the machine of the CPU table and 714 on
-       a machine half as fast, where CI passes its 120 minutes.
+       a machine half as fast, where CI runs past its limit of 120 minutes.
      - Blocks every landing on a slower machine
      - At most 350 CPU-minutes with the ripple bench and every bench's own fits, at most
        30 CPU-minutes a run, at most 50 minutes; loop decks by each corner's settle count,

@@ -1,5 +1,5 @@
-# The ripple bench at the twelve conditions of its row, outside CI: 18 to 37 CPU-minutes a
-# run on the machine of the release 1.0 sign-off, more than CI's time leaves beside the rest.
+# The ripple bench at the twelve conditions of its row, outside CI: 12 to 43 CPU-minutes a
+# run (doc/ripple.md, Cost), more than CI's time leaves beside the rest.
 # Its configuration includes the project's and adds the bench, so the row is judged as in
 # the sign-off.
 

@@ -116,8 +116,8 @@ attempts. Two are not met: the logic's setup slack and its power. The logic sett
 count, the gain products and the PI sum in the cycle that reads the TDC, which needs a
 pipeline stage in the RTL and new loop gains, and its power figure is a vector-less
 estimate that needs a simulated workload. The ripple row is met at all twelve conditions,
-but only outside CI. The sign-off itself took 76 minutes and 537 CPU-minutes in the clean-clone
-CI at 777e85f, over its plan of 50 minutes and 350 CPU-minutes with at most 30 a run, and
+but only outside CI. The sign-off itself took 76 minutes and 537 CPU-minutes in the
+clean-clone CI at 777e85f, over its plan of 50 minutes and 350 CPU-minutes with at most 30 a run, and
 signoff/pending lists that too (doc/cpu.md).
 
 ## Getting started
@@ -180,8 +180,8 @@ FLOW_HOME=/opt/orfs/flow bash flow/run.sh build/flow
 The run folder holds the stock flow's logs, reports and results under
 */asap7/sadring_logic/base, and final/ holds the three corner reports. The flow bench runs
 the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at 777e85f
-it took 31 minutes on two cores (44 CPU-minutes), 18 of them in the detailed router. `klayout -zz -r flow/layout_png.py -rd gds=...
--rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
+it took 31 minutes on two cores (44 CPU-minutes), 18 of them in the detailed router.
+`klayout -zz -r flow/layout_png.py -rd gds=... -rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
 
 The figures below come from the flow bench in the clean-clone CI at 777e85f, which read
 the same figures as `signoff sim signoff/sadring.toml flow` at 47037e6, on the routed

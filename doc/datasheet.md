@@ -351,11 +351,10 @@ The following items are open in this release.
 
 - **Logic setup slack.** The routed logic misses setup by 4.39 ns at the slow library and
   1.87 ns at the fast one (flow bench at 47037e6 and in the clean-clone CI at 777e85f, 5 %
-  derate). The logic reads the TDC and
-  settles its count, the gain products and the PI sum into the code register within the
-  same CKL cycle. The cure is a pipeline stage after the TDC reading, with the loop gains set
-  again for the extra update of latency. Hold, routing, placement and electrical checks are
-  clean.
+  derate). The logic reads the TDC and settles its count, the gain products and the PI sum
+  into the code register within the same CKL cycle. The cure is a pipeline stage after the TDC
+  reading, with the loop gains set again for the extra update of latency. Hold, routing,
+  placement and electrical checks are clean.
 - **Logic power.** The flow reports 118 mW at 500 MHz against 4 mW. This is OpenSTA's
   vector-less estimate with its default activities, 99 % of it combinational, so it
   overstates a loop whose TDC reading barely moves in lock. A figure from a simulated

@@ -1432,4 +1432,6 @@ node xdac.vq. With Gear integration in place of the trapezoidal rule, it stopped
 first points, at node L0. At half the step (1.9887 ps) it ran through to 50 ns. The bench
 now takes its candidate steps at ff from 2.00 down to 1.975 ps, as the closed-loop decks
 run ff at 2 ps, and tt and ss keep 4.00 down to 3.95 ps. The fold rule picked 1.9887 ps for
-the same probe frequencies, with the same 3.8 bins of clearance as at 3.9774 ps.
+the same probe frequencies, with the same 3.8 bins of clearance as at 3.9774 ps. The bench's
+own run at 728af80, whose probe ran at 2 ps, chose 1.9918 ps and ran to its end, with its
+control.

@@ -36,11 +36,10 @@ The tones' phases keep their sum within 34.5 mV of VDD, 3.45 times one tone's 10
 Schroeder's phases reach 45 mV and tones in phase 110 mV. The sum starts at one of its
 zero crossings, so the supply stays continuous.
 
-Each run also carries the 200 MHz tone alone, in a segment of its own before the window.
-The two readings at 200 MHz must agree within the fit's resolution (0.0083 %), or the run is
-an error. They agree to 0.0008 % or better in every run below (0.0007 % at ss, 0 °C,
-wire 2), so the other tones of the
-window, with 3.45 times the peak, do not move the ring's reading.
+Each run also carries the 200 MHz tone alone, in a segment of its own before the window. The
+two readings at 200 MHz must agree within the fit's resolution (0.0083 %), or the run is an
+error. They agree to 0.0008 % or better in every run below (0.0007 % at ss, 0 °C, wire 2),
+so the other tones of the window, with 3.45 times the peak, do not move the ring's reading.
 
 | segment | time | read |
 |---|---|---|
@@ -73,11 +72,11 @@ reads their frequencies from 3 to 7 ns. It then takes, from 251 steps down to 1.
 that one, the step whose first four harmonics in both bands clear every tone by the most
 bins, the larger step on a tie. The steps are 3.95 to 4.00 ps in 0.2 fs at tt and ss, and
 1.975 to 2.00 ps in 0.1 fs at ff, where a step near 4 ps stalled Newton at 0 °C and wire 1
-(failure notes of the ripple bench). The search stays close to its largest step because the ring's frequency depends on the
-step itself (4.4593 GHz at 4 ps and 4.4631 GHz at 2 ps at tt), and folds must be placed to a
-few tens of MHz. The probe's frequencies came within 4e-5 of those of the window. The fit
-checks the folds again with the frequencies of the run and refuses a tone where a fold lies
-within a bin.
+(failure notes of the ripple bench). The search stays close to its largest step because the
+ring's frequency depends on the step itself (4.4593 GHz at 4 ps and 4.4631 GHz at 2 ps at
+tt), and folds must be placed to a few tens of MHz. The probe's frequencies came within 4e-5
+of those of the window. The fit checks the folds again with the frequencies of the run and
+refuses a tone where a fold lies within a bin.
 
 ## Control without ripple
 
