@@ -194,11 +194,11 @@ module sadring_acquisition #(
         else gross_steps <= gross_whole[5:0];
     end
 
-    // lock flag
+    // lock flag, counting only in LOCK and never in the cycle that leaves it
     sadring_lock_detect detect (
         .clock     (clock),
         .rst_n     (rst_n),
-        .active    (state == LOCK),
+        .active    (state == LOCK && enable && !restart),
         .clear     (lock_clear),
         .update    (valid),
         .usable    (valid),

@@ -105,12 +105,16 @@ module sadring_logic #(
     logic [3:0] loss_limit;
     logic [3:0] search_limit;
     logic       loss_sticky;
+    logic       unlock_sticky;
     logic       ratio_error;
 
     logic       write;
     logic [3:0] ratio_written;
     logic       ratio_refused;
     logic       lock_clear;
+    logic       lock_previous;
+    logic       lock_cleared;
+    logic       unlock_event;
 
     assign write         = psel && penable && pwrite;
     assign pready        = 1'b1;
@@ -122,6 +126,9 @@ module sadring_logic #(
                      && (ratio_refused || ratio_written != ratio || pwdata[0] != enable || pwdata[1]
                          || pwdata[2] != manual
                          || ((manual || pwdata[2]) && (pwdata[10:8] != manual_band || pwdata[23:16] != manual_code)));
+
+    // any other fall of the flag while enabled is an unlock, seen one cycle after it
+    assign unlock_event = lock_previous && !lock && enable && !lock_cleared;
 
     // loop
     logic [11:0] code;
@@ -162,9 +169,14 @@ module sadring_logic #(
             loss_limit   <= 4'd8;
             search_limit <= 4'd4;
             loss_sticky  <= 1'b0;
+            unlock_sticky <= 1'b0;
+            lock_previous <= 1'b0;
+            lock_cleared  <= 1'b0;
             ratio_error  <= !RATIO_PRESET_OK;
         end else begin
-            restart <= 1'b0;
+            restart       <= 1'b0;
+            lock_previous <= lock;
+            lock_cleared  <= lock_clear;
             if (loss_event) loss_sticky <= 1'b1;
 
             if (write) begin
@@ -177,7 +189,7 @@ module sadring_logic #(
                         end else begin
                             ratio_error <= 1'b0;
                             enable      <= pwdata[0];
-                            restart     <= pwdata[1] || (enable && ratio_written != ratio);
+                            restart     <= pwdata[1] || (enable && (ratio_written != ratio || pwdata[2] != manual));
                             ratio       <= ratio_written;
                         end
                         manual      <= pwdata[2];
@@ -185,7 +197,10 @@ module sadring_logic #(
                         manual_band <= pwdata[10:8];
                         manual_code <= pwdata[23:16];
                     end
-                    ADDRESS_STATUS: if (pwdata[4]) loss_sticky <= 1'b0;
+                    ADDRESS_STATUS: begin
+                        if (pwdata[4])  loss_sticky   <= 1'b0;
+                        if (pwdata[11]) unlock_sticky <= 1'b0;
+                    end
                     ADDRESS_GAIN: begin
                         kp  <= pwdata[7:0];
                         ki  <= pwdata[15:8];
@@ -206,13 +221,16 @@ module sadring_logic #(
                     default: ;
                 endcase
             end
+
+            // an unlock in the cycle of its clearing write stays recorded
+            if (unlock_event) unlock_sticky <= 1'b1;
         end
     end
 
     always_comb begin
         case (paddr)
             ADDRESS_CTRL:   prdata = {8'd0, manual_code, 5'd0, manual_band, ratio, weight_hold, manual, 1'b0, enable};
-            ADDRESS_STATUS: prdata = {4'd0, zero_weight, band_searches, 5'd0, ratio_error, calibration_failed,
+            ADDRESS_STATUS: prdata = {4'd0, zero_weight, band_searches, 4'd0, unlock_sticky, ratio_error, calibration_failed,
                                       last_saturated, band, loss_sticky, lock, state};
             ADDRESS_CODE:   prdata = {4'd0, stored, 4'd0, code};
             ADDRESS_GAIN:   prdata = {scale[11:4], kq0, ki, kp};

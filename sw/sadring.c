@@ -6,6 +6,7 @@
 #define RATIO_FIELD (0xFu << SADRING_CTRL_RATIO_SHIFT)
 #define GAIN_FIELDS 0x00FFFFFFu
 #define STATUS_ERRORS (SADRING_STATUS_CALIBRATION | SADRING_STATUS_RATIO_ERROR)
+#define STATUS_STICKY (SADRING_STATUS_LOSS | SADRING_STATUS_UNLOCK)
 
 /* The logic leaves START three cycles after its two waits; we allow a few polls more. */
 #define START_SLACK 16u
@@ -39,6 +40,14 @@ static int config_valid(const struct sadring_config *config)
         && config->lock_gross_ps <= 255
         && config->manual_band <= 7 && config->manual_code <= 255
         && config->lock_cycles >= 1;
+}
+
+/* A setting that keeps the logic out of LOCK is refused before any bus access.
+ * LOSS_LIMIT 0 sends FIX back to TRACK on every update. */
+static enum sadring_result setting_refused(const struct sadring_config *config)
+{
+    if (config->loss_limit == 0) return SADRING_LOSS_LIMIT_REFUSED;
+    return SADRING_OK;
 }
 
 /* The ratio goes to the logic with the enable clear, so the logic turns the loop
@@ -99,6 +108,8 @@ enum sadring_result sadring_start(const struct sadring *device, const struct sad
     enum sadring_result result;
 
     if (!usable(device) || config == NULL || !config_valid(config)) return SADRING_BAD_ARGUMENT;
+    result = setting_refused(config);
+    if (result != SADRING_OK) return result;
     if (read_register(device, SADRING_ID) != SADRING_IDENTITY) return SADRING_NO_DEVICE;
     if (!ratio_allowed(config->ratio)) return refuse_ratio(device, config->ratio);
 
@@ -123,7 +134,7 @@ enum sadring_result sadring_start(const struct sadring *device, const struct sad
     if (read_register(device, SADRING_TIMING) != timing || read_register(device, SADRING_GUARD) != guard
         || (read_register(device, SADRING_GAIN) & GAIN_FIELDS) != gain)
         return SADRING_DEVICE_ERROR;
-    write_register(device, SADRING_STATUS, SADRING_STATUS_LOSS);
+    write_register(device, SADRING_STATUS, STATUS_STICKY);
 
     /* enable: the logic runs the bias wait, then the regulator wait */
     write_register(device, SADRING_CTRL, control | SADRING_CTRL_ENABLE);
@@ -206,7 +217,8 @@ enum sadring_result sadring_stop(const struct sadring *device)
     return SADRING_OK;
 }
 
-/* A loss of lock stays reported until sadring_clear_loss(), even after a relock. */
+/* A loss of lock, or any fall of the flag that no write caused, stays reported
+ * until sadring_clear_loss(), even after a relock. */
 enum sadring_result sadring_check(const struct sadring *device, struct sadring_status *status)
 {
     uint32_t word;
@@ -222,6 +234,7 @@ enum sadring_result sadring_check(const struct sadring *device, struct sadring_s
         status->band_searches = word >> SADRING_STATUS_SEARCH_SHIFT & 15u;
         status->locked = (word & SADRING_STATUS_LOCK) != 0;
         status->loss = (word & SADRING_STATUS_LOSS) != 0;
+        status->unlock = (word & SADRING_STATUS_UNLOCK) != 0;
         status->calibration_failed = (word & SADRING_STATUS_CALIBRATION) != 0;
         status->ratio_error = (word & SADRING_STATUS_RATIO_ERROR) != 0;
         status->code = code & 0xFFFu;
@@ -230,7 +243,7 @@ enum sadring_result sadring_check(const struct sadring *device, struct sadring_s
 
     if (word & SADRING_STATUS_RATIO_ERROR) return SADRING_RATIO_REFUSED;
     if (word & SADRING_STATUS_CALIBRATION) return SADRING_CALIBRATION_FAILED;
-    if (word & SADRING_STATUS_LOSS) return SADRING_LOSS_OF_LOCK;
+    if (word & STATUS_STICKY) return SADRING_LOSS_OF_LOCK;
     if (word & SADRING_STATUS_LOCK) return SADRING_LOCKED;
     return SADRING_NOT_LOCKED;
 }
@@ -238,7 +251,7 @@ enum sadring_result sadring_check(const struct sadring *device, struct sadring_s
 enum sadring_result sadring_clear_loss(const struct sadring *device)
 {
     if (!usable(device)) return SADRING_BAD_ARGUMENT;
-    write_register(device, SADRING_STATUS, SADRING_STATUS_LOSS);
+    write_register(device, SADRING_STATUS, STATUS_STICKY);
     return SADRING_OK;
 }
 
@@ -256,6 +269,7 @@ const char *sadring_result_name(enum sadring_result result)
     case SADRING_NO_DEVICE: return "no device";
     case SADRING_DEVICE_ERROR: return "device error";
     case SADRING_BAD_ARGUMENT: return "bad argument";
+    case SADRING_LOSS_LIMIT_REFUSED: return "loss limit refused";
     }
     return "unknown result";
 }

@@ -36,6 +36,7 @@ extern "C" {
 #define SADRING_STATUS_BAND_SHIFT   5
 #define SADRING_STATUS_CALIBRATION  (1u << 9)
 #define SADRING_STATUS_RATIO_ERROR  (1u << 10)
+#define SADRING_STATUS_UNLOCK       (1u << 11)
 #define SADRING_STATUS_SEARCH_SHIFT 16
 
 /* acquisition states in STATUS[2:0] */
@@ -65,7 +66,8 @@ enum sadring_result {
     SADRING_START_STUCK,
     SADRING_NO_DEVICE,
     SADRING_DEVICE_ERROR,
-    SADRING_BAD_ARGUMENT
+    SADRING_BAD_ARGUMENT,
+    SADRING_LOSS_LIMIT_REFUSED
 };
 
 /* bus access supplied by the SoC; addresses are base plus a register offset */
@@ -116,6 +118,7 @@ struct sadring_status {
     unsigned band_searches;
     int locked;
     int loss;
+    int unlock;
     int calibration_failed;
     int ratio_error;
     unsigned code;

@@ -313,6 +313,11 @@ public:
         run_case("cannot_lock_n8_slow_ring", [&] { return cannot_lock(8, SADRING_LOCK_CYCLES); });
         run_case("cannot_lock_n8_long_bound", [&] { return cannot_lock(8, 3000); });
         run_case("bad_input", [&] { return bad_input(); });
+        run_case("unlock_ref_minus100ps_n8", [&] { return unlock_reference_step(100.0); });
+        run_case("start_clears_unlock_n8", [&] { return start_clears_unlock(100.0); });
+        run_case("loss_limit_0_refused", [&] { return refused_setting(); });
+        run_case("loss_limit_1_n8", [&] { return start_with(8, 1, 16); });
+        run_case("lock_run_1_n8", [&] { return start_with(8, 8, 1); });
 
         if (completed + overruns != expected_cases) {
             std::printf("cases run %d of %d\n", completed + overruns, expected_cases);
@@ -325,7 +330,7 @@ public:
     }
 
 private:
-    static constexpr int expected_cases = 16;
+    static constexpr int expected_cases = 21;
 
     template <typename Body>
     void run_case(const char *name, Body body)
@@ -498,6 +503,98 @@ private:
                              "BAND entry, band searches %u, state %u",
                              SLOW_RING, waited, allowed, reads, allowed_reads, elapsed, status.band_searches,
                              status.state)};
+    }
+
+    // REF 100 ps earlier in lock: the flag falls for a few readings and comes back
+    // without leaving LOCK, so only UNLOCK records it, and the library must report it
+    Outcome unlock_reference_step(double advance_ps)
+    {
+        Vsadring_bringup_top &model = harness.model();
+        sadring_config config;
+        sadring_status before;
+        sadring_status seen_status;
+        harness.reset(1.0);
+        sadring_defaults(&config, 8);
+        sadring_result started = sadring_start(&device, &config);
+        Outcome settled = check_lock(harness, 8);
+        sadring_result quiet = sadring_check(&device, &before);
+
+        model.ref_advance_ps = model.ref_advance_ps + advance_ps;
+        long low_cycles = 0;
+        for (long k = 0; k < 40; k++) {
+            harness.edges(1);
+            if (!model.lock) low_cycles++;
+        }
+        sadring_result seen = call(sadring_check(&device, &seen_status));
+        sadring_result relock = sadring_wait_lock(&device, SADRING_LOCK_CYCLES);
+        sadring_result still = sadring_check(&device, nullptr);
+        sadring_clear_loss(&device);
+        sadring_result cleared = sadring_check(&device, nullptr);
+        Outcome hold = check_lock(harness, 8);
+        bool pass = started == SADRING_LOCKED && settled.pass && quiet == SADRING_LOCKED && !before.unlock
+                 && low_cycles > 0 && seen == SADRING_LOSS_OF_LOCK && seen_status.unlock && !seen_status.loss
+                 && seen_status.state == SADRING_STATE_LOCK && relock == SADRING_LOCKED && still == SADRING_LOSS_OF_LOCK
+                 && cleared == SADRING_LOCKED && hold.pass;
+        return {pass, format("before the step %s, flag low %ld of 40 cycles, unlock %d, loss %d, state %u, after relock %s, "
+                             "after clearing %s, %s",
+                             sadring_result_name(quiet), low_cycles, seen_status.unlock, seen_status.loss,
+                             seen_status.state, sadring_result_name(still), sadring_result_name(cleared),
+                             hold.text.c_str())};
+    }
+
+    // a second start on a running loop clears UNLOCK, and its own writes set nothing
+    Outcome start_clears_unlock(double advance_ps)
+    {
+        Vsadring_bringup_top &model = harness.model();
+        sadring_config config;
+        sadring_status status;
+        model.ref_advance_ps = model.ref_advance_ps + advance_ps;
+        harness.edges(40);
+        sadring_result seen = sadring_check(&device, &status);
+        sadring_defaults(&config, 8);
+        harness.arm_tracker();
+        sadring_result result = call(sadring_start(&device, &config));
+        long lock_cycles = harness.lock_cycles();
+        Outcome hold = check_lock(harness, 8);
+        sadring_result after = sadring_check(&device, nullptr);
+        bool pass = seen == SADRING_LOSS_OF_LOCK && status.unlock && result == SADRING_LOCKED && hold.pass
+                 && after == SADRING_LOCKED && lock_cycles >= 0 && lock_cycles <= SPEC_LOCK_CYCLES;
+        return {pass, format("before the start %s (unlock %d), after it %s, lock %ld cycles after BAND entry, %s",
+                             sadring_result_name(seen), status.unlock, sadring_result_name(after), lock_cycles,
+                             hold.text.c_str())};
+    }
+
+    // LOSS_LIMIT 0 refused with no bus access, so the loop stays locked
+    Outcome refused_setting()
+    {
+        sadring_config config;
+        sadring_defaults(&config, 8);
+        config.loss_limit = 0;
+        bool flag_before = harness.model().lock;
+        sadring_result result = call(sadring_start(&device, &config));
+        long accesses = harness.accesses();
+        Outcome hold = check_lock(harness, 8);
+        bool pass = flag_before && result == SADRING_LOSS_LIMIT_REFUSED && accesses == 0 && hold.pass;
+        return {pass, format("%ld bus accesses or waits, %s", accesses, hold.text.c_str())};
+    }
+
+    // the least LOSS_LIMIT and LOCK_RUN that the library accepts lock from reset
+    Outcome start_with(unsigned ratio, unsigned loss_limit, unsigned lock_run)
+    {
+        sadring_config config;
+        harness.reset(1.0);
+        sadring_defaults(&config, ratio);
+        config.loss_limit = loss_limit;
+        config.lock_run = lock_run;
+        harness.arm_tracker();
+        sadring_result result = call(sadring_start(&device, &config));
+        long lock_cycles = harness.lock_cycles();
+        Outcome hold = check_lock(harness, ratio);
+        sadring_result after = sadring_check(&device, nullptr);
+        bool pass = result == SADRING_LOCKED && hold.pass && after == SADRING_LOCKED && lock_cycles >= 0
+                 && lock_cycles <= SPEC_LOCK_CYCLES;
+        return {pass, format("loss limit %u, lock run %u, lock %ld cycles after BAND entry, then %s, %s", loss_limit,
+                             lock_run, lock_cycles, sadring_result_name(after), hold.text.c_str())};
     }
 
     // every call refused before any bus access or wait

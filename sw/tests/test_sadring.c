@@ -15,6 +15,7 @@ struct fake {
     uint32_t identity;
     int ratio_error;
     int loss;
+    int unlock;
 
     /* behaviour: cycles after enable to leave START, then to the flag; -1 for never */
     long start_cycles;
@@ -66,6 +67,7 @@ static uint32_t fake_status(const struct fake *fake)
 
     if (fake->ratio_error) word |= SADRING_STATUS_RATIO_ERROR;
     if (fake->loss) word |= SADRING_STATUS_LOSS;
+    if (fake->unlock) word |= SADRING_STATUS_UNLOCK;
     if (!(fake->control & SADRING_CTRL_ENABLE)) return word;
 
     since = fake->cycle - fake->enabled_at;
@@ -94,7 +96,7 @@ static uint32_t fake_read(void *user, uint32_t address)
     }
 }
 
-/* the logic's rules for CTRL and the sticky loss bit */
+/* the logic's rules for CTRL and the sticky loss and unlock bits */
 static void fake_write(void *user, uint32_t address, uint32_t value)
 {
     struct fake *fake = (struct fake *)user;
@@ -118,7 +120,10 @@ static void fake_write(void *user, uint32_t address, uint32_t value)
             fake->control = value & ~SADRING_CTRL_RESTART;
         }
         break;
-    case SADRING_STATUS: if (value & SADRING_STATUS_LOSS) fake->loss = 0; break;
+    case SADRING_STATUS:
+        if (value & SADRING_STATUS_LOSS) fake->loss = 0;
+        if (value & SADRING_STATUS_UNLOCK) fake->unlock = 0;
+        break;
     case SADRING_TIMING: fake->timing = value & 0x1FFFFFFu; break;
     case SADRING_GUARD: fake->guard = value & 0xFFFFFFu; break;
     case SADRING_GAIN: fake->gain = value & 0xFFFFFFu; break;
@@ -396,12 +401,132 @@ static void test_ratio_change_and_stop(void)
     CHECK(sadring_stop(&device) == SADRING_DEVICE_ERROR);
 }
 
+/* a fall of the flag inside LOCK sets only UNLOCK, and it reports as a loss */
+static void test_unlock(void)
+{
+    struct fake fake;
+    struct sadring device;
+    struct sadring_status status;
+
+    fake_init(&fake);
+    device = device_of(&fake);
+    fake.control |= SADRING_CTRL_ENABLE;
+    fake.start_cycles = 0;
+    fake.lock_cycles = 0;
+    CHECK(sadring_check(&device, &status) == SADRING_LOCKED);
+    CHECK(!status.unlock && !status.loss);
+
+    fake.unlock = 1;
+    CHECK(sadring_check(&device, &status) == SADRING_LOSS_OF_LOCK);
+    CHECK(status.unlock && !status.loss && status.locked && status.state == SADRING_STATE_LOCK);
+    CHECK(sadring_clear_loss(&device) == SADRING_OK);
+    CHECK(!fake.unlock);
+    CHECK(sadring_check(&device, &status) == SADRING_LOCKED);
+
+    /* one clear takes both bits */
+    fake.loss = 1;
+    fake.unlock = 1;
+    CHECK(sadring_check(&device, &status) == SADRING_LOSS_OF_LOCK);
+    CHECK(status.loss && status.unlock);
+    CHECK(sadring_clear_loss(&device) == SADRING_OK);
+    CHECK(!fake.loss && !fake.unlock);
+
+    /* errors still outrank it */
+    fake.unlock = 1;
+    fake.ratio_error = 1;
+    CHECK(sadring_check(&device, NULL) == SADRING_RATIO_REFUSED);
+}
+
+/* the start clears both sticky bits with the loop off, before the enable */
+static void test_start_clears_sticky(void)
+{
+    struct fake fake;
+    struct sadring device;
+    struct sadring_config config;
+    int k;
+    int clear_at = -1;
+    int enable_at = -1;
+
+    fake_init(&fake);
+    device = device_of(&fake);
+    fake.loss = 1;
+    fake.unlock = 1;
+    sadring_defaults(&config, 7);
+    CHECK(sadring_start(&device, &config) == SADRING_LOCKED);
+    CHECK(!fake.loss && !fake.unlock);
+    CHECK(sadring_check(&device, NULL) == SADRING_LOCKED);
+    for (k = 0; k < fake.writes && k < LOG_SIZE; k++) {
+        if (fake.log_address[k] == SADRING_STATUS && clear_at < 0) clear_at = k;
+        if (fake.log_address[k] == SADRING_CTRL && (fake.log_value[k] & SADRING_CTRL_ENABLE) && enable_at < 0) enable_at = k;
+    }
+    CHECK(clear_at > 0 && enable_at > clear_at);
+    CHECK(clear_at >= 0 && fake.log_value[clear_at] == (SADRING_STATUS_LOSS | SADRING_STATUS_UNLOCK));
+}
+
+/* LOSS_LIMIT 0 can never lock: refused before any bus access, so a running loop
+ * keeps running; the other boundary values are accepted */
+static void test_refused_settings(void)
+{
+    struct fake fake;
+    struct sadring device;
+    struct sadring_config config;
+    int before;
+
+    fake_init(&fake);
+    device = device_of(&fake);
+    sadring_defaults(&config, 8);
+    config.loss_limit = 0;
+    CHECK(sadring_start(&device, &config) == SADRING_LOSS_LIMIT_REFUSED);
+    CHECK(accesses(&fake) == 0);
+
+    /* a bad argument is named first */
+    config.kp = 256;
+    CHECK(sadring_start(&device, &config) == SADRING_BAD_ARGUMENT);
+    CHECK(accesses(&fake) == 0);
+
+    fake_init(&fake);
+    device = device_of(&fake);
+    sadring_defaults(&config, 8);
+    CHECK(sadring_start(&device, &config) == SADRING_LOCKED);
+    before = accesses(&fake);
+    config.loss_limit = 0;
+    CHECK(sadring_start(&device, &config) == SADRING_LOSS_LIMIT_REFUSED);
+    CHECK(accesses(&fake) == before);
+    CHECK(fake.control & SADRING_CTRL_ENABLE);
+    CHECK(sadring_check(&device, NULL) == SADRING_LOCKED);
+
+    /* LOSS_LIMIT 1 and LOCK_RUN 1 lock in the logic, so they go through */
+    fake_init(&fake);
+    device = device_of(&fake);
+    sadring_defaults(&config, 8);
+    config.loss_limit = 1;
+    config.lock_run = 1;
+    CHECK(sadring_start(&device, &config) == SADRING_LOCKED);
+    CHECK((fake.guard >> 8 & 15u) == 1);
+    CHECK((fake.timing >> 20 & 31u) == 1);
+
+    /* and so do zero waits, guard, window, search limit and gross threshold */
+    fake_init(&fake);
+    device = device_of(&fake);
+    fake.start_cycles = 3;
+    sadring_defaults(&config, 8);
+    config.bias_wait = 0;
+    config.ldo_wait = 0;
+    config.lock_window = 0;
+    config.guard = 0;
+    config.search_limit = 0;
+    config.lock_gross_ps = 0;
+    CHECK(sadring_start(&device, &config) == SADRING_LOCKED);
+    CHECK(fake.timing == 16u << 20);
+    CHECK(fake.guard == (8u << 8));
+}
+
 static void test_names(void)
 {
     int k;
     int j;
 
-    for (k = SADRING_OK; k <= SADRING_BAD_ARGUMENT; k++) {
+    for (k = SADRING_OK; k <= SADRING_LOSS_LIMIT_REFUSED; k++) {
         const char *name = sadring_result_name((enum sadring_result)k);
         CHECK(name != NULL && name[0] != '\0' && strcmp(name, "unknown result") != 0);
         for (j = SADRING_OK; j < k; j++) CHECK(strcmp(name, sadring_result_name((enum sadring_result)j)) != 0);
@@ -418,6 +543,9 @@ int main(void)
     test_timeout_bound();
     test_failures();
     test_ratio_change_and_stop();
+    test_unlock();
+    test_start_clears_sticky();
+    test_refused_settings();
     test_names();
     printf("sadring unit tests: %d failures\n", failures);
     return failures == 0 ? 0 : 1;

@@ -726,6 +726,333 @@ module sadring_bench;
                $sformatf("status = 0x%08x  ctrl = 0x%08x", status, control));
     endtask
 
+    // TIMING and GUARD words at the bench's reset waits (BIAS_WAIT 2, LDO_WAIT 1)
+    function automatic logic [31:0] timing_word(input int run_length, input int window, input int ldo_wait = 1,
+                                                input int bias_wait = 2);
+        return {7'd0, 5'(run_length), 4'(window), 8'(ldo_wait), 8'(bias_wait)};
+    endfunction
+
+    function automatic logic [31:0] guard_word(input int guard, input int loss_limit, input int search_limit,
+                                               input int gross_ps);
+        return {8'd0, 8'(gross_ps), 4'(search_limit), 4'(loss_limit), 8'(guard)};
+    endfunction
+
+    // cold start of the COLD loop with TIMING and GUARD written before the enable,
+    // returning at BAND entry
+    task automatic configured_start(input int ratio, input logic [31:0] timing, input logic [31:0] guard);
+        int waited;
+        start_loop(COLD, 2.2, 1300.0, 700.0, 10.0);
+        tick(COLD, 2);
+        write_register(COLD, 8'h10, timing);
+        write_register(COLD, 8'h14, guard);
+        write_register(COLD, 8'h00, 32'(ratio << 4) | 32'h1);
+        waited = 0;
+        while (state[COLD] == 3'd0 && waited < 200) begin
+            tick(COLD);
+            waited = waited + 1;
+        end
+    endtask
+
+    // cycles with the flag up outside LOCK, falls of the flag, and whether LOCK was
+    // reached with the flag, over a run of cycles
+    task automatic watch_flag(input int loop, input int count, output int outside, output int falls,
+                              output logic locked);
+        logic previous;
+        outside  = 0;
+        falls    = 0;
+        locked   = 1'b0;
+        previous = lock[loop];
+        repeat (count) begin
+            tick(loop);
+            if (lock[loop] && state[loop] != 3'd4) outside = outside + 1;
+            if (lock[loop] && state[loop] == 3'd4) locked = 1'b1;
+            if (previous && !lock[loop]) falls = falls + 1;
+            previous = lock[loop];
+        end
+    endtask
+
+    // REF 100 ps earlier from one cycle on: the flag falls inside LOCK, where LOSS
+    // stays clear, so only UNLOCK records it
+    task automatic unlock_reference_step(input real shift);
+        int          lock_cycles;
+        int          cycles;
+        int          cleared;
+        int          unlocked;
+        real         worst;
+        logic [7:0]  visited;
+        logic [31:0] status_before;
+        logic [31:0] status_after;
+        logic [31:0] loss_cleared;
+        logic [31:0] unlock_cleared;
+        logic        first_low;
+        start_loop(WARM, 2.2, 1300.0, 1000.0 - FB_PATH_PS, 10.0);
+        wait_lock(WARM, 200, lock_cycles, visited);
+        watch(WARM, 40, worst, unlocked);
+        read_register(WARM, 8'h04, status_before);
+        shift_reference(WARM, -shift);
+        tick(WARM, 2);
+        first_low = !lock[WARM];
+        visited   = '0;
+        cleared   = 0;
+        cycles    = 0;
+        while (cycles < 150 && !(cycles > 20 && lock[WARM])) begin
+            tick(WARM);
+            visited[state[WARM]] = 1'b1;
+            if (!lock[WARM]) cleared = cleared + 1;
+            cycles = cycles + 1;
+        end
+        watch(WARM, 20, worst, unlocked);
+        read_register(WARM, 8'h04, status_after);
+        write_register(WARM, 8'h04, 32'h10);
+        read_register(WARM, 8'h04, loss_cleared);
+        write_register(WARM, 8'h04, 32'h800);
+        read_register(WARM, 8'h04, unlock_cleared);
+        report($sformatf("unlock_reference_minus%0dps", int'(shift)),
+               !status_before[11] && first_low && visited == 8'b0001_0000 && status_after[11] && !status_after[4] && status_after[3]
+               && loss_cleared[11] && !unlock_cleared[11] && unlock_cleared[3] && unlocked == 0 && worst <= LOCK_WINDOW_PS,
+               $sformatf("unlock_before = %0d  flag_low_at_first_update = %0d  flag_low_cycles = %0d  relock_cycles = %0d  states = %b  unlock = %0d  loss = %0d  unlock_after_loss_clear = %0d  unlock_after_clear = %0d  last20_max_ps = %.1f",
+                         status_before[11], first_low, cleared, cycles, visited[4:0], status_after[11], status_after[4], loss_cleared[11],
+                         unlock_cleared[11], worst));
+    endtask
+
+    // a loss of lock through TRACK sets both sticky bits, and each clears alone
+    task automatic unlock_with_loss(input real shift);
+        int          cycles;
+        logic [7:0]  visited;
+        logic [31:0] status_after;
+        logic [31:0] loss_cleared;
+        start_loop(WARM, 2.2, 1300.0, 1000.0 - FB_PATH_PS, 10.0);
+        wait_lock(WARM, 200, cycles, visited);
+        tick(WARM, 40);
+        shift_reference(WARM, shift);
+        cycles  = 0;
+        visited = '0;
+        while (cycles < 200 && !(visited[2] && lock[WARM] && state[WARM] == 3'd4)) begin
+            tick(WARM);
+            visited[state[WARM]] = 1'b1;
+            cycles = cycles + 1;
+        end
+        read_register(WARM, 8'h04, status_after);
+        write_register(WARM, 8'h04, 32'h10);
+        read_register(WARM, 8'h04, loss_cleared);
+        report("unlock_with_loss_1000ps", visited[2] && lock[WARM] && status_after[4] && status_after[11] && !loss_cleared[4] && loss_cleared[11],
+               $sformatf("relock_cycles = %0d  loss = %0d  unlock = %0d  after_loss_clear: loss = %0d  unlock = %0d",
+                         cycles, status_after[4], status_after[11], loss_cleared[4], loss_cleared[11]));
+    endtask
+
+    // CTRL writes that drop the flag by design never set UNLOCK
+    task automatic unlock_not_by_writes();
+        int          cycles;
+        int          drops;
+        int          writes;
+        int          unlocked;
+        int          held;
+        real         worst;
+        logic [7:0]  visited;
+        logic [31:0] status;
+        logic [31:0] values[5];
+        logic [31:0] sticky;
+        values  = '{32'(7 << 4) | 32'h1, 32'(7 << 4) | 32'h3, 32'(7 << 4) | 32'h5 | (32'd140 << 16) | (32'd5 << 8),
+                    32'(7 << 4) | 32'h1, 32'(7 << 4)};
+        configured_start(8, timing_word(16, 1), guard_word(12, 8, 4, 30));
+        wait_lock(COLD, 400, cycles, visited);
+        hold(COLD, unlocked, worst);
+        sticky = '0;
+        drops  = 0;
+        writes = 0;
+        held   = unlocked == 0 ? 1 : 0;
+        foreach (values[k]) begin
+            // MANUAL on leaves the flag low, so the next write relocks from it
+            if (lock[COLD]) begin
+                write_register(COLD, 8'h00, values[k]);
+                writes = writes + 1;
+                if (!lock[COLD]) drops = drops + 1;
+            end else write_register(COLD, 8'h00, values[k]);
+            read_register(COLD, 8'h04, status);
+            sticky = sticky | status;
+            if (values[k][0] && !values[k][2]) begin
+                wait_lock(COLD, 400, cycles, visited);
+                hold(COLD, unlocked, worst);
+                if (cycles <= 150 && unlocked == 0) held = held + 1;
+                read_register(COLD, 8'h04, status);
+                sticky = sticky | status;
+            end else tick(COLD, 20);
+        end
+        report("unlock_not_set_by_writes", writes == 4 && drops == 4 && held == 4 && !sticky[11] && !sticky[4],
+               $sformatf("writes_in_lock = %0d  flag_dropped = %0d  relocks_held = %0d of 4  unlock_seen = %0d  loss_seen = %0d",
+                         writes, drops, held, sticky[11], sticky[4]));
+    endtask
+
+    // MANUAL on in lock, at the same ratio, opens the loop at CTRL.BAND and CODE;
+    // MANUAL off acquires again from the band search
+    task automatic manual_restart(input string name, input int from_state);
+        int          cycles;
+        int          unlocked;
+        int          outside;
+        int          falls;
+        int          left;
+        real         worst;
+        logic [7:0]  visited;
+        logic [31:0] status;
+        logic        opened;
+        logic        reached;
+        logic        locked;
+        int          open_band;
+        int          open_code;
+        int          open_dac;
+        configured_start(8, timing_word(16, 1), guard_word(12, 8, 4, 30));
+        cycles = 0;
+        while (state[COLD] != 3'(from_state) && cycles < 400) begin
+            tick(COLD);
+            cycles = cycles + 1;
+        end
+        if (from_state == 4) wait_lock(COLD, 400, cycles, visited);
+        reached = state[COLD] == 3'(from_state) && (from_state != 4 || lock[COLD]);
+        write_register(COLD, 8'h00, 32'(8 << 4) | 32'h5 | (32'd140 << 16) | (32'd5 << 8));
+        left = 0;
+        while (state[COLD] != 3'd0 && left < 10) begin
+            tick(COLD);
+            left = left + 1;
+        end
+        watch_flag(COLD, 50, outside, falls, locked);
+        read_register(COLD, 8'h04, status);
+        open_band = g_loop[COLD].loop.core.acquisition.band;
+        open_code = g_loop[COLD].loop.core.acquisition.code;
+        open_dac  = g_loop[COLD].loop.d;
+        opened    = state[COLD] == 3'd0 && open_band == 5 && open_code == 140 * 16 && open_dac == 140 && !lock[COLD];
+        write_register(COLD, 8'h00, 32'(8 << 4) | 32'h1);
+        wait_lock(COLD, 400, cycles, visited);
+        hold(COLD, unlocked, worst);
+        report(name, reached && opened && left <= 2 && outside == 0 && visited[1] && cycles <= 150 && unlocked == 0
+                     && worst <= LOCK_WINDOW_PS && !status[11],
+               $sformatf("from_state = %0d  cycles_to_start = %0d  open_band = %0d  open_code = %0d  dac = %0d  relock_cycles = %0d (band %0d)  hold100_unlocked = %0d  last20_max_ps = %.1f  unlock = %0d",
+                         from_state, left, open_band, open_code / 16, open_dac, cycles, spent[1], unlocked, worst, status[11]));
+    endtask
+
+    // LOCK_RUN = 1 in lock: writes that leave LOCK must never raise the flag outside it
+    task automatic lock_run_one_writes();
+        int          cycles;
+        int          unlocked;
+        int          outside;
+        int          falls;
+        int          total_outside;
+        int          relocks;
+        int          drops;
+        real         worst;
+        logic [7:0]  visited;
+        logic [31:0] values[3];
+        logic        locked;
+        logic        flag_before;
+        values = '{32'(7 << 4) | 32'h1, 32'(7 << 4) | 32'h3, 32'(7 << 4)};
+        configured_start(8, timing_word(1, 1), guard_word(12, 8, 4, 30));
+        wait_lock(COLD, 400, cycles, visited);
+        hold(COLD, unlocked, worst);
+        total_outside = 0;
+        relocks       = 0;
+        drops         = 0;
+        foreach (values[k]) begin
+            // with no hysteresis the flag can be low at a reading outside the window
+            wait_lock(COLD, 40, cycles, visited);
+            flag_before = lock[COLD];
+            write_register(COLD, 8'h00, values[k]);
+            if (flag_before && !lock[COLD]) drops = drops + 1;
+            watch_flag(COLD, values[k][0] ? 200 : 20, outside, falls, locked);
+            total_outside = total_outside + outside;
+            if (locked) relocks = relocks + 1;
+        end
+        report("lock_run_1_flag_only_in_lock", total_outside == 0 && drops == 3 && relocks == 2,
+               $sformatf("flag_outside_lock_cycles = %0d  flag_dropped = %0d of 3  relocks = %0d of 2  hold100_unlocked = %0d  last20_max_ps = %.1f",
+                         total_outside, drops, relocks, unlocked, worst));
+    endtask
+
+    // LOCK_RUN = 1 locks and holds, with jitter too, so the library accepts it
+    task automatic lock_run_one_locks(input real sigma);
+        int          cycles;
+        int          unlocked;
+        int          outside;
+        int          falls;
+        real         worst;
+        logic [7:0]  visited;
+        logic [31:0] status;
+        logic        locked;
+        configured_start(8, timing_word(1, 1), guard_word(12, 8, 4, 30));
+        jitter_ps[COLD] = sigma;
+        wait_lock(COLD, 400, cycles, visited);
+        hold(COLD, unlocked, worst);
+        watch_flag(COLD, 2000, outside, falls, locked);
+        read_register(COLD, 8'h04, status);
+        jitter_ps[COLD] = 0.0;
+        report($sformatf("lock_run_1_locks_jitter%.0fps", sigma),
+               cycles <= 150 && unlocked == 0 && worst <= LOCK_WINDOW_PS && falls == 0 && lock[COLD] && !status[11],
+               $sformatf("lock_cycles = %0d (band %0d track %0d fix %0d lock %0d)  hold100_unlocked = %0d  last20_max_ps = %.1f  falls_in_2000 = %0d  unlock = %0d",
+                         cycles, spent[1], spent[2], spent[3], spent[4], unlocked, worst, falls, status[11]));
+    endtask
+
+    // an end value of TIMING or GUARD that the library accepts must lock and hold
+    task automatic accepted_setting(input string name, input logic [31:0] timing, input logic [31:0] guard);
+        int          cycles;
+        int          unlocked;
+        real         worst;
+        logic [7:0]  visited;
+        logic [31:0] status;
+        configured_start(8, timing, guard);
+        wait_lock(COLD, 400, cycles, visited);
+        hold(COLD, unlocked, worst);
+        read_register(COLD, 8'h04, status);
+        report(name, cycles <= 150 && unlocked == 0 && worst <= LOCK_WINDOW_PS && !status[11],
+               $sformatf("lock_cycles = %0d (band %0d track %0d fix %0d lock %0d)  hold100_unlocked = %0d  last20_max_ps = %.1f  band_searches = %0d  unlock = %0d",
+                         cycles, spent[1], spent[2], spent[3], spent[4], unlocked, worst, status[19:16], status[11]));
+    endtask
+
+    // With GROSS_PS 0 every Q = 1 reading drops the flag at once, and the next Q = 0
+    // reading must raise it again, also once the run inside the window has reached 31
+    task automatic gross_drop_returns(input real shift);
+        int          cycles;
+        int          unlocked;
+        int          outside;
+        int          falls;
+        int          run_before;
+        real         worst;
+        logic [7:0]  visited;
+        logic        locked;
+        configured_start(8, timing_word(16, 1), guard_word(12, 8, 4, 0));
+        wait_lock(COLD, 400, cycles, visited);
+        tick(COLD, 60);
+        run_before = g_loop[COLD].loop.core.acquisition.detect.inside_run;
+        shift_reference(COLD, -shift);
+        watch_flag(COLD, 40, outside, falls, locked);
+        watch(COLD, 20, worst, unlocked);
+        report($sformatf("gross_drop_returns_minus%0dps", int'(shift)),
+               run_before == 31 && falls > 0 && unlocked == 0 && state[COLD] == 3'd4 && worst <= LOCK_WINDOW_PS,
+               $sformatf("run_before = %0d  gross_steps = %0d  flag_falls = %0d  last20_unlocked = %0d  last20_max_ps = %.1f",
+                         run_before, g_loop[COLD].loop.core.acquisition.gross_steps, falls, unlocked, worst));
+    endtask
+
+    // LOSS_LIMIT 0 sends FIX back to TRACK on every update, so LOCK is never reached;
+    // LOSS_LIMIT 1, the least the library accepts, locks
+    task automatic loss_limit_lock(input int loss_limit, input logic expect_lock);
+        int          cycles;
+        int          unlocked;
+        real         worst;
+        logic [7:0]  visited;
+        logic [31:0] status;
+        logic        pass;
+        configured_start(8, timing_word(16, 1), guard_word(12, loss_limit, 4, 30));
+        wait_lock(COLD, 600, cycles, visited);
+        if (expect_lock) begin
+            hold(COLD, unlocked, worst);
+            pass = cycles <= 150 && unlocked == 0 && worst <= LOCK_WINDOW_PS;
+        end else begin
+            unlocked = 0;
+            worst    = 0.0;
+            pass     = !lock[COLD] && visited[3] && !visited[4];
+        end
+        read_register(COLD, 8'h04, status);
+        report($sformatf("loss_limit_%0d_%0s", loss_limit, expect_lock ? "locks" : "never_locks"), pass,
+               $sformatf("lock_cycles = %0d  states = %b  fix_cycles = %0d  lock_state_cycles = %0d  hold100_unlocked = %0d  last20_max_ps = %.1f  band_searches = %0d",
+                         cycles, visited[4:0], spent[3], spent[4], unlocked, worst, status[19:16]));
+    endtask
+
     initial begin
         if (!$value$plusargs("trace=%d", trace_index)) trace_index = -1;
         tracing_sweep = $test$plusargs("trace_sweep");
@@ -829,6 +1156,25 @@ module sadring_bench;
         calibration_failure("calibration_gain_x0p05", 65.0);
         refused_ratio(3);
         refused_ratio(10);
+
+        // status and modes: UNLOCK, the MANUAL restart, the flag only in LOCK, LOSS_LIMIT
+        unlock_reference_step(100.0);
+        unlock_with_loss(1000.0);
+        unlock_not_by_writes();
+        manual_restart("manual_restart_in_lock", 4);
+        manual_restart("manual_restart_in_track", 2);
+        lock_run_one_writes();
+        lock_run_one_locks(0.0);
+        lock_run_one_locks(3.0);
+        loss_limit_lock(0, 1'b0);
+        loss_limit_lock(1, 1'b1);
+        accepted_setting("setting_lock_run_31", timing_word(31, 1), guard_word(12, 8, 4, 30));
+        accepted_setting("setting_lock_window_0", timing_word(16, 0), guard_word(12, 8, 4, 30));
+        accepted_setting("setting_gross_0ps", timing_word(16, 1), guard_word(12, 8, 4, 0));
+        accepted_setting("setting_guard_0", timing_word(16, 1), guard_word(0, 8, 4, 30));
+        accepted_setting("setting_search_limit_0", timing_word(16, 1), guard_word(12, 8, 0, 30));
+        accepted_setting("setting_waits_0", timing_word(16, 1, 0, 0), guard_word(12, 8, 4, 30));
+        gross_drop_returns(15.0);
 
         if (cases == 0) $fatal(1, "no case ran");
         $display("failures = %0d", failures);
