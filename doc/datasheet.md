@@ -100,7 +100,7 @@ where psel, penable and pwrite are all high, and prdata follows paddr without a 
 | Address | Name | Reset | Access |
 |---|---|---|---|
 | 0x00 | CTRL | 0x0080_0080 | read and write |
-| 0x04 | STATUS | 0x0800_0000 | read, bit 4 cleared by writing 1 |
+| 0x04 | STATUS | 0x0800_0000 | read, bits 4 and 11 cleared by writing 1 |
 | 0x08 | CODE | 0x0800_0800 | read only |
 | 0x0C | GAIN | 0x3D1D_2835 | read and write, bits 31:24 read only |
 | 0x10 | TIMING | 0x0101_0840 | read and write |
@@ -117,7 +117,7 @@ are reserved and read 0.
 |---|---|---|---|
 | 0 | ENABLE | 0 | 1 starts the loop from START. 0 turns the bias and regulator off and clears the calibration. |
 | 1 | RESTART | 0 | Writing 1 restarts acquisition from the band search, without the start-up waits. Reads 0. |
-| 2 | MANUAL | 0 | 1 holds the ring at BAND and CODE of this register, open loop |
+| 2 | MANUAL | 0 | 1 holds the ring at BAND and CODE of this register, open loop. While ENABLE is set, any change of this bit restarts acquisition. |
 | 3 | WEIGHT_HOLD | 0 | 1 holds the weight of zero readings at its present value |
 | 7:4 | RATIO | 8 | N, 4 to 8. A write outside that range is refused, sets STATUS.RATIO_ERROR and clears ENABLE. |
 | 10:8 | BAND | 0 | Band in manual mode |
@@ -128,12 +128,13 @@ are reserved and read 0.
 | Bits | Field | Reset | Description |
 |---|---|---|---|
 | 2:0 | STATE | 0 | 0 START, 1 BAND, 2 TRACK, 3 FIX, 4 LOCK |
-| 3 | LOCK | 0 | Lock flag |
+| 3 | LOCK | 0 | Lock flag. It is raised only in LOCK, with ENABLE set and no restart pending. |
 | 4 | LOSS | 0 | Set when the loop leaves LOCK after LOSS_LIMIT saturated or invalid readings. Writing 1 clears it. |
 | 7:5 | BAND | 0 | Band in use |
 | 8 | SATURATED | 0 | The last TDC reading was saturated |
-| 9 | CAL_FAILED | 0 | Calibration failed: a measured gain out of range, or SEARCH_LIMIT band searches without success. The loop stays off until RESTART is written or ENABLE is cleared. |
+| 9 | CAL_FAILED | 0 | Calibration failed: a measured gain out of range, or SEARCH_LIMIT band searches without success. The loop stays off until RESTART is written, MANUAL is changed or ENABLE is cleared. |
 | 10 | RATIO_ERROR | 0 | The last ratio written was outside 4 to 8 |
+| 11 | UNLOCK | 0 | Set one cycle after the lock flag falls while ENABLE is set, unless a CTRL write dropped it (see Modes). A phase step that clears the flag inside LOCK sets UNLOCK without LOSS. Writing 1 clears it, independently of LOSS. |
 | 19:16 | SEARCHES | 0 | Band searches since the loop was enabled |
 | 27:20 | ZERO_WEIGHT | 128 | Weight of zero readings in LOCK, 128 = 1 |
 
@@ -160,15 +161,15 @@ are reserved and read 0.
 | 7:0 | BIAS_WAIT | 64 | Wait after BIAS_EN, in units of 16 reference cycles (1,024 cycles, 2.05 µs at reset) |
 | 15:8 | LDO_WAIT | 8 | Wait after LDO_EN, in units of 16 reference cycles (128 cycles, 256 ns at reset) |
 | 19:16 | LOCK_WINDOW | 1 | TDC count at or below which a reading counts as in lock |
-| 24:20 | LOCK_RUN | 16 | Readings in a row inside the window that set the lock flag, and outside it that clear it |
+| 24:20 | LOCK_RUN | 16 | Readings in a row inside the window that set the lock flag, and outside it that clear it. 0 acts as 1. |
 
 **GUARD (0x14)**
 
 | Bits | Field | Reset | Description |
 |---|---|---|---|
 | 7:0 | GUARD | 12 | Distance D in DAC codes. FIX restores the stored code beyond it, and LOCK clears its integral path when it would pass it. |
-| 11:8 | LOSS_LIMIT | 8 | Saturated or invalid readings that send LOCK back to TRACK |
-| 15:12 | SEARCH_LIMIT | 4 | Band searches before calibration fails |
+| 11:8 | LOSS_LIMIT | 8 | Saturated or invalid readings that send LOCK or FIX back to TRACK. At 0 FIX returns to TRACK on every update and the loop never locks, so the bring-up library refuses 0. |
+| 15:12 | SEARCH_LIMIT | 4 | Band searches before calibration fails. 0 acts as 1. |
 | 23:16 | GROSS_PS | 30 | A reading of this many picoseconds or more clears the lock flag at once. The logic converts it with the measured TDC step. |
 
 **TDC (0x18)**
@@ -311,14 +312,21 @@ starts it, and it acquires and holds lock at N × 500 MHz.
 
 A ratio can be changed while the loop runs. The write drops the lock flag at once and
 restarts acquisition from the band search, as a cold start does once its waits are over.
-Any write that changes RATIO, ENABLE or MANUAL, or the band or code in manual mode, drops
-the flag the same way. A ratio outside 4 to 8 is refused. STATUS shows
-RATIO_ERROR and the loop is turned off.
+Any write that changes RATIO, ENABLE or MANUAL, writes RESTART, or changes the band or code
+in manual mode, drops the flag the same way, and such a drop is not recorded as an unlock.
+A ratio outside 4 to 8 is refused. STATUS shows RATIO_ERROR and the loop is turned off.
+
+Every other fall of the flag while the loop is enabled sets STATUS.UNLOCK, which stays set
+until it is cleared. A 100 ps step of the reference in lock, for example, drops the flag for
+20 cycles while the loop stays in LOCK, so it sets UNLOCK but not LOSS (model, `make
+rtl-test` at bef898c). A jump beyond the TDC's range sends the loop back to TRACK and sets
+both.
 
 In manual mode (CTRL.MANUAL = 1) the ring runs open loop at CTRL.BAND and CTRL.CODE, with
 the bias and regulator on. The state stays START and the lock flag stays low. This mode is
 meant for checking the tuning curve of a part, for example band 7 at code 255 for the top of
-the range.
+the range. Setting MANUAL on a running loop restarts it into manual mode one cycle after the
+write, whatever its state, and clearing it restarts acquisition from the band search.
 
 RESTART repeats acquisition from the band search without the start-up waits.
 WEIGHT_HOLD freezes the weight that the loop gives zero readings of the TDC. The model bench
@@ -333,14 +341,14 @@ The C bring-up library in sw/ follows this sequence at the register level.
 2. Write CTRL with ENABLE = 0, so the loop is off and the bias and regulator are disabled.
 3. Program GAIN, TIMING and GUARD where the reset values are not wanted. BIAS_WAIT must cover
    the bias block's start-up (1,193 ns at worst in the bias bench of the clean-clone CI at
-   777e85f) and LDO_WAIT the regulator's.
+   777e85f) and LDO_WAIT the regulator's. LOSS_LIMIT must be at least 1.
 4. Write CTRL with RATIO = N and ENABLE = 1. The logic asserts BIAS_EN, waits 16 × BIAS_WAIT
    cycles, asserts LDO_EN, waits 16 × LDO_WAIT cycles, then starts the band search.
 5. Poll STATUS until LOCK is set, with a bound. At the reset waits the start-up takes about
    1,150 reference cycles, and the specification allows 150 cycles of lock time after that.
    CAL_FAILED or RATIO_ERROR ends the wait at once with an error.
-6. Write 1 to STATUS.LOSS to clear it, and read it later to learn whether lock was lost
-   since.
+6. Write 1 to STATUS.LOSS and STATUS.UNLOCK to clear them, and read them later to learn
+   whether lock was lost or the flag fell since.
 
 A part that cannot lock shows CAL_FAILED after SEARCH_LIMIT failed band searches, or never
 sets LOCK within the bound. Either way the library reports that the part did not lock.
