@@ -210,7 +210,7 @@ the whole API and an example.
 | `sadring_start(device, config)` | ratio with the loop off, waits, guard and gains, then the enable; checks STATUS after the bias and regulator waits, then waits for lock |
 | `sadring_wait_lock(device, cycles)` | polls STATUS for the lock flag within the bound |
 | `sadring_set_ratio(device, ratio, cycles)` | a new ratio, then waits for lock |
-| `sadring_stop`, `sadring_check`, `sadring_clear_loss` | loop off, read the state and result, clear the sticky loss |
+| `sadring_stop`, `sadring_check`, `sadring_clear_loss` | loop off, read the state and result, clear the sticky LOSS and UNLOCK bits |
 
 Results are distinct for lock, timeout, loss of lock, calibration failure, a refused ratio,
 a start stuck in START, a missing device and a bad argument. A bad argument (a null handle,
