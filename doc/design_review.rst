@@ -331,8 +331,8 @@ A clean clone at 304a56d ran CI on a machine about 1.9 times slower a simulation
 the one of the CPU table, took 1 h 59 min and failed, because the ff loop and step decks
 reached their own time limit of 3600 s and mc had not finished within its 40 minutes. The
 files were then read again by block. V17 to V21 concern the sign-off's cost and two of its
-measurements. V22 to V32 concern the logic, the loop's gains and the block benches, and are
-not built yet.
+measurements. V22 to V32 concern the logic, the loop's gains and the block benches. Of
+these, V27 and V28 are built; the others are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -383,4 +383,26 @@ not built yet.
        the deck's first error through the same cycles.
      - step bench and its unit tests; 3.94, 11.93 and 10.87 % at tt, ss and ff in the
        clean-clone CI at 777e85f.
-
+   * - V27
+     - The sticky loss bit was set only on the way from LOCK back to TRACK, so a 100 ps
+       reference step that dropped the flag inside LOCK left sadring_check reporting lock.
+     - Misleads STATUS
+     - A sticky UNLOCK bit (STATUS[11], write one to clear), set by every fall of the flag
+       while enabled that no write caused; sadring_check reports it as a loss of lock, and
+       sadring_start and sadring_clear_loss clear it.
+     - logic bench case unlock_reference_minus100ps and bring-up case
+       unlock_ref_minus100ps_n8 (loss of lock reported), with the cases beside them for a
+       write that drops the flag.
+   * - V28
+     - A MANUAL write in lock with the same ratio did not restart; LOCK_RUN = 1 raised the
+       flag for one cycle at the old frequency after a ratio write; LOSS_LIMIT = 0 kept
+       FIX from ever reaching LOCK and the library took it.
+     - Misleads the modes
+     - Any change of MANUAL restarts the loop; the lock detector counts only in LOCK,
+       enabled and not restarting; the library refuses LOSS_LIMIT 0, the one TIMING or
+       GUARD value that can't lock. LOCK_RUN = 1 locks once the detector counts only in
+       LOCK, so the library accepts it. The detector's run compare also wrapped from 31 to
+       0, which could keep the flag down after a gross reading inside the window; it is
+       six bits wide now.
+     - logic bench cases for each (69 cases), bring-up cases (21) and the library's unit
+       tests (loss limit refused).

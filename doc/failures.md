@@ -1435,3 +1435,12 @@ run ff at 2 ps, and tt and ss keep 4.00 down to 3.95 ps. The fold rule picked 1.
 the same probe frequencies, with the same 3.8 bins of clearance as at 3.9774 ps. The bench's
 own run at 728af80, whose probe ran at 2 ps, chose 1.9918 ps and ran to its end, with its
 control.
+
+## Lock status and modes, release 1.0
+
+**The lock flag stayed down after a gross reading.** With GROSS_PS at 0 and 2 ps of jitter in
+lock, a reading beyond the gross threshold but inside the lock window dropped the flag, and
+it did not rise again in 4,000 cycles. The lock detector's run count saturates at 31, and
+its 5-bit compare with the run length wrapped from 31 to 0. The compare is six bits wide
+now, and the logic bench's case gross_drop_returns_minus15ps checks the flag's return. At
+the reset values this needs a TDC step over 15 ps, so the closed-loop decks never met it.
