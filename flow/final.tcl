@@ -36,6 +36,24 @@ if {[catch {check_placement -verbose -report_file_name $markers} message]} {
   puts $report "placement check: clean"
 }
 
-# power
 close $report
-report_power >> $::env(FINAL_REPORT)
+
+# Power from the workload's activity, in the locked window and over the whole run. The
+# simulation was zero-delay, so glitches are left out.
+if {[info exists ::env(FINAL_WORKLOAD)]} {
+  set report_file $::env(FINAL_REPORT)
+
+  # report_power takes a clock pin's activity from its SDC clock and never from the VCD.
+  # FB's clock is its 570 ps bound, far from the 2 ns it runs at in lock, so it is removed
+  # and FB's tree takes the simulated activity. CKL's clock is the simulation's own (2 ns, 50 %).
+  delete_clock [get_clocks fb]
+  foreach {name vcd} [list locked locked.vcd "whole run" whole.vcd] {
+    read_vcd -scope $::env(FINAL_VCD_SCOPE) $::env(FINAL_WORKLOAD)/$vcd
+    set report [open $report_file a]
+    puts $report "activity: $name"
+    puts $report "source: $vcd, zero-delay simulation of the routed netlist, glitches left out"
+    close $report
+    report_activity_annotation -report_unannotated >> $report_file
+    report_power >> $report_file
+  }
+}

@@ -10,6 +10,11 @@ REPORTS = "reports/asap7/sadring_logic/base"
 LOGS = "logs/asap7/sadring_logic/base"
 TIMING_CORNERS = ("slow", "fast")
 POWER_CORNER = "typical"
+ACTIVITIES = ("locked", "whole run")
+LOCKED_CYCLES_MIN = 2000
+REFERENCE_PERIOD_PS = 2000
+LOCK_WINDOW_PS = 30.0
+WORKLOAD = "workload/workload.log"
 
 
 class ReportError(Exception):
@@ -91,6 +96,93 @@ def total_power_w(text):
     if abs(internal + switching + leakage - total) > 0.02 * total:
         raise ReportError(f"power total row does not add up: {row!r}")
     return total
+
+
+def workload_summary(text):
+    """The gate-level workload run's own account: its lock and its locked window."""
+    if not re.search(r"^workload end: reached\s*$", text, re.MULTILINE):
+        raise ReportError("the workload run did not reach its end")
+    figures = {}
+    for key, label in (("ratio", "ratio"), ("band_entry_cycle", "band entry cycle"),
+                       ("lock_cycle", "lock cycle"), ("lock_cycles", "lock cycles after band entry")):
+        value = _one(rf"^workload {label}: (\S+)\s*$", text, f"workload {label}")
+        if not value.isdigit():
+            raise ReportError(f"workload {label} is not a count: {value!r}")
+        figures[key] = int(value)
+    window = _one(r"^workload locked window: (.*)$", text, "workload locked window")
+    found = re.fullmatch(r"(\d+) cycles from (\d+) ps to (\d+) ps\s*", window)
+    if not found:
+        raise ReportError(f"workload locked window garbled: {window!r}")
+    figures["locked_cycles"] = int(found.group(1))
+    figures["window_start_ps"] = int(found.group(2))
+    figures["window_end_ps"] = int(found.group(3))
+    error = _one(r"^workload largest locked error: (\S+) ps\s*$", text, "workload largest locked error")
+    figures["locked_error_ps"] = _number(error, "workload largest locked error")
+    run = _one(r"^workload run: (.*)$", text, "workload run")
+    found = re.fullmatch(r"(\d+) cycles, (\d+) ps\s*", run)
+    if not found:
+        raise ReportError(f"workload run garbled: {run!r}")
+    figures["run_cycles"] = int(found.group(1))
+    figures["run_ps"] = int(found.group(2))
+
+    if figures["locked_cycles"] < LOCKED_CYCLES_MIN:
+        raise ReportError(f"the locked window is {figures['locked_cycles']} cycles, under {LOCKED_CYCLES_MIN}")
+    span = figures["window_end_ps"] - figures["window_start_ps"]
+    if abs(span - figures["locked_cycles"] * REFERENCE_PERIOD_PS) > 1:
+        raise ReportError(f"the locked window spans {span} ps for {figures['locked_cycles']} cycles")
+    if (figures["window_end_ps"] != figures["run_ps"]
+            or figures["lock_cycle"] > figures["run_cycles"] - figures["locked_cycles"]):
+        raise ReportError("the locked window is not the end of the run")
+    if not 0 <= figures["locked_error_ps"] <= LOCK_WINDOW_PS:
+        raise ReportError(f"largest locked error {figures['locked_error_ps']} ps, outside the lock window")
+    return figures
+
+
+def activity_sections(text):
+    """The power report's sections by activity, each from its 'activity:' line to the next."""
+    parts = re.split(r"^activity: (.*)$", text, flags=re.MULTILINE)
+    sections = {}
+    for name, body in zip(parts[1::2], parts[2::2]):
+        name = name.strip()
+        if name in sections:
+            raise ReportError(f"activity {name} given twice")
+        sections[name] = body
+    return sections
+
+
+def annotation(text):
+    """Pins annotated from the VCD, from report_activity_annotation; any unannotated pin is an error."""
+    vcd = int(_one(r"^vcd\s+(\d+)\s*$", text, "count of VCD-annotated pins"))
+    unannotated = int(_one(r"^unannotated\s+(\d+)\s*$", text, "count of unannotated pins"))
+    listed = re.search(r"^Unannotated pins:[ \t]*\n((?:[ \t]+\S.*\n?)*)", text, re.MULTILINE)
+    if not listed:
+        raise ReportError("no list of unannotated pins")
+    pins = listed.group(1).split()
+    if unannotated or pins:
+        shown = ", ".join(pins[:5])
+        raise ReportError(f"{max(unannotated, len(pins))} pins without activity from the VCD: {shown}")
+    if vcd == 0:
+        raise ReportError("no pin annotated from the VCD")
+    others = re.findall(r"^(saif|input)\s+\d+\s*$", text, re.MULTILINE)
+    if others:
+        raise ReportError(f"pins annotated from {others[0]}, not from the VCD")
+    return vcd
+
+
+def workload_power(text):
+    """Total power in W and the annotated pin count of each activity section of the typical report."""
+    sections = activity_sections(text)
+    if set(sections) != set(ACTIVITIES):
+        raise ReportError(f"activity sections {sorted(sections)}, expected {list(ACTIVITIES)}")
+    result = {}
+    for name in ACTIVITIES:
+        try:
+            result[name] = (total_power_w(sections[name]), annotation(sections[name]))
+        except ReportError as error:
+            raise ReportError(f"activity {name}: {error}") from None
+    if result["locked"][1] != result["whole run"][1]:
+        raise ReportError(f"{result['locked'][1]} pins annotated in lock, {result['whole run'][1]} over the whole run")
+    return result
 
 
 def route_drc_count(text):
@@ -175,7 +267,17 @@ def figures(run):
     values["fanout_violations"] = electrical["fanout"]
     values["electrical_violations"] = sum(electrical.values())
     values["violations"] = drc + placement + sum(electrical.values())
-    values["power_mw"] = round(total_power_w(_read(run / "final" / f"{POWER_CORNER}.rpt")) * 1000, 4)
+    typical = _read(run / "final" / f"{POWER_CORNER}.rpt")
+    corner = _one(r"^corner: (\S+)\s*$", typical, "corner line")
+    if corner != POWER_CORNER:
+        raise ReportError(f"final/{POWER_CORNER}.rpt is the report of corner {corner}")
+    power = workload_power(typical)
+    workload = workload_summary(_read(run / WORKLOAD))
+    values["power_mw"] = round(power["locked"][0] * 1000, 4)
+    values["power_whole_run_mw"] = round(power["whole run"][0] * 1000, 4)
+    values["power_annotated_pins"] = power["locked"][1]
+    values["workload_locked_cycles"] = workload["locked_cycles"]
+    values["workload_lock_cycles"] = workload["lock_cycles"]
     return values, setup_corner, hold_corner
 
 
@@ -189,6 +291,8 @@ def main(argv):
         print(f"flow reports: {error}", file=sys.stderr)
         return 1
     print(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
+    print(f"power_mw is the locked window's power at {POWER_CORNER} and power_whole_run_mw includes the "
+          "acquisition, both from a zero-delay simulation of the routed netlist, so glitches are left out")
     for name, value in values.items():
         print(f"{name} = {value}")
     return 0

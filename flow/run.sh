@@ -20,14 +20,21 @@ orfs() {
 # stock flow
 orfs finish
 
-# each corner in its own session
+# the routed netlist's activity in the closed loop
+bash "$root/flow/workload.sh" "$run"
+
+# each corner in its own session, the power at the typical one
 mkdir -p "$run/final"
 for corner in slow:WC fast:BC typical:TC; do
     name=${corner%%:*}
     libs=$(orfs "print-${corner#*:}_NLDM_LIB_FILES" | sed -n "s/^${corner#*:}_NLDM_LIB_FILES: //p")
     test -n "$libs"
-    FINAL_CORNER=$name FINAL_LIBS=$libs FINAL_SDC="$root/flow/sadring_logic.sdc" \
-    FINAL_RESULTS="$run/results/asap7/sadring_logic/base" FINAL_REPORT="$run/final/$name.rpt" \
+    workload=()
+    if [ "$name" = typical ]; then
+        workload=(FINAL_WORKLOAD="$run/workload" FINAL_VCD_SCOPE=TOP/sadring_power_top/loop/core/gates)
+    fi
+    env FINAL_CORNER=$name FINAL_LIBS="$libs" FINAL_SDC="$root/flow/sadring_logic.sdc" \
+        FINAL_RESULTS="$run/results/asap7/sadring_logic/base" FINAL_REPORT="$run/final/$name.rpt" "${workload[@]}" \
         openroad -no_init -exit "$root/flow/final.tcl" > "$run/final/$name.log" 2>&1
 done
 
