@@ -31,7 +31,7 @@ for corner in slow:WC fast:BC typical:TC; do
     test -n "$libs"
     workload=()
     if [ "$name" = typical ]; then
-        workload=(FINAL_WORKLOAD="$run/workload" FINAL_VCD_SCOPE=TOP/sadring_power_top/loop/core/gates)
+        workload=(FINAL_WORKLOAD="$run/workload" FINAL_VCD_SCOPE=TOP/sadring_logic)
     fi
     env FINAL_CORNER=$name FINAL_LIBS="$libs" FINAL_SDC="$root/flow/sadring_logic.sdc" \
         FINAL_RESULTS="$run/results/asap7/sadring_logic/base" FINAL_REPORT="$run/final/$name.rpt" "${workload[@]}" \
