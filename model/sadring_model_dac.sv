@@ -19,11 +19,12 @@ module sadring_model_dac #(
 
     real target;
 
+    // VREF takes its new value after every block on the same tick has read the old one
     always @(tick) begin
         target = vrefl + (vrefh - vrefl) * real'(d) / 256.0;
         // settled while held, so the run starts with the DAC ready
-        if (hold) vref = target;
-        else vref = target + (vref - target) * DECAY;
+        if (hold) vref <= target;
+        else vref <= target + (vref - target) * DECAY;
     end
 
 endmodule

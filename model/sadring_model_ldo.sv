@@ -49,7 +49,7 @@ module sadring_model_ldo #(
             if (change < -SLEW_MAX) change = -SLEW_MAX;
             held = held + change;
         end
-        vreg = held + gain * (vdd - vdd_v);
+        vreg <= held + gain * (vdd - vdd_v);
     end
 
 endmodule

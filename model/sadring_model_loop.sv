@@ -159,6 +159,10 @@ module sadring_model_loop #(
     end
     always #(ANALOG_STEP_PS) tick = !tick;
 
+    // VDD, like VREF and VREG, changes after every block on the tick has read it, so the
+    // blocks' order on a tick is not up to the simulator
+    real supply;
+
     always @(tick) begin
         droop_time = $realtime - droop_start_ps;
         if (droop_start_ps < 0.0 || droop_time < 0.0) droop = 0.0;
@@ -167,9 +171,10 @@ module sadring_model_loop #(
         else if (droop_time < 2.0 * DROOP_EDGE + DROOP_LENGTH)
             droop = DROOP_V * (2.0 * DROOP_EDGE + DROOP_LENGTH - droop_time) / DROOP_EDGE;
         else droop = 0.0;
-        vdd = vdd_v - droop;
+        supply = vdd_v - droop;
         if (ripple_mv != 0.0 && $realtime >= ripple_origin_ps)
-            vdd += ripple_mv * 1.0e-3 * $sin(2.0 * PI * ripple_mhz * 1.0e-6 * ($realtime - ripple_origin_ps));
+            supply += ripple_mv * 1.0e-3 * $sin(2.0 * PI * ripple_mhz * 1.0e-6 * ($realtime - ripple_origin_ps));
+        vdd <= supply;
     end
 
     // Without ripple the supply paths take their lowest-frequency rejection,

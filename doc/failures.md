@@ -1444,3 +1444,38 @@ it did not rise again in 4,000 cycles. The lock detector's run count saturates a
 its 5-bit compare with the run length wrapped from 31 to 0. The compare is six bits wide
 now, and the logic bench's case gross_drop_returns_minus15ps checks the flag's return. At
 the reset values this needs a TDC step over 15 ps, so the closed-loop decks never met it.
+
+## Logic power from a workload, release 1.0
+
+**Verilator's VCD scope filter garbled the file.** With a scope given to `$dumpvars`,
+Verilator 5.046 still wrote the values of the signals it left out, glued to the next line,
+and one declared net never got a value. The routed netlist is now a Verilator model of its
+own, dumped whole, and flow/vcd_window.py refuses a value for an undeclared id.
+
+**A second VCD of the same model held only its first dump.** The run now writes one VCD,
+and flow/vcd_window.py cuts the locked window out of it.
+
+**The netlist inside the timed loop was too slow.** Evaluated at every 20 ps step of the
+model, it took 448,000 evaluations and 75 s of Verilator's trigger checks. As a separate
+untimed model, called only when one of its inputs changes, it takes 20,110 evaluations and
+5 s. It is built without optimization (55 s), since an optimized build had not finished
+after 12 minutes.
+
+**Outputs driven at once left the RTL's trajectory.** The first stand-in for the logic
+drove its outputs in the same step, so the model saw a new DAC code a step early, and the
+loop left the RTL's trajectory at cycle 1188. Under it the kit's flip-flop model also let a
+synchronizer's second stage take the first stage's new value on the same edge. The outputs
+are now driven nonblocking, and flow/sadring_dff.v models the flip-flop (checked against the
+kit's model under Icarus over 400 steps). With nonblocking outputs the kit's model gave the
+same outputs too, but we did not find why it captured on the same edge before, so the
+flow keeps its own.
+
+**OpenSTA takes a clock pin's activity from its clock.** report_power costed FB's tree at
+its 570 ps constraint, not the 2 ns it runs at in lock. The power session removes the FB
+clock first, which moved the figure from 1.45 to 1.41 mW.
+
+**The model's blocks raced on the analog tick.** Two builds of the same loop that differed
+only in the testbench's printing gave different DAC codes from cycle 1188. The DAC wrote
+VREF and the loop wrote VDD with blocking assignments on the tick on which the regulator
+read them, so the order of the blocks decided what it read. VDD, VREF and VREG now change
+by nonblocking assignment, and every block reads the previous tick's values.
