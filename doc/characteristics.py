@@ -73,7 +73,7 @@ ENTRIES = [
     ("flow_violations", "Routing, placement and electrical violations",
      "routed logic", "routed logic, flow bench", 0, None),
     ("logic_power", "Logic power at 500 MHz",
-     "typical library", "routed logic, flow bench", 3, None),
+     "typical library, locked, N = 8", "routed logic, flow bench, zero-delay workload", 3, None),
     ("bringup_tests", "Bring-up library failures against the model",
      "typical parameters", "C library and model, bringup bench", 0, None),
 ]

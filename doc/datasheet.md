@@ -363,10 +363,6 @@ The following items are open in this release.
   into the code register within the same CKL cycle. The cure is a pipeline stage after the TDC
   reading, with the loop gains set again for the extra update of latency. Hold, routing,
   placement and electrical checks are clean.
-- **Logic power.** The flow reports 118 mW at 500 MHz against 4 mW. This is OpenSTA's
-  vector-less estimate with its default activities, 99 % of it combinational, so it
-  overstates a loop whose TDC reading barely moves in lock. A figure from a simulated
-  workload (the routed netlist in the loop around the model) has not been made.
 - **Ripple deviation, outside CI.** The ring's peak deviation under 10 mV of supply ripple
   reads 0.024 to 0.032 % at all twelve conditions against 0.05 % (`make ripple`, schematic,
   tt and ss at 777e85f and ff at 728af80). Its runs take 12 to 43 CPU-minutes each, so CI

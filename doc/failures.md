@@ -1479,3 +1479,38 @@ only in the testbench's printing gave different DAC codes from cycle 1188. The D
 VREF and the loop wrote VDD with blocking assignments on the tick on which the regulator
 read them, so the order of the blocks decided what it read. VDD, VREF and VREG now change
 by nonblocking assignment, and every block reads the previous tick's values.
+
+## Pipelined datapath, first attempt (branch datapath at 98c3759)
+
+A first pipelined datapath is on the development branch datapath, not on main. Q and SGN are
+registered at CKL, the thermometer is decoded by an edge detect and an encoder, the gains
+after calibration are three signed powers of two each (largest rounding error 1/43, 2.3 %),
+the FIX reach is kept as running sums, one serial multiplier serves the calibration
+products, and each state's arithmetic has a module of its own. With KP 42, KI 32, KQ0 21 and
+TRACK at 0.2 of deadbeat, the logic bench around the model (`make rtl-test`) passed with
+bandwidths of 18.2 to 19.5 MHz, peaking under 0.32 dB and a worst lock time of 139 cycles in
+its sweep (129 before). The routed flow (`bash flow/run.sh`, 67.6 CPU-minutes) still missed
+setup at the slow library by 0.119 ns (44 endpoints, 32 of them the register port's read
+path from PADDR to PRDATA) and met the fast one (+0.145 ns), with 17,159 cells against the
+plan's 4,500. The model bench, the transistor decks and the other corners were not run, so
+the branch is not merged. What went wrong on the way:
+
+**TRACK limit-cycled with the extra update.** At 0.3 of deadbeat the code cycled over about
+3 codes at N = 6, 2.10 GHz, and the 20-reading hold never completed. TRACK runs at 0.2 of
+deadbeat there.
+
+**The doublet's gain read high.** The area reached the shared multiplier a cycle late,
+after the next reading had changed it, and the loop gain came out 0.79 of its set value.
+The area is registered at the last reading of the doublet.
+
+**The kit's full-adder mapping rebuilt the prefix adders as ripple chains.** Synthesis alone
+read −1,147 ps with it and −186 ps without it on the same code, so the branch's flow leaves
+it off.
+
+**The band decision did not fit in a cycle.** Two constant multiplications ran back to back
+(4.1 ns), so the decision takes three registered cycles.
+
+**Today's gains on the new latency.** KP 53, KI 40 and KQ0 29 gave 26.6 to 30.4 MHz and 11
+failures in the logic bench, and the design review's linear estimate (42, 32, 23 with TRACK
+unchanged) gave 18.3 to 18.9 MHz with 3 failures, among them the lock-time sweep at 197
+cycles.
