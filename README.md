@@ -29,7 +29,7 @@ currents. Nothing analog is drawn, so no figure comes from an extracted layout. 
 figures are schematic simulations in ngspice with estimated wire loads. Model figures come
 from the real-number SystemVerilog model (model/, under Verilator) with the parameters that
 its bench fits at that corner. Each figure names its bench. They come from the clean-clone
-`.ci/run` at 777e85f (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
+`.ci/run` at ae7b2ea (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
 and ff, mc at ss, the block benches at every corner and condition, the logic's bench, the
 flow and the bring-up bench), in which every bench fitted the blocks itself and the decks
 took their kit cells from the kit's schematic netlists. The ripple row comes from
@@ -38,17 +38,17 @@ took their kit cells from the kit's schematic netlists. The ripple row comes fro
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 45, 40 and 45 of 54, 50 and 53 cycles, worst error of the 20 cycles before settling 2.1, 6.8 and 9.8 ps, and 1.3, 1.2 and 1.2 ps after | schematic, loop |
-| static phase error | 20 ps at ss | -2.35 ps at ss (-0.62 ps at tt, -5.90 ps at ff) | schematic, loop |
+| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 45, 40 and 45 of 54, 50 and 53 cycles, worst error of the 20 cycles before settling 2.4, 5.9 and 9.2 ps, and 2.3, 1.9 and 2.1 ps after | schematic, loop |
+| static phase error | 20 ps at ss | -1.40 ps at ss (-0.61 ps at tt, -4.76 ps at ff) | schematic, loop |
 | static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 6.29 ps (mean +0.91 ps, sigma 1.79 ps, 30 seeds) | schematic, mc at ss |
-| model against transistors, 100 ps phase step | 20 % | 3.94 % at tt, 11.93 % at ss, 10.87 % at ff, the largest difference over the 40 cycles after the step | schematic and model, step |
-| power of the blocks at 4.0 GHz | 28 mW | 1.22 mW at tt (1.19 mW at ss, 1.40 mW at ff) | schematic, loop |
-| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 108 at tt, 132 at ss, 127 at ff | model |
-| closed-loop bandwidth, every ratio | 15 to 25 MHz | 19.0 to 21.7 MHz at tt, 18.1 to 22.2 MHz at ss, 17.3 to 21.2 MHz at ff | model |
-| peaking, every ratio | 1.5 dB | 1.07 dB at tt, 1.21 dB at ss, 0.98 dB at ff | model |
+| model against transistors, 100 ps phase step | 20 % | 3.91 % at tt, 10.10 % at ss, 11.32 % at ff, the largest difference over the 40 cycles after the step | schematic and model, step |
+| power of the blocks at 4.0 GHz | 28 mW | 1.22 mW at tt (1.19 mW at ss, 1.39 mW at ff) | schematic, loop |
+| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 114 at tt, 129 at ss, 129 at ff | model |
+| closed-loop bandwidth, every ratio | 15 to 25 MHz | 18.7 to 21.0 MHz at tt, 18.1 to 22.8 MHz at ss, 18.0 to 21.4 MHz at ff | model |
+| peaking, every ratio | 1.5 dB | 1.29 dB at tt, 1.10 dB at ss, 1.11 dB at ff | model |
 | droop recovery | 30 cycles | 0 at every corner (the lock flag stays up) | model |
-| supply-induced jitter | 10 ps | 6.09 ps at tt, 5.79 ps at ss, 7.17 ps at ff (the loop's own pattern without ripple 5.3, 4.3 and 5.7 ps) | model |
-| supply-induced jitter, stretch | 5 ps | 5.79 to 7.17 ps (not met) | model |
+| supply-induced jitter | 10 ps | 6.29 ps at tt, 6.38 ps at ss, 7.29 ps at ff (the loop's own pattern without ripple 5.2, 4.5 and 5.7 ps) | model |
+| supply-induced jitter, stretch | 5 ps | 6.29 to 7.29 ps (not met) | model |
 | random jitter, an estimate | 5 ps at ss | 3.30 ps at ss (run at ss only) | model with .noise and the ring's impulse sensitivity |
 | lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.891 GHz worst (ff, 105 °C, wire 2) | schematic, ring |
 | highest frequency, band 7 at code 255 | 4.0 GHz or more | 4.449 GHz worst (ss, 105 °C, wire 2) | schematic, ring |
@@ -64,9 +64,9 @@ took their kit cells from the kit's schematic netlists. The ripple row comes fro
 | logic bench failures | 0 | 0 of 69 cases, 1 listed miss | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
 | bring-up library failures against the model | 0 | 0 of 21 cases | model at typical, bringup |
-| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup -4.387 ns (not met), hold +0.023 ns | routed logic, flow |
+| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup -4.343 ns (not met), hold +0.024 ns | routed logic, flow |
 | logic routing, placement and electrical violations | 0 | 0 | routed logic, flow |
-| logic power at 500 MHz | 4 mW | @POWER@ mW in lock, from a zero-delay workload | routed logic, flow |
+| logic power at 500 MHz | 4 mW | 1.46 mW in lock, from a zero-delay workload | routed logic, flow |
 
 The regulator's supply rejection (ldo bench, the ring's measured load, the real bias and
 DAC) is 38.7 to 49.9 dB at 1 MHz through the regulator and the VREF path together, and 42 to
@@ -81,10 +81,10 @@ is caught by the random-jitter estimate at ss through the fit, and the logic sli
 row, which then reads 5900 ns, the run's length, at all six of its conditions. The layout
 slip, a post-CTS hook that has lost its hold repair (tests/faults/post_cts_without_hold_repair.patch),
 missed the hold row at -0.091 ns in one run by hand. Its entry runs with `--release` only,
-because its flow run (31 minutes and 44 CPU-minutes in the clean-clone CI at 777e85f) would
-start after the benches and lengthen a CI that already takes 76 minutes there.
+because its flow run (35 minutes and 48 CPU-minutes in the clean-clone CI at ae7b2ea) would
+start after the benches and lengthen a CI that already takes 79 minutes there.
 
-The plots come from the clean-clone CI at 777e85f, each made by a committed script in doc/ whose
+The plots come from the earlier clean-clone CI at 777e85f, each made by a committed script in doc/ whose
 footer names the run. doc/datasheet.md has them all with the registers, the pins and the
 electrical characteristics over the corners.
 
@@ -115,8 +115,8 @@ signoff/pending with their reasons and best figures, and doc/failures.md records
 attempts. One is not met: the logic's setup slack. The logic settles the TDC count, the
 gain products and the PI sum in the cycle that reads the TDC, which needs a pipeline stage
 in the RTL and new loop gains. The ripple row is met at all twelve conditions,
-but only outside CI. The sign-off itself took 76 minutes and 537 CPU-minutes in the
-clean-clone CI at 777e85f, over its plan of 50 minutes and 350 CPU-minutes with at most 30 a run, and
+but only outside CI. The sign-off itself took 79 minutes and 560 CPU-minutes in the
+clean-clone CI at ae7b2ea, over its plan of 50 minutes and 350 CPU-minutes with at most 30 a run, and
 signoff/pending lists that too (doc/cpu.md).
 
 ## Getting started
@@ -125,7 +125,7 @@ The PDK (under PDK_ROOT), ngspice 45, Verilator, Icarus Verilog, OpenROAD flow s
 (under FLOW_HOME), g++ and the `signoff` command must be installed (see Tools below). One
 command sets up a fresh machine, putting the Python packages the benches import into
 build/venv, and another runs the demo, the whole loop on transistors at tt for 54 reference
-cycles, with its own fit of the blocks (39 CPU-minutes in the clean-clone CI at 777e85f):
+cycles, with its own fit of the blocks (42 CPU-minutes in the clean-clone CI at ae7b2ea):
 
 ```
 make setup
@@ -178,21 +178,20 @@ FLOW_HOME=/opt/orfs/flow bash flow/run.sh build/flow
 
 The run folder holds the stock flow's logs, reports and results under
 */asap7/sadring_logic/base, and final/ holds the three corner reports. The flow bench runs
-the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at 777e85f
-it took 31 minutes on two cores (44 CPU-minutes), 18 of them in the detailed router.
+the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at ae7b2ea
+it took 35 minutes on two cores (48 CPU-minutes), 19 of them in the detailed router.
 `klayout -zz -r flow/layout_png.py -rd gds=... -rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
 
-The figures below come from the flow bench in the clean-clone CI at 777e85f, which read
-the same figures as `signoff sim signoff/sadring.toml flow` at 47037e6, on the routed
-layout with extracted parasitics (15,676 cells after synthesis, a die of 79.5 µm
-square). Power comes from the activity of a simulated workload, below.
+The figures below come from the flow bench in the clean-clone CI at ae7b2ea, on the routed
+layout with extracted parasitics (15,785 cells after synthesis). The picture of the layout
+is from the earlier run at 777e85f (15,676 cells, a die of 79.5 µm square). Power comes from the activity of a simulated workload, below.
 
 | figure | limit | result |
 |---|---|---|
-| setup slack, worst of slow and fast | 0 ns or more | -4.387 ns at slow, -1.865 ns at fast (not met) |
-| hold slack, worst of slow and fast | 0 ns or more | 0.023 ns at fast, 0.064 ns at slow |
+| setup slack, worst of slow and fast | 0 ns or more | -4.343 ns at slow, -1.853 ns at fast (not met) |
+| hold slack, worst of slow and fast | 0 ns or more | 0.024 ns at fast, 0.063 ns at slow |
 | routing, placement and electrical violations | 0 | 0 (0 + 0 + 0) |
-| power of the logic at 500 MHz, typical library, in lock | 4 mW | @POWER@ mW (@WHOLE@ mW over the whole run with the acquisition) |
+| power of the logic at 500 MHz, typical library, in lock | 4 mW | 1.46 mW (1.24 mW over the whole run with the acquisition) |
 
 After the stock flow, flow/workload.sh simulates the routed netlist with the kit's
 combinational cell models and a model of its flip-flop of our own (flow/sadring_dff.v).

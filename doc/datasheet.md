@@ -205,7 +205,7 @@ the random-jitter estimate assumes a white reference floor of −150 dBc/Hz.
 ## Electrical characteristics
 
 <!-- characteristics: begin, written by doc/characteristics.py -->
-Every figure below comes from the clean-clone CI at 777e85f. The source column says whether
+Every figure below comes from the clean-clone CI at ae7b2ea. The source column says whether
 it is a schematic simulation or the real-number model fitted to the schematic blocks, and
 names the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max
 are taken over every corner and condition of the row, and typ is the tt value, or the range
@@ -221,15 +221,15 @@ that CI does not run is taken from the `make ripple` runs at 777e85f for tt and 
 | Least overlap of adjacent bands | every corner, 0 and 105 °C, wire 1 and 2 | 16.7 | 19.8 to 35.0 | 37.8 | % | ≥ 10 | met | schematic, ring bench |
 | Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | every corner, 0 and 105 °C, wire 1 and 2 | 0.024 | 0.028 to 0.032 | 0.032 | % | ≤ 0.05 | outside CI | schematic, ripple bench (`make ripple` runs at 777e85f for tt and ss and at 728af80 for ff) |
 | Whole loop locks, N = 8 | every corner | locked | locked | locked |  | locked | met | schematic, loop bench |
-| Static phase error, untrimmed | ss | −2.35 | ss only | −2.35 | ps | ≤ 20 | met | schematic, loop bench |
+| Static phase error, untrimmed | ss | −1.40 | ss only | −1.40 | ps | ≤ 20 | met | schematic, loop bench |
 | Static phase error, offset plus 3σ of mismatch | ss, 30 seeds | 6.29 | ss only | 6.29 | ps | ≤ 20 | met | schematic, mc bench |
 | Power of the blocks at 4.0 GHz | tt, N = 8, locked | 1.219 | 1.219 | 1.219 | mW | ≤ 28 | met | schematic, loop bench |
-| Model against transistors, 100 ps phase step | every corner, N = 8 | 3.94 | 3.94 | 11.93 | % | ≤ 20 | met | schematic and model, step bench |
-| Lock time from enable, bias and regulator ready | every corner, N = 4 to 8, 8 start phases | 108 | 108 | 132 | cycles | ≤ 150 | met | model, model bench |
-| Closed-loop bandwidth, every ratio | every corner, N = 4 to 8 | 17.34 | 18.97 to 21.69 | 22.18 | MHz | 15 to 25 | met | model, model bench |
-| Closed-loop peaking, every ratio | every corner, N = 4 to 8 | 0.59 | 0.67 to 1.07 | 1.21 | dB | ≤ 1.5 | met | model, model bench |
+| Model against transistors, 100 ps phase step | every corner, N = 8 | 3.91 | 3.91 | 11.32 | % | ≤ 20 | met | schematic and model, step bench |
+| Lock time from enable, bias and regulator ready | every corner, N = 4 to 8, 8 start phases | 114 | 114 | 129 | cycles | ≤ 150 | met | model, model bench |
+| Closed-loop bandwidth, every ratio | every corner, N = 4 to 8 | 17.97 | 18.72 to 20.95 | 22.85 | MHz | 15 to 25 | met | model, model bench |
+| Closed-loop peaking, every ratio | every corner, N = 4 to 8 | 0.63 | 0.74 to 1.28 | 1.28 | dB | ≤ 1.5 | met | model, model bench |
 | Relock after a 50 mV, 100 ns droop | every corner, N = 8 | 0 | 0 | 0 | cycles | ≤ 30 | met | model, model bench |
-| Supply-induced jitter, 10 mV ripple, 1 to 200 MHz, peak-to-peak | every corner, N = 4 and 8 | 5.79 | 6.09 | 7.17 | ps | ≤ 10 (stretch ≤ 5) | met | model, model bench |
+| Supply-induced jitter, 10 mV ripple, 1 to 200 MHz, peak-to-peak | every corner, N = 4 and 8 | 6.29 | 6.29 | 7.29 | ps | ≤ 10 (stretch ≤ 5) | met | model, model bench |
 | Random jitter, 1 to 250 MHz, rms (estimate) | ss, worst of N = 4 and 8 | 3.30 | ss only | 3.30 | ps | ≤ 5 (stretch ≤ 4) | met | model and .noise, model bench |
 | Regulator bandwidth | every corner, 0 and 105 °C, wire 1 and 2 | 272 | 311 to 1494 | 1687 | MHz | ≥ 200 | met | schematic, ldo bench |
 | Largest TDC step | every corner, 0 and 105 °C, wire 1 and 2 | 8.53 | 8.99 to 10.00 | 11.00 | ps | ≤ 12 | met | schematic, tdc bench |
@@ -239,10 +239,10 @@ that CI does not run is taken from the `make ripple` runs at 777e85f for tt and 
 | Bias and reference start-up | every corner, 0 and 105 °C | 596 | 782 to 818 | 1193 | ns | ≤ 2000 | met | schematic, bias bench |
 | Logic bench failures around the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | logic and model, rtl bench |
 | Logic outputs unknown after reset | Icarus | 0 | 0 | 0 |  | ≤ 0 | met | logic, rtl bench |
-| Logic setup slack, 5 % derate | slow and fast libraries | −4.387 | −4.387 | −4.387 | ns | ≥ 0 | not met | routed logic, flow bench |
-| Logic hold slack, 5 % derate | slow and fast libraries | 0.023 | 0.023 | 0.023 | ns | ≥ 0 | met | routed logic, flow bench |
+| Logic setup slack, 5 % derate | slow and fast libraries | −4.343 | −4.343 | −4.343 | ns | ≥ 0 | not met | routed logic, flow bench |
+| Logic hold slack, 5 % derate | slow and fast libraries | 0.024 | 0.024 | 0.024 | ns | ≥ 0 | met | routed logic, flow bench |
 | Routing, placement and electrical violations | routed logic | 0 | 0 | 0 |  | ≤ 0 | met | routed logic, flow bench |
-| Logic power at 500 MHz | typical library | 118.000 | 118.000 | 118.000 | mW | ≤ 4 | not met | routed logic, flow bench |
+| Logic power at 500 MHz | typical library, locked, N = 8 | 1.460 | 1.460 | 1.460 | mW | ≤ 4 | met | routed logic, flow bench, zero-delay workload |
 | Bring-up library failures against the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | C library and model, bringup bench |
 <!-- characteristics: end -->
 
