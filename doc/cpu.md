@@ -35,6 +35,8 @@ design failure notes list what was tried).
 | step, tt / ss / ff | 3 / 3 / 2 ps | 34 / 34 / 32 ms | 23.0 / 23.0 / 32.3 s | same |
 | loop, tt / ss / ff | 3 / 3 / 2 ps | 50.2 / 50.0 / 46.0 ms | 34.6 / 34.3 / 46.9 s | clean-clone CI at 777e85f |
 | step, tt / ss / ff | 3 / 3 / 2 ps | 51.7 / 51.1 / 46.9 ms | 35.7 / 35.1 / 47.7 s | same |
+| loop, tt / ss / ff | 3 / 3 / 2 ps | 55.6 / 54.6 / 50.6 ms | 39.2 / 38.4 / 52.7 s | clean-clone CI at ae7b2ea |
+| step, tt / ss / ff | 3 / 3 / 2 ps | 57.5 / 54.9 / 52.7 ms | 40.9 / 38.8 / 55.3 s | same |
 
 The decks of 777e85f hold the same 2294 devices as release 0.2's, apart from the kit cells
 now taken from the schematic netlists, and take about as many steps a cycle (about 700 at
@@ -44,32 +46,41 @@ restart of the machine before it ended, took 113 to 115 ms a step at tt and ss w
 same load of about 9 on 8 cores, so the CPU time of a deck varies by more than a factor of
 two between machines that report the same kind.
 
+## Where a step goes
+
+A profile of the loop deck's 2.5 ns start run at tt (`perf record` on ngspice, 0.6 ns of
+it, on the quiet machine after the ae7b2ea run) put 56 % of the time in the kit's compiled
+BSIM-CMG evaluation (eval_0 of bsimcmg.osdi), 11 % in its matrix and right-hand-side loads
+and 14 % in the power, logarithm and exponential functions that it calls, so about 80 %
+is the device model itself. The same start run took 58 CPU-seconds alone and 48 to 57 each
+with eight copies at once, so sharing the machine does not make a step dearer. Only fewer
+devices, fewer steps or fewer Newton iterations save time.
+
 ## CPU time a bench
 
-Every figure is from the clean-clone `.ci/run` at 777e85f (8 cores, every bench of the
+Every figure is from the clean-clone `.ci/run` at ae7b2ea (8 cores, every bench of the
 sign-off in parallel, a load of about 9 while the long runs shared the machine). The CPU
-time of each run was sampled from /proc by run folder with doc/cpu_sample.py. The loop,
-step, mc and model benches print their own totals, which the table gives, and these lie
-0.6 to 1.6 % above the sampled figures for the decks and mc. A bench's time includes its own
-fit of the blocks.
+time of each run was sampled from /proc by run folder with doc/cpu_sample.py, and the loop,
+step, mc and model benches print their own totals. A bench's time includes its own fit of
+the blocks.
 
 | bench | runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | tt, ss, ff | 39.2 min at tt, 36.7 at ss, 50.3 at ff; the deck alone 32.6, 30.0 and 43.4 | 125 minutes |
-| step | tt, ss, ff | 33.9 min at tt, 33.3 at ss, 43.4 at ff; the deck alone 27.2, 26.6 and 36.3 | 110 minutes |
-| model | tt, ss, ff | 6.6 min at tt, 11.0 at ss (with the random-jitter decks), 6.8 at ff | 22 minutes |
-| mc | ss | 29.0 min (30 seeds) | 29 minutes |
-| tdc | every condition (12) | 5.6 to 6.1 min | 69 minutes |
-| ring | every condition (12) | 3.9 to 4.4 min | 49 minutes |
-| ldo | every condition (12) | 2.0 to 3.0 min | 29 minutes |
-| div | every process and temperature (6) | 4.3 to 4.8 min | 27 minutes |
-| bias | every process and temperature (6) | 35 to 38 s | 4 minutes |
-| rtl | once | 4.3 min | 4 minutes |
-| bringup | once | 8 s | under 1 minute |
-| flow | once (no corners), its layout fault only with --release | 43.9 min on two threads, 31.3 minutes of wall time | 44 minutes |
-| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 9.1, 4.1 and 2.9 min | 16 minutes |
+| loop | tt, ss, ff | 41.7 min at tt, 38.3 at ss, 53.2 at ff; the deck alone 35.3, 32.0 and 46.6 | 132 minutes |
+| step | tt, ss, ff | 35.8 min at tt, 34.3 at ss, 46.6 at ff; the deck alone 29.3, 27.8 and 39.7 | 116 minutes |
+| model | tt, ss, ff | 5.9 min at tt, 10.1 at ss (with the random-jitter decks), 6.0 at ff | 22 minutes |
+| mc | ss | 30.6 min (30 seeds) | 31 minutes |
+| tdc | every condition (12) | 5.2 to 6.4 min | 69 minutes |
+| ring | every condition (12) | 3.9 to 4.7 min | 53 minutes |
+| ldo | every condition (12) | 1.9 to 3.0 min | 30 minutes |
+| div | every process and temperature (6) | 3.9 to 4.4 min | 24 minutes |
+| bias | every process and temperature (6) | 31 to 34 s | 3 minutes |
+| rtl | once | 4.6 min | 5 minutes |
+| bringup | once | 10 s | under 1 minute |
+| flow | once (no corners), its layout fault only with --release | 48.4 min on two threads, 35 minutes of wall time, with the workload's gate-level run | 48 minutes |
+| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 8.7, 4.6 and 3.0 min | 16 minutes |
 
-The runs sum to 528 CPU-minutes. The 537 that .ci/run printed also hold the set-up, the unit
+The runs sum to 549 CPU-minutes. The 560 that .ci/run printed also hold the set-up, the unit
 tests and the short processes that ended between two samples.
 
 The ripple bench runs outside CI, as `make ripple`. Its twelve runs (tt and ss at 777e85f,
@@ -79,45 +90,39 @@ runs, 237 CPU-minutes in all (doc/ripple.md, Cost).
 
 ## Against the plan
 
-The clean-clone `.ci/run` at 777e85f took 76 minutes and 537 CPU-minutes on 8 cores. The
+The clean-clone `.ci/run` at ae7b2ea took 79 minutes and 560 CPU-minutes on 8 cores. The
 plan is 50 minutes, 350 CPU-minutes and at most 30 CPU-minutes a run, with the flow
 within 30 minutes of wall time, and none of the four is met on this machine:
 
-| figure | plan | clean-clone CI at 777e85f |
+| figure | plan | clean-clone CI at ae7b2ea |
 |---|---|---|
-| minutes | 50 | 76 |
-| CPU-minutes | 350 | 537 |
-| longest run | 30 CPU-minutes | 50.3 (the loop bench at ff), and six more runs above 30 |
-| flow | 30 minutes of wall time | 31.3 minutes (43.9 CPU-minutes) |
+| minutes | 50 | 79 |
+| CPU-minutes | 350 | 560 |
+| longest run | 30 CPU-minutes | 53.2 (the loop bench at ff), and seven more runs above 30, mc at 30.6 among them |
+| flow | 30 minutes of wall time | 35 minutes (48.4 CPU-minutes) |
 
-The run ended SIGNOFF OPEN. The spec phase took 4057 s with 27 of its 30 items passed and
-the three others listed open, and the faults took 422 s with all three caught. The flow,
-the mc bench and the six loop and step benches all started at once. The loop bench at ff
-ended last of them, 53 minutes in, and the block benches ran in the cores that the shorter
-runs freed from 34 minutes in. The logic's bench started only 64 minutes in, because
-signoff starts the runs in the order of the rows and its rows come after every block
-bench's.
+The run ended SIGNOFF OPEN. The spec phase took 4241 s with 28 of its 30 items passed and
+the two others listed open, and the faults took 402 s with all three caught. Against the
+777e85f run below, the flow gained its gate-level workload run (about 1.5 minutes and 2.3
+CPU-minutes) and the decks took 5 to 10 % longer a step on the same devices, which is the
+machine's spread.
 
-A second clean-clone `.ci/run`, at 7c43242, differed from 777e85f only in documents and in
-the ripple bench, which CI runs only through its unit tests. It also ended SIGNOFF OPEN with
-the same items and every figure the same, in 91 minutes and 540 CPU-minutes. Four ripple
-runs and the plots' noise decks shared the machine for most of it, so its times are not
-used above.
-
-The loop and step decks are 235 of the 528 CPU-minutes and the block benches 178. A deck
-spends about 90 % of its time in device evaluation, and all 2294 devices are evaluated at
-every step, the TDC's 1193 among them. At the 33 ms a step of the release 0.2 machine, if
-every run scaled alike, the whole run would take about 350 CPU-minutes and the ff loop
-about 33, so even there the longest run would need a cut in the decks' devices or steps.
-The tdc, div and ring benches are bound by their largest step over the time their stimulus
-needs (failure notes of the block-bench run time), and no cut has been found in them.
-
-With the ripple bench in CI the run would add its 237 CPU-minutes, and its run at ff, 0 °C
-and wire 1 (43 CPU-minutes) would be another run over 30, which is why it stays outside.
-The rows the plan's gap leaves open are deck_cpu, ci_time and ripple_cpu in
-signoff/pending.
+The loop and step decks are 248 of the 549 CPU-minutes and the block benches 179. At the
+33 ms a step of the release 0.2 machine, if every run scaled alike, the whole run would take
+about 350 CPU-minutes and the ff loop about 33, so even there the longest run would need a
+cut in the decks' devices or steps. The tdc, div and ring benches are bound by their largest
+step over the time their stimulus needs (failure notes of the block-bench run time), and no
+cut has been found in them. With the ripple bench in CI the run would add its 237
+CPU-minutes, and its run at ff, 0 °C and wire 1 (43 CPU-minutes) would be another run over
+30, which is why it stays outside. The rows the plan's gap leaves open are deck_cpu, ci_time
+and ripple_cpu in signoff/pending.
 
 ## Earlier releases
+
+The clean-clone `.ci/run` at 777e85f took 76 minutes and 537 CPU-minutes (528 sampled), its
+loop benches 39.2, 36.7 and 50.3 CPU-minutes at tt, ss and ff and its step benches 33.9,
+33.3 and 43.4, at 46 to 52 ms a step. A second clean-clone run at 7c43242 read the same
+figures in 91 minutes and 540 CPU-minutes while ripple runs shared the machine.
 
 The clean-clone `.ci/run` of release 1.0 at 6ebdc08 took 60 minutes 1 second on 8 cores (353
 CPU-minutes of user time). The loop and step decks were done after about 40 minutes, and
