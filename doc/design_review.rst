@@ -332,7 +332,7 @@ the one of the CPU table, took 1 h 59 min and failed, because the ff loop and st
 reached their own time limit of 3600 s and mc had not finished within its 40 minutes. The
 files were then read again by block. V17 to V21 concern the sign-off's cost and two of its
 measurements. V22 to V32 concern the logic, the loop's gains and the block benches. Of
-these, V27 and V28 are built; the others are not built yet.
+these, V25, V27 and V28 are built; the others are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +350,8 @@ these, V27 and V28 are built; the others are not built yet.
      - At most 350 CPU-minutes with the ripple bench and every bench's own fits, at most
        30 CPU-minutes a run, at most 50 minutes; loop decks by each corner's settle count,
        the step deck 40 cycles after the step.
-     - doc/cpu.md and `ci minutes`. Not met: the clean-clone CI at 777e85f took 76
-       minutes and 537 CPU-minutes, its longest run 50 CPU-minutes (the ff loop), without
+     - doc/cpu.md and `ci minutes`. Not met: the clean-clone CI at ae7b2ea took 79
+       minutes and 560 CPU-minutes, its longest run 53 CPU-minutes (the ff loop), without
        the ripple bench. Listed in signoff/pending (ci_time, deck_cpu, ripple_cpu).
    * - V18
      - Benches stopped ngspice, the fit and the model after a number of seconds, so a run
@@ -381,8 +381,17 @@ these, V27 and V28 are built; the others are not built yet.
      - Misleads model_match
      - The largest difference over the 40 cycles after the step, the model started from
        the deck's first error through the same cycles.
-     - step bench and its unit tests; 3.94, 11.93 and 10.87 % at tt, ss and ff in the
-       clean-clone CI at 777e85f.
+     - step bench and its unit tests; 3.91, 10.10 and 11.32 % at tt, ss and ff in the
+       clean-clone CI at ae7b2ea.
+   * - V25
+     - 118 mW of logic power was report_power's vector-less estimate with OpenSTA's
+       default activities, about 15 toggles a node a cycle.
+     - Misleads logic_power
+     - The routed netlist with the kit's cell models in the closed loop around the model
+       (cold start at N = 8, then 2,000 locked cycles), its VCD read at the typical
+       library with every cell pin annotated; zero-delay, so glitches are left out.
+     - flow bench: 1.46 mW in lock (1.24 mW over the whole run) with all 59,146 pins
+       annotated in the clean-clone CI at ae7b2ea; tests of the report parser.
    * - V27
      - The sticky loss bit was set only on the way from LOCK back to TRACK, so a 100 ps
        reference step that dropped the flag inside LOCK left sadring_check reporting lock.
@@ -404,5 +413,6 @@ these, V27 and V28 are built; the others are not built yet.
        LOCK, so the library accepts it. The detector's run compare also wrapped from 31 to
        0, which could keep the flag down after a gross reading inside the window; it is
        six bits wide now.
-     - logic bench cases for each (69 cases), bring-up cases (21) and the library's unit
-       tests (loss limit refused).
+     - logic bench cases for each (0 failures in 69 cases in the clean-clone CI at
+       ae7b2ea), bring-up cases (0 in 21 there) and the library's unit tests (loss limit
+       refused).
