@@ -1324,6 +1324,10 @@ read the following (`signoff run`, schematic):
 | ss | 3 ps | 11.93 % | 26 | 106.42 / 105.72 ps |
 | ff | 2 ps | 10.87 % | 37 | 110.98 / 111.77 ps |
 
+In the clean-clone CI at ae7b2ea, after the model's blocks were made to read VDD, VREF and
+VREG from the previous analog tick, the step bench read 3.91, 10.10 and 11.32 % at tt, ss
+and ff.
+
 Every figure is within the row's 20 %. At tt the worst difference is now the first cycle
 after the step (3.9 ps). From the same first error of 9.41 ps the two had reached the step
 4.8 ps apart, 15.28 ps on transistors and 10.52 ps in the model. At ss and ff the worst
