@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 REF_PERIOD = 2e-9
 RATIO = 8
 LEAD = 15e-12           # REF ahead of FB at the first REF edge
-DRIVER_DELAY = 8e-12    # REF driver, its input's mid-swing to REF's, so the lead is read at the PFD
+DRIVER_DELAY = 8e-12    # REF driver, input mid-swing to REF's, so REF's advance is read at the PFD
 START = 2.5e-9          # REF held low while the regulator, ring and buffer settle from their presets
 # largest time step by process: 3 ps is 83 points a DCO cycle, and at ff the divider stalls Newton at 3 ps
 STEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}

@@ -220,7 +220,7 @@ def zero_crossing(readings):
     if flips == 0:
         raise McError(f"no sign change between {ordered[0][0]:.1f} and {ordered[-1][0]:.1f} ps")
     if flips > 1 or signs[0] != 0:
-        raise McError("SGN is not monotonic in the lead: " +
+        raise McError("SGN is not monotonic in REF's advance: " +
                       ", ".join(f"{lead:.1f}:{s}" for lead, s in ordered))
     k = signs.index(1)
     return (ordered[k - 1][0] + ordered[k][0]) / 2

@@ -64,7 +64,7 @@ CAUSES = {
         "tap's load is driven through the output inverter's own resistance, which is "
         "highest at ss and 105 C, so the step grows most there and the slow corner binds."),
     "tdc_range": (
-        "The tracking range is the 56 taps of the line plus the lead stage, so it grows "
+        "The tracking range is the 56 taps of the line plus the stage ahead of them, so it grows "
         "with the step. Doubling the 0.15 fF on each stage's gate and drive nodes and the "
         "0.5 fF on each tap lengthens the line, and this margin grows."),
     "tdc_sequence": (

@@ -158,7 +158,8 @@ def sign_offset(rows):
     above = [row["e"] for row in rows if row["sgn"] == ref_first]
     low, high = max(below), min(above)
     if low >= high:
-        raise measure.MeasureError(f"SGN is not monotonic in the lead ({low * 1e12:.2f} and {high * 1e12:.2f} ps)")
+        raise measure.MeasureError(f"SGN is not monotonic in REF's advance "
+                                   f"({low * 1e12:.2f} and {high * 1e12:.2f} ps)")
     if high - low > 12e-12:
         raise measure.MeasureError(f"SGN changes between {low * 1e12:.2f} and {high * 1e12:.2f} ps, "
                                    "outside the small leads")
