@@ -50,8 +50,8 @@ module sadring_logic #(
         if (PRESET_STATE != 0 || PRESET_RATIO != 8 || PRESET_BAND != 0 || PRESET_CODE != 128
             || PRESET_FRACTION != 0 || PRESET_INTEGRAL != 0 || PRESET_PERIOD_STEPS != 0
             || PRESET_DCO_GAIN != 266 || PRESET_ZERO_WEIGHT != 128 || PRESET_GEAR != 0
-            || PRESET_KP != 53 || PRESET_KI != 40 || PRESET_KQ0 != 29 || PRESET_ENABLE != 0
-            || PRESET_BIAS_WAIT != 64 || PRESET_LDO_WAIT != 8)
+            || PRESET_KP != 42 || PRESET_KI != 32 || PRESET_KQ0 != 21 || PRESET_ENABLE != 0
+            || PRESET_BIAS_WAIT != 100 || PRESET_LDO_WAIT != 8)
             $fatal(1, "the routed netlist holds the default presets only");
     end
 

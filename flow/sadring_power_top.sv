@@ -8,7 +8,7 @@ module sadring_power_top (
 
     localparam int  RATIO          = 8;
     localparam int  LOCKED_CYCLES  = 2000;
-    localparam int  LOCK_LIMIT     = 2000;
+    localparam int  LOCK_LIMIT     = 3000;
     localparam int  POLL_CYCLES    = 4;
     localparam real LOCK_WINDOW_PS = 30.0;
 

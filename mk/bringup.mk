@@ -11,8 +11,8 @@ sw-unit:
 	mkdir -p $(SW_BUILD)
 	gcc -x c -std=c99 -pedantic $(SW_FLAGS) sw/sadring.c sw/tests/test_sadring.c -o $(SW_BUILD)/test_sadring_c
 	g++ -x c++ -std=c++17 $(SW_FLAGS) sw/sadring.c sw/tests/test_sadring.c -o $(SW_BUILD)/test_sadring_cxx
-	timeout 60 $(SW_BUILD)/test_sadring_c
-	timeout 60 $(SW_BUILD)/test_sadring_cxx
+	$(SW_BUILD)/test_sadring_c
+	$(SW_BUILD)/test_sadring_cxx
 
 # The library is compiled as C++ here, because the harness stops a case that runs
 # past its budget by throwing through the library's frames. Verilator's link rule

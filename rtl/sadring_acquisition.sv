@@ -3,15 +3,20 @@
 // TRACK syncs the divider and runs the difference filter on the TDC reading
 // until the frequency holds, FIX steps single codes around the stored code to
 // remove the phase, and LOCK runs the PI with the stored code as its anchor.
+// This module is the state machine; each state's arithmetic is a module of its
+// own (sadring_track_filter, sadring_fix_reach, sadring_pi), and the gain
+// products of calibration come from one sequential multiplier
+// (sadring_gain_products). The reading is registered at CKL before any logic,
+// so every update acts one cycle after the edge that sampled it.
 
 module sadring_acquisition #(
     parameter int          PRESET_STATE    = 0,
     parameter int          PRESET_BAND     = 0,
     parameter int          PRESET_CODE     = 128,
     parameter int          PRESET_FRACTION = 0,
-    parameter int          PRESET_KP       = 53,
-    parameter int          PRESET_KI       = 40,
-    parameter int          PRESET_KQ0      = 29,
+    parameter int          PRESET_KP       = 42,
+    parameter int          PRESET_KI       = 32,
+    parameter int          PRESET_KQ0      = 21,
     parameter int          PRESET_INTEGRAL = 0,
     parameter int          PRESET_PERIOD_STEPS = 0,
     parameter int          PRESET_DCO_GAIN = 266,
@@ -21,7 +26,7 @@ module sadring_acquisition #(
     parameter int          BAND_STEP_PPM   = 120000,
     parameter logic [14:0] BAND_TABLE      = {3'd7, 3'd6, 3'd4, 3'd3, 3'd1},
     parameter int          GAIN_NOMINAL    = 266,
-    parameter int          TRACK_GAIN      = 39,   // 0.3 of deadbeat, /4096 of the scale
+    parameter int          TRACK_GAIN      = 26,   // 0.2 of deadbeat, /4096 of the scale
     parameter int          TDC_REF_STEPS   = 200,
     parameter int          TRACK_LIMIT     = 120,
     parameter int          FIX_LIMIT       = 48,
@@ -83,9 +88,6 @@ module sadring_acquisition #(
     output logic [7:0]  zero_weight
 );
 
-    logic [11:0] zero_weight_fine;
-    assign zero_weight = zero_weight_fine[11:4];
-
     localparam logic [2:0] START = 3'd0;
     localparam logic [2:0] BAND  = 3'd1;
     localparam logic [2:0] TRACK = 3'd2;
@@ -98,24 +100,19 @@ module sadring_acquisition #(
     localparam logic [11:0] CODE_TOP  = 12'hFFF;
     localparam int         HOLD_RUN   = 20;
     localparam int         EDGE_RUN   = 16;
-    localparam int         FOLLOW_RUN = 64;
     localparam int         GOOD_RUN   = 16;
 
     // scale = 2^18 / DCO gain (Q.8 codes per TDC step at unit loop gain), within 1/4..4 of nominal
     localparam int          SCALE_ONE       = 1 << 18;
     localparam logic [11:0] SCALE_MIN       = 12'(SCALE_ONE / (4 * GAIN_NOMINAL));
     localparam logic [11:0] SCALE_MAX       = 12'(4 * SCALE_ONE / GAIN_NOMINAL);
-    localparam logic [11:0] PRESET_SCALE    = 12'((SCALE_ONE + PRESET_DCO_GAIN / 2) / PRESET_DCO_GAIN);
+    localparam int          PRESET_SCALE    = (SCALE_ONE + PRESET_DCO_GAIN / 2) / PRESET_DCO_GAIN;
     localparam int          PRESET_START    = PRESET_CODE * 16 + PRESET_FRACTION + (PRESET_INTEGRAL >>> 19);
     localparam logic [11:0] PRESET_DAC_CODE = PRESET_START < 0 ? 12'd0 : PRESET_START > 4095 ? 12'hFFF : 12'(PRESET_START);
     localparam logic [11:0] SCALE_NOMINAL   = 12'((SCALE_ONE + GAIN_NOMINAL / 2) / GAIN_NOMINAL);
-    localparam int          GEAR_RUN        = 40;
-    localparam int          ZERO_PAIRS      = 1024;
-    localparam int          ZERO_TARGET     = -70;
+    localparam int          PRESET_WEIGHT   = PRESET_ZERO_WEIGHT * 16;
+    localparam int          PRESET_KQ0_USED = (PRESET_KQ0 * PRESET_SCALE * PRESET_WEIGHT) >> 11;
     localparam logic [11:0] ZERO_FLOOR      = 12'd410;
-    localparam int          BOOST_MAX       = 14;
-    localparam int          BOOST_SHIFT     = 3;
-    localparam int          BOOST_DOWN      = 2;
 
     typedef enum logic [2:0] {
         SYNCING,
@@ -132,19 +129,47 @@ module sadring_acquisition #(
         HALTED
     } start_phase_t;
 
+    // FB's edge counter, brought into CKL as Gray code
+    logic [3:0] fb_gray;
+    logic [3:0] fb_gray_sync;
+    logic [3:0] fb_count;
+
+    sadring_fb_counter fb_counter (
+        .fb   (fb),
+        .rst_n(rst_n),
+        .gray (fb_gray)
+    );
+
+    sadring_sync #(.WIDTH(4)) gray_sync (
+        .clock   (clock),
+        .rst_n   (rst_n),
+        .async_in(fb_gray),
+        .sync_out(fb_gray_sync)
+    );
+
+    assign fb_count = {fb_gray_sync[3],
+                       ^fb_gray_sync[3:2],
+                       ^fb_gray_sync[3:1],
+                       ^fb_gray_sync[3:0]};
+
     // reading
     logic [5:0]        count;
     logic              valid;
     logic              saturated;
+    logic              sign;
     logic signed [7:0] x2;
     logic              usable;
 
     sadring_tdc_decode decode (
+        .clock    (clock),
+        .rst_n    (rst_n),
         .q        (q),
         .sgn      (sgn),
+        .fb_count (fb_count),
         .count    (count),
         .valid    (valid),
         .saturated(saturated),
+        .sign     (sign),
         .x2       (x2)
     );
 
@@ -164,7 +189,7 @@ module sadring_acquisition #(
     ) search (
         .clock    (clock),
         .rst_n    (rst_n),
-        .fb       (fb),
+        .fb_count (fb_count),
         .up       (up),
         .dn       (dn),
         .active   (state == BAND),
@@ -179,19 +204,58 @@ module sadring_acquisition #(
         .code_next(search_code)
     );
 
-    // gross threshold from picoseconds to TDC steps: one step is 4000 / (N * period_steps) ps
-    logic [31:0] gross_product;
-    logic [11:0] gross_whole;
+    // The DCO period in TDC half steps, N times period_steps, registered. It sizes
+    // the gain doublet, the gross threshold and the Q = 0 weight's start.
+    logic [11:0] periods;
+    logic [7:0]  period_nominal;
+
+    always_comb begin
+        case (ratio)
+            4'd4:    period_nominal = 8'(2 * TDC_REF_STEPS / 4);
+            4'd5:    period_nominal = 8'(2 * TDC_REF_STEPS / 5);
+            4'd6:    period_nominal = 8'(2 * TDC_REF_STEPS / 6);
+            4'd7:    period_nominal = 8'(2 * TDC_REF_STEPS / 7);
+            default: period_nominal = 8'(2 * TDC_REF_STEPS / 8);
+        endcase
+    end
+
+    // gross threshold from picoseconds to TDC steps: one step is 4000 / (N * period_steps)
+    // ps, so steps = ps x N x period_steps x 262 / 2^20, over two registered products
+    logic [19:0] gross_periods;
+    logic [8:0]  gross_whole;
     logic [5:0]  gross_steps;
 
-    assign gross_product = 32'(lock_gross_ps) * 32'(ratio) * 32'(period_steps) * 32'd262;
-    assign gross_whole   = 12'(gross_product >> 20);
+    assign gross_whole = 9'(((29'(gross_periods) << 8) + (29'(gross_periods) << 2) + (29'(gross_periods) << 1)) >> 20);
+
+    // Starting weight of Q = 0 readings: the nominal step (9.1 ps, N x period =
+    // 440 half steps) over the measured one. 4766 is 2048 / 440 in Q.10.
+    logic [23:0] weight_product;
+    logic [11:0] weight_start;
+
+    assign weight_product = 24'(periods) * 24'd4766;
+
+    // gain step of the doublet: the largest power of two keeping the slope under 4 steps an update
+    logic [2:0] size_shift;
 
     always_ff @(posedge clock or negedge rst_n) begin
-        if (!rst_n) gross_steps <= 6'd3;
-        else if (gross_whole == 0) gross_steps <= 6'd1;
-        else if (gross_whole > 12'd63) gross_steps <= 6'd63;
-        else gross_steps <= gross_whole[5:0];
+        if (!rst_n) begin
+            periods       <= '0;
+            gross_periods <= '0;
+            gross_steps   <= 6'd3;
+            weight_start  <= 12'd2048;
+            size_shift    <= 3'd1;
+        end else begin
+            periods       <= 12'(ratio) * 12'(period_steps);
+            gross_periods <= 20'(lock_gross_ps) * 20'(periods);
+            if (gross_whole == 0) gross_steps <= 6'd1;
+            else if (gross_whole > 9'd63) gross_steps <= 6'd63;
+            else gross_steps <= gross_whole[5:0];
+            weight_start  <= (weight_product >> 10) > 24'd4095 ? 12'hFFF
+                           : (weight_product >> 10) < 24'(ZERO_FLOOR) ? ZERO_FLOOR : 12'(weight_product >> 10);
+            size_shift    <= 3'd1;
+            for (int j = 2; j <= 6; j++)
+                if ((32'(periods) << j) <= 32'(8000000 / CODE_PPM)) size_shift <= 3'(j);
+        end
     end
 
     // lock flag, counting only in LOCK and never in the cycle that leaves it
@@ -226,6 +290,36 @@ module sadring_acquisition #(
         .done    (divide_done)
     );
 
+    // gains as sums of three powers of two
+    logic [11:0] zero_weight_fine;
+    logic [20:0] track_terms;
+    logic [20:0] kp_terms;
+    logic [20:0] ki_terms;
+    logic [20:0] kq0_scaled;
+
+    sadring_gain_products #(
+        .TRACK_GAIN   (TRACK_GAIN),
+        .PRESET_SCALE (PRESET_SCALE),
+        .PRESET_KP    (PRESET_KP),
+        .PRESET_KI    (PRESET_KI),
+        .PRESET_KQ0   (PRESET_KQ0),
+        .PRESET_WEIGHT(PRESET_WEIGHT)
+    ) gains (
+        .clock      (clock),
+        .rst_n      (rst_n),
+        .scale      (scale),
+        .kp         (kp),
+        .ki         (ki),
+        .kq0        (kq0),
+        .weight     (zero_weight_fine),
+        .track_terms(track_terms),
+        .kp_terms   (kp_terms),
+        .ki_terms   (ki_terms),
+        .kq0_scaled (kq0_scaled)
+    );
+
+    assign zero_weight = zero_weight_fine[11:4];
+
     // state registers
     start_phase_t        start_phase;
     logic [11:0]         timer;
@@ -251,11 +345,14 @@ module sadring_acquisition #(
     logic [11:0]         measure_base;
     logic signed [8:0]   measure_x0;
     logic signed [14:0]  measure_sum;
+    logic signed [14:0]  measure_area;
+    logic                measure_done;
     logic [5:0]          fix_updates;
     logic [1:0]          fix_skip;
     logic                fix_positive;
-    logic signed [33:0]  integral;
-    logic [5:0]          follow_count;
+    logic signed [21:0]  fix_scaled;
+    logic signed [31:0]  fix_reach_up;
+    logic signed [31:0]  fix_reach_down;
     logic [3:0]          bad_count;
     logic [4:0]          good_count;
     logic [3:0]          windows;
@@ -273,48 +370,38 @@ module sadring_acquisition #(
         return value[11:0];
     endfunction
 
-    // TRACK arithmetic
+    // TRACK
     logic signed [8:0]  delta2;
-    logic signed [8:0]  period2;
-    logic signed [8:0]  delta2_comp;
-    logic signed [8:0]  jump_shift2;
-    logic signed [21:0] track_gain;
-    logic signed [31:0] track_product;
-    logic signed [15:0] track_code;
+    logic [11:0]        track_code;
     logic [7:0]         period_sense;
-    logic [7:0]         period_nominal;
-    logic [15:0]        sizing;
-    logic [2:0]         size_shift;
     logic signed [7:0]  hold_low_next;
     logic [8:0]         x2_size;
     logic [8:0]         wrap_limit;
     logic signed [7:0]  hold_high_next;
     logic signed [8:0]  x4;
-    logic signed [14:0] area2;
     logic [14:0]        area_size;
-    logic [31:0]        gain_product;
     logic [11:0]        gain_measured;
 
-    assign delta2         = 9'(x2) - 9'(x2_previous);
-    assign period2        = $signed({1'b0, period_steps});
-    assign jump_shift2    = jump_up ? period2 : -period2;
-    assign delta2_comp    = jump_age == 2'd1 ? delta2 - jump_shift2 : delta2;
-    assign track_product  = track_gain * delta2_comp + 32'sd2048;
-    assign track_code     = $signed({4'd0, code}) + 16'(track_product >>> 12);
-    assign period_nominal = 8'(12'(2 * TDC_REF_STEPS) / {8'd0, ratio});
+    sadring_track_filter track_filter (
+        .code         (code),
+        .x2           (x2),
+        .x2_previous  (x2_previous),
+        .jump_age     (jump_age),
+        .jump_up      (jump_up),
+        .period_steps (period_steps),
+        .track_terms  (track_terms),
+        .area_size    (area_size),
+        .measure_shift(measure_shift),
+        .delta2       (delta2),
+        .track_code   (track_code),
+        .gain_measured(gain_measured)
+    );
+
     assign period_sense   = jump_up ? 8'(delta2 - drift2) : 8'(drift2 - delta2);
     assign wrap_limit     = period_measured ? {1'b0, period_steps[7:1]} + 9'd2 : {1'b0, period_nominal} + 9'd2;
     assign hold_low_next  = x2 < hold_low ? x2 : hold_low;
     assign x2_size        = x2 < 0 ? 9'(-x2) : 9'(x2);
     assign hold_high_next = x2 > hold_high ? x2 : hold_high;
-
-    // gain step: the largest power of two keeping the slope under 4 steps an update
-    assign sizing = 16'(ratio) * 16'(period_steps);
-    always_comb begin
-        size_shift = 3'd1;
-        for (int j = 2; j <= 6; j++)
-            if ((32'(sizing) << j) <= 32'(8000000 / CODE_PPM)) size_shift = 3'(j);
-    end
 
     // gain from the phase area of a +-step doublet of 7 updates each way (49
     // code-updates per code), Q.10; the ends are the baseline, a straight drift
@@ -322,138 +409,97 @@ module sadring_acquisition #(
     // The TDC's zero bin reaches 1.17 to 1.5 steps a side where the decode assumes
     // one, so every nonzero reading comes out small. The doublet therefore steps
     // away from zero first, which keeps its readings on one side, and sums them in
-    // quarter steps, a quarter step further out when Q > 0.
-    assign x4            = count == 0 ? 9'(2 * 32'(x2)) : x2 > 0 ? 9'(2 * 32'(x2) + 1) : 9'(2 * 32'(x2) - 1);
-    assign area2         = measure_sum - 15'(8 * 32'(measure_x0)) - 15'(8 * 32'(x4));
-    assign area_size     = area2 < 0 ? 15'(-area2) : 15'(area2);
-    assign gain_product  = (32'(area_size) * 32'd2675 + (32'd1 << (8 + measure_shift))) >> (9 + measure_shift);
-    assign gain_measured = gain_product > 32'hFFF ? 12'hFFF : gain_product[11:0];
+    // quarter steps, a quarter step further out when Q > 0. The area is registered
+    // at the last reading, and the gain taken from it in the next cycle.
+    assign x4        = count == 0 ? 9'(2 * 32'(x2)) : x2 > 0 ? 9'(2 * 32'(x2) + 1) : 9'(2 * 32'(x2) - 1);
+    assign area_size = measure_area < 0 ? 15'(-measure_area) : 15'(measure_area);
 
-    // FIX rule
+    // FIX
     logic signed [12:0] fix_offset;
-    logic signed [12:0] fix_toward;
-    logic signed [31:0] fix_reach;
-    logic signed [31:0] fix_phase;
     logic [11:0]        fix_size;
-    logic signed [15:0] fix_step;
+    logic               fix_short;
     logic               fix_sign_change;
+    logic signed [21:0] fix_scaled_up;
+    logic signed [31:0] fix_reach_up_up;
+    logic signed [31:0] fix_reach_down_up;
+    logic signed [21:0] fix_scaled_down;
+    logic signed [31:0] fix_reach_up_down;
+    logic signed [31:0] fix_reach_down_down;
+    logic               fix_up;
+    logic               fix_down;
+
+    sadring_fix_reach fix_reach (
+        .scaled         (fix_scaled),
+        .reach_up       (fix_reach_up),
+        .reach_down     (fix_reach_down),
+        .gain           (dco_gain),
+        .positive       (x2 > 0),
+        .error_size     (x2_size[7:0]),
+        .short          (fix_short),
+        .scaled_up      (fix_scaled_up),
+        .reach_up_up    (fix_reach_up_up),
+        .reach_down_up  (fix_reach_down_up),
+        .scaled_down    (fix_scaled_down),
+        .reach_up_down  (fix_reach_up_down),
+        .reach_down_down(fix_reach_down_down)
+    );
 
     assign fix_offset      = $signed({5'd0, code[11:4]}) - $signed({5'd0, stored[11:4]});
-    assign fix_toward      = x2 > 0 ? fix_offset : -fix_offset;
     assign fix_size        = fix_offset < 0 ? 12'(-fix_offset) : 12'(fix_offset);
-    assign fix_reach       = 32'(fix_toward) * 32'(fix_toward + 13'sd3) * $signed({20'd0, dco_gain});
-    assign fix_phase       = $signed({16'd0, 8'd0, x2 < 0 ? 8'(-x2) : 8'(x2)}) <<< 10;
     assign fix_sign_change = (x2 > 0) != fix_positive;
-    always_comb begin
-        if (fix_reach < fix_phase) fix_step = x2 > 0 ? 16'sd16 : -16'sd16;
-        else if (fix_offset > 0) fix_step = -16'sd16;
-        else if (fix_offset < 0) fix_step = 16'sd16;
-        else fix_step = '0;
-    end
+    // a step toward the error while the reach falls short of it, else one back toward the store
+    assign fix_up          = fix_short ? x2 > 0 : fix_offset < 0;
+    assign fix_down        = fix_short ? x2 < 0 : fix_offset > 0;
 
-    // PI: kp is the fraction of the error removed per update (Q0.8), ki the same in
-    // Q0.14, and the scale turns both into codes per TDC step. The integral is held
-    // in 2^-23 code.
-    logic signed [20:0] kp_scaled;
-    logic signed [20:0] kq0_scaled;
-    logic signed [20:0] ki_scaled;
-    logic [19:0]        kq0_full;
-    logic signed [20:0] gain_now;
-    logic signed [20:0] kq0_boosted;
-    logic [4:0]         zero_boost;
-    logic               zero_run;
-    logic signed [19:0] proportional;
-    logic signed [33:0] integral_step;
-    logic [5:0]         gear_left;
-    logic signed [33:0] integral_next;
-    logic signed [33:0] integral_guarded;
-    logic signed [23:0] lock_fine;
-    logic signed [23:0] lock_code;
-    logic [3:0]         lock_residue;
-    logic [33:0]        integral_size;
-    logic signed [33:0] one_code;
+    // LOCK
+    logic               lock_update;
+    logic               lock_lost;
+    logic               lock_enter;
+    logic               weight_reset;
+    logic [11:0]        lock_code;
+    logic               follow_up;
+    logic               follow_down;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [33:0] integral;   // read by the benches
+    /* verilator lint_on UNUSEDSIGNAL */
 
-    assign one_code         = 34'sd1 <<< 23;
+    assign lock_update  = enable && !restart && !calibration_failed && state == LOCK && usable;
+    assign lock_lost    = enable && !restart && !calibration_failed && state == LOCK
+                       && !usable && bad_count + 1'b1 >= loss_limit;
+    // With GUARD 0 FIX can't step a code from the store, so LOCK follows at once.
+    assign lock_enter   = enable && !restart && !calibration_failed && state == FIX && fix_skip == 0 && valid
+                       && !saturated && (count == 0 || (count == 6'd1 && fix_size <= 12'd1) || fix_updates >= 6'(FIX_LIMIT)
+                                         || guard == 0);
+    assign weight_reset = !enable || restart;
 
-    // scaled gains, registered to keep the multipliers off the loop path
-    always_ff @(posedge clock or negedge rst_n) begin
-        if (!rst_n) begin
-            kp_scaled  <= 21'(PRESET_KP * PRESET_SCALE);
-            kq0_full   <= 20'(PRESET_KQ0 * PRESET_SCALE);
-            kq0_scaled <= 21'(PRESET_KQ0 * PRESET_SCALE * PRESET_ZERO_WEIGHT / 128);
-            ki_scaled  <= 21'(PRESET_KI * PRESET_SCALE);
-            track_gain <= 22'(TRACK_GAIN * PRESET_SCALE);
-        end else begin
-            kp_scaled  <= $signed({1'b0, 20'({12'd0, kp} * {8'd0, scale})});
-            kq0_full   <= 20'({12'd0, kq0} * {8'd0, scale});
-            kq0_scaled <= $signed({1'b0, 20'(({12'd0, kq0_full} * 32'(zero_weight_fine)) >> 11)});
-            ki_scaled  <= $signed({1'b0, 20'({12'd0, ki} * {8'd0, scale})});
-            track_gain <= $signed({1'b0, 21'(TRACK_GAIN * 1) * {9'd0, scale}});
-        end
-    end
-
-    // Adaptive Q = 0 step. A sign detector's gain falls as the error it sees grows,
-    // so sub-step modulation of 0.8 steps gave about half the bandwidth of 0.3 steps.
-    // Every Q = 0 reading that ends a run of three of one sign raises the boost by
-    // one eighth of KQ0, up to 14 eighths, and any other reading lowers it by two.
-    // Jitter alone seldom makes such runs, a larger error does.
-    assign kq0_boosted      = kq0_scaled + 21'((32'(kq0_scaled) * 32'(zero_boost)) >>> BOOST_SHIFT);
-    assign gain_now         = count == 0 ? kq0_boosted : kp_scaled;
-    assign proportional     = 20'((32'(gain_now) * 32'(x2) + 32'sd256) >>> 9);
-    // for the first updates after FIX the integral runs four times faster, so the
-    // frequency error that TRACK leaves in the stored code is gone within the lock budget
-    assign integral_step    = 34'(ki_scaled * x2);
-    assign integral_next    = integral + (gear_left != 0 ? integral_step <<< 2 : integral_step);
-    assign integral_size    = integral_next < 0 ? 34'(-integral_next) : 34'(integral_next);
-    assign integral_guarded = integral_size > ({26'd0, guard} << 23) ? '0 : integral_next;
-    // The PI sum is kept in 1/256 code and its remainder below the 1/16 code step
-    // is carried to the next update. Rounding it away set the Q = 0 correction
-    // in whole sixteenths (3 or 4 at the nominal gain), and the bandwidth in steps of 25 %.
-    assign lock_fine        = $signed({8'd0, stored, 4'd0}) + 24'(proportional)
-                            + 24'(integral_guarded >>> 15) + $signed({20'd0, lock_residue});
-    assign lock_code        = lock_fine >>> 4;
-
-    // Zero-bin weight. Near lock most readings are Q = 0, a bang-bang detector whose
-    // gain is set by the jitter and the TDC step. The weight starts from the step on
-    // entry to LOCK (below), then the servo moves it. The signs of Q = 0 readings
-    // three to five updates apart are anti-correlated by the loop's own correction,
-    // more so the higher the loop gain, so each window of 1024 such pairs moves the
-    // weight by its agreement count against the count a loop at the set gain gives
-    // (ZERO_TARGET). At the present gains it drifts down slowly, so CTRL[3] holds it.
-    logic [4:0]         sign_history;
-    logic [4:0]         zero_history;
-    logic signed [12:0] agreement;
-    logic [10:0]        pairs;
-    logic signed [2:0]  agree_now;
-    logic [1:0]         pairs_now;
-    logic signed [13:0] weight_error;
-    logic signed [13:0] weight_next;
-
-    always_comb begin
-        agree_now = '0;
-        pairs_now = '0;
-        for (int j = 2; j <= 4; j++) begin
-            if (count == 0 && zero_history[j]) begin
-                pairs_now = pairs_now + 1'b1;
-                agree_now = sgn == sign_history[j] ? agree_now + 3'sd1 : agree_now - 3'sd1;
-            end
-        end
-    end
-
-    assign zero_run = count == 0 && zero_history[1:0] == 2'b11 && sign_history[1:0] == {2{sgn}};
-
-    // Starting weight: the bang-bang gain of Q = 0 readings grows with the TDC step
-    // at a given jitter, so the weight is the nominal step (9.1 ps, N x period =
-    // 440 half steps) over the measured one. 4766 is 2048 / 440 in Q.10.
-    logic [23:0] weight_product;
-    logic [11:0] weight_start;
-
-    assign weight_product = 24'(ratio) * 24'(period_steps) * 24'd4766;
-    assign weight_start   = (weight_product >> 10) > 24'd4095 ? 12'hFFF
-                          : (weight_product >> 10) < 24'(ZERO_FLOOR) ? ZERO_FLOOR : 12'(weight_product >> 10);
-
-    assign weight_error = 14'(agreement) - 14'(ZERO_TARGET);
-    assign weight_next  = 14'($signed({2'b00, zero_weight_fine})) + (weight_error >>> 1);
+    sadring_pi #(
+        .PRESET_INTEGRAL(PRESET_INTEGRAL),
+        .PRESET_WEIGHT  (PRESET_WEIGHT),
+        .PRESET_GEAR    (PRESET_GEAR),
+        .PRESET_KQ0     (PRESET_KQ0_USED)
+    ) pi (
+        .clock           (clock),
+        .rst_n           (rst_n),
+        .enter           (lock_enter),
+        .clear           (lock_lost),
+        .update          (lock_update),
+        .weight_reset    (weight_reset),
+        .weight_hold     (weight_hold),
+        .weight_start    (weight_start),
+        .guard           (guard),
+        .count           (count),
+        .sign            (sign),
+        .x2              (x2),
+        .kp_terms        (kp_terms),
+        .ki_terms        (ki_terms),
+        .kq0_scaled      (kq0_scaled),
+        .stored          (stored),
+        .lock_code       (lock_code),
+        .follow_up       (follow_up),
+        .follow_down     (follow_down),
+        .zero_weight_fine(zero_weight_fine),
+        .integral        (integral)
+    );
 
     // one-cycle ratio jump
     assign p = jump_now ? (jump_up ? 3'(ratio_p + 4'd1) : 3'(ratio_p - 4'd1)) : ratio_p[2:0];
@@ -487,26 +533,21 @@ module sadring_acquisition #(
             edge_count         <= '0;
             gains_valid        <= PRESET_CAL;
             dco_gain           <= 12'(PRESET_DCO_GAIN);
-            scale              <= PRESET_SCALE;
-            zero_weight_fine   <= 12'(PRESET_ZERO_WEIGHT * 16);
-            sign_history       <= '0;
-            zero_history       <= '0;
-            zero_boost         <= '0;
-            agreement          <= '0;
-            pairs              <= '0;
+            scale              <= 12'(PRESET_SCALE);
             measure_step       <= '0;
             measure_up         <= 1'b0;
             measure_shift      <= 3'd1;
             measure_base       <= '0;
             measure_x0         <= '0;
             measure_sum        <= '0;
+            measure_area       <= '0;
+            measure_done       <= 1'b0;
             fix_updates        <= '0;
             fix_skip           <= PRESET == FIX ? 2'd2 : 2'd0;
             fix_positive       <= 1'b0;
-            integral           <= 34'(PRESET_INTEGRAL);
-            lock_residue       <= '0;
-            gear_left          <= 6'(PRESET_GEAR);
-            follow_count       <= '0;
+            fix_scaled         <= '0;
+            fix_reach_up       <= '0;
+            fix_reach_down     <= '0;
             bad_count          <= '0;
             good_count         <= '0;
             windows            <= '0;
@@ -524,9 +565,10 @@ module sadring_acquisition #(
             jump_now     <= 1'b0;
             divide_start <= 1'b0;
             loss_event   <= 1'b0;
+            measure_done <= 1'b0;
 
             last_count     <= count;
-            last_sgn       <= sgn;
+            last_sgn       <= sign;
             last_valid     <= valid;
             last_saturated <= saturated;
 
@@ -535,6 +577,14 @@ module sadring_acquisition #(
             if (divide_done) begin
                 if (divide_quotient > {12'd0, SCALE_MAX} || divide_quotient < {12'd0, SCALE_MIN}) calibration_failed <= 1'b1;
                 else scale <= divide_quotient[11:0];
+            end
+
+            // the doublet's gain, from the area registered at its last reading
+            if (measure_done) begin
+                dco_gain     <= gain_measured;
+                divide_start <= 1'b1;
+                // a step of the wrong sign is a DCO that can't be steered
+                if ((measure_area < 0) != measure_up || gain_measured == 0) calibration_failed <= 1'b1;
             end
 
             if (!enable) begin
@@ -550,11 +600,14 @@ module sadring_acquisition #(
                 period_steps       <= '0;
                 scale              <= SCALE_NOMINAL;
                 dco_gain           <= 12'(GAIN_NOMINAL);
-                zero_weight_fine   <= 12'd2048;
+                divide_start       <= 1'b0;
             end else if (restart || (calibration_failed && state != START)) begin
+                // A restart during the start-up waits keeps its place in them, so the
+                // bias and the regulator are on before band search runs; this covers
+                // RESTART in the write that sets ENABLE, which starts from off.
                 state <= START;
                 if (calibration_failed && !restart) start_phase <= HALTED;
-                else start_phase <= READY;
+                else if (start_phase != BIAS_WAIT && start_phase != LDO_WAIT) start_phase <= READY;
                 if (restart) begin
                     band_searches      <= '0;
                     period_steps       <= '0;
@@ -563,7 +616,7 @@ module sadring_acquisition #(
                     period_measured    <= 1'b0;
                     scale              <= SCALE_NOMINAL;
                     dco_gain           <= 12'(GAIN_NOMINAL);
-                    zero_weight_fine   <= 12'd2048;
+                    divide_start       <= 1'b0;
                 end
             end else begin
                 case (state)
@@ -628,12 +681,14 @@ module sadring_acquisition #(
                         track_updates <= track_updates + 1'b1;
                         edge_count    <= (code[11:4] == 8'd0 || code[11:4] == 8'd255)
                                        ? edge_count + 1'b1 : '0;
+                        // a new band search measures the ring's gain again where it ends
                         if (edge_count >= 5'(EDGE_RUN - 1) || track_updates >= 7'(TRACK_LIMIT)) begin
                             if (band_searches >= search_limit) calibration_failed <= 1'b1;
                             else begin
                                 state         <= BAND;
                                 band_searches <= band_searches + 1'b1;
                                 code          <= {code[11:4], 4'd0};
+                                gains_valid   <= 1'b0;
                             end
                             edge_count <= '0;
                         end else begin
@@ -648,9 +703,10 @@ module sadring_acquisition #(
                                     jump_age    <= '0;
                                 end
 
+                                // the reading is registered, so SYNC shows a cycle later
                                 SKIPPING: begin
                                     skip_left <= skip_left - 1'b1;
-                                    if (skip_left == 2'd1) track_phase <= FIRST;
+                                    if (skip_left == 2'd0) track_phase <= FIRST;
                                 end
 
                                 // the first reading after SYNC is a wrap by its sign
@@ -658,7 +714,7 @@ module sadring_acquisition #(
                                     if (valid) begin
                                         jump_now    <= 1'b1;
                                         jump_up     <= x2 < 0;
-                                        jump_age    <= 2'd2;
+                                        jump_age    <= 2'd3;
                                         x2_previous <= x2;
                                         previous_ok <= !saturated;
                                         drift_ok    <= 1'b0;
@@ -673,11 +729,17 @@ module sadring_acquisition #(
                                     end else begin
                                         x2_previous <= x2;
                                         previous_ok <= !saturated;
-                                        if (jump_age == 2'd2) begin
+                                        // The jump shows two readings after the one that asked for
+                                        // it, since the reading is registered: the first of them is
+                                        // a plain update, the second gives the drift, the third the jump.
+                                        if (jump_age == 2'd3) begin
+                                            jump_age <= 2'd2;
+                                            if (previous_ok && !saturated) code <= track_code;
+                                        end else if (jump_age == 2'd2) begin
                                             jump_age <= 2'd1;
                                             drift_ok <= previous_ok && !saturated;
                                             drift2   <= delta2;
-                                            if (previous_ok && !saturated) code <= clamp_code(track_code);
+                                            if (previous_ok && !saturated) code <= track_code;
                                         end else if (jump_age == 2'd1) begin
                                             jump_age <= 2'd0;
                                             if (previous_ok && !saturated) begin
@@ -687,7 +749,7 @@ module sadring_acquisition #(
                                                         period_measured <= 1'b1;
                                                     end
                                                 end else if (period_measured) begin
-                                                    code <= clamp_code(track_code);
+                                                    code <= track_code;
                                                 end
                                             end
                                         end else if (saturated || x2_size > wrap_limit) begin
@@ -699,17 +761,17 @@ module sadring_acquisition #(
                                             // measurement another chance.
                                             jump_now    <= 1'b1;
                                             jump_up     <= x2 < 0;
-                                            jump_age    <= 2'd2;
+                                            jump_age    <= 2'd3;
                                             hold_count  <= '0;
                                             quiet_count <= '0;
                                         end else if (previous_ok) begin
-                                            code <= clamp_code(track_code);
+                                            code <= track_code;
 
                                             // gain doublet once the frequency is close
                                             if (delta2 >= -9'sd2 && delta2 <= 9'sd2) begin
                                                 if (quiet_count != 2'd3) quiet_count <= quiet_count + 1'b1;
                                             end else quiet_count <= '0;
-                                            if (!gains_valid && quiet_count == 2'd3 && !divide_busy) begin
+                                            if (!gains_valid && quiet_count == 2'd3 && !divide_busy && !measure_done) begin
                                                 track_phase   <= MEASURING;
                                                 measure_up    <= x2 < 0;
                                                 measure_shift <= size_shift;
@@ -732,10 +794,13 @@ module sadring_acquisition #(
                                                     hold_low   <= hold_low_next;
                                                     hold_high  <= hold_high_next;
                                                     if (hold_count + 1'b1 >= 5'(HOLD_RUN)) begin
-                                                        state        <= FIX;
-                                                        stored       <= code;
-                                                        fix_updates  <= '0;
-                                                        fix_positive <= x2 > 0;
+                                                        state          <= FIX;
+                                                        stored         <= code;
+                                                        fix_updates    <= '0;
+                                                        fix_positive   <= x2 > 0;
+                                                        fix_scaled     <= '0;
+                                                        fix_reach_up   <= '0;
+                                                        fix_reach_down <= '0;
                                                     end
                                                 end
                                             end
@@ -762,11 +827,8 @@ module sadring_acquisition #(
                                             previous_ok  <= 1'b1;
                                             hold_count   <= '0;
                                             gains_valid  <= 1'b1;
-                                            dco_gain     <= gain_measured;
-                                            divide_start <= 1'b1;
-                                            // a step of the wrong sign is a DCO that can't be steered
-                                            if ((area2 < 0) != measure_up || gain_measured == 0)
-                                                calibration_failed <= 1'b1;
+                                            measure_area <= measure_sum - 15'(8 * 32'(measure_x0)) - 15'(8 * 32'(x4));
+                                            measure_done <= 1'b1;
                                         end
                                     end
                                 end
@@ -788,25 +850,27 @@ module sadring_acquisition #(
                             // A stored code half a code off can hold the phase one bin out
                             // while FIX toggles next to it, so a Q = 1 reading near the stored
                             // code ends FIX too; the lock flag takes Q = 1 as inside.
-                            end else if (count == 0 || (count == 6'd1 && fix_size <= 12'd1) || fix_updates >= 6'(FIX_LIMIT)) begin
-                                state        <= LOCK;
-                                code         <= stored;
-                                integral     <= '0;
-                                lock_residue <= '0;
-                                if (!weight_hold) zero_weight_fine <= weight_start;
-                                gear_left    <= 6'(GEAR_RUN);
-                                zero_history <= '0;
-                                zero_boost   <= '0;
-                                agreement    <= '0;
-                                pairs        <= '0;
-                                follow_count <= '0;
-                                bad_count    <= '0;
-                                good_count   <= '0;
+                            end else if (lock_enter) begin
+                                state      <= LOCK;
+                                code       <= stored;
+                                bad_count  <= '0;
+                                good_count <= '0;
                             end else if (fix_sign_change || fix_size > {4'd0, guard}) begin
-                                code         <= stored;
-                                fix_positive <= x2 > 0;
-                            end else begin
-                                code <= clamp_code($signed({4'd0, code}) + fix_step);
+                                code           <= stored;
+                                fix_positive   <= x2 > 0;
+                                fix_scaled     <= '0;
+                                fix_reach_up   <= '0;
+                                fix_reach_down <= '0;
+                            end else if (fix_up && code[11:4] != 8'd255) begin
+                                code           <= code + 12'd16;
+                                fix_scaled     <= fix_scaled_up;
+                                fix_reach_up   <= fix_reach_up_up;
+                                fix_reach_down <= fix_reach_down_up;
+                            end else if (fix_down && code[11:4] != 8'd0) begin
+                                code           <= code - 12'd16;
+                                fix_scaled     <= fix_scaled_down;
+                                fix_reach_up   <= fix_reach_up_down;
+                                fix_reach_down <= fix_reach_down_down;
                             end
                         end else begin
                             bad_count <= bad_count + 1'b1;
@@ -821,50 +885,18 @@ module sadring_acquisition #(
                         end
                     end
 
+                    // A saturated reading gives no magnitude, and after a start with FB
+                    // running ahead of REF it has the wrong sign, so it stays out of the
+                    // PI. A reading with no FB edge since the last one is stale, and
+                    // counts toward the loss like a bad one.
                     LOCK: begin
-                        // A saturated reading gives no magnitude, and after a start with FB
-                        // running ahead of REF it has the wrong sign, so it stays out of the PI.
-                        if (usable) begin
-                            // A reading of 6 steps or more is a transient the proportional
-                            // path removes. Integrating it winds the integral up while the
-                            // regulator sits at its dropout in a droop.
-                            if (x2_size < 9'd13) integral <= integral_guarded;
-                            if (gear_left != 0) gear_left <= gear_left - 1'b1;
-                            code     <= lock_code < 0 ? 12'd0 : lock_code > 24'sd4095 ? CODE_TOP : lock_code[11:0];
-                            lock_residue <= lock_fine[3:0];
-
-                            if (zero_run) zero_boost <= zero_boost >= 5'(BOOST_MAX) ? 5'(BOOST_MAX) : zero_boost + 1'b1;
-                            else zero_boost <= zero_boost <= 5'(BOOST_DOWN) ? '0 : zero_boost - 5'(BOOST_DOWN);
-                            sign_history <= {sign_history[3:0], sgn};
-                            zero_history <= {zero_history[3:0], count == 0};
-                            if (weight_hold) begin
-                                agreement <= '0;
-                                pairs     <= '0;
-                            end else if (11'(pairs + 11'(pairs_now)) >= 11'(ZERO_PAIRS)) begin
-                                agreement <= '0;
-                                pairs     <= '0;
-                                if (weight_next > 14'sd4095) zero_weight_fine <= 12'hFFF;
-                                else if (weight_next < 14'($signed({2'b00, ZERO_FLOOR}))) zero_weight_fine <= ZERO_FLOOR;
-                                else zero_weight_fine <= 12'(weight_next);
-                            end else begin
-                                agreement <= agreement + 13'(agree_now);
-                                pairs     <= pairs + 11'(pairs_now);
-                            end
-
-                            // anchor follows the integral part, one code a window
-                            follow_count <= follow_count + 1'b1;
-                            if (follow_count == 6'(FOLLOW_RUN - 1)) begin
-                                if (integral_guarded >= one_code && stored[11:4] != 8'd255) begin
-                                    stored   <= stored + 12'd16;
-                                    integral <= integral_guarded - one_code;
-                                end else if (integral_guarded <= -one_code && stored[11:4] != 8'd0) begin
-                                    stored   <= stored - 12'd16;
-                                    integral <= integral_guarded + one_code;
-                                end
-                            end
+                        if (lock_update) begin
+                            code <= lock_code;
+                            if (follow_up) stored <= stored + 12'd16;
+                            else if (follow_down) stored <= stored - 12'd16;
                         end
 
-                        if (!valid || saturated) begin
+                        if (!usable) begin
                             bad_count  <= bad_count + 1'b1;
                             good_count <= '0;
                         end else if (good_count == 5'(GOOD_RUN - 1)) begin
@@ -874,13 +906,12 @@ module sadring_acquisition #(
                             good_count <= good_count + 1'b1;
                         end
 
-                        if ((!valid || saturated) && bad_count + 1'b1 >= loss_limit) begin
+                        if (lock_lost) begin
                             state         <= TRACK;
                             track_phase   <= SYNCING;
                             sync          <= 1'b1;
                             track_updates <= '0;
                             code          <= stored;
-                            integral      <= '0;
                             bad_count     <= '0;
                             loss_event    <= 1'b1;
                         end

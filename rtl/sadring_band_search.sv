@@ -5,7 +5,8 @@
 // Each window starts with a divider SYNC, which brings FB within the TDC's
 // range, and two usable readings in a row then end the window early, since
 // their difference is the frequency error with far finer resolution than a
-// count.
+// count. The decision takes three registered cycles: the log error, the band,
+// then the code.
 
 module sadring_band_search #(
     parameter int CODE_PPM      = 1300,
@@ -18,7 +19,7 @@ module sadring_band_search #(
 ) (
     input  logic       clock,
     input  logic       rst_n,
-    input  logic       fb,
+    input  logic [3:0] fb_count,
     input  logic       up,
     input  logic       dn,
     input  logic       active,
@@ -89,10 +90,12 @@ module sadring_band_search #(
     localparam int FAR_CODES    = 40;
     localparam int VERNIER_Q6   = (32000000 + TDC_REF_STEPS * CODE_PPM) / (2 * TDC_REF_STEPS * CODE_PPM);
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
         SETTLING,
         COUNTING,
+        LOOKUP,
+        SCALING,
         DECIDING
     } phase_t;
 
@@ -104,26 +107,10 @@ module sadring_band_search #(
         assign log_table[n] = 12'(VALUE);
     end
 
-    // crossings
-    logic [3:0] fb_gray;
-    logic [3:0] fb_gray_sync;
-    logic [3:0] fb_count;
+    // gated leads
     logic [1:0] lead_sync;
     logic       up_sync;
     logic       dn_sync;
-
-    sadring_fb_counter fb_counter (
-        .fb   (fb),
-        .rst_n(rst_n),
-        .gray (fb_gray)
-    );
-
-    sadring_sync #(.WIDTH(4)) gray_sync (
-        .clock   (clock),
-        .rst_n   (rst_n),
-        .async_in(fb_gray),
-        .sync_out(fb_gray_sync)
-    );
 
     sadring_sync #(.WIDTH(2)) lead_sync_flops (
         .clock   (clock),
@@ -133,11 +120,6 @@ module sadring_band_search #(
     );
 
     assign {up_sync, dn_sync} = lead_sync;
-
-    assign fb_count = {fb_gray_sync[3],
-                       ^fb_gray_sync[3:2],
-                       ^fb_gray_sync[3:1],
-                       ^fb_gray_sync[3:0]};
 
     // window
     phase_t     phase;
@@ -183,6 +165,9 @@ module sadring_band_search #(
     logic signed [4:0]  band_moved;
     logic signed [13:0] code_target;
     logic [13:0]        log_error_size;
+    logic signed [13:0] log_error_held;
+    logic signed [13:0] offset_held;
+    logic [2:0]         band_held;
 
     // the DCO runs fast when FB leads, so a falling reading means code down
     assign drift2         = 9'(x2) - 9'(x2_last);
@@ -194,16 +179,16 @@ module sadring_band_search #(
     assign vernier_hit    = usable && last_usable && ref_edges != 0 && (drift2 != 0 || last_equal);
     assign count_error    = $signed({2'b00, log_table[ref_edges]}) - $signed({2'b00, log_table[fb_edges]});
     assign log_error      = vernier_used ? vernier_error : count_error;
-    assign offset         = $signed({6'd0, code}) - 14'sd128 + log_error;
+    assign offset         = $signed({6'd0, code}) - 14'sd128 + log_error_held;
     assign band_product   = offset * 32'sd1 * BAND_RECIP + 32'sd32768;
     assign band_jump      = 5'(band_product >>> 16);
     assign band_target    = $signed({2'b00, band}) + band_jump;
-    assign band_next      = band_target < 0 ? 3'd0 : band_target > 5'sd7 ? 3'd7 : band_target[2:0];
-    assign band_moved     = $signed({2'b00, band_next}) - $signed({2'b00, band});
+    assign band_next      = band_held;
+    assign band_moved     = $signed({2'b00, band_held}) - $signed({2'b00, band});
     assign offset_scaled  = 14'(band_moved * BAND_CODES);
-    assign code_target    = 14'sd128 + offset - offset_scaled;
+    assign code_target    = 14'sd128 + offset_held - offset_scaled;
     assign code_next      = code_target < 0 ? 8'd0 : code_target > 14'sd255 ? 8'd255 : code_target[7:0];
-    assign log_error_size = log_error < 0 ? 14'(-log_error) : 14'(log_error);
+    assign log_error_size = log_error_held < 0 ? 14'(-log_error_held) : 14'(log_error_held);
 
     assign update       = phase == DECIDING;
     assign sync_request = active && phase == SETTLING && settle_left == 3'(SETTLE);
@@ -223,6 +208,9 @@ module sadring_band_search #(
             last_equal    <= 1'b0;
             vernier_used  <= 1'b0;
             vernier_error <= '0;
+            log_error_held <= '0;
+            offset_held    <= '0;
+            band_held      <= '0;
         end else if (!active) begin
             phase       <= SETTLING;
             settle_left <= 3'(SETTLE);
@@ -252,16 +240,25 @@ module sadring_band_search #(
                     last_usable <= usable;
                     last_equal  <= usable && last_usable && drift2 == 0;
                     if (vernier_hit) begin
-                        phase         <= DECIDING;
+                        phase         <= LOOKUP;
                         vernier_used  <= 1'b1;
                         vernier_error <= vernier_next;
-                    end else if (window_done) phase <= DECIDING;
+                    end else if (window_done) phase <= LOOKUP;
+                end
+                LOOKUP: begin
+                    phase          <= SCALING;
+                    log_error_held <= log_error;
+                end
+                SCALING: begin
+                    phase       <= DECIDING;
+                    offset_held <= offset;
+                    band_held   <= band_target < 0 ? 3'd0 : band_target > 5'sd7 ? 3'd7 : band_target[2:0];
                 end
                 DECIDING: begin
                     phase       <= SETTLING;
                     settle_left <= 3'(SETTLE);
                     fine        <= 1'b1;
-                    fb_faster   <= log_error < 0;
+                    fb_faster   <= log_error_held < 0;
                 end
                 default: phase <= IDLE;
             endcase

@@ -35,11 +35,11 @@ module sadring_logic #(
     parameter int PRESET_DCO_GAIN     = 266,
     parameter int PRESET_ZERO_WEIGHT  = 128,
     parameter int PRESET_GEAR         = 0,
-    parameter int PRESET_KP           = 53,
-    parameter int PRESET_KI           = 40,
-    parameter int PRESET_KQ0          = 29,
+    parameter int PRESET_KP           = 42,
+    parameter int PRESET_KI           = 32,
+    parameter int PRESET_KQ0          = 21,
     parameter int PRESET_ENABLE       = 0,
-    parameter int PRESET_BIAS_WAIT    = 64,   // units of 16 CKL cycles
+    parameter int PRESET_BIAS_WAIT    = 100,  // units of 16 CKL cycles: 3.2 us, above the bring-up floor of 94
     parameter int PRESET_LDO_WAIT     = 8
 ) (
     input  logic        ckl,
@@ -227,19 +227,28 @@ module sadring_logic #(
         end
     end
 
+    // Read data is registered in the setup phase, when PADDR is already stable,
+    // so the access phase reads a flip-flop and the port keeps zero wait states.
+    logic [31:0] read_data;
+
     always_comb begin
         case (paddr)
-            ADDRESS_CTRL:   prdata = {8'd0, manual_code, 5'd0, manual_band, ratio, weight_hold, manual, 1'b0, enable};
-            ADDRESS_STATUS: prdata = {4'd0, zero_weight, band_searches, 4'd0, unlock_sticky, ratio_error, calibration_failed,
-                                      last_saturated, band, loss_sticky, lock, state};
-            ADDRESS_CODE:   prdata = {4'd0, stored, 4'd0, code};
-            ADDRESS_GAIN:   prdata = {scale[11:4], kq0, ki, kp};
-            ADDRESS_TIMING: prdata = {7'd0, lock_run, lock_window, ldo_wait, bias_wait};
-            ADDRESS_GUARD:  prdata = {8'd0, lock_gross_ps, search_limit, loss_limit, guard};
-            ADDRESS_TDC:    prdata = {4'd0, dco_gain, period_steps, last_valid, last_sgn, last_count};
-            ADDRESS_ID:     prdata = IDENTITY;
-            default:        prdata = '0;
+            ADDRESS_CTRL:   read_data = {8'd0, manual_code, 5'd0, manual_band, ratio, weight_hold, manual, 1'b0, enable};
+            ADDRESS_STATUS: read_data = {4'd0, zero_weight, band_searches, 4'd0, unlock_sticky, ratio_error, calibration_failed,
+                                         last_saturated, band, loss_sticky, lock, state};
+            ADDRESS_CODE:   read_data = {4'd0, stored, 4'd0, code};
+            ADDRESS_GAIN:   read_data = {scale[11:4], kq0, ki, kp};
+            ADDRESS_TIMING: read_data = {7'd0, lock_run, lock_window, ldo_wait, bias_wait};
+            ADDRESS_GUARD:  read_data = {8'd0, lock_gross_ps, search_limit, loss_limit, guard};
+            ADDRESS_TDC:    read_data = {4'd0, dco_gain, period_steps, last_valid, last_sgn, last_count};
+            ADDRESS_ID:     read_data = IDENTITY;
+            default:        read_data = '0;
         endcase
+    end
+
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) prdata <= '0;
+        else if (psel && !penable) prdata <= read_data;
     end
 
     sadring_acquisition #(
@@ -320,7 +329,8 @@ module sadring_logic #(
         for (int k = 0; k < 8; k++) b[k] = 3'(k) <= band;
     end
 
-    // UPD strobes only the analog side, bit 31 is reserved in every register,
+    // UPD strobes only the analog side: a reading's freshness is judged from FB's
+    // edge count in the TDC decode instead. Bit 31 is reserved in every register,
     // and the scale shows its bits 11:4 in GAIN
     logic unused;
     assign unused = ^{upd, pwdata[31], pwdata[30:25], scale[3:0]};

@@ -42,11 +42,13 @@ static int config_valid(const struct sadring_config *config)
         && config->lock_cycles >= 1;
 }
 
-/* A setting that keeps the logic out of LOCK is refused before any bus access.
- * LOSS_LIMIT 0 sends FIX back to TRACK on every update. */
+/* A setting that keeps the logic out of LOCK, or starts band search before the
+ * regulator's bias has settled, is refused before any bus access. LOSS_LIMIT 0
+ * sends FIX back to TRACK on every update. */
 static enum sadring_result setting_refused(const struct sadring_config *config)
 {
     if (config->loss_limit == 0) return SADRING_LOSS_LIMIT_REFUSED;
+    if (config->bias_wait < SADRING_BIAS_WAIT_MIN) return SADRING_BIAS_WAIT_REFUSED;
     return SADRING_OK;
 }
 
@@ -81,10 +83,10 @@ void sadring_defaults(struct sadring_config *config, unsigned ratio)
 {
     if (config == NULL) return;
     config->ratio = ratio;
-    config->kp = 53;
-    config->ki = 40;
-    config->kq0 = 29;
-    config->bias_wait = 64;
+    config->kp = 42;
+    config->ki = 32;
+    config->kq0 = 21;
+    config->bias_wait = SADRING_BIAS_WAIT_DEFAULT;
     config->ldo_wait = 8;
     config->lock_window = 1;
     config->lock_run = 16;
@@ -211,6 +213,10 @@ enum sadring_result sadring_stop(const struct sadring *device)
 
     control = read_register(device, SADRING_CTRL);
     write_register(device, SADRING_CTRL, control & ~(SADRING_CTRL_ENABLE | SADRING_CTRL_RESTART));
+    /* the logic leaves its state at the edge after the write, and read data is
+     * taken at the edge that starts the read, so STATUS shows the stop one
+     * reference cycle later */
+    device->wait(device->user, 1u);
     status = read_register(device, SADRING_STATUS);
     if ((status & SADRING_STATUS_LOCK) || (status & SADRING_STATUS_STATE_MASK) != SADRING_STATE_START)
         return SADRING_DEVICE_ERROR;
@@ -270,6 +276,7 @@ const char *sadring_result_name(enum sadring_result result)
     case SADRING_DEVICE_ERROR: return "device error";
     case SADRING_BAD_ARGUMENT: return "bad argument";
     case SADRING_LOSS_LIMIT_REFUSED: return "loss limit refused";
+    case SADRING_BIAS_WAIT_REFUSED: return "bias wait refused";
     }
     return "unknown result";
 }

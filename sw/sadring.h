@@ -46,6 +46,15 @@ extern "C" {
 #define SADRING_STATE_FIX   3u
 #define SADRING_STATE_LOCK  4u
 
+/* The shortest BIAS_WAIT the library accepts, in units of 16 reference cycles
+ * (32 ns at 500 MHz): the regulator takes NB through its own filter, and that
+ * bias is 1 % settled 2.4 us (tt) to 3.0 us (ss) after NB (design review of
+ * release 1.0, V29), so the floor is 94 units, 3.01 us. */
+#define SADRING_BIAS_WAIT_MIN 94u
+
+/* The library's BIAS_WAIT, and the logic's reset value, above the floor: 3.2 us */
+#define SADRING_BIAS_WAIT_DEFAULT 100u
+
 #define SADRING_RATIO_MIN 4u
 #define SADRING_RATIO_MAX 8u
 
@@ -67,7 +76,8 @@ enum sadring_result {
     SADRING_NO_DEVICE,
     SADRING_DEVICE_ERROR,
     SADRING_BAD_ARGUMENT,
-    SADRING_LOSS_LIMIT_REFUSED
+    SADRING_LOSS_LIMIT_REFUSED,
+    SADRING_BIAS_WAIT_REFUSED
 };
 
 /* bus access supplied by the SoC; addresses are base plus a register offset */

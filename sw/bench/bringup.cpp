@@ -61,6 +61,7 @@ public:
         top->ring_scale = 1.0;
         top->ring_gain = 1.0;
         top->ref_advance_ps = 0.0;
+        top->fb_stopped = 0;
         top->psel = 0;
         top->penable = 0;
         top->pwrite = 0;
@@ -316,6 +317,8 @@ public:
         run_case("unlock_ref_minus100ps_n8", [&] { return unlock_reference_step(100.0); });
         run_case("start_clears_unlock_n8", [&] { return start_clears_unlock(100.0); });
         run_case("loss_limit_0_refused", [&] { return refused_setting(); });
+        run_case("bias_wait_floor_minus_1_refused", [&] { return refused_bias_wait(); });
+        run_case("fb_stopped_in_lock_n8", [&] { return fb_stopped(); });
         run_case("loss_limit_1_n8", [&] { return start_with(8, 1, 16); });
         run_case("lock_run_1_n8", [&] { return start_with(8, 8, 1); });
 
@@ -330,7 +333,7 @@ public:
     }
 
 private:
-    static constexpr int expected_cases = 21;
+    static constexpr int expected_cases = 23;
 
     template <typename Body>
     void run_case(const char *name, Body body)
@@ -576,6 +579,54 @@ private:
         Outcome hold = check_lock(harness, 8);
         bool pass = flag_before && result == SADRING_LOSS_LIMIT_REFUSED && accesses == 0 && hold.pass;
         return {pass, format("%ld bus accesses or waits, %s", accesses, hold.text.c_str())};
+    }
+
+    // BIAS_WAIT one step below the floor refused with no bus access, so the loop stays locked
+    Outcome refused_bias_wait()
+    {
+        sadring_config config;
+        sadring_defaults(&config, 8);
+        config.bias_wait = SADRING_BIAS_WAIT_MIN - 1;
+        bool flag_before = harness.model().lock;
+        sadring_result result = call(sadring_start(&device, &config));
+        long accesses = harness.accesses();
+        Outcome hold = check_lock(harness, 8);
+        bool pass = flag_before && result == SADRING_BIAS_WAIT_REFUSED && accesses == 0 && hold.pass;
+        return {pass, format("BIAS_WAIT %u against the floor %u, returned %s, %ld bus accesses or waits, %s",
+                             config.bias_wait, SADRING_BIAS_WAIT_MIN, sadring_result_name(result), accesses,
+                             hold.text.c_str())};
+    }
+
+    // FB stopped in lock: within the loss count the flag falls, UNLOCK is set, and
+    // the library reports the loss
+    Outcome fb_stopped()
+    {
+        Vsadring_bringup_top &model = harness.model();
+        sadring_config config;
+        sadring_status before;
+        sadring_status seen_status;
+        harness.reset(1.0);
+        sadring_defaults(&config, 8);
+        sadring_result started = sadring_start(&device, &config);
+        Outcome settled = check_lock(harness, 8);
+        sadring_result quiet = sadring_check(&device, &before);
+        model.fb_stopped = 1;
+        long flag_cycles = 0;
+        while (model.lock && flag_cycles < 100) {
+            harness.edges(1);
+            flag_cycles++;
+        }
+        // UNLOCK is set at the edge after the flag's fall
+        harness.edges(2);
+        sadring_result seen = call(sadring_check(&device, &seen_status));
+        model.fb_stopped = 0;
+        bool pass = started == SADRING_LOCKED && settled.pass && quiet == SADRING_LOCKED && !before.unlock
+                 && flag_cycles <= (long)config.loss_limit + 4 && seen == SADRING_LOSS_OF_LOCK && seen_status.unlock
+                 && !seen_status.locked;
+        return {pass, format("before the stop %s, flag fell after %ld cycles (loss limit %u), then %s, unlock %d, "
+                             "flag %d, state %u",
+                             sadring_result_name(quiet), flag_cycles, config.loss_limit, sadring_result_name(seen),
+                             seen_status.unlock, seen_status.locked, seen_status.state)};
     }
 
     // the least LOSS_LIMIT and LOCK_RUN that the library accepts lock from reset

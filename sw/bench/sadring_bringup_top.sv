@@ -8,6 +8,7 @@ module sadring_bringup_top (
     input  real         ring_scale,
     input  real         ring_gain,
     input  real         ref_advance_ps,
+    input  logic        fb_stopped,
 
     // register port
     input  logic        psel,
@@ -72,6 +73,12 @@ module sadring_bringup_top (
         .vdd                 (vdd),
         .vreg                (vreg)
     );
+
+    // FB held low, as a stuck divider: the samplers keep their last code
+    always @(fb_stopped) begin
+        if (fb_stopped) force loop.fb = 1'b0;
+        else release loop.fb;
+    end
 
     assign ldo_en = loop.ldo_en;
 

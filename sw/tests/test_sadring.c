@@ -54,7 +54,7 @@ static void fake_init(struct fake *fake)
     memset(fake, 0, sizeof *fake);
     fake->identity = SADRING_IDENTITY;
     fake->control = 8u << SADRING_CTRL_RATIO_SHIFT;
-    fake->start_cycles = 64 * 16 + 8 * 16 + 3;
+    fake->start_cycles = 100 * 16 + 8 * 16 + 3;
     fake->lock_cycles = 120;
     fake->fail_cycles = -1;
     fake->enabled_at = 0;
@@ -171,9 +171,9 @@ static void test_start_and_lock(void)
     sadring_defaults(&config, 6);
     CHECK(sadring_start(&device, &config) == SADRING_LOCKED);
     CHECK((fake.control >> SADRING_CTRL_RATIO_SHIFT & 15u) == 6);
-    CHECK(fake.timing == (64u | 8u << 8 | 1u << 16 | 16u << 20));
+    CHECK(fake.timing == (100u | 8u << 8 | 1u << 16 | 16u << 20));
     CHECK(fake.guard == (12u | 8u << 8 | 4u << 12 | 30u << 16));
-    CHECK(fake.gain == (53u | 40u << 8 | 29u << 16));
+    CHECK(fake.gain == (42u | 32u << 8 | 21u << 16));
     CHECK(fake.enable_writes == 1);
 
     /* ratio first with the loop off, then the waits, then the enable */
@@ -332,7 +332,7 @@ static void test_timeout_bound(void)
     fake.lock_cycles = -1;
     sadring_defaults(&config, 4);
     config.lock_cycles = 210;
-    before = 64 * 16 + 1 + 8 * 16 + 2;
+    before = 100 * 16 + 1 + 8 * 16 + 2;
     CHECK(sadring_start(&device, &config) == SADRING_TIMEOUT);
     CHECK(fake.waited == before + 210);
 }
@@ -350,7 +350,7 @@ static void test_failures(void)
     fake.fail_cycles = 90;
     sadring_defaults(&config, 8);
     CHECK(sadring_start(&device, &config) == SADRING_CALIBRATION_FAILED);
-    CHECK(fake.waited < 64 * 16 + 8 * 16 + 3 + 90 + 2 * (long)SADRING_POLL_CYCLES + 16);
+    CHECK(fake.waited < 100 * 16 + 8 * 16 + 3 + 90 + 2 * (long)SADRING_POLL_CYCLES + 16);
 
     /* a loop that never leaves START */
     fake_init(&fake);
@@ -463,8 +463,9 @@ static void test_start_clears_sticky(void)
     CHECK(clear_at >= 0 && fake.log_value[clear_at] == (SADRING_STATUS_LOSS | SADRING_STATUS_UNLOCK));
 }
 
-/* LOSS_LIMIT 0 can never lock: refused before any bus access, so a running loop
- * keeps running; the other boundary values are accepted */
+/* LOSS_LIMIT 0 can never lock, and a BIAS_WAIT under the floor starts band search
+ * on an unsettled regulator: both are refused before any bus access, so a running
+ * loop keeps running; the other boundary values are accepted */
 static void test_refused_settings(void)
 {
     struct fake fake;
@@ -505,19 +506,33 @@ static void test_refused_settings(void)
     CHECK((fake.guard >> 8 & 15u) == 1);
     CHECK((fake.timing >> 20 & 31u) == 1);
 
-    /* and so do zero waits, guard, window, search limit and gross threshold */
+    /* BIAS_WAIT: the default lies above the floor, one step below it is
+     * refused before any bus access, and the floor itself goes through */
+    CHECK(SADRING_BIAS_WAIT_DEFAULT > SADRING_BIAS_WAIT_MIN);
     fake_init(&fake);
     device = device_of(&fake);
-    fake.start_cycles = 3;
     sadring_defaults(&config, 8);
-    config.bias_wait = 0;
+    CHECK(config.bias_wait == SADRING_BIAS_WAIT_DEFAULT);
+    config.bias_wait = SADRING_BIAS_WAIT_MIN - 1;
+    CHECK(sadring_start(&device, &config) == SADRING_BIAS_WAIT_REFUSED);
+    CHECK(accesses(&fake) == 0);
+    config.bias_wait = SADRING_BIAS_WAIT_MIN;
+    fake.start_cycles = SADRING_BIAS_WAIT_MIN * 16 + 8 * 16 + 3;
+    CHECK(sadring_start(&device, &config) == SADRING_LOCKED);
+    CHECK((fake.timing & 255u) == SADRING_BIAS_WAIT_MIN);
+
+    /* and so do zero LDO wait, guard, window, search limit and gross threshold */
+    fake_init(&fake);
+    device = device_of(&fake);
+    sadring_defaults(&config, 8);
+    fake.start_cycles = config.bias_wait * 16 + 3;
     config.ldo_wait = 0;
     config.lock_window = 0;
     config.guard = 0;
     config.search_limit = 0;
     config.lock_gross_ps = 0;
     CHECK(sadring_start(&device, &config) == SADRING_LOCKED);
-    CHECK(fake.timing == 16u << 20);
+    CHECK(fake.timing == (SADRING_BIAS_WAIT_DEFAULT | 16u << 20));
     CHECK(fake.guard == (8u << 8));
 }
 
@@ -526,7 +541,7 @@ static void test_names(void)
     int k;
     int j;
 
-    for (k = SADRING_OK; k <= SADRING_LOSS_LIMIT_REFUSED; k++) {
+    for (k = SADRING_OK; k <= SADRING_BIAS_WAIT_REFUSED; k++) {
         const char *name = sadring_result_name((enum sadring_result)k);
         CHECK(name != NULL && name[0] != '\0' && strcmp(name, "unknown result") != 0);
         for (j = SADRING_OK; j < k; j++) CHECK(strcmp(name, sadring_result_name((enum sadring_result)j)) != 0);

@@ -66,14 +66,23 @@ module sadring_reset;
         return count;
     endfunction
 
-    // every output, and every register through the read port
+    // every output, and every register through the read port: the read data is
+    // registered in the port's setup phase, so each address gets a setup edge of
+    // its own, a short CKL pulse, and is read in the access phase
     task automatic count_unknowns();
         for (int k = 0; k < 2; k++)
             unknowns += unknown_bits({d[k], b[k], p[k], sync[k], bias_en[k], ldo_en[k], lock[k], state[k], pready[k]});
         for (int address = 0; address < 32; address += 4) begin
-            paddr = 8'(address);
+            psel    = 1'b1;
+            penable = 1'b0;
+            paddr   = 8'(address);
+            #1 ckl  = 1'b1;
+            #1 ckl  = 1'b0;
+            penable = 1'b1;
             #1;
             for (int k = 0; k < 2; k++) unknowns += unknown_bits(prdata[k]);
+            psel    = 1'b0;
+            penable = 1'b0;
         end
         checks++;
     endtask
