@@ -332,7 +332,7 @@ the one of the CPU table, took 1 h 59 min and failed, because the ff loop and st
 reached their own time limit of 3600 s and mc had not finished within its 40 minutes. The
 files were then read again by block. V17 to V21 concern the sign-off's cost and two of its
 measurements. V22 to V32 concern the logic, the loop's gains and the block benches. Of
-these, V25, V27 and V28 are built; the others are not built yet.
+these, V25, V27 and V28 are built and V24 is built in part (below); the others are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -416,3 +416,80 @@ these, V25, V27 and V28 are built; the others are not built yet.
      - logic bench cases for each (0 failures in 69 cases in the clean-clone CI at
        ae7b2ea), bring-up cases (0 in 21 there) and the library's unit tests (loss limit
        refused).
+   * - V24
+     - The whole update settled in the cycle that reads q: a 56-bit popcount, two gain
+       multiplications, a 34-bit sum with its absolute value and compare, a four-operand
+       sum and a clamp; the FIX reach multiplied two chained products. Setup -4.4 ns at
+       the slow library.
+     - Blocks flow_setup
+     - Built in part. Q and SGN in flip-flops at CKL with no logic before them, an edge
+       detect and an encoder; the gains after calibration as three signed powers of two
+       (sadring_gain_products, one multiplier four bits a cycle); the FIX reach as running
+       sums of g k (k + 5), for the two updates of latency; the integral saturating at
+       2^10 codes; the TRACK filter, the FIX reach and the PI in modules of their own.
+       Gains KP 42, KI 32, KQ0 21, TRACK at 0.2 of deadbeat. Not yet: the 4,500 cells, and
+       setup at the slow library.
+     - flow bench (setup, hold, cells; README, The logic's layout), logic bench, model
+       bench; the remaining figures are in signoff/pending (flow_setup, bandwidth, peaking).
+
+Second review of the release 1.0 work
+-------------------------------------
+
+A clean clone of main at d328ce4 ran CI on two hosts, and three readers read the landed
+files by block: the closed-loop decks with their fits, the ripple and block benches, and
+the logic with its flow, power and jitter budget. V33 to V35 and V40 are built here. V36
+to V39, V41 and V42 concern the decks, the ripple bench and the cost table, and are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V33
+     - Every restart went to READY, and the bias and regulator enables were set only in
+       BIAS_WAIT and LDO_WAIT, so ENABLE with RESTART from off, or a ratio or MANUAL write
+       during the waits, left the regulator off and band search ran on a dead ring.
+     - Blocks lock_time, misleads STATUS
+     - A restart during BIAS_WAIT or LDO_WAIT keeps its place in them, which covers
+       RESTART in the write that sets ENABLE; the enables fall only when ENABLE is cleared.
+       The bring-up library refuses a BIAS_WAIT under SADRING_BIAS_WAIT_MIN (94, 3.01 µs,
+       the regulator's own bias at ss from V29); the library's and the logic's default is
+       100 (3.2 µs).
+     - logic bench cases startup_enable_restart_from_off, startup_ratio_write_at_20 and
+       startup_manual_write_at_20 (each locks, with bias and regulator on whenever the loop
+       has left START and never falling); bring-up case bias_wait_floor_minus_1_refused and
+       the library's unit tests (93 refused, 94 accepted, default above the floor).
+   * - V34
+     - In LOCK a stopped FB left the samplers holding their last code, which stayed valid,
+       so LOCK and the flag held while the code walked; UPD was never used.
+     - Misleads the lock flag, STATUS and the library
+     - A reading counts only if the synchronized FB edge count changed since the reading
+       before; a stale one is invalid and counts toward LOSS_LIMIT. UPD stays an analog
+       strobe only, and the logic says so.
+     - logic bench case fb_stopped_in_lock (the flag falls 11 cycles after FB stops at
+       LOSS_LIMIT 8, UNLOCK set, state TRACK); bring-up case fb_stopped_in_lock_n8 (the
+       library reports the loss with UNLOCK set).
+   * - V35
+     - PRDATA was a combinational decode of PADDR between the SDC's 800 ps input and
+       output delays; 32 of the 44 endpoints that failed on the first pipelined attempt
+       were this path.
+     - Blocks flow_setup
+     - PRDATA registered at the edge of the APB setup phase, zero wait states kept; the
+       datasheet says when a read shows a write, and sadring_stop waits one reference
+       cycle before it reads STATUS.
+     - flow bench at the slow library (no register-port path among the failing
+       endpoints), the reset test reading every register through the port, and every
+       bench that reads a register (logic, bring-up, flow workload).
+   * - V40
+     - flow_setup's pending row and the failure notes cited a development branch and a
+       commit that a clean clone does not hold.
+     - Misleads the pending list
+     - The datapath is on main, and signoff/pending and the failure notes cite only what
+       main holds; the earlier attempts are written out with their figures (failure notes,
+       Pipelined datapath, release 1.0).
+     - reading signoff/pending and the failure notes

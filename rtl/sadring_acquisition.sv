@@ -489,7 +489,6 @@ module sadring_acquisition #(
         .guard           (guard),
         .count           (count),
         .sign            (sign),
-        .x2              (x2),
         .kp_terms        (kp_terms),
         .ki_terms        (ki_terms),
         .kq0_scaled      (kq0_scaled),

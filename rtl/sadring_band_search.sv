@@ -140,7 +140,7 @@ module sadring_band_search #(
     logic               last_equal;
     logic               vernier_hit;
     logic               vernier_used;
-    logic signed [13:0] vernier_error;
+    logic signed [8:0]  vernier_drift;
     logic signed [13:0] vernier_half;
     logic [13:0]        vernier_size;
     logic signed [13:0] vernier_next;
@@ -171,14 +171,15 @@ module sadring_band_search #(
 
     // the DCO runs fast when FB leads, so a falling reading means code down
     assign drift2         = 9'(x2) - 9'(x2_last);
-    assign vernier_half   = 14'((32'(drift2) * VERNIER_Q6 + 32'sd32) >>> 6);
+    // the drift of the hit is registered, and its estimate taken in LOOKUP
+    assign vernier_half   = 14'((32'(vernier_drift) * VERNIER_Q6 + 32'sd32) >>> 6);
     assign vernier_size   = vernier_half < 0 ? 14'(-vernier_half) : 14'(vernier_half);
     assign vernier_next   = vernier_size > 14'(FAR_CODES) ? 14'((32'(vernier_half) * 3 + 32'sd1) >>> 1) : vernier_half;
     // A reading held across a missing FB edge repeats exactly and reads as no drift,
     // so an equal pair counts only when the reading before it was equal as well.
     assign vernier_hit    = usable && last_usable && ref_edges != 0 && (drift2 != 0 || last_equal);
     assign count_error    = $signed({2'b00, log_table[ref_edges]}) - $signed({2'b00, log_table[fb_edges]});
-    assign log_error      = vernier_used ? vernier_error : count_error;
+    assign log_error      = vernier_used ? vernier_next : count_error;
     assign offset         = $signed({6'd0, code}) - 14'sd128 + log_error_held;
     assign band_product   = offset * 32'sd1 * BAND_RECIP + 32'sd32768;
     assign band_jump      = 5'(band_product >>> 16);
@@ -207,7 +208,7 @@ module sadring_band_search #(
             last_usable   <= 1'b0;
             last_equal    <= 1'b0;
             vernier_used  <= 1'b0;
-            vernier_error <= '0;
+            vernier_drift <= '0;
             log_error_held <= '0;
             offset_held    <= '0;
             band_held      <= '0;
@@ -242,7 +243,7 @@ module sadring_band_search #(
                     if (vernier_hit) begin
                         phase         <= LOOKUP;
                         vernier_used  <= 1'b1;
-                        vernier_error <= vernier_next;
+                        vernier_drift <= drift2;
                     end else if (window_done) phase <= LOOKUP;
                 end
                 LOOKUP: begin

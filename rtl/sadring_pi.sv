@@ -26,7 +26,6 @@ module sadring_pi #(
     // reading and gains
     input  logic [5:0]         count,
     input  logic               sign,
-    input  logic signed [7:0]  x2,
     input  logic [20:0]        kp_terms,
     input  logic [20:0]        ki_terms,
     input  logic [20:0]        kq0_scaled,
@@ -61,12 +60,20 @@ module sadring_pi #(
     logic [10:0]        pairs;
     logic [25:0]        kq0_boosted;
 
-    // guard: an integral beyond D codes is dropped before it reaches the code
-    logic [33:0]        integral_size;
+    // guard: an integral beyond D codes is dropped before it reaches the code. The
+    // compare takes the top bits only: for a negative integral x, -x > D 2^23
+    // exactly when ~x >= D 2^23, so no negation is needed.
+    logic [10:0]        integral_top;
+    logic [10:0]        integral_top_inverse;
+    logic               integral_beyond;
     logic signed [33:0] integral_kept;
 
-    assign integral_size = integral < 0 ? 34'(-integral) : 34'(integral);
-    assign integral_kept = integral_size > ({26'd0, guard} << 23) ? '0 : integral;
+    assign integral_top         = integral[33:23];
+    assign integral_top_inverse = ~integral[33:23];
+    assign integral_beyond      = integral[33] ? integral_top_inverse >= {3'd0, guard}
+                                               : integral_top > {3'd0, guard}
+                                                 || (integral_top == {3'd0, guard} && integral[22:0] != '0);
+    assign integral_kept        = integral_beyond ? '0 : integral;
 
     // proportional and code: one sum in 2^-17 code, then the clamp
     logic signed [35:0] proportional;
@@ -76,10 +83,12 @@ module sadring_pi #(
 
     logic signed [35:0] kp_product;
 
+    // the reading's magnitude 2 Q + 1 and its sign go in as they come from the decode
     sadring_shift_add kp_product_terms (
-        .terms  (kp_terms),
-        .x      (9'(x2)),
-        .product(kp_product)
+        .terms   (kp_terms),
+        .size    ({2'd0, count, 1'b1}),
+        .negative(sign),
+        .product (kp_product)
     );
 
     assign proportional = count == 0 ? (sign ? -36'(kq0_boosted) : 36'(kq0_boosted)) : kp_product;
@@ -95,18 +104,17 @@ module sadring_pi #(
 
     // integral step, four times faster for the first updates after FIX
     logic signed [35:0] step;
-    logic [8:0]         x2_size;
     logic signed [35:0] integral_next;
     logic signed [33:0] integral_limited;
     logic               follow_now;
 
     sadring_shift_add ki_product_terms (
-        .terms  (ki_terms),
-        .x      (9'(x2)),
-        .product(step)
+        .terms   (ki_terms),
+        .size    ({2'd0, count, 1'b1}),
+        .negative(sign),
+        .product (step)
     );
 
-    assign x2_size       = x2 < 0 ? 9'(-x2) : 9'(x2);
     assign follow_now    = follow_count == 6'(FOLLOW_RUN - 1);
     assign follow_up     = update && follow_now && integral_kept >= ONE_CODE && stored[11:4] != 8'd255;
     assign follow_down   = update && follow_now && integral_kept <= -ONE_CODE && stored[11:4] != 8'd0;
@@ -115,10 +123,11 @@ module sadring_pi #(
     // Integrating it winds the integral up while the regulator sits at its
     // dropout in a droop.
     assign integral_next = 36'(integral_kept)
-                         + (x2_size < 9'd13 ? (gear_left != 0 ? step <<< 2 : step) : 36'sd0)
+                         + (count < 6'd6 ? (gear_left != 0 ? step <<< 2 : step) : 36'sd0)
                          - (follow_up ? 36'(ONE_CODE) : 36'sd0) + (follow_down ? 36'(ONE_CODE) : 36'sd0);
-    assign integral_limited = integral_next > 36'(CEILING) ? CEILING
-                            : integral_next < -36'(CEILING) ? -CEILING : integral_next[33:0];
+    // saturation from the top bits: the sum overflows 34 bits only when they differ
+    assign integral_limited = integral_next[35:33] == 3'b000 || integral_next[35:33] == 3'b111 ? integral_next[33:0]
+                            : integral_next[35] ? -CEILING : CEILING;
 
     // Zero-bin weight. Near lock most readings are Q = 0, a bang-bang detector
     // whose gain is set by the jitter and the TDC step. The signs of Q = 0
@@ -150,14 +159,25 @@ module sadring_pi #(
     // 0.3 steps. Every Q = 0 reading that ends a run of three of one sign raises
     // the boost by one eighth of KQ0, up to 14 eighths, and any other reading
     // lowers it by two. Jitter alone seldom makes such runs, a larger error does.
-    assign zero_run = count == 0 && zero_history[1:0] == 2'b11 && sign_history[1:0] == {2{sign}};
+    // The boosted gain for each of the boost's next values is formed from
+    // registers, and the reading only picks one.
+    logic [4:0]  boost_up;
+    logic [4:0]  boost_down;
+    logic [25:0] boosted_same;
+    logic [25:0] boosted_up;
+    logic [25:0] boosted_down;
+
+    assign zero_run     = count == 0 && zero_history[1:0] == 2'b11 && sign_history[1:0] == {2{sign}};
+    assign boost_up     = zero_boost >= 5'(BOOST_MAX) ? 5'(BOOST_MAX) : zero_boost + 1'b1;
+    assign boost_down   = zero_boost <= 5'(BOOST_DOWN) ? '0 : zero_boost - 5'(BOOST_DOWN);
+    assign boosted_same = 26'(kq0_scaled) + 26'((27'(kq0_scaled) * 27'(zero_boost)) >> 3);
+    assign boosted_up   = 26'(kq0_scaled) + 26'((27'(kq0_scaled) * 27'(boost_up)) >> 3);
+    assign boosted_down = 26'(kq0_scaled) + 26'((27'(kq0_scaled) * 27'(boost_down)) >> 3);
+
     always_comb begin
         boost_next = zero_boost;
         if (enter) boost_next = '0;
-        else if (update) begin
-            if (zero_run) boost_next = zero_boost >= 5'(BOOST_MAX) ? 5'(BOOST_MAX) : zero_boost + 1'b1;
-            else boost_next = zero_boost <= 5'(BOOST_DOWN) ? '0 : zero_boost - 5'(BOOST_DOWN);
-        end
+        else if (update) boost_next = zero_run ? boost_up : boost_down;
     end
 
     always_ff @(posedge clock or negedge rst_n) begin
@@ -175,7 +195,7 @@ module sadring_pi #(
             kq0_boosted      <= 26'(PRESET_KQ0);
         end else begin
             zero_boost  <= boost_next;
-            kq0_boosted <= 26'(kq0_scaled) + 26'((27'(kq0_scaled) * 27'(boost_next)) >> 3);
+            kq0_boosted <= enter ? 26'(kq0_scaled) : !update ? boosted_same : zero_run ? boosted_up : boosted_down;
 
             if (weight_reset) zero_weight_fine <= 12'd2048;
 

@@ -30,9 +30,10 @@ module sadring_track_filter (
     logic signed [35:0] track_step;
 
     sadring_shift_add track_product (
-        .terms  (track_terms),
-        .x      (delta2_comp),
-        .product(track_step)
+        .terms   (track_terms),
+        .size    (delta2_comp < 0 ? 9'(-delta2_comp) : 9'(delta2_comp)),
+        .negative(delta2_comp < 0),
+        .product (track_step)
     );
 
     assign track_sum   = ($signed(36'(code)) <<< 12) + track_step + 36'sd2048;

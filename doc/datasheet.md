@@ -92,8 +92,12 @@ tracks).
 | prdata | output | 32 | Read data |
 | pready | output | 1 | Always 1, so the port has no wait states |
 
-The register port is APB-style and synchronous to CKL. A write takes effect at the CKL edge
-where psel, penable and pwrite are all high, and prdata follows paddr without a clock.
+The register port is APB-style and synchronous to CKL, with no wait states. A write takes
+effect at the CKL edge where psel, penable and pwrite are all high. A read takes its data at
+the edge of its setup phase (psel high, penable low), where paddr is already stable, and
+prdata holds it through the access phase, so a read shows the registers as they stood at
+that edge: a CTRL write's effect on STATUS is seen by a read whose setup phase begins one
+reference cycle after the write.
 
 ## Registers
 
@@ -149,16 +153,16 @@ are reserved and read 0.
 
 | Bits | Field | Reset | Description |
 |---|---|---|---|
-| 7:0 | KP | 53 | Proportional gain, fraction of the error removed per update, /256 |
-| 15:8 | KI | 40 | Integral gain, /16384 |
-| 23:16 | KQ0 | 29 | Proportional gain for zero readings, /256 |
+| 7:0 | KP | 42 | Proportional gain, fraction of the error removed per update, /256 |
+| 15:8 | KI | 32 | Integral gain, /16384 |
+| 23:16 | KQ0 | 21 | Proportional gain for zero readings, /256 |
 | 31:24 | SCALE | 0x3D | Bits 11:4 of the code-per-step scale, derived from the measured oscillator gain |
 
 **TIMING (0x10)**
 
 | Bits | Field | Reset | Description |
 |---|---|---|---|
-| 7:0 | BIAS_WAIT | 64 | Wait after BIAS_EN, in units of 16 reference cycles (1,024 cycles, 2.05 µs at reset) |
+| 7:0 | BIAS_WAIT | 100 | Wait after BIAS_EN, in units of 16 reference cycles (1,600 cycles, 3.2 µs at reset). The bring-up library refuses less than 94 (3.01 µs). |
 | 15:8 | LDO_WAIT | 8 | Wait after LDO_EN, in units of 16 reference cycles (128 cycles, 256 ns at reset) |
 | 19:16 | LOCK_WINDOW | 1 | TDC count at or below which a reading counts as in lock |
 | 24:20 | LOCK_RUN | 16 | Readings in a row inside the window that set the lock flag, and outside it that clear it. 0 acts as 1. |
@@ -328,7 +332,16 @@ meant for checking the tuning curve of a part, for example band 7 at code 255 fo
 the range. Setting MANUAL on a running loop restarts it into manual mode one cycle after the
 write, whatever its state, and clearing it restarts acquisition from the band search.
 
-RESTART repeats acquisition from the band search without the start-up waits.
+RESTART repeats acquisition from the band search without the start-up waits. A restart
+that comes during the waits, RESTART in the write that sets ENABLE among them, keeps the
+waits where they are, so the bias and the regulator are on before the band search starts;
+BIAS_EN and LDO_EN fall only when ENABLE is cleared.
+
+A TDC reading counts only if FB has clocked since the reading before. If FB stops in lock
+(a stalled ring or a stuck divider), every reading is invalid and counts toward LOSS_LIMIT,
+so the flag falls, STATUS.UNLOCK and LOSS are set and the loop goes back to TRACK within the
+loss count and the few cycles of FB's crossing (11 cycles at LOSS_LIMIT 8 in the logic
+bench's case fb_stopped_in_lock, `make rtl-test` at d59ddef).
 WEIGHT_HOLD freezes the weight that the loop gives zero readings of the TDC. The model bench
 sets it while it modulates the reference to measure the bandwidth, and it is not needed in
 normal operation.
@@ -341,11 +354,16 @@ The C bring-up library in sw/ follows this sequence at the register level.
 2. Write CTRL with ENABLE = 0, so the loop is off and the bias and regulator are disabled.
 3. Program GAIN, TIMING and GUARD where the reset values are not wanted. BIAS_WAIT must cover
    the bias block's start-up (1,193 ns at worst in the bias bench of the clean-clone CI at
-   777e85f) and LDO_WAIT the regulator's. LOSS_LIMIT must be at least 1.
+   777e85f) and the settling of the regulator's own bias, which it takes from NB through a
+   filter of 4 MΩ and 0.125 pF: 1 % settled 2.4 µs (tt) to 3.0 µs (ss) after NB, in the
+   design review of release 1.0 (V29). The library holds that floor in one constant,
+   SADRING_BIAS_WAIT_MIN = 94 (3.01 µs), refuses a shorter BIAS_WAIT before any bus access,
+   and uses 100 (3.2 µs), the reset value. LDO_WAIT must cover the regulator's start-up.
+   LOSS_LIMIT must be at least 1.
 4. Write CTRL with RATIO = N and ENABLE = 1. The logic asserts BIAS_EN, waits 16 × BIAS_WAIT
    cycles, asserts LDO_EN, waits 16 × LDO_WAIT cycles, then starts the band search.
 5. Poll STATUS until LOCK is set, with a bound. At the reset waits the start-up takes about
-   1,150 reference cycles, and the specification allows 150 cycles of lock time after that.
+   1,730 reference cycles, and the specification allows 150 cycles of lock time after that.
    CAL_FAILED or RATIO_ERROR ends the wait at once with an error.
 6. Write 1 to STATUS.LOSS and STATUS.UNLOCK to clear them, and read them later to learn
    whether lock was lost or the flag fell since.

@@ -1484,37 +1484,67 @@ VREF and the loop wrote VDD with blocking assignments on the tick on which the r
 read them, so the order of the blocks decided what it read. VDD, VREF and VREG now change
 by nonblocking assignment, and every block reads the previous tick's values.
 
-## Pipelined datapath, first attempt (branch datapath at 98c3759)
+## Pipelined datapath, release 1.0
 
-A first pipelined datapath is on the development branch datapath, not on main. Q and SGN are
-registered at CKL, the thermometer is decoded by an edge detect and an encoder, the gains
-after calibration are three signed powers of two each (largest rounding error 1/43, 2.3 %),
-the FIX reach is kept as running sums, one serial multiplier serves the calibration
-products, and each state's arithmetic has a module of its own. With KP 42, KI 32, KQ0 21 and
-TRACK at 0.2 of deadbeat, the logic bench around the model (`make rtl-test`) passed with
-bandwidths of 18.2 to 19.5 MHz, peaking under 0.32 dB and a worst lock time of 139 cycles in
-its sweep (129 before). The routed flow (`bash flow/run.sh`, 67.6 CPU-minutes) still missed
-setup at the slow library by 0.119 ns (44 endpoints, 32 of them the register port's read
-path from PADDR to PRDATA) and met the fast one (+0.145 ns), with 17,159 cells against the
-plan's 4,500. The model bench, the transistor decks and the other corners were not run, so
-the branch is not merged. What went wrong on the way:
+Two earlier sessions built a pipelined datapath that did not land, so their code is not
+in this repository; their figures, as they recorded them:
 
-**TRACK limit-cycled with the extra update.** At 0.3 of deadbeat the code cycled over about
-3 codes at N = 6, 2.10 GHz, and the 20-reading hold never completed. TRACK runs at 0.2 of
-deadbeat there.
+- The first: 17,159 cells after synthesis. The routed flow (67.6 CPU-minutes) missed setup
+  at the slow library by 0.119 ns with 44 endpoints in violation, 32 of them the register
+  port's read path from PADDR to PRDATA, and met the fast one (+0.145 ns). Its logic bench
+  passed with KP 42, KI 32, KQ0 21 and TRACK at 0.2 of deadbeat, at bandwidths of 18.2 to
+  19.5 MHz, peaking under 0.32 dB and a worst lock time of 139 cycles. The model bench, the
+  decks and the other corners were not run. On the way TRACK limit-cycled at 0.3 of
+  deadbeat (N = 6, 2.10 GHz), the doublet's gain read 0.79 of the true one because its area
+  reached the multiplier a cycle late, the kit's full-adder mapping rebuilt the prefix
+  adders as ripple chains (−1,147 ps against −186 ps in synthesis alone), and the band
+  decision took 4.1 ns in one cycle.
+- The second, with PRDATA in a flip-flop: 5 endpoints in violation after the flow's last
+  timing repair and a worst slack of −5.51 ps in the flow's own finish report, before the
+  project's corner sessions ran. Its cell count was not recorded.
 
-**The doublet's gain read high.** The area reached the shared multiplier a cycle late,
-after the next reading had changed it, and the loop gain came out 0.79 of its set value.
-The area is registered at the last reading of the doublet.
+The datapath on main takes their design again: Q and SGN in flip-flops at CKL, an edge
+detect and an encoder, the gains after calibration as three signed powers of two from one
+sequential multiplier, the FIX reach as running sums, and the TRACK filter, the FIX reach
+and the PI in modules of their own. What went wrong on the way:
 
-**The kit's full-adder mapping rebuilt the prefix adders as ripple chains.** Synthesis alone
-read −1,147 ps with it and −186 ps without it on the same code, so the branch's flow leaves
-it off.
+**A signed sum turned unsigned.** The PI's sum added the unsigned stored code to the
+signed integral. SystemVerilog then evaluates the whole sum unsigned, so the integral's
+arithmetic shift became a logical one, and a negative integral sent the code to the top
+of its range at the second update in LOCK (code 255.15 in the logic bench's FIX entry
+cases, where the phase ran off by a DCO period). Every operand of the sum is signed now.
 
-**The band decision did not fit in a cycle.** Two constant multiplications ran back to back
-(4.1 ns), so the decision takes three registered cycles.
+**The ratio jump showed a reading later.** With the reading registered, the first reading
+after a one-cycle ratio jump still showed the drift, and the period measured from it was
+wrong. The jump's age now counts three readings: a plain update, the drift, the jump.
 
-**Today's gains on the new latency.** KP 53, KI 40 and KQ0 29 gave 26.6 to 30.4 MHz and 11
-failures in the logic bench, and the design review's linear estimate (42, 32, 23 with TRACK
-unchanged) gave 18.3 to 18.9 MHz with 3 failures, among them the lock-time sweep at 197
-cycles.
+**FIX's reach assumed one update of latency.** The reach g k (k + 3) / 2 holds for one
+update between a reading and the code it moves. With two (the registered reading and the
+code register) FIX overshot: at LOCK entry in the bench case with LOCK_RUN 1 and 3 ps of
+jitter the phase went from 14.6 to 24.5 ps, and the flag fell once. The reach is now
+g k (k + 5) / 2, still kept as running sums.
+
+**The gains arrived after LOCK began.** At one multiplier bit a cycle the five calibration
+products took about 80 cycles after the division, so LOCK started on gains from the
+nominal scale, 22 % high in that case. The multiplier takes four bits a cycle now, 7 cycles
+a product with its rounding, and a change of the Q = 0 weight alone reruns only its own
+product.
+
+**A second band search kept the first one's gain.** In the spread case at N = 8, ring gain
+0.65 and TDC step 1.35, TRACK timed out in band 7 at code 39, where the doublet had read
+0.196 steps a code; the loop then locked in band 6 at code 145, where the ring gives 0.149,
+and the loop gain came out 0.76 of its set value. A new band search now clears the
+measured gain, so the doublet runs again where the search ends.
+
+**The bench read the flag a cycle early.** The flag falls at the third CKL edge after a REF
+step now, the edge that acts on the registered reading, and the bench's gross-step and
+UNLOCK cases read it there. With PRDATA registered STATUS shows a CTRL write one cycle
+later, so sadring_stop waits a reference cycle before it reads STATUS.
+
+**The shift-and-add product was a wide barrel shifter.** Shifting the sign-extended reading
+over 36 bits took 1,813 cells a product; shifting its 9-bit magnitude and adding the signs
+as carries takes 1,276. It is still the largest arithmetic in the logic (three of them).
+
+**With GUARD 0 FIX ran to its limit.** FIX may not step a code from the store with GUARD 0,
+so it waited its 48 updates and the bench's GUARD 0 case locked in 157 cycles. With GUARD 0
+LOCK now follows at once (lock in 107 cycles in the same case, `make rtl-test` at d59ddef).
