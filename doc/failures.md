@@ -1548,3 +1548,32 @@ as carries takes 1,276. It is still the largest arithmetic in the logic (three o
 **With GUARD 0 FIX ran to its limit.** FIX may not step a code from the store with GUARD 0,
 so it waited its 48 updates and the bench's GUARD 0 case locked in 157 cycles. With GUARD 0
 LOCK now follows at once (lock in 107 cycles in the same case, `make rtl-test` at d59ddef).
+
+## Loop gains for the registered reading, release 1.0
+
+The logic bench's 40 ps modulation read 18.3 to 19.6 MHz and peaking under 0.3 dB with KP
+42, KI 32 and KQ0 21 (`make rtl-test` at 98ea466). The model bench measures at 0.3 and 0.8
+TDC steps, where nearly every reading is in the zero bin and the loop is a bang-bang loop
+through the Q = 0 gain and its boost, with the Q = 0 weight held 300 cycles after lock. There
+the extra update of latency spread the bandwidth by amplitude and corner. Each line below is
+one model-bench run a corner (`signoff sim signoff/sadring.toml model --corner C` on the
+work tree, schematic fits), lowest and highest bandwidth over N = 4..8 and both amplitudes,
+and the worst peaking:
+
+| KP | KQ0 | boost (eighths) | tt | ss | ff |
+|---|---|---|---|---|---|
+| 42 | 21 | 14 | 15.6 to 17.6 MHz, 1.41 dB | 15.0 to 26.1 MHz, 1.56 dB | 15.8 to 17.4 MHz, 1.11 dB |
+| 46 | 19 | 14 | 14.6 to 16.5 MHz, 1.43 dB | not run | 14.8 to 15.4 MHz, 1.64 dB |
+| 42 | 21 | 20 | 16.2 to 21.6 MHz, 1.29 dB | 17.3 to 28.4 MHz, 1.56 dB | 15.4 to 22.3 MHz, 1.11 dB |
+| 42 | 21 | 26 | 24.4 to 26.0 MHz, 1.29 dB | 22.1 to 32.5 MHz, 1.56 dB | 23.8 to 26.0 MHz, 1.11 dB |
+| 42 | 20 | 17 | 16.4 to 18.3 MHz, 1.47 dB | 16.1 to 25.8 MHz, 1.53 dB | 14.9 to 17.9 MHz, 1.38 dB |
+| 42 | 21 | 16 | 16.4 to 18.5 MHz, 1.37 dB | 16.1 to 27.1 MHz, 1.56 dB | 15.4 to 18.1 MHz, 1.20 dB |
+
+The first line is the logic as it landed (98ea466; the same figures at the commit before
+it). At ss the 0.3-step bandwidth runs 21.6 to 26.1 MHz where tt reads 16 to 18, while the
+0.8-step bandwidth sits near 15 to 16.5 MHz at every corner, so the spread at ss (1.74) is
+wider than the row's window (1.67) and no common scale of the gains fits; the boost lifts
+both amplitudes. The Q = 0 weight that should even out the bang-bang gain is held before its
+servo has finished a window of 1024 pairs, which is the state the design review of release
+1.0 (V23) asks to replace by the one the product runs in. bandwidth and peaking stay in
+signoff/pending with these figures.

@@ -69,9 +69,13 @@ path, a sign detector whose gain falls as the error grows. With a fixed KQ0 the 
 modulation gave about 0.55 of the bandwidth of 0.3 step. The logic therefore raises the
 Q = 0 step while readings run on one side (three in a row add one eighth of KQ0, up to 14
 eighths, and any other reading takes two eighths off). On the fits of the release's
-clean-clone run, KQ0 29 and KP 53 give 18.1 to 23.2 MHz at tt, 18.8 to 23.2 at ss and
+clean-clone run, KQ0 29 and KP 53 gave 18.1 to 23.2 MHz at tt, 18.8 to 23.2 at ss and
 18.6 to 21.4 at ff over both amplitudes and every ratio, peaking at most 1.22 dB (model,
-`--only lock,bandwidth`). Note that the model loop passes the logic's own gains, which a
+`--only lock,bandwidth`), on the logic that acted on a reading in the cycle that read it.
+The registered reading adds an update of latency, and with KP 42, KI 32 and KQ0 21 the
+bench reads 15.6 to 17.6 MHz at tt, 15.0 to 26.1 at ss and 15.8 to 17.4 at ff, peaking up
+to 1.56 dB at ss (model bench at 98ea466): the 0.3-step figures at ss are over the row,
+and the failure notes (Loop gains for the registered reading) give the gains tried. Note that the model loop passes the logic's own gains, which a
 unit test checks, because a default kept in sadring_model_loop once ran both benches at a
 KQ0 the logic did not have.
 
