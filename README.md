@@ -167,8 +167,19 @@ full and setup for a bounded number of moves. Then the script opens the routed d
 once for each corner (slow, fast and typical libraries, with the extracted parasitics,
 the committed SDC and the 5 % derate set again) and flow/reports.py prints the figures.
 The SDC, flow/sadring_logic.sdc, states the clocks and every port's budget with its reason.
-CKL runs at 2000 ps, and FB is a clock of its own for the band search's edge counter,
-whose Gray count crosses into CKL under a bounded delay.
+CKL runs at 2000 ps, and FB is a clock of its own for the edge counter, whose Gray count
+crosses into CKL under a bounded delay.
+
+The logic registers Q and SGN at CKL before any logic and decodes the thermometer with an
+edge detect and an encoder, so every update acts on the reading of the edge before. A
+reading counts only if FB has clocked since the one before. After calibration the gains
+are held as three signed powers of two each, formed by one sequential multiplier
+(rtl/sadring_gain_products.sv), so the loop's own products are shifts and one sum
+(rtl/sadring_shift_add.sv). rtl/sadring_acquisition.sv is the state machine, and each
+state's arithmetic has a module of its own: rtl/sadring_track_filter.sv,
+rtl/sadring_fix_reach.sv and rtl/sadring_pi.sv. The register port takes its read data
+into a flip-flop in the APB setup phase. `FLOW_HOME=/opt/orfs/flow bash flow/cells.sh`
+counts the cells of each module in a synthesis that keeps the hierarchy.
 
 By hand, on two cores (NUM_CORES changes that):
 
