@@ -10,6 +10,11 @@ export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/sadring_logic.sdc
 
+# adders: the kit's adder map extracts full adders and lays every sum out as a
+# ripple chain of them; without it synthesis keeps its parallel-prefix adders
+# (Brent-Kung) and carry-save trees, which the one-cycle loop update needs
+export ADDER_MAP_FILE =
+
 # corners
 export CORNER            = WC
 export CORNERS           = slow fast

@@ -1,7 +1,8 @@
 // LOCK's proportional-integral filter around the stored code. The proportional
 // path takes the reading through Kp, or through the adapted Q = 0 weight for a
 // reading in the zero bin, and the integral enters the code from its register,
-// so one carry-save sum and a clamp follow the reading. The stored code follows
+// so one carry-save sum and a clamp follow the reading; the integral's update is
+// one sum too. The stored code follows
 // the integral's whole codes, and the Q = 0 weight is servoed from the signs of
 // Q = 0 readings a few updates apart.
 
@@ -75,56 +76,70 @@ module sadring_pi #(
                                                  || (integral_top == {3'd0, guard} && integral[22:0] != '0);
     assign integral_kept        = integral_beyond ? '0 : integral;
 
-    // proportional and code: one sum in 2^-17 code, then the clamp
-    logic signed [35:0] proportional;
+    // proportional and code: one sum in 2^-17 code, then the clamp. The proportional
+    // path goes into the sum as its terms: Kp's shifted copies, or for a reading in
+    // the zero bin the boosted Q = 0 gain, inverted for a negative sign with its
+    // carry-in beside it.
+    logic signed [35:0] code_base;
+    logic signed [35:0] zero_term;
     logic signed [35:0] total;
     logic signed [35:0] fine;
     logic signed [35:0] whole;
+    logic signed [33:0] integral_part;
+    logic               zero_bin;
 
-    logic signed [35:0] kp_product;
+    assign zero_bin      = count == 0;
+    assign integral_part = integral_kept >>> 15;
+    assign zero_term     = !zero_bin ? 36'sd0 : sign ? ~$signed({10'd0, kq0_boosted}) : $signed({10'd0, kq0_boosted});
+    // every operand signed, so that no shift in the sum turns logical
+    assign code_base     = ($signed(36'(stored)) <<< 13) + ($signed(36'(residue)) <<< 9) + (36'(integral_part) <<< 9)
+                         + zero_term + $signed({35'd0, zero_bin && sign}) + 36'sd256;
 
-    // the reading's magnitude 2 Q + 1 and its sign go in as they come from the decode
     sadring_shift_add kp_product_terms (
         .terms   (kp_terms),
         .size    ({2'd0, count, 1'b1}),
         .negative(sign),
-        .product (kp_product)
+        .enable  (!zero_bin),
+        .scale   (2'd0),
+        .addend  (code_base),
+        .sum     (total)
     );
 
-    assign proportional = count == 0 ? (sign ? -36'(kq0_boosted) : 36'(kq0_boosted)) : kp_product;
-    // every operand signed, so that no shift in the sum turns logical
-    logic signed [33:0] integral_part;
-
-    assign integral_part = integral_kept >>> 15;
-    assign total = ($signed(36'(stored)) <<< 13) + ($signed(36'(residue)) <<< 9) + (36'(integral_part) <<< 9)
-                 + proportional + 36'sd256;
     assign fine      = total >>> 9;
     assign whole     = fine >>> 4;
     assign lock_code = whole < 0 ? 12'd0 : whole > 36'sd4095 ? 12'hFFF : whole[11:0];
 
-    // integral step, four times faster for the first updates after FIX
-    logic signed [35:0] step;
+    // integral step, four times faster for the first updates after FIX. The step
+    // of a whole code into the stored code is decided from registers, so it joins
+    // the sum as an addend; the integral register takes the sum only on an update.
+    logic signed [35:0] integral_base;
     logic signed [35:0] integral_next;
     logic signed [33:0] integral_limited;
     logic               follow_now;
+    logic               follow_up_due;
+    logic               follow_down_due;
 
-    sadring_shift_add ki_product_terms (
-        .terms   (ki_terms),
-        .size    ({2'd0, count, 1'b1}),
-        .negative(sign),
-        .product (step)
-    );
-
-    assign follow_now    = follow_count == 6'(FOLLOW_RUN - 1);
-    assign follow_up     = update && follow_now && integral_kept >= ONE_CODE && stored[11:4] != 8'd255;
-    assign follow_down   = update && follow_now && integral_kept <= -ONE_CODE && stored[11:4] != 8'd0;
+    assign follow_now      = follow_count == 6'(FOLLOW_RUN - 1);
+    assign follow_up_due   = follow_now && integral_kept >= ONE_CODE && stored[11:4] != 8'd255;
+    assign follow_down_due = follow_now && integral_kept <= -ONE_CODE && stored[11:4] != 8'd0;
+    assign follow_up       = update && follow_up_due;
+    assign follow_down     = update && follow_down_due;
+    assign integral_base   = 36'(integral_kept) - (follow_up_due ? 36'(ONE_CODE) : 36'sd0)
+                           + (follow_down_due ? 36'(ONE_CODE) : 36'sd0);
 
     // A reading of 6 steps or more is a transient the proportional path removes.
     // Integrating it winds the integral up while the regulator sits at its
     // dropout in a droop.
-    assign integral_next = 36'(integral_kept)
-                         + (count < 6'd6 ? (gear_left != 0 ? step <<< 2 : step) : 36'sd0)
-                         - (follow_up ? 36'(ONE_CODE) : 36'sd0) + (follow_down ? 36'(ONE_CODE) : 36'sd0);
+    sadring_shift_add ki_product_terms (
+        .terms   (ki_terms),
+        .size    ({2'd0, count, 1'b1}),
+        .negative(sign),
+        .enable  (count < 6'd6),
+        .scale   (gear_left != 0 ? 2'd2 : 2'd0),
+        .addend  (integral_base),
+        .sum     (integral_next)
+    );
+
     // saturation from the top bits: the sum overflows 34 bits only when they differ
     assign integral_limited = integral_next[35:33] == 3'b000 || integral_next[35:33] == 3'b111 ? integral_next[33:0]
                             : integral_next[35] ? -CEILING : CEILING;

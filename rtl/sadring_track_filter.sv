@@ -27,16 +27,16 @@ module sadring_track_filter (
     assign delta2_comp = jump_age == 2'd1 ? (jump_up ? delta2 - period2 : delta2 + period2) : delta2;
 
     // code step in 1/16 code: the TRACK gain in 1/4096 of the scale
-    logic signed [35:0] track_step;
-
     sadring_shift_add track_product (
         .terms   (track_terms),
         .size    (delta2_comp < 0 ? 9'(-delta2_comp) : 9'(delta2_comp)),
         .negative(delta2_comp < 0),
-        .product (track_step)
+        .enable  (1'b1),
+        .scale   (2'd0),
+        .addend  (($signed(36'(code)) <<< 12) + 36'sd2048),
+        .sum     (track_sum)
     );
 
-    assign track_sum   = ($signed(36'(code)) <<< 12) + track_step + 36'sd2048;
     assign track_whole = track_sum >>> 12;
     assign track_code  = track_whole < 0 ? 12'd0 : track_whole > 36'sd4095 ? 12'hFFF : track_whole[11:0];
 
