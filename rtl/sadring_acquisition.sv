@@ -154,6 +154,8 @@ module sadring_acquisition #(
 
     // reading
     logic [5:0]        count;
+    logic              zero;
+    logic              below_six;
     logic              valid;
     logic              saturated;
     logic              sign;
@@ -167,6 +169,8 @@ module sadring_acquisition #(
         .sgn      (sgn),
         .fb_count (fb_count),
         .count    (count),
+        .zero     (zero),
+        .below_six(below_six),
         .valid    (valid),
         .saturated(saturated),
         .sign     (sign),
@@ -292,9 +296,9 @@ module sadring_acquisition #(
 
     // gains as sums of three powers of two
     logic [11:0] zero_weight_fine;
-    logic [20:0] track_terms;
-    logic [20:0] kp_terms;
-    logic [20:0] ki_terms;
+    logic signed [23:0] track_gain;
+    logic signed [23:0] kp_gain;
+    logic signed [23:0] ki_gain;
     logic [20:0] kq0_scaled;
 
     sadring_gain_products #(
@@ -312,9 +316,9 @@ module sadring_acquisition #(
         .ki         (ki),
         .kq0        (kq0),
         .weight     (zero_weight_fine),
-        .track_terms(track_terms),
-        .kp_terms   (kp_terms),
-        .ki_terms   (ki_terms),
+        .track_gain (track_gain),
+        .kp_gain    (kp_gain),
+        .ki_gain    (ki_gain),
         .kq0_scaled (kq0_scaled)
     );
 
@@ -383,24 +387,27 @@ module sadring_acquisition #(
     logic [11:0]        gain_measured;
 
     sadring_track_filter track_filter (
-        .code         (code),
-        .x2           (x2),
-        .x2_previous  (x2_previous),
-        .jump_age     (jump_age),
-        .jump_up      (jump_up),
-        .period_steps (period_steps),
-        .track_terms  (track_terms),
-        .area_size    (area_size),
-        .measure_shift(measure_shift),
-        .delta2       (delta2),
-        .track_code   (track_code),
+        .code            (code),
+        .count           (count),
+        .sign            (sign),
+        .x2              (x2),
+        .x2_previous     (x2_previous),
+        .jump_age        (jump_age),
+        .jump_up         (jump_up),
+        .period_steps    (period_steps),
+        .track_gain      (track_gain),
+        .area_size       (area_size),
+        .measure_shift   (measure_shift),
+        .delta2          (delta2),
+        .track_code      (track_code),
         .gain_measured(gain_measured)
     );
 
     assign period_sense   = jump_up ? 8'(delta2 - drift2) : 8'(drift2 - delta2);
     assign wrap_limit     = period_measured ? {1'b0, period_steps[7:1]} + 9'd2 : {1'b0, period_nominal} + 9'd2;
     assign hold_low_next  = x2 < hold_low ? x2 : hold_low;
-    assign x2_size        = x2 < 0 ? 9'(-x2) : 9'(x2);
+    // the reading is odd, never zero: its size is the decode's magnitude, its sign SGN
+    assign x2_size        = {2'd0, count, 1'b1};
     assign hold_high_next = x2 > hold_high ? x2 : hold_high;
 
     // gain from the phase area of a +-step doublet of 7 updates each way (49
@@ -433,7 +440,7 @@ module sadring_acquisition #(
         .reach_up       (fix_reach_up),
         .reach_down     (fix_reach_down),
         .gain           (dco_gain),
-        .positive       (x2 > 0),
+        .positive       (!sign),
         .error_size     (x2_size[7:0]),
         .short          (fix_short),
         .scaled_up      (fix_scaled_up),
@@ -446,10 +453,10 @@ module sadring_acquisition #(
 
     assign fix_offset      = $signed({5'd0, code[11:4]}) - $signed({5'd0, stored[11:4]});
     assign fix_size        = fix_offset < 0 ? 12'(-fix_offset) : 12'(fix_offset);
-    assign fix_sign_change = (x2 > 0) != fix_positive;
+    assign fix_sign_change = !sign != fix_positive;
     // a step toward the error while the reach falls short of it, else one back toward the store
-    assign fix_up          = fix_short ? x2 > 0 : fix_offset < 0;
-    assign fix_down        = fix_short ? x2 < 0 : fix_offset > 0;
+    assign fix_up          = fix_short ? !sign : fix_offset < 0;
+    assign fix_down        = fix_short ? sign : fix_offset > 0;
 
     // LOCK
     logic               lock_update;
@@ -468,7 +475,7 @@ module sadring_acquisition #(
                        && !usable && bad_count + 1'b1 >= loss_limit;
     // With GUARD 0 FIX can't step a code from the store, so LOCK follows at once.
     assign lock_enter   = enable && !restart && !calibration_failed && state == FIX && fix_skip == 0 && valid
-                       && !saturated && (count == 0 || (count == 6'd1 && fix_size <= 12'd1) || fix_updates >= 6'(FIX_LIMIT)
+                       && !saturated && (zero || (count == 6'd1 && fix_size <= 12'd1) || fix_updates >= 6'(FIX_LIMIT)
                                          || guard == 0);
     assign weight_reset = !enable || restart;
 
@@ -488,9 +495,11 @@ module sadring_acquisition #(
         .weight_start    (weight_start),
         .guard           (guard),
         .count           (count),
+        .zero            (zero),
+        .below_six       (below_six),
         .sign            (sign),
-        .kp_terms        (kp_terms),
-        .ki_terms        (ki_terms),
+        .kp_gain         (kp_gain),
+        .ki_gain         (ki_gain),
         .kq0_scaled      (kq0_scaled),
         .stored          (stored),
         .lock_code       (lock_code),

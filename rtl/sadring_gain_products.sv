@@ -1,7 +1,7 @@
 // Loop gains after calibration. One shift-add multiplier forms each gain
 // product from the scale, and each product used by the loop is then rounded to
-// three signed powers of two, so the loop's own arithmetic is shifts and adds.
-// Any change of an input reruns the sequence, TRACK's gain first.
+// three signed powers of two, whose sum is held as the gain. Any change of an
+// input reruns the sequence, TRACK's gain first.
 
 module sadring_gain_products #(
     parameter int TRACK_GAIN    = 26,
@@ -18,9 +18,9 @@ module sadring_gain_products #(
     input  logic [7:0]  ki,
     input  logic [7:0]  kq0,
     input  logic [11:0] weight,
-    output logic [20:0] track_terms,
-    output logic [20:0] kp_terms,
-    output logic [20:0] ki_terms,
+    output logic signed [23:0] track_gain,
+    output logic signed [23:0] kp_gain,
+    output logic signed [23:0] ki_gain,
     output logic [20:0] kq0_scaled
 );
 
@@ -48,6 +48,17 @@ module sadring_gain_products #(
             end
         end
         return terms;
+    endfunction
+
+    // the value that three terms stand for, for the presets
+    function automatic logic signed [23:0] terms_value(input logic [20:0] terms);
+        logic signed [23:0] value;
+        value = '0;
+        for (int i = 0; i < 3; i++)
+            if (!terms[7 * i + 6])
+                value = terms[7 * i + 5] ? value - (24'sd1 <<< terms[7 * i +: 5])
+                                         : value + (24'sd1 <<< terms[7 * i +: 5]);
+        return value;
     endfunction
 
     localparam int KQ0_FULL = PRESET_KQ0 * PRESET_SCALE;
@@ -82,28 +93,39 @@ module sadring_gain_products #(
     logic [19:0] kq0_full;
     logic        rounding;
     logic [1:0]  term_index;
-    logic signed [22:0] residue;
-    logic [20:0] terms;
+    logic [21:0] residue;
+    logic        residue_negative;
+    logic signed [23:0] rounded;
 
     logic [31:0] accumulator_next;
     assign accumulator_next = {accumulator[27:0], 4'd0} + 32'({12'd0, multiplicand} * {28'd0, multiplier[11:8]});
 
-    // greedy rounding: the nearest power of two to the residue, one term a cycle
-    logic [21:0] residue_size;
+    // greedy rounding: the nearest power of two to the residue, one term a cycle.
+    // The residue is kept as its size and sign, so a term takes no negation.
+    // Rounding down clears the top bit, and rounding up leaves the power less
+    // the size, which is the size's two's complement below the power.
     logic [4:0]  top;
+    logic        round_up;
     logic [4:0]  exponent;
-    logic signed [22:0] power;
-    logic [6:0]  term;
+    logic [21:0] power;
+    logic [21:0] below;
+    logic [21:0] residue_down;
+    logic [21:0] residue_up;
 
-    assign residue_size = residue < 0 ? 22'(-residue) : 22'(residue);
     always_comb begin
         top = '0;
         for (int k = 0; k < 22; k++)
-            if (residue_size[k]) top = 5'(k);
+            if (residue[k]) top = 5'(k);
     end
-    assign exponent = top != 0 && residue_size[top - 1] ? top + 1'b1 : top;
-    assign power    = 23'sd1 <<< exponent;
-    assign term     = residue_size == 0 ? TERM_ZERO : {1'b0, residue < 0, exponent};
+    assign round_up = top != 0 && residue[top - 1];
+    assign exponent = top + 5'(round_up);
+    assign power    = 22'd1 << exponent;
+    always_comb begin
+        for (int k = 0; k < 22; k++)
+            below[k] = 5'(k) < exponent;
+    end
+    assign residue_down = residue & ~(22'd1 << top);
+    assign residue_up   = (~residue + 1'b1) & below;
 
     always_ff @(posedge clock or negedge rst_n) begin
         if (!rst_n) begin
@@ -120,11 +142,12 @@ module sadring_gain_products #(
             rounding     <= 1'b0;
             term_index   <= '0;
             residue      <= '0;
-            terms        <= '0;
+            residue_negative <= 1'b0;
+            rounded      <= '0;
             kq0_full     <= 20'(KQ0_FULL);
-            track_terms  <= gain_terms(TRACK_GAIN * PRESET_SCALE);
-            kp_terms     <= gain_terms(PRESET_KP * PRESET_SCALE);
-            ki_terms     <= gain_terms(PRESET_KI * PRESET_SCALE);
+            track_gain   <= terms_value(gain_terms(TRACK_GAIN * PRESET_SCALE));
+            kp_gain      <= terms_value(gain_terms(PRESET_KP * PRESET_SCALE));
+            ki_gain      <= terms_value(gain_terms(PRESET_KI * PRESET_SCALE));
             kq0_scaled   <= 21'((KQ0_FULL * PRESET_WEIGHT) >> 11);
         end else if (product == IDLE) begin
             // a change of the Q = 0 weight alone reruns only its own product
@@ -153,20 +176,24 @@ module sadring_gain_products #(
             if (nibbles_left == 4'd1) begin
                 rounding   <= product != ZERO_FULL && product != ZERO_WEIGHTED;
                 term_index <= '0;
-                terms      <= '0;
-                residue    <= 23'(accumulator_next > 32'h1F_FFFF ? 32'h1F_FFFF : accumulator_next);
+                residue    <= 22'(accumulator_next > 32'h1F_FFFF ? 32'h1F_FFFF : accumulator_next);
+                residue_negative <= 1'b0;
+                rounded    <= '0;
             end
         end else if (rounding) begin
-            terms      <= {terms[13:0], term};
-            if (residue_size != 0) residue <= residue < 0 ? residue + power : residue - power;
+            if (residue != 0) begin
+                residue          <= round_up ? residue_up : residue_down;
+                residue_negative <= residue_negative ^ round_up;
+                rounded          <= residue_negative ? rounded - $signed({2'd0, power}) : rounded + $signed({2'd0, power});
+            end
             term_index <= term_index + 1'b1;
             if (term_index == 2'd2) rounding <= 1'b0;
         end else begin
             // the finished product goes out, and the next one starts
             case (product)
-                TRACK:         track_terms <= terms;
-                PROPORTIONAL:  kp_terms    <= terms;
-                INTEGRAL:      ki_terms    <= terms;
+                TRACK:         track_gain  <= rounded;
+                PROPORTIONAL:  kp_gain     <= rounded;
+                INTEGRAL:      ki_gain     <= rounded;
                 ZERO_FULL:     kq0_full    <= accumulator[19:0];
                 ZERO_WEIGHTED: kq0_scaled  <= 21'(accumulator >> 11);
                 default: ;

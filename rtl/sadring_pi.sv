@@ -2,9 +2,8 @@
 // path takes the reading through Kp, or through the adapted Q = 0 weight for a
 // reading in the zero bin, and the integral enters the code from its register,
 // so one carry-save sum and a clamp follow the reading; the integral's update is
-// one sum too. The stored code follows
-// the integral's whole codes, and the Q = 0 weight is servoed from the signs of
-// Q = 0 readings a few updates apart.
+// one sum too. The stored code follows the integral's whole codes, and the Q = 0
+// weight is servoed from the signs of Q = 0 readings a few updates apart.
 
 module sadring_pi #(
     parameter int PRESET_INTEGRAL = 0,
@@ -26,9 +25,11 @@ module sadring_pi #(
 
     // reading and gains
     input  logic [5:0]         count,
+    input  logic               zero,       // count == 0 for an update's reading
+    input  logic               below_six,  // count < 6 for an update's reading
     input  logic               sign,
-    input  logic [20:0]        kp_terms,
-    input  logic [20:0]        ki_terms,
+    input  logic signed [23:0] kp_gain,
+    input  logic signed [23:0] ki_gain,
     input  logic [20:0]        kq0_scaled,
     input  logic [11:0]        stored,
 
@@ -77,9 +78,10 @@ module sadring_pi #(
     assign integral_kept        = integral_beyond ? '0 : integral;
 
     // proportional and code: one sum in 2^-17 code, then the clamp. The proportional
-    // path goes into the sum as its terms: Kp's shifted copies, or for a reading in
-    // the zero bin the boosted Q = 0 gain, inverted for a negative sign with its
-    // carry-in beside it.
+    // path goes into the sum as Kp's rows, or for a reading in the zero bin as the
+    // boosted Q = 0 gain, inverted for a negative sign with its carry-in beside it.
+    // The zero bin and the integral's cut-off at 6 steps come from the line's own
+    // taps, so they do not wait for the encoder.
     logic signed [35:0] code_base;
     logic signed [35:0] zero_term;
     logic signed [35:0] total;
@@ -88,16 +90,16 @@ module sadring_pi #(
     logic signed [33:0] integral_part;
     logic               zero_bin;
 
-    assign zero_bin      = count == 0;
+    assign zero_bin      = zero;
     assign integral_part = integral_kept >>> 15;
     assign zero_term     = !zero_bin ? 36'sd0 : sign ? ~$signed({10'd0, kq0_boosted}) : $signed({10'd0, kq0_boosted});
     // every operand signed, so that no shift in the sum turns logical
     assign code_base     = ($signed(36'(stored)) <<< 13) + ($signed(36'(residue)) <<< 9) + (36'(integral_part) <<< 9)
                          + zero_term + $signed({35'd0, zero_bin && sign}) + 36'sd256;
 
-    sadring_shift_add kp_product_terms (
-        .terms   (kp_terms),
-        .size    ({2'd0, count, 1'b1}),
+    sadring_row_product kp_product (
+        .gain    (kp_gain),
+        .size    ({count, 1'b1}),
         .negative(sign),
         .enable  (!zero_bin),
         .scale   (2'd0),
@@ -130,11 +132,11 @@ module sadring_pi #(
     // A reading of 6 steps or more is a transient the proportional path removes.
     // Integrating it winds the integral up while the regulator sits at its
     // dropout in a droop.
-    sadring_shift_add ki_product_terms (
-        .terms   (ki_terms),
-        .size    ({2'd0, count, 1'b1}),
+    sadring_row_product ki_product (
+        .gain    (ki_gain),
+        .size    ({count, 1'b1}),
         .negative(sign),
-        .enable  (count < 6'd6),
+        .enable  (below_six),
         .scale   (gear_left != 0 ? 2'd2 : 2'd0),
         .addend  (integral_base),
         .sum     (integral_next)

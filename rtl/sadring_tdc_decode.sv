@@ -10,6 +10,8 @@ module sadring_tdc_decode (
     input  logic              sgn,
     input  logic [3:0]        fb_count,
     output logic [5:0]        count,
+    output logic              zero,
+    output logic              below_six,
     output logic              valid,
     output logic              saturated,
     output logic              sign,
@@ -52,6 +54,11 @@ module sadring_tdc_decode (
         for (int k = 0; k < 56; k++)
             if (edges[k]) count = count | 6'(k + 1);
     end
+
+    // For an ordered reading these are count == 0 and count < 6, taken from the
+    // line's own taps so that the loop update does not wait for the encoder.
+    assign zero  = !q_held[0];
+    assign below_six = !q_held[5];
 
     assign valid     = ordered && fresh;
     assign saturated = ordered && q_held[55];

@@ -1,14 +1,19 @@
 // TRACK's arithmetic: the difference filter on successive readings and the
-// gain read from the phase area of a code doublet.
+// gain read from the phase area of a code doublet. The difference is never
+// formed before the gain: the reading's rows come from its magnitude and sign,
+// and the previous reading's rows, less the period after a ratio jump, from
+// registers, so every row goes into one sum with the code.
 
 module sadring_track_filter (
     input  logic [11:0]        code,
+    input  logic [5:0]         count,
+    input  logic               sign,
     input  logic signed [7:0]  x2,
     input  logic signed [7:0]  x2_previous,
     input  logic [1:0]         jump_age,
     input  logic               jump_up,
     input  logic [7:0]         period_steps,
-    input  logic [20:0]        track_terms,
+    input  logic signed [23:0] track_gain,
     input  logic [14:0]        area_size,
     input  logic [2:0]         measure_shift,
     output logic signed [8:0]  delta2,
@@ -16,24 +21,43 @@ module sadring_track_filter (
     output logic [11:0]        gain_measured
 );
 
-    logic signed [8:0]  period2;
-    logic signed [8:0]  delta2_comp;
+    logic signed [9:0]  period2;
+    logic signed [9:0]  previous;
+    logic signed [35:0] gain_wide;
+    logic signed [35:0] previous_rows [10];
+    logic signed [35:0] previous_sum;
     logic signed [35:0] track_sum;
     logic signed [35:0] track_whole;
 
-    // the reading right after a one-cycle ratio jump carries the jump's period
-    assign delta2      = 9'(x2) - 9'(x2_previous);
-    assign period2     = $signed({1'b0, period_steps});
-    assign delta2_comp = jump_age == 2'd1 ? (jump_up ? delta2 - period2 : delta2 + period2) : delta2;
+    assign delta2 = 9'(x2) - 9'(x2_previous);
 
-    // code step in 1/16 code: the TRACK gain in 1/4096 of the scale
-    sadring_shift_add track_product (
-        .terms   (track_terms),
-        .size    (delta2_comp < 0 ? 9'(-delta2_comp) : 9'(delta2_comp)),
-        .negative(delta2_comp < 0),
+    // the reading right after a one-cycle ratio jump carries the jump's period
+    assign period2  = $signed({2'b00, period_steps});
+    assign previous = jump_age != 2'd1 ? 10'(x2_previous)
+                    : jump_up ? 10'(x2_previous) + period2 : 10'(x2_previous) - period2;
+
+    // code step in 1/16 code: the TRACK gain in 1/4096 of the scale times the
+    // difference. The previous reading's rows go in subtracted and straight from
+    // its two's complement bits: -g p = p9 g 2^9 + sum over j < 9 of p_j (~g) 2^j,
+    // plus p's low nine bits for the inverses' missing ones.
+    assign gain_wide = $signed({{12{track_gain[23]}}, track_gain});
+
+    always_comb begin
+        for (int j = 0; j < 9; j++)
+            previous_rows[j] = previous[j] ? ~gain_wide <<< j : 36'sd0;
+        previous_rows[9] = previous[9] ? gain_wide <<< 9 : 36'sd0;
+        previous_sum = ($signed(36'(code)) <<< 12) + 36'sd2048 + $signed({27'd0, previous[8:0]});
+        for (int j = 0; j < 10; j++)
+            previous_sum = previous_sum + previous_rows[j];
+    end
+
+    sadring_row_product reading_rows (
+        .gain    (track_gain),
+        .size    ({count, 1'b1}),
+        .negative(sign),
         .enable  (1'b1),
         .scale   (2'd0),
-        .addend  (($signed(36'(code)) <<< 12) + 36'sd2048),
+        .addend  (previous_sum),
         .sum     (track_sum)
     );
 

@@ -172,10 +172,12 @@ crosses into CKL under a bounded delay.
 
 The logic registers Q and SGN at CKL before any logic and decodes the thermometer with an
 edge detect and an encoder, so every update acts on the reading of the edge before. A
-reading counts only if FB has clocked since the one before. After calibration the gains
-are held as three signed powers of two each, formed by one sequential multiplier
-(rtl/sadring_gain_products.sv), so the loop's own products are shifts and one sum
-(rtl/sadring_shift_add.sv). rtl/sadring_acquisition.sv is the state machine, and each
+reading counts only if FB has clocked since the one before. After calibration each gain
+is held as the sum of three signed powers of two, formed by one sequential multiplier and
+a greedy rounding (rtl/sadring_gain_products.sv). Each bit of a reading's magnitude then
+picks a fixed shift of the gain, and the rows go into one carry-save sum with the code
+(rtl/sadring_row_product.sv), so no carry chain or variable shift lies between the
+reading and that sum. rtl/sadring_acquisition.sv is the state machine, and each
 state's arithmetic has a module of its own: rtl/sadring_track_filter.sv,
 rtl/sadring_fix_reach.sv and rtl/sadring_pi.sv. The register port takes its read data
 into a flip-flop in the APB setup phase. `FLOW_HOME=/opt/orfs/flow bash flow/cells.sh`
