@@ -1549,6 +1549,55 @@ as carries takes 1,276. It is still the largest arithmetic in the logic (three o
 so it waited its 48 updates and the bench's GUARD 0 case locked in 157 cycles. With GUARD 0
 LOCK now follows at once (lock in 107 cycles in the same case, `make rtl-test` at d59ddef).
 
+## Timing of the loop update, release 1.0
+
+The figures below are the worst setup slack at CKL in the slow library with the 5 % derate.
+Those called synthesis come from OpenSTA on the stock flow's synthesized netlist with the
+committed SDC and ideal wires; the flow's own figures come from flow/run.sh.
+
+**The kit's adder map made every sum a ripple chain.** The ASAP7 platform maps each adder
+to a chain of full-adder cells. On the datapath as it landed (6d26a84) synthesis read
+−2,282 ps with it and −718 ps without it, where synthesis keeps its parallel-prefix adders
+and carry-save trees. flow/config.mk turns the map off.
+
+**Operands were added after the product.** The PI added the stored code, the residue and
+the integral to the Kp product after the product's own sum, and the integral's step after
+Ki's. Folding them into one sum each left −209 ps in synthesis (c6c1225). A flow run of that
+commit read −348 ps after placement and −303 ps after the bounded repair after the clock
+tree, so routing costs about 100 to 150 ps against synthesis here. The run was stopped
+there.
+
+**A variable shift stood between the reading and the sum.** Each of the gain's three terms
+shifted the reading's magnitude by its exponent, five mux levels after the encoder. The
+gain is now held as its value, and each bit of the magnitude picks a copy of it at a fixed
+shift, so only an AND lies on the reading's path (rtl/sadring_row_product.sv). The zero
+bin and the integral's 6-step cut-off are read from the line's taps 0 and 5 rather than
+from the encoder, and FIX takes the reading's size and sign from the decode rather than
+negating the signed reading twice.
+
+**The rounding's residue went through a negation.** The greedy rounding took the residue's
+magnitude, found its leading one and added the power back, all in one cycle, and the gain's
+value summed from the three terms read −75 ps in synthesis. The residue is now kept as
+size and sign, rounding down clears its top bit and rounding up takes the size's two's
+complement below the power, and the value is summed term by term as the terms are found.
+
+**TRACK formed the difference before the gain.** The filter took x2 less the previous
+reading and the jump's period, its magnitude, and a variable shift of it, before the sum.
+With the hierarchy kept this path read −879 ps. A first try kept the previous reading's
+product in a register: after a gain change that product still held the old gain for one
+update, and five cases of the logic bench failed (lock_drop_ratio_write never locked
+again within 400 cycles). TRACK now puts the previous reading's rows into the sum straight
+from its two's complement bits, and the logic bench gives exactly its earlier figures (73
+cases, 2 listed misses, worst lock time 139 cycles). The two forms differ only where the
+old 9-bit difference wrapped: 200,000 random inputs to both filters in Icarus found no
+other difference.
+
+With these changes synthesis reads +181 ps (3ae7445, 21,394 cells after synthesis). The
+flow of 3ae7445 then met setup by 13 ps at the slow library, where its repair after the
+clock tree had stopped at −4.6 ps on the bounded effort the hook gave it while the loop
+missed by nanoseconds. With the hook repairing toward 100 ps over every endpoint, the flow
+of the same RTL read +69 ps (flow/run.sh, 41.7 minutes on two cores).
+
 ## Loop gains for the registered reading, release 1.0
 
 The logic bench's 40 ps modulation read 18.3 to 19.6 MHz and peaking under 0.3 dB with KP
