@@ -427,10 +427,15 @@ these, V25, V27 and V28 are built and V24 is built in part (below); the others a
        (sadring_gain_products, one multiplier four bits a cycle); the FIX reach as running
        sums of g k (k + 5), for the two updates of latency; the integral saturating at
        2^10 codes; the TRACK filter, the FIX reach and the PI in modules of their own.
-       Gains KP 42, KI 32, KQ0 21, TRACK at 0.2 of deadbeat. Not yet: the 4,500 cells, and
-       setup at the slow library.
-     - flow bench (setup, hold, cells; README, The logic's layout), logic bench, model
-       bench; the remaining figures are in signoff/pending (flow_setup, bandwidth, peaking).
+       Each gain is held as its value, and each bit of the reading's magnitude picks a
+       fixed shift of it into one carry-save sum; TRACK puts the previous reading's rows
+       into the same sum. Gains KP 42, KI 32, KQ0 21, TRACK at 0.2 of deadbeat. Setup is
+       met: +0.069 ns at the slow library and +0.404 ns at the fast one, hold +0.020 ns,
+       no violations (clean-clone CI at 7ae8e6c). Not yet: the 4,500 cells (21,394 after
+       synthesis), the flow's 12 CPU-minutes (74), and bandwidth and peaking at ss.
+     - flow bench (setup, hold, cells; README, The logic's layout), logic bench (73 cases,
+       identical figures before and after the sums were rebuilt), model bench; the
+       remaining figures are in signoff/pending (bandwidth, peaking).
 
 Second review of the release 1.0 work
 -------------------------------------
@@ -482,9 +487,9 @@ built yet.
      - PRDATA registered at the edge of the APB setup phase, zero wait states kept; the
        datasheet says when a read shows a write, and sadring_stop waits one reference
        cycle before it reads STATUS.
-     - flow bench at the slow library (no register-port path among the failing
-       endpoints), the reset test reading every register through the port, and every
-       bench that reads a register (logic, bring-up, flow workload).
+     - flow bench at the slow and fast libraries (setup met, +0.069 ns at slow in the
+       clean-clone CI at 7ae8e6c), the reset test reading every register through the port,
+       and every bench that reads a register (logic, bring-up, flow workload).
    * - V40
      - flow_setup's pending row and the failure notes cited a development branch and a
        commit that a clean clone does not hold.

@@ -12,7 +12,8 @@ settled band, code, fraction, integral and gains:
 The loop deck can't stop on the settling rule, and a run that ends unsettled fails lock, so
 its length at each process is the settle count with about ten cycles to spare. The
 clean-clone CI at 777e85f, with the kit's schematic cells in the decks, settled after 45, 40
-and 45 cycles at tt, ss and ff, so ff keeps eight cycles in hand. The step deck needs two
+and 45 cycles at tt, ss and ff, so ff keeps eight cycles in hand. With the registered reading, the
+clean-clone CI at 7ae8e6c settled after 46, 46 and 48, so ss keeps four cycles in hand. The step deck needs two
 cycles before the step for the model's harness and one more to read the error before it.
 
 Before its deck, each bench needs the model's fit at its corner and its settled state. Every
@@ -37,6 +38,8 @@ design failure notes list what was tried).
 | step, tt / ss / ff | 3 / 3 / 2 ps | 51.7 / 51.1 / 46.9 ms | 35.7 / 35.1 / 47.7 s | same |
 | loop, tt / ss / ff | 3 / 3 / 2 ps | 55.6 / 54.6 / 50.6 ms | 39.2 / 38.4 / 52.7 s | clean-clone CI at ae7b2ea |
 | step, tt / ss / ff | 3 / 3 / 2 ps | 57.5 / 54.9 / 52.7 ms | 40.9 / 38.8 / 55.3 s | same |
+| loop, tt / ss / ff | 3 / 3 / 2 ps | 60.3 / 60.2 / 56.8 ms | 41.5 / 41.3 / 57.5 s | clean-clone CI at 7ae8e6c |
+| step, tt / ss / ff | 3 / 3 / 2 ps | 62.8 / 62.5 / 56.0 ms | 43.4 / 43.0 / 57.0 s | same |
 
 The decks of 777e85f hold the same 2294 devices as release 0.2's, apart from the kit cells
 now taken from the schematic netlists, and take about as many steps a cycle (about 700 at
@@ -58,29 +61,29 @@ devices, fewer steps or fewer Newton iterations save time.
 
 ## CPU time a bench
 
-Every figure is from the clean-clone `.ci/run` at ae7b2ea (8 cores, every bench of the
-sign-off in parallel, a load of about 9 while the long runs shared the machine). The CPU
+Every figure is from the clean-clone `.ci/run` at 7ae8e6c (8 cores, every bench of the
+sign-off in parallel, a load of 8 to 10 while the long runs shared the machine). The CPU
 time of each run was sampled from /proc by run folder with doc/cpu_sample.py, and the loop,
 step, mc and model benches print their own totals. A bench's time includes its own fit of
 the blocks.
 
 | bench | runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | tt, ss, ff | 41.7 min at tt, 38.3 at ss, 53.2 at ff; the deck alone 35.3, 32.0 and 46.6 | 132 minutes |
-| step | tt, ss, ff | 35.8 min at tt, 34.3 at ss, 46.6 at ff; the deck alone 29.3, 27.8 and 39.7 | 116 minutes |
-| model | tt, ss, ff | 5.9 min at tt, 10.1 at ss (with the random-jitter decks), 6.0 at ff | 22 minutes |
-| mc | ss | 30.6 min (30 seeds) | 31 minutes |
-| tdc | every condition (12) | 5.2 to 6.4 min | 69 minutes |
-| ring | every condition (12) | 3.9 to 4.7 min | 53 minutes |
-| ldo | every condition (12) | 1.9 to 3.0 min | 30 minutes |
-| div | every process and temperature (6) | 3.9 to 4.4 min | 24 minutes |
-| bias | every process and temperature (6) | 31 to 34 s | 3 minutes |
-| rtl | once | 4.6 min | 5 minutes |
-| bringup | once | 10 s | under 1 minute |
-| flow | once (no corners), its layout fault only with --release | 48.4 min on two threads, 35 minutes of wall time, with the workload's gate-level run | 48 minutes |
-| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 8.7, 4.6 and 3.0 min | 16 minutes |
+| loop | tt, ss, ff | 46.5 min at tt, 43.3 at ss, 61.7 at ff; the deck alone 39.2, 36.1 and 53.9 | 151 minutes |
+| step | tt, ss, ff | 40.3 min at tt, 39.8 at ss, 51.2 at ff; the deck alone 32.9, 32.5 and 43.4 | 130 minutes |
+| model | tt, ss, ff | 7.9 min at tt, 13.4 at ss (with the random-jitter decks), 8.1 at ff | 29 minutes |
+| mc | ss | 34.1 min (30 seeds) | 34 minutes |
+| tdc | every condition (12) | 6.7 to 8.4 min | 90 minutes |
+| ring | every condition (12) | 4.5 to 5.6 min | 60 minutes |
+| ldo | every condition (12) | 2.3 to 3.3 min | 35 minutes |
+| div | every process and temperature (6) | 4.7 to 5.1 min | 30 minutes |
+| bias | every process and temperature (6) | 33 to 41 s | 4 minutes |
+| rtl | once | 5.8 min | 6 minutes |
+| bringup | once | 13 s | under 1 minute |
+| flow | once (no corners), its layout fault only with --release | 74.3 min on two threads, 51 minutes of wall time, with the workload's gate-level run | 74 minutes |
+| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 10.9, 5.1 and 3.9 min | 20 minutes |
 
-The runs sum to 549 CPU-minutes. The 560 that .ci/run printed also hold the set-up, the unit
+The runs sum to 662 CPU-minutes. The 673 that .ci/run printed also hold the set-up, the unit
 tests and the short processes that ended between two samples.
 
 The ripple bench runs outside CI, as `make ripple`. Its twelve runs (tt and ss at 777e85f,
@@ -90,34 +93,37 @@ runs, 237 CPU-minutes in all (doc/ripple.md, Cost).
 
 ## Against the plan
 
-The clean-clone `.ci/run` at ae7b2ea took 79 minutes and 560 CPU-minutes on 8 cores. The
+The clean-clone `.ci/run` at 7ae8e6c took 95 minutes and 673 CPU-minutes on 8 cores. The
 plan is 50 minutes, 350 CPU-minutes and at most 30 CPU-minutes a run, with the flow
 within 30 minutes of wall time, and none of the four is met on this machine:
 
-| figure | plan | clean-clone CI at ae7b2ea |
+| figure | plan | clean-clone CI at 7ae8e6c |
 |---|---|---|
-| minutes | 50 | 79 |
-| CPU-minutes | 350 | 560 |
-| longest run | 30 CPU-minutes | 53.2 (the loop bench at ff), and seven more runs above 30, mc at 30.6 among them |
-| flow | 30 minutes of wall time | 35 minutes (48.4 CPU-minutes) |
+| minutes | 50 | 95 |
+| CPU-minutes | 350 | 673 |
+| longest run | 30 CPU-minutes | 61.7 (the loop bench at ff), and seven more runs above 30, the flow at 74.3 and mc at 34.1 among them |
+| flow | 30 minutes of wall time | 51 minutes (74.3 CPU-minutes) |
 
-The run ended SIGNOFF OPEN. The spec phase took 4241 s with 28 of its 30 items passed and
-the two others listed open, and the faults took 402 s with all three caught. Against the
-777e85f run below, the flow gained its gate-level workload run (about 1.5 minutes and 2.3
-CPU-minutes) and the decks took 5 to 10 % longer a step on the same devices, which is the
-machine's spread.
+The run ended SIGNOFF OPEN. The spec phase took 5093 s with 27 of its 30 items passed and
+the three others listed open (bandwidth, peaking and ripple_deviation), and the faults took
+490 s with all three caught. Against the ae7b2ea run below, the flow's netlist grew from
+15,785 to 21,394 cells with the pipelined datapath and its detailed routing from 19 to 30
+minutes, and the decks took 60 ms a step at tt where that machine took 56, on the same
+2294 devices.
 
-The loop and step decks are 248 of the 549 CPU-minutes and the block benches 179. At the
-33 ms a step of the release 0.2 machine, if every run scaled alike, the whole run would take
-about 350 CPU-minutes and the ff loop about 33, so even there the longest run would need a
-cut in the decks' devices or steps. The tdc, div and ring benches are bound by their largest
-step over the time their stimulus needs (failure notes of the block-bench run time), and no
-cut has been found in them. With the ripple bench in CI the run would add its 237
-CPU-minutes, and its run at ff, 0 °C and wire 1 (43 CPU-minutes) would be another run over
-30, which is why it stays outside. The rows the plan's gap leaves open are deck_cpu, ci_time
-and ripple_cpu in signoff/pending.
+The loop and step decks are 281 of the 662 CPU-minutes and the block benches 217. The tdc,
+div and ring benches are bound by their largest step over the time their stimulus needs
+(failure notes of the block-bench run time), and no cut has been found in them. With the
+ripple bench in CI the run would add its 237 CPU-minutes, and its run at ff, 0 °C and wire
+1 (43 CPU-minutes) would be another run over 30, which is why it stays outside. The rows the
+plan's gap leaves open are deck_cpu, ci_time and ripple_cpu in signoff/pending.
 
 ## Earlier releases
+
+The clean-clone `.ci/run` at ae7b2ea took 79 minutes and 560 CPU-minutes (549 sampled), its
+loop benches 41.7, 38.3 and 53.2 CPU-minutes at tt, ss and ff and its step benches 35.8,
+34.3 and 46.6, at 51 to 58 ms a step, and its flow 35 minutes of wall time (48.4
+CPU-minutes) for 15,785 cells.
 
 The clean-clone `.ci/run` at 777e85f took 76 minutes and 537 CPU-minutes (528 sampled), its
 loop benches 39.2, 36.7 and 50.3 CPU-minutes at tt, ss and ff and its step benches 33.9,

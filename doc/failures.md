@@ -1593,10 +1593,11 @@ old 9-bit difference wrapped: 200,000 random inputs to both filters in Icarus fo
 other difference.
 
 With these changes synthesis reads +181 ps (3ae7445, 21,394 cells after synthesis). The
-flow of 3ae7445 then met setup by 13 ps at the slow library, where its repair after the
-clock tree had stopped at −4.6 ps on the bounded effort the hook gave it while the loop
-missed by nanoseconds. With the hook repairing toward 100 ps over every endpoint, the flow
-of the same RTL read +69 ps (flow/run.sh, 41.7 minutes on two cores).
+flow of 3ae7445 then met setup by 13 ps at the slow library. Its hook after the clock tree
+still gave setup the bounded repair of the time when the loop missed by nanoseconds, and
+stopped at −4.6 ps there. With the hook repairing toward 100 ps over every endpoint, the
+flow of the same RTL read +69 ps (flow/run.sh), and the clean-clone CI at 7ae8e6c read the
+same.
 
 ## Loop gains for the registered reading, release 1.0
 
