@@ -400,7 +400,7 @@ module sadring_acquisition #(
         .measure_shift   (measure_shift),
         .delta2          (delta2),
         .track_code      (track_code),
-        .gain_measured(gain_measured)
+        .gain_measured   (gain_measured)
     );
 
     assign period_sense   = jump_up ? 8'(delta2 - drift2) : 8'(drift2 - delta2);

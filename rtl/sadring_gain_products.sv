@@ -24,41 +24,26 @@ module sadring_gain_products #(
     output logic [20:0] kq0_scaled
 );
 
-    // the greedy rounding of a product, for the presets
-    localparam logic [6:0] TERM_ZERO = 7'b100_0000;
-
-    function automatic logic [20:0] gain_terms(input int value);
-        logic [20:0] terms;
-        int          residue;
-        int          size;
-        int          top;
-        int          exponent;
-        terms   = '0;
-        residue = value > 32'h1F_FFFF ? 32'h1F_FFFF : value;
+    // the greedy rounding of a product to three signed powers of two, for the presets
+    function automatic logic signed [23:0] rounded_gain(input int value);
+        int clamped;
+        int residue;
+        int size;
+        int top;
+        int exponent;
+        clamped = value > 32'h1F_FFFF ? 32'h1F_FFFF : value;
+        residue = clamped;
         for (int i = 0; i < 3; i++) begin
             size = residue < 0 ? -residue : residue;
-            if (size == 0) terms = {terms[13:0], TERM_ZERO};
-            else begin
+            if (size != 0) begin
                 top = 0;
                 for (int k = 0; k < 22; k++)
                     if (((size >> k) & 1) != 0) top = k;
                 exponent = top != 0 && ((size >> (top - 1)) & 1) != 0 ? top + 1 : top;
-                terms    = {terms[13:0], 1'b0, residue < 0, 5'(exponent)};
                 residue  = residue < 0 ? residue + (1 << exponent) : residue - (1 << exponent);
             end
         end
-        return terms;
-    endfunction
-
-    // the value that three terms stand for, for the presets
-    function automatic logic signed [23:0] terms_value(input logic [20:0] terms);
-        logic signed [23:0] value;
-        value = '0;
-        for (int i = 0; i < 3; i++)
-            if (!terms[7 * i + 6])
-                value = terms[7 * i + 5] ? value - (24'sd1 <<< terms[7 * i +: 5])
-                                         : value + (24'sd1 <<< terms[7 * i +: 5]);
-        return value;
+        return 24'(clamped - residue);
     endfunction
 
     localparam int KQ0_FULL = PRESET_KQ0 * PRESET_SCALE;
@@ -145,9 +130,9 @@ module sadring_gain_products #(
             residue_negative <= 1'b0;
             rounded      <= '0;
             kq0_full     <= 20'(KQ0_FULL);
-            track_gain   <= terms_value(gain_terms(TRACK_GAIN * PRESET_SCALE));
-            kp_gain      <= terms_value(gain_terms(PRESET_KP * PRESET_SCALE));
-            ki_gain      <= terms_value(gain_terms(PRESET_KI * PRESET_SCALE));
+            track_gain   <= rounded_gain(TRACK_GAIN * PRESET_SCALE);
+            kp_gain      <= rounded_gain(PRESET_KP * PRESET_SCALE);
+            ki_gain      <= rounded_gain(PRESET_KI * PRESET_SCALE);
             kq0_scaled   <= 21'((KQ0_FULL * PRESET_WEIGHT) >> 11);
         end else if (product == IDLE) begin
             // a change of the Q = 0 weight alone reruns only its own product

@@ -88,20 +88,18 @@ module sadring_pi #(
     logic signed [35:0] fine;
     logic signed [35:0] whole;
     logic signed [33:0] integral_part;
-    logic               zero_bin;
 
-    assign zero_bin      = zero;
     assign integral_part = integral_kept >>> 15;
-    assign zero_term     = !zero_bin ? 36'sd0 : sign ? ~$signed({10'd0, kq0_boosted}) : $signed({10'd0, kq0_boosted});
+    assign zero_term     = !zero ? 36'sd0 : sign ? ~$signed({10'd0, kq0_boosted}) : $signed({10'd0, kq0_boosted});
     // every operand signed, so that no shift in the sum turns logical
     assign code_base     = ($signed(36'(stored)) <<< 13) + ($signed(36'(residue)) <<< 9) + (36'(integral_part) <<< 9)
-                         + zero_term + $signed({35'd0, zero_bin && sign}) + 36'sd256;
+                         + zero_term + $signed({35'd0, zero && sign}) + 36'sd256;
 
     sadring_row_product kp_product (
         .gain    (kp_gain),
         .size    ({count, 1'b1}),
         .negative(sign),
-        .enable  (!zero_bin),
+        .enable  (!zero),
         .scale   (2'd0),
         .addend  (code_base),
         .sum     (total)
