@@ -8,6 +8,7 @@ import math
 import numpy as np
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,10 +24,12 @@ from model.analysis import AnalysisError  # noqa: E402
 from model.run import ModelError, build, logic_presets, simulate  # noqa: E402
 
 RATIOS = [4, 5, 6, 7, 8]
-START_PHASES = 8
+START_PHASES = 8                       # the specification's fixed start phases, 250 ps apart
 PHASE_STEP_PS = 250.0
+SWEEP_STEP_PS = 5.0                    # every start phase over a reference period
 LOCK_RUN = 420
 HOLD = 100
+LOCK_WORKERS = 2
 
 # modulation periods of whole reference cycles, 1 to 62.5 MHz
 MODULATION_PERIODS = [500, 250, 125, 80, 50, 40, 32, 25, 20, 16, 12, 10, 8]
@@ -43,6 +46,8 @@ DROOP_RATIO = 8
 DROOP_RUN = 400
 
 REF_MHZ = 500.0
+REF_PERIOD_PS = 1e6 / REF_MHZ
+LOCK_LIMIT = 150
 RANDOM_CORNERS = {"ss"}
 
 
@@ -56,27 +61,51 @@ class Bench:
         self.workdir = Path(workdir)
         self.binary = build(params, self.workdir, jobs=2)
         self.runs = 0
+        self.counting = threading.Lock()
 
-    def run(self, name, arguments):
-        self.runs += 1
-        return simulate(self.binary, arguments, self.workdir / f"{name}.log")
+    def run(self, name, arguments, keep_log=True):
+        with self.counting:
+            self.runs += 1
+        return simulate(self.binary, arguments, self.workdir / f"{name}.log" if keep_log else None)
 
-    # lock time over ratios and start phases
+    # Lock time over ratios and the ring's start phase against REF, in steps of
+    # SWEEP_STEP_PS over a whole reference period. The specification's eight fixed
+    # phases are among them and give lock_cycles; every phase gives lock_cycles_phases.
     def lock_cycles(self):
-        worst = None
+        delays = [k * SWEEP_STEP_PS for k in range(round(REF_PERIOD_PS / SWEEP_STEP_PS))]
+        fixed = [k * PHASE_STEP_PS for k in range(START_PHASES)]
+        if any(delay not in delays for delay in fixed):
+            raise ModelError("the fixed start phases are not on the sweep's grid")
+
+        def one(job):
+            ratio, delay = job
+            trace = self.run(f"lock_n{ratio}_d{delay:.0f}", [
+                "mode=cold", f"ratio={ratio}", f"cycles={LOCK_RUN}", f"stop_held={HOLD + 1}",
+                f"ring_delay={delay:.1f}"], keep_log=delay in fixed)
+            cycles = analysis.lock_cycles(trace["lock"], HOLD)
+            # not locked and held within the run: the run's length stands as the figure
+            return LOCK_RUN + 1 if cycles is None else cycles
+
+        jobs = [(ratio, delay) for ratio in RATIOS for delay in delays]
+        with ThreadPoolExecutor(max_workers=LOCK_WORKERS) as pool:
+            found = dict(zip(jobs, pool.map(one, jobs)))
+
         for ratio in RATIOS:
-            for phase in range(START_PHASES):
-                trace = self.run(f"lock_n{ratio}_p{phase}", [
-                    "mode=cold", f"ratio={ratio}", f"cycles={LOCK_RUN}",
-                    f"ring_delay={phase * PHASE_STEP_PS:.1f}"])
-                cycles = analysis.lock_cycles(trace["lock"], HOLD)
-                if cycles is None:
-                    # not locked and held within the run: the run's length stands as the figure
-                    cycles = LOCK_RUN + 1
-                    note(f"N = {ratio}, start phase {phase}: no lock held {HOLD} cycles within {LOCK_RUN}")
-                note(f"lock N = {ratio}, start phase {phase}: {cycles} cycles")
-                worst = cycles if worst is None else max(worst, cycles)
-        print(f"lock_cycles = {worst}", flush=True)
+            for phase, delay in enumerate(fixed):
+                note(f"lock N = {ratio}, start phase {phase} ({delay:.0f} ps): {found[ratio, delay]} cycles")
+        for ratio in RATIOS:
+            cycles = [found[ratio, delay] for delay in delays]
+            slowest = delays[int(np.argmax(cycles))]
+            over = [delay for delay in delays if found[ratio, delay] > LOCK_LIMIT]
+            note(f"lock N = {ratio}, {len(delays)} start phases: median {np.median(cycles):.0f}, worst {max(cycles)} "
+                 f"cycles at {slowest:.0f} ps, {len(over)} over {LOCK_LIMIT}"
+                 + (f" ({', '.join(f'{d:.0f}' for d in over[:12])}{' ...' if len(over) > 12 else ''} ps)" if over else ""))
+        unheld = [job for job, cycles in found.items() if cycles > LOCK_RUN]
+        if unheld:
+            note(f"no lock held {HOLD} cycles within {LOCK_RUN} at {len(unheld)} runs, first N = {unheld[0][0]}, "
+                 f"{unheld[0][1]:.0f} ps")
+        print(f"lock_cycles = {max(found[ratio, delay] for ratio in RATIOS for delay in fixed)}", flush=True)
+        print(f"lock_cycles_phases = {max(found.values())}", flush=True)
 
     # Closed-loop transfer at one ratio and amplitude. The zero-bin weight is held
     # from the modulation's start, at the value it adapted to in jitter alone, because
@@ -236,7 +265,7 @@ def main():
     try:
         if args.params:
             params = json.loads(Path(args.params).read_text())
-            workdir = Path(args.out or "build/model")
+            workdir = Path(args.out or "build/model").resolve()
             note(f"parameters from {args.params}, not fitted")
         else:
             from corner import environment

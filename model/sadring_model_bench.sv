@@ -47,6 +47,7 @@ module sadring_model_bench;
     string mode;
     int    ratio;
     int    cycles;
+    int    stop_held;
     int    after_lock;
     int    stimulus_at;
     int    edges_after;
@@ -66,6 +67,7 @@ module sadring_model_bench;
     int  cycle = -1;
     int  stimulus_cycle = -1;
     int  lock_seen = -1;
+    int  held = 0;
     real stimulus_time;
 
     task automatic clock_edges(input int count);
@@ -103,6 +105,7 @@ module sadring_model_bench;
             if (analog != 0)
                 $display("a %0d %.6f %.6f %.6f %.4f %0d", cycle, vdd, loop.vref, vreg, loop.frequency_ghz, loop.d);
             if (lock && lock_seen < 0) lock_seen = cycle;
+            held = lock ? held + 1 : 0;
             cycle = cycle + 1;
         end
     end
@@ -134,6 +137,7 @@ module sadring_model_bench;
         if (!$value$plusargs("mode=%s", mode)) mode = "cold";
         if (!$value$plusargs("ratio=%d", ratio)) ratio = 8;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 400;
+        if (!$value$plusargs("stop_held=%d", stop_held)) stop_held = 0;
         if (!$value$plusargs("after_lock=%d", after_lock)) after_lock = -1;
         if (!$value$plusargs("stimulus_at=%d", stimulus_at)) stimulus_at = -1;
         if (!$value$plusargs("edges_after=%d", edges_after)) edges_after = 1 << 30;
@@ -172,7 +176,9 @@ module sadring_model_bench;
             cycle = 0;
         end
 
-        while (cycle < cycles && !(stimulus_cycle >= 0 && cycle >= stimulus_cycle + stimulus_cycles)) begin
+        // a lock-time run may end once the flag has been up for stop_held cycles
+        while (cycle < cycles && !(stimulus_cycle >= 0 && cycle >= stimulus_cycle + stimulus_cycles)
+               && !(stop_held > 0 && held >= stop_held)) begin
             @(posedge ckl);
             #1;
             if (stimulus_cycle < 0 && ((stimulus_at >= 0 && cycle >= stimulus_at)

@@ -43,7 +43,7 @@ below. Every run uses a fixed seed.
 
 | figure | experiment |
 |---|---|
-| lock_cycles | Cold start at N = 4..8, each from 8 ring start delays (0 to 1,750 ps against REF). Cycles from the enabling write until the lock flag asserts and stays up for 100 more. A run that never holds the flag prints its length plus one. |
+| lock_cycles, lock_cycles_phases | Cold start at N = 4..8, each from 400 ring start delays in 5 ps steps over a reference period (0 to 1,995 ps against REF). Cycles from the enabling write until the lock flag asserts and stays up for 100 more, and a run ends there. A run that never holds the flag prints its length plus one. lock_cycles is the worst of the specification's 8 start delays (0 to 1,750 ps in 250 ps steps), lock_cycles_phases the worst of all 400. |
 | bw_mhz, peaking_db | Cold start through the logic's own calibration at each ratio, 2 ps rms reference jitter, then reference phase modulation of 0.3 and 0.8 TDC steps at 13 frequencies from 1 to 62.5 MHz (whole numbers of reference cycles a period). The transfer is the least-squares sine fit of FB's phase over the reference's, over at least 2,000 cycles. The −3 dB point is interpolated in log frequency. One line each a ratio, the worse amplitude. The zero-bin weight is held (CTRL[3]) from the modulation's start. |
 | droop_relock_cycles | Locked at N = 8, VDD falls 50 mV in 2 ns, stays 100 ns and returns in 2 ns. Cycles from the droop's start until the flag is up and \|e\| ≤ 30 ps for the rest of a 400-cycle run. A band search counts every cycle to the end of the run. |
 | sij_pp_ps | Locked at N = 4 and 8, 10 mV peak on VDD at 12 frequencies from 1 to 200 MHz. Peak-to-peak TIE of CKOUT over at least 2 µs and three ripple periods, after 250 cycles or one ripple period of settling, against the grid of the reference period over N. |
