@@ -27,7 +27,9 @@ ENTRIES = [
     ("band_overlap", "Least overlap of adjacent bands",
      "every corner, 0 and 105 °C, wire 1 and 2", "schematic, ring bench", 1, None),
     ("ripple_deviation", "Peak frequency deviation, 10 mV ripple, 10 to 200 MHz",
-     "every corner, 0 and 105 °C, wire 1 and 2", "schematic, ripple bench", 3, None),
+     "the ring before the output buffer, bands 0 and 7 at code 128, every corner, 0 and 105 °C, wire 1 and 2; "
+     "CKOUT reads 0.043 to 0.088 % in the same runs, counted in supply-induced jitter",
+     "schematic, ripple bench", 3, None),
     ("lock_all_corners", "Whole loop locks, N = 8",
      "every corner", "schematic, loop bench", "flag", None),
     ("static_phase_error", "Static phase error, untrimmed",

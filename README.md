@@ -55,7 +55,7 @@ took their kit cells from the kit's schematic netlists. The ripple row comes fro
 | least band overlap | 10 % or more | 16.7 % (ff, 105 °C, wire 1) | schematic, ring |
 | highest reachable frequency | 7 GHz or less | 5.88 GHz | schematic, ring |
 | regulator bandwidth | 200 MHz or more | 272 MHz (ss, 105 °C, wire 1) | schematic, ldo |
-| peak frequency deviation under 10 mV of ripple, 10 to 200 MHz | 0.05 % | 0.0241 to 0.0322 % at all 12 conditions, worst at ss 105 °C wire 2 (doc/ripple.md); not judged in CI | schematic, ripple (`make ripple`, tt and ss at 777e85f, ff at 728af80, outside CI) |
+| peak frequency deviation under 10 mV of ripple, 10 to 200 MHz, the ring before the output buffer at code 128 of bands 0 and 7 | 0.05 % | 0.0241 to 0.0322 % at all 12 conditions, worst at ss 105 °C wire 2 (doc/ripple.md); CKOUT reads 0.043 to 0.088 % in the same runs, counted in supply-induced jitter; not judged in CI | schematic, ripple (`make ripple`, tt and ss at 777e85f, ff at 728af80, outside CI) |
 | TDC step, worst | 12 ps or less | 11.0 ps (ss, 105 °C, wire 2) | schematic, tdc |
 | TDC range, worst | 420 ps or more | 474 ps (ff, 0 °C, wire 1) | schematic, tdc |
 | TDC wrong codes in the small-lead sequence | 0 | 0 at all 12 conditions | schematic, tdc |

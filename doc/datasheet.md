@@ -106,8 +106,8 @@ reference cycle after the write.
 | 0x00 | CTRL | 0x0080_0080 | read and write |
 | 0x04 | STATUS | 0x0800_0000 | read, bits 4 and 11 cleared by writing 1 |
 | 0x08 | CODE | 0x0800_0800 | read only |
-| 0x0C | GAIN | 0x3D1D_2835 | read and write, bits 31:24 read only |
-| 0x10 | TIMING | 0x0101_0840 | read and write |
+| 0x0C | GAIN | 0x3D15_202A | read and write, bits 31:24 read only |
+| 0x10 | TIMING | 0x0101_0864 | read and write |
 | 0x14 | GUARD | 0x001E_480C | read and write |
 | 0x18 | TDC | 0x010A_0000 | read only |
 | 0x1C | ID | 0x5AD0_0100 | read only |
@@ -224,7 +224,7 @@ from the table written from those runs, whose folders this run did not have.
 | Highest frequency, band 7 at code 255 | every corner, 0 and 105 °C, wire 1 and 2 | 4.449 | 4.977 to 5.342 | 5.876 | GHz | ≥ 4 | met | schematic, ring bench |
 | Highest reachable frequency | every corner, 0 and 105 °C, wire 1 and 2 | 4.449 | 4.977 to 5.342 | 5.876 | GHz | ≤ 7 | met | schematic, ring bench |
 | Least overlap of adjacent bands | every corner, 0 and 105 °C, wire 1 and 2 | 16.7 | 19.8 to 35.0 | 37.8 | % | ≥ 10 | met | schematic, ring bench |
-| Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | every corner, 0 and 105 °C, wire 1 and 2 | 0.024 | 0.028 to 0.032 | 0.032 | % | ≤ 0.05 | outside CI | schematic, ripple bench (`make ripple` runs at 777e85f for tt and ss and at 728af80 for ff) |
+| Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | the ring before the output buffer, bands 0 and 7 at code 128, every corner, 0 and 105 °C, wire 1 and 2; CKOUT reads 0.043 to 0.088 % in the same runs, counted in supply-induced jitter | 0.024 | 0.028 to 0.032 | 0.032 | % | ≤ 0.05 | outside CI | schematic, ripple bench (`make ripple` runs at 777e85f for tt and ss and at 728af80 for ff) |
 | Whole loop locks, N = 8 | every corner | locked | locked | locked |  | locked | met | schematic, loop bench |
 | Static phase error, untrimmed | ss | −7.01 | ss only | −7.01 | ps | ≤ 20 | met | schematic, loop bench |
 | Static phase error, offset plus 3σ of mismatch | ss, 30 seeds | 6.29 | ss only | 6.29 | ps | ≤ 20 | met | schematic, mc bench |
@@ -382,9 +382,11 @@ The following items are open in this release.
   falls in the zero bin, and the registered reading's extra update of latency raised that
   bang-bang gain at ss. At tt and ff, and at 0.8 steps everywhere, both rows are met. The
   Q = 0 weight is held 300 cycles after lock in this measurement, before its servo has run.
-- **Ripple deviation, outside CI.** The ring's peak deviation under 10 mV of supply ripple
-  reads 0.024 to 0.032 % at all twelve conditions against 0.05 % (`make ripple`, schematic,
-  tt and ss at 777e85f and ff at 728af80). Its runs take 12 to 43 CPU-minutes each, so CI
+- **Ripple deviation, outside CI.** The ring's peak deviation under 10 mV of supply ripple,
+  read before the output buffer at code 128 of bands 0 and 7, is 0.024 to 0.032 % at all
+  twelve conditions against 0.05 % (`make ripple`, schematic, tt and ss at 777e85f and ff
+  at 728af80). At CKOUT the buffer's VDD-domain stages add their delay modulation, and the
+  same runs read 0.043 to 0.088 % there, which the supply-induced jitter row covers. Its runs take 12 to 43 CPU-minutes each, so CI
   does not run the bench and the sign-off lists the row as open.
 - **Layout fault.** The planted slip in the flow's layout runs only with `signoff run
   --release`, because its flow run (51 minutes in the clean-clone CI at 7ae8e6c) would
