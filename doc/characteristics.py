@@ -42,6 +42,8 @@ ENTRIES = [
      "every corner, N = 8", "schematic and model, step bench", 2, None),
     ("lock_time", "Lock time from enable, bias and regulator ready",
      "every corner, N = 4 to 8, 8 start phases", "model, model bench", 0, None),
+    ("lock_time_phases", "Lock time from enable, every start phase of the ring",
+     "every corner, N = 4 to 8, 400 start phases 5 ps apart", "model, model bench", 0, None),
     ("bandwidth", "Closed-loop bandwidth, every ratio",
      "every corner, N = 4 to 8", "model, model bench", 2, None),
     ("peaking", "Closed-loop peaking, every ratio",
@@ -85,9 +87,15 @@ class CharacteristicsError(RuntimeError):
     pass
 
 
-def read_limits(path):
-    data = tomllib.loads(Path(path).read_text())
-    return {row["name"]: row for row in data.get("spec", [])}
+def read_limits(paths):
+    """The [[spec]] rows of one limits file or of several, which may not name a row twice."""
+    rows = {}
+    for path in [paths] if isinstance(paths, (str, Path)) else paths:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if row["name"] in rows:
+                raise CharacteristicsError(f"row {row['name']} is in more than one limits file")
+            rows[row["name"]] = row
+    return rows
 
 
 def read_report(run):
@@ -250,14 +258,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="sign-off run folder (build/signoff/sadring)")
     parser.add_argument("--run-label", required=True, help='e.g. "clean-clone CI at 6c8b40a"')
-    parser.add_argument("--limits", default=str(ROOT / "signoff" / "sadring.limits.toml"))
+    parser.add_argument("--limits", action="append",
+                        help="a file of [[spec]] rows (repeatable); the locked limits and signoff/sadring.toml by default")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--outside", action="append", default=[],
                         help="a `signoff sim` folder of a row that CI does not run (repeatable)")
     parser.add_argument("--outside-label", help='e.g. "make ripple at 756c9d6"')
     args = parser.parse_args(argv)
     try:
-        text = table(args.run, args.limits, args.run_label, outside_runs=args.outside,
+        limits = args.limits or [ROOT / "signoff" / "sadring.limits.toml", ROOT / "signoff" / "sadring.toml"]
+        text = table(args.run, limits, args.run_label, outside_runs=args.outside,
                      outside_label=args.outside_label)
         write_between_markers(args.datasheet, text)
     except CharacteristicsError as error:

@@ -498,3 +498,9 @@ built yet.
        main holds; the earlier attempts are written out with their figures (failure notes,
        Pipelined datapath, release 1.0).
      - reading signoff/pending and the failure notes
+   * - L1
+     - Lock time reached 174 cycles at ss and 246 at ff at start phases between the
+       eight sampled.
+     - Blocks lock_time
+     - Sliding frequency hold, bounded wraps, SYNC placement.
+     - lock_time_phases: 400 start phases.

@@ -181,6 +181,7 @@ module sadring_acquisition #(
 
     // band search
     logic       search_sync;
+    logic       search_sync_short;
     logic       search_update;
     logic       search_finished;
     logic [2:0] search_band;
@@ -202,6 +203,7 @@ module sadring_acquisition #(
         .band     (band),
         .code     (code[11:4]),
         .sync_request(search_sync),
+        .sync_short(search_sync_short),
         .update   (search_update),
         .finished (search_finished),
         .band_next(search_band),
@@ -336,9 +338,10 @@ module sadring_acquisition #(
     logic [1:0]          jump_age;
     logic                jump_up;
     logic                period_measured;
+    logic                period_missed;
     logic [4:0]          hold_count;
-    logic signed [7:0]   hold_low;
-    logic signed [7:0]   hold_high;
+    logic [4:0]          hold_below;
+    logic [4:0]          hold_above;
     logic [1:0]          quiet_count;
     logic [6:0]          track_updates;
     logic [4:0]          edge_count;
@@ -378,10 +381,11 @@ module sadring_acquisition #(
     logic signed [8:0]  delta2;
     logic [11:0]        track_code;
     logic [7:0]         period_sense;
-    logic signed [7:0]  hold_low_next;
+    logic [4:0]         hold_below_next;
+    logic [4:0]         hold_above_next;
+    logic [4:0]         hold_next;
     logic [8:0]         x2_size;
     logic [8:0]         wrap_limit;
-    logic signed [7:0]  hold_high_next;
     logic signed [8:0]  x4;
     logic [14:0]        area_size;
     logic [11:0]        gain_measured;
@@ -404,11 +408,31 @@ module sadring_acquisition #(
     );
 
     assign period_sense   = jump_up ? 8'(delta2 - drift2) : 8'(drift2 - delta2);
-    assign wrap_limit     = period_measured ? {1'b0, period_steps[7:1]} + 9'd2 : {1'b0, period_nominal} + 9'd2;
-    assign hold_low_next  = x2 < hold_low ? x2 : hold_low;
+    assign wrap_limit     = period_measured ? {1'b0, period_steps[7:1]} + 9'd2
+                          : gains_valid || quiet_count == 2'd3 ? {1'b0, period_nominal[7:1]} + {4'd0, period_nominal[7:3]} + 9'd2
+                          : {1'b0, period_nominal} + 9'd2;
     // the reading is odd, never zero: its size is the decode's magnitude, its sign SGN
     assign x2_size        = {2'd0, count, 1'b1};
-    assign hold_high_next = x2 > hold_high ? x2 : hold_high;
+
+    // Frequency lock counts the readings in a row that lie within one step,
+    // over the step below the latest reading and over the step above it, so a
+    // reading a bin away keeps the run that it shares a step with.
+    always_comb begin
+        if (hold_count == 0 || delta2 > 9'sd2 || delta2 < -9'sd2) begin
+            hold_below_next = 5'd1;
+            hold_above_next = 5'd1;
+        end else if (delta2 == 9'sd2) begin
+            hold_below_next = hold_above + 1'b1;
+            hold_above_next = 5'd1;
+        end else if (delta2 == -9'sd2) begin
+            hold_below_next = 5'd1;
+            hold_above_next = hold_below + 1'b1;
+        end else begin
+            hold_below_next = hold_below + 1'b1;
+            hold_above_next = hold_above + 1'b1;
+        end
+        hold_next = hold_below_next > hold_above_next ? hold_below_next : hold_above_next;
+    end
 
     // gain from the phase area of a +-step doublet of 7 updates each way (49
     // code-updates per code), Q.10; the ends are the baseline, a straight drift
@@ -532,10 +556,11 @@ module sadring_acquisition #(
             jump_age           <= '0;
             jump_up            <= 1'b0;
             period_measured    <= 1'b0;
+            period_missed      <= 1'b0;
             period_steps       <= 8'(PRESET_PERIOD_STEPS);
             hold_count         <= '0;
-            hold_low           <= '0;
-            hold_high          <= '0;
+            hold_below         <= '0;
+            hold_above         <= '0;
             quiet_count        <= '0;
             track_updates      <= '0;
             edge_count         <= '0;
@@ -665,6 +690,12 @@ module sadring_acquisition #(
                     // a search that never settles starts again from the table
                     BAND: begin
                         sync <= search_sync;
+                        // the first count after SYNC one DCO period short puts FB's first
+                        // edge within a period before REF rather than after it
+                        if (search_sync && search_sync_short) begin
+                            jump_now <= 1'b1;
+                            jump_up  <= 1'b0;
+                        end
                         if (search_update) begin
                             band    <= search_band;
                             code    <= {search_code, 4'd0};
@@ -709,6 +740,7 @@ module sadring_acquisition #(
                                     hold_count  <= '0;
                                     quiet_count <= '0;
                                     jump_age    <= '0;
+                                    period_missed <= 1'b0;
                                 end
 
                                 // the reading is registered, so SYNC shows a cycle later
@@ -749,7 +781,8 @@ module sadring_acquisition #(
                                             drift2   <= delta2;
                                             if (previous_ok && !saturated) code <= track_code;
                                         end else if (jump_age == 2'd1) begin
-                                            jump_age <= 2'd0;
+                                            jump_age      <= 2'd0;
+                                            period_missed <= !(previous_ok && !saturated && drift_ok);
                                             if (previous_ok && !saturated) begin
                                                 if (!period_measured && drift_ok) begin
                                                     if (period_sense >= (period_nominal >> 1) && period_sense <= (period_nominal << 1)) begin
@@ -760,18 +793,27 @@ module sadring_acquisition #(
                                                     code <= track_code;
                                                 end
                                             end
-                                        end else if (saturated || x2_size > wrap_limit) begin
+                                        end else if (saturated || x2_size > wrap_limit + (hold_count != 0 ? 9'd4 : 9'd0)) begin
                                             // Wrap to the nearest DCO edge beyond half a period, so
                                             // FIX never has more than half a period to remove. Until
                                             // the period is measured the limit is a whole nominal
                                             // period, which can't make a true period under twice
                                             // nominal wrap back and forth, and each wrap gives the
-                                            // measurement another chance.
+                                            // measurement another chance. Once the frequency is quiet
+                                            // it is 5/8 of the nominal period, which the TDC step's
+                                            // spread keeps above half the true one, so a phase that
+                                            // never wrapped still comes within half a period. A hold
+                                            // under way may drift a step, so it wraps two steps later.
                                             jump_now    <= 1'b1;
                                             jump_up     <= x2 < 0;
                                             jump_age    <= 2'd3;
                                             hold_count  <= '0;
                                             quiet_count <= '0;
+                                            // A wrap that follows one whose readings could not measure the
+                                            // period takes its update too, since at a drift near a period
+                                            // every update would otherwise go to wraps.
+                                            if (previous_ok && !saturated && (period_measured || period_missed))
+                                                code <= track_code;
                                         end else if (previous_ok) begin
                                             code <= track_code;
 
@@ -793,23 +835,17 @@ module sadring_acquisition #(
 
                                             // frequency lock: readings within one step for 20 updates
                                             if (gains_valid) begin
-                                                if (hold_count == 0 || hold_high_next - hold_low_next > 8'sd2) begin
-                                                    hold_count <= 5'd1;
-                                                    hold_low   <= x2;
-                                                    hold_high  <= x2;
-                                                end else begin
-                                                    hold_count <= hold_count + 1'b1;
-                                                    hold_low   <= hold_low_next;
-                                                    hold_high  <= hold_high_next;
-                                                    if (hold_count + 1'b1 >= 5'(HOLD_RUN)) begin
-                                                        state          <= FIX;
-                                                        stored         <= code;
-                                                        fix_updates    <= '0;
-                                                        fix_positive   <= x2 > 0;
-                                                        fix_scaled     <= '0;
-                                                        fix_reach_up   <= '0;
-                                                        fix_reach_down <= '0;
-                                                    end
+                                                hold_count <= hold_next;
+                                                hold_below <= hold_below_next;
+                                                hold_above <= hold_above_next;
+                                                if (hold_next >= 5'(HOLD_RUN)) begin
+                                                    state          <= FIX;
+                                                    stored         <= code;
+                                                    fix_updates    <= '0;
+                                                    fix_positive   <= x2 > 0;
+                                                    fix_scaled     <= '0;
+                                                    fix_reach_up   <= '0;
+                                                    fix_reach_down <= '0;
                                                 end
                                             end
                                         end

@@ -28,6 +28,7 @@ module sadring_band_search #(
     input  logic [2:0] band,
     input  logic [7:0] code,
     output logic       sync_request,
+    output logic       sync_short,
     output logic       update,
     output logic       finished,
     output logic [2:0] band_next,
@@ -203,6 +204,7 @@ module sadring_band_search #(
             ref_edges   <= '0;
             fb_edges    <= '0;
             fb_faster   <= 1'b1;
+            sync_short  <= 1'b0;
             fine        <= 1'b0;
             x2_last       <= '0;
             last_usable   <= 1'b0;
@@ -216,6 +218,7 @@ module sadring_band_search #(
             phase       <= SETTLING;
             settle_left <= 3'(SETTLE);
             fine        <= 1'b0;
+            sync_short  <= 1'b0;
         end else begin
             case (phase)
                 IDLE, SETTLING: begin
@@ -260,6 +263,17 @@ module sadring_band_search #(
                     settle_left <= 3'(SETTLE);
                     fine        <= 1'b1;
                     fb_faster   <= log_error_held < 0;
+                    // The next window's SYNC shortens FB's first period after a
+                    // vernier that read FB slow and moved the code by half of that, so
+                    // FB still runs slow, and after a count that read no difference,
+                    // whose sign is open. FB's first edge then comes just before REF,
+                    // and a slow FB drifts into the TDC's range at once, where a full
+                    // first period can leave it beyond the range at N = 4. A count that
+                    // read a difference, or a vernier's three-quarter move, can
+                    // overshoot and turn FB fast, which a short first period would
+                    // hold out of range for many cycles, so those keep the full period.
+                    sync_short  <= vernier_used ? log_error_held > 0 && vernier_size <= 14'(FAR_CODES)
+                                                : log_error_held == 0;
                 end
                 default: phase <= IDLE;
             endcase

@@ -153,3 +153,13 @@ def test_outside_run_without_label_or_values_fails(tmp_path):
     with pytest.raises(CharacteristicsError):
         characteristics.table(CASE, CASE / "limits.toml", "x", ENTRIES, outside_runs=[tmp_path],
                               outside_label="y")
+
+
+def test_limits_from_two_files(tmp_path):
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "lock_time_phases"\nfigure = "model.lock_cycles_phases"\nmax = 150\n')
+    rows = characteristics.read_limits([CASE / "limits.toml", own])
+    assert rows["lock_time_phases"]["max"] == 150
+    assert "bandwidth" in rows
+    with pytest.raises(CharacteristicsError):
+        characteristics.read_limits([CASE / "limits.toml", CASE / "limits.toml"])

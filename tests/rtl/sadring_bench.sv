@@ -215,9 +215,6 @@ module sadring_bench;
     // of that reason (the caller's explained flag) holds; any other failure counts.
     function automatic logic listed_miss(input string name);
         case (name)
-            // With 3 ps of jitter at N = 4 the Q = 0 readings' gain falls further than
-            // the zero weight's servo restores, 13 to 19 % under the clean bandwidth
-            "bandwidth_jitter_n4_3ps": return 1'b1;
             // The loop rests about 1.6 ps below zero in the model at the registered
             // datapath, so the 15 ps step leaves every reading inside the zero bin
             // (about 1.2 TDC steps a side) and no Q = 1 reading comes to drop the flag

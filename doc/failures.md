@@ -1627,3 +1627,66 @@ both amplitudes. The Q = 0 weight that should even out the bang-bang gain is hel
 servo has finished a window of 1024 pairs, which is the state the design review of release
 1.0 (V23) asks to replace by the one the product runs in. bandwidth and peaking stay in
 signoff/pending with these figures.
+
+## Lock time over the ring's start phase, release 1.0
+
+The model bench sampled eight start phases of the ring, 250 ps apart. Swept in 5 ps steps
+over a whole reference period (400 phases at each of N = 4..8), the logic of 33e1061 read
+149 cycles at tt, 174 at ss (N = 4, 23 phases over 150) and 246 at ff (N = 7), against 150.
+At the slow phases the band search ran a whole long window of 32 edges because SYNC left FB
+beyond the TDC's range and drifting away from it, TRACK lost its frequency hold and started
+it again, and at ff N = 7 TRACK wrapped every fourth cycle without a single update until its
+limit of 120 updates sent it back to a second band search.
+
+Each line below is the worst lock time over the 400 phases and N = 4..8 at each corner, from
+the model bench's lock sweep run outside the bench on the fits that `signoff sim` made of
+33e1061, with the logic of the work tree. Each line keeps the changes of the lines above it
+unless it says it was dropped.
+
+| change | tt | ss | ff |
+|---|---|---|---|
+| 33e1061 | 149 | 174 | 246 |
+| a hold under way wraps two half steps later | 148 | 168 | 246 |
+| a wrap also takes TRACK's update from the pair before it | 148 | 168 | 155 |
+| long windows jump FB toward REF on every saturated reading (dropped) | 169 | 421 | 158 |
+| every window's SYNC shortens FB's first period by a DCO period | 151 | 156 | 241 |
+| only where the last estimate read FB slow, in place of every window | 154 | 156 | 146 |
+| the hold wraps four half steps later, and a short window waits one reading for a vernier pair (the wait later dropped, as it moved no figure) | 154 | 149 | 146 |
+| a long window restarts after one jump on its first saturated reading (dropped) | 164 | 155 | 258 |
+| TRACK's gain halved after 8 and quartered after 16 still readings (dropped) | 155 | 150 | 146 |
+| the wrap limit at 5/8 of the nominal period once the gains are measured | 154 | 147 | 146 |
+| the frequency hold counts the readings within one step as a sliding run | 140 | 142 | 137 |
+
+The sliding run made the largest difference. The hold started from its first reading, so a
+phase that settled one bin on after the gain doublet broke the hold after up to 18 updates,
+and TRACK's difference filter corrects a drift in steps of about 1.8 ps an update, four
+times what a 20-update hold allows, so a hold that broke was often followed by another. A
+count of the readings within the step below and the step above the latest reading keeps a
+run through such a move and still declares frequency lock only after 20 updates within one
+step. At tt, ss and ff it never broke more than once after the doublet.
+
+Two benches then failed. The logic bench's TRACK entry at N = 4, 8 % slow with a late SYNC,
+read 116 cycles against its 110, because the update at every wrap moved the frequency
+between the readings that measure the period, the measurement failed, and the doublet ran
+at 500 ps of phase and saturated. A wrap now takes the update only when the period is
+measured or the jump before it could not measure it, and the 5/8 limit applies from the
+first quiet updates on, so the case reads 98. The bring-up bench's start at N = 4 with the
+ring 8 % fast and 1.3 times the nominal gain read 163 cycles against 150. A vernier's
+three-quarter move overshot at that gain and turned FB fast, and the short SYNC then put
+FB's first edge before REF, so the PFD paired it with the earlier REF edge and read it about
+1,800 ps late, saturated, for about 15 cycles. SYNC is now short only after a vernier that
+read FB slow and moved half its estimate, or after a count that read no difference, and the
+case reads 140. With these the sweep reads 140, 139 and 137 cycles.
+
+Also tried and dropped: no short SYNC at all (142, 150 and 155, ff N = 7 back at a band
+search of 75 cycles), long windows of 24 edges in place of 32 (ff 164), and the jump on a
+long window's first saturated reading without the short SYNC (145, 150 and 252).
+
+The model bench on the logic as committed with these changes (`signoff sim
+signoff/sadring.toml model --corner C`, schematic fits) reads a lock time of 128, 124 and 115
+cycles over the eight fixed start phases and 140, 139 and 137 over all 400 at tt, ss and ff.
+The gain doublet now runs after a different history of wraps, and the gains it measured at
+tt came out 1 to 4 % higher in the cold starts checked, so the 0.8-step bandwidth fell by
+about 0.4 MHz: its lowest value is 15.2 MHz at tt and ff (15.6 and 15.8 before) and 14.6 MHz
+at ss, where the bandwidth row was already missed at 0.3 steps. The peaking reads 1.30, 1.34
+and 1.37 dB, so at ss it is now met (1.56 dB before) and at ff it rose from 1.11 dB.
