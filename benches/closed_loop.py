@@ -142,10 +142,12 @@ def preset_levels(params, state):
 
 
 def held_code(state):
-    """The code the DAC holds until REF's first edge: the logic's start sum with its fraction dropped,
-    since the fraction dithers on the reference clock."""
+    """The code the DAC holds until REF's first edge: the logic's start sum, the integral rounded to a
+    sixteenth as the logic rounds it, with its fraction dropped, since the fraction dithers on the
+    reference clock."""
+    integral = int(state.get("PRESET_INTEGRAL", 0))
     sixteenths = int(state["PRESET_CODE"]) * 2 ** FRACTION_BITS + int(state["PRESET_FRACTION"]) + \
-        (int(state.get("PRESET_INTEGRAL", 0)) >> INTEGRAL_SHIFT)
+        ((integral + (1 << (INTEGRAL_SHIFT - 1))) >> INTEGRAL_SHIFT)
     return sixteenths >> FRACTION_BITS
 
 

@@ -107,7 +107,8 @@ module sadring_acquisition #(
     localparam logic [11:0] SCALE_MIN       = 12'(SCALE_ONE / (4 * GAIN_NOMINAL));
     localparam logic [11:0] SCALE_MAX       = 12'(4 * SCALE_ONE / GAIN_NOMINAL);
     localparam int          PRESET_SCALE    = (SCALE_ONE + PRESET_DCO_GAIN / 2) / PRESET_DCO_GAIN;
-    localparam int          PRESET_START    = PRESET_CODE * 16 + PRESET_FRACTION + (PRESET_INTEGRAL >>> 19);
+    // the integral to the nearest sixteenth, since the sigma-delta starts with no residue
+    localparam int          PRESET_START    = PRESET_CODE * 16 + PRESET_FRACTION + ((PRESET_INTEGRAL + (1 << 18)) >>> 19);
     localparam logic [11:0] PRESET_DAC_CODE = PRESET_START < 0 ? 12'd0 : PRESET_START > 4095 ? 12'hFFF : 12'(PRESET_START);
     localparam logic [11:0] SCALE_NOMINAL   = 12'((SCALE_ONE + GAIN_NOMINAL / 2) / GAIN_NOMINAL);
     localparam int          PRESET_WEIGHT   = PRESET_ZERO_WEIGHT * 16;

@@ -26,6 +26,9 @@ def test_held_code_drops_the_fraction():
     # 110 and 13/16 plus 11/16 from the integral is 111 and 8/16, held as 111
     assert closed_loop.held_code({"PRESET_CODE": 110, "PRESET_FRACTION": 13, "PRESET_INTEGRAL": 11 << 19}) == 111
     assert closed_loop.held_code({"PRESET_CODE": 110, "PRESET_FRACTION": 13, "PRESET_INTEGRAL": -(14 << 19)}) == 109
+    # the integral goes in to the nearest sixteenth: 15/16 and half a sixteenth carry into the code
+    assert closed_loop.held_code({"PRESET_CODE": 110, "PRESET_FRACTION": 15, "PRESET_INTEGRAL": 1 << 18}) == 111
+    assert closed_loop.held_code({"PRESET_CODE": 110, "PRESET_FRACTION": 15, "PRESET_INTEGRAL": (1 << 18) - 1}) == 110
     assert closed_loop.held_code({"PRESET_CODE": 112, "PRESET_FRACTION": 10}) == 112
 
 

@@ -1690,3 +1690,13 @@ tt came out 1 to 4 % higher in the cold starts checked, so the 0.8-step bandwidt
 about 0.4 MHz: its lowest value is 15.2 MHz at tt and ff (15.6 and 15.8 before) and 14.6 MHz
 at ss, where the bandwidth row was already missed at 0.3 steps. The peaking reads 1.30, 1.34
 and 1.37 dB, so at ss it is now met (1.56 dB before) and at ff it rose from 1.11 dB.
+
+The unit test that starts the model from its settled state at tt, N = 8 and 15 ps then read
+15.0, 17.3 and 17.7 ps before the step, against at most 17. The logic's preset start code
+took the integral's sixteenths with the fraction truncated, so a PI resting near 128 codes
+started at 127 and 15/16, and the sigma-delta, which starts with no residue, put out code
+127 for the first cycle. Ending the settling run at 592 to 610 cycles in place of 600 gave
+the flat start at about half of them, with the logic of 33e1061 as with this one, so the
+test had passed on where the run ended. The preset now adds the integral to the nearest
+sixteenth (held_code in benches/closed_loop.py as well), and the start reads 15.0 three
+times.
