@@ -135,7 +135,7 @@ def lock_run(run, fits, work):
 
     # the rerun must repeat the run's own lock count
     reference = Path(run) / "spec" / "model" / "tt" / "command.log"
-    match = re.search(rf"lock N = {LOCK_RATIO}, start phase {LOCK_PHASE}: (\d+) cycles", reference.read_text())
+    match = re.search(rf"lock N = {LOCK_RATIO}, start phase {LOCK_PHASE} \(\d+ ps\): (\d+) cycles", reference.read_text())
     if not match or int(match.group(1)) != cycles:
         raise SystemExit(f"the rerun locks in {cycles} cycles, {reference} says "
                          f"{match.group(1) if match else 'nothing'}")

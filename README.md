@@ -29,7 +29,7 @@ currents. Nothing analog is drawn, so no figure comes from an extracted layout. 
 figures are schematic simulations in ngspice with estimated wire loads. Model figures come
 from the real-number SystemVerilog model (model/, under Verilator) with the parameters that
 its bench fits at that corner. Each figure names its bench. They come from the clean-clone
-`.ci/run` at 7ae8e6c (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
+`.ci/run` at 743a2e0 (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
 and ff, mc at ss, the block benches at every corner and condition, the logic's bench, the
 flow and the bring-up bench), in which every bench fitted the blocks itself and the decks
 took their kit cells from the kit's schematic netlists. The ripple row comes from
@@ -38,17 +38,18 @@ took their kit cells from the kit's schematic netlists. The ripple row comes fro
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 46, 46 and 48 of 54, 50 and 53 cycles, worst error of the 20 cycles before settling 4.1, 11.3 and 10.6 ps, and 2.0, 2.8 and 4.4 ps after | schematic, loop |
-| static phase error | 20 ps at ss | -7.01 ps at ss (-1.21 ps at tt, -8.61 ps at ff) | schematic, loop |
+| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 46, 46 and 48 of 54, 50 and 53 cycles, worst error of the 20 cycles before settling 4.1, 11.6 and 11.5 ps, and 2.0, 1.7 and 4.4 ps after | schematic, loop |
+| static phase error | 20 ps at ss | -7.65 ps at ss (-1.21 ps at tt, -8.42 ps at ff) | schematic, loop |
 | static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 6.29 ps (mean +0.91 ps, sigma 1.79 ps, 30 seeds) | schematic, mc at ss |
-| model against transistors, 100 ps phase step | 20 % | 5.47 % at tt, 12.9 % at ss, 11.89 % at ff, the largest difference over the 40 cycles after the step | schematic and model, step |
+| model against transistors, 100 ps phase step | 20 % | 6.94 % at tt, 12.21 % at ss, 12.66 % at ff, the largest difference over the 40 cycles after the step | schematic and model, step |
 | power of the blocks at 4.0 GHz | 28 mW | 1.22 mW at tt (1.19 mW at ss, 1.40 mW at ff) | schematic, loop |
-| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 143 at tt, 145 at ss, 119 at ff | model |
-| closed-loop bandwidth, every ratio | 15 to 25 MHz | 15.6 to 17.6 MHz at tt, 15.0 to 26.1 MHz at ss (not met), 15.8 to 17.4 MHz at ff | model |
-| peaking, every ratio | 1.5 dB | 1.41 dB at tt, 1.56 dB at ss (not met), 1.11 dB at ff | model |
+| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 128 at tt, 124 at ss, 115 at ff | model |
+| lock time, worst of N = 4..8 and 400 start phases 5 ps apart | 150 cycles | 140 at tt, 139 at ss, 137 at ff | model |
+| closed-loop bandwidth, every ratio | 15 to 25 MHz | 15.2 to 17.2 MHz at tt, 14.6 to 26.7 MHz at ss (not met), 15.2 to 17.7 MHz at ff | model |
+| peaking, every ratio | 1.5 dB | 1.30 dB at tt, 1.34 dB at ss, 1.37 dB at ff | model |
 | droop recovery | 30 cycles | 0 at every corner (the lock flag stays up) | model |
-| supply-induced jitter | 10 ps | 7.53 ps at tt, 7.70 ps at ss, 8.69 ps at ff | model |
-| supply-induced jitter, stretch | 5 ps | 7.53 to 8.69 ps (not met) | model |
+| supply-induced jitter | 10 ps | 7.65 ps at tt, 8.43 ps at ss, 7.87 ps at ff | model |
+| supply-induced jitter, stretch | 5 ps | 7.65 to 8.43 ps (not met) | model |
 | random jitter, an estimate | 5 ps at ss | 3.49 ps at ss (run at ss only) | model with .noise and the ring's impulse sensitivity |
 | lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.891 GHz worst (ff, 105 °C, wire 2) | schematic, ring |
 | highest frequency, band 7 at code 255 | 4.0 GHz or more | 4.449 GHz worst (ss, 105 °C, wire 2) | schematic, ring |
@@ -61,12 +62,12 @@ took their kit cells from the kit's schematic netlists. The ripple row comes fro
 | TDC wrong codes in the small-lead sequence | 0 | 0 at all 12 conditions | schematic, tdc |
 | divider, highest input frequency | 7 GHz or more | 10 GHz (highest tested) | schematic, div |
 | bias start-up | 2000 ns or less | 1193 ns (ss, 0 °C) | schematic, bias |
-| logic bench failures | 0 | 0 of 73 cases, 2 listed misses | logic around the model at tt, rtl |
+| logic bench failures | 0 | 0 of 73 cases, 1 listed miss | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
 | bring-up library failures against the model | 0 | 0 of 23 cases | model at typical, bringup |
-| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup +0.069 ns, hold +0.020 ns | routed logic, flow |
+| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup +0.020 ns, hold +0.021 ns | routed logic, flow |
 | logic routing, placement and electrical violations | 0 | 0 | routed logic, flow |
-| logic power at 500 MHz | 4 mW | 2.04 mW in lock, from a zero-delay workload | routed logic, flow |
+| logic power at 500 MHz | 4 mW | 2.09 mW in lock, from a zero-delay workload | routed logic, flow |
 
 The regulator's supply rejection (ldo bench, the ring's measured load, the real bias and
 DAC) is 38.7 to 49.9 dB at 1 MHz through the regulator and the VREF path together, and 42 to
@@ -81,10 +82,11 @@ is caught by the random-jitter estimate at ss through the fit, and the logic sli
 row, which then reads 5900 ns, the run's length, at all six of its conditions. The layout
 slip, a post-CTS hook that has lost its hold repair (tests/faults/post_cts_without_hold_repair.patch),
 missed the hold row at -0.091 ns in one run by hand. Its entry runs with `--release` only,
-because its flow run (51 minutes and 74 CPU-minutes in the clean-clone CI at 7ae8e6c) would
+because its flow run (61 minutes and 89 CPU-minutes in the clean-clone CI at 743a2e0) would
 start after the benches and lengthen a CI that already takes 95 minutes there.
 
-The plots come from the earlier clean-clone CI at 777e85f, each made by a committed script in doc/ whose
+The lock transient in the model comes from the clean-clone CI at 743a2e0 and the other plots
+from the earlier clean-clone CI at 777e85f, each made by a committed script in doc/ whose
 footer names the run. doc/datasheet.md has them all with the registers, the pins and the
 electrical characteristics over the corners.
 
@@ -112,11 +114,11 @@ Supply-induced jitter against the ripple frequency, 10 mV on VDD, in the model:
 
 Rows of the specification that are not met, or met only outside CI, are listed in
 signoff/pending with their reasons and best figures, and doc/failures.md records the
-attempts. Two are not met: the bandwidth and the peaking at ss, where the loop's bang-bang
-gain at 0.3 TDC steps of modulation rose with the registered reading's extra update of
-latency (26.1 MHz and 1.56 dB at N = 5 and 6). The ripple row is met at all twelve
-conditions, but only outside CI. The sign-off itself took 95 minutes and 673 CPU-minutes in
-the clean-clone CI at 7ae8e6c, over its plan of 50 minutes and 350 CPU-minutes with at most
+attempts. One is not met: the bandwidth at ss, where the loop's bang-bang gain at 0.3 TDC
+steps of modulation rose with the registered reading's extra update of latency (26.7 MHz at
+N = 6), while at 0.8 steps it reads 14.6 MHz at N = 8. The ripple row is met at all twelve
+conditions, but only outside CI. The sign-off itself took 95 minutes and 689 CPU-minutes in
+the clean-clone CI at 743a2e0, over its plan of 50 minutes and 350 CPU-minutes with at most
 30 a run, and signoff/pending lists that too (doc/cpu.md).
 
 ## Getting started
@@ -125,7 +127,7 @@ The PDK (under PDK_ROOT), ngspice 45, Verilator, Icarus Verilog, OpenROAD flow s
 (under FLOW_HOME), g++ and the `signoff` command must be installed (see Tools below). One
 command sets up a fresh machine, putting the Python packages the benches import into
 build/venv, and another runs the demo, the whole loop on transistors at tt for 54 reference
-cycles, with its own fit of the blocks (47 CPU-minutes in the clean-clone CI at 7ae8e6c):
+cycles, with its own fit of the blocks (49 CPU-minutes in the clean-clone CI at 743a2e0):
 
 ```
 make setup
@@ -192,27 +194,29 @@ FLOW_HOME=/opt/orfs/flow bash flow/run.sh build/flow
 
 The run folder holds the stock flow's logs, reports and results under
 */asap7/sadring_logic/base, and final/ holds the three corner reports. The flow bench runs
-the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at 7ae8e6c
-it took 51 minutes on two cores beside the other benches (74 CPU-minutes), 30 of them in the
+the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at 743a2e0
+it took 61 minutes on two cores beside the other benches (89 CPU-minutes), 29 of them in the
 detailed router.
 `klayout -zz -r flow/layout_png.py -rd gds=... -rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
 
-The figures below come from the flow bench in the clean-clone CI at 7ae8e6c, on the routed
-layout with extracted parasitics (21,394 cells after synthesis). The picture of the layout
+The figures below come from the flow bench in the clean-clone CI at 743a2e0, on the routed
+layout with extracted parasitics (21,417 cells after synthesis). The picture of the layout
 is from the earlier run at 777e85f (15,676 cells, a die of 79.5 µm square). Power comes from the activity of a simulated workload, below.
 
 | figure | limit | result |
 |---|---|---|
-| setup slack, worst of slow and fast | 0 ns or more | 0.069 ns at slow, 0.404 ns at fast |
-| hold slack, worst of slow and fast | 0 ns or more | 0.020 ns at fast, 0.056 ns at slow |
+| setup slack, worst of slow and fast | 0 ns or more | 0.020 ns at slow, 0.404 ns at fast |
+| hold slack, worst of slow and fast | 0 ns or more | 0.021 ns at fast, 0.062 ns at slow |
 | routing, placement and electrical violations | 0 | 0 (0 + 0 + 0) |
-| power of the logic at 500 MHz, typical library, in lock | 4 mW | 2.04 mW (1.81 mW over the whole run with the acquisition) |
+| power of the logic at 500 MHz, typical library, in lock | 4 mW | 2.09 mW (1.84 mW over the whole run with the acquisition) |
 
-The critical path at the slow library starts at the measured DCO period's register. TRACK
-subtracts the period from the previous reading after a ratio jump (a 10-bit sum), and the
-result's rows of the TRACK gain join the reading's rows and the code in one carry-save sum.
-A prefix adder, the clamp to the code's range and the state's select follow, into the DAC
-code's register, with 1.76 ns of logic and 69 ps to spare.
+The critical path at the slow library, traced with OpenSTA on the routed database of the
+clean-clone CI at 7ae8e6c, starts at the measured DCO period's register. TRACK subtracts the
+period from the previous reading after a ratio jump (a 10-bit sum), and the result's rows of
+the TRACK gain join the reading's rows and the code in one carry-save sum. A prefix adder,
+the clamp to the code's range and the state's select follow, into the DAC code's register,
+with 1.76 ns of logic. In the clean-clone CI at 743a2e0 the slow library leaves 20 ps of
+setup slack.
 
 A synthesis that keeps the hierarchy (`flow/cells.sh` at 7ae8e6c) counts 26,565 cells, more
 than the flow's flat netlist, where modules share logic. The largest are the state machine

@@ -61,29 +61,29 @@ devices, fewer steps or fewer Newton iterations save time.
 
 ## CPU time a bench
 
-Every figure is from the clean-clone `.ci/run` at 7ae8e6c (8 cores, every bench of the
-sign-off in parallel, a load of 8 to 10 while the long runs shared the machine). The CPU
+Every figure is from the clean-clone `.ci/run` at 743a2e0 (8 cores, every bench of the
+sign-off in parallel, a load of 8 to 11 while the long runs shared the machine). The CPU
 time of each run was sampled from /proc by run folder with doc/cpu_sample.py, and the loop,
 step, mc and model benches print their own totals. A bench's time includes its own fit of
 the blocks.
 
 | bench | runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | tt, ss, ff | 46.5 min at tt, 43.3 at ss, 61.7 at ff; the deck alone 39.2, 36.1 and 53.9 | 151 minutes |
-| step | tt, ss, ff | 40.3 min at tt, 39.8 at ss, 51.2 at ff; the deck alone 32.9, 32.5 and 43.4 | 130 minutes |
-| model | tt, ss, ff | 7.9 min at tt, 13.4 at ss (with the random-jitter decks), 8.1 at ff | 29 minutes |
-| mc | ss | 34.1 min (30 seeds) | 34 minutes |
-| tdc | every condition (12) | 6.7 to 8.4 min | 90 minutes |
-| ring | every condition (12) | 4.5 to 5.6 min | 60 minutes |
-| ldo | every condition (12) | 2.3 to 3.3 min | 35 minutes |
-| div | every process and temperature (6) | 4.7 to 5.1 min | 30 minutes |
-| bias | every process and temperature (6) | 33 to 41 s | 4 minutes |
-| rtl | once | 5.8 min | 6 minutes |
-| bringup | once | 13 s | under 1 minute |
-| flow | once (no corners), its layout fault only with --release | 74.3 min on two threads, 51 minutes of wall time, with the workload's gate-level run | 74 minutes |
-| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 10.9, 5.1 and 3.9 min | 20 minutes |
+| loop | tt, ss, ff | 48.6 min at tt, 45.1 at ss, 63.9 at ff; the deck alone 41.4, 38.0 and 56.5 | 158 minutes |
+| step | tt, ss, ff | 40.2 min at tt, 38.5 at ss, 53.9 at ff; the deck alone 33.1, 31.3 and 46.2 | 133 minutes |
+| model | tt, ss, ff | 6.1 min at tt, 10.6 at ss (with the random-jitter decks), 6.5 at ff, each with the lock sweep of 2,000 runs | 23 minutes |
+| mc | ss | 35.8 min (30 seeds) | 36 minutes |
+| tdc | every condition (12) | 6.1 to 6.8 min | 77 minutes |
+| ring | every condition (12) | 5.6 to 6.6 min | 73 minutes |
+| ldo | every condition (12) | 2.2 to 3.4 min | 35 minutes |
+| div | every process and temperature (6) | 4.6 to 5.0 min | 28 minutes |
+| bias | every process and temperature (6) | 34 to 37 s | 4 minutes |
+| rtl | once | 4.4 min | 4 minutes |
+| bringup | once | 11 s | under 1 minute |
+| flow | once (no corners), its layout fault only with --release | 88.6 min on two threads, 61 minutes of wall time, with the workload's gate-level run | 89 minutes |
+| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 9.7, 4.3 and 3.2 min | 17 minutes |
 
-The runs sum to 662 CPU-minutes. The 673 that .ci/run printed also hold the set-up, the unit
+The runs sum to 676 CPU-minutes. The 689 that .ci/run printed also hold the set-up, the unit
 tests and the short processes that ended between two samples.
 
 The ripple bench runs outside CI, as `make ripple`. Its twelve runs (tt and ss at 777e85f,
@@ -93,25 +93,24 @@ runs, 237 CPU-minutes in all (doc/ripple.md, Cost).
 
 ## Against the plan
 
-The clean-clone `.ci/run` at 7ae8e6c took 95 minutes and 673 CPU-minutes on 8 cores. The
+The clean-clone `.ci/run` at 743a2e0 took 95 minutes and 689 CPU-minutes on 8 cores. The
 plan is 50 minutes, 350 CPU-minutes and at most 30 CPU-minutes a run, with the flow
 within 30 minutes of wall time, and none of the four is met on this machine:
 
-| figure | plan | clean-clone CI at 7ae8e6c |
+| figure | plan | clean-clone CI at 743a2e0 |
 |---|---|---|
 | minutes | 50 | 95 |
-| CPU-minutes | 350 | 673 |
-| longest run | 30 CPU-minutes | 61.7 (the loop bench at ff), and seven more runs above 30, the flow at 74.3 and mc at 34.1 among them |
-| flow | 30 minutes of wall time | 51 minutes (74.3 CPU-minutes) |
+| CPU-minutes | 350 | 689 |
+| longest run | 30 CPU-minutes | 88.6 (the flow), and seven more runs above 30, the loop bench at ff at 63.9 and mc at 35.8 among them |
+| flow | 30 minutes of wall time | 61 minutes (88.6 CPU-minutes) |
 
-The run ended SIGNOFF OPEN. The spec phase took 5093 s with 27 of its 30 items passed and
-the three others listed open (bandwidth, peaking and ripple_deviation), and the faults took
-490 s with all three caught. Against the ae7b2ea run below, the flow's netlist grew from
-15,785 to 21,394 cells with the pipelined datapath and its detailed routing from 19 to 30
-minutes, and the decks took 60 ms a step at tt where that machine took 56, on the same
-2294 devices.
+The run ended SIGNOFF OPEN. The spec phase took 5166 s with 29 of its 31 items passed and
+the two others listed open (bandwidth and ripple_deviation), and the faults took 438 s with
+all three caught. Against the 7ae8e6c run below, the flow's netlist holds about the same
+cells (21,417 after synthesis) and its detailed routing took 29 minutes, but the whole flow
+took 61 minutes of wall time where that run took 51, on a machine as loaded.
 
-The loop and step decks are 281 of the 662 CPU-minutes and the block benches 217. The tdc,
+The loop and step decks are 290 of the 676 CPU-minutes and the block benches 216. The tdc,
 div and ring benches are bound by their largest step over the time their stimulus needs
 (failure notes of the block-bench run time), and no cut has been found in them. With the
 ripple bench in CI the run would add its 237 CPU-minutes, and its run at ff, 0 Â°C and wire
@@ -119,6 +118,11 @@ ripple bench in CI the run would add its 237 CPU-minutes, and its run at ff, 0 Â
 plan's gap leaves open are deck_cpu, ci_time and ripple_cpu in signoff/pending.
 
 ## Earlier releases
+
+The clean-clone `.ci/run` at 7ae8e6c took 95 minutes and 673 CPU-minutes (662 sampled), its
+loop benches 46.5, 43.3 and 61.7 CPU-minutes at tt, ss and ff and its step benches 40.3,
+39.8 and 51.2, and its flow 51 minutes of wall time (74.3 CPU-minutes) for 21,394 cells,
+30 of them in the detailed router.
 
 The clean-clone `.ci/run` at ae7b2ea took 79 minutes and 560 CPU-minutes (549 sampled), its
 loop benches 41.7, 38.3 and 53.2 CPU-minutes at tt, ss and ff and its step benches 35.8,
