@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block fits at the corner, then lock time, bandwidth, droop and supply-induced jitter on the real-number model."""
+"""Model bench: block fits at the corner, then the divider's restarts, lock time, bandwidth, droop and supply-induced jitter on the real-number model."""
 
 import argparse
 import json
@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from model import analysis  # noqa: E402
+from model import analysis, div_restart  # noqa: E402
 from model.analysis import AnalysisError  # noqa: E402
 from model.run import ModelError, build, logic_presets, simulate  # noqa: E402
 
@@ -67,6 +67,29 @@ class Bench:
         with self.counting:
             self.runs += 1
         return simulate(self.binary, arguments, self.workdir / f"{name}.log" if keep_log else None)
+
+    # The model divider alone, driven by the CK, REF and SYNC edges of the fit's transistor
+    # restarts, against the transistor divider's FB rises
+    def restart(self):
+        record = self.params.get("div_restarts")
+        if record is None:
+            raise ModelError("the parameters hold no transistor restarts (div_restarts), so there is nothing to check")
+        folder = self.workdir / "div_restart"
+        binary, build_seconds = div_restart.build(self.params, folder)
+        rises, run_seconds = div_restart.run(binary, record, folder)
+        rows = div_restart.compare(record, rises)
+        for row in rows:
+            found = []
+            for side in ("transistor", "model"):
+                edges = ", ".join(str(edge) for edge, _ in row[side])
+                times = ", ".join(f"{time - row['ref_ps']:.1f}" for _, time in row[side])
+                found.append(f"CK edges {edges} at {times} ps" if row[side] else "no rise")
+            verdict = "MISMATCH" if row["mismatch"] else f"{row['worst_ps']:.2f} ps apart"
+            note(f"restart at {row['ref_ps'] / 1000:.3f} ns, lead {row['lead_ps']:.1f} ps: FB after REF on "
+                 f"{found[0]} on transistors, {found[1]} on the model ({verdict})")
+        note(f"restart: release {self.params['div_release_ps']:.2f} ps, tolerance {div_restart.TOLERANCE_PS:.1f} ps, "
+             f"{build_seconds + run_seconds:.1f} CPU-seconds for the build and run")
+        print(f"div_restart_mismatches = {sum(row['mismatch'] for row in rows)}", flush=True)
 
     # Lock time over ratios and the ring's start phase against REF, in steps of
     # SWEEP_STEP_PS over a whole reference period. The specification's eight fixed
@@ -256,7 +279,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="parameter file (JSON) in place of the fit, outside signoff")
     parser.add_argument("--out", help="run folder outside signoff")
-    parser.add_argument("--only", help="comma-separated experiments: lock,bandwidth,margin,droop,jitter,random")
+    parser.add_argument("--only", help="comma-separated experiments: restart,lock,bandwidth,margin,droop,jitter,random")
     args = parser.parse_args()
     started = os.times()
     failures = []
@@ -278,7 +301,7 @@ def main():
         print(f"model: FAILED before any run: {type(error).__name__}: {error}", flush=True)
         return 1
 
-    experiments = [("lock", bench.lock_cycles), ("bandwidth", bench.bandwidth),
+    experiments = [("restart", bench.restart), ("lock", bench.lock_cycles), ("bandwidth", bench.bandwidth),
                    ("margin", bench.gain_margin), ("droop", bench.droop),
                    ("jitter", bench.supply_jitter),
                    ("random", lambda: random_jitter(env, params, workdir))]

@@ -40,6 +40,8 @@ ENTRIES = [
      "tt, N = 8, locked", "schematic, loop bench", 3, None),
     ("model_match", "Model against transistors, 100 ps phase step",
      "every corner, N = 8", "schematic and model, step bench", 2, None),
+    ("div_restart", "Model divider restarts off the transistor divider's",
+     "every corner, 12 restarts with REF 135 to 25 ps ahead of a CK edge", "schematic and model, model bench", 0, None),
     ("lock_time", "Lock time from enable, bias and regulator ready",
      "every corner, N = 4 to 8, 8 start phases", "model, model bench", 0, None),
     ("lock_time_phases", "Lock time from enable, every start phase of the ring",

@@ -504,3 +504,14 @@ built yet.
      - Blocks lock_time
      - Sliding frequency hold, bounded wraps, SYNC placement.
      - lock_time_phases: 400 start phases.
+   * - L2
+     - The model's divider restarted a reference period late, missing the chip's first FB
+       edge after SYNC.
+     - Misleads lock_time
+     - Divider parks as sadring_div; TRACK's short count; code step on repeated wraps.
+     - div_restart; lock_time_phases (open).
+   * - L3
+     - The 0.8-step bandwidth at ss fell under 15 MHz with the doublet's scatter.
+     - Blocks bandwidth
+     - Doublet's far end averaged; still open.
+     - bandwidth at ss.

@@ -32,7 +32,7 @@ PARAMETER_KEYS = [
     ("ldo_dropout_v", "real"), ("ldo_slew_v_per_ns", "real"),
     ("tdc_step_ps", "real"), ("tdc_taps", "int"), ("tdc_zero_pos_ps", "real"),
     ("tdc_zero_neg_ps", "real"), ("tdc_sign_offset_ps", "real"),
-    ("div_delay_ps", "real"), ("div_kvdd_ps_per_mv", "real"),
+    ("div_delay_ps", "real"), ("div_kvdd_ps_per_mv", "real"), ("div_release_ps", "real"),
     ("pfd_delay_ps", "real"), ("pfd_kvdd_ps_per_mv", "real"),
     ("buf_delay_ps", "real"), ("buf_kvdd_ps_per_mv", "real"),
     ("bufdiv_delay_ps", "real"), ("bufdiv_kvdd_ps_per_mv", "real"),

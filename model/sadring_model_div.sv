@@ -1,5 +1,8 @@
-// Divider by 3 + P: P is taken at each FB rise, SYNC restarts the count at the
-// next REF rise, and FB follows the count through a VDD-domain delay
+// Divider by 3 + P, as sadring_div restarts: SYNC parks the divider, FB low from
+// the first CK edge after SYNC rises, until the REF rise that samples SYNC has
+// passed its flip-flop and gate (div_release_ps). FB rises at the first CK edge
+// after that release and every ratio edges from there, P taken at each FB rise.
+// FB follows the count through a VDD-domain delay.
 
 `timescale 1ps / 1fs
 
@@ -16,32 +19,44 @@ module sadring_model_div (
     `include "sadring_params.svh"
 
     logic divided;
+    logic parked;
+    logic sync_sampled;
+    logic sync_seen;
+    logic restart;
     int   count;
     int   ratio;
-    int   restarts_asked;
-    int   restarts_done;
     real  delay_ps;
 
     initial begin
-        divided        = 1'b0;
-        count          = 0;
-        ratio          = 0;
-        restarts_asked = 0;
-        restarts_done  = 0;
+        divided      = 1'b0;
+        parked       = 1'b0;
+        sync_sampled = 1'b0;
+        count        = 0;
+        ratio        = 0;
     end
 
-    always @(posedge ref_clock) if (sync) restarts_asked <= restarts_asked + 1;
+    // SYNC as REF's rising edge samples it, seen by the restart gate a release later
+    always @(posedge ref_clock) sync_sampled <= sync;
 
-    // FB rises at the first edge after a start, then every ratio edges
+    sadring_model_delay to_release (.in(sync_sampled), .delay_ps(div_release_ps), .out(sync_seen));
+
+    assign restart = sync && !sync_seen;
+
+    // FB rises at the first edge after a start or a release, then every ratio edges
     always @(posedge ck or negedge enable) begin
         if (!enable) begin
             count   = 0;
             divided = 1'b0;
             ratio   = 0;
-        end else if (restarts_done != restarts_asked) begin
-            restarts_done = restarts_asked;
+            parked  = 1'b0;
+        end else if (restart) begin
             count   = 0;
             divided = 1'b0;
+            parked  = 1'b1;
+        end else if (parked) begin
+            parked  = 1'b0;
+            count   = 0;
+            divided = 1'b1;
             ratio   = 3 + int'(p);
         end else begin
             count = count + 1;

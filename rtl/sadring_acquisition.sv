@@ -101,6 +101,7 @@ module sadring_acquisition #(
     localparam int         HOLD_RUN   = 20;
     localparam int         EDGE_RUN   = 16;
     localparam int         GOOD_RUN   = 16;
+    localparam int         BLIND_STEP = 8;
 
     // scale = 2^18 / DCO gain (Q.8 codes per TDC step at unit loop gain), within 1/4..4 of nominal
     localparam int          SCALE_ONE       = 1 << 18;
@@ -183,6 +184,7 @@ module sadring_acquisition #(
     // band search
     logic       search_sync;
     logic       search_sync_short;
+    logic       fb_waiting;
     logic       search_update;
     logic       search_finished;
     logic [2:0] search_band;
@@ -205,6 +207,7 @@ module sadring_acquisition #(
         .code     (code[11:4]),
         .sync_request(search_sync),
         .sync_short(search_sync_short),
+        .fb_waiting(fb_waiting),
         .update   (search_update),
         .finished (search_finished),
         .band_next(search_band),
@@ -243,6 +246,8 @@ module sadring_acquisition #(
 
     // gain step of the doublet: the largest power of two keeping the slope under 4 steps an update
     logic [2:0] size_shift;
+    logic [2:0] doublet_shift;
+    logic [1:0] doublet_cuts;
 
     always_ff @(posedge clock or negedge rst_n) begin
         if (!rst_n) begin
@@ -251,6 +256,7 @@ module sadring_acquisition #(
             gross_steps   <= 6'd3;
             weight_start  <= 12'd2048;
             size_shift    <= 3'd1;
+            doublet_shift <= 3'd1;
         end else begin
             periods       <= 12'(ratio) * 12'(period_steps);
             gross_periods <= 20'(lock_gross_ps) * 20'(periods);
@@ -260,6 +266,8 @@ module sadring_acquisition #(
             weight_start  <= (weight_product >> 10) > 24'd4095 ? 12'hFFF
                            : (weight_product >> 10) < 24'(ZERO_FLOOR) ? ZERO_FLOOR : 12'(weight_product >> 10);
             size_shift    <= 3'd1;
+            // a doublet that ran out of the TDC's range tries again at half the step
+            doublet_shift <= size_shift > 3'(doublet_cuts) ? size_shift - 3'(doublet_cuts) : 3'd0;
             for (int j = 2; j <= 6; j++)
                 if ((32'(periods) << j) <= 32'(8000000 / CODE_PPM)) size_shift <= 3'(j);
         end
@@ -332,6 +340,9 @@ module sadring_acquisition #(
     logic [11:0]         timer;
     track_phase_t        track_phase;
     logic [1:0]          skip_left;
+    logic [1:0]          slips;
+    logic                blind;
+    logic                blind_late;
     logic signed [7:0]   x2_previous;
     logic                previous_ok;
     logic signed [8:0]   drift2;
@@ -352,6 +363,7 @@ module sadring_acquisition #(
     logic [2:0]          measure_shift;
     logic [11:0]         measure_base;
     logic signed [8:0]   measure_x0;
+    logic signed [8:0]   measure_end;
     logic signed [14:0]  measure_sum;
     logic signed [14:0]  measure_area;
     logic                measure_done;
@@ -436,7 +448,8 @@ module sadring_acquisition #(
     end
 
     // gain from the phase area of a +-step doublet of 7 updates each way (49
-    // code-updates per code), Q.10; the ends are the baseline, a straight drift
+    // code-updates per code), Q.10; the reading before and the two after are the baseline, a
+    // straight drift
     //
     // The TDC's zero bin reaches 1.17 to 1.5 steps a side where the decode assumes
     // one, so every nonzero reading comes out small. The doublet therefore steps
@@ -550,6 +563,9 @@ module sadring_acquisition #(
             timer              <= '0;
             track_phase        <= SKIPPING;
             skip_left          <= 2'd2;
+            slips              <= '0;
+            blind              <= 1'b0;
+            blind_late         <= 1'b0;
             x2_previous        <= '0;
             previous_ok        <= 1'b0;
             drift2             <= '0;
@@ -571,8 +587,10 @@ module sadring_acquisition #(
             measure_step       <= '0;
             measure_up         <= 1'b0;
             measure_shift      <= 3'd1;
+            doublet_cuts       <= '0;
             measure_base       <= '0;
             measure_x0         <= '0;
+            measure_end        <= '0;
             measure_sum        <= '0;
             measure_area       <= '0;
             measure_done       <= 1'b0;
@@ -630,6 +648,7 @@ module sadring_acquisition #(
                 band_searches      <= '0;
                 calibration_failed <= 1'b0;
                 gains_valid        <= 1'b0;
+                doublet_cuts       <= '0;
                 period_measured    <= 1'b0;
                 period_steps       <= '0;
                 scale              <= SCALE_NOMINAL;
@@ -647,6 +666,7 @@ module sadring_acquisition #(
                     period_steps       <= '0;
                     calibration_failed <= 1'b0;
                     gains_valid        <= 1'b0;
+                    doublet_cuts       <= '0;
                     period_measured    <= 1'b0;
                     scale              <= SCALE_NOMINAL;
                     dco_gain           <= 12'(GAIN_NOMINAL);
@@ -705,6 +725,8 @@ module sadring_acquisition #(
                                 state         <= TRACK;
                                 track_phase   <= SYNCING;
                                 sync          <= 1'b1;
+                                jump_now      <= 1'b1;
+                                jump_up       <= 1'b0;
                                 track_updates <= '0;
                                 windows       <= '0;
                             end else if (windows >= 4'(WINDOW_LIMIT - 1)) begin
@@ -729,6 +751,7 @@ module sadring_acquisition #(
                                 band_searches <= band_searches + 1'b1;
                                 code          <= {code[11:4], 4'd0};
                                 gains_valid   <= 1'b0;
+                                doublet_cuts  <= '0;
                             end
                             edge_count <= '0;
                         end else begin
@@ -736,6 +759,8 @@ module sadring_acquisition #(
                                 SYNCING: begin
                                     track_phase <= SKIPPING;
                                     skip_left   <= 2'd2;
+                                    slips       <= '0;
+                                    blind       <= 1'b0;
                                     previous_ok <= 1'b0;
                                     drift_ok    <= 1'b0;
                                     hold_count  <= '0;
@@ -750,9 +775,18 @@ module sadring_acquisition #(
                                     if (skip_left == 2'd0) track_phase <= FIRST;
                                 end
 
-                                // the first reading after SYNC is a wrap by its sign
+                                // The first reading after SYNC is a wrap by its sign. One beyond the
+                                // range with FB early, while DN is still high when REF falls, is FB's
+                                // first edge after REF paired with the next REF edge, as in the band
+                                // search, so FB takes a short count.
                                 FIRST: begin
-                                    if (valid) begin
+                                    if (valid && saturated && sign && fb_waiting && slips != 2'd3) begin
+                                        jump_now    <= 1'b1;
+                                        jump_up     <= 1'b0;
+                                        slips       <= slips + 1'b1;
+                                        track_phase <= SKIPPING;
+                                        skip_left   <= 2'd2;
+                                    end else if (valid) begin
                                         jump_now    <= 1'b1;
                                         jump_up     <= x2 < 0;
                                         jump_age    <= 2'd3;
@@ -813,10 +847,22 @@ module sadring_acquisition #(
                                             // A wrap that follows one whose readings could not measure the
                                             // period takes its update too, since at a drift near a period
                                             // every update would otherwise go to wraps.
-                                            if (previous_ok && !saturated && (period_measured || period_missed))
-                                                code <= track_code;
+                                            if (previous_ok && !saturated && (period_measured || period_missed)) begin
+                                                code  <= track_code;
+                                                blind <= 1'b0;
+                                            end else begin
+                                                // Two wraps the same way with no update between them
+                                                // mean a drift too fast for two readings in a row in
+                                                // range, so the code takes a fixed step against it.
+                                                if (blind && blind_late == !sign)
+                                                    code <= clamp_code($signed({4'd0, code})
+                                                          + (sign ? -16'sd16 : 16'sd16) * 16'(BLIND_STEP));
+                                                blind      <= 1'b1;
+                                                blind_late <= !sign;
+                                            end
                                         end else if (previous_ok) begin
-                                            code <= track_code;
+                                            code  <= track_code;
+                                            blind <= 1'b0;
 
                                             // gain doublet once the frequency is close
                                             if (delta2 >= -9'sd2 && delta2 <= 9'sd2) begin
@@ -825,13 +871,13 @@ module sadring_acquisition #(
                                             if (!gains_valid && quiet_count == 2'd3 && !divide_busy && !measure_done) begin
                                                 track_phase   <= MEASURING;
                                                 measure_up    <= x2 < 0;
-                                                measure_shift <= size_shift;
+                                                measure_shift <= doublet_shift;
                                                 measure_base  <= code;
                                                 measure_x0    <= x4;
                                                 measure_sum   <= '0;
                                                 measure_step  <= '0;
                                                 code          <= clamp_code($signed({4'd0, code})
-                                                               + (x2 < 0 ? 16'sd16 : -16'sd16) * (16'sd1 <<< size_shift));
+                                                               + (x2 < 0 ? 16'sd16 : -16'sd16) * (16'sd1 <<< doublet_shift));
                                             end
 
                                             // frequency lock: readings within one step for 20 updates
@@ -855,24 +901,26 @@ module sadring_acquisition #(
 
                                 MEASURING: begin
                                     if (!usable) begin
+                                        if (doublet_cuts != 2'd2) doublet_cuts <= doublet_cuts + 1'b1;
                                         code        <= measure_base;
                                         track_phase <= RUNNING;
                                         previous_ok <= 1'b0;
                                         quiet_count <= '0;
                                     end else begin
                                         measure_step <= measure_step + 1'b1;
-                                        measure_sum  <= measure_sum + 15'(x4);
+                                        if (measure_step < 5'd16) measure_sum <= measure_sum + 15'(x4);
                                         if (measure_step == 5'd6)
                                             code <= clamp_code($signed({4'd0, measure_base})
                                                   - (measure_up ? 16'sd16 : -16'sd16) * (16'sd1 <<< measure_shift));
                                         if (measure_step == 5'd13) code <= measure_base;
-                                        if (measure_step == 5'd16) begin
+                                        if (measure_step == 5'd16) measure_end <= x4;
+                                        if (measure_step == 5'd17) begin
                                             track_phase  <= RUNNING;
                                             x2_previous  <= x2;
                                             previous_ok  <= 1'b1;
                                             hold_count   <= '0;
                                             gains_valid  <= 1'b1;
-                                            measure_area <= measure_sum - 15'(8 * 32'(measure_x0)) - 15'(8 * 32'(x4));
+                                            measure_area <= measure_sum - 15'(8 * 32'(measure_x0)) - 15'(4 * (32'(measure_end) + 32'(x4)));
                                             measure_done <= 1'b1;
                                         end
                                     end

@@ -29,6 +29,7 @@ module sadring_band_search #(
     input  logic [7:0] code,
     output logic       sync_request,
     output logic       sync_short,
+    output logic       fb_waiting,
     output logic       update,
     output logic       finished,
     output logic [2:0] band_next,
@@ -121,6 +122,7 @@ module sadring_band_search #(
     );
 
     assign {up_sync, dn_sync} = lead_sync;
+    assign fb_waiting         = dn_sync && !up_sync;
 
     // window
     phase_t     phase;

@@ -38,6 +38,12 @@ def blocks(monkeypatch, calls, regulator_offset=0.010):
         "ldo_offset_v": 0.011, "ldo_slew_v_per_ns": 0.02, "slew_down_v_per_ns": 0.02, "slew_up_v_per_ns": 0.05})
     monkeypatch.setattr(fit, "fit_ripple_check", lambda env, cpu, band, vreg: 15.0)
 
+    def restart(env, cpu):
+        cpu["restart"] = cpu.get("restart", 0.0) + 0.5
+        return {"div_release_ps": 56.0, "div_restarts": {"ratio": 4, "lead_ps": [40.0, 70.0], "edge": [2, 1]}}
+
+    monkeypatch.setattr(fit, "fit_restart", restart)
+
 
 def environment(folder):
     folder.mkdir()
@@ -53,6 +59,7 @@ def test_every_bench_fits_in_its_own_run_folder(tmp_path, monkeypatch):
     assert first == second
     assert first["corner"] == "ss" and first["dco_vreg_v"] == pytest.approx(GRID)
     assert first["div_delay_ps"] == 46.0
+    assert first["div_release_ps"] == 56.0 and first["div_restarts"]["edge"] == [2, 1]
     assert first["psrr_mhz"] == [1, 3, 10, 30, 100, 200]
     for name in ("loop", "model"):
         assert json.loads((tmp_path / name / "fit.json").read_text()) == first
@@ -63,7 +70,7 @@ def test_fit_keeps_its_parts_cpu(tmp_path, monkeypatch):
     blocks(monkeypatch, [])
     cpu = {}
     fit.fit(environment(tmp_path / "model"), cpu)
-    assert cpu["ring"] == 1.0
+    assert cpu["ring"] == 1.0 and cpu["restart"] == 0.5
     assert cpu["operating_point"]["band"] == 6
 
 
@@ -72,3 +79,9 @@ def test_fit_refuses_regulators_that_disagree(tmp_path, monkeypatch):
     with pytest.raises(FitError):
         fit.fit(environment(tmp_path / "model"))
     assert not (tmp_path / "model" / "fit.json").exists()
+
+
+def test_printed_lists_each_restart():
+    lines = fit.printed({"div_release_ps": 56.0, "div_restarts": {"lead_ps": [40.0, 70.0], "edge": [2, 1]}})
+    assert lines == ["fit_div_release_ps = 56", "fit_div_restart_lead_ps_0 = 40.00", "fit_div_restart_edge_0 = 2",
+                     "fit_div_restart_lead_ps_1 = 70.00", "fit_div_restart_edge_1 = 1"]

@@ -14,6 +14,7 @@ if str(ROOT / "benches") not in sys.path:
 from .path import fit_path  # noqa: E402
 from .reference import PSRR_MHZ, fit_ends, fit_ref  # noqa: E402
 from .regulator import CHECK_LIMIT_DB, fit_ldo, fit_ripple_check, fit_slew  # noqa: E402
+from .restart import fit_restart  # noqa: E402
 from .ring import fit_ring, four_ghz_point, ring_load, vreg_grid  # noqa: E402
 from .spice import FitError, run_deck_folder  # noqa: E402
 from .tdc import fit_tdc  # noqa: E402
@@ -27,7 +28,8 @@ def fit(env, cpu=None):
     params = {"corner": env["corner"], "vdd_v": env["vdd"], "temp_c": env["temp"]}
     run_deck_folder(env)
 
-    # Two decks at a time: the TDC beside the ring, then the path beside the regulator's.
+    # Two decks at a time: the TDC beside the ring, then the path beside the regulator's and
+    # the divider's restarts.
     # Each branch keeps its own CPU parts.
     with ThreadPoolExecutor(max_workers=2) as pool:
         tdc = pool.submit(fit_tdc, env, cpu)
@@ -44,6 +46,7 @@ def fit(env, cpu=None):
         regulator = fit_ldo(env, cpu, vreg, load)
         slew = fit_slew(env, cpu, band, vreg, lsb)
         checked = fit_ripple_check(env, cpu, band, vreg)
+        restart = fit_restart(env, cpu)
         fitted_path, fitted_tdc = path.result(), tdc.result()
 
     params["dco_vreg_v"] = grid
@@ -55,6 +58,7 @@ def fit(env, cpu=None):
     params["psrr_mhz"] = list(PSRR_MHZ)
     params.update({key: slew[key] for key in ("ldo_offset_v", "ldo_slew_v_per_ns")})
     params.update(fitted_tdc)
+    params.update(restart)
 
     # the averaged ring load and the ring itself must agree on the regulator's operating point
     averaged = regulator["ldo_vreg_dc_v"] - vreg
@@ -94,6 +98,9 @@ def printed(params):
                 lines += [f"fit_dco_f_ghz_b{band}_{k} = {hz:.5g}" for k, hz in enumerate(row)]
         elif key in ("ldo_psrr_db", "vref_psrr_db"):
             lines += [f"fit_{key}_{mhz}mhz = {db:.4g}" for mhz, db in zip(PSRR_MHZ, value)]
+        elif key == "div_restarts":
+            for k, (lead, edge) in enumerate(zip(value["lead_ps"], value["edge"])):
+                lines += [f"fit_div_restart_lead_ps_{k} = {lead:.2f}", f"fit_div_restart_edge_{k} = {edge}"]
         elif isinstance(value, list):
             lines += [f"fit_{key}_{k} = {item:.6g}" for k, item in enumerate(value)]
         elif isinstance(value, str):

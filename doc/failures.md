@@ -1700,3 +1700,103 @@ the flat start at about half of them, with the logic of 33e1061 as with this one
 test had passed on where the run ended. The preset now adds the integral to the nearest
 sixteenth (held_code in benches/closed_loop.py as well), and the start reads 15.0 three
 times.
+
+## The divider's restart in the model, release 1.0
+
+The model's divider restarted its count at the first CK edge after the REF edge that
+samples SYNC, with FB low, so its first FB edge came a reference period after the chip's.
+sadring_div holds FB low from SYNC until that REF edge and raises it on the first CK edge
+after it (a release of 40 to 81 ps after REF at ff to ss, from the fit's transistor
+restarts). The chip's first edge after SYNC therefore follows REF by the release, the
+divider's delay and up to a CK period. Where an FB edge from before SYNC is still waiting in
+the PFD, REF pairs with that one, and the PFD pairs the new edge with the next REF edge. The
+reading then says FB is a period early, beyond the TDC's range, and stays so for as long as
+the frequency holds. The lock time over 400 start phases rose from 140, 139 and 137 cycles
+to 163, 189 and 251 at tt, ss and ff, on the logic of 0102ae7 with the model's divider
+restarting as the transistors do (dev sweeps of the model's lock run outside the bench, on
+the fits that `signoff sim` made of this tree, with a release of 45 ps at every corner).
+The band search ran whole 32-edge windows of saturated readings, TRACK walked FB round the
+period one long count at a time, and at ff N = 7 TRACK reached its limit and a second band
+search followed.
+
+The model divider now parks and releases as sadring_div does, and the model bench checks
+it: the fit drives the transistor divider through 12 restarts with REF 135 to 25 ps ahead of
+a CK edge, and the model divider alone takes the same edges. Every restart's first two FB
+edges land on the same CK edge and within 1 ps of the transistors' at tt, ss and ff.
+
+Each line below is the worst lock time over 400 start phases and N = 4..8 at tt, ss and ff,
+from the same dev sweeps, with the release at 45 ps for the first lines and at the fitted
+59.7, 81.0 and 39.1 ps from the line that says so. Each line keeps the changes of the lines
+above it unless it says it was dropped.
+
+| change | tt | ss | ff |
+|---|---|---|---|
+| logic of 0102ae7 | 163 | 189 | 251 |
+| a first reading after SYNC beyond the range with FB early takes a short count (P − 1), in the band search and in TRACK | 175 | 171 | 171 |
+| the check waits until the short count shows | 159 | 171 | 263 |
+| TRACK steps the code by 8 codes against two wraps the same way with no update between them | 159 | 171 | 163 |
+| short counts in the band search only after its first window, and no SYNC after one | 168 | 168 | 150 |
+| short counts through the window until its first usable reading (dropped) | 169 | 209 | 168 |
+| short counts only where the last estimate read FB slow | 161 | 158 | 162 |
+| TRACK allows three short counts | 158 | 161 | 159 |
+| the fitted release at each corner | 158 | 156 | 159 |
+| band-search short counts after a count as well | 158 | 156 | 151 |
+| three short counts in the band search (dropped) | 171 | 156 | 161 |
+| a short count only while DN is still high when REF falls | 149 | 156 | 156 |
+| the doublet's baseline from two readings at each end (later dropped) | 153 | 156 | 157 |
+| the baseline's far end from two readings, and a doublet that ran out of range retries at half the step | 153 | 156 | 157 |
+| no short counts in the band search | 146 | 156 | 158 |
+
+In the band search the short count was the wrong move whenever the estimate before it had
+overshot and left FB slow: FB then drifts toward the next REF edge by itself, the reading
+comes into range from the early side, and each short count pushed it back. A slow FB after a
+count can't be told from a fast one while the readings are saturated, so the band search
+keeps no short count. With it, ff read 153 cycles at N = 6 and 750 ps, one of the eight
+fixed start phases. TRACK keeps it, because its first reading after SYNC follows a
+band search that ended within 4 %, where DN still high at REF's fall means the waiting edge
+and not a drift.
+
+The code step against repeated wraps keeps ss N = 8 at 1,950 ps out of a second band search
+(242 cycles without it). It costs the logic bench's TRACK entry 8 % slow at N = 4 seven
+cycles over its 110, because the step lands on the entry's own updates; that case is now a
+listed miss of the bench. A step of 4 codes read 133 cycles there, and a step only after
+three wraps 123.
+
+The doublet's baseline took the reading before the doublet and the one after it. The gain
+it reads scatters with the reference jitter, which moved the 0.8-step bandwidth at ss by
+about 0.35 MHz from one seed set to the next, and the peaking at ss N = 5 read 1.504 dB at
+the bench's seeds against 1.5. Two readings at each end cut the scatter over four seed sets
+at ss N = 8 from 1.35 to 0.26 MHz, but the reading before the last TRACK update had taken
+effect pulled the logic bench's gain at N = 8 with ring gain 0.65 to 1.125 of nominal (1.061
+with one reading, against at most 1.10). The far end alone now averages two readings. A
+doublet that saturates retries at half the step, because at N = 4 with a TDC step of 0.65
+nominal and ring gain 1.35 the 8-code doublet aborted at every try from a phase of about
+150 ps, TRACK ran out its 120 updates and the loop did not lock in 400 cycles.
+
+With these changes the sweep reads 146, 156 and 158 cycles over 400 start phases (0, 3 and
+7 phases over 150, all at N = 4 and 5) and 141, 142 and 146 over the eight fixed phases.
+lock_time_phases stays open in signoff/pending with these figures.
+
+## Bandwidth at ss after the divider's restart, release 1.0
+
+The 0.8-step bandwidth at ss read 14.62 MHz at N = 8 on the logic of 0102ae7 with the old
+model, and 14.44 MHz on the lock-time changes above with the new one, against 15. Four seed
+sets (the bench's seeds plus 0, 7, 13 and 29 on every run) at ss, N = 4..8, 0.8 steps, on
+the fits that `signoff sim` made of this tree (dev sweeps outside the bench):
+
+| logic | mean by ratio (MHz) | lowest | worst peaking at 0.3 steps |
+|---|---|---|---|
+| lock-time changes, doublet as before | 15.81, 14.93, 15.59, 15.29, 15.15 | 14.44 | 1.63 dB |
+| doublet baseline from two readings at each end | 15.48, 14.89, 15.89, 15.03, 14.99 | 14.65 | 1.59 dB |
+| the same with KP 44 (KI 32, KQ0 21) written through GAIN | 15.55, 15.47, 15.39, 16.03, 14.86 | 14.39 | 1.55 dB |
+
+The averaged baseline narrowed the scatter but left the mean at about 15 MHz at N = 5, 7 and
+8, and KP 44 raised N = 7 and lowered N = 8, within the seed scatter. Those are the three
+attempts. The 0.8-step bandwidth at ss stays in signoff/pending with its best figure at the
+bench's seeds.
+
+The same scatter moves the peaking. On the logic as committed, with the far end of the
+doublet averaged, the four seed sets read 0.3-step peaking of at most 1.30 dB at tt apart
+from N = 5 with the bench's own seeds (1.54 dB), at most 1.49 dB at ss apart from N = 5
+with seeds + 29 (1.56 dB), and at most 1.34 dB at ff. The bench's seeds at tt fall on the
+1.54, so the peaking row is open at tt as well.

@@ -21,10 +21,8 @@ they don't depend on a fit.
 | sadring_model_dac | VREF = VREFL + (VREFH − VREFL)·D/256, settling with dac_tau_ns. |
 | sadring_model_ldo | VREG follows min(VREF + ldo_offset_v, VDD − ldo_dropout_v) through one pole at ldo_bw_mhz and a slew limit of ldo_slew_v_per_ns. VDD reaches VREG through ldo_psrr_db. |
 | sadring_model_dco | f = f_band(VREG)·(1 + k·ΔVDD). Between two grid points ln f is the blend of the parabolas through the three points either side, weighted by the distance across the segment (a single parabola in the end segments), and beyond the grid it follows the end segments. The period is taken afresh every half period. |
-| sadring_model_buf | Ring to CKOUT and to CKDIV through delays that move with VDD. No edge passes until the level shifter has centred, shift_centre_ns after the ring starts. |
-| sadring_model_dco | f = f_band(VREG)·(1 + k·ΔVDD). ln f is interpolated linearly in VREG over the fitted grid, and the period is taken afresh every half period. |
 | sadring_model_buf | Ring to CKOUT and to CKDIV through delays that move with VDD. No edge passes until the level shifter has centred, shift_centre_ns after the ring starts, except at the first ring start of a run started from the presets. |
-| sadring_model_div | Ratio 3 + P, P taken at each FB rise, SYNC restarting the count at the next REF rise, FB through a delay that moves with VDD. |
+| sadring_model_div | Ratio 3 + P, P taken at each FB rise, FB through a delay that moves with VDD. SYNC parks the divider with FB low from the first CK edge after it rises until div_release_ps after the REF rise that samples it. FB then rises at the first CK edge and every ratio edges from there, as sadring_div does. |
 | sadring_model_tdc | Three-state PFD and start-stop TDC. e = t(FB) − t(REF) gives Q from the zero-bin edges and the step (56 taps at most) and SGN from the sign offset. Q, SGN and UPD follow the second edge after the PFD's delay. |
 | sadring_model_loop | The blocks around sadring_logic, with the reference (phase advance, sine modulation, Gaussian jitter from a fixed seed) and VDD (ripple, droop). Its PRESET_ parameters are the logic's, and three scale factors, all 1 in the model bench, spread the blocks for the logic's bench: the ring's frequency, its gain (ln f scaled about the grid's middle point) and the TDC step with its zero bin. |
 | sadring_model_bench | The harness. Plusargs choose the start (cold, or the logic's presets) and the stimulus, and it prints one line a reference cycle. |
@@ -49,6 +47,7 @@ below. Every run uses a fixed seed.
 | sij_pp_ps | Locked at N = 4 and 8, 10 mV peak on VDD at 12 frequencies from 1 to 200 MHz. Peak-to-peak TIE of CKOUT over at least 2 µs and three ripple periods, after 250 cycles or one ripple period of settling, against the grid of the reference period over N. |
 | sij_clean_pp_ps | The same runs as sij_pp_ps at N = 4 and 8 with no ripple: the loop's own pattern (the sigma-delta's code steps, the PI's corrections and the Q = 0 dither), which is part of every ripple run's figure. Printed, not a row. |
 | rj_rms_ps | The random-jitter estimate of model/jitter.py. |
+| div_restart_mismatches | The fit drives sadring_div through 12 restarts, with REF's rise 135 to 25 ps ahead of a CK edge in 10 ps steps, and places div_release_ps midway between the leads whose FB came a CK edge late and those whose FB came on the first edge. The model's divider alone (model/sadring_div_check.sv) then takes the same CK, REF and SYNC edges. A restart counts when either of its first two FB rises lands on another CK edge than the transistors' or more than 4 ps (half the smallest TDC step) away. |
 
 The bench also runs the bandwidth sweep with the PI gains written at 0.85 and 1.15 of
 nominal, as a stand-in for a calibration error, and prints those results as notes.
