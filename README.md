@@ -29,7 +29,7 @@ currents. Nothing analog is drawn, so no figure comes from an extracted layout. 
 figures are schematic simulations in ngspice with estimated wire loads. Model figures come
 from the real-number SystemVerilog model (model/, under Verilator) with the parameters that
 its bench fits at that corner. Each figure names its bench. They come from the clean-clone
-`.ci/run` at 743a2e0 (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
+`.ci/run` at f3b8b9d (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
 and ff, mc at ss, the block benches at every corner and condition, the logic's bench, the
 flow and the bring-up bench), in which every bench fitted the blocks itself and the decks
 took their kit cells from the kit's schematic netlists. The ripple row comes from
@@ -38,18 +38,19 @@ took their kit cells from the kit's schematic netlists. The ripple row comes fro
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 46, 46 and 48 of 54, 50 and 53 cycles, worst error of the 20 cycles before settling 4.1, 11.6 and 11.5 ps, and 2.0, 1.7 and 4.4 ps after | schematic, loop |
-| static phase error | 20 ps at ss | -7.65 ps at ss (-1.21 ps at tt, -8.42 ps at ff) | schematic, loop |
+| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 46, 47 and 47 of 54, 50 and 53 cycles, worst error of the 20 cycles before settling 3.7, 12.1 and 13.0 ps, and 2.8, 1.2 and 3.7 ps after | schematic, loop |
+| static phase error | 20 ps at ss | -8.05 ps at ss (-1.12 ps at tt, -8.33 ps at ff) | schematic, loop |
 | static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 6.29 ps (mean +0.91 ps, sigma 1.79 ps, 30 seeds) | schematic, mc at ss |
-| model against transistors, 100 ps phase step | 20 % | 6.94 % at tt, 12.21 % at ss, 12.66 % at ff, the largest difference over the 40 cycles after the step | schematic and model, step |
+| model against transistors, 100 ps phase step | 20 % | 5.42 % at tt, 12.98 % at ss, 11.90 % at ff, the largest difference over the 40 cycles after the step | schematic and model, step |
 | power of the blocks at 4.0 GHz | 28 mW | 1.22 mW at tt (1.19 mW at ss, 1.40 mW at ff) | schematic, loop |
-| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 128 at tt, 124 at ss, 115 at ff | model |
-| lock time, worst of N = 4..8 and 400 start phases 5 ps apart | 150 cycles | 140 at tt, 139 at ss, 137 at ff | model |
-| closed-loop bandwidth, every ratio | 15 to 25 MHz | 15.2 to 17.2 MHz at tt, 14.6 to 26.7 MHz at ss (not met), 15.2 to 17.7 MHz at ff | model |
-| peaking, every ratio | 1.5 dB | 1.30 dB at tt, 1.34 dB at ss, 1.37 dB at ff | model |
+| model divider's restarts against the transistor divider's | 0 | 0 of 12 at tt, ss and ff, within 1 ps | schematic and model, model |
+| lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 141 at tt, 142 at ss, 146 at ff | model |
+| lock time, worst of N = 4..8 and 400 start phases 5 ps apart | 150 cycles | 146 at tt, 156 at ss (not met), 158 at ff (not met) | model |
+| closed-loop bandwidth, every ratio | 15 to 25 MHz | 16.3 to 20.9 MHz at tt, 14.8 to 25.6 MHz at ss (not met), 17.6 to 22.1 MHz at ff | model |
+| peaking, every ratio | 1.5 dB | 1.54 dB at tt (not met), 1.46 dB at ss, 1.22 dB at ff | model |
 | droop recovery | 30 cycles | 0 at every corner (the lock flag stays up) | model |
-| supply-induced jitter | 10 ps | 7.65 ps at tt, 8.43 ps at ss, 7.87 ps at ff | model |
-| supply-induced jitter, stretch | 5 ps | 7.65 to 8.43 ps (not met) | model |
+| supply-induced jitter | 10 ps | 7.60 ps at tt, 7.30 ps at ss, 7.76 ps at ff | model |
+| supply-induced jitter, stretch | 5 ps | 7.30 to 7.76 ps (not met) | model |
 | random jitter, an estimate | 5 ps at ss | 3.49 ps at ss (run at ss only) | model with .noise and the ring's impulse sensitivity |
 | lowest frequency, band 0 at code 0 | 2.0 GHz or less | 1.891 GHz worst (ff, 105 °C, wire 2) | schematic, ring |
 | highest frequency, band 7 at code 255 | 4.0 GHz or more | 4.449 GHz worst (ss, 105 °C, wire 2) | schematic, ring |
@@ -62,12 +63,12 @@ took their kit cells from the kit's schematic netlists. The ripple row comes fro
 | TDC wrong codes in the small-lead sequence | 0 | 0 at all 12 conditions | schematic, tdc |
 | divider, highest input frequency | 7 GHz or more | 10 GHz (highest tested) | schematic, div |
 | bias start-up | 2000 ns or less | 1193 ns (ss, 0 °C) | schematic, bias |
-| logic bench failures | 0 | 0 of 73 cases, 1 listed miss | logic around the model at tt, rtl |
+| logic bench failures | 0 | 0 of 73 cases, 3 listed misses | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
 | bring-up library failures against the model | 0 | 0 of 23 cases | model at typical, bringup |
-| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup +0.020 ns, hold +0.021 ns | routed logic, flow |
+| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup -0.068 ns at slow (not met), hold +0.019 ns | routed logic, flow |
 | logic routing, placement and electrical violations | 0 | 0 | routed logic, flow |
-| logic power at 500 MHz | 4 mW | 2.09 mW in lock, from a zero-delay workload | routed logic, flow |
+| logic power at 500 MHz | 4 mW | 2.12 mW in lock, from a zero-delay workload | routed logic, flow |
 
 The regulator's supply rejection (ldo bench, the ring's measured load, the real bias and
 DAC) is 38.7 to 49.9 dB at 1 MHz through the regulator and the VREF path together, and 42 to
@@ -82,10 +83,10 @@ is caught by the random-jitter estimate at ss through the fit, and the logic sli
 row, which then reads 5900 ns, the run's length, at all six of its conditions. The layout
 slip, a post-CTS hook that has lost its hold repair (tests/faults/post_cts_without_hold_repair.patch),
 missed the hold row at -0.091 ns in one run by hand. Its entry runs with `--release` only,
-because its flow run (61 minutes and 89 CPU-minutes in the clean-clone CI at 743a2e0) would
-start after the benches and lengthen a CI that already takes 95 minutes there.
+because its flow run (77 CPU-minutes in the clean-clone CI at f3b8b9d) would start after
+the benches and lengthen a CI that already takes 102 minutes there.
 
-The lock transient in the model comes from the clean-clone CI at 743a2e0 and the other plots
+The lock transient in the model comes from the clean-clone CI at f3b8b9d and the other plots
 from the earlier clean-clone CI at 777e85f, each made by a committed script in doc/ whose
 footer names the run. doc/datasheet.md has them all with the registers, the pins and the
 electrical characteristics over the corners.
@@ -114,12 +115,18 @@ Supply-induced jitter against the ripple frequency, 10 mV on VDD, in the model:
 
 Rows of the specification that are not met, or met only outside CI, are listed in
 signoff/pending with their reasons and best figures, and doc/failures.md records the
-attempts. One is not met: the bandwidth at ss, where the loop's bang-bang gain at 0.3 TDC
-steps of modulation rose with the registered reading's extra update of latency (26.7 MHz at
-N = 6), while at 0.8 steps it reads 14.6 MHz at N = 8. The ripple row is met at all twelve
-conditions, but only outside CI. The sign-off itself took 95 minutes and 689 CPU-minutes in
-the clean-clone CI at 743a2e0, over its plan of 50 minutes and 350 CPU-minutes with at most
-30 a run, and signoff/pending lists that too (doc/cpu.md).
+attempts. Four are not met. The bandwidth at ss reads 25.6 MHz at N = 5 with 0.3 TDC steps
+of modulation, where the loop is a bang-bang loop through the zero bin, and 14.8 MHz with 0.8
+steps. The peaking at tt reads 1.54 dB at N = 5 with 0.3 steps. Both move with the gain that
+the calibration's doublet measures, which scatters with the reference jitter. The lock time
+over every start phase of the ring reads 156 cycles at ss and 158 at ff, because FB's first
+edge after SYNC can pair with the next REF edge and read beyond the TDC's range (the eight
+start phases of the specification meet it at every corner). The logic's setup slack at the
+slow library reads -0.068 ns on TRACK's filter path. The ripple row is met at all twelve
+conditions, but only outside CI. The sign-off itself took 102 minutes and 702 sampled
+CPU-minutes in the clean-clone CI at f3b8b9d, over its plan of 50 minutes and 350
+CPU-minutes with at most 30 a run, and signoff/pending lists that too (doc/cpu.md). That
+run ended SIGNOFF FAIL on the setup row, which was not yet on the pending list.
 
 ## Getting started
 
@@ -127,7 +134,7 @@ The PDK (under PDK_ROOT), ngspice 45, Verilator, Icarus Verilog, OpenROAD flow s
 (under FLOW_HOME), g++ and the `signoff` command must be installed (see Tools below). One
 command sets up a fresh machine, putting the Python packages the benches import into
 build/venv, and another runs the demo, the whole loop on transistors at tt for 54 reference
-cycles, with its own fit of the blocks (49 CPU-minutes in the clean-clone CI at 743a2e0):
+cycles, with its own fit of the blocks (46 CPU-minutes in the clean-clone CI at f3b8b9d):
 
 ```
 make setup
@@ -194,29 +201,29 @@ FLOW_HOME=/opt/orfs/flow bash flow/run.sh build/flow
 
 The run folder holds the stock flow's logs, reports and results under
 */asap7/sadring_logic/base, and final/ holds the three corner reports. The flow bench runs
-the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at 743a2e0
-it took 61 minutes on two cores beside the other benches (89 CPU-minutes), 29 of them in the
-detailed router.
+the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at f3b8b9d
+it took 77 CPU-minutes on two cores beside the other benches.
 `klayout -zz -r flow/layout_png.py -rd gds=... -rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
 
-The figures below come from the flow bench in the clean-clone CI at 743a2e0, on the routed
-layout with extracted parasitics (21,417 cells after synthesis). The picture of the layout
+The figures below come from the flow bench in the clean-clone CI at f3b8b9d, on the routed
+layout with extracted parasitics. The picture of the layout
 is from the earlier run at 777e85f (15,676 cells, a die of 79.5 µm square). Power comes from the activity of a simulated workload, below.
 
 | figure | limit | result |
 |---|---|---|
-| setup slack, worst of slow and fast | 0 ns or more | 0.020 ns at slow, 0.404 ns at fast |
-| hold slack, worst of slow and fast | 0 ns or more | 0.021 ns at fast, 0.062 ns at slow |
+| setup slack, worst of slow and fast | 0 ns or more | -0.068 ns at slow (not met, 12 endpoints), 0.403 ns at fast |
+| hold slack, worst of slow and fast | 0 ns or more | 0.019 ns at fast, 0.054 ns at slow |
 | routing, placement and electrical violations | 0 | 0 (0 + 0 + 0) |
-| power of the logic at 500 MHz, typical library, in lock | 4 mW | 2.09 mW (1.84 mW over the whole run with the acquisition) |
+| power of the logic at 500 MHz, typical library, in lock | 4 mW | 2.12 mW (1.87 mW over the whole run with the acquisition) |
 
 The critical path at the slow library, traced with OpenSTA on the routed database of the
 clean-clone CI at 7ae8e6c, starts at the measured DCO period's register. TRACK subtracts the
 period from the previous reading after a ratio jump (a 10-bit sum), and the result's rows of
 the TRACK gain join the reading's rows and the code in one carry-save sum. A prefix adder,
 the clamp to the code's range and the state's select follow, into the DAC code's register,
-with 1.76 ns of logic. In the clean-clone CI at 743a2e0 the slow library leaves 20 ps of
-setup slack.
+with 1.76 ns of logic. In the clean-clone CI at f3b8b9d the slow library misses it by 68 ps,
+on the same path through TRACK's filter into the code (OpenSTA on that run's routed
+database), where the CI at 743a2e0 left 20 ps.
 
 A synthesis that keeps the hierarchy (`flow/cells.sh` at 7ae8e6c) counts 26,565 cells, more
 than the flow's flat netlist, where modules share logic. The largest are the state machine

@@ -61,30 +61,29 @@ devices, fewer steps or fewer Newton iterations save time.
 
 ## CPU time a bench
 
-Every figure is from the clean-clone `.ci/run` at 743a2e0 (8 cores, every bench of the
-sign-off in parallel, a load of 8 to 11 while the long runs shared the machine). The CPU
-time of each run was sampled from /proc by run folder with doc/cpu_sample.py, and the loop,
-step, mc and model benches print their own totals. A bench's time includes its own fit of
-the blocks.
+Every figure is from the clean-clone `.ci/run` at f3b8b9d (8 cores, every bench of the
+sign-off in parallel). The CPU time of each run was sampled from /proc by run folder with
+doc/cpu_sample.py, and the loop, step, mc and model benches print their own totals. A bench's
+time includes its own fit of the blocks, which now drives the divider's restarts too.
 
 | bench | runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | tt, ss, ff | 48.6 min at tt, 45.1 at ss, 63.9 at ff; the deck alone 41.4, 38.0 and 56.5 | 158 minutes |
-| step | tt, ss, ff | 40.2 min at tt, 38.5 at ss, 53.9 at ff; the deck alone 33.1, 31.3 and 46.2 | 133 minutes |
-| model | tt, ss, ff | 6.1 min at tt, 10.6 at ss (with the random-jitter decks), 6.5 at ff, each with the lock sweep of 2,000 runs | 23 minutes |
-| mc | ss | 35.8 min (30 seeds) | 36 minutes |
-| tdc | every condition (12) | 6.1 to 6.8 min | 77 minutes |
-| ring | every condition (12) | 5.6 to 6.6 min | 73 minutes |
-| ldo | every condition (12) | 2.2 to 3.4 min | 35 minutes |
-| div | every process and temperature (6) | 4.6 to 5.0 min | 28 minutes |
-| bias | every process and temperature (6) | 34 to 37 s | 4 minutes |
-| rtl | once | 4.4 min | 4 minutes |
+| loop | tt, ss, ff | 46.0 min at tt, 42.5 at ss, 60.5 at ff; the deck alone 38.6, 35.0 and 52.6 | 149 minutes |
+| step | tt, ss, ff | 39.4 min at tt, 38.0 at ss, 52.8 at ff; the deck alone 31.5, 30.3 and 44.7 | 130 minutes |
+| model | tt, ss, ff | 9.3 min at tt, 14.4 at ss (with the random-jitter decks), 9.8 at ff, each with the lock sweep of 2,000 runs | 34 minutes |
+| mc | ss | 32.9 min (30 seeds) | 33 minutes |
+| tdc | every condition (12) | 7.5 to 8.6 min | 96 minutes |
+| ring | every condition (12) | 5.3 to 6.5 min | 70 minutes |
+| ldo | every condition (12) | 2.6 to 3.8 min | 39 minutes |
+| div | every process and temperature (6) | 5.8 to 6.4 min | 37 minutes |
+| bias | every process and temperature (6) | about 0.7 min | 4 minutes |
+| rtl | once | 6.1 min | 6 minutes |
 | bringup | once | 11 s | under 1 minute |
-| flow | once (no corners), its layout fault only with --release | 88.6 min on two threads, 61 minutes of wall time, with the workload's gate-level run | 89 minutes |
-| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 9.7, 4.3 and 3.2 min | 17 minutes |
+| flow | once (no corners), its layout fault only with --release | 76.8 min on two threads, with the workload's gate-level run | 77 minutes |
+| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 16.1, 6.0 and 4.5 min | 27 minutes |
 
-The runs sum to 676 CPU-minutes. The 689 that .ci/run printed also hold the set-up, the unit
-tests and the short processes that ended between two samples.
+The runs sum to 702 CPU-minutes. The .ci/run stopped at the failed sign-off before it
+printed its own totals, so the set-up and the unit tests are not in that figure.
 
 The ripple bench runs outside CI, as `make ripple`. Its twelve runs (tt and ss at 777e85f,
 ff at 728af80, beside other runs on the same machine) took 698 to 773 CPU-seconds at tt and
@@ -93,24 +92,25 @@ runs, 237 CPU-minutes in all (doc/ripple.md, Cost).
 
 ## Against the plan
 
-The clean-clone `.ci/run` at 743a2e0 took 95 minutes and 689 CPU-minutes on 8 cores. The
-plan is 50 minutes, 350 CPU-minutes and at most 30 CPU-minutes a run, with the flow
-within 30 minutes of wall time, and none of the four is met on this machine:
+The clean-clone `.ci/run` at f3b8b9d took 102 minutes (6146 s) and 702 sampled CPU-minutes
+on 8 cores. The plan is 50 minutes, 350 CPU-minutes and at most 30 CPU-minutes a run, with
+the flow within 30 minutes of wall time, and none of the four is met on this machine:
 
-| figure | plan | clean-clone CI at 743a2e0 |
+| figure | plan | clean-clone CI at f3b8b9d |
 |---|---|---|
-| minutes | 50 | 95 |
-| CPU-minutes | 350 | 689 |
-| longest run | 30 CPU-minutes | 88.6 (the flow), and seven more runs above 30, the loop bench at ff at 63.9 and mc at 35.8 among them |
-| flow | 30 minutes of wall time | 61 minutes (88.6 CPU-minutes) |
+| minutes | 50 | 102 |
+| CPU-minutes | 350 | 702 |
+| longest run | 30 CPU-minutes | 76.8 (the flow), and six more runs above 30, the loop bench at ff at 60.5 and mc at 32.9 among them |
+| flow | 30 minutes of wall time | not sampled (76.8 CPU-minutes) |
 
-The run ended SIGNOFF OPEN. The spec phase took 5166 s with 29 of its 31 items passed and
-the two others listed open (bandwidth and ripple_deviation), and the faults took 438 s with
-all three caught. Against the 7ae8e6c run below, the flow's netlist holds about the same
-cells (21,417 after synthesis) and its detailed routing took 29 minutes, but the whole flow
-took 61 minutes of wall time where that run took 51, on a machine as loaded.
+The run ended SIGNOFF FAIL. The spec phase took 5337 s with 27 of its 32 items passed, four
+of the others listed open (bandwidth, peaking, lock_time_phases and ripple_deviation) and
+flow_setup failed, and the faults took 711 s with all three caught. Against the CI at
+743a2e0 the spec phase took 171 s longer and the faults 273 s longer. Every fit now drives
+the transistor divider through its restarts (about 50 CPU-seconds a fit, in each loop, step
+and model bench), and the model benches run the divider check.
 
-The loop and step decks are 290 of the 676 CPU-minutes and the block benches 216. The tdc,
+The loop and step decks are 279 of the 702 CPU-minutes and the block benches 247. The tdc,
 div and ring benches are bound by their largest step over the time their stimulus needs
 (failure notes of the block-bench run time), and no cut has been found in them. With the
 ripple bench in CI the run would add its 237 CPU-minutes, and its run at ff, 0 °C and wire

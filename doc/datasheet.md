@@ -67,7 +67,7 @@ tracks).
 | D[7:0] | input | DAC code, 0 to 255 |
 | B[7:0] | input | Ring units, thermometer coded. Band b has B[0] to B[b] set. |
 | P[2:0] | input | Divider ratio, N = 3 + P |
-| SYNC | input | Restarts the divider's count at the next REF rising edge |
+| SYNC | input | Holds FB low until the REF rising edge that samples it, then FB rises at the next CK edge and the count restarts from there |
 | CKOUT | output | Fabric clock, N × 500 MHz, into 50 fF |
 | FB | output | Divided clock, as the PFD sees it |
 | UP, DN | output | Gated PFD outputs for the band search |
@@ -209,7 +209,7 @@ the random-jitter estimate assumes a white reference floor of −150 dBc/Hz.
 ## Electrical characteristics
 
 <!-- characteristics: begin, written by doc/characteristics.py -->
-Every figure below comes from the clean-clone CI at 743a2e0. The source column says whether
+Every figure below comes from the clean-clone CI at f3b8b9d. The source column says whether
 it is a schematic simulation or the real-number model fitted to the schematic blocks, and
 names the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max
 are taken over every corner and condition of the row, and typ is the tt value, or the range
@@ -226,16 +226,17 @@ from the table written from those runs, whose folders this run did not have.
 | Least overlap of adjacent bands | every corner, 0 and 105 °C, wire 1 and 2 | 16.7 | 19.8 to 35.0 | 37.8 | % | ≥ 10 | met | schematic, ring bench |
 | Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | the ring before the output buffer, bands 0 and 7 at code 128, every corner, 0 and 105 °C, wire 1 and 2; CKOUT reads 0.043 to 0.088 % in the same runs, counted in supply-induced jitter | 0.024 | 0.028 to 0.032 | 0.032 | % | ≤ 0.05 | outside CI | schematic, ripple bench (`make ripple` runs at 777e85f for tt and ss and at 728af80 for ff) |
 | Whole loop locks, N = 8 | every corner | locked | locked | locked |  | locked | met | schematic, loop bench |
-| Static phase error, untrimmed | ss | −7.65 | ss only | −7.65 | ps | ≤ 20 | met | schematic, loop bench |
+| Static phase error, untrimmed | ss | −8.05 | ss only | −8.05 | ps | ≤ 20 | met | schematic, loop bench |
 | Static phase error, offset plus 3σ of mismatch | ss, 30 seeds | 6.29 | ss only | 6.29 | ps | ≤ 20 | met | schematic, mc bench |
 | Power of the blocks at 4.0 GHz | tt, N = 8, locked | 1.220 | 1.220 | 1.220 | mW | ≤ 28 | met | schematic, loop bench |
-| Model against transistors, 100 ps phase step | every corner, N = 8 | 6.94 | 6.94 | 12.66 | % | ≤ 20 | met | schematic and model, step bench |
-| Lock time from enable, bias and regulator ready | every corner, N = 4 to 8, 8 start phases | 115 | 128 | 128 | cycles | ≤ 150 | met | model, model bench |
-| Lock time from enable, every start phase of the ring | every corner, N = 4 to 8, 400 start phases 5 ps apart | 137 | 140 | 140 | cycles | ≤ 150 | met | model, model bench |
-| Closed-loop bandwidth, every ratio | every corner, N = 4 to 8 | 14.62 | 15.20 to 17.21 | 26.69 | MHz | 15 to 25 | not met | model, model bench |
-| Closed-loop peaking, every ratio | every corner, N = 4 to 8 | 0.87 | 1.06 to 1.30 | 1.37 | dB | ≤ 1.5 | met | model, model bench |
+| Model against transistors, 100 ps phase step | every corner, N = 8 | 5.42 | 5.42 | 12.98 | % | ≤ 20 | met | schematic and model, step bench |
+| Model divider restarts off the transistor divider's | every corner, 12 restarts with REF 135 to 25 ps ahead of a CK edge | 0 | 0 | 0 | restarts | ≤ 0 | met | schematic and model, model bench |
+| Lock time from enable, bias and regulator ready | every corner, N = 4 to 8, 8 start phases | 141 | 141 | 146 | cycles | ≤ 150 | met | model, model bench |
+| Lock time from enable, every start phase of the ring | every corner, N = 4 to 8, 400 start phases 5 ps apart | 146 | 146 | 158 | cycles | ≤ 150 | not met | model, model bench |
+| Closed-loop bandwidth, every ratio | every corner, N = 4 to 8 | 15.10 | 16.25 to 17.70 | 25.62 | MHz | 15 to 25 | not met | model, model bench |
+| Closed-loop peaking, every ratio | every corner, N = 4 to 8 | 0.78 | 0.94 to 1.54 | 1.54 | dB | ≤ 1.5 | not met | model, model bench |
 | Relock after a 50 mV, 100 ns droop | every corner, N = 8 | 0 | 0 | 0 | cycles | ≤ 30 | met | model, model bench |
-| Supply-induced jitter, 10 mV ripple, 1 to 200 MHz, peak-to-peak | every corner, N = 4 and 8 | 7.65 | 7.65 | 8.43 | ps | ≤ 10 (stretch ≤ 5) | met | model, model bench |
+| Supply-induced jitter, 10 mV ripple, 1 to 200 MHz, peak-to-peak | every corner, N = 4 and 8 | 7.30 | 7.60 | 7.76 | ps | ≤ 10 (stretch ≤ 5) | met | model, model bench |
 | Random jitter, 1 to 250 MHz, rms (estimate) | ss, worst of N = 4 and 8 | 3.49 | ss only | 3.49 | ps | ≤ 5 (stretch ≤ 4) | met | model and .noise, model bench |
 | Regulator bandwidth | every corner, 0 and 105 °C, wire 1 and 2 | 272 | 311 to 1494 | 1687 | MHz | ≥ 200 | met | schematic, ldo bench |
 | Largest TDC step | every corner, 0 and 105 °C, wire 1 and 2 | 8.53 | 8.99 to 10.00 | 11.00 | ps | ≤ 12 | met | schematic, tdc bench |
@@ -245,10 +246,10 @@ from the table written from those runs, whose folders this run did not have.
 | Bias and reference start-up | every corner, 0 and 105 °C | 596 | 782 to 818 | 1193 | ns | ≤ 2000 | met | schematic, bias bench |
 | Logic bench failures around the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | logic and model, rtl bench |
 | Logic outputs unknown after reset | Icarus | 0 | 0 | 0 |  | ≤ 0 | met | logic, rtl bench |
-| Logic setup slack, 5 % derate | slow and fast libraries | 0.020 | 0.020 | 0.020 | ns | ≥ 0 | met | routed logic, flow bench |
-| Logic hold slack, 5 % derate | slow and fast libraries | 0.021 | 0.021 | 0.021 | ns | ≥ 0 | met | routed logic, flow bench |
+| Logic setup slack, 5 % derate | slow and fast libraries | −0.068 | −0.068 | −0.068 | ns | ≥ 0 | not met | routed logic, flow bench |
+| Logic hold slack, 5 % derate | slow and fast libraries | 0.019 | 0.019 | 0.019 | ns | ≥ 0 | met | routed logic, flow bench |
 | Routing, placement and electrical violations | routed logic | 0 | 0 | 0 |  | ≤ 0 | met | routed logic, flow bench |
-| Logic power at 500 MHz | typical library, locked, N = 8 | 2.090 | 2.090 | 2.090 | mW | ≤ 4 | met | routed logic, flow bench, zero-delay workload |
+| Logic power at 500 MHz | typical library, locked, N = 8 | 2.120 | 2.120 | 2.120 | mW | ≤ 4 | met | routed logic, flow bench, zero-delay workload |
 | Bring-up library failures against the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | C library and model, bringup bench |
 <!-- characteristics: end -->
 
@@ -271,10 +272,11 @@ temperature (ss at 105 °C and ff at 0 °C, wire 1). Both come from the clean-cl
 
 ![Cold start in the model](lock_model.png)
 
-A cold start at tt and N = 8 in the model, on the fit at tt of the clean-clone CI at 743a2e0
+A cold start at tt and N = 8 in the model, on the fit at tt of the clean-clone CI at f3b8b9d
 (start phase 0 of the model bench's lock run, rerun with the ring frequency logged). The band
-search runs from cycle 3 to 26, tracking from 27 to 79, phase fixing at cycle 80, and the
-lock flag rises at cycle 99, once 16 readings in a row lie in the window. The bench runs
+search runs from cycle 3 to 26, tracking from 27 to 80, phase fixing from 81 to 90, and the
+lock flag rises at cycle 107, once 16 readings in a row lie in the window. At cycle 27 SYNC
+restarts the divider, and FB's first edge after it comes just after REF. The bench runs
 2,000 such starts at each corner (N = 4 to 8, the ring starting at 400 phases 5 ps apart
 against REF). The lock time row takes the worst of the specification's eight start phases
 among them, 250 ps apart, and the lock_time_phases row the worst of all 400.
@@ -379,14 +381,23 @@ sets LOCK within the bound. Either way the library reports that the part did not
 
 The following items are open in this release.
 
+- **Lock time over every start phase.** Over 400 start phases of the ring the model reads
+  146, 156 and 158 cycles at tt, ss and ff against 150, with 3 phases over at ss and 7 at
+  ff, all at N = 4 and 5 (model bench in the clean-clone CI at f3b8b9d). The eight start
+  phases of the specification read 141, 142 and 146 and meet it. FB's first edge after
+  SYNC follows REF closely, and where an earlier FB edge still waits in the PFD the
+  reading shows FB a period early and beyond the TDC's range until a slow FB drifts in.
 - **Closed-loop bandwidth at ss.** With 0.3 TDC steps of reference modulation the model
-  reads 26.7 MHz at N = 6 against 15 to 25 MHz, and with 0.8 steps 14.6 MHz at N = 8 (model
-  bench in the clean-clone CI at 743a2e0). At 0.3 steps nearly every reading falls in the
+  reads 25.6 MHz at N = 5 against 15 to 25 MHz, and with 0.8 steps 14.8 MHz at N = 5 (model
+  bench in the clean-clone CI at f3b8b9d). At 0.3 steps nearly every reading falls in the
   zero bin, and the registered reading's extra update of latency raised that bang-bang gain
-  at ss. At 0.8 steps the bandwidth sits near 15 MHz at every corner and moves by about half
-  a megahertz with the gain the doublet measures. At tt and ff the row is met, and the
-  peaking is met at every corner. The Q = 0 weight is held 300 cycles after lock in this
-  measurement, before its servo has run.
+  at ss. At 0.8 steps the bandwidth sits near 15 MHz at ss and moves by about 0.35 MHz with
+  the gain the doublet measures, which scatters with the reference jitter. At tt and ff the
+  row is met. The Q = 0 weight is held 300 cycles after lock in this measurement, before its
+  servo has run.
+- **Peaking at tt.** The same sweeps read 1.54 dB at tt, N = 5, 0.3 steps, against 1.5 dB,
+  and 1.46 and 1.22 dB at ss and ff. With four sets of jitter seeds the peaking stays under
+  1.5 dB in 38 of 40 sweeps at tt and ss, so the bench's seeds at tt fall on one of the two.
 - **Ripple deviation, outside CI.** The ring's peak deviation under 10 mV of supply ripple,
   read before the output buffer at code 128 of bands 0 and 7, is 0.024 to 0.032 % at all
   twelve conditions against 0.05 % (`make ripple`, schematic, tt and ss at 777e85f and ff
@@ -395,16 +406,20 @@ The following items are open in this release.
   runs take 12 to 43 CPU-minutes each, so CI does not run the bench and the sign-off lists
   the row as open.
 - **Layout fault.** The planted slip in the flow's layout runs only with `signoff run
-  --release`, because its flow run (61 minutes in the clean-clone CI at 743a2e0) would
-  lengthen a CI that already takes 95 minutes there. It missed the hold row once in a run
+  --release`, because its flow run (77 CPU-minutes in the clean-clone CI at f3b8b9d) would
+  lengthen a CI that already takes 102 minutes there. It missed the hold row once in a run
   by hand.
-- **Flow run time.** The flow took 61 minutes on two cores beside the other benches (89
-  CPU-minutes), 29 of them in the detailed router, for 21,417 cells, in the clean-clone CI
-  at 743a2e0. The logic's cell count is well above the 4,500 planned for the pipelined
-  datapath.
-- **Simulation time.** In the clean-clone CI at 743a2e0 the sign-off took 95 minutes and 689
-  CPU-minutes against a plan of 50 minutes and 350 CPU-minutes. Every transistor loop and
-  step bench took 38 to 64 CPU-minutes against a plan of 30 a run, the ff loop the most,
+- **Logic setup slack.** At the slow library the routed logic misses setup by 0.068 ns on
+  12 endpoints, on the path from the measured period through TRACK's difference filter into
+  the DAC code (clean-clone CI at f3b8b9d). The path sat at +0.020 ns in the CI at 743a2e0
+  and moves by tens of picoseconds from one place and route to the next, so the filter needs
+  a pipeline stage.
+- **Flow run time.** The flow took 77 CPU-minutes on two cores beside the other benches in
+  the clean-clone CI at f3b8b9d. The logic's cell count (21,417 after synthesis in the CI at
+  743a2e0) is well above the 4,500 planned for the pipelined datapath.
+- **Simulation time.** In the clean-clone CI at f3b8b9d the sign-off took 102 minutes and
+  702 sampled CPU-minutes against a plan of 50 minutes and 350 CPU-minutes. Every transistor
+  loop and step bench took 38 to 61 CPU-minutes against a plan of 30 a run, the ff loop the most,
   because every step evaluates all 2,294 devices and ff needs a 2 ps time step.
 - **Fast devices with slow passives.** At ff devices with resistors ×1.15 and capacitors
   ×1.10 (0 °C, 0.735 V) the ldo and tdc benches stop with "timestep too small", so the
@@ -412,7 +427,7 @@ The following items are open in this release.
 
 Besides these items, three things should be kept in mind. The random jitter is an estimate
 from device noise and sensitivities, not a noise simulation of the running loop. The
-supply-induced jitter misses its 5 ps stretch goal at every corner (7.65 to 8.43 ps in the
-clean-clone CI at 743a2e0). Nothing
+supply-induced jitter misses its 5 ps stretch goal at every corner (7.30 to 7.76 ps in the
+clean-clone CI at f3b8b9d). Nothing
 is drawn, so no figure comes from an extracted layout, and an extracted ring is expected to
 run slower than its schematic.

@@ -1777,6 +1777,13 @@ With these changes the sweep reads 146, 156 and 158 cycles over 400 start phases
 7 phases over 150, all at N = 4 and 5) and 141, 142 and 146 over the eight fixed phases.
 lock_time_phases stays open in signoff/pending with these figures.
 
+The clean-clone CI of this logic (f3b8b9d) missed the setup row at the slow library by
+0.068 ns on 12 endpoints, all on the path from period_steps through TRACK's difference
+filter and its wrap and code-step selection into the DAC code. A flow run by hand on the
+version with the doublet's baseline at both ends read +0.003 ns on the same path, and the
+CI at 743a2e0 +0.020 ns, so the path sits at zero slack, and the code step adds an input
+to the code's selection. flow_setup stays open until the filter is pipelined.
+
 ## Bandwidth at ss after the divider's restart, release 1.0
 
 The 0.8-step bandwidth at ss read 14.62 MHz at N = 8 on the logic of 0102ae7 with the old
