@@ -1738,7 +1738,7 @@ above it unless it says it was dropped.
 | short counts in the band search only after its first window, and no SYNC after one | 168 | 168 | 150 |
 | short counts through the window until its first usable reading (dropped) | 169 | 209 | 168 |
 | short counts only where the last estimate read FB slow | 161 | 158 | 162 |
-| TRACK allows three short counts | 158 | 161 | 159 |
+| TRACK allows three short counts, and the SYNC into TRACK makes FB's first count short (the second moved no run of the sweep) | 158 | 161 | 159 |
 | the fitted release at each corner | 158 | 156 | 159 |
 | band-search short counts after a count as well | 158 | 156 | 151 |
 | three short counts in the band search (dropped) | 171 | 156 | 161 |
