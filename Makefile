@@ -36,9 +36,9 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the typical closed-loop run on transistors
+# the typical closed-loop run on transistors, whole where the sign-off takes the split
 demo:
-	signoff sim $(CONFIG) loop --corner tt
+	SADRING_LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt
 
 # the committed typical parameters, from the fit.json that every fitting bench leaves in its
 # own run folder (`signoff sim signoff/sadring.toml model --corner tt --out build/try/model_tt`

@@ -287,16 +287,16 @@ def start_control(vdd):
     ]
 
 
-def main_control(stop):
+def main_control(stop, saved=SAVED):
     return [
-        f"save {' '.join(SAVED.values())}",
+        f"save {' '.join(saved.values())}",
         f"tran 1p {stop:.6e} 0 {largest_step():.3e} uic",
         "rusage time",
         "let tstop = time[length(time) - 1]",
         "echo run_stop = $&tstop",
         "let points = length(time)",
         "echo run_points = $&points",
-        f"wrdata waves.txt {' '.join(SAVED.values())}",
+        f"wrdata waves.txt {' '.join(saved.values())}",
     ]
 
 
@@ -410,11 +410,13 @@ def first_reference(env, library, band, levels):
     return edge - LEAD - DRIVER_DELAY, cpu
 
 
-def run_deck(env, name, library, band, levels, first, count, step_at=None):
-    """The closed loop from t = 0: count REF edges from first, with FB windows for all."""
+def run_deck(env, name, library, band, levels, first, count, step_at=None, extra=None):
+    """The closed loop from t = 0: count REF edges from first, with FB windows for all; extra
+    names more saved signals by their names in waves."""
     stop = first + (count - 0.3) * REF_PERIOD
     pattern = reference_pattern(first, count + 1, env["vdd"], step_at)
-    lines = netlist(env, library, band, levels, pattern) + control(main_control(stop))
+    saved = dict(SAVED, **(extra or {}))
+    lines = netlist(env, library, band, levels, pattern) + control(main_control(stop, saved))
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     text, _, cpu = run_ngspice(deck, env["dir"] / f"{name}.log")
@@ -422,7 +424,7 @@ def run_deck(env, name, library, band, levels, first, count, step_at=None):
     for key in ("run_stop", "run_points"):
         if key not in values:
             raise LoopError(f"{name} run printed no {key}, see {name}.log")
-    waves = measure.read_wrdata(env["dir"] / "waves.txt", list(SAVED))
+    waves = measure.read_wrdata(env["dir"] / "waves.txt", list(saved))
     measure.reached(waves["ref"][0], stop, 2e-12)
     return text, cpu, values, waves
 

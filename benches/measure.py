@@ -353,3 +353,47 @@ def next_edge(last, period, earliest):
     if not (period > 0):
         raise MeasureError(f"period must be positive, not {period}")
     return last + period * max(0, math.ceil((earliest - last) / period - 1e-9))
+
+
+# the specification's ten-cycle run on transistors
+
+def edges_per_period(fb_rises, ck_rises):
+    """Clock rises in each FB period (after one FB rise, up to and including the next)."""
+    try:
+        fb = np.asarray(fb_rises, dtype=float)
+        ck = np.asarray(ck_rises, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("edge times must be numbers") from None
+    if fb.ndim != 1 or ck.ndim != 1:
+        raise MeasureError("edge times must be one-dimensional")
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} FB rises, need at least 2 for one period")
+    if not (np.all(np.isfinite(fb)) and np.all(np.isfinite(ck))):
+        raise MeasureError("an edge time is not finite")
+    if np.any(np.diff(fb) <= 0) or np.any(np.diff(ck) <= 0):
+        raise MeasureError("edge times must rise")
+    return [int(np.count_nonzero((ck > a) & (ck <= b))) for a, b in zip(fb[:-1], fb[1:])]
+
+
+def correction_toward_zero(errors_ps, tail=5, least_slope=0.1):
+    """(right sign, slope in ps a cycle over the last tail errors): the sign is right when the
+    errors move toward zero from the side of the first, by at least least_slope ps a cycle,
+    and the last lies nearer zero than the first."""
+    try:
+        values = np.asarray(errors_ps, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("phase errors must be numbers") from None
+    if not isinstance(tail, (int, np.integer)) or isinstance(tail, bool) or tail < 2:
+        raise MeasureError(f"tail must be a count of at least 2 errors, not {tail!r}")
+    if values.ndim != 1 or values.size < tail + 1:
+        raise MeasureError(f"{values.size} phase errors, need more than {tail}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a phase error is not finite")
+    first = float(values[0])
+    if first == 0.0:
+        raise MeasureError("the first phase error is zero, so no correction has a sign")
+    slope = float(np.polyfit(np.arange(tail, dtype=float), values[-tail:], 1)[0])
+    if not (math.isfinite(least_slope) and least_slope > 0):
+        raise MeasureError(f"least slope must be positive, not {least_slope}")
+    right = slope * first < 0 and abs(slope) >= least_slope and abs(float(values[-1])) < abs(first)
+    return right, slope

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -326,7 +327,7 @@ def isf_run(env, op, folder):
         f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e} 0 {period / STEPS_PER_CYCLE:.4e}",
         "let stop_reached = time[length(time) - 1]",
         "print stop_reached",
-        "wrdata ring.txt v(xdco.ring0) v(xdco.ring1) v(xdco.ring2)",
+        f"wrdata ring_n{op['ratio']}.txt v(xdco.ring0) v(xdco.ring1) v(xdco.ring2)",
         ".endc", ".end", ""])
     path = folder / f"kicks_n{op['ratio']}.sp"
     path.write_text(deck)
@@ -334,7 +335,7 @@ def isf_run(env, op, folder):
     _check_log(text, stop, path.name)
 
     try:
-        waves = read_wrdata(folder / "ring.txt", ["ring0", "ring1", "ring2"])
+        waves = read_wrdata(folder / f"ring_n{op['ratio']}.txt", ["ring0", "ring1", "ring2"])
         reached(waves["ring0"][0], stop, period / 10)
         level = op["vreg_v"] / 2
         classes = [crossings(*waves[name], level, edge) for name in ("ring0", "ring1", "ring2")
@@ -348,7 +349,7 @@ def isf_run(env, op, folder):
     t, _ = waves["ring0"]
     bias = [tuple(float(np.interp(k, t, waves[name][1])) for name in ("ring0", "ring1", "ring2"))
             for k in kicks]
-    (folder / "ring.txt").unlink()
+    (folder / f"ring_n{op['ratio']}.txt").unlink()
     return {"phases": phases, "isf_per_c": isf, "period_s": measured, "bias": bias, "cpu_s": cpu}
 
 
@@ -431,7 +432,7 @@ def noise_run(env, op, bias, folder):
     for index, (v0, v1, v2) in enumerate(bias):
         control += [f"alter vf0 dc = {v0:.6f}", f"alter vf1 dc = {v1:.6f}", f"alter vf2 dc = {v2:.6f}",
                     f"noise v(sense) vreg dec 1 {NOISE_FREQUENCIES_HZ[0]:g} {NOISE_FREQUENCIES_HZ[-1]:g} 1",
-                    "setplot previous", f"write noise_{index}.raw", f"echo noise_done = {index}"]
+                    "setplot previous", f"write noise_n{op['ratio']}_{index}.raw", f"echo noise_done = {index}"]
     deck += "\n".join(_ring_lines(env, op) + [
         f"Vreg VREG 0 {op['vreg_v']:.6f} ac 1",
         "Vf0 xdco.ring0 0 0", "Vf1 xdco.ring1 0 0", "Vf2 xdco.ring2 0 0",
@@ -445,7 +446,7 @@ def noise_run(env, op, bias, folder):
         raise JitterError(f"{path.name}: noise runs finished {done}, expected {len(bias)}")
     results = []
     for index in range(len(bias)):
-        raw = folder / f"noise_{index}.raw"
+        raw = folder / f"noise_n{op['ratio']}_{index}.raw"
         results.append(node_noise(read_ascii_raw(raw)))
         raw.unlink()
     return results, cpu
@@ -469,7 +470,7 @@ def vreg_noise_run(env, op, folder):
         ".control", "set filetype=ascii",
         "op", "let vreg_dc = v(VREG)", "print vreg_dc",
         "noise v(VREG) vsupply dec 10 1e5 1e9 1",
-        "setplot previous", "write vreg_noise.raw", "echo noise_done = 0",
+        "setplot previous", f"write vreg_noise_n{op['ratio']}.raw", "echo noise_done = 0",
         ".endc", ".end", ""])
     path = folder / f"vreg_n{op['ratio']}.sp"
     path.write_text(deck)
@@ -483,8 +484,9 @@ def vreg_noise_run(env, op, folder):
     # a regulator out of regulation would give another circuit's noise
     if abs(vreg_dc - op["vreg_v"]) > 0.03:
         raise JitterError(f"{path.name}: VREG is {vreg_dc:.4f} V at code {code}, not near {op['vreg_v']:.4f} V")
-    vectors = read_ascii_raw(folder / "vreg_noise.raw")
-    (folder / "vreg_noise.raw").unlink()
+    raw = folder / f"vreg_noise_n{op['ratio']}.raw"
+    vectors = read_ascii_raw(raw)
+    raw.unlink()
     for name in ("frequency", "onoise_spectrum"):
         if name not in vectors:
             raise JitterError(f"{path.name}: noise output lacks {name}")
@@ -549,8 +551,12 @@ def spectra(env, params, op, folder):
     """Open-loop timing PSDs of every source at one operating point, and the closed-loop ones."""
     f = frequency_grid()
     period = 1 / REF_HZ
-    isf = isf_run(env, op, folder)
-    noises, noise_cpu = noise_run(env, op, isf["bias"], folder)
+    # the regulator's noise deck needs nothing of the ring's, so it runs beside them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        regulator = pool.submit(vreg_noise_run, env, op, folder)
+        isf = isf_run(env, op, folder)
+        noises, noise_cpu = noise_run(env, op, isf["bias"], folder)
+        vreg_f, vreg_density, vreg_shares, vreg_dc, vreg_cpu = regulator.result()
     thermal, flicker = ring_timing_psd(f, isf, noises, op["f_hz"])
 
     step = float(_field(params, "tdc_step_ps")) * 1e-12
@@ -562,8 +568,6 @@ def spectra(env, params, op, folder):
         hold = hold / (1 + (2 * math.pi * f * float(params["dac_tau_ns"]) * 1e-9) ** 2)
     # first-order shaping of the code error is undone by the ring's phase integration
     sigma_delta = sampled_white_psd(f, (period * op["code_gain"]) ** 2 / 12) * hold
-
-    vreg_f, vreg_density, vreg_shares, vreg_dc, vreg_cpu = vreg_noise_run(env, op, folder)
 
     def at_ring(density):
         density = np.exp(np.interp(np.log(f), np.log(vreg_f), np.log(np.maximum(density, 1e-60))))
@@ -607,9 +611,14 @@ def estimate(env, params, workdir):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text((Path(env["dir"]) / ".spiceinit").read_text())
     result = {"estimate": True, "corner": env["corner"], "ratios": {}}
+    # the ratios' decks have their own files and run at once
+    operating = {ratio: operating_point(params, ratio) for ratio in RATIOS}
+    with ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
+        runs = {ratio: pool.submit(spectra, env, params, operating[ratio], folder) for ratio in RATIOS}
+        runs = {ratio: future.result() for ratio, future in runs.items()}
     for ratio in RATIOS:
-        op = operating_point(params, ratio)
-        run = spectra(env, params, op, folder)
+        op = operating[ratio]
+        run = runs[ratio]
         f = run["f_hz"]
         by_source = {name: integrate_rms(f, psd) * 1e12 for name, psd in run["closed"].items()}
         total = math.sqrt(sum(value ** 2 for value in by_source.values()))

@@ -307,6 +307,23 @@ def step_response(params, state, workdir, first_phase_ps, before, cycles=40, ste
     return [float(e) for e in errors[:before]], [float(e) for e in errors[before:before + cycles]]
 
 
+def settling_run(params, state, workdir, first_phase_ps, cycles):
+    """From the settled state with first_phase_ps at the first pair and no stimulus: REF edge
+    times (ps), errors (ps) and the lock flag of the first cycles PFD pairs."""
+    binary = build(params, workdir, presets_of(state))
+    trace = simulate(binary, ["mode=preset", f"cycles={cycles + 8}",
+                              f"ring_delay={ring_delay_for(params, first_phase_ps):.4f}"],
+                     Path(workdir) / "settling.log")
+    times, errors, pair_cycles = pairs_only(trace)
+    if errors.size < cycles:
+        raise ModelError(f"settling run: {errors.size} PFD pairs, {cycles} needed")
+    index = np.searchsorted(trace["cycle"], pair_cycles[:cycles])
+    if np.any(trace["cycle"][index] != pair_cycles[:cycles]):
+        raise ModelError("settling run: a pair's cycle is missing from the trace")
+    return ([float(t) for t in times[:cycles]], [float(e) for e in errors[:cycles]],
+            [int(flag) for flag in trace["lock"][index]])
+
+
 def main():
     """python3 model/run.py PARAMS.json OUT.svh [SOURCE] writes an include from a parameter file."""
     if len(sys.argv) not in (3, 4):

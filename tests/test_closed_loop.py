@@ -56,3 +56,36 @@ def test_reference_nodes_fail_without_the_references():
         closed_loop.reference_nodes(OP_LOG.replace("xldo.nbf", "xldo.other"))
     with pytest.raises(closed_loop.LoopError):
         closed_loop.reference_nodes("")
+
+
+# where the loop bench takes the specification's split
+
+import loop  # noqa: E402
+
+
+@pytest.mark.parametrize("process, whole, expected", [
+    ("tt", None, True), ("ff", None, True), ("ss", None, False),
+    ("tt", "1", False), ("ff", "0", True), ("ss", "1", False),
+])
+def test_split_where_the_whole_run_is_not_needed(monkeypatch, process, whole, expected):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    if whole is None:
+        monkeypatch.delenv(loop.WHOLE, raising=False)
+    else:
+        monkeypatch.setenv(loop.WHOLE, whole)
+    assert loop.split_here() is expected
+
+
+@pytest.mark.parametrize("whole", ["yes", "2", " 1"])
+def test_split_refuses_a_garbled_switch(monkeypatch, whole):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv(loop.WHOLE, whole)
+    with pytest.raises(closed_loop.LoopError):
+        loop.split_here()
+
+
+def test_split_needs_a_known_process(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    monkeypatch.delenv(loop.WHOLE, raising=False)
+    with pytest.raises(closed_loop.LoopError):
+        loop.split_here()

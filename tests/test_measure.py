@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import (MeasureError, crossings, errors_after, flag_held, frequency,  # noqa: E402
+from measure import (MeasureError, correction_toward_zero, crossings, edges_per_period,  # noqa: E402
+                     errors_after, flag_held, frequency,
                      lock_figures, mean_power, model_error_pct, next_edge, phase_errors,
                      read_wrdata, reached, settle_time, settled, settled_at)
 
@@ -562,3 +563,59 @@ def test_settled_at_least_forty():
         settled_at(errors_from([0.0] * 39))
     with pytest.raises(MeasureError):
         settled_at(errors_from([0.0] * 50), least=30)
+
+
+# the ten-cycle run's count and correction sign
+
+def test_edges_per_period_counts_eight():
+    ck = 250 * PS * np.arange(1, 41)                     # 4 GHz
+    fb = np.array([0.1, 2.1, 4.1, 6.1, 8.1]) * NS        # 500 MHz
+    assert edges_per_period(fb, ck) == [8, 8, 8, 8]
+
+
+def test_edges_per_period_sees_a_wrong_count():
+    ck = 250 * PS * np.arange(1, 41)
+    fb = np.array([0.1, 2.1, 3.85, 6.1]) * NS            # a short period of 7 and a long one of 9
+    assert edges_per_period(fb, ck) == [8, 7, 9]
+
+
+def test_edges_per_period_counts_an_edge_at_the_period_end_once():
+    ck = np.array([1.0, 2.0, 3.0, 4.0])
+    assert edges_per_period([0.0, 2.0, 4.0], ck) == [2, 2]
+
+
+@pytest.mark.parametrize("fb, ck", [([1.0], [0.5]), ([2.0, 1.0], [1.5]), ([0.0, 1.0], [0.5, 0.2]),
+                                    ([0.0, float("nan")], [0.5]), ("ab", [0.5]), ([[0.0, 1.0]], [0.5])])
+def test_edges_per_period_refused(fb, ck):
+    with pytest.raises(MeasureError):
+        edges_per_period(fb, ck)
+
+
+def test_correction_toward_zero_known_answer():
+    # the transistor loop at ff in the clean-clone CI at f3b8b9d, its first ten errors
+    errors = [11.50, 14.59, 15.34, 13.77, 9.86, 6.22, 4.12, 3.02, 0.98, 0.64]
+    right, slope = correction_toward_zero(errors)
+    assert right
+    assert slope == pytest.approx(-1.43, abs=0.005)
+
+
+def test_correction_toward_zero_from_the_other_side():
+    assert correction_toward_zero([-12.0, -14.0, -11.0, -9.0, -7.0, -5.0, -3.0])[0]
+
+
+@pytest.mark.parametrize("errors", [
+    [11.5, 12.0, 13.0, 14.0, 15.0, 16.0, 17.0],          # error grows: a wrong sign
+    [-11.5, -12.0, -13.0, -14.0, -15.0, -16.0, -17.0],
+    [11.5, 30.0, 28.0, 26.0, 24.0, 22.0, 20.0],          # turns, but ends further out than it began
+    [11.5, 9.0, 8.0, 8.0, 8.0, 8.0, 8.0],                # stalled: no slope toward zero
+])
+def test_correction_toward_zero_refuses_a_wrong_or_missing_correction(errors):
+    assert not correction_toward_zero(errors)[0]
+
+
+@pytest.mark.parametrize("errors, tail", [([1.0, 2.0, 3.0], 5), ([0.0, 1, 2, 3, 4, 5], 5),
+                                          ([1.0, float("inf"), 2, 3, 4, 5], 5), (["a"] * 6, 5),
+                                          ([1.0, 2, 3, 4, 5, 6], 1), ([1.0, 2, 3, 4, 5, 6], True)])
+def test_correction_toward_zero_refused(errors, tail):
+    with pytest.raises(MeasureError):
+        correction_toward_zero(errors, tail)

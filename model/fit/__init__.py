@@ -21,6 +21,9 @@ from .tdc import fit_tdc  # noqa: E402
 
 __all__ = ["FitError", "fit", "printed"]
 
+# decks of one fit that run at once, each on one thread
+FIT_WORKERS = 4
+
 
 def fit(env, cpu=None):
     """Every block parameter of the model at env's corner, fitted in env's own run folder."""
@@ -28,11 +31,11 @@ def fit(env, cpu=None):
     params = {"corner": env["corner"], "vdd_v": env["vdd"], "temp_c": env["temp"]}
     run_deck_folder(env)
 
-    # Two decks at a time: the TDC beside the ring, then the path beside the regulator's and
-    # the divider's restarts.
-    # Each branch keeps its own CPU parts.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Up to FIT_WORKERS decks at a time: the TDC and the divider's restarts beside the ring,
+    # then every deck that needs the ring's 4 GHz point at once. Each deck has its own files.
+    with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
         tdc = pool.submit(fit_tdc, env, cpu)
+        restart = pool.submit(fit_restart, env, cpu)
         ends = fit_ends(env, cpu)
         grid = vreg_grid(ends)
         table, current = fit_ring(env, cpu, grid)
@@ -42,12 +45,13 @@ def fit(env, cpu=None):
         load = ring_load(grid, current[band])
         lsb = (ends["dac_vrefh_v"] - ends["dac_vrefl_v"]) / 256
         code = min(255, max(0, round((vreg - ends["dac_vrefl_v"]) / lsb)))
-        reference = fit_ref(env, cpu, code, load)
-        regulator = fit_ldo(env, cpu, vreg, load)
-        slew = fit_slew(env, cpu, band, vreg, lsb)
+        reference = pool.submit(fit_ref, env, cpu, code, load)
+        regulator = pool.submit(fit_ldo, env, cpu, vreg, load)
+        slew = pool.submit(fit_slew, env, cpu, band, vreg, lsb)
         checked = fit_ripple_check(env, cpu, band, vreg)
-        restart = fit_restart(env, cpu)
         fitted_path, fitted_tdc = path.result(), tdc.result()
+        reference, regulator, slew, restart = reference.result(), regulator.result(), slew.result(), \
+            restart.result()
 
     params["dco_vreg_v"] = grid
     params["dco_f_ghz"] = [[hz / 1e9 for hz in row] for row in table]

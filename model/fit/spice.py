@@ -1,6 +1,7 @@
 """ngspice runs of the fit, and the deck lines the blocks share."""
 
 import re
+import threading
 
 import measure
 from corner import SpiceError, netlist_text, parse_figures, run_ngspice
@@ -15,6 +16,8 @@ KVDD_MV = 20.0          # VDD moves this much either side for the VDD sensitivit
 STEPS_PER_CYCLE = 50
 # longer steps stall Newton on the static enable nodes of the ring
 MAX_STEP = 3e-12
+# decks of one fit run at once and add to the same CPU parts
+_CPU_LOCK = threading.Lock()
 
 
 # decks and their logs
@@ -27,7 +30,8 @@ def run_deck(env, cpu, part, name, text):
         log, _, seconds = run_ngspice(deck, folder / f"{name}.log")
     except SpiceError as error:
         raise FitError(str(error)) from None
-    cpu[part] = cpu.get(part, 0.0) + seconds
+    with _CPU_LOCK:
+        cpu[part] = cpu.get(part, 0.0) + seconds
     print(f"fit: {name} deck, {seconds:.1f} CPU-seconds", flush=True)
     return log
 
@@ -35,7 +39,7 @@ def run_deck(env, cpu, part, name, text):
 def run_deck_folder(env):
     folder = env["dir"] / "fit"
     folder.mkdir(parents=True, exist_ok=True)
-    # decks run two at a time here, so the start-up file is written only when it differs
+    # decks run several at a time here, so the start-up file is written only when it differs
     init = env["dir"] / ".spiceinit"
     local = folder / ".spiceinit"
     if init.is_file() and (not local.is_file() or local.read_text() != init.read_text()):

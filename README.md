@@ -101,7 +101,9 @@ phase fixing to lock:
 
 ![lock transient in the model](doc/lock_model.png)
 
-The whole loop on transistors at tt, ss and ff, started in LOCK with REF about 15 ps ahead:
+The whole loop on transistors at tt, ss and ff, started in LOCK with REF about 15 ps ahead
+(loop bench in the clean-clone CI at 777e85f; the sign-off now runs the whole loop at ss and
+the specification's split at tt and ff):
 
 ![lock transient on transistors](doc/lock_loop.png)
 
@@ -134,7 +136,8 @@ The PDK (under PDK_ROOT), ngspice 45, Verilator, Icarus Verilog, OpenROAD flow s
 (under FLOW_HOME), g++ and the `signoff` command must be installed (see Tools below). One
 command sets up a fresh machine, putting the Python packages the benches import into
 build/venv, and another runs the demo, the whole loop on transistors at tt for 54 reference
-cycles, with its own fit of the blocks (46 CPU-minutes in the clean-clone CI at f3b8b9d):
+cycles, with its own fit of the blocks (46 CPU-minutes as the loop bench at tt in the
+clean-clone CI at f3b8b9d, before the sign-off took the specification's split at tt):
 
 ```
 make setup

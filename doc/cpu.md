@@ -1,23 +1,26 @@
 # Simulation cost
 
-The closed loop on transistors is the longest run of the project. Two decks run it at every
-corner, both at N = 8 and 4.0 GHz and both started in LOCK from the real-number model's
-settled band, code, fraction, integral and gains:
+The closed loop on transistors is the longest run of the project. Its decks run at N = 8
+and 4.0 GHz, started in LOCK from the real-number model's settled band, code, fraction,
+integral and gains:
 
 | bench | what it runs | reference cycles |
 |---|---|---|
-| loop | REF about 15 ps ahead of FB, from the logic's entry to LOCK (fast integral armed); the figures are read at the first count of at least 40 where the mean of the last 20 errors is within 2 ps of the 20 before | 54 at tt, 50 at ss, 53 at ff |
+| loop at ss | REF about 15 ps ahead of FB, from the logic's entry to LOCK (fast integral armed); the figures are read at the first count of at least 40 where the mean of the last 20 errors is within 2 ps of the 20 before | 50 |
+| loop at tt and ff | the specification's split: the same start for ten cycles on transistors, which must show eight divider clocks in every FB period, the errors moving toward zero and the logic staying in LOCK, and the model's settling run from the same state and first error, judged by the same settling rule, with its lock flag held to the end of 120 cycles | 10 |
 | step | 3 cycles, then REF 100 ps earlier from then on, 40 cycles, against the model from the same first phase error through the same cycles | 43 |
 
-The loop deck can't stop on the settling rule, and a run that ends unsettled fails lock, so
-its length at each process is the settle count with about ten cycles to spare. The
-clean-clone CI at 777e85f, with the kit's schematic cells in the decks, settled after 45, 40
-and 45 cycles at tt, ss and ff, so ff keeps eight cycles in hand. With the registered reading, the
-clean-clone CI at 7ae8e6c settled after 46, 46 and 48, so ss keeps four cycles in hand. The step deck needs two
-cycles before the step for the model's harness and one more to read the error before it.
+The whole run at ss can't stop on the settling rule, and a run that ends unsettled fails
+lock, so its length is the settle count with cycles to spare: 46 in the clean-clone CI at
+7ae8e6c and 47 at f3b8b9d, so ss keeps three cycles in hand. The specification lets its
+two runs serve where the whole run would take over 30 minutes a corner; at tt and ff the
+whole run's deck alone took 38.6 and 52.6 CPU-minutes in the clean-clone CI at f3b8b9d, and
+no row judged there needs it (the power at tt comes from the ten-cycle run). `make demo`
+still runs the whole run at tt (54 cycles). The step deck needs two cycles before the step
+for the model's harness and one more to read the error before it.
 
 Before its deck, each bench needs the model's fit at its corner and its settled state. Every
-bench runs the fit itself in its own run folder, two decks at a time. In the clean-clone CI
+bench runs the fit itself in its own run folder, up to four decks at a time. In the clean-clone CI
 at 777e85f the fit took 356 to 390 CPU-seconds a bench (the TDC and ring decks about 120 to
 140 s each). A start run of 2.5 ns with REF held low then gives FB's phase and the ring's
 period, so REF's first edge can be placed, and the main run repeats that start before REF's

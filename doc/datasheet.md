@@ -286,7 +286,10 @@ among them, 250 ps apart, and the lock_time_phases row the worst of all 400.
 The whole loop on transistors at tt, ss and ff (loop bench, clean-clone CI at 777e85f). Each
 run starts in LOCK from the model's settled state with REF about 15 ps ahead, and its lock,
 static phase error and power are read from the 20 cycles before the marked point, where the
-loop has settled.
+loop has settled. The sign-off now runs this whole run at ss only. At tt and ff it takes the
+specification's split: ten cycles on transistors from the same start, which must show eight
+divider clocks in every FB period, errors moving toward zero and the logic staying in LOCK,
+and the model's settling run from the same state, which must settle and hold its lock flag.
 
 ### Jitter
 

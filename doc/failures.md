@@ -1807,3 +1807,39 @@ doublet averaged, the four seed sets read 0.3-step peaking of at most 1.30 dB at
 from N = 5 with the bench's own seeds (1.54 dB), at most 1.49 dB at ss apart from N = 5
 with seeds + 29 (1.56 dB), and at most 1.34 dB at ff. The bench's seeds at tt fall on the
 1.54, so the peaking row is open at tt as well.
+
+## Sign-off time, release 1.0
+
+**The clean-clone CI passed 100 minutes.** At f3b8b9d it took 102 minutes (6146 s) and 702
+sampled CPU-minutes on 8 cores. The eight runs that start first (the loop, step and mc
+benches and the flow) kept every core busy for 38 minutes, so the spec phase ends when the
+machine has worked through all the CPU time (89 minutes), and the faults came after it
+(12 minutes, set by the model bench at ss). The ff loop bench alone ran 65 minutes.
+
+**Longer steps in the tt decks.** The architecture's largest lever is the decks' step, set by
+a convergence study at one corner. At tt the loop and step benches were started with a
+largest step of 4 and of 5 ps (`SADRING_LOOP_STEP_PS`, `signoff sim signoff/sadring.toml loop
+--corner tt` and `step`, schematic, at d331d4e). All four stopped in the 2.5 ns start run,
+before REF's first edge: at 4 ps with "timestep too small" at 2.217 ns after singular-matrix
+warnings at the thermal node of a TDC sampler (xtop.xtdc.xsample8), and at 5 ps at 0.052 ns.
+So the study has no point past 3 ps to compare, and tt and ss stay at 3 ps. Curing the
+sampler's and the divider's stalls is still open.
+
+**The specification's split at tt and ff.** The specification lets two runs serve in place
+of the whole transistor run where it would take over 30 minutes a corner: the settling run
+on the model fitted at that corner, and ten reference cycles on transistors, started in
+lock, which show the right count and a correction of the right sign. The loop deck alone
+took 38.6 and 52.6 CPU-minutes at tt and ff in the CI at f3b8b9d, and no row judged there
+needs the whole run, so the loop bench uses the split at tt and ff. The static phase error
+is judged at ss, where the whole run stays. The ten-cycle run first checked the lock flag,
+which read 0 at ff: started in LOCK, the flag needs 16 updates in the window, more than the
+run has. The run now checks that the logic stays in LOCK (state 4), and the flag is judged
+on the model's settling run, which holds it to the end of 120 cycles.
+
+**The faults waited for two decks at a time.** The fit ran its decks two at a time and the
+random-jitter estimate ran its six decks one after another, so the circuit fault's model
+bench at ss took 12 minutes alone after every bench. The fit now runs up to four decks at
+once (the TDC and the divider's restarts beside the ring, then every deck that needs the
+ring's 4 GHz point), and the estimate runs its two ratios at once, each with the regulator's
+noise deck beside the ring's. The model bench at ss read every figure as before, line for
+line, in a run beside other benches (`signoff sim signoff/sadring.toml model --corner ss`).
