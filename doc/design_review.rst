@@ -350,9 +350,10 @@ these, V25, V27 and V28 are built and V24 is built in part (below); the others a
      - At most 350 CPU-minutes with the ripple bench and every bench's own fits, at most
        30 CPU-minutes a run, at most 50 minutes; loop decks by each corner's settle count,
        the step deck 40 cycles after the step.
-     - doc/cpu.md and `ci minutes`. Not met: the clean-clone CI at ae7b2ea took 79
-       minutes and 560 CPU-minutes, its longest run 53 CPU-minutes (the ff loop), without
-       the ripple bench. Listed in signoff/pending (ci_time, deck_cpu, ripple_cpu).
+     - doc/cpu.md and `ci minutes`. Not met: the clean-clone CI at af310a1 took 95
+       minutes and 699 CPU-minutes without the ripple bench, its longest run the flow (88
+       CPU-minutes), with the specification's split for lock at tt and ff. Listed in
+       signoff/pending (ci_time, deck_cpu, ripple_cpu).
    * - V18
      - Benches stopped ngspice, the fit and the model after a number of seconds, so a run
        that was merely slow became an error.

@@ -29,20 +29,22 @@ currents. Nothing analog is drawn, so no figure comes from an extracted layout. 
 figures are schematic simulations in ngspice with estimated wire loads. Model figures come
 from the real-number SystemVerilog model (model/, under Verilator) with the parameters that
 its bench fits at that corner. Each figure names its bench. They come from the clean-clone
-`.ci/run` at f3b8b9d (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
+`.ci/run` at af310a1 (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
 and ff, mc at ss, the block benches at every corner and condition, the logic's bench, the
 flow and the bring-up bench), in which every bench fitted the blocks itself and the decks
-took their kit cells from the kit's schematic netlists. The ripple row comes from
+took their kit cells from the kit's schematic netlists. The loop bench runs the whole
+transistor loop at ss, and at tt and ff the specification's split: ten cycles on
+transistors started in lock, and the model's settling run from the same state. The ripple row comes from
 `make ripple` outside CI (tt and ss at 777e85f, ff at 728af80, whose bench runs ff near
 2 ps).
 
 | figure | limit | result | source, bench |
 |---|---|---|---|
-| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff, settled after 46, 47 and 47 of 54, 50 and 53 cycles, worst error of the 20 cycles before settling 3.7, 12.1 and 13.0 ps, and 2.8, 1.2 and 3.7 ps after | schematic, loop |
-| static phase error | 20 ps at ss | -8.05 ps at ss (-1.12 ps at tt, -8.33 ps at ff) | schematic, loop |
+| whole loop locks (lock_typical, lock_all_corners) | locked at every corner | locked at tt, ss and ff. At ss the whole run settled after 47 of 50 cycles, worst error of the 20 cycles before settling 12.1 ps and 1.2 ps after. At tt and ff the ten cycles on transistors held eight divider clocks in every FB period and the LOCK state, and took the error from 9.41 to 5.26 ps and from 11.50 to 0.64 ps (-1.60 and -1.43 ps a cycle over the last five); the model's settling run settled after 52 and 49 cycles and held its lock flag to the end of 120 | schematic, loop (tt and ff: schematic ten-cycle run and model settling run) |
+| static phase error | 20 ps at ss | -8.05 ps at ss (the whole run is at ss only) | schematic, loop |
 | static phase error with mismatch, offset plus 3 sigma | 20 ps at ss | 6.29 ps (mean +0.91 ps, sigma 1.79 ps, 30 seeds) | schematic, mc at ss |
 | model against transistors, 100 ps phase step | 20 % | 5.42 % at tt, 12.98 % at ss, 11.90 % at ff, the largest difference over the 40 cycles after the step | schematic and model, step |
-| power of the blocks at 4.0 GHz | 28 mW | 1.22 mW at tt (1.19 mW at ss, 1.40 mW at ff) | schematic, loop |
+| power of the blocks at 4.0 GHz | 28 mW | 1.234 mW at tt, over the last 8 of the ten cycles (1.19 mW at ss over the whole run's last 20, 1.40 mW at ff over the ten-cycle run's last 8) | schematic, loop |
 | model divider's restarts against the transistor divider's | 0 | 0 of 12 at tt, ss and ff, within 1 ps | schematic and model, model |
 | lock time, worst of N = 4..8 and 8 start phases | 150 cycles | 141 at tt, 142 at ss, 146 at ff | model |
 | lock time, worst of N = 4..8 and 400 start phases 5 ps apart | 150 cycles | 146 at tt, 156 at ss (not met), 158 at ff (not met) | model |
@@ -83,10 +85,11 @@ is caught by the random-jitter estimate at ss through the fit, and the logic sli
 row, which then reads 5900 ns, the run's length, at all six of its conditions. The layout
 slip, a post-CTS hook that has lost its hold repair (tests/faults/post_cts_without_hold_repair.patch),
 missed the hold row at -0.091 ns in one run by hand. Its entry runs with `--release` only,
-because its flow run (77 CPU-minutes in the clean-clone CI at f3b8b9d) would start after
-the benches and lengthen a CI that already takes 102 minutes there.
+because its flow run (88 CPU-minutes in the clean-clone CI at af310a1) would start after
+the benches and lengthen a CI that already takes 95 minutes there.
 
-The lock transient in the model comes from the clean-clone CI at f3b8b9d and the other plots
+The lock transient in the model comes from the clean-clone CI at f3b8b9d (whose model
+figures the CI at af310a1 repeats) and the other plots
 from the earlier clean-clone CI at 777e85f, each made by a committed script in doc/ whose
 footer names the run. doc/datasheet.md has them all with the registers, the pins and the
 electrical characteristics over the corners.
@@ -125,10 +128,9 @@ over every start phase of the ring reads 156 cycles at ss and 158 at ff, because
 edge after SYNC can pair with the next REF edge and read beyond the TDC's range (the eight
 start phases of the specification meet it at every corner). The logic's setup slack at the
 slow library reads -0.068 ns on TRACK's filter path. The ripple row is met at all twelve
-conditions, but only outside CI. The sign-off itself took 102 minutes and 702 sampled
-CPU-minutes in the clean-clone CI at f3b8b9d, over its plan of 50 minutes and 350
-CPU-minutes with at most 30 a run, and signoff/pending lists that too (doc/cpu.md). That
-run ended SIGNOFF FAIL on the setup row, which was not yet on the pending list.
+conditions, but only outside CI. The sign-off itself took 95 minutes and 699 CPU-minutes
+in the clean-clone CI at af310a1, which ended SIGNOFF OPEN, over its plan of 50 minutes and
+350 CPU-minutes with at most 30 a run, and signoff/pending lists that too (doc/cpu.md).
 
 ## Getting started
 
@@ -204,11 +206,12 @@ FLOW_HOME=/opt/orfs/flow bash flow/run.sh build/flow
 
 The run folder holds the stock flow's logs, reports and results under
 */asap7/sadring_logic/base, and final/ holds the three corner reports. The flow bench runs
-the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at f3b8b9d
-it took 77 CPU-minutes on two cores beside the other benches.
+the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at af310a1
+it took 88 CPU-minutes on two cores beside the other benches.
 `klayout -zz -r flow/layout_png.py -rd gds=... -rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
 
-The figures below come from the flow bench in the clean-clone CI at f3b8b9d, on the routed
+The figures below come from the flow bench in the clean-clone CI at af310a1 (the same as at
+f3b8b9d), on the routed
 layout with extracted parasitics. The picture of the layout
 is from the earlier run at 777e85f (15,676 cells, a die of 79.5 µm square). Power comes from the activity of a simulated workload, below.
 
@@ -224,7 +227,8 @@ clean-clone CI at 7ae8e6c, starts at the measured DCO period's register. TRACK s
 period from the previous reading after a ratio jump (a 10-bit sum), and the result's rows of
 the TRACK gain join the reading's rows and the code in one carry-save sum. A prefix adder,
 the clamp to the code's range and the state's select follow, into the DAC code's register,
-with 1.76 ns of logic. In the clean-clone CI at f3b8b9d the slow library misses it by 68 ps,
+with 1.76 ns of logic. In the clean-clone CI at f3b8b9d the slow library misses it by 68 ps
+(and by the same in the CI at af310a1),
 on the same path through TRACK's filter into the code (OpenSTA on that run's routed
 database), where the CI at 743a2e0 left 20 ps.
 

@@ -64,29 +64,39 @@ devices, fewer steps or fewer Newton iterations save time.
 
 ## CPU time a bench
 
-Every figure is from the clean-clone `.ci/run` at f3b8b9d (8 cores, every bench of the
+Every figure is from the clean-clone `.ci/run` at af310a1 (8 cores, every bench of the
 sign-off in parallel). The CPU time of each run was sampled from /proc by run folder with
 doc/cpu_sample.py, and the loop, step, mc and model benches print their own totals. A bench's
-time includes its own fit of the blocks, which now drives the divider's restarts too.
+time includes its own fit of the blocks.
 
 | bench | runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | tt, ss, ff | 46.0 min at tt, 42.5 at ss, 60.5 at ff; the deck alone 38.6, 35.0 and 52.6 | 149 minutes |
-| step | tt, ss, ff | 39.4 min at tt, 38.0 at ss, 52.8 at ff; the deck alone 31.5, 30.3 and 44.7 | 130 minutes |
-| model | tt, ss, ff | 9.3 min at tt, 14.4 at ss (with the random-jitter decks), 9.8 at ff, each with the lock sweep of 2,000 runs | 34 minutes |
-| mc | ss | 32.9 min (30 seeds) | 33 minutes |
-| tdc | every condition (12) | 7.5 to 8.6 min | 96 minutes |
-| ring | every condition (12) | 5.3 to 6.5 min | 70 minutes |
-| ldo | every condition (12) | 2.6 to 3.8 min | 39 minutes |
-| div | every process and temperature (6) | 5.8 to 6.4 min | 37 minutes |
+| loop | tt and ff (split), ss (whole) | 22.5 min at tt, 53.9 at ss, 27.1 at ff; the decks alone (start run included) 10.7, 42.3 and 14.7 | 104 minutes |
+| step | tt, ss, ff | 49.1 min at tt, 49.9 at ss, 61.1 at ff; the deck alone 37.5, 37.7 and 48.7 | 160 minutes |
+| model | tt, ss, ff | 9.2 min at tt, 14.2 at ss (with the random-jitter decks), 9.7 at ff, each with the lock sweep of 2,000 runs | 33 minutes |
+| mc | ss | 41.7 min (30 seeds) | 42 minutes |
+| tdc | every condition (12) | 6.6 to 8.1 min | 88 minutes |
+| ring | every condition (12) | 5.2 to 7.2 min | 73 minutes |
+| ldo | every condition (12) | 2.4 to 3.5 min | 36 minutes |
+| div | every process and temperature (6) | 4.7 to 5.8 min | 32 minutes |
 | bias | every process and temperature (6) | about 0.7 min | 4 minutes |
-| rtl | once | 6.1 min | 6 minutes |
-| bringup | once | 11 s | under 1 minute |
-| flow | once (no corners), its layout fault only with --release | 76.8 min on two threads, with the workload's gate-level run | 77 minutes |
-| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 16.1, 6.0 and 4.5 min | 27 minutes |
+| rtl | once | 5.0 min | 5 minutes |
+| bringup | once | 12 s | under 1 minute |
+| flow | once (no corners), its layout fault only with --release | 88.1 min on two threads, with the workload's gate-level run | 88 minutes |
+| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 10.9, 4.7 and 3.3 min | 19 minutes |
 
-The runs sum to 702 CPU-minutes. The .ci/run stopped at the failed sign-off before it
-printed its own totals, so the set-up and the unit tests are not in that figure.
+The runs sum to 684 CPU-minutes, and .ci/run's own count, with the set-up and the unit
+tests, is 699.
+
+**The machine's speed moved during the run.** The runs that started first (the loop, step
+and mc benches and the flow) cost more than in the CI at f3b8b9d on the same decks: a deck
+step 70 to 73 ms at tt and ss against 59 to 60, a fit 676 to 720 CPU-seconds against 455,
+the flow 88 CPU-minutes against 77 for the same routed result. The block benches, which
+ran in the second half, cost about as much as before or less (tdc 88 against 96 CPU-minutes).
+Run alone on this machine on the same day, the tt loop bench's 2.5 ns start deck of the
+CI at f3b8b9d took 71.7 CPU-seconds, where it had taken 49.4 in that CI. So these figures
+compare with earlier ones only roughly, and the step counts are the figures to compare
+(30,591 steps for the tt step deck and 35,163 for the ss loop deck).
 
 The ripple bench runs outside CI, as `make ripple`. Its twelve runs (tt and ss at 777e85f,
 ff at 728af80, beside other runs on the same machine) took 698 to 773 CPU-seconds at tt and
@@ -95,32 +105,43 @@ runs, 237 CPU-minutes in all (doc/ripple.md, Cost).
 
 ## Against the plan
 
-The clean-clone `.ci/run` at f3b8b9d took 102 minutes (6146 s) and 702 sampled CPU-minutes
-on 8 cores. The plan is 50 minutes, 350 CPU-minutes and at most 30 CPU-minutes a run, with
-the flow within 30 minutes of wall time, and none of the four is met on this machine:
+The clean-clone `.ci/run` at af310a1 took 95 minutes (5688 s) and 699 CPU-minutes (684
+sampled) on 8 cores and ended SIGNOFF OPEN. The plan is 50 minutes, 350 CPU-minutes and at
+most 30 CPU-minutes a run, with the flow within 30 minutes of wall time, and none of the four
+is met on this machine:
 
-| figure | plan | clean-clone CI at f3b8b9d |
+| figure | plan | clean-clone CI at af310a1 |
 |---|---|---|
-| minutes | 50 | 102 |
-| CPU-minutes | 350 | 702 |
-| longest run | 30 CPU-minutes | 76.8 (the flow), and six more runs above 30, the loop bench at ff at 60.5 and mc at 32.9 among them |
-| flow | 30 minutes of wall time | not sampled (76.8 CPU-minutes) |
+| minutes | 50 | 95 |
+| CPU-minutes | 350 | 699 |
+| longest run | 30 CPU-minutes | 88.1 (the flow), and six more runs above 30: the three step benches (49.1 to 61.1), the loop bench at ss (53.9) and mc (41.7) |
+| flow | 30 minutes of wall time | 62 minutes from its first file to its last |
 
-The run ended SIGNOFF FAIL. The spec phase took 5337 s with 27 of its 32 items passed, four
-of the others listed open (bandwidth, peaking, lock_time_phases and ripple_deviation) and
-flow_setup failed, and the faults took 711 s with all three caught. Against the CI at
-743a2e0 the spec phase took 171 s longer and the faults 273 s longer. Every fit now drives
-the transistor divider through its restarts (about 50 CPU-seconds a fit, in each loop, step
-and model bench), and the model benches run the divider check.
+The spec phase took 5264 s with 27 of its 32 items passed and the other five listed open
+(bandwidth, peaking, lock_time_phases, flow_setup and ripple_deviation), and the faults took
+296 s with all three caught. Against the CI at f3b8b9d (102 minutes, 702 sampled
+CPU-minutes, spec 5337 s, faults 711 s) two changes cut the time. The loop bench takes the
+specification's split at tt and ff, where its whole run cost 46.0 and 60.5 CPU-minutes and
+now costs 22.5 and 27.1 on the slower machine of this run; the ff loop bench had run 65
+minutes alone. The fit runs up to four decks at once and the random-jitter estimate its
+decks two ratios at a time, so the circuit fault's model bench at ss, which sets the fault
+phase, took 5 minutes there against 12.
 
-The loop and step decks are 279 of the 702 CPU-minutes and the block benches 247. The tdc,
+The step and loop decks are 192 of the 684 CPU-minutes and the block benches 233. The tdc,
 div and ring benches are bound by their largest step over the time their stimulus needs
-(failure notes of the block-bench run time), and no cut has been found in them. With the
-ripple bench in CI the run would add its 237 CPU-minutes, and its run at ff, 0 °C and wire
-1 (43 CPU-minutes) would be another run over 30, which is why it stays outside. The rows the
+(failure notes of the block-bench run time), and no cut has been found in them. Largest
+steps of 4 and 5 ps stall the decks at tt (failure notes, Sign-off time). With the ripple
+bench in CI the run would add its 237 CPU-minutes, and its run at ff, 0 °C and wire 1 (43
+CPU-minutes) would be another run over 30, which is why it stays outside. The rows the
 plan's gap leaves open are deck_cpu, ci_time and ripple_cpu in signoff/pending.
 
 ## Earlier releases
+
+The clean-clone `.ci/run` at f3b8b9d took 102 minutes (6146 s) and 702 sampled CPU-minutes
+and ended SIGNOFF FAIL on flow_setup, not yet listed open. Its loop benches, the whole run at
+every corner, took 46.0, 42.5 and 60.5 CPU-minutes at tt, ss and ff, its step benches 39.4,
+38.0 and 52.8, its fits 455 CPU-seconds each at 59 to 60 ms a deck step, and its flow 52
+minutes of wall time (76.8 CPU-minutes); its faults took 711 s.
 
 The clean-clone `.ci/run` at 7ae8e6c took 95 minutes and 673 CPU-minutes (662 sampled), its
 loop benches 46.5, 43.3 and 61.7 CPU-minutes at tt, ss and ff and its step benches 40.3,

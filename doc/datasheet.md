@@ -209,7 +209,7 @@ the random-jitter estimate assumes a white reference floor of −150 dBc/Hz.
 ## Electrical characteristics
 
 <!-- characteristics: begin, written by doc/characteristics.py -->
-Every figure below comes from the clean-clone CI at f3b8b9d. The source column says whether
+Every figure below comes from the clean-clone CI at af310a1. The source column says whether
 it is a schematic simulation or the real-number model fitted to the schematic blocks, and
 names the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max
 are taken over every corner and condition of the row, and typ is the tt value, or the range
@@ -225,10 +225,10 @@ from the table written from those runs, whose folders this run did not have.
 | Highest reachable frequency | every corner, 0 and 105 °C, wire 1 and 2 | 4.449 | 4.977 to 5.342 | 5.876 | GHz | ≤ 7 | met | schematic, ring bench |
 | Least overlap of adjacent bands | every corner, 0 and 105 °C, wire 1 and 2 | 16.7 | 19.8 to 35.0 | 37.8 | % | ≥ 10 | met | schematic, ring bench |
 | Peak frequency deviation, 10 mV ripple, 10 to 200 MHz | the ring before the output buffer, bands 0 and 7 at code 128, every corner, 0 and 105 °C, wire 1 and 2; CKOUT reads 0.043 to 0.088 % in the same runs, counted in supply-induced jitter | 0.024 | 0.028 to 0.032 | 0.032 | % | ≤ 0.05 | outside CI | schematic, ripple bench (`make ripple` runs at 777e85f for tt and ss and at 728af80 for ff) |
-| Whole loop locks, N = 8 | every corner | locked | locked | locked |  | locked | met | schematic, loop bench |
+| Whole loop locks, N = 8 | every corner; at tt and ff the specification's split: the model's settling run and ten cycles on transistors started in lock | locked | locked | locked |  | locked | met | schematic and model, loop bench |
 | Static phase error, untrimmed | ss | −8.05 | ss only | −8.05 | ps | ≤ 20 | met | schematic, loop bench |
 | Static phase error, offset plus 3σ of mismatch | ss, 30 seeds | 6.29 | ss only | 6.29 | ps | ≤ 20 | met | schematic, mc bench |
-| Power of the blocks at 4.0 GHz | tt, N = 8, locked | 1.220 | 1.220 | 1.220 | mW | ≤ 28 | met | schematic, loop bench |
+| Power of the blocks at 4.0 GHz | tt, N = 8, locked, the ten-cycle run's last 8 cycles | 1.234 | 1.234 | 1.234 | mW | ≤ 28 | met | schematic, loop bench |
 | Model against transistors, 100 ps phase step | every corner, N = 8 | 5.42 | 5.42 | 12.98 | % | ≤ 20 | met | schematic and model, step bench |
 | Model divider restarts off the transistor divider's | every corner, 12 restarts with REF 135 to 25 ps ahead of a CK edge | 0 | 0 | 0 | restarts | ≤ 0 | met | schematic and model, model bench |
 | Lock time from enable, bias and regulator ready | every corner, N = 4 to 8, 8 start phases | 141 | 141 | 146 | cycles | ≤ 150 | met | model, model bench |
@@ -386,13 +386,13 @@ The following items are open in this release.
 
 - **Lock time over every start phase.** Over 400 start phases of the ring the model reads
   146, 156 and 158 cycles at tt, ss and ff against 150, with 3 phases over at ss and 7 at
-  ff, all at N = 4 and 5 (model bench in the clean-clone CI at f3b8b9d). The eight start
+  ff, all at N = 4 and 5 (model bench in the clean-clone CI at af310a1, as at f3b8b9d). The eight start
   phases of the specification read 141, 142 and 146 and meet it. FB's first edge after
   SYNC follows REF closely, and where an earlier FB edge still waits in the PFD the
   reading shows FB a period early and beyond the TDC's range until a slow FB drifts in.
 - **Closed-loop bandwidth at ss.** With 0.3 TDC steps of reference modulation the model
   reads 25.6 MHz at N = 5 against 15 to 25 MHz, and with 0.8 steps 14.8 MHz at N = 5 (model
-  bench in the clean-clone CI at f3b8b9d). At 0.3 steps nearly every reading falls in the
+  bench in the clean-clone CI at af310a1, as at f3b8b9d). At 0.3 steps nearly every reading falls in the
   zero bin, and the registered reading's extra update of latency raised that bang-bang gain
   at ss. At 0.8 steps the bandwidth sits near 15 MHz at ss and moves by about 0.35 MHz with
   the gain the doublet measures, which scatters with the reference jitter. At tt and ff the
@@ -409,21 +409,22 @@ The following items are open in this release.
   runs take 12 to 43 CPU-minutes each, so CI does not run the bench and the sign-off lists
   the row as open.
 - **Layout fault.** The planted slip in the flow's layout runs only with `signoff run
-  --release`, because its flow run (77 CPU-minutes in the clean-clone CI at f3b8b9d) would
-  lengthen a CI that already takes 102 minutes there. It missed the hold row once in a run
+  --release`, because its flow run (88 CPU-minutes in the clean-clone CI at af310a1) would
+  lengthen a CI that already takes 95 minutes there. It missed the hold row once in a run
   by hand.
 - **Logic setup slack.** At the slow library the routed logic misses setup by 0.068 ns on
   12 endpoints, on the path from the measured period through TRACK's difference filter into
-  the DAC code (clean-clone CI at f3b8b9d). The path sat at +0.020 ns in the CI at 743a2e0
+  the DAC code (clean-clone CI at af310a1, as at f3b8b9d). The path sat at +0.020 ns in the CI at 743a2e0
   and moves by tens of picoseconds from one place and route to the next, so the filter needs
   a pipeline stage.
-- **Flow run time.** The flow took 77 CPU-minutes on two cores beside the other benches in
-  the clean-clone CI at f3b8b9d. The logic's cell count (21,417 after synthesis in the CI at
+- **Flow run time.** The flow took 88 CPU-minutes on two cores beside the other benches in
+  the clean-clone CI at af310a1. The logic's cell count (21,417 after synthesis in the CI at
   743a2e0) is well above the 4,500 planned for the pipelined datapath.
-- **Simulation time.** In the clean-clone CI at f3b8b9d the sign-off took 102 minutes and
-  702 sampled CPU-minutes against a plan of 50 minutes and 350 CPU-minutes. Every transistor
-  loop and step bench took 38 to 61 CPU-minutes against a plan of 30 a run, the ff loop the most,
-  because every step evaluates all 2,294 devices and ff needs a 2 ps time step.
+- **Simulation time.** In the clean-clone CI at af310a1 the sign-off took 95 minutes and
+  699 CPU-minutes against a plan of 50 minutes and 350 CPU-minutes. Every step bench took
+  49 to 61 CPU-minutes and the loop bench at ss 54 against a plan of 30 a run, because every
+  step evaluates all 2,294 devices and ff needs a 2 ps time step; the loop bench takes the
+  specification's split at tt and ff (23 and 27 CPU-minutes).
 - **Fast devices with slow passives.** At ff devices with resistors ×1.15 and capacitors
   ×1.10 (0 °C, 0.735 V) the ldo and tdc benches stop with "timestep too small", so the
   regulator's bandwidth and the TDC's step and range have no figure at that crossing.
@@ -431,6 +432,6 @@ The following items are open in this release.
 Besides these items, three things should be kept in mind. The random jitter is an estimate
 from device noise and sensitivities, not a noise simulation of the running loop. The
 supply-induced jitter misses its 5 ps stretch goal at every corner (7.30 to 7.76 ps in the
-clean-clone CI at f3b8b9d). Nothing
+clean-clone CI at af310a1). Nothing
 is drawn, so no figure comes from an extracted layout, and an extracted ring is expected to
 run slower than its schematic.

@@ -1843,3 +1843,9 @@ once (the TDC and the divider's restarts beside the ring, then every deck that n
 ring's 4 GHz point), and the estimate runs its two ratios at once, each with the regulator's
 noise deck beside the ring's. The model bench at ss read every figure as before, line for
 line, in a run beside other benches (`signoff sim signoff/sadring.toml model --corner ss`).
+
+**The CI with both changes.** The clean-clone `.ci/run` at af310a1 took 95 minutes (5688 s)
+and 699 CPU-minutes and ended SIGNOFF OPEN, with every figure as at f3b8b9d but the power at
+tt, now read on the ten-cycle run (1.234 mW against 1.220). Its spec phase took 5264 s and
+its faults 296 s. The machine ran the same deck 1.45 times slower that day, mostly in the
+first hour of the run (doc/cpu.md), so the whole gain does not show in the minutes.
