@@ -1849,3 +1849,15 @@ and 699 CPU-minutes and ended SIGNOFF OPEN, with every figure as at f3b8b9d but 
 tt, now read on the ten-cycle run (1.234 mW against 1.220). Its spec phase took 5264 s and
 its faults 296 s. The machine ran the same deck 1.45 times slower that day, mostly in the
 first hour of the run (doc/cpu.md), so the whole gain does not show in the minutes.
+
+**A 0.01 fF shunt on every node, after the CI.** ngspice's cshunt (1e-17 F) was tried on decks
+cut from the CI's run folders at af310a1 (schematic), run alone on this machine. At tt the
+start run then finished at 4 ps (689 points against 876 at 3 ps) but not at 5 ps (stopped at
+0.07 ns). The ten-cycle run at tt and 4 ps took 6,146 points against 7,903 at 3 ps but as
+much CPU (473 against 469 s), since each step needed more Newton iterations, and its errors
+lay 1.0 to 4.2 ps above the 3 ps run's. At ff the ten-cycle run went through at 3 ps, past
+the divider's old stall, in 8,031 points and 498 CPU-seconds against 11,674 and 623 at 2 ps,
+with its errors 0.6 to 1.2 ps above the 2 ps run's, over the 0.5 ps we accept. Neither is
+in the benches. The ff result is the one lead for the decks' cost: the shunt's own share of
+the offset (0.7 ps on FB's last start edge at tt and 3 ps) would have to be separated from
+the step's before a longer ff run and the step bench are compared.
