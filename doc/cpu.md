@@ -43,7 +43,7 @@ design failure notes list what was tried).
 | step, tt / ss / ff | 3 / 3 / 2 ps | 57.5 / 54.9 / 52.7 ms | 40.9 / 38.8 / 55.3 s | same |
 | loop, tt / ss / ff | 3 / 3 / 2 ps | 60.3 / 60.2 / 56.8 ms | 41.5 / 41.3 / 57.5 s | clean-clone CI at 7ae8e6c |
 | step, tt / ss / ff | 3 / 3 / 2 ps | 62.8 / 62.5 / 56.0 ms | 43.4 / 43.0 / 57.0 s | same |
-| loop, ss whole; tt and ff ten cycles | 3 / 3 / 2 ps | 73.2 / 70.4 / 67.5 ms | 51.4 / 48.2 / 69.5 s | clean-clone CI at af310a1, on a slower day |
+| loop, tt / ss / ff (ten cycles at tt and ff, whole at ss) | 3 / 3 / 2 ps | 73.2 / 70.4 / 67.5 ms | 51.4 / 48.2 / 69.5 s | clean-clone CI at af310a1, on a slower day |
 | step, tt / ss / ff | 3 / 3 / 2 ps | 71.5 / 72.4 / 62.9 ms | 49.5 / 49.6 / 64.0 s | same |
 
 The decks of 777e85f hold the same 2294 devices as release 0.2's, apart from the kit cells
