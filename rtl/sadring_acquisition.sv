@@ -349,6 +349,7 @@ module sadring_acquisition #(
     logic                drift_ok;
     logic [1:0]          jump_age;
     logic                jump_up;
+    logic                jump_up_rows;
     logic                period_measured;
     logic                period_missed;
     logic [4:0]          hold_count;
@@ -410,7 +411,7 @@ module sadring_acquisition #(
         .x2              (x2),
         .x2_previous     (x2_previous),
         .jump_age        (jump_age),
-        .jump_up         (jump_up),
+        .jump_up         (jump_up_rows),
         .period_steps    (period_steps),
         .track_gain      (track_gain),
         .area_size       (area_size),
@@ -572,6 +573,7 @@ module sadring_acquisition #(
             drift_ok           <= 1'b0;
             jump_age           <= '0;
             jump_up            <= 1'b0;
+            jump_up_rows       <= 1'b0;
             period_measured    <= 1'b0;
             period_missed      <= 1'b0;
             period_steps       <= 8'(PRESET_PERIOD_STEPS);
@@ -811,9 +813,12 @@ module sadring_acquisition #(
                                             jump_age <= 2'd2;
                                             if (previous_ok && !saturated) code <= track_code;
                                         end else if (jump_age == 2'd2) begin
-                                            jump_age <= 2'd1;
-                                            drift_ok <= previous_ok && !saturated;
-                                            drift2   <= delta2;
+                                            // the period rows take the jump's sign from a register
+                                            // of their own, away from jump_up's many loads
+                                            jump_age     <= 2'd1;
+                                            jump_up_rows <= jump_up;
+                                            drift_ok     <= previous_ok && !saturated;
+                                            drift2       <= delta2;
                                             if (previous_ok && !saturated) code <= track_code;
                                         end else if (jump_age == 2'd1) begin
                                             jump_age      <= 2'd0;

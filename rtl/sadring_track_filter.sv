@@ -1,7 +1,7 @@
 // TRACK's arithmetic: the difference filter on successive readings and the
 // gain read from the phase area of a code doublet. The difference is never
 // formed before the gain: the reading's rows come from its magnitude and sign,
-// and the previous reading's rows, less the period after a ratio jump, from
+// the previous reading's rows and the period's after a ratio jump from
 // registers, so every row goes into one sum with the code.
 
 module sadring_track_filter (
@@ -21,35 +21,42 @@ module sadring_track_filter (
     output logic [11:0]        gain_measured
 );
 
-    logic signed [9:0]  period2;
-    logic signed [9:0]  previous;
     logic signed [35:0] gain_wide;
-    logic signed [35:0] previous_rows [10];
+    logic signed [35:0] previous_rows [8];
     logic signed [35:0] previous_sum;
+    logic signed [35:0] period_sum;
     logic signed [35:0] track_sum;
     logic signed [35:0] track_whole;
 
     assign delta2 = 9'(x2) - 9'(x2_previous);
 
-    // the reading right after a one-cycle ratio jump carries the jump's period
-    assign period2  = $signed({2'b00, period_steps});
-    assign previous = jump_age != 2'd1 ? 10'(x2_previous)
-                    : jump_up ? 10'(x2_previous) + period2 : 10'(x2_previous) - period2;
-
     // code step in 1/16 code: the TRACK gain in 1/4096 of the scale times the
     // difference. The previous reading's rows go in subtracted and straight from
-    // its two's complement bits: -g p = p9 g 2^9 + sum over j < 9 of p_j (~g) 2^j,
-    // plus p's low nine bits for the inverses' missing ones.
+    // its two's complement bits: -g p = p7 g 2^7 + sum over j < 7 of p_j (~g) 2^j,
+    // plus p's low seven bits for the inverses' missing ones.
     assign gain_wide = $signed({{12{track_gain[23]}}, track_gain});
 
     always_comb begin
-        for (int j = 0; j < 9; j++)
-            previous_rows[j] = previous[j] ? ~gain_wide <<< j : 36'sd0;
-        previous_rows[9] = previous[9] ? gain_wide <<< 9 : 36'sd0;
-        previous_sum = ($signed(36'(code)) <<< 12) + 36'sd2048 + $signed({27'd0, previous[8:0]});
-        for (int j = 0; j < 10; j++)
+        for (int j = 0; j < 7; j++)
+            previous_rows[j] = x2_previous[j] ? ~gain_wide <<< j : 36'sd0;
+        previous_rows[7] = x2_previous[7] ? gain_wide <<< 7 : 36'sd0;
+        previous_sum = ($signed(36'(code)) <<< 12) + 36'sd2048 + $signed({29'd0, x2_previous[6:0]});
+        for (int j = 0; j < 8; j++)
             previous_sum = previous_sum + previous_rows[j];
     end
+
+    // The reading right after a one-cycle ratio jump carries the jump's period.
+    // Its rows join the sum beside the previous reading's, so that no adder lies
+    // ahead of either.
+    sadring_row_product #(.SIZE_BITS(8)) period_rows (
+        .gain    (track_gain),
+        .size    (period_steps),
+        .negative(jump_up),
+        .enable  (jump_age == 2'd1),
+        .scale   (2'd0),
+        .addend  (previous_sum),
+        .sum     (period_sum)
+    );
 
     sadring_row_product reading_rows (
         .gain    (track_gain),
@@ -57,7 +64,7 @@ module sadring_track_filter (
         .negative(sign),
         .enable  (1'b1),
         .scale   (2'd0),
-        .addend  (previous_sum),
+        .addend  (period_sum),
         .sum     (track_sum)
     );
 
