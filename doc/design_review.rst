@@ -516,3 +516,8 @@ built yet.
      - Blocks bandwidth
      - Doublet's far end averaged; still open.
      - bandwidth at ss.
+   * - L4
+     - The code step on repeated wraps left TRACK's path into the code at -0.068 ns.
+     - Blocks flow_setup
+     - The jump's period joins the sum as rows of its own, signed from a register of its own.
+     - flow_setup (+0.037 ns).

@@ -68,7 +68,7 @@ transistors started in lock, and the model's settling run from the same state. T
 | logic bench failures | 0 | 0 of 73 cases, 3 listed misses | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
 | bring-up library failures against the model | 0 | 0 of 23 cases | model at typical, bringup |
-| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup -0.068 ns at slow (not met), hold +0.019 ns | routed logic, flow |
+| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup +0.037 ns at slow, hold +0.023 ns | routed logic, flow (flow/run.sh at 0f0d638) |
 | logic routing, placement and electrical violations | 0 | 0 | routed logic, flow |
 | logic power at 500 MHz | 4 mW | 2.12 mW in lock, from a zero-delay workload | routed logic, flow |
 
@@ -120,14 +120,13 @@ Supply-induced jitter against the ripple frequency, 10 mV on VDD, in the model:
 
 Rows of the specification that are not met, or met only outside CI, are listed in
 signoff/pending with their reasons and best figures, and doc/failures.md records the
-attempts. Four are not met. The bandwidth at ss reads 25.6 MHz at N = 5 with 0.3 TDC steps
+attempts. Three are not met. The bandwidth at ss reads 25.6 MHz at N = 5 with 0.3 TDC steps
 of modulation, where the loop is a bang-bang loop through the zero bin, and 14.8 MHz with 0.8
 steps. The peaking at tt reads 1.54 dB at N = 5 with 0.3 steps. Both move with the gain that
 the calibration's doublet measures, which scatters with the reference jitter. The lock time
 over every start phase of the ring reads 156 cycles at ss and 158 at ff, because FB's first
 edge after SYNC can pair with the next REF edge and read beyond the TDC's range (the eight
-start phases of the specification meet it at every corner). The logic's setup slack at the
-slow library reads -0.068 ns on TRACK's filter path. The ripple row is met at all twelve
+start phases of the specification meet it at every corner). The ripple row is met at all twelve
 conditions, but only outside CI. The sign-off itself took 95 minutes and 699 CPU-minutes
 in the clean-clone CI at af310a1, which ended SIGNOFF OPEN, over its plan of 50 minutes and
 350 CPU-minutes with at most 30 a run, and signoff/pending lists that too (doc/cpu.md).
@@ -210,27 +209,23 @@ the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI
 it took 88 CPU-minutes on two cores beside the other benches.
 `klayout -zz -r flow/layout_png.py -rd gds=... -rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
 
-The figures below come from the flow bench in the clean-clone CI at af310a1 (the same as at
-f3b8b9d), on the routed
-layout with extracted parasitics. The picture of the layout
+The figures below come from a run of flow/run.sh on two cores on the logic of 0f0d638, on
+the routed layout with extracted parasitics. The picture of the layout
 is from the earlier run at 777e85f (15,676 cells, a die of 79.5 µm square). Power comes from the activity of a simulated workload, below.
 
 | figure | limit | result |
 |---|---|---|
-| setup slack, worst of slow and fast | 0 ns or more | -0.068 ns at slow (not met, 12 endpoints), 0.403 ns at fast |
-| hold slack, worst of slow and fast | 0 ns or more | 0.019 ns at fast, 0.054 ns at slow |
+| setup slack, worst of slow and fast | 0 ns or more | 0.037 ns at slow, 0.403 ns at fast |
+| hold slack, worst of slow and fast | 0 ns or more | 0.023 ns at fast, 0.061 ns at slow |
 | routing, placement and electrical violations | 0 | 0 (0 + 0 + 0) |
-| power of the logic at 500 MHz, typical library, in lock | 4 mW | 2.12 mW (1.87 mW over the whole run with the acquisition) |
+| power of the logic at 500 MHz, typical library, in lock | 4 mW | 2.13 mW (1.87 mW over the whole run with the acquisition) |
 
-The critical path at the slow library, traced with OpenSTA on the routed database of the
-clean-clone CI at 7ae8e6c, starts at the measured DCO period's register. TRACK subtracts the
-period from the previous reading after a ratio jump (a 10-bit sum), and the result's rows of
-the TRACK gain join the reading's rows and the code in one carry-save sum. A prefix adder,
-the clamp to the code's range and the state's select follow, into the DAC code's register,
-with 1.76 ns of logic. In the clean-clone CI at f3b8b9d the slow library misses it by 68 ps
-(and by the same in the CI at af310a1),
-on the same path through TRACK's filter into the code (OpenSTA on that run's routed
-database), where the CI at 743a2e0 left 20 ps.
+The critical path at the slow library (OpenSTA on the routed database of the same run)
+starts at the register that gives the period rows of TRACK's filter their sign after a
+ratio jump. The reading's rows, the previous reading's rows and the period's rows of the
+TRACK gain join the code in one carry-save sum, and a prefix adder, the clamp to the code's
+range and the state's select follow, into the DAC code's register with 1.79 ns of logic.
+Every endpoint within 100 ps of failing is a bit of that register.
 
 A synthesis that keeps the hierarchy (`flow/cells.sh` at 7ae8e6c) counts 26,565 cells, more
 than the flow's flat netlist, where modules share logic. The largest are the state machine

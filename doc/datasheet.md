@@ -412,14 +412,9 @@ The following items are open in this release.
   --release`, because its flow run (88 CPU-minutes in the clean-clone CI at af310a1) would
   lengthen a CI that already takes 95 minutes there. It missed the hold row once in a run
   by hand.
-- **Logic setup slack.** At the slow library the routed logic misses setup by 0.068 ns on
-  12 endpoints, on the path from the measured period through TRACK's difference filter into
-  the DAC code (clean-clone CI at af310a1, as at f3b8b9d). The path sat at +0.020 ns in the CI at 743a2e0
-  and moves by tens of picoseconds from one place and route to the next, so the filter needs
-  a pipeline stage.
 - **Flow run time.** The flow took 88 CPU-minutes on two cores beside the other benches in
-  the clean-clone CI at af310a1. The logic's cell count (21,417 after synthesis in the CI at
-  743a2e0) is well above the 4,500 planned for the pipelined datapath.
+  the clean-clone CI at af310a1. The logic's cell count (22,885 after synthesis in a run of
+  flow/run.sh at 0f0d638) is well above the 4,500 planned for the pipelined datapath.
 - **Simulation time.** In the clean-clone CI at af310a1 the sign-off took 95 minutes and
   699 CPU-minutes against a plan of 50 minutes and 350 CPU-minutes. Every step bench took
   49 to 61 CPU-minutes and the loop bench at ss 54 against a plan of 30 a run, because every

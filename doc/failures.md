@@ -1782,7 +1782,38 @@ The clean-clone CI of this logic (f3b8b9d) missed the setup row at the slow libr
 filter and its wrap and code-step selection into the DAC code. A flow run by hand on the
 version with the doublet's baseline at both ends read +0.003 ns on the same path, and the
 CI at 743a2e0 +0.020 ns, so the path sits at zero slack, and the code step adds an input
-to the code's selection. flow_setup stays open until the filter is pipelined.
+to the code's selection. The section below gives the mend.
+
+## Setup of TRACK's filter after the divider's restart, release 1.0
+
+The code step on repeated wraps lengthened TRACK's path into the DAC code, and the clean-clone
+CIs at f3b8b9d and af310a1 read -0.068 ns at the slow library on 12 endpoints, all bits of
+the code register. In a run of flow/run.sh on the logic of 912f44a, stopped during detailed
+routing, the report after global routing read -0.151 ns on the same path. It started at
+period_steps, and the 10-bit sum and select that formed the previous reading less or plus
+the period after a ratio jump took about 0.6 ns before the rows' carry-save sum, the prefix
+adder, the clamp and the state's select.
+
+**The period's rows in the sum.** The previous reading's rows now come straight from
+x2_previous, and the period's rows of the TRACK gain join the same sum through a row product
+of their own, enabled at the jump's age of one and negative for a jump up. The sum stays the
+same 36-bit value, because the old 10-bit operand never wrapped (-383 to 382): 20,000,000
+random inputs to the old and new filters under Verilator never gave a different sum, code,
+delta2 or measured gain, and `make rtl-test` printed every figure as before. flow/run.sh on
+this change alone read +0.033 ns at the slow library, with jump_up as the worst start: its
+loads in the state machine, the divider's P and period_sense put five buffers (285 ps)
+between it and the period rows' sign.
+
+**The sign from a register of its own.** jump_up_rows takes jump_up's value where the jump's
+age goes from two to one, and jump_up does not change again before the age reaches zero, so
+the two agree wherever the filter's result is used. A copy of the logic bench that compared
+them in every update of RUNNING at the jump's age of one found no difference in 315 updates,
+and the bench printed every figure as before. flow/run.sh on two cores (0f0d638) then read
++0.037 ns at the slow library and +0.403 ns at the fast one, hold +0.023 ns and no
+violations. The twelve code bits are still the only endpoints within 100 ps, the worst
+starting at jump_up_rows, and the logic has 22,885 cells after synthesis against 21,449
+on 912f44a. On the filter change alone, flow/run.sh on four cores and on two read the same
+slack to the picosecond, so the cores it was given did not move the result.
 
 ## Bandwidth at ss after the divider's restart, release 1.0
 
