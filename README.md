@@ -29,7 +29,7 @@ currents. Nothing analog is drawn, so no figure comes from an extracted layout. 
 figures are schematic simulations in ngspice with estimated wire loads. Model figures come
 from the real-number SystemVerilog model (model/, under Verilator) with the parameters that
 its bench fits at that corner. Each figure names its bench. They come from the clean-clone
-`.ci/run` at af310a1 (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
+`.ci/run` at 2c08371 (`signoff run signoff/sadring.toml`: loop, step and model at tt, ss
 and ff, mc at ss, the block benches at every corner and condition, the logic's bench, the
 flow and the bring-up bench), in which every bench fitted the blocks itself and the decks
 took their kit cells from the kit's schematic netlists. The loop bench runs the whole
@@ -68,7 +68,7 @@ transistors started in lock, and the model's settling run from the same state. T
 | logic bench failures | 0 | 0 of 73 cases, 3 listed misses | logic around the model at tt, rtl |
 | logic outputs unknown after reset | 0 | 0 | rtl (Icarus) |
 | bring-up library failures against the model | 0 | 0 of 23 cases | model at typical, bringup |
-| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup +0.037 ns at slow, hold +0.023 ns | routed logic, flow (flow/run.sh at 0f0d638) |
+| logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup +0.037 ns at slow, hold +0.023 ns | routed logic, flow |
 | logic routing, placement and electrical violations | 0 | 0 | routed logic, flow |
 | logic power at 500 MHz | 4 mW | 2.12 mW in lock, from a zero-delay workload | routed logic, flow |
 
@@ -85,11 +85,11 @@ is caught by the random-jitter estimate at ss through the fit, and the logic sli
 row, which then reads 5900 ns, the run's length, at all six of its conditions. The layout
 slip, a post-CTS hook that has lost its hold repair (tests/faults/post_cts_without_hold_repair.patch),
 missed the hold row at -0.091 ns in one run by hand. Its entry runs with `--release` only,
-because its flow run (88 CPU-minutes in the clean-clone CI at af310a1) would start after
-the benches and lengthen a CI that already takes 95 minutes there.
+because its flow run (108 CPU-minutes in the clean-clone CI at 2c08371) would start after
+the benches and lengthen a CI that already takes 84 minutes there.
 
 The lock transient in the model comes from the clean-clone CI at f3b8b9d (whose model
-figures the CI at af310a1 repeats) and the other plots
+figures the CIs at af310a1 and 2c08371 repeat) and the other plots
 from the earlier clean-clone CI at 777e85f, each made by a committed script in doc/ whose
 footer names the run. doc/datasheet.md has them all with the registers, the pins and the
 electrical characteristics over the corners.
@@ -127,8 +127,8 @@ the calibration's doublet measures, which scatters with the reference jitter. Th
 over every start phase of the ring reads 156 cycles at ss and 158 at ff, because FB's first
 edge after SYNC can pair with the next REF edge and read beyond the TDC's range (the eight
 start phases of the specification meet it at every corner). The ripple row is met at all twelve
-conditions, but only outside CI. The sign-off itself took 95 minutes and 699 CPU-minutes
-in the clean-clone CI at af310a1, which ended SIGNOFF OPEN, over its plan of 50 minutes and
+conditions, but only outside CI. The sign-off itself took 84 minutes and 621 CPU-minutes
+in the clean-clone CI at 2c08371, which ended SIGNOFF OPEN, over its plan of 50 minutes and
 350 CPU-minutes with at most 30 a run, and signoff/pending lists that too (doc/cpu.md).
 
 ## Getting started
@@ -205,12 +205,13 @@ FLOW_HOME=/opt/orfs/flow bash flow/run.sh build/flow
 
 The run folder holds the stock flow's logs, reports and results under
 */asap7/sadring_logic/base, and final/ holds the three corner reports. The flow bench runs
-the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at af310a1
-it took 88 CPU-minutes on two cores beside the other benches.
+the same script (`signoff sim signoff/sadring.toml flow`). In the clean-clone CI at 2c08371
+it took 108 CPU-minutes on two cores beside the other benches.
 `klayout -zz -r flow/layout_png.py -rd gds=... -rd png=...` draws a picture of the routed layout (doc/flow_layout.png).
 
-The figures below come from a run of flow/run.sh on two cores on the logic of 0f0d638, on
-the routed layout with extracted parasitics. The picture of the layout
+The figures below come from the flow bench in the clean-clone CI at 2c08371, on the routed
+layout with extracted parasitics, and a run of flow/run.sh on two cores on the same logic
+(0f0d638) read the same. The picture of the layout
 is from the earlier run at 777e85f (15,676 cells, a die of 79.5 µm square). Power comes from the activity of a simulated workload, below.
 
 | figure | limit | result |
@@ -220,7 +221,8 @@ is from the earlier run at 777e85f (15,676 cells, a die of 79.5 µm square). Pow
 | routing, placement and electrical violations | 0 | 0 (0 + 0 + 0) |
 | power of the logic at 500 MHz, typical library, in lock | 4 mW | 2.13 mW (1.87 mW over the whole run with the acquisition) |
 
-The critical path at the slow library (OpenSTA on the routed database of the same run)
+The critical path at the slow library (OpenSTA on the routed database of that run of
+flow/run.sh)
 starts at the register that gives the period rows of TRACK's filter their sign after a
 ratio jump. The reading's rows, the previous reading's rows and the period's rows of the
 TRACK gain join the code in one carry-save sum, and a prefix adder, the clamp to the code's

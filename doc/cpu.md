@@ -66,39 +66,37 @@ devices, fewer steps or fewer Newton iterations save time.
 
 ## CPU time a bench
 
-Every figure is from the clean-clone `.ci/run` at af310a1 (8 cores, every bench of the
+Every figure is from the clean-clone `.ci/run` at 2c08371 (8 cores, every bench of the
 sign-off in parallel). The CPU time of each run was sampled from /proc by run folder with
 doc/cpu_sample.py, and the loop, step, mc and model benches print their own totals. A bench's
 time includes its own fit of the blocks.
 
 | bench | runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | tt and ff (split), ss (whole) | 22.5 min at tt, 53.9 at ss, 27.1 at ff; the decks alone (start run included) 10.7, 42.3 and 14.7 | 104 minutes |
-| step | tt, ss, ff | 49.1 min at tt, 49.9 at ss, 61.1 at ff; the deck alone 37.5, 37.7 and 48.7 | 160 minutes |
-| model | tt, ss, ff | 9.2 min at tt, 14.2 at ss (with the random-jitter decks), 9.7 at ff, each with the lock sweep of 2,000 runs | 33 minutes |
-| mc | ss | 41.7 min (30 seeds) | 42 minutes |
-| tdc | every condition (12) | 6.6 to 8.1 min | 88 minutes |
-| ring | every condition (12) | 5.2 to 7.2 min | 73 minutes |
-| ldo | every condition (12) | 2.4 to 3.5 min | 36 minutes |
-| div | every process and temperature (6) | 4.7 to 5.8 min | 32 minutes |
-| bias | every process and temperature (6) | about 0.7 min | 4 minutes |
-| rtl | once | 5.0 min | 5 minutes |
+| loop | tt and ff (split), ss (whole) | 16.5 min at tt, 42.7 at ss, 20.2 at ff; the decks alone (start run included) 9.3, 35.7 and 12.9 | 79 minutes |
+| step | tt, ss, ff | 38.9 min at tt, 37.8 at ss, 51.5 at ff; the deck alone 31.8, 30.6 and 44.5 | 128 minutes |
+| model | tt, ss, ff | 8.3 min at tt, 13.1 at ss (with the random-jitter decks), 8.3 at ff, each with the lock sweep of 2,000 runs | 30 minutes |
+| mc | ss | 33.0 min (30 seeds) | 33 minutes |
+| tdc | every condition (12) | 6.1 to 6.7 min | 77 minutes |
+| ring | every condition (12) | 4.8 to 5.7 min | 61 minutes |
+| ldo | every condition (12) | 2.6 to 3.5 min | 37 minutes |
+| div | every process and temperature (6) | 4.6 to 5.0 min | 29 minutes |
+| bias | every process and temperature (6) | about 0.6 min | 4 minutes |
+| rtl | once | 4.7 min | 5 minutes |
 | bringup | once | 12 s | under 1 minute |
-| flow | once (no corners), its layout fault only with --release | 88.1 min on two threads, with the workload's gate-level run | 88 minutes |
-| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 10.9, 4.7 and 3.3 min | 19 minutes |
+| flow | once (no corners), its layout fault only with --release | 107.8 min on two threads, with the workload's gate-level run | 108 minutes |
+| faults | circuit fault (model at ss with its own fit), logic fault (rtl), bias fault (bias at every condition) | 10.2, 4.4 and 3.1 min | 18 minutes |
 
-The runs sum to 684 CPU-minutes, and .ci/run's own count, with the set-up and the unit
-tests, is 699.
+The runs sum to 608 CPU-minutes, and .ci/run's own count, with the set-up and the unit
+tests, is 621.
 
-**The machine's speed moved during the run.** The runs that started first (the loop, step
-and mc benches and the flow) cost more than in the CI at f3b8b9d on the same decks: a deck
-step 70 to 73 ms at tt and ss against 59 to 60, a fit 676 to 720 CPU-seconds against 455,
-the flow 88 CPU-minutes against 77 for the same routed result. The block benches, which
-ran in the second half, cost about as much as before or less (tdc 88 against 96 CPU-minutes).
-Run alone on this machine on the same day, the tt loop bench's 2.5 ns start deck of the
-CI at f3b8b9d took 71.7 CPU-seconds, where it had taken 49.4 in that CI. So these figures
-compare with earlier ones only roughly, and the step counts are the figures to compare
-(30,591 steps for the tt step deck and 35,163 for the ss loop deck).
+**The flow grew with the logic.** The TRACK filter's period rows (failure notes, Setup of
+TRACK's filter after the divider's restart) brought the logic from 21,449 to 22,885 cells
+after synthesis, and the flow from 88.1 CPU-minutes in the CI at af310a1 to 107.8 here, 75
+minutes of wall time from its first file to its last against 62. Run alone on two cores,
+flow/run.sh took 90.6 CPU-minutes in the flow's own steps on the filter change alone and
+95.8 on the logic of 0f0d638. The decks, unchanged, cost less than in the CI at af310a1,
+whose day was a slow one (Earlier releases).
 
 The ripple bench runs outside CI, as `make ripple`. Its twelve runs (tt and ss at 777e85f,
 ff at 728af80, beside other runs on the same machine) took 698 to 773 CPU-seconds at tt and
@@ -107,29 +105,22 @@ runs, 237 CPU-minutes in all (doc/ripple.md, Cost).
 
 ## Against the plan
 
-The clean-clone `.ci/run` at af310a1 took 95 minutes (5688 s) and 699 CPU-minutes (684
+The clean-clone `.ci/run` at 2c08371 took 84 minutes (5044 s) and 621 CPU-minutes (608
 sampled) on 8 cores and ended SIGNOFF OPEN. The plan is 50 minutes, 350 CPU-minutes and at
 most 30 CPU-minutes a run, with the flow within 30 minutes of wall time, and none of the four
 is met on this machine:
 
-| figure | plan | clean-clone CI at af310a1 |
+| figure | plan | clean-clone CI at 2c08371 |
 |---|---|---|
-| minutes | 50 | 95 |
-| CPU-minutes | 350 | 699 |
-| longest run | 30 CPU-minutes | 88.1 (the flow), and six more runs above 30: the three step benches (49.1 to 61.1), the loop bench at ss (53.9) and mc (41.7) |
-| flow | 30 minutes of wall time | 62 minutes from its first file to its last |
+| minutes | 50 | 84 |
+| CPU-minutes | 350 | 621 |
+| longest run | 30 CPU-minutes | 107.8 (the flow), and six more runs above 30: the three step benches (37.8 to 51.5), the loop bench at ss (42.7) and mc (33.0) |
+| flow | 30 minutes of wall time | 75 minutes from its first file to its last |
 
-The spec phase took 5264 s with 27 of its 32 items passed and the other five listed open
-(bandwidth, peaking, lock_time_phases, flow_setup and ripple_deviation), and the faults took
-296 s with all three caught. Against the CI at f3b8b9d (102 minutes, 702 sampled
-CPU-minutes, spec 5337 s, faults 711 s) two changes cut the time. The loop bench takes the
-specification's split at tt and ff, where its whole run cost 46.0 and 60.5 CPU-minutes and
-now costs 22.5 and 27.1 on the slower machine of this run; the ff loop bench had run 65
-minutes alone. The fit runs up to four decks at once and the random-jitter estimate its
-decks two ratios at a time, so the circuit fault's model bench at ss, which sets the fault
-phase, took 5 minutes there against 12.
-
-The step and loop decks are 192 of the 684 CPU-minutes and the block benches 233. The tdc,
+The spec phase took 4684 s with 28 of its 32 items passed and the other four listed open
+(bandwidth, peaking, lock_time_phases and ripple_deviation), and the faults took 279 s with
+all three caught. The step and loop benches are 208 of the 608 CPU-minutes, the block
+benches 207 and the flow 108. The tdc,
 div and ring benches are bound by their largest step over the time their stimulus needs
 (failure notes of the block-bench run time), and no cut has been found in them. Largest
 steps of 4 and 5 ps stall the decks at tt (failure notes, Sign-off time). With the ripple
@@ -138,6 +129,17 @@ CPU-minutes) would be another run over 30, which is why it stays outside. The ro
 plan's gap leaves open are deck_cpu, ci_time and ripple_cpu in signoff/pending.
 
 ## Earlier releases
+
+The clean-clone `.ci/run` at af310a1 took 95 minutes (5688 s) and 699 CPU-minutes (684
+sampled) and ended SIGNOFF OPEN with five items listed open, flow_setup among them. Its
+loop benches took 22.5, 53.9 and 27.1 CPU-minutes at tt, ss and ff, its step benches 49.1,
+49.9 and 61.1, mc 41.7 and the flow 88.1 (62 minutes of wall time). Against the CI at
+f3b8b9d two changes cut the time there. The loop bench took the specification's split at tt
+and ff, where its whole run had cost 46.0 and 60.5 CPU-minutes, and the fit ran up to four
+decks at once, so the circuit fault's model bench at ss took 5 minutes against 12. The
+machine ran slower that day. The tt loop bench's 2.5 ns start deck of the CI at f3b8b9d,
+run alone, took 71.7 CPU-seconds against 49.4 in that CI, and a deck step cost 70 to 73 ms
+at tt and ss against 59 to 60.
 
 The clean-clone `.ci/run` at f3b8b9d took 102 minutes (6146 s) and 702 sampled CPU-minutes
 and ended SIGNOFF FAIL on flow_setup, not yet listed open. Its loop benches, the whole run at

@@ -209,7 +209,7 @@ the random-jitter estimate assumes a white reference floor of −150 dBc/Hz.
 ## Electrical characteristics
 
 <!-- characteristics: begin, written by doc/characteristics.py -->
-Every figure below comes from the clean-clone CI at af310a1. The source column says whether
+Every figure below comes from the clean-clone CI at 2c08371. The source column says whether
 it is a schematic simulation or the real-number model fitted to the schematic blocks, and
 names the bench. Nothing is drawn, so no figure comes from an extracted layout. Min and max
 are taken over every corner and condition of the row, and typ is the tt value, or the range
@@ -246,10 +246,10 @@ from the table written from those runs, whose folders this run did not have.
 | Bias and reference start-up | every corner, 0 and 105 °C | 596 | 782 to 818 | 1193 | ns | ≤ 2000 | met | schematic, bias bench |
 | Logic bench failures around the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | logic and model, rtl bench |
 | Logic outputs unknown after reset | Icarus | 0 | 0 | 0 |  | ≤ 0 | met | logic, rtl bench |
-| Logic setup slack, 5 % derate | slow and fast libraries | −0.068 | −0.068 | −0.068 | ns | ≥ 0 | not met | routed logic, flow bench |
-| Logic hold slack, 5 % derate | slow and fast libraries | 0.019 | 0.019 | 0.019 | ns | ≥ 0 | met | routed logic, flow bench |
+| Logic setup slack, 5 % derate | slow and fast libraries | 0.037 | 0.037 | 0.037 | ns | ≥ 0 | met | routed logic, flow bench |
+| Logic hold slack, 5 % derate | slow and fast libraries | 0.023 | 0.023 | 0.023 | ns | ≥ 0 | met | routed logic, flow bench |
 | Routing, placement and electrical violations | routed logic | 0 | 0 | 0 |  | ≤ 0 | met | routed logic, flow bench |
-| Logic power at 500 MHz | typical library, locked, N = 8 | 2.120 | 2.120 | 2.120 | mW | ≤ 4 | met | routed logic, flow bench, zero-delay workload |
+| Logic power at 500 MHz | typical library, locked, N = 8 | 2.130 | 2.130 | 2.130 | mW | ≤ 4 | met | routed logic, flow bench, zero-delay workload |
 | Bring-up library failures against the model | typical parameters | 0 | 0 | 0 |  | ≤ 0 | met | C library and model, bringup bench |
 <!-- characteristics: end -->
 
@@ -386,13 +386,13 @@ The following items are open in this release.
 
 - **Lock time over every start phase.** Over 400 start phases of the ring the model reads
   146, 156 and 158 cycles at tt, ss and ff against 150, with 3 phases over at ss and 7 at
-  ff, all at N = 4 and 5 (model bench in the clean-clone CI at af310a1, as at f3b8b9d). The eight start
+  ff, all at N = 4 and 5 (model bench in the clean-clone CI at 2c08371, as at af310a1). The eight start
   phases of the specification read 141, 142 and 146 and meet it. FB's first edge after
   SYNC follows REF closely, and where an earlier FB edge still waits in the PFD the
   reading shows FB a period early and beyond the TDC's range until a slow FB drifts in.
 - **Closed-loop bandwidth at ss.** With 0.3 TDC steps of reference modulation the model
   reads 25.6 MHz at N = 5 against 15 to 25 MHz, and with 0.8 steps 14.8 MHz at N = 5 (model
-  bench in the clean-clone CI at af310a1, as at f3b8b9d). At 0.3 steps nearly every reading falls in the
+  bench in the clean-clone CI at 2c08371, as at af310a1). At 0.3 steps nearly every reading falls in the
   zero bin, and the registered reading's extra update of latency raised that bang-bang gain
   at ss. At 0.8 steps the bandwidth sits near 15 MHz at ss and moves by about 0.35 MHz with
   the gain the doublet measures, which scatters with the reference jitter. At tt and ff the
@@ -409,17 +409,17 @@ The following items are open in this release.
   runs take 12 to 43 CPU-minutes each, so CI does not run the bench and the sign-off lists
   the row as open.
 - **Layout fault.** The planted slip in the flow's layout runs only with `signoff run
-  --release`, because its flow run (88 CPU-minutes in the clean-clone CI at af310a1) would
-  lengthen a CI that already takes 95 minutes there. It missed the hold row once in a run
+  --release`, because its flow run (108 CPU-minutes in the clean-clone CI at 2c08371) would
+  lengthen a CI that already takes 84 minutes there. It missed the hold row once in a run
   by hand.
-- **Flow run time.** The flow took 88 CPU-minutes on two cores beside the other benches in
-  the clean-clone CI at af310a1. The logic's cell count (22,885 after synthesis in a run of
+- **Flow run time.** The flow took 108 CPU-minutes on two cores beside the other benches in
+  the clean-clone CI at 2c08371. The logic's cell count (22,885 after synthesis in a run of
   flow/run.sh at 0f0d638) is well above the 4,500 planned for the pipelined datapath.
-- **Simulation time.** In the clean-clone CI at af310a1 the sign-off took 95 minutes and
-  699 CPU-minutes against a plan of 50 minutes and 350 CPU-minutes. Every step bench took
-  49 to 61 CPU-minutes and the loop bench at ss 54 against a plan of 30 a run, because every
+- **Simulation time.** In the clean-clone CI at 2c08371 the sign-off took 84 minutes and
+  621 CPU-minutes against a plan of 50 minutes and 350 CPU-minutes. Every step bench took
+  38 to 52 CPU-minutes and the loop bench at ss 43 against a plan of 30 a run, because every
   step evaluates all 2,294 devices and ff needs a 2 ps time step; the loop bench takes the
-  specification's split at tt and ff (23 and 27 CPU-minutes).
+  specification's split at tt and ff (17 and 20 CPU-minutes).
 - **Fast devices with slow passives.** At ff devices with resistors ×1.15 and capacitors
   ×1.10 (0 °C, 0.735 V) the ldo and tdc benches stop with "timestep too small", so the
   regulator's bandwidth and the TDC's step and range have no figure at that crossing.
@@ -427,6 +427,6 @@ The following items are open in this release.
 Besides these items, three things should be kept in mind. The random jitter is an estimate
 from device noise and sensitivities, not a noise simulation of the running loop. The
 supply-induced jitter misses its 5 ps stretch goal at every corner (7.30 to 7.76 ps in the
-clean-clone CI at af310a1). Nothing
+clean-clone CI at 2c08371). Nothing
 is drawn, so no figure comes from an extracted layout, and an extracted ring is expected to
 run slower than its schematic.

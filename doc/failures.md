@@ -1813,7 +1813,8 @@ and the bench printed every figure as before. flow/run.sh on two cores (0f0d638)
 violations. The twelve code bits are still the only endpoints within 100 ps, the worst
 starting at jump_up_rows, and the logic has 22,885 cells after synthesis against 21,449
 on 912f44a. On the filter change alone, flow/run.sh on four cores and on two read the same
-slack to the picosecond, so the cores it was given did not move the result.
+slack to the picosecond, so the cores it was given did not move the result. The flow bench
+in the clean-clone CI at 2c08371 read the same figures as the run at 0f0d638.
 
 ## Bandwidth at ss after the divider's restart, release 1.0
 
