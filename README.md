@@ -70,7 +70,7 @@ transistors started in lock, and the model's settling run from the same state. T
 | bring-up library failures against the model | 0 | 0 of 23 cases | model at typical, bringup |
 | logic setup and hold slack, slow and fast, 5 % derate | 0 ns or more | setup +0.037 ns at slow, hold +0.023 ns | routed logic, flow |
 | logic routing, placement and electrical violations | 0 | 0 | routed logic, flow |
-| logic power at 500 MHz | 4 mW | 2.12 mW in lock, from a zero-delay workload | routed logic, flow |
+| logic power at 500 MHz | 4 mW | 2.13 mW in lock, from a zero-delay workload | routed logic, flow |
 
 The regulator's supply rejection (ldo bench, the ring's measured load, the real bias and
 DAC) is 38.7 to 49.9 dB at 1 MHz through the regulator and the VREF path together, and 42 to
@@ -222,9 +222,8 @@ is from the earlier run at 777e85f (15,676 cells, a die of 79.5 µm square). Pow
 | power of the logic at 500 MHz, typical library, in lock | 4 mW | 2.13 mW (1.87 mW over the whole run with the acquisition) |
 
 The critical path at the slow library (OpenSTA on the routed database of that run of
-flow/run.sh)
-starts at the register that gives the period rows of TRACK's filter their sign after a
-ratio jump. The reading's rows, the previous reading's rows and the period's rows of the
+flow/run.sh) starts at the register that gives the period rows of TRACK's filter their sign
+after a ratio jump. The reading's rows, the previous reading's rows and the period's rows of the
 TRACK gain join the code in one carry-save sum, and a prefix adder, the clamp to the code's
 range and the state's select follow, into the DAC code's register with 1.79 ns of logic.
 Every endpoint within 100 ps of failing is a bit of that register.
